@@ -1,0 +1,189 @@
+"""Replay of the data-path RTL into the lane"""
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+RTL = [ROOT / "rtl" / name for name in ("nh_prbs7.sv", "nh_ser20to10.sv", "nh_tx_data.sv")]
+TESTBENCH = ROOT / "rtl" / "tb" / "nh_tx_data_tb.sv"
+KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+    "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+WIDTH = 10
+DUMP_LINE = re.compile(r"^(\d+) ([0-9a-f]{3})$")
+
+
+class ReplayError(RuntimeError):
+    """The RTL run or its dump cannot be used."""
+
+
+def run_rtl(workdir, cycles, words=None):
+    """Build and run the Icarus testbench, return D[9:0] of every CLK250 cycle after reset.
+
+    With words (20-bit values, repeated in turn) PRBS_EN is low and the words are sent.
+    """
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    dump = workdir / "d_words.txt"
+    if dump.exists():
+        dump.unlink()
+
+    # Compile
+    print(f"replay: compiling the RTL in {workdir}", flush=True)
+    build = subprocess.run(
+        ["iverilog", "-g2012", "-o", "tb.vvp", "-s", "nh_tx_data_tb",
+         *map(str, RTL), str(TESTBENCH)],
+        cwd=workdir, capture_output=True, text=True)
+    if build.returncode != 0:
+        raise ReplayError(f"iverilog failed:\n{build.stdout}{build.stderr}")
+
+    # Run
+    plusargs = [f"+cycles={cycles}", f"+dump={dump.name}"]
+    if words is not None:
+        words = list(words)
+        if not words or any(not 0 <= word < 1 << 20 for word in words):
+            raise ValueError("words must be a non-empty list of 20-bit values")
+        (workdir / "words.hex").write_text("".join(f"{word:05x}\n" for word in words))
+        plusargs += ["+words=words.hex", f"+word_count={len(words)}"]
+    print(f"replay: running {cycles} cycles", flush=True)
+    sim = subprocess.run(["vvp", "-n", "tb.vvp", *plusargs], cwd=workdir,
+                         capture_output=True, text=True)
+    (workdir / "vvp.log").write_text(sim.stdout + sim.stderr)
+    if sim.returncode != 0:
+        raise ReplayError(f"vvp failed, see {workdir / 'vvp.log'}")
+
+    return read_dump(dump, cycles)
+
+
+def read_dump(path, cycles):
+    """D values from a testbench dump, checked line by line."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ReplayError(f"no dump at {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < cycles:
+        raise ReplayError(f"{path} holds {len(lines)} cycles, {cycles} expected")
+
+    values = []
+    for number, line in enumerate(lines[:cycles]):
+        match = DUMP_LINE.match(line.strip())
+        if not match or int(match.group(1)) != number:
+            raise ReplayError(f"{path} line {number + 1} is garbled: {line!r}")
+        value = int(match.group(2), 16)
+        if value >= 1 << WIDTH:
+            raise ReplayError(f"{path} line {number + 1} is wider than D: {line!r}")
+        values.append(value)
+    return values
+
+
+def serial_bits(d_words):
+    """Bits in line order, D[0] of each cycle first."""
+    return [(word >> i) & 1 for word in d_words for i in range(WIDTH)]
+
+
+def prbs7(count, seed=(1,) * 7):
+    """PRBS7 by its recurrence b[n] = b[n-6] xor b[n-7], seed bits first."""
+    bits = list(seed)
+    while len(bits) < count:
+        bits.append(bits[-6] ^ bits[-7])
+    return bits[:count]
+
+
+def check_prbs(bits):
+    """Index of the first PRBS7 bit after the reset zeros; raise if any bit is off."""
+    if 1 not in bits:
+        raise ReplayError("no PRBS7 in the bits, all zero")
+    start = bits.index(1)
+    sent = bits[start:]
+    expected = prbs7(len(sent))
+    for index, (got, want) in enumerate(zip(sent, expected)):
+        if got != want:
+            raise ReplayError(f"bit {start + index} is {got}, PRBS7 gives {want}")
+    return start
+
+
+def _time(seconds):
+    return f"{seconds * 1e12:.3f}p"
+
+
+def pwl_sources(d_words, t_first_edge, period=4e-9, t_d=None, edge=50e-12, vddd=None,
+                ground="VSS", initial=0):
+    """Ten PWL sources D0_SRC..D9_SRC that replay d_words.
+
+    Cycle n starts at the CLK250 rising edge t_first_edge + n * period, and its value
+    crosses 50 % at t_d after that edge with a linear edge of the given length (0 to
+    100 %). Before the first edge every line sits at the bits of initial. vddd is a
+    number in volts or a parameter expression such as "{vddd}".
+    """
+    if t_d is None or vddd is None:
+        raise TypeError("pwl_sources needs t_d and vddd")
+    if t_first_edge + t_d - edge / 2 <= 0:
+        raise ValueError("the first edge must start after time zero")
+    if not 0 < edge < period:
+        raise ValueError("edge must be shorter than the period")
+    high = vddd if isinstance(vddd, str) else f"{vddd:g}"
+
+    lines = []
+    for bit in range(WIDTH):
+        level = (initial >> bit) & 1
+        points = [("0", level)]
+        for cycle, word in enumerate(d_words):
+            value = (word >> bit) & 1
+            if value == level:
+                continue
+            middle = t_first_edge + cycle * period + t_d
+            points.append((_time(middle - edge / 2), level))
+            points.append((_time(middle + edge / 2), value))
+            level = value
+
+        # Wrap the point list to keep the lines short
+        text = [f"{time} {high if value else 0}" for time, value in points]
+        body = "\n".join("+ " + " ".join(text[i:i + 6]) for i in range(0, len(text), 6))
+        lines.append(f"VD{bit}_SRC D{bit}_SRC {ground} PWL(\n{body} )")
+    return "\n".join(lines) + "\n"
+
+
+def static_sources(levels, *, vddd, ground="VSS"):
+    """DC sources for static control lines, given as {net: 0 or 1}."""
+    high = vddd if isinstance(vddd, str) else f"{vddd:g}"
+    lines = []
+    for net, level in levels.items():
+        if level not in (0, 1):
+            raise ValueError(f"{net} must be 0 or 1, not {level!r}")
+        lines.append(f"V{net} {net} {ground} DC {high if level else 0}")
+    return "\n".join(lines) + "\n"
+
+
+def extract_cell(cell, workdir):
+    """Write one kit standard cell's subcircuit to workdir and return its path."""
+    text = KIT_CELLS.read_text()
+    match = re.search(rf"^\.subckt {re.escape(cell)} .*?^\.ends\b.*?$", text,
+                      re.M | re.S | re.I)
+    if not match:
+        raise ReplayError(f"{cell} is not in {KIT_CELLS}")
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    path = workdir / f"{cell}.spice"
+    path.write_text(f"* {cell} from {KIT_CELLS}\n{match.group(0)}\n")
+    return path
+
+
+def kit_buffers(names_in, names_out, workdir, *, cell="sky130_fd_sc_hd__buf_2",
+                supply="VDDD", ground="VSS", include=True):
+    """Kit buffer instances from names_in to names_out on supply, with the cell's include.
+
+    Pass include=False on later calls into the same deck, because ngspice takes a
+    subcircuit only once.
+    """
+    names_in, names_out = list(names_in), list(names_out)
+    if len(names_in) != len(names_out):
+        raise ValueError("names_in and names_out differ in length")
+    lines = []
+    if include:
+        lines.append(f".include {extract_cell(cell, workdir)}")
+
+    # Pins are A VGND VNB VPB VPWR X
+    for net_in, net_out in zip(names_in, names_out):
+        lines.append(f"Xbuf_{net_out} {net_in} {ground} {ground} {supply} {supply} {net_out} {cell}")
+    return "\n".join(lines) + "\n"
