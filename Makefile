@@ -5,6 +5,8 @@ CONFIG := signoff/nuthatch.toml
 RUNS := build/runs
 DECK := $(PYTHON) -m nuthatch.rundeck
 export TMPDIR ?= /tmp
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
 
 .PHONY: deps test lane signoff plots dr clean
 

@@ -1,0 +1,2 @@
+* resistor with no subcircuit around it
+Rstray a b 50
