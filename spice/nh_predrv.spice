@@ -1,0 +1,43 @@
+* pre-driver
+
+.subckt nh_predrv UP DN PU_P_B PD_P PU_N_B PD_N SH SH_B VDD VSS
+
+* input stage
+xnupi up_b UP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; fan-out four into the second stage
+xpupi up_b UP VDD VDD sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.88 as=1.88 pd=13.6 ps=13.6 ; 2.5 times the nfet
+xndni dn_b DN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; fan-out four into the second stage
+xpdni dn_b DN VDD VDD sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.88 as=1.88 pd=13.6 ps=13.6 ; 2.5 times the nfet
+xnidla idle UP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one device pulls down
+xnidlb idle DN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one device pulls down
+xpidla idle_stack UP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; two-high pfet stack
+xpidlb idle DN idle_stack VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; two-high pfet stack, drives the SH_B inverter
+
+* pull-down gate lines
+xnpdn PD_N up_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 ; leg nfet gates and wire, 20 to 80 % within 100 ps at ss
+xppdn PD_N up_b VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.6 ps=26.6 ; 2.5 times the nfet
+xnpdp PD_P dn_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 ; leg nfet gates and wire, 20 to 80 % within 100 ps at ss
+xppdp PD_P dn_b VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.6 ps=26.6 ; 2.5 times the nfet
+
+* shunt pfet gate line, fed from a NOR of the inputs to keep its 28 um off up_b and dn_b
+xnshb SH_B idle VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; shunt pfet gate and wire, 20 to 80 % within 100 ps at ss
+xpshb SH_B idle VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; 2.5 times the nfet
+
+* pull-up gate lines
+xnupm up_mid up_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; fan-out four into the last stage
+xpupm up_mid up_b VDD VDD sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.88 as=1.88 pd=13.6 ps=13.6 ; 2.5 times the nfet
+xndnm dn_mid dn_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; fan-out four into the last stage
+xpdnm dn_mid dn_b VDD VDD sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.88 as=1.88 pd=13.6 ps=13.6 ; 2.5 times the nfet
+xnpup PU_P_B up_mid VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6 ; leg pfet gates and wire, 20 to 80 % within 100 ps at ss
+xppup PU_P_B up_mid VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; 2.5 times the nfet
+xnpun PU_N_B dn_mid VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6 ; leg pfet gates and wire, 20 to 80 % within 100 ps at ss
+xppun PU_N_B dn_mid VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; 2.5 times the nfet
+
+* shunt nfet gate line
+xnbusya busy_b up_b busy_stack VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; two-high stack
+xnbusyb busy_stack dn_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; two-high stack
+xpbusya busy_b up_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one device pulls up
+xpbusyb busy_b dn_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one device pulls up
+xnsh SH busy_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; shunt nfet gate and wire within 100 ps at ss
+xpsh SH busy_b VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 ; 2.5 times the nfet
+
+.ends nh_predrv
