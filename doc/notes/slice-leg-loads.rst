@@ -2,10 +2,12 @@ Pre-driver against the real leg gates
 =====================================
 
 The pre-driver was first sized for 60 fF on the pull-up lines, 30 fF on the
-pull-down lines and 20 fF on the shunt lines. The legs as built load one slice
+pull-down lines and 20 fF on the shunt lines. The first legs loaded one slice
 with 135 fF on each pull-up line, 82 fF on each pull-down line, 7 fF on SH and
 170 fF on SH_B, plus 22 fF of wire on every line. With the first sizes the
-pull-up lines and SH_B missed the 100 ps edge at ss.
+pull-up lines and SH_B missed the 100 ps edge at ss. The pre-driver was sized
+against those loads. The legs were later made smaller (101 fF on the pull-up
+lines and 109 fF on SH_B at tt), so the pre-driver now has some margin.
 
 Fix
 ---
