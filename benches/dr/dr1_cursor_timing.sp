@@ -1,6 +1,6 @@
 * DR1 cursor timing
 
-.param skew=40p delta=200p
+.param skew=110p delta=200p
 
 * supply
 vdd VDD 0 {vdd}
@@ -179,17 +179,34 @@ let count = 16
 let period = 800p
 let start = 1n
 
+* pick the leaf clock lag of this corner, 30 ps either side of the
+* nh_ckbuf_hr leaf delay from make clocks (ff 121, tt 152, ss 193 ps)
+op
+let vnow = v(vdd)
+if vnow > 1.85
+set skew_setup = 91p
+set skew_hold = 151p
+else
+if vnow > 1.75
+set skew_setup = 122p
+set skew_hold = 182p
+else
+set skew_setup = 163p
+set skew_hold = 223p
+end
+end
+
 foreach case 1 2
 
 * set the case, setup with the latest data and least skew, hold the reverse
 if $case = 1
-alterparam skew=40p
+alterparam skew = $skew_setup
 alterparam delta=200p
-let skewv = 40p
+set skewcur = $skew_setup
 else
-alterparam skew=80p
+alterparam skew = $skew_hold
 alterparam delta=100p
-let skewv = 80p
+set skewcur = $skew_hold
 end
 reset
 tran 20p 17.2n
@@ -213,7 +230,7 @@ let k = 0
 while k < 2*count
 let odd = floor(k/count)
 let j = k - odd*count
-let ideal = start + period*(first + j + 1) + odd*period/2 + skewv
+let ideal = start + period*(first + j + 1) + odd*period/2 + $skewcur
 let edge = (1 - odd)*ckrise + odd*ckfall
 let win = edge and (ta gt ideal - 100p) and (ta lt ideal + 100p)
 let tclose[k] = vecmin(win*ckx + (1 - win))
