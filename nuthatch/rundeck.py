@@ -24,7 +24,7 @@ def assemble(deck_text, header_text, cells=None):
     parts = [title, header_text]
     for path in cells if cells is not None else leaf_cells():
         parts.append(path.read_text())
-    parts.append(body.replace("$ROOT", str(ROOT)))
+    parts.append(body.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", corners.PDK_ROOT))
     return "\n".join(parts)
 
 

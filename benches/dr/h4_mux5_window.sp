@@ -70,7 +70,7 @@ cw_clk250 clk250 0 30f
 cl_clk250 clk250 0 10f
 
 * send the PRBS7 words from the logic, dly after CLK250 rising, through kit buffers and 200 um of wire
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 vd0 d0_logic 0 pwl(0 {vdd} 4n {vdd} 4.05n 0 8n 0 8.05n {vdd} 12n {vdd} 12.05n 0 16n 0 16.05n 0 20n 0 20.05n 0 24n 0 24.05n {vdd} 28n {vdd} 28.05n 0 32n 0 32.05n {vdd}) td={tdata}
 vd1 d1_logic 0 pwl(0 {vdd} 4n {vdd} 4.05n 0 8n 0 8.05n 0 12n 0 12.05n {vdd} 16n {vdd} 16.05n {vdd} 20n {vdd} 20.05n {vdd} 24n {vdd} 24.05n 0 28n 0 28.05n 0 32n 0 32.05n 0) td={tdata}
 vd2 d2_logic 0 pwl(0 {vdd} 4n {vdd} 4.05n 0 8n 0 8.05n 0 12n 0 12.05n {vdd} 16n {vdd} 16.05n 0 20n 0 20.05n 0 24n 0 24.05n {vdd} 28n {vdd} 28.05n 0 32n 0 32.05n {vdd}) td={tdata}
