@@ -30,6 +30,12 @@ lane: deps
 signoff: deps
 	signoff run $(CONFIG)
 
+# Draw the committed plots; the eye needs a finished sign-off run
+plots: deps
+	$(PYTHON) -m nuthatch.channel plot doc/plots/channel_loss.png
+	$(PYTHON) -m nuthatch.plots eye build/signoff/nuthatch/spec/lane/tt doc/plots/eye_tt.png \
+	  --title "far-end eye at tt, transistor lane (schematic), signoff run, bench lane"
+
 clean:
 	rm -rf build
 
@@ -37,14 +43,20 @@ clean:
 RECORD := $(PYTHON) -m nuthatch.record
 SLICE_CELLS := nh_ffe_latch,nh_slice_sel,nh_mux2,nh_predrv
 CLOCK_CELLS := nh_ckbuf_hr,nh_ckbuf_5ph,nh_mux5
-ZCAL_CELLS := nh_zcal_replica,nh_zcal_amp_n,nh_zcal_amp_p,nh_zcal_ref,nh_zcal_window,nh_ibias,nh_pad
+ZCAL_CELLS := nh_pad,nh_ibias,nh_zcal_ref,nh_zcal_replica,nh_zcal_amp_n,nh_zcal_amp_p,nh_zcal_window
+AMP_CELLS := nh_ibias,nh_zcal_amp_n,nh_zcal_amp_p
+RECORDS := dr1 slice dr2 dr3 dr4 range-step dr5 dr6-amp dr6-loop zcal cal-settle clock-buffers \
+	mux5 mux5-window
 
-.PHONY: dr1 dr2 dr3 dr4 dr5 dr6 range-step clocks
+.PHONY: dr $(RECORDS)
 
-dr: dr1 dr2 dr3 dr4 dr5 dr6 range-step clocks
+dr: $(RECORDS)
 
 dr1: deps
 	$(RECORD) dr1_cursor_timing benches/dr/dr1_cursor_timing.sp ss ff --cells $(SLICE_CELLS) --target dr1
+
+slice: deps
+	$(RECORD) slice_prbs benches/dr/h3_slice_prbs.sp tt ss ff --cells $(SLICE_CELLS) --target slice
 
 dr2: deps
 	$(RECORD) dr2_shunt_leg benches/dr/dr2_shunt_leg.sp ss ss@-40 ff --cells nh_outstage --target dr2
@@ -58,6 +70,26 @@ dr4: deps
 range-step: deps
 	$(RECORD) range_step benches/dr/range_step.sp ss@-40 ff --cells nh_outstage --target range-step
 
-clocks: deps
-	$(RECORD) clock_buffers benches/dr/h4_ckbuf_hr.sp tt ss ff ss@-40 ff@125 --cells nh_ckbuf_hr --target clocks
-	$(RECORD) mux5_timing benches/dr/h4_mux5.sp tt ss ff --cells $(CLOCK_CELLS) --target clocks
+dr5: deps
+	$(RECORD) dr5_rcal benches/dr/dr5_rcal.sp tt ss ff --cells $(ZCAL_CELLS) --target dr5
+
+dr6-amp: deps
+	$(RECORD) dr6_amp_input benches/dr/dr6_amp_input.sp ss@-40 ff@125 --cells $(AMP_CELLS) --target dr6-amp
+
+dr6-loop: deps
+	$(RECORD) dr6_loop_gain benches/dr/dr6_loop_gain.sp ss ff --cells $(ZCAL_CELLS) --target dr6-loop
+
+zcal: deps
+	$(RECORD) zcal benches/zcal.sp tt ss ff --cells $(ZCAL_CELLS) --target zcal
+
+cal-settle: deps
+	$(RECORD) cal_settle benches/zcal_settle.sp tt ss ff ss@-40 ff@125 --cells $(ZCAL_CELLS) --target cal-settle
+
+clock-buffers: deps
+	$(RECORD) clock_buffers benches/dr/h4_ckbuf_hr.sp tt ss ff --cells nh_ckbuf_hr --target clock-buffers
+
+mux5: deps
+	$(RECORD) mux5_timing benches/dr/h4_mux5.sp tt ss ff --cells $(CLOCK_CELLS) --target mux5
+
+mux5-window: deps
+	$(RECORD) mux5_window benches/dr/h4_mux5_window.sp tt ss ff --cells $(CLOCK_CELLS) --target mux5-window
