@@ -1,0 +1,173 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it
+and who got only the requirements and the plan. They worked concrete cases
+through it and reported only faults they could show. A second review of the
+plan added four cases (S1 to S4). The tables give each failing case, its
+severity, the fix, and the test or run that now covers it. Records of the runs
+are in ``doc/runs/``, made by the make target named beside each. Every figure
+there comes from the schematic.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR1
+     - The cursor path (latch clock to Q into twelve slice loads, the select,
+       setup) needs 550 to 650 ps at ss against the 300 ps left in a UI, so
+       the 2:1 mux passes a stale slot state.
+     - serious
+     - The slot states are formed one UI early from taps one latch earlier and
+       retimed by four slot latches beside the 2:1 mux.
+     - ``make dr1``: at ss 125 C the setup margin is at least 185 ps with the leaf
+       clock 163 ps behind the root and data 200 ps late, and hold is at least
+       76 ps with a 223 ps lag. At ff -40 C hold is 67 to 88 ps at a 91 ps lag
+       and about 7 ps at 151 ps (30 ps past the leaf's own 121 ps), with no
+       wrong state. The lane then ran with no error at tt, ss and ff.
+   * - DR2
+     - A shunt replica calibrated with 0.9 V across it and ends at 3/4 and 1/4
+       VDD rises to 1.6 kohm or more at mid-rail in runs, so de-emphasis and
+       the shunt-state impedance fail.
+     - serious
+     - A symmetric shunt leg with poly halves at both ends and, in the middle, a
+       transmission gate (pfet_01v8_lvt with a switched n-well, and an
+       nfet_01v8) in series with a pfet_01v8_lvt control device whose n-well
+       is tied to its source. Its replicas are calibrated at VDD/6 across with
+       their ends at VDD/2 plus and minus VDD/12, 0.25 mA each, fed from a
+       full pull-up copy. The poly share is 70 to 81 %, below the 85 % aim
+       (``outstage_poly_share`` in ``signoff/pending``).
+     - ``make dr2``: one calibrated shunt leg reads 1191 to 1214 ohm along the
+       mid-rail row at ss -40 C, 1196 to 1203 ohm at ss 125 C and 1199 to
+       1200 ohm at ff -40 C. Over the whole grid (common mode 0.43 to 1.28 V)
+       it spans 906 to 1619 ohm at ss -40 C, so the leg holds where it sits
+       in a run, not away from mid-rail. The deemph bench is not built yet.
+   * - DR3
+     - At ff -40 C the transistors carry 45 % of the leg, so the 10 MHz
+       resistance differs from the DC V/I that the loop sets.
+     - serious
+     - A 5-bit range code switches binary poly branches in parallel with a
+       fixed poly path, because a res_high_po head alone is tens of ohms and
+       small series segments can't be drawn. The pull-down control device has
+       230 ohm of poly across it. The poly share is 75 to 91 %, below the 88 %
+       aim (``outstage_poly_share`` in ``signoff/pending``).
+     - ``make dr3``: DC V/I at 0.75 mA and 1.3 mA against the 10 MHz
+       resistance agree within 1.69 % (pull-down, tt), 1.66 % at ss 125 C and
+       less at ff -40 C, for the codes the search lands on.
+   * - DR4
+     - With every slice shunting the pads touch neither rail, so their level
+       and the measured impedance are set by leakage and gmin.
+     - serious
+     - Poly keepers of about 20 kohm from each pad to VDD and VSS, counted in
+       the impedance.
+     - ``make dr4``: with every slice shunting the pads sit at 0.861 V (ss
+       125 C) and 0.945 V (ff -40 C), and the 10 MHz differential impedance is
+       100.6 and 100.1 ohm.
+   * - DR5
+     - Window limits at fixed fractions of VDD let every loop settle inside the
+       window with RCAL at 3.6 kohm, so CAL_DONE is set on 100 ohm legs.
+     - serious
+     - Two limits per line from diode-connected copies of its control device:
+       the weak limit at 0.5 V of overdrive for VCP and VCN and 0.15 V for
+       VCS, and the strong limit of VCP at 1.0 V of overdrive, beyond which
+       its loop is too slow. The lane bench steps the codes from the window
+       bits, as the sequencer will.
+     - ``make dr5``: with RCAL at 1.8 kohm every line ends inside its window at
+       tt, ss and ff. At 0.9 kohm the codes run up to 31 with WHI asserted on
+       VCP, and at 3.6 kohm or open they run down to 0 with WLO asserted, at
+       all three corners.
+   * - DR6
+     - One amplifier type has no input stage at either the 3/4 VDD or the
+       1/4 VDD sense nodes.
+     - serious
+     - nh_zcal_amp_n with an NMOS input for the 3/4 VDD nodes and
+       nh_zcal_amp_p with a pfet_01v8_lvt input for the 1/4 VDD and mid-rail
+       nodes.
+     - ``make dr6-amp``: each amplifier keeps its tail in saturation over its
+       input range at ss -40 C and ff 125 C, with at least 52 mV to spare (VCS
+       amplifier, ss -40 C). ``make dr6-loop``: the least phase margin is
+       50.5 degrees at ss and 54.3 at ff. ``make cal-settle`` and the
+       cal_settle row: every loop settles within 1 % in 4.5 us or less. The
+       VCS loop takes an nh_zcal_amp_n, because the shunt replica's top node
+       (7/12 VDD) is too high for an lvt input at ss -40 C, and a sixth
+       amplifier holds the replica's lower end, so the block has four
+       amp_n and two amp_p.
+   * - DR7
+     - The pull-down and shunt legs rest on three loops and two copies, and
+       their worst-case error sum exceeds 8 %.
+     - serious
+     - Each leg type has its own budget (4.4, 6.2 and 7.0 %), with replicas
+       matched within 1 % and amplifier offsets of at most 2 mV at 3 sigma.
+     - Pending: the 200-sample zout run waits for the zout bench
+       (``zout_cross_temperature`` and ``leg_impedance_mismatch`` in
+       ``signoff/pending``).
+   * - DR8
+     - A 1e-12 statistical eye and a 127-bit noise-free eye differ by 17 to
+       30 % for the same pulse, so the agreement row fails with a perfect
+       model.
+     - serious
+     - The model also superposes its pulses over the lane's own PRBS7 bits,
+       noise-free at the lane's sampling phase.
+     - Pending: the model is not built yet (``model`` in
+       ``signoff/pending``).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - S1
+     - The analog trim inside the window covers less than one 5 % range step,
+       so a chip whose poly falls in the gap never calibrates.
+     - serious
+     - 5-bit codes in 1.1 to 1.7 % steps from parallel poly branches, so that
+       one step is at most 0.62 of the in-window trim at the worst corner.
+     - ``make range-step``: the poly is swept from -4 % to +4 % in 0.5 % steps at
+       ss -40 C and ff -40 C, and an in-window code exists at every point for
+       every leg type. The sweep takes the rail as the strong limit, so the
+       check against the comparator's own limits is still open
+       (``range_step_window`` in ``signoff/pending``).
+   * - S2
+     - The shunt control device cannot reach 0.5 V of overdrive at mid-rail at
+       ss -40 C, so VCS always reads weak and RNGS runs out.
+     - serious
+     - VCS has its own limits, the weak one at 0.15 V of overdrive from a
+       diode-connected copy of the shunt control device, inside what the
+       device has at mid-rail.
+     - ``make cal-settle`` at ss -40 C and ``make dr5``: the shunt loop ends in
+       its window with a good RCAL at every corner run.
+   * - S3
+     - The range codes freeze after bring-up, so a port calibrated cold drifts
+       past its window when it warms while the benches recalibrate at every
+       temperature.
+     - serious
+     - The sequencer must keep watching the windows after CAL_DONE and step
+       the codes during traffic. It is not built yet.
+     - Pending (``sequencer`` and ``zout_cross_temperature`` in
+       ``signoff/pending``).
+   * - S4
+     - No check ties the routed logic's output delay to the 5:1 mux capture
+       phases, so a late D can be captured by the wrong phase while slack and
+       the lane both pass.
+     - serious
+     - The 5:1 mux retimes D so that a transition anywhere from about -0.6 to
+       2.8 ns after CLK250 is captured, which covers the 0.2 to 2.0 ns that a
+       routed logic may take with 0.75 ns to spare. The flow's output
+       constraints against the capture phases wait for the flow (``flow`` in
+       ``signoff/pending``).
+     - ``make mux5-window`` at tt, ss and ff.

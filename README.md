@@ -1,0 +1,76 @@
+# nuthatch-driver
+
+nuthatch-driver is a 2.5 Gb/s NRZ transmitter lane in SKY130 at 1.8 V, for the board-side ports of a network switch. It takes a 20-bit word at 125 MHz and drives a differential pad pair into a 14 dB stripline channel. The lane is clocked at half rate (1.25 GHz). A 20:10 stage in RTL feeds two five-phase 5:1 muxes, each half runs through a three-latch FFE delay line, and twelve source-series-terminated slices each drive the pre, main or post cursor, or shunt. Analog replica loops hold every leg at 600 ohm against an off-chip 1.8 kohm resistor, so that twelve legs in parallel make 50 ohm, and hold the shunt path at 1.2 kohm.
+
+```
+word[19:0] 125 MHz -> PRBS7 / word select -> 20:10 (RTL, 250 MHz) -> D[9:0]
+D even -> nh_mux5 -> E -> 3 x nh_ffe_latch -+
+D odd  -> nh_mux5 -> O -> 3 x nh_ffe_latch -+-> cursor taps to the twelve slices
+12 x nh_slice: nh_slice_sel (mode) -> nh_mux2 (slot latches, 2:1 at CK) -> nh_predrv
+   -> nh_outstage legs -> nh_pad -> channel -> 100 ohm far end
+nh_zcal (RCAL 1.8 kohm, IREF 20 uA) -> VCP, VCN, VCS -> nh_outstage legs and the replicas
+```
+
+## Results
+
+Every figure below comes from the schematic: the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice. None comes from an extracted layout yet, and none from the model. The lane figures come from the lane bench of `signoff run signoff/nuthatch.toml` (bench `lane`), the settling from its `zcal` bench. Each lane run compares 136 bits of PRBS7 after the channel.
+
+| Figure | tt | ss | ff | Specification |
+|---|---|---|---|---|
+| PRBS7 bit errors, 136 bits compared | 0 | 0 | 0 | 0, at least 127 bits |
+| Far-end eye height, noise-free over the compared bits | 296 mV | 261 mV | 337 mV | at least 60 mV at ss |
+| Far-end eye width | 0.91 UI | 0.89 UI | 0.91 UI | at least 0.45 UI at ss |
+| Energy from the 1.8 V rail | 23.1 pJ/bit | 21.1 pJ/bit | 25.1 pJ/bit | at most 30 pJ/bit at tt |
+| Channel loss at 1.25 GHz, SPICE view, pads excluded | 14.0 dB | 14.0 dB | 14.0 dB | at least 14 dB |
+| Pad and ESD capacitance at mid-rail | 246 fF | 286 fF | 204 fF | at least 200 fF |
+| Range codes found (pull-up, pull-down, shunt) | 16, 15, 15 | 26, 26, 26 | 4, 4, 4 | |
+| Calibration settling within 1 % | 2.2 us | 4.5 us | 2.0 us | at most 5 us |
+
+The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). The lane runs with four main, seven post and one pre slice.
+
+![far-end eye at tt](doc/plots/eye_tt.png)
+
+The rows of the specification that need the extracted output stage (PRBS7 at every corner, the slow-corner eye) are met on the schematic only, because the output stage is not drawn yet. The impedance, de-emphasis, model, training, logic and flow rows are not built yet. `signoff/pending` lists each of them.
+
+## Set-up and use
+
+Two commands do all set-up on a fresh machine. The first runs the transistor lane at the typical corner and prints its figures, and the second runs the tests:
+
+```
+make lane
+make test
+```
+
+Both install the Python packages of `requirements.txt` first. The lane takes about 15 minutes of one core. The project also needs these tools on the path: ngspice 45, Icarus Verilog, Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, and `signoff`.
+
+`signoff` is the project's sign-off command, and the project needs it: `make signoff` runs `signoff run signoff/nuthatch.toml` on the whole configuration. Only a last line of SIGNOFF PASS is signed off. Every figure that is not met yet, and every part of the specification that is not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one hand-written SPICE file a block; `nh_slice`, `nh_zcal` and `nh_lane` are parents that decks include |
+| `benches/` | the calibration bench (`zcal.sp`) and the design review decks (`dr/`) |
+| `nuthatch/` | the lane bench (`lane.py`), channel model, measurements, RTL replay and deck runner |
+| `rtl/` | PRBS7 generator and 20:10 stage in SystemVerilog, with an Icarus testbench |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review table, design notes, recorded runs and plots |
+| `tests/` | unit tests; `tests/cases/` holds inputs the project writes |
+
+## The lane bench
+
+`python3 -m nuthatch.lane` is a command bench of the sign-off configuration. At each corner it measures the pad capacitance by an ac run of `nh_pad` at mid-rail, builds the 14 dB channel and measures its loss by an ac run of the SPICE view, settles the calibration with `benches/zcal.sp` and steps the range codes from the window bits as the sequencer will, runs the RTL in Icarus and replays its D[9:0] through kit buffer cells on a separate supply, and then runs the whole transistor lane with PRBS7 through pads, channel and far end. The far-end bits are aligned with those sent and compared, and the eye, the bit period and the energy from the IP's own supply over the compared bits are measured. The bench fails, and prints no figure, when ngspice fails, a waveform is missing or short, or no edge is found.
+
+Until the training code exists, the mode codes of the lane are chosen by a linear calculation on the channel model (`nuthatch/ffe.py`): the split of twelve slices into main, post and pre cursors with the tallest worst-case linear eye. At 14 dB this gives four main, seven post and one pre slice. `signoff/pending` lists this too.
+
+The 127-bit noise-free eye of a short transistor run proves no low error rate, and ngspice's devices are silent in a transient. The lane reports the count of bits it compared, and no error rate is claimed from it.
+
+## Channel
+
+The channel is the project's own coupled-stripline model with skin and dielectric loss (`nuthatch/channel.py`, described in `doc/notes/channel-model.rst`). It is 14.0 dB down at 1.25 GHz without pads, and the same line at other lengths gives 6 and 17 dB. No compliance with a standard is claimed.
+
+![channel loss](doc/plots/channel_loss.png)
+
+## Design review
+
+`doc/design_review.rst` holds the faults found in the plan, their fixes, and the runs that cover them. The runs are make targets (`make dr` runs them all) whose records are in `doc/runs/`, failures included.
