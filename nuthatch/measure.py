@@ -30,7 +30,7 @@ def _positive(name, value):
 
 def _count(name, value):
     """A whole number of at least one."""
-    if int(value) != value or value < 1:
+    if not np.isfinite(value) or int(value) != value or value < 1:
         raise MeasureError(f"{name} must be a whole number of at least 1, got {value}")
     return int(value)
 
@@ -97,7 +97,7 @@ def align(sent, received_levels, max_lag, bits=None):
     levels = np.asarray(received_levels, dtype=float)
     if levels.ndim != 1 or not np.all(np.isfinite(levels)):
         raise MeasureError("received levels must be a finite 1-D sequence")
-    if int(max_lag) != max_lag or max_lag < 0:
+    if not np.isfinite(max_lag) or int(max_lag) != max_lag or max_lag < 0:
         raise MeasureError(f"max_lag must be a whole number of at least 0, got {max_lag}")
     max_lag = int(max_lag)
 
@@ -181,11 +181,11 @@ def eye(t, v, ui, t_first, bits, phases=64):
     while opening(left - 1) > 0:
         left -= 1
         if centre - left > phases:
-            raise MeasureError("the eye does not close within a UI of its centre")
+            raise MeasureError("the eye does not close within a UI before its centre")
     while opening(right + 1) > 0:
         right += 1
         if right - centre > phases:
-            raise MeasureError("the eye does not close within a UI of its centre")
+            raise MeasureError("the eye does not close within a UI after its centre")
 
     # Interpolate the closing points between phases
     inner, outer = opening(left), opening(left - 1)
@@ -204,7 +204,9 @@ def energy_pj_per_bit(t, i_source, vdd, t_start, t_stop, bits):
     on the same time points.
     """
     t, current = _waveform(t, i_source)
-    vdd = np.broadcast_to(np.asarray(vdd, dtype=float), t.shape)
+    vdd = np.asarray(vdd, dtype=float)
+    if vdd.shape not in ((), t.shape):
+        raise MeasureError(f"vdd {vdd.shape} must be a number or match time {t.shape}")
     if not np.all(np.isfinite(vdd)):
         raise MeasureError("vdd holds a value that is not finite")
     if not np.isfinite(bits) or bits <= 0:
@@ -213,13 +215,18 @@ def energy_pj_per_bit(t, i_source, vdd, t_start, t_stop, bits):
         raise MeasureError(f"window {t_start:.4g} to {t_stop:.4g} s lies outside the data "
                            f"({t[0]:.4g} to {t[-1]:.4g} s) or is empty")
 
-    # Integrate the power over the window with exact ends
-    power = -vdd * current
+    # Integrate the power over the window with exact ends, leaving overflow to the check below
     inner = (t > t_start) & (t < t_stop)
     times = np.concatenate(([t_start], t[inner], [t_stop]))
-    values = np.concatenate(([np.interp(t_start, t, power)], power[inner],
-                             [np.interp(t_stop, t, power)]))
-    energy = float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
+    with np.errstate(over="ignore", invalid="ignore"):
+        power = -vdd * current
+        values = np.concatenate(([np.interp(t_start, t, power)], power[inner],
+                                 [np.interp(t_stop, t, power)]))
+        energy = float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
+
+    # Refuse an overflow
+    if not np.isfinite(energy):
+        raise MeasureError(f"energy over the window is {energy}, the power overflowed")
 
     # Refuse net energy into the rail, which means the current sign was flipped
     if energy <= 0:
@@ -259,11 +266,24 @@ def lane_figures(t, v, sent, ui, t_first, max_lag, bits=None, phases=64):
 
 
 def crossings(t, v):
-    """Zero-crossing instants, interpolated between samples."""
+    """Zero-crossing instants, interpolated between samples.
+
+    A sign change through samples of exactly zero is one crossing, placed at
+    the middle of the zero run. A touch of zero that returns to the same sign
+    is not a crossing.
+    """
     t, v = _waveform(t, v)
-    sign = np.sign(v)
-    index = np.nonzero(sign[:-1] * sign[1:] < 0)[0]
-    return t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+    # Find sign changes between neighbouring nonzero samples
+    nonzero = np.flatnonzero(v != 0)
+    before, after = nonzero[:-1], nonzero[1:]
+    change = np.sign(v[before]) != np.sign(v[after])
+    before, after = before[change], after[change]
+
+    # Interpolate adjacent pairs and take the middle of a zero run
+    interpolated = t[before] - v[before] * (t[after] - t[before]) / (v[after] - v[before])
+    middle = 0.5 * (t[before + 1] + t[after - 1])
+    return np.where(after == before + 1, interpolated, middle)
 
 
 def bit_period(t, v, ui_guess, t_start, t_stop, min_crossings=16):
@@ -280,12 +300,19 @@ def bit_period(t, v, ui_guess, t_start, t_stop, min_crossings=16):
     if len(instants) < min_crossings:
         raise MeasureError(f"{len(instants)} crossings between {t_start:.4g} and {t_stop:.4g} s, "
                            f"at least {min_crossings} needed")
+
+    # Refuse glitches, which the common step below would skip over
+    gaps = np.diff(instants)
+    if gaps.min() < 0.5 * ui_guess:
+        where = instants[np.argmin(gaps)]
+        raise MeasureError(f"two crossings fall within half a UI near {where:.4g} s "
+                           f"({gaps.min() * 1e12:.3g} ps apart)")
+
+    # Number the crossings in UIs and fit the period
     numbers = np.rint((instants - instants[0]) / ui_guess)
     slope = np.polyfit(numbers, instants, 1)[0]
     residual = instants - instants[0] - numbers * slope
     if np.max(np.abs(residual - residual.mean())) > 0.25 * ui_guess:
         raise MeasureError("crossings do not fall on a bit grid near the guessed period")
     step = int(np.gcd.reduce(np.diff(numbers).astype(int)))
-    if step < 1:
-        raise MeasureError("two crossings fall in one UI")
     return slope * step

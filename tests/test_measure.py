@@ -142,6 +142,37 @@ def test_align_too_few_bits():
         measure.align(sent, levels[:8], 10)
 
 
+@pytest.mark.parametrize("front, back, lag, errors", [([10, 50], [5, 60, 100], 4, 2),
+                                                      ([10, 50, 90], [5, 60], 131, 2)])
+def test_align_fewest_errors_of_two_close_lags(front, back, lag, errors):
+    print(f"lags 127 apart with {len(front)} and {len(back)} errors, the fewer must win")
+
+    # Flip bits that only one of the two lags compares, since PRBS7 repeats every 127 bits
+    sent = prbs7(300)
+    levels = np.where(sent, 0.1, -0.1)
+    levels[front] *= -1
+    levels[150 + np.array(back)] *= -1
+    levels = np.concatenate((np.random.default_rng(3).normal(0, 0.1, 4), levels))
+    assert measure.align(sent, levels, 135, bits=150) == (lag, 150, errors)
+
+
+def test_align_bad_levels():
+    print("NaN or 2-D levels, or a NaN lag, must raise")
+    sent = prbs7(127)
+    levels = received(sent, 5)
+    assert measure.align(sent, levels, 10) == (5, 127, 0)
+    garbled = levels.copy()
+    garbled[60] = np.nan
+    with pytest.raises(MeasureError, match="finite"):
+        measure.align(sent, garbled, 10)
+    with pytest.raises(MeasureError, match="finite"):
+        measure.align(sent, levels.reshape(2, -1), 10)
+    with pytest.raises(MeasureError, match="max_lag"):
+        measure.align(sent, levels, np.nan)
+    with pytest.raises(MeasureError, match="bits"):
+        measure.align(sent, levels, 10, bits=np.nan)
+
+
 def test_align_rejects_levels_as_bits():
     print("sent bits must be zeros and ones")
     sent = prbs7(127)
@@ -226,6 +257,49 @@ def test_eye_width_of_triangular_edges():
     assert phase == pytest.approx(0.5, abs=1e-9)
 
 
+@pytest.mark.parametrize("shift, phase", [(-0.1, 0.45), (0.1, 0.55)])
+def test_eye_width_with_rising_edges_off_time(shift, phase):
+    print(f"eye width with rising edges on time or {shift:+} UI off, falling edges on time")
+
+    # Close each side of the eye halfway between its latest rising and falling crossings
+    bits = prbs7(127)
+    full = padded(bits)
+    shifts = np.random.default_rng(11).choice([0.0, shift * UI], len(full))
+    shifts[np.flatnonzero(np.diff(full) == -1) + 1] = 0.0
+    edges = np.arange(5, 4 + len(bits))
+    rising = edges[(full[edges - 1] == 0) & (full[edges] == 1)]
+    assert set(shifts[rising]) == {0.0, shift * UI}
+
+    t, v = nrz(np.where(full, 0.2, -0.2), 160e-12, shifts=shifts)
+    height, width, best_phase = measure.eye(t, v, UI, 4 * UI, bits)
+    assert width == pytest.approx(0.95, abs=1e-6)
+    assert height == pytest.approx(0.4, rel=1e-6)
+    assert best_phase == pytest.approx(phase, abs=0.5 / 64)
+
+
+@pytest.mark.parametrize("bits, v, side", [([0, 1], lambda x: np.maximum(0, x - 1.6) ** 2, "after"),
+                                            ([1, 0], lambda x: np.maximum(0, 0.4 - x) ** 2, "before")])
+def test_eye_that_never_closes(bits, v, side):
+    print(f"an eye that keeps opening {side} its centre must raise")
+    x = np.linspace(-3, 5, 8001)
+    with pytest.raises(MeasureError, match=f"does not close within a UI {side}"):
+        measure.eye(x * UI, 0.1 * v(x), UI, 0.0, np.array(bits))
+
+
+def test_eye_refuses_nan():
+    print("a NaN sample or instant must raise")
+    bits = prbs7(127)
+    t, v = nrz(np.where(padded(bits), 0.2, -0.2), 100e-12)
+    assert measure.eye(t, v, UI, 4 * UI, bits)[0] == pytest.approx(0.4, rel=0.01)
+    for name in ("v", "t"):
+        garbled = {"t": t.copy(), "v": v.copy()}
+        garbled[name][len(t) // 2] = np.nan
+        with pytest.raises(MeasureError, match="not finite"):
+            measure.eye(garbled["t"], garbled["v"], UI, 4 * UI, bits)
+    with pytest.raises(MeasureError, match="0 or 1"):
+        measure.eye(t, v, UI, 4 * UI, np.where(bits, 1.0, np.nan))
+
+
 @pytest.mark.parametrize("offset, centre", [(-0.5, 0.0), (0.45, 0.05), (-0.45, 0.95)])
 def test_eye_wraps_across_the_ui(offset, centre):
     print(f"eye centred at phase {centre} keeps its width across the UI boundary")
@@ -283,11 +357,41 @@ def test_energy_window_edges():
     assert energy == pytest.approx(1.8 * (10e-3 + 30e-3) * 10e-9 / 50 * 1e12)
 
 
+@pytest.mark.parametrize("rail, expected", [([1.8, 1.8, 1.6, 1.6], 13.2), ([1.6, 1.6, 1.8, 1.8], 14.0)])
+def test_energy_with_a_stepped_rail(rail, expected):
+    print(f"10 then 30 mA from a rail stepping {rail[0]} to {rail[-1]} V")
+    t = np.array([0.0, 20e-9, 20e-9, 60e-9])
+    current = np.array([-10e-3, -10e-3, -30e-3, -30e-3])
+    energy = measure.energy_pj_per_bit(t, current, np.array(rail), 10e-9, 30e-9, 50)
+    assert energy == pytest.approx(expected, rel=1e-9)
+
+
 def test_energy_sign_swapped():
     print("a current drawn with the wrong sign must raise")
     t = np.arange(0, 50e-9, 7e-12)
     with pytest.raises(MeasureError, match="into the rail"):
         measure.energy_pj_per_bit(t, np.full(len(t), 10e-3), 1.8, 0.0, 40e-9, 100)
+
+
+def test_energy_refuses_nan_and_overflow():
+    print("a NaN or overflowing current, or a NaN or misshapen vdd, must raise")
+    t = np.arange(0, 50e-9, 7e-12)
+    current = np.full(len(t), -10e-3)
+    assert measure.energy_pj_per_bit(t, current, 1.8, 0.0, 40e-9, 100) == pytest.approx(7.2)
+    garbled = current.copy()
+    garbled[1000] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.energy_pj_per_bit(t, garbled, 1.8, 0.0, 40e-9, 100)
+    for huge in (np.full(len(t), -1e308), np.where(np.arange(len(t)) % 2, 1e308, -1e308)):
+        with pytest.raises(MeasureError, match="overflowed"):
+            measure.energy_pj_per_bit(t, huge, 1.8, 0.0, 40e-9, 100)
+    rail = np.full(len(t), 1.8)
+    rail[1000] = np.nan
+    for vdd in (np.nan, np.inf, rail):
+        with pytest.raises(MeasureError, match="vdd holds"):
+            measure.energy_pj_per_bit(t, current, vdd, 0.0, 40e-9, 100)
+    with pytest.raises(MeasureError, match="vdd"):
+        measure.energy_pj_per_bit(t, current, np.full(len(t) - 1, 1.8), 0.0, 40e-9, 100)
 
 
 def test_energy_bad_window():
@@ -326,6 +430,43 @@ def test_lane_figures():
     assert figures["sampling_phase"] == pytest.approx((130e-12 / UI + 0.5) % 1, abs=0.05)
 
 
+# Crossings and bit period
+
+def test_crossings_interpolated():
+    print("a rising and a falling crossing interpolated between samples")
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * 1e-9
+    v = np.array([-1.0, 3.0, 1.0, -1.0, -3.0])
+    np.testing.assert_allclose(measure.crossings(t, v), [0.25e-9, 2.5e-9], rtol=1e-12)
+    np.testing.assert_allclose(measure.crossings(t, -v), [0.25e-9, 2.5e-9], rtol=1e-12)
+
+
+def test_crossings_through_exact_zeros():
+    print("a sign change through exact zeros counts once, at the middle of the zeros")
+    t = np.array([0.0, 1.0, 3.0, 4.0, 7.0]) * 1e-9
+    np.testing.assert_allclose(measure.crossings(t, [-1.0, 0.0, 1.0, 0.0, -1.0]), [1e-9, 4e-9])
+    np.testing.assert_allclose(measure.crossings(t, [2.0, 0.0, -1.0, 0.0, 3.0]), [1e-9, 4e-9])
+    np.testing.assert_allclose(measure.crossings(t, [-1.0, 0.0, 0.0, 0.0, 2.0]), [2.5e-9])
+    np.testing.assert_allclose(measure.crossings(t, [0.0, 0.0, 1.0, -1.0, 0.0]), [3.5e-9])
+
+
+def test_crossings_touching_zero():
+    print("a touch of zero that returns to the same sign is no crossing")
+    t = np.arange(5) * 1e-9
+    for v in ([-1.0, 0.0, -1.0, 0.0, -2.0], [1.0, 0.0, 0.0, 1.0, 2.0], [0.0] * 5):
+        assert len(measure.crossings(t, v)) == 0
+
+
+def test_crossings_bad_input():
+    print("a NaN, an empty or a misshapen waveform must raise")
+    t = np.arange(5) * 1e-9
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.crossings(t, [-1.0, np.nan, 1.0, 0.5, -1.0])
+    with pytest.raises(MeasureError, match="two points"):
+        measure.crossings([], [])
+    with pytest.raises(MeasureError, match="equal length"):
+        measure.crossings(t, [-1.0, 1.0])
+
+
 def linear_nrz(bits, ui, edge=60e-12, step=5e-12, amplitude=0.3, start=1e-9):
     """Linear-edged NRZ waveform of the given bits."""
     time = np.arange(0, start + (len(bits) + 1) * ui, step)
@@ -338,9 +479,12 @@ def linear_nrz(bits, ui, edge=60e-12, step=5e-12, amplitude=0.3, start=1e-9):
     return time, value
 
 
+PRBS7_BITS = [int(b) for b in "1111111000000100000110000101000111100100010110011101010011111010000111000100100110110101101111011000110100111010111011001010101"]
+
+
 def test_bit_period_of_prbs():
     print("bit period of a PRBS at 400 ps and at 800 ps")
-    bits = [int(b) for b in "1111111000000100000110000101000111100100010110011101010011111010000111000100100110110101101111011000110100111010111011001010101"]
+    bits = PRBS7_BITS
     time, value = linear_nrz(bits, 400e-12)
     period = measure.bit_period(time, value, 400e-12, 1e-9, time[-1])
     assert period == pytest.approx(400e-12, rel=1e-3)
@@ -355,3 +499,20 @@ def test_bit_period_refuses_few_crossings_and_off_grid():
         measure.bit_period(time, np.ones_like(time), 400e-12, 0, 10e-9)
     with pytest.raises(measure.MeasureError):
         measure.bit_period(time, np.sin(2 * np.pi * time / 530e-12 * 0.5), 400e-12, 0, 10e-9)
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_bit_period_refuses_glitches(first):
+    print(f"15 ps glitches after the {'first' if first else 'last'} 12 edges of a 400 ps PRBS must raise")
+    time, value = linear_nrz(PRBS7_BITS, 400e-12)
+    clean = measure.crossings(time, value)
+    assert len(clean) == np.count_nonzero(np.diff(PRBS7_BITS))
+
+    # Pull the waveform back across zero from 20 to 35 ps after each edge
+    glitched = value.copy()
+    for crossing in clean[:12] if first else clean[-12:]:
+        window = (time >= crossing + 20e-12) & (time < crossing + 35e-12)
+        glitched[window] *= -0.2
+    assert len(measure.crossings(time, glitched)) == len(clean) + 24
+    with pytest.raises(MeasureError, match="half a UI"):
+        measure.bit_period(time, glitched, 400e-12, 1e-9, time[-1])
