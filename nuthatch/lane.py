@@ -2,6 +2,8 @@
 import os
 import pathlib
 import re
+import resource
+import subprocess
 import sys
 
 # Hold BLAS to one thread before numpy loads, as every bench runs on one core
@@ -261,6 +263,15 @@ def run_lane(env, words, modes, codes, settled):
     return data, stop
 
 
+def cpu_seconds():
+    """CPU time of the bench and every simulation it ran."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
 def main():
     try:
         env = environment()
@@ -295,7 +306,7 @@ def main():
         energy = measure.energy_pj_per_bit(data["time"], data["i(vdd)"], env["vdd"], start,
                                            stop_window, figures["bits_compared"])
     except (LaneError, measure.MeasureError, waveform.WaveformError, replay.ReplayError,
-            RuntimeError, OSError, ValueError) as error:
+            RuntimeError, OSError, ValueError, subprocess.SubprocessError) as error:
         print(f"lane: failed: {error}", file=sys.stderr)
         sys.exit(1)
 
@@ -315,6 +326,7 @@ def main():
     print(f"slices_main = {modes['main']}")
     print(f"slices_post = {modes['post']}")
     print(f"slices_pre = {modes['pre']}")
+    print(f"cpu_seconds = {cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

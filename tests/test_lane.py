@@ -84,3 +84,54 @@ def test_calibration_deck_needs_its_parameters(tmp_path, monkeypatch):
         lane.calibration_deck({"p": 3, "n": 4, "s": 5})
     text = lane.calibration_deck({"p": 3, "n": 4})
     assert ".param rngp=3 rngn=4 rcal=1.8k" in text
+
+
+def write_lane_file(env, stop, rows):
+    """A lane waveform of the given rows, ending at stop."""
+    folder = env["dir"] / "lane" / "run"
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [" time v(farp) v(farn) i(vdd) v(txp) v(txn)"]
+    for index in range(rows):
+        time = stop * index / (rows - 1)
+        lines.append(f" {time:.9e} 0.1 -0.1 -0.01 0.9 0.8")
+    (folder / "lane.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_run_lane_refuses_short_waveform(tmp_path, monkeypatch):
+    print("lane waveform that ends at half its stop time")
+    env = {"dir": tmp_path, "vdd": 1.8}
+    monkeypatch.setattr(lane, "lane_deck", lambda *args: "")
+    full = lane.CLOCK_START + lane.PHASE_OFFSET + lane.PHASE_PERIOD
+    full += (lane.SKIP_BITS + lane.COMPARE + lane.MAX_LAG + 2) * lane.UI
+    monkeypatch.setattr(lane, "simulate", lambda env, name, body, timeout: write_lane_file(
+        env, full / 2, 2000))
+    with pytest.raises(lane.LaneError, match="ends at"):
+        lane.run_lane(env, [], {}, {}, {})
+
+    print("the same waveform to its stop time is read")
+    monkeypatch.setattr(lane, "simulate", lambda env, name, body, timeout: write_lane_file(
+        env, full, 2000))
+    data, stop = lane.run_lane(env, [], {}, {}, {})
+    assert stop == pytest.approx(full)
+    assert data["time"][-1] == pytest.approx(full)
+
+
+def test_main_prints_no_figure_on_failure(tmp_path, monkeypatch, capsys):
+    print("a failed lane run exits 1 with nothing on stdout")
+    env = {"dir": tmp_path, "vdd": 1.8, "corner": "tt", "header": "", "cells": []}
+    monkeypatch.setattr(lane, "environment", lambda: env)
+    monkeypatch.setattr(lane, "pad_capacitance", lambda env: 250.0)
+    monkeypatch.setattr(lane.channel, "write_spice", lambda path, loss: path)
+    monkeypatch.setattr(lane.channel, "channel_loss_db", lambda path: 14.0)
+
+    def stalled(*args, **kwargs):
+        raise lane.subprocess.TimeoutExpired("ngspice", 600)
+
+    monkeypatch.setattr(lane, "calibrate", stalled)
+    capsys.readouterr()
+    with pytest.raises(SystemExit) as ended:
+        lane.main()
+    assert ended.value.code == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "lane: failed" in captured.err
