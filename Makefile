@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: deps test lane signoff plots dr clean
+.PHONY: deps test lane signoff results plots dr clean
 
 # Install Python packages once
 build/deps.stamp: requirements.txt
@@ -29,6 +29,10 @@ lane: deps
 # Run the whole sign-off
 signoff: deps
 	signoff run $(CONFIG)
+
+# Copy the last sign-off run's values into the README
+results: deps
+	$(PYTHON) -m nuthatch.results
 
 # Draw the committed plots; the eye needs a finished sign-off run
 plots: deps
@@ -53,7 +57,7 @@ RECORDS := dr1 slice dr2 dr3 dr4 range-step dr5 dr6-amp dr6-loop zcal cal-settle
 dr: $(RECORDS)
 
 dr1: deps
-	$(RECORD) dr1_cursor_timing benches/dr/dr1_cursor_timing.sp ss ff --cells $(SLICE_CELLS) --target dr1
+	$(RECORD) dr1_cursor_timing benches/dr/dr1_cursor_timing.sp ss ss@-40 ff --cells $(SLICE_CELLS) --target dr1
 
 slice: deps
 	$(RECORD) slice_prbs benches/dr/h3_slice_prbs.sp tt ss ff --cells $(SLICE_CELLS) --target slice

@@ -1,0 +1,84 @@
+"""README results table"""
+import json
+import pathlib
+
+import pytest
+
+from nuthatch import results
+
+CASES = pathlib.Path(__file__).parent / "cases" / "results"
+LIMITS = results.read_limits(results.rundeck.ROOT / results.LIMITS)
+
+
+def row(text, name):
+    """The table line of one row, split into cells."""
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if cells[0] == name:
+            return cells
+    raise AssertionError(f"no line for {name}")
+
+
+def test_table_known_values():
+    print("table from a small values file")
+    text = results.table(results.read_values(CASES / "values.csv"), LIMITS)
+    assert row(text, "pad_capacitance")[2:5] == ["246", "286", "204"]
+    assert row(text, "eye_height_slow")[2:5] == ["", "261", ""]
+    assert row(text, "energy_typical")[2:5] == ["23.1", "", ""]
+    assert row(text, "prbs_typical")[2] == "0"
+    assert row(text, "model_agreement")[2] == "no figure"
+
+
+def test_table_bounds_in_words():
+    print("limits of both kinds, with their corners")
+    text = results.table(results.read_values(CASES / "values.csv"), LIMITS)
+    assert row(text, "energy_typical")[-1] == "at most 30 pJ at tt"
+    assert row(text, "pad_capacitance")[-1] == "at least 200 fF"
+    assert row(text, "eye_height_slow")[-1] == "at least 60 mV at ss"
+
+
+def test_garbled_value_fails():
+    print("a value that is not a number")
+    with pytest.raises(results.ResultsError, match="not a number"):
+        results.read_values(CASES / "values_garbled.csv")
+
+
+def test_missing_table_fails(tmp_path):
+    print("no values file")
+    with pytest.raises(results.ResultsError, match="no values table"):
+        results.read_values(tmp_path / "values.csv")
+
+
+def test_corner_outside_table_fails():
+    print("a figure at a corner the table has no column for")
+    values = results.read_values(CASES / "values_extra_corner.csv")
+    with pytest.raises(results.ResultsError, match="outside the table"):
+        results.table(values, LIMITS)
+
+
+def test_unknown_row_fails():
+    print("a row that the limits file does not hold")
+    with pytest.raises(results.ResultsError, match="not in the limits"):
+        results.table({"nokit_row": {"tt": (1.0, "", "schematic")}}, LIMITS)
+
+
+def test_rewrite_between_markers():
+    print("README text replaced between its markers only")
+    text = f"top\n{results.BEGIN}\nold table\n{results.END}\nbottom\n"
+    new = results.rewrite(text, "new table")
+    assert new == f"top\n{results.BEGIN}\nnew table\n{results.END}\nbottom\n"
+    with pytest.raises(results.ResultsError):
+        results.rewrite("top\nbottom\n", "new table")
+    with pytest.raises(results.ResultsError):
+        results.rewrite(text + text, "new table")
+
+
+def test_minutes_from_report(tmp_path):
+    print("minutes summed over the report's checks")
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"verdict": "OPEN", "checks": {"lock": {"seconds": 30.0},
+                                                                "spec": {"seconds": 1770.0}}}))
+    assert results.minutes(report) == (30.0, "OPEN")
+    report.write_text(json.dumps({"verdict": "OPEN", "checks": {}}))
+    with pytest.raises(results.ResultsError):
+        results.minutes(report)
