@@ -4,9 +4,9 @@
 
 * input clocked inverter
 xnind in_n D VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; keeps D near 10 fF for the 5:1 mux output
-xninc store_b CK in_n VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; clock device next to the storage node
-xpind in_p D VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58 ; 2.5 times the nfet, the pfet is that much weaker at ss
-xpinc store_b CKB in_p VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58 ; clock device next to the storage node
+xninc store_b CK in_n VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; as the data nfet, two-high stack
+xpind in_p D VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58 ; 3 times the nfet, the pfet is about 2.5 times weaker at ss
+xpinc store_b CKB in_p VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58 ; as the data pfet, two-high stack
 
 * storage inverter and clocked keeper
 xnst store store_b VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; fan-out three into the QB buffer and the Q chain

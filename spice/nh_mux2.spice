@@ -4,7 +4,7 @@
 
 * up_even slot latch
 xnup_evend up_even_in_n UP_E VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; small, the select NOR drives it through 30 um of wire
-xnup_evenc up_even_held_b CKB up_even_in_n VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; clock device next to the held node
+xnup_evenc up_even_held_b CKB up_even_in_n VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; as the data nfet, two-high stack
 xpup_evend up_even_in_p UP_E VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; 2.5 times the nfet
 xpup_evenc up_even_held_b CK up_even_in_p VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; 2.5 times the nfet
 xnup_evens up_even_held up_even_held_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; drives the keeper and one mux leg
@@ -16,7 +16,7 @@ xpup_evenkc up_even_held_b CKB up_even_keep_p VDD sky130_fd_pr__pfet_01v8 w=0.42
 
 * dn_even slot latch
 xndn_evend dn_even_in_n DN_E VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; small, the select NOR drives it through 30 um of wire
-xndn_evenc dn_even_held_b CKB dn_even_in_n VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; clock device next to the held node
+xndn_evenc dn_even_held_b CKB dn_even_in_n VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; as the data nfet, two-high stack
 xpdn_evend dn_even_in_p DN_E VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; 2.5 times the nfet
 xpdn_evenc dn_even_held_b CK dn_even_in_p VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; 2.5 times the nfet
 xndn_evens dn_even_held dn_even_held_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; drives the keeper and one mux leg
@@ -28,7 +28,7 @@ xpdn_evenkc dn_even_held_b CKB dn_even_keep_p VDD sky130_fd_pr__pfet_01v8 w=0.42
 
 * up_odd slot latch
 xnup_oddd up_odd_in_n UP_O VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; small, the select NOR drives it through 30 um of wire
-xnup_oddc up_odd_held_b CK up_odd_in_n VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; clock device next to the held node
+xnup_oddc up_odd_held_b CK up_odd_in_n VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; as the data nfet, two-high stack
 xpup_oddd up_odd_in_p UP_O VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; 2.5 times the nfet
 xpup_oddc up_odd_held_b CKB up_odd_in_p VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; 2.5 times the nfet
 xnup_odds up_odd_held up_odd_held_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; drives the keeper and one mux leg
@@ -40,7 +40,7 @@ xpup_oddkc up_odd_held_b CK up_odd_keep_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0
 
 * dn_odd slot latch
 xndn_oddd dn_odd_in_n DN_O VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; small, the select NOR drives it through 30 um of wire
-xndn_oddc dn_odd_held_b CK dn_odd_in_n VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; clock device next to the held node
+xndn_oddc dn_odd_held_b CK dn_odd_in_n VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; as the data nfet, two-high stack
 xpdn_oddd dn_odd_in_p DN_O VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; 2.5 times the nfet
 xpdn_oddc dn_odd_held_b CKB dn_odd_in_p VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; 2.5 times the nfet
 xndn_odds dn_odd_held dn_odd_held_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; drives the keeper and one mux leg
@@ -52,11 +52,11 @@ xpdn_oddkc dn_odd_held_b CK dn_odd_keep_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0
 
 * UP output, even slot while CK is high
 xnup_evenmd up_even_mux_n up_even_held VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two-high stack into the output inverter
-xnup_evenmc up_b CK up_even_mux_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clock device next to the output
+xnup_evenmc up_b CK up_even_mux_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the data nfet, two-high stack
 xpup_evenmd up_even_mux_p up_even_held VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 ; 2.5 times the nfet
 xpup_evenmc up_b CKB up_even_mux_p VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 ; 2.5 times the nfet
 xnup_oddmd up_odd_mux_n up_odd_held VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two-high stack into the output inverter
-xnup_oddmc up_b CKB up_odd_mux_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clock device next to the output
+xnup_oddmc up_b CKB up_odd_mux_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the data nfet, two-high stack
 xpup_oddmd up_odd_mux_p up_odd_held VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 ; 2.5 times the nfet
 xpup_oddmc up_b CK up_odd_mux_p VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 ; 2.5 times the nfet
 xnupo UP up_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pre-driver input and wire, about 40 fF
@@ -64,11 +64,11 @@ xpupo UP up_b VDD VDD sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.59 as=1.59 pd=11
 
 * DN output, even slot while CK is high
 xndn_evenmd dn_even_mux_n dn_even_held VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two-high stack into the output inverter
-xndn_evenmc dn_b CK dn_even_mux_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clock device next to the output
+xndn_evenmc dn_b CK dn_even_mux_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the data nfet, two-high stack
 xpdn_evenmd dn_even_mux_p dn_even_held VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 ; 2.5 times the nfet
 xpdn_evenmc dn_b CKB dn_even_mux_p VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 ; 2.5 times the nfet
 xndn_oddmd dn_odd_mux_n dn_odd_held VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two-high stack into the output inverter
-xndn_oddmc dn_b CKB dn_odd_mux_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clock device next to the output
+xndn_oddmc dn_b CKB dn_odd_mux_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the data nfet, two-high stack
 xpdn_oddmd dn_odd_mux_p dn_odd_held VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 ; 2.5 times the nfet
 xpdn_oddmc dn_b CK dn_odd_mux_p VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 ; 2.5 times the nfet
 xndno DN dn_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pre-driver input and wire, about 40 fF

@@ -31,9 +31,9 @@ xpoffb off_b m0_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 
 * UP of the even slot
 xnupevenr up_even_pick pre PRE_E VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pass gate, one junction on the tap when idle
-xpupevenr up_even_pick pre_b PRE_E VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pass gate
-xnupeveno up_even_pick post POST_E VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pass gate
-xpupeveno up_even_pick post_b POST_E VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pass gate
+xpupevenr up_even_pick pre_b PRE_E VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pfet half, kept small for the tap load
+xnupeveno up_even_pick post POST_E VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; post pass gate, as the pre one
+xpupeveno up_even_pick post_b POST_E VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pfet half, kept small for the tap load
 xnupevenm up_even_pick main VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; static tie, minimum
 xpupevenf up_even_pick off_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; static tie, minimum
 xnupevena UP_E MAIN_EB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one device pulls down
@@ -43,9 +43,9 @@ xpupevenb UP_E up_even_pick up_even_stack VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15
 
 * DN of the even slot
 xndnevenr dn_even_pick pre PRE_EB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pass gate, one junction on the tap when idle
-xpdnevenr dn_even_pick pre_b PRE_EB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pass gate
-xndneveno dn_even_pick post POST_EB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pass gate
-xpdneveno dn_even_pick post_b POST_EB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pass gate
+xpdnevenr dn_even_pick pre_b PRE_EB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pfet half, kept small for the tap load
+xndneveno dn_even_pick post POST_EB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; post pass gate, as the pre one
+xpdneveno dn_even_pick post_b POST_EB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pfet half, kept small for the tap load
 xndnevenm dn_even_pick main VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; static tie, minimum
 xpdnevenf dn_even_pick off_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; static tie, minimum
 xndnevena DN_E MAIN_E VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one device pulls down
@@ -55,9 +55,9 @@ xpdnevenb DN_E dn_even_pick dn_even_stack VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15
 
 * UP of the odd slot
 xnupoddr up_odd_pick pre PRE_O VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pass gate, one junction on the tap when idle
-xpupoddr up_odd_pick pre_b PRE_O VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pass gate
-xnupoddo up_odd_pick post POST_O VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pass gate
-xpupoddo up_odd_pick post_b POST_O VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pass gate
+xpupoddr up_odd_pick pre_b PRE_O VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pfet half, kept small for the tap load
+xnupoddo up_odd_pick post POST_O VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; post pass gate, as the pre one
+xpupoddo up_odd_pick post_b POST_O VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pfet half, kept small for the tap load
 xnupoddm up_odd_pick main VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; static tie, minimum
 xpupoddf up_odd_pick off_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; static tie, minimum
 xnupodda UP_O MAIN_OB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one device pulls down
@@ -67,9 +67,9 @@ xpupoddb UP_O up_odd_pick up_odd_stack VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad
 
 * DN of the odd slot
 xndnoddr dn_odd_pick pre PRE_OB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pass gate, one junction on the tap when idle
-xpdnoddr dn_odd_pick pre_b PRE_OB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pass gate
-xndnoddo dn_odd_pick post POST_OB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pass gate
-xpdnoddo dn_odd_pick post_b POST_OB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pass gate
+xpdnoddr dn_odd_pick pre_b PRE_OB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pfet half, kept small for the tap load
+xndnoddo dn_odd_pick post POST_OB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; post pass gate, as the pre one
+xpdnoddo dn_odd_pick post_b POST_OB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pfet half, kept small for the tap load
 xndnoddm dn_odd_pick main VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; static tie, minimum
 xpdnoddf dn_odd_pick off_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; static tie, minimum
 xndnodda DN_O MAIN_O VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one device pulls down

@@ -1,6 +1,6 @@
 * calibration replicas
 
-* legs copied from the output stage, version 0.6
+* legs copied from the output stage
 
 .subckt nh_zcal_replica_up PAD PU_B VCP RNGP_B0 RNGP_B1 RNGP_B2 RNGP_B3 RNGP_B4 VDD VSS
 
@@ -116,16 +116,16 @@ xwc well SH_B mid well sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.
 .subckt nh_zcal_replica EN VCPA VCP VCN VCSA VCS PDCAS SHCAS SHSINK RNGP_B0 RNGP_B1 RNGP_B2 RNGP_B3 RNGP_B4 RNGN0 RNGN1 RNGN2 RNGN3 RNGN4 RNGS0 RNGS1 RNGS2 RNGS3 RNGS4 RNGS_B0 RNGS_B1 RNGS_B2 RNGS_B3 RNGS_B4 RCAL PDC PDR SHC SHT SHB VDD VSS
 
 * switch drive
-xmeni swp EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives three switch gates to VSS
-xmenp swp EN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives them off
+xmeni swp EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives six switch gates to VSS
+xmenp swp EN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; twice the nfet, lifts the same gates
 xmbufn swn swp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the pull-down and shunt switch gates
-xmbufp swn swp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; to VDD
+xmbufp swn swp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; twice the nfet, turns those switches on
 
 * park floating stack nodes
 * The copies' lower ends are held at VSS while disabled. Enabling then lifts the cascode gates instead of
 * kicking them below VSS through the cascode gate capacitance.
-xmpdoff PDC swp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off in operation
-xmshoff SHC swp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off in operation
+xmpdoff PDC swp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, only parks the floating node
+xmshoff SHC swp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, only parks the floating node
 
 * pull-up replica into RCAL
 xup RCAL swp VCPA RNGP_B0 RNGP_B1 RNGP_B2 RNGP_B3 RNGP_B4 VDD VSS nh_zcal_replica_up
