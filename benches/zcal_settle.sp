@@ -237,4 +237,7 @@ echo "rcal_err_mv = $&rcal_err_mv"
 echo "pdr_err_mv = $&pdr_err_mv"
 echo "shunt_drop_err_mv = $&shunt_drop_err_mv"
 echo "power_mw = $&power_mw"
+
+* CPU time of this run
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
