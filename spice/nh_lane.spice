@@ -223,5 +223,10 @@ cw_rngs_b2 RNGS_B2 VSS 45f ; 300 um to the output stage and replicas
 cw_rngs_b3 RNGS_B3 VSS 45f ; 300 um to the output stage and replicas
 cw_rngs_b4 RNGS_B4 VSS 45f ; 300 um to the output stage and replicas
 cw_iref IREF VSS 15f ; 100 um
+cw_cal_en CAL_EN VSS 15f ; 100 um from the logic
+cw_wsel0 WSEL0 VSS 15f ; 100 um from the logic
+cw_wsel1 WSEL1 VSS 15f ; 100 um from the logic
+cw_wlo WLO VSS 15f ; 100 um to the logic
+cw_whi WHI VSS 15f ; 100 um to the logic
 
 .ends nh_lane

@@ -44,7 +44,8 @@ cw_ib_vcs ib_vcs VSS 15f ; 100 um
 cw_ib_vcn ib_vcn VSS 15f ; 100 um
 cw_ib_hold ib_hold VSS 15f ; 100 um
 cw_ib_win ib_win VSS 15f ; 100 um
-cw_rcal RCAL VSS 15f ; 100 um to the pad
+cw_rcal RCAL VSS 15f ; 100 um, replica to its amplifier
+cw_cal_en CAL_EN VSS 30f ; 200 um, enable to nine blocks
 cw_vcpa vcpa VSS 30f ; 200 um, amplifier to replicas and window
 cw_vcn VCN VSS 30f ; 200 um
 cw_vcsa vcsa VSS 30f ; 200 um
