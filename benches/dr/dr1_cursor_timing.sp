@@ -180,7 +180,7 @@ let period = 800p
 let start = 1n
 
 * pick the leaf clock lag of this corner, 30 ps either side of the
-* nh_ckbuf_hr leaf delay from make clocks (ff 121, tt 152, ss 193 ps)
+* nh_ckbuf_hr leaf delay from make clock-buffers (ff 121, tt 152, ss 193 ps)
 op
 let vnow = v(vdd)
 if vnow > 1.85
