@@ -32,7 +32,9 @@ First review
        clock 163 ps behind the root and data 200 ps late, and hold is at least
        76 ps with a 223 ps lag. At ff -40 C hold is 67 to 88 ps at a 91 ps lag
        and about 7 ps at 151 ps (30 ps past the leaf's own 121 ps), with no
-       wrong state. The lane then ran with no error at tt, ss and ff.
+       wrong state. At ss -40 C, where the pfet is weakest, setup is at least
+       254 ps and hold at least 44 ps. The lane then ran with no error at tt,
+       ss and ff.
    * - DR2
      - A shunt replica calibrated with 0.9 V across it and ends at 3/4 and 1/4
        VDD rises to 1.6 kohm or more at mid-rail in runs, so de-emphasis and
@@ -78,8 +80,9 @@ First review
      - Two limits per line from diode-connected copies of its control device:
        the weak limit at 0.5 V of overdrive for VCP and VCN and 0.15 V for
        VCS, and the strong limit of VCP at 1.0 V of overdrive, beyond which
-       its loop is too slow. The lane bench steps the codes from the window
-       bits, as the sequencer will.
+       its loop is too slow. The zcal bench steps the codes one at a time from
+       the window bits, as the sequencer will, and the lane bench steps by
+       four codes and then by one.
      - ``make dr5``: with RCAL at 1.8 kohm every line ends inside its window at
        tt, ss and ff. At 0.9 kohm the codes run up to 31 with WHI asserted on
        VCP, and at 3.6 kohm or open they run down to 0 with WLO asserted, at
@@ -171,3 +174,66 @@ Second review
        constraints against the capture phases wait for the flow (``flow`` in
        ``signoff/pending``).
      - ``make mux5-window`` at tt, ss and ff.
+
+Review of the first lane
+------------------------
+
+The first lane was reviewed as built, by reading its netlists, notes, recorded
+runs and benches. Only DR12 and part of DR14 are fixed so far, and the others
+stand in ``signoff/pending`` under the keys named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR9
+     - The shunt replica is calibrated at mid-rail, while a shunting slice
+       sits at the pads' common mode, which moves with any pull-up against
+       pull-down imbalance (about 1.8 ohm/mV at ss -40 C).
+     - serious
+     - Not fixed yet (``shunt_common_mode``).
+     - Pending: zout at ss -40 C with VCP and VCN offset both ways.
+   * - DR10
+     - About 2.4 pF of idle legs and open shunts on each pad slows a one-UI
+       transition bit to about 90 % of its step, so the de-emphasis rows fail.
+     - serious
+     - Not fixed yet (``output_load``).
+     - Pending: the deemph bench and an ac run of the output stage.
+   * - DR11
+     - The shunt code lands close to the top of its range at ss -40 C, and a
+       part that warms or cools in traffic can run it into the end.
+     - serious
+     - Not fixed yet (``range_headroom``, ``range_step_window``).
+     - ``make cal-settle``: at ss -40 C the codes are 19, 17 and 29 of 31, so
+       the shunt code has exactly two codes left.
+   * - DR12
+     - A recorded run named a deck that no longer existed, two cal-settle
+       corners had no record, the README's range codes and settling came from
+       that old deck, and the DR1 note asked for ss -40 C, which ``make dr1``
+       did not run.
+     - moderate
+     - ``make cal-settle`` and ``make dr1`` (now with ss -40 C) were run again
+       on the landed decks, and ``make zcal`` and ``make dr5`` after a wire
+       load was added to the calibration enable. The README's table is copied
+       from one sign-off run's values table by ``make results``.
+     - ``doc/runs/cal_settle.txt``, ``doc/runs/dr1_cursor_timing.txt``,
+       ``doc/runs/zcal.txt``, ``doc/runs/dr5_rcal.txt``.
+   * - DR13
+     - The pull-up gate lines trail the pull-down lines at the legs, so the
+       near-end common mode swings at every transition.
+     - moderate
+     - Not fixed yet (``common_mode_noise``).
+     - Pending: the common mode in the lane and a gate-line skew deck.
+   * - DR14
+     - The lane and its calibration search take a large share of the CPU
+       that CI can spend.
+     - moderate
+     - The lane bench and the zcal deck print their own CPU seconds, and the
+       zcal deck searches its codes within one ngspice run. The lane's own
+       search and transient are not trimmed yet (``lane_cpu``).
+     - ``cpu_seconds`` in each sign-off run of the lane and zcal benches.
