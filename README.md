@@ -13,8 +13,9 @@ nh_zcal (RCAL 1.8 kohm, IREF 20 uA) -> VCP, VCN, VCS -> nh_outstage legs and the
 
 ## Results
 
-Every figure below comes from the schematic: the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice. None comes from an extracted layout yet, and none from the model. The lane figures come from the lane bench of `signoff run signoff/nuthatch.toml` (bench `lane`), the settling from its `zcal` bench. Each lane run compares 136 bits of PRBS7 after the channel.
+Every figure below comes from the schematic: the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice. None comes from an extracted layout yet, and none from the model. The table is copied from the values table of one `signoff run signoff/nuthatch.toml` by `make results`, which you run after the sign-off to remake it. The lane rows come from its `lane` bench and the settling from its `zcal` bench (`benches/zcal_settle.sp`). Each lane run compares 136 bits of PRBS7 after the channel.
 
+<!-- results table: written by python3 -m nuthatch.results, do not edit -->
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
 | PRBS7 bit errors, 136 bits compared | 0 | 0 | 0 | 0, at least 127 bits |
@@ -25,6 +26,7 @@ Every figure below comes from the schematic: the hand-written transistor netlist
 | Pad and ESD capacitance at mid-rail | 246 fF | 286 fF | 204 fF | at least 200 fF |
 | Range codes found (pull-up, pull-down, shunt) | 16, 15, 15 | 26, 26, 26 | 4, 4, 4 | |
 | Calibration settling within 1 % | 2.2 us | 4.5 us | 2.0 us | at most 5 us |
+<!-- end of results table -->
 
 The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). The lane runs with four main, seven post and one pre slice.
 
@@ -41,7 +43,7 @@ make lane
 make test
 ```
 
-Both install the Python packages of `requirements.txt` first. The lane takes about 15 minutes of one core. The project also needs these tools on the path: ngspice 45, Icarus Verilog, Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, and `signoff`.
+Both install the Python packages of `requirements.txt` first. The lane takes 15 to 20 minutes of one core. The project also needs these tools on the path: ngspice 45, Icarus Verilog, Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, and `signoff`.
 
 `signoff` is the project's sign-off command, and the project needs it: `make signoff` runs `signoff run signoff/nuthatch.toml` on the whole configuration. Only a last line of SIGNOFF PASS is signed off. Every figure that is not met yet, and every part of the specification that is not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
 
@@ -50,8 +52,8 @@ Both install the Python packages of `requirements.txt` first. The lane takes abo
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written SPICE file a block; `nh_slice`, `nh_zcal` and `nh_lane` are parents that decks include |
-| `benches/` | the calibration bench (`zcal.sp`) and the design review decks (`dr/`) |
-| `nuthatch/` | the lane bench (`lane.py`), channel model, measurements, RTL replay and deck runner |
+| `benches/` | the calibration decks (`zcal.sp` for the lane, `zcal_settle.sp` for sign-off) and the design review decks (`dr/`) |
+| `nuthatch/` | the lane bench (`lane.py`), channel model, measurements, RTL replay, deck runner and the README table script (`results.py`) |
 | `rtl/` | PRBS7 generator and 20:10 stage in SystemVerilog, with an Icarus testbench |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review table, design notes, recorded runs and plots |
@@ -59,7 +61,7 @@ Both install the Python packages of `requirements.txt` first. The lane takes abo
 
 ## The lane bench
 
-`python3 -m nuthatch.lane` is a command bench of the sign-off configuration. At each corner it measures the pad capacitance by an ac run of `nh_pad` at mid-rail, builds the 14 dB channel and measures its loss by an ac run of the SPICE view, settles the calibration with `benches/zcal.sp` and steps the range codes from the window bits as the sequencer will, runs the RTL in Icarus and replays its D[9:0] through kit buffer cells on a separate supply, and then runs the whole transistor lane with PRBS7 through pads, channel and far end. The far-end bits are aligned with those sent and compared, and the eye, the bit period and the energy from the IP's own supply over the compared bits are measured. The bench fails, and prints no figure, when ngspice fails, a waveform is missing or short, or no edge is found.
+`python3 -m nuthatch.lane` is a command bench of the sign-off configuration. At each corner it measures the pad capacitance by an ac run of `nh_pad` at mid-rail, builds the 14 dB channel and measures its loss by an ac run of the SPICE view, settles the calibration with `benches/zcal.sp` and steps the range codes from the window bits (four codes a step until a window bit turns, then one, so it can stop on another in-window code than the single steps of `benches/zcal_settle.sp`), runs the RTL in Icarus and replays its D[9:0] through kit buffer cells on a separate supply, and then runs the whole transistor lane with PRBS7 through pads, channel and far end. The far-end bits are aligned with those sent and compared, and the eye, the bit period and the energy from the IP's own supply over the compared bits are measured. It prints its own CPU seconds, ngspice and Icarus included. The bench fails, and prints no figure, when ngspice fails, a waveform is missing or short, or no edge is found.
 
 Until the training code exists, the mode codes of the lane are chosen by a linear calculation on the channel model (`nuthatch/ffe.py`): the split of twelve slices into main, post and pre cursors with the tallest worst-case linear eye. At 14 dB this gives four main, seven post and one pre slice. `signoff/pending` lists this too.
 
