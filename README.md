@@ -16,16 +16,20 @@ nh_zcal (RCAL 1.8 kohm, IREF 20 uA) -> VCP, VCN, VCS -> nh_outstage legs and the
 Every figure below comes from the schematic: the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice. None comes from an extracted layout yet, and none from the model. The table is copied from the values table of one `signoff run signoff/nuthatch.toml` by `make results`, which you run after the sign-off to remake it. The lane rows come from its `lane` bench and the settling from its `zcal` bench (`benches/zcal_settle.sp`). Each lane run compares 136 bits of PRBS7 after the channel.
 
 <!-- results table: written by python3 -m nuthatch.results, do not edit -->
-| Figure | tt | ss | ff | Specification |
-|---|---|---|---|---|
-| PRBS7 bit errors, 136 bits compared | 0 | 0 | 0 | 0, at least 127 bits |
-| Far-end eye height, noise-free over the compared bits | 296 mV | 261 mV | 337 mV | at least 60 mV at ss |
-| Far-end eye width | 0.91 UI | 0.89 UI | 0.91 UI | at least 0.45 UI at ss |
-| Energy from the 1.8 V rail | 23.1 pJ/bit | 21.1 pJ/bit | 25.1 pJ/bit | at most 30 pJ/bit at tt |
-| Channel loss at 1.25 GHz, SPICE view, pads excluded | 14.0 dB | 14.0 dB | 14.0 dB | at least 14 dB |
-| Pad and ESD capacitance at mid-rail | 246 fF | 286 fF | 204 fF | at least 200 fF |
-| Range codes found (pull-up, pull-down, shunt) | 16, 15, 15 | 26, 26, 26 | 4, 4, 4 | |
-| Calibration settling within 1 % | 2.2 us | 4.5 us | 2.0 us | at most 5 us |
+| Row | Figure | tt | ss | ff | Netlist | Specification |
+|---|---|---|---|---|---|---|
+| prbs_typical | PRBS7 bit errors at the typical corner (transistors) | 0 |  |  | schematic | at most 0 at tt |
+| prbs_all | PRBS7 bit errors at every corner (transistors, output stage extracted) | 0 | 0 | 0 | schematic | at most 0 |
+| prbs_bits | bits compared in the transistor lane run | 136 | 136 | 136 | schematic | at least 127 |
+| lane_rate | bit rate of the transistor lane run, Gb/s | 2.5 | 2.5 | 2.5 | schematic | at least 2.5 Gb/s |
+| lane_channel_loss | differential loss at 1.25 GHz of the channel in the lane run, pads excluded, dB | 14 | 14 | 14 | schematic | at least 14 dB |
+| pad_capacitance | pad and ESD capacitance per pin at the driver, fF | 246 | 286 | 204 | schematic | at least 200 fF |
+| eye_height_slow | far-end differential eye height with trained codes (transistors, extracted), mV |  | 259 |  | schematic | at least 60 mV at ss |
+| eye_width_slow | far-end eye width in the same run, UI |  | 0.889 |  | schematic | at least 0.45 UI at ss |
+| energy_typical | energy per bit from the 1.8 V rail, clock buffers included, synthesised logic excluded, pJ | 23.1 |  |  | schematic | at most 30 pJ at tt |
+| cal_settle | time for all three loops to settle within 1 % from enable (transistors), us | 2.24 | 4.48 | 1.96 | schematic | at most 5 us |
+
+The signoff run behind this table ended OPEN. Its checks took 28 minutes in all, as its report gives them.
 <!-- end of results table -->
 
 The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). The lane runs with four main, seven post and one pre slice.
