@@ -72,16 +72,12 @@ def center_phase(t, v, ui, t_first, count):
 
     # Find the zero crossings in the window
     inside = (t >= t_first) & (t <= t_first + count * ui)
-    times, values = t[inside], v[inside]
-    high = values > 0
-    edges = np.flatnonzero(high[1:] != high[:-1])
-    if len(edges) == 0:
+    instants = crossings(t[inside], v[inside])
+    if len(instants) == 0:
         raise MeasureError("the waveform never crosses zero in the window")
-    before, after = values[edges], values[edges + 1]
-    crossings = times[edges] - before * (times[edges + 1] - times[edges]) / (after - before)
 
     # Average the crossing phases on the unit circle so that 0.99 and 0.01 meet
-    angles = 2 * np.pi * ((crossings - t_first) / ui)
+    angles = 2 * np.pi * ((instants - t_first) / ui)
     mean = np.angle(np.mean(np.exp(1j * angles))) / (2 * np.pi)
     return float((mean + 0.5) % 1.0)
 

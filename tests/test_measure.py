@@ -85,6 +85,18 @@ def test_center_phase():
     assert measure.center_phase(t, v, UI, 0.0, 120) == pytest.approx(expected, abs=1e-3)
 
 
+def test_center_phase_ignores_touches_of_zero():
+    print("dips that touch zero mid-bit and return are no crossings")
+    bits = prbs7(127)
+    t, v = nrz(np.where(bits, 0.2, -0.2), 100e-12, t0=100e-12)
+    touches = [100e-12 + (k + 0.25) * UI for k in np.flatnonzero(bits[:120])[1:]]
+    t, v = np.concatenate((t, touches)), np.concatenate((v, np.zeros(len(touches))))
+    order = np.argsort(t, kind="stable")
+    t, v = t[order], v[order]
+    assert len(measure.crossings(t, v)) == np.count_nonzero(np.diff(bits))
+    assert measure.center_phase(t, v, UI, 0.0, 120) == pytest.approx(0.75, abs=1e-9)
+
+
 def test_center_phase_flat():
     print("a waveform with no crossing must raise")
     t = np.linspace(0, 10e-9, 11)
