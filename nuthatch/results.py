@@ -3,6 +3,7 @@ import argparse
 import csv
 import json
 import pathlib
+import subprocess
 import sys
 import tomllib
 
@@ -110,6 +111,15 @@ def minutes(report_path):
     return sum(check["seconds"] for check in checks.values()) / 60, report["verdict"]
 
 
+def commit_of(run):
+    """Commit of the checkout that made the run, marked dirty where its sources differed."""
+    result = subprocess.run(["git", "-C", str(run), "describe", "--always", "--dirty",
+                             "--abbrev=7"], capture_output=True, text=True)
+    if result.returncode != 0 or not result.stdout.strip():
+        raise ResultsError(f"no git commit for the run at {run}: {result.stderr.strip()}")
+    return result.stdout.strip()
+
+
 def rewrite(readme_text, block):
     """README with the text between the markers replaced."""
     if readme_text.count(BEGIN) != 1 or readme_text.count(END) != 1:
@@ -129,9 +139,10 @@ def main():
         values = read_values(run / "spec" / "values.csv")
         limits = read_limits(rundeck.ROOT / LIMITS)
         took, verdict = minutes(run / "report.json")
+        commit = commit_of(run)
         block = table(values, limits)
-        block += (f"\n\nThe signoff run behind this table ended {verdict}. Its checks took "
-                  f"{took:.0f} minutes in all, as its report gives them.")
+        block += (f"\n\nThe signoff run behind this table was made on commit {commit} and ended "
+                  f"{verdict}. Its checks took {took:.0f} minutes in all, as its report gives them.")
         readme = pathlib.Path(args.readme)
         readme.write_text(rewrite(readme.read_text(), block))
     except (ResultsError, OSError, KeyError, tomllib.TOMLDecodeError) as error:

@@ -82,3 +82,13 @@ def test_minutes_from_report(tmp_path):
     report.write_text(json.dumps({"verdict": "OPEN", "checks": {}}))
     with pytest.raises(results.ResultsError):
         results.minutes(report)
+
+
+def test_commit_of_run(tmp_path):
+    print("the run's commit, and a folder outside any checkout")
+    commit = results.commit_of(results.rundeck.ROOT)
+    assert len(commit.split("-")[0]) >= 7
+    outside = tmp_path / "run"
+    outside.mkdir()
+    with pytest.raises(results.ResultsError):
+        results.commit_of(outside)

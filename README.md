@@ -47,7 +47,7 @@ make lane
 make test
 ```
 
-Both install the Python packages of `requirements.txt` first. The lane takes 15 to 20 minutes of one core. The project also needs these tools on the path: ngspice 45, Icarus Verilog, Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, and `signoff`.
+Both install the Python packages of `requirements.txt` first. The lane takes 16 to 28 minutes of one core a corner in CI (the `lane_cpu` row of `signoff/pending` gives the figures of the last run). The project also needs these tools on the path: ngspice 45, Icarus Verilog, Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, and `signoff`.
 
 `signoff` is the project's sign-off command, and the project needs it: `make signoff` runs `signoff run signoff/nuthatch.toml` on the whole configuration. Only a last line of SIGNOFF PASS is signed off. Every figure that is not met yet, and every part of the specification that is not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
 
@@ -73,7 +73,7 @@ The 127-bit noise-free eye of a short transistor run proves no low error rate, a
 
 ## Channel
 
-The channel is the project's own coupled-stripline model with skin and dielectric loss (`nuthatch/channel.py`, described in `doc/notes/channel-model.rst`). It is 14.0 dB down at 1.25 GHz without pads, and the same line at other lengths gives 6 and 17 dB. No compliance with a standard is claimed.
+The channel is the project's own coupled-stripline model with skin and dielectric loss (`nuthatch/channel.py`, described in `doc/notes/channel-model.rst`). It is 14.0 dB down at 1.25 GHz without pads (the lane_channel_loss row above, from an ac run of its SPICE view), and the same line at other lengths gives 6 and 17 dB. No compliance with a standard is claimed.
 
 ![channel loss](doc/plots/channel_loss.png)
 
