@@ -29,7 +29,7 @@ Every figure below comes from the schematic: the hand-written transistor netlist
 | energy_typical | energy per bit from the 1.8 V rail, clock buffers included, synthesised logic excluded, pJ | 23.1 |  |  | schematic | at most 30 pJ at tt |
 | cal_settle | time for all three loops to settle within 1 % from enable (transistors), us | 2.24 | 4.48 | 1.96 | schematic | at most 5 us |
 
-The signoff run behind this table ended OPEN. Its checks took 28 minutes in all, as its report gives them.
+The signoff run behind this table was made on commit 42c7492 and ended OPEN. Its checks took 28 minutes in all, as its report gives them.
 <!-- end of results table -->
 
 The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). The lane runs with four main, seven post and one pre slice.
@@ -47,7 +47,7 @@ make lane
 make test
 ```
 
-Both install the Python packages of `requirements.txt` first. The lane takes 16 to 28 minutes of one core a corner in CI (the `lane_cpu` row of `signoff/pending` gives the figures of the last run). The project also needs these tools on the path: ngspice 45, Icarus Verilog, Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, and `signoff`.
+Both install the Python packages of `requirements.txt` first. The lane takes 17 to 28 minutes of one core a corner in CI (the `lane_cpu` row of `signoff/pending` gives the figures of the last run). The project also needs these tools on the path: ngspice 45, Icarus Verilog, Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, and `signoff`.
 
 `signoff` is the project's sign-off command, and the project needs it: `make signoff` runs `signoff run signoff/nuthatch.toml` on the whole configuration. Only a last line of SIGNOFF PASS is signed off. Every figure that is not met yet, and every part of the specification that is not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
 
