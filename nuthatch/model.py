@@ -1,0 +1,365 @@
+"""Statistical eye model"""
+import functools
+import math
+import sys
+
+import numpy as np
+from scipy.signal import fftconvolve
+from scipy.special import log_ndtr, logsumexp, ndtr
+
+from nuthatch import channel, ffe, lane, measure, pulses
+
+UI = 400e-12
+PHASES = 64
+STEP = UI / PHASES
+FFT_POINTS = 1 << 15
+LOSSES_DB = (6.0, 14.0, 17.0)
+SWING = 1.8
+
+# Noise, jitter and the error rate of the eye contour
+NOISE_RMS = 2e-3
+JITTER_RMS = 2e-12
+TARGET_BER = 1e-12
+
+# Eye grids
+VOLTAGE_STEP = 0.1e-3
+TIME_STEP = 1e-12
+NOISE_SPAN = 9.0
+JITTER_SPAN = 7.0
+PRECURSOR_BITS = 8
+POSTCURSOR_BITS = 200
+
+# Agreement run
+HISTORY_BITS = 40
+LEAD_BITS = 2
+MAX_LAG = 4
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def say(text):
+    print(f"model: {text}", file=sys.stderr, flush=True)
+
+
+def checked_pulse(pulse, name="pulse"):
+    """A pulse as a finite 1-D float array with something in it."""
+    pulse = np.asarray(pulse, dtype=float)
+    if pulse.ndim != 1 or len(pulse) < PHASES:
+        raise ModelError(f"{name} must be 1-D and at least a UI long, got shape {pulse.shape}")
+    if not np.all(np.isfinite(pulse)):
+        raise ModelError(f"{name} holds a value that is not finite")
+    if not np.any(pulse):
+        raise ModelError(f"{name} is all zero")
+    return pulse
+
+
+# channel cascade
+@functools.cache
+def channel_transfer(loss, points=FFT_POINTS, far_capacitance=channel.FAR_PIN_CAPACITANCE):
+    """Far-end differential voltage over the near-end voltage into a matched 100 ohm load.
+
+    The odd-mode line from scikit-rf is driven from a matched source and ended in
+    the far-end pin, 50 ohm in parallel with its capacitance. A source matched to
+    the line gives S21 (1 + Gamma) / (1 - S22 Gamma) exactly. The driver is not
+    exactly matched (its pad and legs add about 2.4 pF a pin), and that error is
+    second order in the two mismatches: below 0.3 % of the far-end peak on the
+    6, 14 and 17 dB lines with 2.4 pF a pin.
+    """
+    frequency = np.fft.rfftfreq(points, STEP)
+    line = channel.mode_line(channel.length_for_loss(loss), frequency, "odd")
+    s = 2j * math.pi * np.maximum(frequency, 1e3)
+    load = 1 / (1 / channel.FAR_RESISTANCE + s * far_capacitance)
+    reflection = (load - channel.ODD_IMPEDANCE) / (load + channel.ODD_IMPEDANCE)
+    s21, s22 = line.s[:, 1, 0], line.s[:, 1, 1]
+    return s21 * (1 + reflection) / (1 - s22 * reflection)
+
+
+def far_pulse(near, loss):
+    """Far-end pulse of a near-end pulse taken into a matched load."""
+    near = checked_pulse(near, "near-end pulse")
+    if len(near) > FFT_POINTS // 4:
+        raise ModelError(f"near-end pulse of {len(near)} points is too long")
+    spectrum = np.fft.rfft(near, FFT_POINTS) * channel_transfer(float(loss))
+    return np.fft.irfft(spectrum, FFT_POINTS)
+
+
+# equalised pulse
+def combined_pulse(far, modes):
+    """Pulse of one symbol through the slice split.
+
+    A main slice drives a(n); a post slice drives (a(n) - a(n-1)) / 2, which is
+    a(n) when the bit changes and shunt otherwise; a pre slice drives
+    (a(n) - a(n+1)) / 2. Each term uses its own cursor's measured pulse.
+    """
+    ffe.taps(modes["main"], modes["post"], modes["pre"])
+    main = checked_pulse(far["main"], "main pulse")
+    pulse = modes["main"] * main
+    if modes["post"]:
+        post = checked_pulse(far["post"], "post pulse")
+        pulse = pulse + modes["post"] / 2 * (post - np.roll(post, PHASES))
+    if modes["pre"]:
+        pre = checked_pulse(far["pre"], "pre pulse")
+        pulse = pulse + modes["pre"] / 2 * (pre - np.roll(pre, -PHASES))
+    return pulse
+
+
+def cursor_window(pulse):
+    """Pulse from PRECURSOR_BITS before its peak to POSTCURSOR_BITS after.
+
+    The peak is the middle of the samples within 5 % of the largest, so that a
+    flat-topped pulse is centred on its top.
+    """
+    pulse = checked_pulse(pulse)
+    top = np.flatnonzero(pulse >= 0.95 * pulse.max())
+    near = top[np.abs(top - top[0]) <= PHASES]
+    peak = int(round((near[0] + near[-1]) / 2))
+    start = peak - PRECURSOR_BITS * PHASES
+    stop = peak + POSTCURSOR_BITS * PHASES
+    if start < 0 or stop > len(pulse):
+        raise ModelError("the pulse does not hold its cursors around the peak")
+    return pulse[start:stop], PRECURSOR_BITS * PHASES
+
+
+# statistical eye
+def two_point(pdf, cursor, step):
+    """Distribution of v + a c, a = +-1 equally likely, by convolution on the grid."""
+    shifted = np.zeros_like(pdf)
+    for sign in (1, -1):
+        bins = sign * cursor / step
+        whole = math.floor(bins)
+        fraction = bins - whole
+        for offset, weight in ((whole, 1 - fraction), (whole + 1, fraction)):
+            if weight == 0:
+                continue
+            if offset >= 0:
+                shifted[offset:] += 0.5 * weight * pdf[:len(pdf) - offset]
+            else:
+                shifted[:offset] += 0.5 * weight * pdf[-offset:]
+    return shifted
+
+
+def rail_distribution(main, isi, grid, threshold):
+    """Distribution of the upper rail without noise: main cursor plus every ISI term.
+
+    Cursors smaller than a quarter of the noise are left out of the convolution
+    and returned as a variance to add to the noise. Their sum is bounded where a
+    Gaussian is not, so this errs on the closed side.
+    """
+    step = grid[1] - grid[0]
+    pdf = np.zeros(len(grid))
+    position = (main - grid[0]) / step
+    whole = int(math.floor(position))
+    pdf[whole] += 1 - (position - whole)
+    pdf[whole + 1] += position - whole
+    small = np.abs(isi) < threshold
+    for cursor in isi[~small]:
+        pdf = two_point(pdf, cursor, step)
+    return pdf, float(np.sum(isi[small] ** 2))
+
+
+def gaussian_masses(sigma, step):
+    """Probability of each voltage bin under a zero-mean Gaussian, tails exact."""
+    reach = int(math.ceil(NOISE_SPAN * sigma / step))
+    edges = (np.arange(-reach, reach + 2) - 0.5) * step / sigma
+    upper = ndtr(-edges[:-1]) - ndtr(-edges[1:])
+    lower = ndtr(edges[1:]) - ndtr(edges[:-1])
+    return np.where(edges[:-1] >= 0, upper, lower)
+
+
+def jitter_weights(dcd, step=TIME_STEP, sigma=JITTER_RMS):
+    """Weights of sampling offsets: Gaussian jitter with the duty-cycle error as a dual Dirac."""
+    reach = int(math.ceil((JITTER_SPAN * sigma + dcd / 2) / step))
+    offsets = np.arange(-reach, reach + 1) * step
+    weights = 0.5 * (np.exp(-0.5 * ((offsets - dcd / 2) / sigma) ** 2)
+                     + np.exp(-0.5 * ((offsets + dcd / 2) / sigma) ** 2))
+    return weights / weights.sum(), reach
+
+
+def statistical_eye(pulse, dcd=0.0, noise=NOISE_RMS, target=TARGET_BER):
+    """Eye height (V) and width (UI) at the target rate, and log10 error rate at the centre.
+
+    pulse is the far-end response to one symbol a = +1, sampled at STEP. The rail
+    at each sampling instant is the main cursor plus the sum of a(k) times every
+    other cursor, with independent equally likely symbols, plus Gaussian noise.
+    Jitter moves the sampling instant, the same for every cursor. The lower rail
+    is the mirror of the upper one, so the eye height is twice the upper rail's
+    target quantile.
+    """
+    window, peak = cursor_window(pulse)
+    instants = np.arange(len(window)) * STEP
+    weights, reach = jitter_weights(dcd)
+    half = int(round(0.75 * UI / TIME_STEP))
+    times = peak * STEP + np.arange(-half - reach, half + reach + 1) * TIME_STEP
+    bits = np.arange(-PRECURSOR_BITS + 1, POSTCURSOR_BITS) * UI
+
+    # Cursors at every instant
+    main = np.interp(times, instants, window)
+    isi = np.interp(times[:, None] + bits[bits != 0][None, :], instants, window)
+    spread = np.abs(isi).sum(axis=1)
+    small = np.where(np.abs(isi) < noise / 4, isi, 0.0)
+    sigma = math.sqrt(noise ** 2 + float(np.max(np.sum(small ** 2, axis=1))))
+    low = float(np.min(main - spread)) - (NOISE_SPAN + 2) * sigma
+    high = float(np.max(main + spread)) + (NOISE_SPAN + 2) * sigma
+    grid = low + np.arange(int((high - low) / VOLTAGE_STEP) + 2) * VOLTAGE_STEP
+    if not (grid[0] < 0 < grid[-1]):
+        raise ModelError("the voltage grid does not hold the threshold")
+
+    # Rail distributions with noise, as cumulative probabilities
+    cumulative = np.empty((len(times), len(grid)))
+    atoms = []
+    for index in range(len(times)):
+        pdf, lumped = rail_distribution(main[index], isi[index], grid, noise / 4)
+        total = math.sqrt(noise ** 2 + lumped)
+        atoms.append((pdf, total))
+        noisy = np.clip(fftconvolve(pdf, gaussian_masses(total, VOLTAGE_STEP), "same"), 0, None)
+        cumulative[index] = np.cumsum(noisy)
+
+    # Mix over the jitter
+    inner = len(times) - 2 * reach
+    mixed = np.zeros((inner, len(grid)))
+    for offset, weight in enumerate(weights):
+        mixed += weight * cumulative[offset:offset + inner]
+
+    # Target quantile and threshold error rate at each instant
+    zero = int(np.searchsorted(grid, 0.0))
+    quantile = np.full(inner, -np.inf)
+    error_rate = np.empty(inner)
+    for index in range(inner):
+        row = mixed[index]
+        error_rate[index] = row[zero - 1] + (row[zero] - row[zero - 1]) * (
+            (0.0 - grid[zero - 1]) / VOLTAGE_STEP)
+        above = np.flatnonzero(row >= target)
+        if len(above) and above[0] > 0:
+            k = above[0]
+            a, b = math.log(max(row[k - 1], 1e-300)), math.log(row[k])
+            fraction = (math.log(target) - a) / (b - a) if b > a else 0.0
+            quantile[index] = grid[k - 1] + fraction * VOLTAGE_STEP
+    heights = 2 * quantile
+    best = int(np.argmax(heights))
+    height = float(heights[best])
+
+    # Width of the opening at the target and its centre
+    centre, width = best, 0.0
+    if height > 0:
+        left = right = best
+        while left > 0 and quantile[left - 1] > 0:
+            left -= 1
+        while right < inner - 1 and quantile[right + 1] > 0:
+            right += 1
+        if left == 0 or right == inner - 1:
+            raise ModelError("the eye does not close within 0.75 UI of the pulse peak")
+        left_edge = left - quantile[left] / (quantile[left] - quantile[left - 1])
+        right_edge = right + quantile[right] / (quantile[right] - quantile[right + 1])
+        width = (right_edge - left_edge) * TIME_STEP / UI
+        centre = int(round((left_edge + right_edge) / 2))
+
+    # Exact error rate at the centre, in logarithms
+    terms = []
+    for offset, weight in enumerate(weights):
+        pdf, total = atoms[centre + offset]
+        nonzero = pdf > 0
+        terms.append(math.log(weight) + logsumexp(np.log(pdf[nonzero])
+                                                  + log_ndtr(-grid[nonzero] / total)))
+    log10_ber = float(logsumexp(terms) / math.log(10))
+    return {
+        "height": height,
+        "width": width,
+        "log10_ber": log10_ber,
+        "centre_ps": (times[reach + centre] - peak * STEP) * 1e12,
+    }
+
+
+# superposition over known bits
+def superpose(pulse, bits, history):
+    """Noise-free far-end waveform of the bits after the history bits.
+
+    Returns time, voltage and the start of the slot of the first bit, the slot
+    being centred on that bit's pulse peak.
+    """
+    window, peak = cursor_window(pulse)
+    sequence = np.concatenate([np.asarray(history, dtype=int), np.asarray(bits, dtype=int)])
+    if sequence.ndim != 1 or not np.all((sequence == 0) | (sequence == 1)):
+        raise ModelError("bits must be zeros and ones")
+    symbols = 2.0 * sequence - 1
+    impulses = np.zeros((len(symbols) + PRECURSOR_BITS + POSTCURSOR_BITS) * PHASES)
+    impulses[np.arange(len(symbols)) * PHASES] = symbols
+    voltage = fftconvolve(impulses, window)[:len(impulses)]
+    time = np.arange(len(voltage)) * STEP
+    first = (len(history) * PHASES + peak) * STEP - UI / 2
+    return time, voltage, first
+
+
+def lane_eye(pulse, sent, compare):
+    """Eye of the model over the lane's own bits, measured as the lane measures its own."""
+    sent = list(sent)
+    history = [0] * HISTORY_BITS
+    tail = [0] * (MAX_LAG + LEAD_BITS + 4)
+    time, voltage, first = superpose(pulse, sent + tail, history)
+    return measure.lane_figures(time, voltage, sent, UI, first - LEAD_BITS * UI, MAX_LAG,
+                                compare)
+
+
+def agreement_pct(model_mv, lane_mv):
+    """Model against transistors on eye height, in percent of the transistors."""
+    if not (np.isfinite(model_mv) and np.isfinite(lane_mv)) or lane_mv <= 0:
+        raise ModelError(f"no agreement between a model eye of {model_mv} mV and a lane eye "
+                         f"of {lane_mv} mV")
+    return 100 * abs(model_mv - lane_mv) / lane_mv
+
+
+# figures of the model bench
+def line_modes(loss):
+    """Mode split of the linear calculation on the channel model alone."""
+    time, pulse = channel.pulse_response(loss)
+    choice = ffe.choose(time, pulse, UI, swing=SWING)
+    return {name: choice[name] for name in ("main", "post", "pre")}
+
+
+def line_figures(near, dcd, loss, modes):
+    """Statistical eye of the slice pulses through one line with the given split."""
+    far = {cursor: far_pulse(pulse, loss) for cursor, pulse in near.items()}
+    return statistical_eye(combined_pulse(far, modes), dcd=dcd * 1e-12)
+
+
+def lane_agreement(result, modes, sent, figures):
+    """Agreement of the model's eye over the lane's bits with the lane's measured eye."""
+    far = {cursor: far_pulse(pulse, lane.CHANNEL_LOSS_DB)
+           for cursor, pulse in result["pulses"].items()}
+    eye = lane_eye(combined_pulse(far, modes), sent, figures["bits_compared"])
+    say(f"model eye over the lane's bits {eye['eye_height_mv']:.2f} mV, "
+        f"{eye['bit_errors']} errors, lane {figures['eye_height_mv']:.2f} mV")
+    return agreement_pct(eye["eye_height_mv"], figures["eye_height_mv"])
+
+
+def bench(env):
+    """Model bench: calibrate, run the slice pulses of this corner, print the eyes."""
+    codes, settled = lane.calibrate(env)
+    modes = lane.choose_modes()
+    result = pulses.run(env, codes, settled, modes)
+    say(f"latency {result['latency_bits']} bits, fit residual {result['residual_pct']:.2f} % "
+        f"of the peak, duty-cycle error {result['dcd_ps']:.2f} ps")
+    report(result, lane.cpu_seconds)
+
+
+def report(result, cpu_seconds):
+    """Print the model bench's figures."""
+    near, dcd = result["pulses"], result["dcd_ps"]
+    length = channel.length_for_loss(14.0)
+    print(f"channel_loss_db = {channel.loss_db(length):.3f}")
+    for loss in LOSSES_DB:
+        modes = line_modes(loss)
+        eye = line_figures(near, dcd, loss, modes)
+        tag = f"{loss:g}db"
+        say(f"{tag}: {modes['main']} main, {modes['post']} post, {modes['pre']} pre, "
+            f"centre {eye['centre_ps']:.1f} ps from the pulse peak")
+        print(f"eye_height_{tag}_mv = {eye['height'] * 1e3:.2f}")
+        print(f"eye_width_{tag}_ui = {eye['width']:.3f}")
+        name = "log10_ber_linear_modes" if loss == 14.0 else f"log10_ber_{tag}_linear_modes"
+        print(f"{name} = {eye['log10_ber']:.2f}")
+        for cursor in ("main", "post", "pre"):
+            print(f"slices_{cursor}_{tag} = {modes[cursor]}")
+    print(f"duty_cycle_error_ps = {dcd:.2f}")
+    print(f"superposition_residual_pct = {result['residual_pct']:.2f}")
+    print(f"cpu_seconds = {cpu_seconds():.0f}")

@@ -1,0 +1,308 @@
+"""Statistical eye model and slice pulses"""
+import math
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+from scipy.special import ndtr
+
+from nuthatch import channel, ffe, measure, model, pulses, replay
+
+
+def flat_pulse(levels, flat=0.3, ramp=0.4):
+    """Pulse with a flat top of +-flat UI at each cursor and cosine ramps of `ramp` UI."""
+    pulse = np.zeros(model.FFT_POINTS)
+    centre = 100 * model.PHASES
+    offsets = (np.arange(-2 * model.PHASES, 2 * model.PHASES + 1)) / model.PHASES
+    shape = np.clip((flat + ramp - np.abs(offsets)) / ramp, 0, 1)
+    shape = 0.5 - 0.5 * np.cos(np.pi * shape)
+    for cursor, level in levels.items():
+        start = centre + cursor * model.PHASES - 2 * model.PHASES
+        pulse[start:start + len(shape)] += level * shape
+    return pulse
+
+
+def two_tap_height(main, other, sigma, target=model.TARGET_BER):
+    """Height of the target contour with one ISI term and Gaussian noise."""
+    def rate(u):
+        return 0.5 * ndtr((u - main + abs(other)) / sigma) + 0.5 * ndtr((u - main - abs(other)) / sigma)
+    return 2 * brentq(lambda u: rate(u) - target, -1, 1)
+
+
+@pytest.mark.parametrize("levels", [{0: 0.10, 1: 0.03}, {0: 0.10, -1: 0.03},
+                                    {0: 0.10, 1: -0.03}, {0: 0.08, 1: 0.045},
+                                    {0: 0.021, 1: 0.004}])
+def test_two_tap_eye_known_answer(levels):
+    print(f"two-tap eye of {levels}")
+    main = levels[0]
+    other = [level for cursor, level in levels.items() if cursor][0]
+    eye = model.statistical_eye(flat_pulse(levels))
+    expected = two_tap_height(main, other, model.NOISE_RMS)
+    assert eye["height"] == pytest.approx(expected, rel=0.003, abs=0.2e-3)
+
+    # Error rate at the centre, inside the flat top
+    rate = 0.5 * ndtr(-(main - abs(other)) / model.NOISE_RMS)
+    rate += 0.5 * ndtr(-(main + abs(other)) / model.NOISE_RMS)
+    assert eye["log10_ber"] == pytest.approx(math.log10(rate), rel=0.002, abs=0.02)
+    assert 0.3 < eye["width"] < 1.0
+
+
+def test_two_tap_eye_sees_noise_and_jitter():
+    print("doubled noise and a duty-cycle error close the eye")
+    pulse = flat_pulse({0: 0.10, 1: 0.03})
+    base = model.statistical_eye(pulse)
+    noisy = model.statistical_eye(pulse, noise=2 * model.NOISE_RMS)
+    assert noisy["height"] == pytest.approx(two_tap_height(0.10, 0.03, 2 * model.NOISE_RMS),
+                                            rel=0.003)
+    assert noisy["height"] < base["height"] - 0.02
+    skewed = model.statistical_eye(pulse, dcd=40e-12)
+    assert skewed["width"] < base["width"] - 0.08
+    assert skewed["height"] == pytest.approx(base["height"], rel=0.003)
+
+
+def test_channel_transfer_is_sdd21_into_a_matched_far_end():
+    print("channel cascade against scikit-rf SDD21 with no far-end capacitance")
+    frequency = np.fft.rfftfreq(model.FFT_POINTS, model.STEP)
+    transfer = model.channel_transfer(14.0, far_capacitance=0.0)
+    expected = channel.sdd21(channel.length_for_loss(14.0), frequency)
+    assert np.max(np.abs(transfer - expected)) < 1e-9
+    loaded = model.channel_transfer(14.0)
+    index = int(np.argmin(np.abs(frequency - 1.25e9)))
+    assert abs(loaded[index]) < abs(expected[index])
+
+
+@pytest.mark.parametrize("loss", model.LOSSES_DB)
+def test_cascade_from_a_matched_load_is_exact_enough(loss):
+    print(f"{loss:g} dB line: near end into 50 ohm then cascaded, against the driver on the line")
+    frequency = np.fft.rfftfreq(model.FFT_POINTS, model.STEP)
+    s = 2j * np.pi * np.maximum(frequency, 1e3)
+    series, shunt = channel.per_unit_length(np.maximum(frequency, 1e3), "odd")
+    impedance, gamma = np.sqrt(series / shunt), np.sqrt(series * shunt)
+    length = channel.length_for_loss(loss)
+    far_load = 1 / (1 / 50 + s * channel.FAR_PIN_CAPACITANCE)
+    ratio = far_load * np.tanh(gamma * length)
+    entry = impedance * (far_load + impedance * np.tanh(gamma * length)) / (impedance + ratio)
+    onward = 1 / (np.cosh(gamma * length) + impedance / far_load * np.sinh(gamma * length))
+
+    # Driver of 50 ohm a side with 2.4 pF a pin, as the output stage and pad load it
+    source = 1 / (1 / 50 + s * 2.4e-12)
+    spectrum = channel.source_spectrum(frequency)
+    exact = np.fft.irfft(spectrum * entry / (source + entry) * onward, model.FFT_POINTS)
+    cascaded = np.fft.irfft(spectrum * 50 / (source + 50) * model.channel_transfer(loss),
+                            model.FFT_POINTS)
+    error = np.max(np.abs(exact - cascaded)) / np.max(exact)
+    print(f"largest difference {100 * error:.3f} % of the far-end peak")
+    assert error < 0.003
+
+
+def trapezoid(count, edge=50e-12):
+    """A 0.5 V trapezoid pulse one UI wide at half height, sampled at the model's step."""
+    time = np.arange(count) * model.STEP
+    rise = np.clip((time - model.UI) / edge + 0.5, 0, 1)
+    fall = np.clip((time - 2 * model.UI) / edge + 0.5, 0, 1)
+    return time, 0.5 * (rise - fall)
+
+
+def test_linear_driver_eye_agrees_with_direct_waveform():
+    print("superposed PRBS7 eye of a linear driver against its waveform through the channel")
+    bits = replay.prbs7(136)
+    _, near = trapezoid(4 * model.PHASES)
+    far = model.far_pulse(near, 14.0)
+    superposed = model.lane_eye(far, bits, 127)
+
+    # Drive the same bits as one piecewise-linear waveform through the channel
+    sequence = [0] * model.HISTORY_BITS + bits + [0] * 40
+    levels = [0.0] + [0.5 * (2 * bit - 1) for bit in sequence] + [0.0]
+    instants, values = [], []
+    for index in range(len(levels) - 1):
+        boundary = (index + 1) * model.UI
+        instants += [boundary - 25e-12, boundary + 25e-12]
+        values += [levels[index], levels[index + 1]]
+    time = np.arange(model.FFT_POINTS) * model.STEP
+    drive = np.interp(time, instants, values, left=0.0, right=0.0)
+    voltage = np.fft.irfft(np.fft.rfft(drive) * model.channel_transfer(14.0), model.FFT_POINTS)
+    peak = int(np.argmax(far))
+    first = (model.HISTORY_BITS * model.PHASES + peak) * model.STEP - model.UI / 2
+    direct = measure.lane_figures(time, voltage, bits, model.UI, first - 2 * model.UI, 4, 127)
+    print(f"superposed {superposed['eye_height_mv']:.2f} mV, direct {direct['eye_height_mv']:.2f} mV")
+    assert superposed["bit_errors"] == 0 and direct["bit_errors"] == 0
+    assert superposed["lag_bits"] == direct["lag_bits"] == 2
+    assert superposed["eye_height_mv"] == pytest.approx(direct["eye_height_mv"], rel=0.01)
+    assert superposed["eye_width_ui"] == pytest.approx(direct["eye_width_ui"], abs=0.02)
+
+
+def test_combined_pulse_gives_the_fir_weights():
+    print("one pulse shape in every cursor gives the FIR of the slice split")
+    base = flat_pulse({0: 1.0})
+    far = {"main": base, "post": base, "pre": base}
+    for split in ({"main": 4, "post": 7, "pre": 1}, {"main": 9, "post": 0, "pre": 3}):
+        combined = model.combined_pulse(far, split)
+        centre = 100 * model.PHASES
+        weights = ffe.taps(split["main"], split["post"], split["pre"]) * ffe.SLICES
+        samples = combined[centre - model.PHASES::model.PHASES][:3]
+        assert samples == pytest.approx(weights, abs=1e-12)
+
+
+def test_agreement_known_values_and_refusals():
+    print("agreement of 90 against 100 mV and of 110 against 100 mV")
+    assert model.agreement_pct(90.0, 100.0) == pytest.approx(10.0)
+    assert model.agreement_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert model.agreement_pct(100.0, 90.0) == pytest.approx(100 / 9)
+    for model_mv, lane_mv in ((100.0, 0.0), (float("nan"), 100.0), (100.0, -5.0)):
+        with pytest.raises(model.ModelError):
+            model.agreement_pct(model_mv, lane_mv)
+
+
+@pytest.mark.parametrize("bad", [np.zeros(model.FFT_POINTS), np.full(300, np.nan),
+                                 np.ones(10), np.ones((2, 300))])
+def test_missing_or_garbled_pulse_fails(bad):
+    print(f"pulse of shape {np.shape(bad)} is refused")
+    with pytest.raises(model.ModelError):
+        model.statistical_eye(bad)
+    with pytest.raises(model.ModelError):
+        model.far_pulse(bad, 14.0)
+
+
+def test_missing_cursor_pulse_fails():
+    print("a split with a post slice and no post pulse is refused")
+    base = flat_pulse({0: 1.0})
+    with pytest.raises((KeyError, model.ModelError)):
+        model.combined_pulse({"main": base, "pre": base}, {"main": 4, "post": 7, "pre": 1})
+    with pytest.raises(model.ModelError):
+        model.combined_pulse({"main": base, "post": np.zeros(500), "pre": base},
+                             {"main": 4, "post": 7, "pre": 1})
+
+
+# slice pulses
+def test_states_of_each_cursor():
+    print("slice states of main, post and pre for 0 1 1 0 1")
+    bits = [0, 1, 1, 0, 1]
+    assert list(pulses.states("main", bits)) == [-1, 1, 1, -1, 1]
+    assert list(pulses.states("post", bits)) == [0, 1, 0, -1, 1]
+    assert list(pulses.states("pre", bits)) == [-1, 0, 1, -1, 0]
+    with pytest.raises(pulses.PulseError):
+        pulses.states("off", bits)
+
+
+def synthetic_run(known, latency, offset=0.2):
+    """Near-end waveform of the test bits through known per-cursor pulses."""
+    bits = pulses.probe_bits()
+    count = len(bits["main"])
+    rows = count + latency + pulses.SPAN_BITS + 2
+    samples = np.full(rows * pulses.PHASES, offset)
+    for cursor, pulse in known.items():
+        state = pulses.states(cursor, bits[cursor])
+        for index, value in enumerate(state):
+            start = (index + latency) * pulses.PHASES
+            samples[start:start + len(pulse)] += value * pulse
+    time = pulses.data_start() + np.arange(len(samples)) * pulses.UI / pulses.PHASES
+    time = np.concatenate([[0.0], time])
+    samples = np.concatenate([[offset], samples])
+    return time, samples, bits
+
+
+def known_pulses():
+    span = pulses.SPAN_BITS * pulses.PHASES
+    phase = np.arange(span) / pulses.PHASES
+    shape = np.clip(np.minimum(phase - 0.8, 2.8 - phase), 0, 1)
+    return {"main": 0.070 * shape, "post": 0.080 * shape, "pre": 0.060 * np.roll(shape, 8)}
+
+
+def test_identify_recovers_known_pulses():
+    print("least-squares fit recovers three distinct cursor pulses and their latency")
+    known = known_pulses()
+    time, voltage, bits = synthetic_run(known, latency=3)
+    result = pulses.identify(time, voltage, bits)
+    assert result["latency_bits"] == 3
+    assert result["residual_pct"] < 1e-6
+    for cursor, pulse in known.items():
+        assert np.max(np.abs(result["pulses"][cursor] - pulse)) < 1e-9
+
+
+def test_identify_refuses_garbled_or_short_runs():
+    print("identification fails on NaN, on a short waveform and on too few bits")
+    known = known_pulses()
+    time, voltage, bits = synthetic_run(known, latency=3)
+    garbled = voltage.copy()
+    garbled[500] = np.nan
+    with pytest.raises(pulses.PulseError):
+        pulses.identify(time, garbled, bits)
+    with pytest.raises(pulses.PulseError):
+        pulses.identify(time[:len(time) // 2], voltage[:len(time) // 2], bits)
+    short = {cursor: value[:12] for cursor, value in bits.items()}
+    with pytest.raises(pulses.PulseError):
+        pulses.identify(time, voltage, short)
+    with pytest.raises(pulses.PulseError):
+        pulses.identify(time, np.zeros_like(voltage), bits)
+
+
+def gate_line(edges, vdd=1.8, edge=60e-12):
+    """A gate line with linear edges at the given instants, starting low."""
+    time = [0.0]
+    level = [0.0]
+    high = False
+    for instant in edges:
+        time += [instant - edge / 2, instant + edge / 2]
+        level += [vdd if high else 0.0, 0.0 if high else vdd]
+        high = not high
+    time.append(edges[-1] + 1e-9)
+    level.append(level[-1])
+    return np.array(time), np.array(level)
+
+
+@pytest.mark.parametrize("shift", [3e-12, -3e-12])
+def test_duty_cycle_error_known_answer(shift):
+    print(f"gate-line edges shifted {shift * 1e12:+.0f} ps on even slots, falling 20 ps late")
+    start = 1e-9
+    slots = np.array([2, 3, 5, 8, 9, 12, 13, 16, 18, 19, 22, 25, 26, 27, 30, 33])
+    edges = start + slots * pulses.UI + 0.3 * pulses.UI
+    edges = edges + np.where(slots % 2 == 0, shift, -shift)
+    edges[1::2] += 20e-12
+    time, level = gate_line(list(edges))
+    fine = np.linspace(time[0], time[-1], 40000)
+    line = np.interp(fine, time, level)
+    dcd = pulses.duty_cycle_error(fine, {"pd_p": line}, 1.8, start)
+    assert dcd == pytest.approx(2 * abs(shift), abs=0.2e-12)
+
+
+def test_duty_cycle_error_refuses_a_quiet_line():
+    print("a gate line with no edges fails")
+    time = np.linspace(0, 20e-9, 2000)
+    with pytest.raises(pulses.PulseError):
+        pulses.duty_cycle_error(time, {"pd_p": np.zeros_like(time)}, 1.8, 1e-9)
+
+
+def test_pulse_run_fails_on_missing_or_short_waveform(tmp_path, monkeypatch):
+    print("a pulse run whose waveform is missing or ends early fails")
+    env = {"dir": tmp_path, "vdd": 1.8}
+    modes = {"main": 4, "post": 7, "pre": 1}
+    settled = {"vcp": 0.9, "vcn": 1.4, "vcs": 0.2}
+    codes = {"p": 16, "n": 16, "s": 16}
+    monkeypatch.setattr(pulses.lane, "simulate", lambda *args, **kwargs: {})
+    with pytest.raises(Exception):
+        pulses.run(env, codes, settled, modes)
+
+    def short(env, name, body, timeout):
+        folder = env["dir"] / name / "run"
+        folder.mkdir(parents=True, exist_ok=True)
+        rows = [" time v(txp) v(txn) v(pu_p_b0) v(pd_p0) v(pu_n_b0) v(pd_n0)"]
+        rows += [f" {k * 1e-11:.6e} 0.9 0.9 1.8 0 1.8 0" for k in range(400)]
+        (folder / "pulses.txt").write_text("\n".join(rows) + "\n")
+
+    monkeypatch.setattr(pulses.lane, "simulate", short)
+    with pytest.raises(pulses.PulseError, match="ends at"):
+        pulses.run(env, codes, settled, modes)
+
+
+def test_pulse_deck_holds_the_split():
+    print("pulse deck: three slices under test, the rest held, every cursor in the split")
+    modes = {"main": 4, "post": 7, "pre": 1}
+    states = pulses.static_states(modes)
+    assert states == ["down"] * 3 + ["shunt"] * 6
+    deck = pulses.pulse_deck({"p": 16, "n": 13, "s": 13}, {"vcp": 0.9, "vcn": 1.4, "vcs": 0.2},
+                             modes, pulses.probe_bits(), 20e-9)
+    assert deck.count("nh_slice\n") == 3
+    assert deck.count(" nh_predrv") == 9
+    assert "nh_outstage" in deck and "nh_zcal" in deck
+    with pytest.raises(pulses.PulseError):
+        pulses.static_states({"main": 12, "post": 0, "pre": 0})
