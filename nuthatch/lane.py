@@ -10,7 +10,7 @@ import sys
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
-from nuthatch import channel, ffe, measure, replay, rundeck, waveform
+from nuthatch import channel, ffe, measure, model, pulses, replay, rundeck, waveform
 
 ROOT = rundeck.ROOT
 UI = 400e-12
@@ -276,6 +276,9 @@ def main():
     try:
         env = environment()
         say(f"corner {env['corner']} at {env['vdd']} V in {env['dir']}")
+        if "--model" in sys.argv[1:]:
+            model.bench(env)
+            return
 
         # Pad and channel
         pad = pad_capacitance(env)
@@ -286,6 +289,7 @@ def main():
         # Calibration and modes
         codes, settled = calibrate(env)
         modes = choose_modes()
+        found = pulses.run(env, codes, settled, modes)
 
         # Data from the RTL
         cycles = RTL_SKIP + (SKIP_BITS + COMPARE + MAX_LAG) // 10 + 2
@@ -305,6 +309,7 @@ def main():
             raise LaneError(f"far-end bit period {period * 1e12:.2f} ps, clocked at {UI * 1e12:.0f} ps")
         energy = measure.energy_pj_per_bit(data["time"], data["i(vdd)"], env["vdd"], start,
                                            stop_window, figures["bits_compared"])
+        agreement = model.lane_agreement(found, modes, sent, figures)
     except (LaneError, measure.MeasureError, waveform.WaveformError, replay.ReplayError,
             RuntimeError, OSError, ValueError, subprocess.SubprocessError) as error:
         print(f"lane: failed: {error}", file=sys.stderr)
@@ -321,6 +326,7 @@ def main():
     print(f"eye_height_mv = {figures['eye_height_mv']:.2f}")
     print(f"eye_width_ui = {figures['eye_width_ui']:.3f}")
     print(f"energy_pj_per_bit = {energy:.3f}")
+    print(f"eye_height_error_pct = {agreement:.2f}")
     for loop in "pns":
         print(f"range_code_{loop} = {codes[loop]}")
     print(f"slices_main = {modes['main']}")
