@@ -294,6 +294,8 @@ def superpose(pulse, bits, history):
 def lane_eye(pulse, sent, compare):
     """Eye of the model over the lane's own bits, measured as the lane measures its own."""
     sent = list(sent)
+
+    # The lane's data lines sit low before its first word, so its history is zeros
     history = [0] * HISTORY_BITS
     tail = [0] * (MAX_LAG + LEAD_BITS + 4)
     time, voltage, first = superpose(pulse, sent + tail, history)
@@ -340,26 +342,30 @@ def bench(env):
     result = pulses.run(env, codes, settled, modes)
     say(f"latency {result['latency_bits']} bits, fit residual {result['residual_pct']:.2f} % "
         f"of the peak, duty-cycle error {result['dcd_ps']:.2f} ps")
-    report(result, lane.cpu_seconds)
+    for name, value in figures(result):
+        print(f"{name} = {value}")
+    print(f"cpu_seconds = {lane.cpu_seconds():.0f}")
 
 
-def report(result, cpu_seconds):
-    """Print the model bench's figures."""
+def figures(result):
+    """Figures of the model bench, all computed before any is printed."""
     near, dcd = result["pulses"], result["dcd_ps"]
-    length = channel.length_for_loss(14.0)
-    print(f"channel_loss_db = {channel.loss_db(length):.3f}")
-    for loss in LOSSES_DB:
-        modes = line_modes(loss)
-        eye = line_figures(near, dcd, loss, modes)
-        tag = f"{loss:g}db"
+    loss = channel.loss_db(channel.length_for_loss(lane.CHANNEL_LOSS_DB))
+    rows = [("channel_loss_db", f"{loss:.3f}")]
+    for line in LOSSES_DB:
+        modes = line_modes(line)
+        eye = line_figures(near, dcd, line, modes)
+        tag = f"{line:g}db"
         say(f"{tag}: {modes['main']} main, {modes['post']} post, {modes['pre']} pre, "
             f"centre {eye['centre_ps']:.1f} ps from the pulse peak")
-        print(f"eye_height_{tag}_mv = {eye['height'] * 1e3:.2f}")
-        print(f"eye_width_{tag}_ui = {eye['width']:.3f}")
-        name = "log10_ber_linear_modes" if loss == 14.0 else f"log10_ber_{tag}_linear_modes"
-        print(f"{name} = {eye['log10_ber']:.2f}")
-        for cursor in ("main", "post", "pre"):
-            print(f"slices_{cursor}_{tag} = {modes[cursor]}")
-    print(f"duty_cycle_error_ps = {dcd:.2f}")
-    print(f"superposition_residual_pct = {result['residual_pct']:.2f}")
-    print(f"cpu_seconds = {cpu_seconds():.0f}")
+        name = f"log10_ber_{tag}_linear_modes"
+        if line == lane.CHANNEL_LOSS_DB:
+            name = "log10_ber_linear_modes"
+        rows += [(f"eye_height_{tag}_mv", f"{eye['height'] * 1e3:.2f}"),
+                 (f"eye_width_{tag}_ui", f"{eye['width']:.3f}"),
+                 (name, f"{eye['log10_ber']:.2f}")]
+        rows += [(f"slices_{cursor}_{tag}", str(modes[cursor]))
+                 for cursor in ("main", "post", "pre")]
+    rows += [("duty_cycle_error_ps", f"{dcd:.2f}"),
+             ("superposition_residual_pct", f"{result['residual_pct']:.2f}")]
+    return rows

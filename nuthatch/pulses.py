@@ -98,8 +98,10 @@ def pulse_deck(codes, settled, modes, bits, stop):
         "vdd vdd 0 {vdd}",
         "",
         "* half-rate clock through 50 ohm, root and one leaf",
-        f"vckp ckp_src 0 pulse(0 {{vdd}} {CLOCK_START} {CLOCK_EDGE} {CLOCK_EDGE} {high} {CK_PERIOD})",
-        f"vckn ckn_src 0 pulse({{vdd}} 0 {CLOCK_START} {CLOCK_EDGE} {CLOCK_EDGE} {high} {CK_PERIOD})",
+        f"vckp ckp_src 0 pulse(0 {{vdd}} {CLOCK_START} {CLOCK_EDGE} {CLOCK_EDGE} {high} "
+        f"{CK_PERIOD})",
+        f"vckn ckn_src 0 pulse({{vdd}} 0 {CLOCK_START} {CLOCK_EDGE} {CLOCK_EDGE} {high} "
+        f"{CK_PERIOD})",
         "rckp ckp_src ckp 50",
         "rckn ckn_src ckn 50",
         "xckroot ckp ckn ck0 ckb0 vdd 0 nh_ckbuf_hr",

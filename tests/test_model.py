@@ -25,7 +25,8 @@ def flat_pulse(levels, flat=0.3, ramp=0.4):
 def two_tap_height(main, other, sigma, target=model.TARGET_BER):
     """Height of the target contour with one ISI term and Gaussian noise."""
     def rate(u):
-        return 0.5 * ndtr((u - main + abs(other)) / sigma) + 0.5 * ndtr((u - main - abs(other)) / sigma)
+        inner = ndtr((u - main + abs(other)) / sigma)
+        return 0.5 * inner + 0.5 * ndtr((u - main - abs(other)) / sigma)
     return 2 * brentq(lambda u: rate(u) - target, -1, 1)
 
 
@@ -124,7 +125,8 @@ def test_linear_driver_eye_agrees_with_direct_waveform():
     peak = int(np.argmax(far))
     first = (model.HISTORY_BITS * model.PHASES + peak) * model.STEP - model.UI / 2
     direct = measure.lane_figures(time, voltage, bits, model.UI, first - 2 * model.UI, 4, 127)
-    print(f"superposed {superposed['eye_height_mv']:.2f} mV, direct {direct['eye_height_mv']:.2f} mV")
+    print(f"superposed {superposed['eye_height_mv']:.2f} mV, "
+          f"direct {direct['eye_height_mv']:.2f} mV")
     assert superposed["bit_errors"] == 0 and direct["bit_errors"] == 0
     assert superposed["lag_bits"] == direct["lag_bits"] == 2
     assert superposed["eye_height_mv"] == pytest.approx(direct["eye_height_mv"], rel=0.01)
@@ -306,3 +308,37 @@ def test_pulse_deck_holds_the_split():
     assert "nh_outstage" in deck and "nh_zcal" in deck
     with pytest.raises(pulses.PulseError):
         pulses.static_states({"main": 12, "post": 0, "pre": 0})
+
+
+def test_bench_figures_names_and_values():
+    print("model bench figures from known near-end pulses")
+    result = {"pulses": {cursor: pulse for cursor, pulse in known_pulses().items()},
+              "dcd_ps": 2.0, "residual_pct": 1.0}
+    rows = dict(model.figures(result))
+    assert float(rows["channel_loss_db"]) == pytest.approx(14.0, abs=0.01)
+    for tag in ("6db", "14db", "17db"):
+        assert float(rows[f"eye_height_{tag}_mv"]) > 0
+    assert float(rows["eye_height_6db_mv"]) > float(rows["eye_height_14db_mv"])
+    assert float(rows["eye_height_14db_mv"]) > float(rows["eye_height_17db_mv"])
+    assert "log10_ber_linear_modes" in rows and "log10_ber_17db_linear_modes" in rows
+    assert "log10_ber" not in rows and "deemph_drop_db" not in rows
+
+
+def test_model_bench_prints_nothing_on_failure(tmp_path, monkeypatch, capsys):
+    print("a failed model bench exits 1 with nothing on stdout")
+    from nuthatch import lane
+    env = {"dir": tmp_path, "vdd": 1.8, "corner": "tt", "header": "", "cells": []}
+    monkeypatch.setattr(lane, "environment", lambda: env)
+    monkeypatch.setattr(lane.sys, "argv", ["lane", "--model"])
+
+    def failed(env):
+        raise pulses.PulseError("pulse waveform ends at 3.00 ns")
+
+    monkeypatch.setattr(lane.model, "bench", failed)
+    capsys.readouterr()
+    with pytest.raises(SystemExit) as ended:
+        lane.main()
+    assert ended.value.code == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "ends at" in captured.err
