@@ -1,13 +1,15 @@
 """Statistical eye model"""
+import argparse
 import functools
 import math
+import pathlib
 import sys
 
 import numpy as np
 from scipy.signal import fftconvolve
 from scipy.special import log_ndtr, logsumexp, ndtr
 
-from nuthatch import channel, ffe, lane, measure, pulses
+from nuthatch import channel, ffe, lane, measure, pulses, replay, waveform
 
 UI = 400e-12
 PHASES = 64
@@ -311,6 +313,97 @@ def agreement_pct(model_mv, lane_mv):
     return 100 * abs(model_mv - lane_mv) / lane_mv
 
 
+# linear fit of a recorded waveform
+def fitted_pulse(time, voltage, bits, start, before=4, after=40):
+    """Pulse of the best linear fit of a waveform to its bits, and the rms residual.
+
+    Bit k occupies the UI from start + k UI, the bits before the first are taken
+    as zeros, and the pulse runs from `before` UIs ahead of its own bit to
+    `after` UIs behind it, at PHASES points a UI.
+    """
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or not np.all((bits == 0) | (bits == 1)):
+        raise ModelError("bits must be zeros and ones")
+    rows = np.arange(before, len(bits) - before)
+    if len(rows) < 2 * (before + after + 1):
+        raise ModelError(f"{len(bits)} bits are too few to fit {before + after} cursors")
+    time, voltage = np.asarray(time, dtype=float), np.asarray(voltage, dtype=float)
+    if time.shape != voltage.shape or not np.all(np.isfinite(voltage)):
+        raise ModelError("the waveform is garbled")
+    instants = start + (rows[:, None] + np.arange(PHASES)[None, :] / PHASES) * UI
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise ModelError("the waveform does not cover the bits")
+    samples = np.interp(instants, time, voltage)
+    symbols = np.concatenate([-np.ones(after), 2.0 * bits - 1])
+    offsets = np.arange(-before, after)
+    matrix = np.column_stack([symbols[after + rows - offset] for offset in offsets]
+                             + [np.ones(len(rows))])
+    solution, _, rank, _ = np.linalg.lstsq(matrix, samples, rcond=None)
+    if rank < matrix.shape[1]:
+        raise ModelError("the bits do not determine every cursor")
+    residual = float(np.sqrt(np.mean((samples - matrix @ solution) ** 2)))
+    return solution[:-1].reshape(-1), residual
+
+
+def cursors_at_peak(pulse, count):
+    """Samples a UI apart through the pulse's peak, starting `count` UIs ahead of it."""
+    peak = int(np.argmax(pulse))
+    samples = pulse[peak % PHASES::PHASES]
+    return samples[peak // PHASES - count:]
+
+
+def compare(folder):
+    """Model against a recorded lane run: eye heights and the cursors of each."""
+    folder = pathlib.Path(folder)
+    names = ["v(txp)", "v(txn)"] + [f"v({line}0)" for line in pulses.GATE_LINES]
+    run = waveform.read_wrdata(folder / "pulses" / "run" / "pulses.txt", names,
+                               min_rows=200, single_scale=True)
+    result = pulses.identify(run["time"], run["v(txp)"] - run["v(txn)"], pulses.probe_bits())
+    data = waveform.read_wrdata(folder / "lane" / "run" / "lane.txt",
+                                ["v(farp)", "v(farn)", "i(vdd)", "v(txp)", "v(txn)"],
+                                min_rows=1000, single_scale=True)
+    far = data["v(farp)"] - data["v(farn)"]
+    cycles = lane.RTL_SKIP + (lane.SKIP_BITS + lane.COMPARE + lane.MAX_LAG) // 10 + 2
+    sent = replay.serial_bits(replay.read_dump(folder / "rtl" / "d_words.txt",
+                                               cycles)[lane.RTL_SKIP:])
+    t_first = lane.CLOCK_START + lane.PHASE_OFFSET + lane.PHASE_PERIOD + lane.SKIP_BITS * UI
+    figures = measure.lane_figures(data["time"], far, sent, UI, t_first, lane.MAX_LAG,
+                                   lane.COMPARE)
+    modes = lane.choose_modes()
+    agreement = lane_agreement(result, modes, sent, figures)
+
+    # Fit the lane's own far end and set its cursors beside the model's
+    start = t_first + figures["lag_bits"] * UI
+    count = figures["bits_compared"] + lane.MAX_LAG - figures["lag_bits"]
+    fitted, residual = fitted_pulse(data["time"], far, sent[:count], start)
+    far_pulses = {cursor: far_pulse(pulse, lane.CHANNEL_LOSS_DB)
+                  for cursor, pulse in result["pulses"].items()}
+    ours = cursors_at_peak(combined_pulse(far_pulses, modes), 4)[:44]
+    theirs = cursors_at_peak(fitted, 4)[:44]
+    print(f"lane_eye_height_mv = {figures['eye_height_mv']:.2f}")
+    print(f"eye_height_error_pct = {agreement:.2f}")
+    print(f"lane_fit_residual_mv = {residual * 1e3:.2f}")
+    for index, (lane_mv, model_mv) in enumerate(zip(theirs[:8], ours[:8]), start=-4):
+        print(f"cursor_{index:+d}_mv: lane {lane_mv * 1e3:.1f}, model {model_mv * 1e3:.1f}")
+    for name, values in (("lane", theirs), ("model", ours)):
+        isi = np.sum(np.abs(values)) - np.max(values)
+        print(f"{name}_isi_sum_mv = {isi * 1e3:.1f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="statistical eye model")
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("compare", help="model against a recorded lane run folder")
+    command.add_argument("folder")
+    args = parser.parse_args()
+    try:
+        compare(args.folder)
+    except (ModelError, pulses.PulseError, measure.MeasureError, waveform.WaveformError,
+            replay.ReplayError, OSError) as error:
+        print(f"model: failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
 # figures of the model bench
 def line_modes(loss):
     """Mode split of the linear calculation on the channel model alone."""
@@ -369,3 +462,7 @@ def figures(result):
     rows += [("duty_cycle_error_ps", f"{dcd:.2f}"),
              ("superposition_residual_pct", f"{result['residual_pct']:.2f}")]
     return rows
+
+
+if __name__ == "__main__":
+    main()

@@ -342,3 +342,30 @@ def test_model_bench_prints_nothing_on_failure(tmp_path, monkeypatch, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "ends at" in captured.err
+
+
+def test_fitted_pulse_recovers_a_known_fir():
+    print("linear fit of a waveform built from known cursors, then a garbled one")
+    bits = np.array(replay.prbs7(127) + replay.prbs7(40))
+    cursors = {-1: 0.010, 0: 0.200, 1: 0.030, 2: -0.004, 5: 0.002}
+    step = model.UI / model.PHASES
+    time = np.arange((len(bits) + 8) * model.PHASES) * step
+    voltage = np.full(len(time), 0.003)
+    symbols = 2.0 * bits - 1
+    for index in range(-40, len(bits)):
+        symbol = symbols[index] if index >= 0 else -1.0
+        for offset, level in cursors.items():
+            slot = index + offset
+            if 0 <= slot < len(bits) + 8:
+                voltage[slot * model.PHASES:(slot + 1) * model.PHASES] += symbol * level
+    fitted, residual = model.fitted_pulse(time, voltage, bits, 0.0, before=4, after=12)
+    assert residual < 1e-9
+    samples = fitted[model.PHASES // 2::model.PHASES]
+    for offset, level in cursors.items():
+        assert samples[offset + 4] == pytest.approx(level, abs=1e-9)
+    assert model.cursors_at_peak(fitted, 1)[:3] == pytest.approx([0.010, 0.200, 0.030], abs=1e-9)
+    with pytest.raises(model.ModelError):
+        model.fitted_pulse(time, voltage, bits[:30], 0.0, before=4, after=40)
+    voltage[300] = np.nan
+    with pytest.raises((model.ModelError, measure.MeasureError)):
+        model.fitted_pulse(time, voltage, bits, 0.0, before=4, after=12)
