@@ -1,0 +1,33 @@
+Model: statistical eye grids
+============================
+
+The statistical eye is computed on a voltage grid of 0.1 mV and a time grid of
+1 ps over 0.75 UI on either side of the pulse peak. At each instant the upper
+rail's distribution is the main cursor convolved with the two-point
+distribution of every other cursor. Cursors below a quarter of the noise rms
+are added to the noise as a variance instead, which errs on the closed side.
+The noise is convolved in, the rail is mixed over the jitter, and the eye
+height is twice the upper rail's 1e-12 quantile, the lower rail being its
+mirror. The error rate at the centre is summed in logarithms from the
+distribution itself, so that rates far below 1e-300 are still given.
+
+Cause
+-----
+
+Two faults were met while the model was written. The voltage grid took its
+margin from the variance of every cursor at the worst instant, which near the
+eye edge includes the neighbouring main cursor, so on the 6 dB line the grid
+ran to several volts and the eye took 31 CPU seconds (model, on the slice
+pulses of the first pulse run at tt). The time window was
+centred on the largest sample of the pulse, which for a flat-topped pulse is
+the first sample of the top, and the eye then ran past the window's end.
+
+Fix
+---
+
+The grid margin now comes from the noise and the lumped small cursors only,
+and the three eyes take about 8 CPU seconds together on the same pulses. The peak is the middle
+of the samples within 5 % of the largest, and the eye must close inside the
+window or the model fails. The two-tap tests in ``tests/test_model.py`` use
+flat-topped pulses and compare the height and the centre error rate with their
+closed forms.
