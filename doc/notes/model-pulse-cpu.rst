@@ -33,7 +33,7 @@ ff     4                 498
 ====== ================= ===============
 
 The bench times are the ``cpu_seconds`` printed by ``signoff sim
-signoff/nuthatch.toml model --corner CORNER`` on commits 20455b0 (ss, ff) and
+signoff/nuthatch.toml model --corner CORNER`` on commits 2635799 (ss, ff) and
 e69f6c3 (tt), schematic, on a shared machine. At tt the calibration took about
 112 s and the pulse run 112 s, and at ff about 280 s and 208 s. The
 statistical eyes take about 8 s.
