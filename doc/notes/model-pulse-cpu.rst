@@ -38,7 +38,8 @@ e69f6c3 (tt), schematic, on a shared machine. At tt the calibration took about
 112 s and the pulse run 112 s, and at ff about 280 s and 208 s. The
 statistical eyes take about 8 s.
 
-Two further cuts are open. The slice front ends may be driven from sources
-through 50 ohm with real edges in place of the FFE delay lines, which saves
-288 transistors, and the calibration search can run within one ngspice run
-(DR14).
+The FFE delay lines cost little. A trial deck that drove the slices' taps
+from sources through 50 ohm in their place took 118 CPU s at tt against 112 s
+with the delay lines (schematic), and it moved the pulses by a UI in the fit
+window, so it was not kept. The cut that remains is the calibration search,
+which can run within one ngspice run (DR14).
