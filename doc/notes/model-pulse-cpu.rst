@@ -39,7 +39,8 @@ e69f6c3 (tt), schematic, on a shared machine. At tt the calibration took about
 statistical eyes take about 8 s.
 
 The FFE delay lines cost little. A trial deck that drove the slices' taps
-from sources through 50 ohm in their place took 118 CPU s at tt against 112 s
-with the delay lines (schematic), and it moved the pulses by a UI in the fit
-window, so it was not kept. The cut that remains is the calibration search,
+from sources through 50 ohm in their place took 118 CPU s at tt, while the
+pulse run with the delay lines took about 112 s in the bench at tt
+(schematic). It also moved the pulses by a UI in the fit window, so it was not
+kept. The cut that remains is the calibration search,
 which can run within one ngspice run (DR14).
