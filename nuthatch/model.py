@@ -196,7 +196,7 @@ def statistical_eye(pulse, dcd=0.0, noise=NOISE_RMS, target=TARGET_BER):
     times = peak * STEP + np.arange(-half - reach, half + reach + 1) * TIME_STEP
     bits = np.arange(-PRECURSOR_BITS + 1, POSTCURSOR_BITS) * UI
 
-    # Cursors at every instant
+    # Sample the cursors at every instant
     main = np.interp(times, instants, window)
     isi = np.interp(times[:, None] + bits[bits != 0][None, :], instants, window)
     spread = np.abs(isi).sum(axis=1)
@@ -208,7 +208,7 @@ def statistical_eye(pulse, dcd=0.0, noise=NOISE_RMS, target=TARGET_BER):
     if not (grid[0] < 0 < grid[-1]):
         raise ModelError("the voltage grid does not hold the threshold")
 
-    # Rail distributions with noise, as cumulative probabilities
+    # Convolve the noise into each rail distribution and accumulate it
     cumulative = np.empty((len(times), len(grid)))
     atoms = []
     for index in range(len(times)):
@@ -218,13 +218,13 @@ def statistical_eye(pulse, dcd=0.0, noise=NOISE_RMS, target=TARGET_BER):
         noisy = np.clip(fftconvolve(pdf, gaussian_masses(total, VOLTAGE_STEP), "same"), 0, None)
         cumulative[index] = np.cumsum(noisy)
 
-    # Mix over the jitter
+    # Mix the instants over the jitter
     inner = len(times) - 2 * reach
     mixed = np.zeros((inner, len(grid)))
     for offset, weight in enumerate(weights):
         mixed += weight * cumulative[offset:offset + inner]
 
-    # Target quantile and threshold error rate at each instant
+    # Find the target quantile and the threshold error rate at each instant
     zero = int(np.searchsorted(grid, 0.0))
     quantile = np.full(inner, -np.inf)
     error_rate = np.empty(inner)
@@ -242,7 +242,7 @@ def statistical_eye(pulse, dcd=0.0, noise=NOISE_RMS, target=TARGET_BER):
     best = int(np.argmax(heights))
     height = float(heights[best])
 
-    # Width of the opening at the target and its centre
+    # Measure the opening's width at the target and find its centre
     centre, width = best, 0.0
     if height > 0:
         left = right = best
@@ -257,7 +257,7 @@ def statistical_eye(pulse, dcd=0.0, noise=NOISE_RMS, target=TARGET_BER):
         width = (right_edge - left_edge) * TIME_STEP / UI
         centre = int(round((left_edge + right_edge) / 2))
 
-    # Exact error rate at the centre, in logarithms
+    # Sum the error rate at the centre in logarithms
     terms = []
     for offset, weight in enumerate(weights):
         pdf, total = atoms[centre + offset]

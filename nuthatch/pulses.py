@@ -115,7 +115,7 @@ def pulse_deck(codes, settled, modes, bits, stop):
         "",
     ]
 
-    # Slices under test, each with its own data and FFE delay line
+    # Feed each slice under test from its own bits and FFE delay line
     for index, cursor in enumerate(CURSORS):
         even, odd = bits[cursor][0::2], bits[cursor][1::2]
         tag = cursor
@@ -144,7 +144,7 @@ def pulse_deck(codes, settled, modes, bits, stop):
                      f"pu_n_b{index} pd_n{index} sh{index} sh_b{index} vdd 0 nh_slice")
         lines.append("")
 
-    # Other slices, held by their pre-drivers
+    # Hold the lane's other slices with their pre-drivers
     lines.append("* the lane's other slices, held in a run of zeros")
     levels = {"up": ("vdd", "0"), "down": ("0", "vdd"), "shunt": ("0", "0")}
     for index, state in enumerate(static_states(modes), start=len(CURSORS)):
@@ -156,7 +156,7 @@ def pulse_deck(codes, settled, modes, bits, stop):
             lines.append(f"cw_{line}{index} {line}{index} 0 22f ; 150 um to the output stage")
     lines.append("")
 
-    # Output stage, pads and calibration
+    # Add the output stage, pads and calibration
     gates = " ".join(f"pu_p_b{k} pd_p{k} pu_n_b{k} pd_n{k} sh{k} sh_b{k}"
                      for k in range(ffe.SLICES))
     ranges = lane.range_levels(codes)
