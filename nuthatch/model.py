@@ -270,6 +270,9 @@ def statistical_eye(pulse, dcd=0.0, noise=NOISE_RMS, target=TARGET_BER):
         "width": width,
         "log10_ber": log10_ber,
         "centre_ps": (times[reach + centre] - peak * STEP) * 1e12,
+        "instants_ps": (times[reach:reach + inner] - peak * STEP) * 1e12,
+        "grid": grid,
+        "cumulative": mixed,
     }
 
 
@@ -390,14 +393,65 @@ def compare(folder):
         print(f"{name}_isi_sum_mv = {isi * 1e3:.1f}")
 
 
+def plot(folder, out, vdd, title):
+    """Draw the 14 dB statistical eye of a model bench run as contours of the error rate."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    folder = pathlib.Path(folder)
+    names = ["v(txp)", "v(txn)"] + [f"v({line}0)" for line in pulses.GATE_LINES]
+    run = waveform.read_wrdata(folder / "pulses" / "run" / "pulses.txt", names,
+                               min_rows=200, single_scale=True)
+    result = pulses.identify(run["time"], run["v(txp)"] - run["v(txn)"], pulses.probe_bits())
+    lines = {line: run[f"v({line}0)"] for line in pulses.GATE_LINES}
+    dcd = pulses.duty_cycle_error(run["time"], lines, vdd, pulses.data_start())
+    modes = line_modes(lane.CHANNEL_LOSS_DB)
+    eye = line_figures(result["pulses"], dcd * 1e12, lane.CHANNEL_LOSS_DB, modes)
+
+    # Error rate of a threshold at each voltage, both rails, the lower one mirrored
+    reach = 1.2 * eye["height"] / 2 + 0.02
+    levels = np.linspace(-reach, reach, 241)
+    rates = np.array([0.5 * (np.interp(levels, eye["grid"], row)
+                             + np.interp(-levels, eye["grid"], row))
+                      for row in eye["cumulative"]])
+    exponent = np.log10(np.clip(rates, 1e-30, None))
+
+    figure, axis = plt.subplots(figsize=(5.5, 3.8), dpi=100)
+    contours = axis.contour(eye["instants_ps"], levels * 1e3, exponent.T,
+                            levels=[-12, -9, -6, -3], colors=["tab:red", "tab:orange",
+                                                               "tab:green", "tab:blue"],
+                            linewidths=1)
+    axis.clabel(contours, fmt=lambda value: f"1e{value:.0f}", fontsize=7)
+    axis.set_xlabel("sampling instant from the pulse peak (ps)")
+    axis.set_ylabel("threshold (mV)")
+    axis.set_title(f"{title}\n{modes['main']} main, {modes['post']} post, {modes['pre']} pre, "
+                   f"2 mV rms noise, 2 ps rms jitter, duty-cycle error {dcd * 1e12:.1f} ps\n"
+                   f"estimated eye at 1e-12: {eye['height'] * 1e3:.0f} mV x "
+                   f"{eye['width']:.2f} UI", fontsize=8)
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+    print(f"model: wrote {out}", file=sys.stderr)
+
+
 def main():
     parser = argparse.ArgumentParser(description="statistical eye model")
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser("compare", help="model against a recorded lane run folder")
     command.add_argument("folder")
+    command = commands.add_parser("plot", help="statistical eye of a model bench run folder")
+    command.add_argument("folder")
+    command.add_argument("out")
+    command.add_argument("--vdd", type=float, default=1.8)
+    command.add_argument("--title", default="statistical eye, 14 dB line (model)")
     args = parser.parse_args()
     try:
-        compare(args.folder)
+        if args.command == "compare":
+            compare(args.folder)
+        else:
+            plot(args.folder, args.out, args.vdd, args.title)
     except (ModelError, pulses.PulseError, measure.MeasureError, waveform.WaveformError,
             replay.ReplayError, OSError) as error:
         print(f"model: failed: {error}", file=sys.stderr)

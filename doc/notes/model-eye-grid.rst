@@ -31,3 +31,14 @@ of the samples within 5 % of the largest, and the eye must close inside the
 window or the model fails. The two-tap tests in ``tests/test_model.py`` use
 flat-topped pulses and compare the height and the centre error rate with their
 closed forms.
+
+Plot
+----
+
+You can draw the error-rate contours of the 14 dB eye from a model bench run
+folder with ``python3 -m nuthatch.model plot FOLDER OUT.png``.
+``doc/plots/model_eye_tt.png`` was drawn from the run folder of ``signoff sim
+signoff/nuthatch.toml model --corner tt`` on commit e69f6c3
+(``build/signoff/nuthatch.sim.model/spec/model/tt``). It is a model eye from
+schematic slice pulses, with 2 mV rms noise, 2 ps rms jitter and the measured
+duty-cycle error, and its 1e-12 contour is an estimate.
