@@ -43,9 +43,11 @@ Cause
 
 The slice pulses are taken with three slices switching and nine held, so the
 pads move by a quarter of a full swing around a fixed level. In the lane all
-twelve slices switch together and the pads swing fully, and the legs, the
-shunt paths and the pad capacitance are not linear over that swing. The model
-is therefore optimistic by about 10 % at tt.
+twelve slices switch together and the pads swing fully. A linear fit of the
+lane's near end over the same bits leaves 16 mV rms, 2.8 % of its pulse peak,
+against 1.2 % in the pulse run, so the driver is less linear over the full
+swing than over the quarter swing, and the model built from the quarter swing
+is optimistic by about 10 % at tt.
 
 A trial deck in which the nine other pre-drivers switched on their own bits
 (fed through 50 ohm at the slot timing of tt) brought the error to 0.7 % on
