@@ -383,9 +383,19 @@ def compare(folder):
                   for cursor, pulse in result["pulses"].items()}
     ours = cursors_at_peak(combined_pulse(far_pulses, modes), 4)[:44]
     theirs = cursors_at_peak(fitted, 4)[:44]
+    # Fit the lane's near end at the lag that fits it best
+    near = data["v(txp)"] - data["v(txn)"]
+    origin = lane.CLOCK_START + lane.PHASE_OFFSET + lane.PHASE_PERIOD
+    fits = [fitted_pulse(data["time"], near, sent[:count], origin + lag * UI, 2, 30)
+            for lag in range(lane.SKIP_BITS)]
+    near_fit, near_residual = min(fits, key=lambda fit: fit[1])
+
     print(f"lane_eye_height_mv = {figures['eye_height_mv']:.2f}")
     print(f"eye_height_error_pct = {agreement:.2f}")
     print(f"lane_fit_residual_mv = {residual * 1e3:.2f}")
+    print(f"lane_near_fit_residual_mv = {near_residual * 1e3:.2f}")
+    print(f"lane_near_fit_residual_pct = {100 * near_residual / near_fit.max():.2f}")
+    print(f"pulse_fit_residual_pct = {result['residual_pct']:.2f}")
     for index, (lane_mv, model_mv) in enumerate(zip(theirs[:8], ours[:8]), start=-4):
         print(f"cursor_{index:+d}_mv: lane {lane_mv * 1e3:.1f}, model {model_mv * 1e3:.1f}")
     for name, values in (("lane", theirs), ("model", ours)):

@@ -12,8 +12,9 @@ compared, because it sits about 20 % below a 136-bit eye for the same pulse.
 You can repeat the comparison on a finished lane run, without running
 ngspice, with ``python3 -m nuthatch.model compare FOLDER``, where FOLDER is the
 lane bench's run folder (``build/signoff/nuthatch.sim.lane/spec/lane/tt``
-after ``make lane``). It also fits the lane's own far end with one linear
-pulse by least squares and prints its cursors beside the model's.
+after ``make lane``). It also fits the lane's own far and near ends with one
+linear pulse each by least squares, prints the far-end cursors beside the
+model's and the residual of each fit.
 
 Results at tt
 -------------
@@ -44,10 +45,10 @@ Cause
 The slice pulses are taken with three slices switching and nine held, so the
 pads move by a quarter of a full swing around a fixed level. In the lane all
 twelve slices switch together and the pads swing fully. A linear fit of the
-lane's near end over the same bits leaves 16 mV rms, 2.8 % of its pulse peak,
-against 1.2 % in the pulse run, so the driver is less linear over the full
-swing than over the quarter swing, and the model built from the quarter swing
-is optimistic by about 10 % at tt.
+lane's near end over the same bits leaves 2.85 % of its pulse peak, against
+1.17 % in the pulse run (both printed by ``compare``), so the driver is less
+linear over the full swing than over the quarter swing, and the model built
+from the quarter swing is optimistic by about 10 % at tt.
 
 A trial deck in which the nine other pre-drivers switched on their own bits
 (fed through 50 ohm at the slot timing of tt) brought the error to 0.7 % on
