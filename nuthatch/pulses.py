@@ -104,6 +104,8 @@ def pulse_deck(codes, settled, modes, bits, stop):
         f"{CK_PERIOD})",
         "rckp ckp_src ckp 50",
         "rckn ckn_src ckn 50",
+        "* The root carries three FFE delay lines and one leaf here, against one delay line",
+        "* and three leaves in the lane, about 50 fF more on each line.",
         "xckroot ckp ckn ck0 ckb0 vdd 0 nh_ckbuf_hr",
         "xckleaf ck0 ckb0 ck1 ckb1 vdd 0 nh_ckbuf_hr",
         "cw_ck0 ck0 0 75f ; 500 um, root to leaves and FFE latches",
@@ -146,7 +148,7 @@ def pulse_deck(codes, settled, modes, bits, stop):
 
     # Hold the lane's other slices with their pre-drivers
     lines.append("* the lane's other slices, held in a run of zeros")
-    levels = {"up": ("vdd", "0"), "down": ("0", "vdd"), "shunt": ("0", "0")}
+    levels = {"down": ("0", "vdd"), "shunt": ("0", "0")}
     for index, state in enumerate(static_states(modes), start=len(CURSORS)):
         up, down = levels[state]
         lines.append(f"xdrv{index} {up} {down} pu_p_b{index} pd_p{index} pu_n_b{index} "
