@@ -312,3 +312,53 @@ def bit_period(t, v, ui_guess, t_start, t_stop, min_crossings=16):
         raise MeasureError("crossings do not fall on a bit grid near the guessed period")
     step = int(np.gcd.reduce(np.diff(numbers).astype(int)))
     return slope * step
+
+
+def send_window(t, v, sent, ui, t_first, max_lag, bits):
+    """Start and stop of the slots in which a near-end waveform carries sent[:bits].
+
+    The bits are sampled and aligned as at the far end, and the window opens
+    at the boundary half a UI ahead of the first compared bit's centre. Any
+    wrong decision fails, because the transmitter's own pads must carry every
+    bit sent.
+    """
+    t, v = _waveform(t, v)
+    ui = _positive("ui", ui)
+    bits = _count("bits", bits)
+    count = bits + max_lag
+    phase = center_phase(t, v, ui, t_first, count)
+    levels = sample_bits(t, v, ui, t_first, count, phase)
+    lag, compared, errors = align(sent, levels, max_lag, bits)
+    if errors:
+        raise MeasureError(f"the near end carries {errors} of {compared} bits wrong")
+    start = t_first + (lag + phase - 0.5) * ui
+    return start, start + compared * ui
+
+
+def common_mode(t, v_p, v_n, t_start, t_stop):
+    """Peak to peak and rms (V) of (v_p + v_n) / 2 over a window.
+
+    The rms is taken about the window's mean, weighted by time, because the
+    simulator's steps are uneven.
+    """
+    t, v_p = _waveform(t, v_p)
+    _, v_n = _waveform(t, v_n)
+    if not t[0] <= t_start < t_stop <= t[-1]:
+        raise MeasureError(f"window {t_start:.4g} to {t_stop:.4g} s lies outside the data "
+                           f"({t[0]:.4g} to {t[-1]:.4g} s) or is empty")
+
+    # Common mode with exact window ends
+    middle = (v_p + v_n) / 2
+    inner = (t > t_start) & (t < t_stop)
+    times = np.concatenate(([t_start], t[inner], [t_stop]))
+    values = np.concatenate(([np.interp(t_start, t, middle)], middle[inner],
+                             [np.interp(t_stop, t, middle)]))
+
+    # Time-weighted mean and rms of the linear pieces
+    steps = np.diff(times)
+    first, second = values[:-1], values[1:]
+    span = t_stop - t_start
+    mean = np.sum(0.5 * (first + second) * steps) / span
+    first, second = first - mean, second - mean
+    square = np.sum((first * first + first * second + second * second) / 3 * steps) / span
+    return float(values.max() - values.min()), float(np.sqrt(max(square, 0.0)))

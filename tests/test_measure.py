@@ -528,3 +528,90 @@ def test_bit_period_refuses_glitches(first):
     assert len(measure.crossings(time, glitched)) == len(clean) + 24
     with pytest.raises(MeasureError, match="half a UI"):
         measure.bit_period(time, glitched, 400e-12, 1e-9, time[-1])
+
+
+# Near-end window and common mode
+
+def near_end(lead, t0=130e-12):
+    """A de-emphasised near-end waveform that carries PRBS7 after lead random bits."""
+    sent = prbs7(127)
+    bits = np.concatenate((np.random.default_rng(5).integers(0, 2, lead), sent,
+                           prbs7(20, seed=0x2B)))
+    symbols = np.where(bits, 1.0, -1.0)
+    levels = 0.4 * symbols - 0.15 * np.concatenate(([symbols[0]], symbols[:-1]))
+    return sent, nrz(levels, 80e-12, t0=t0)
+
+
+@pytest.mark.parametrize("lead", [2, 7])
+def test_send_window_known_answer(lead):
+    print(f"near-end window of PRBS7 sent {lead} bits after the first slot")
+    sent, (t, v) = near_end(lead)
+    start, stop = measure.send_window(t, v, sent, UI, 0.0, 10, 127)
+    assert start == pytest.approx(130e-12 + lead * UI, abs=0.02 * UI)
+    assert stop - start == pytest.approx(127 * UI)
+
+
+def test_send_window_refuses_wrong_bits():
+    print("a near end that carries a wrong bit, or no bits, must raise")
+    sent, (t, v) = near_end(3)
+    flipped = sent.copy()
+    flipped[40] ^= 1
+    with pytest.raises(MeasureError, match="wrong"):
+        measure.send_window(t, v, flipped, UI, 0.0, 10, 127)
+    with pytest.raises(MeasureError, match="never crosses"):
+        measure.send_window(t, np.full(len(t), 0.3), sent, UI, 0.0, 10, 127)
+    garbled = v.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.send_window(t, garbled, sent, UI, 0.0, 10, 127)
+
+
+def sine_common_mode(amplitude, both=True, step=1e-12):
+    """Pads whose common mode is 0.9 V plus a 1 GHz sine of the amplitude."""
+    t = np.arange(0, 20e-9 + step / 2, step)
+    swing = amplitude * np.sin(2 * np.pi * 1e9 * t)
+    differential = 0.3 * np.sign(np.sin(2 * np.pi * 0.37e9 * t))
+    if both:
+        return t, 0.9 + swing + differential, 0.9 + swing - differential
+    return t, 0.9 + 2 * swing + differential, 0.9 - differential
+
+
+def test_common_mode_known_answer():
+    print("a 40 mV sine on the common mode over whole periods, either way it is split")
+    for both in (True, False):
+        t, v_p, v_n = sine_common_mode(0.04, both)
+        peak, rms = measure.common_mode(t, v_p, v_n, 2e-9, 17e-9)
+        assert peak == pytest.approx(0.08, rel=1e-4)
+        assert rms == pytest.approx(0.04 / np.sqrt(2), rel=1e-4)
+
+
+def test_common_mode_halves_the_sum():
+    print("one pad swinging 200 mV alone moves the common mode by 100 mV")
+    t = np.arange(0, 20e-9, 1e-12)
+    v_p = 0.9 + 0.1 * np.sin(2 * np.pi * 1e9 * t)
+    peak, rms = measure.common_mode(t, v_p, np.full(len(t), 0.9), 2e-9, 17e-9)
+    assert peak == pytest.approx(0.1, rel=1e-4)
+    assert rms == pytest.approx(0.05 / np.sqrt(2), rel=1e-4)
+
+
+def test_common_mode_uneven_steps():
+    print("uneven time steps weight the rms by time, not by sample")
+    t = np.array([0.0, 1e-9, 1e-9, 1.001e-9, 1.002e-9, 4e-9])
+    v = np.array([0.9, 0.9, 1.0, 1.0, 1.0, 1.0])
+    peak, rms = measure.common_mode(t, v, v, 0.0, 4e-9)
+    assert peak == pytest.approx(0.1)
+    assert rms == pytest.approx(0.1 * np.sqrt(0.25 * 0.75), rel=1e-9)
+
+
+def test_common_mode_bad_input():
+    print("a NaN, a short pad, or a window off the waveform must raise")
+    t, v_p, v_n = sine_common_mode(0.04)
+    garbled = v_n.copy()
+    garbled[500] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.common_mode(t, v_p, garbled, 2e-9, 17e-9)
+    with pytest.raises(MeasureError, match="equal length"):
+        measure.common_mode(t, v_p, v_n[:-1], 2e-9, 17e-9)
+    for start, stop in ((2e-9, 25e-9), (-1e-9, 5e-9), (5e-9, 5e-9), (6e-9, 5e-9)):
+        with pytest.raises(MeasureError, match="window"):
+            measure.common_mode(t, v_p, v_n, start, stop)
