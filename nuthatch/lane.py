@@ -30,8 +30,13 @@ RTL_SKIP = 3
 COMPARE = 136
 SKIP_BITS = 28
 MAX_LAG = 24
-COARSE_STEP = 4
-RANGE_RUNS = 16
+
+# Calibration search
+MID_SCALE = 16
+CODE_TOP = 31
+SEARCH_PASSES = 20
+SETTLED_AT = "7u"
+WINDOW_AT = ("7.45u", "8.45u", "9.45u")
 
 
 class LaneError(RuntimeError):
@@ -89,52 +94,171 @@ def pad_capacitance(env):
     return figures["pad_cap_ff"]
 
 
-def calibration_deck(codes):
-    """The calibration bench with the range codes set."""
+def calibration_deck():
+    """The calibration bench with its control block replaced by the code search."""
     text = (ROOT / "benches" / "zcal.sp").read_text()
-    for loop, code in codes.items():
-        pattern = re.compile(rf"^(\.param\b.*?\brng{loop}\s*=\s*)\S+", re.M)
-        if len(pattern.findall(text)) != 1:
+    for loop in "pns":
+        if len(re.findall(rf"^\.param\b.*?\brng{loop}\s*=\s*\S+", text, re.M)) != 1:
             raise LaneError(f"benches/zcal.sp sets rng{loop} other than once in a .param line")
-        text = pattern.sub(lambda match: f"{match.group(1)}{code}", text)
-    return text
+    blocks = re.findall(r"^\.control\b.*?^\.endc\b[^\n]*\n?", text, re.M | re.S)
+    if len(blocks) != 1:
+        raise LaneError(f"benches/zcal.sp has {len(blocks)} control blocks, expected one")
+    if not re.search(r"^\.tran\b", text, re.M):
+        raise LaneError("benches/zcal.sp has no .tran line")
+    return text.replace(blocks[0], search_control())
+
+
+def search_control():
+    """Control block that steps the range codes as the sequencer does.
+
+    Each pass resets the circuit and reruns the transient from enable, because
+    alterparam takes effect only through reset. A pass prints one line of
+    codes, window bits and settled lines.
+    """
+    lines = [".control"]
+    for loop in "pns":
+        lines.append(f"set code_{loop} = {MID_SCALE}")
+    lines += [
+        "set pass = 0",
+        "set searching = 1",
+        "set result = 3",
+        "while $searching gt 0",
+        "  alterparam rngp = $code_p",
+        "  alterparam rngn = $code_n",
+        "  alterparam rngs = $code_s",
+        "  reset",
+        "  run",
+        f"  meas tran vcp_f find v(vcp) at={SETTLED_AT}",
+        f"  meas tran vcn_f find v(vcn) at={SETTLED_AT}",
+        f"  meas tran vcs_f find v(vcs) at={SETTLED_AT}",
+        f"  meas tran vdd_now find v(VDD) at={SETTLED_AT}",
+    ]
+    for loop, at in zip("pns", WINDOW_AT):
+        lines += [
+            f"  meas tran wlo_v{loop} find v(WLO) at={at}",
+            f"  meas tran whi_v{loop} find v(WHI) at={at}",
+            f"  let lo_{loop} = wlo_v{loop} gt vdd_now/2",
+            f"  let hi_{loop} = whi_v{loop} gt vdd_now/2",
+            f"  let next_{loop} = $code_{loop} + hi_{loop} - lo_{loop}",
+        ]
+    lines += [
+        '  echo "calibration pass $pass codes $code_p $code_n $code_s'
+        ' low $&lo_p $&lo_n $&lo_s high $&hi_p $&hi_n $&hi_s'
+        ' settled $&vcp_f $&vcn_f $&vcs_f"',
+        "  let both = lo_p*hi_p + lo_n*hi_n + lo_s*hi_s",
+        f"  let outside = (next_p lt 0) + (next_p gt {CODE_TOP}) + (next_n lt 0)"
+        f" + (next_n gt {CODE_TOP}) + (next_s lt 0) + (next_s gt {CODE_TOP})",
+        "  let moved = abs(hi_p - lo_p) + abs(hi_n - lo_n) + abs(hi_s - lo_s)",
+        "  let pass_next = $pass + 1",
+        '  set pass = "$&pass_next"',
+        '  set code_p = "$&next_p"',
+        '  set code_n = "$&next_n"',
+        '  set code_s = "$&next_s"',
+        "  if both gt 0",
+        "    set result = 1",
+        "    set searching = 0",
+        "  else",
+        "    if outside gt 0",
+        "      set result = 2",
+        "      set searching = 0",
+        "    else",
+        "      if moved eq 0",
+        "        set result = 0",
+        "        set searching = 0",
+        "      end",
+        "    end",
+        "  end",
+        f"  if $pass ge {SEARCH_PASSES}",
+        "    set searching = 0",
+        "  end",
+        "  destroy all",
+        "end",
+        'echo "calibration_result = $result"',
+        ".endc",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+PASS_LINE = re.compile(r"^calibration pass (\d+) codes (.+) low (.+) high (.+) settled (.+)$")
+
+
+def read_passes(log):
+    """Codes, window bits and settled lines of every search pass in an ngspice log."""
+    passes = []
+    for line in log.splitlines():
+        match = PASS_LINE.match(line.strip())
+        if not match:
+            continue
+        try:
+            fields = [[float(value) for value in group.split()] for group in match.groups()[1:]]
+        except ValueError:
+            raise LaneError(f"calibration pass line is garbled: {line.strip()!r}") from None
+        if any(len(values) != 3 for values in fields):
+            raise LaneError(f"calibration pass line is garbled: {line.strip()!r}")
+        codes, low, high, settled = fields
+        passes.append({
+            "pass": int(match.group(1)),
+            "codes": dict(zip("pns", codes)),
+            "low": dict(zip("pns", low)),
+            "high": dict(zip("pns", high)),
+            "settled": dict(zip(("vcp", "vcn", "vcs"), settled)),
+        })
+    return passes
+
+
+def check_search(passes):
+    """Final codes and settled lines, after checking each step as the sequencer takes it."""
+    if not passes:
+        raise LaneError("the calibration deck printed no search pass")
+    codes = {loop: MID_SCALE for loop in "pns"}
+    for number, record in enumerate(passes):
+        if record["pass"] != number:
+            raise LaneError(f"calibration pass {record['pass']} printed as pass {number}")
+        if record["codes"] != codes:
+            raise LaneError(f"calibration pass {number} ran codes {record['codes']}, "
+                            f"the window bits give {codes}")
+        moved = False
+        for loop in "pns":
+            low, high = record["low"][loop], record["high"][loop]
+            if low not in (0, 1) or high not in (0, 1):
+                raise LaneError(f"calibration pass {number}: window bits of loop {loop} "
+                                f"read {low} and {high}")
+            if low and high:
+                raise LaneError(f"calibration pass {number}: both window bits of loop {loop} "
+                                "asserted")
+            code = codes[loop] + int(high) - int(low)
+            if not 0 <= code <= CODE_TOP:
+                raise LaneError(f"range code of loop {loop} ran out at {codes[loop]}")
+            moved = moved or code != codes[loop]
+            codes[loop] = code
+        if not moved:
+            if number != len(passes) - 1:
+                raise LaneError(f"calibration went on after pass {number} found every line "
+                                "in its window")
+            return ({loop: int(code) for loop, code in codes.items()},
+                    dict(record["settled"]))
+    raise LaneError(f"calibration found no code in window in {len(passes)} passes, last {codes}")
 
 
 def calibrate(env):
-    """Settle the loops and step the range codes from the window bits.
+    """Settle the loops and step the range codes from the window bits in one ngspice run.
 
-    Each loop steps by four codes until its window bit changes direction, then
-    by one, so that a corner far from mid-scale is reached in a few runs.
+    Each code starts at mid-scale and steps by one after the settle time while
+    its line sits outside the window, as the sequencer steps it.
     """
-    codes = {"p": 16, "n": 16, "s": 16}
-    steps = {loop: COARSE_STEP for loop in codes}
-    last = {loop: 0 for loop in codes}
-    for run in range(RANGE_RUNS):
-        figures = simulate(env, f"zcal{run}", calibration_deck(codes))
-        needed = ["vcp", "vcn", "vcs"]
-        needed += [f"{bit}_vc{loop}" for loop in "pns" for bit in ("wlo", "whi")]
-        missing = [key for key in needed if key not in figures]
-        if missing:
-            raise LaneError(f"zcal printed no {', '.join(missing)}")
-        moved = False
-        for loop in "pns":
-            low, high = figures[f"wlo_vc{loop}"] > 0.5, figures[f"whi_vc{loop}"] > 0.5
-            if low and high:
-                raise LaneError(f"window bits of loop {loop} both asserted")
-            if not (low or high):
-                continue
-            direction = 1 if high else -1
-            if codes[loop] == (31 if high else 0):
-                raise LaneError(f"range code of loop {loop} ran out at {codes[loop]}")
-            if last[loop] and direction != last[loop]:
-                steps[loop] = 1
-            last[loop] = direction
-            codes[loop] = min(31, max(0, codes[loop] + direction * steps[loop]))
-            moved = True
-        say(f"calibration run {run}: codes {codes}")
-        if not moved:
-            return codes, {key: figures[key] for key in ("vcp", "vcn", "vcs")}
-    raise LaneError(f"calibration found no code in window in {RANGE_RUNS} runs, last {codes}")
+    figures = simulate(env, "zcal", calibration_deck(), timeout=3600)
+    log = (env["dir"] / "zcal" / "run" / "run.log").read_text()
+    passes = read_passes(log)
+    for record in passes:
+        codes = " ".join(f"{int(record['codes'][loop])}" for loop in "pns")
+        say(f"calibration pass {record['pass']}: codes {codes}")
+    result = figures.get("calibration_result")
+    if result is None:
+        raise LaneError("the calibration deck printed no result")
+    codes, settled = check_search(passes)
+    if result != 0:
+        raise LaneError(f"the calibration deck ended with result {result:g} at codes {codes}")
+    return codes, settled
 
 
 def range_levels(codes):
@@ -263,13 +387,18 @@ def run_lane(env, words, modes, codes, settled):
     return data, stop
 
 
-def cpu_seconds():
-    """CPU time of the bench and every simulation it ran."""
+def cpu_seconds(who=(resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)):
+    """CPU time of the bench and every simulation it ran, or of the simulations alone."""
     total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
+    for one in who:
+        usage = resource.getrusage(one)
         total += usage.ru_utime + usage.ru_stime
     return total
+
+
+def simulation_seconds():
+    """CPU time of the finished simulations."""
+    return cpu_seconds((resource.RUSAGE_CHILDREN,))
 
 
 def main():
@@ -284,7 +413,11 @@ def main():
         say(f"pad {pad:.1f} fF, channel {loss:.2f} dB")
 
         # Calibration and modes
+        before = simulation_seconds()
         codes, settled = calibrate(env)
+        calibration_cpu = simulation_seconds() - before
+        say(f"calibration codes {codes['p']} {codes['n']} {codes['s']}, "
+            f"{calibration_cpu:.0f} CPU s")
         modes = choose_modes()
 
         # Data from the RTL
@@ -294,7 +427,10 @@ def main():
         replay.check_prbs(sent)
 
         # Lane
+        before = simulation_seconds()
         data, stop = run_lane(env, words, modes, codes, settled)
+        transient_cpu = simulation_seconds() - before
+        say(f"lane transient in {transient_cpu:.0f} CPU s")
         t_first = CLOCK_START + PHASE_OFFSET + PHASE_PERIOD + SKIP_BITS * UI
         far = data["v(farp)"] - data["v(farn)"]
         figures = measure.lane_figures(data["time"], far, sent, UI, t_first, MAX_LAG, COMPARE)
@@ -303,8 +439,20 @@ def main():
         period = measure.bit_period(data["time"], far, UI, start, stop_window)
         if abs(period / UI - 1) > 0.005:
             raise LaneError(f"far-end bit period {period * 1e12:.2f} ps, clocked at {UI * 1e12:.0f} ps")
-        energy = measure.energy_pj_per_bit(data["time"], data["i(vdd)"], env["vdd"], start,
-                                           stop_window, figures["bits_compared"])
+
+        # Energy and common mode while the pads send the compared bits
+        # The rail supplies each bit as it leaves the pads, so the window follows the
+        # near end and not the far-end arrival.
+        near = data["v(txp)"] - data["v(txn)"]
+        send_start, send_stop = measure.send_window(data["time"], near, sent, UI,
+                                                    t_first - SKIP_BITS * UI, SKIP_BITS + MAX_LAG,
+                                                    figures["bits_compared"])
+        say(f"near end sends the compared bits from {send_start * 1e9:.3f} ns, "
+            f"{(start - send_start) * 1e12:.0f} ps ahead of the far end")
+        energy = measure.energy_pj_per_bit(data["time"], data["i(vdd)"], env["vdd"], send_start,
+                                           send_stop, figures["bits_compared"])
+        cm_pp, cm_rms = measure.common_mode(data["time"], data["v(txp)"], data["v(txn)"],
+                                            send_start, send_stop)
     except (LaneError, measure.MeasureError, waveform.WaveformError, replay.ReplayError,
             RuntimeError, OSError, ValueError, subprocess.SubprocessError) as error:
         print(f"lane: failed: {error}", file=sys.stderr)
@@ -321,11 +469,15 @@ def main():
     print(f"eye_height_mv = {figures['eye_height_mv']:.2f}")
     print(f"eye_width_ui = {figures['eye_width_ui']:.3f}")
     print(f"energy_pj_per_bit = {energy:.3f}")
+    print(f"cm_pp_mv = {cm_pp * 1e3:.2f}")
+    print(f"cm_rms_mv = {cm_rms * 1e3:.2f}")
     for loop in "pns":
         print(f"range_code_{loop} = {codes[loop]}")
     print(f"slices_main = {modes['main']}")
     print(f"slices_post = {modes['post']}")
     print(f"slices_pre = {modes['pre']}")
+    print(f"calibration_cpu_seconds = {calibration_cpu:.0f}")
+    print(f"transient_cpu_seconds = {transient_cpu:.0f}")
     print(f"cpu_seconds = {cpu_seconds():.0f}")
 
 

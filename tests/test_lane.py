@@ -1,6 +1,7 @@
 """Lane bench pieces"""
 import pathlib
 
+import numpy as np
 import pytest
 
 from nuthatch import corners, lane
@@ -41,49 +42,126 @@ def test_range_levels():
     assert list(levels)[:6] == ["RNGP_B0", "RNGP_B1", "RNGP_B2", "RNGP_B3", "RNGP_B4", "RNGN0"]
 
 
-def fake_calibration(targets, monkeypatch, missing=None):
-    """Window bits of loops that sit in their windows only at the target codes."""
-    monkeypatch.setattr(lane, "calibration_deck", lambda codes: dict(codes))
+def sequencer_log(targets, both=None, skip=None):
+    """The log that the search deck prints for loops that sit in their windows at the targets."""
+    codes = {loop: 16 for loop in "pns"}
+    lines = ["Note: Simulation executed from .control section"]
+    for number in range(lane.SEARCH_PASSES):
+        high = {loop: int(codes[loop] < targets[loop]) for loop in "pns"}
+        low = {loop: int(codes[loop] > targets[loop]) for loop in "pns"}
+        if both:
+            low[both] = high[both] = 1
+        lines.append(f"calibration pass {number} codes {codes['p']} {codes['n']} {codes['s']} "
+                     f"low {low['p']} {low['n']} {low['s']} high {high['p']} {high['n']} "
+                     f"{high['s']} settled 0.4 1.3 0.5")
+        following = {loop: codes[loop] + high[loop] - low[loop] for loop in "pns"}
+        if both:
+            return "\n".join(lines + ["calibration_result = 1"])
+        if any(not 0 <= code <= 31 for code in following.values()):
+            return "\n".join(lines + ["calibration_result = 2"])
+        if following == codes:
+            return "\n".join(lines + ["calibration_result = 0"])
+        codes = following
+        if skip == number:
+            codes["p"] += 1
+    return "\n".join(lines + ["calibration_result = 3"])
 
-    def simulate(env, name, codes):
-        figures = {"vcp": 0.4, "vcn": 1.3, "vcs": 0.5}
-        for loop in "pns":
-            figures[f"whi_vc{loop}"] = float(codes[loop] < targets[loop])
-            figures[f"wlo_vc{loop}"] = float(codes[loop] > targets[loop])
-        if missing:
-            figures.pop(missing)
-        return figures
+
+def fake_calibration(tmp_path, monkeypatch, log):
+    """Calibration whose ngspice run prints the given log."""
+    def simulate(env, name, body, timeout):
+        folder = env["dir"] / name / "run"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.log").write_text(log)
+        return {name: float(value) for name, _, value in
+                (line.partition(" = ") for line in log.splitlines() if " = " in line)}
 
     monkeypatch.setattr(lane, "simulate", simulate)
+    return {"dir": tmp_path}
 
 
-def test_calibrate_steps_both_ways(monkeypatch):
-    print("calibration steps up one loop and down another")
-    fake_calibration({"p": 19, "n": 13, "s": 16}, monkeypatch)
-    codes, settled = lane.calibrate({})
-    assert codes == {"p": 19, "n": 13, "s": 16}
+@pytest.mark.parametrize("targets", [{"p": 19, "n": 13, "s": 16}, {"p": 13, "n": 19, "s": 17}])
+def test_calibrate_steps_both_ways(tmp_path, monkeypatch, targets):
+    print(f"calibration steps one code a pass to {targets}")
+    env = fake_calibration(tmp_path, monkeypatch, sequencer_log(targets))
+    codes, settled = lane.calibrate(env)
+    assert codes == targets
     assert settled == {"vcp": 0.4, "vcn": 1.3, "vcs": 0.5}
 
 
-def test_calibrate_fails_out_of_range_or_unread(monkeypatch):
-    print("calibration fails past the code range and on a missing bit")
-    fake_calibration({"p": 16, "n": 16, "s": 40}, monkeypatch)
-    with pytest.raises(lane.LaneError):
-        lane.calibrate({})
-    fake_calibration({"p": 16, "n": 16, "s": 16}, monkeypatch, missing="wlo_vcn")
-    with pytest.raises(lane.LaneError):
-        lane.calibrate({})
+def test_calibrate_fails_out_of_range_or_inconsistent(tmp_path, monkeypatch):
+    print("calibration fails past the code range, on both bits, and on a step the bits did not ask")
+    for log, message in ((sequencer_log({"p": 16, "n": 16, "s": 40}), "ran out"),
+                         (sequencer_log({"p": 16, "n": 16, "s": -3}), "ran out"),
+                         (sequencer_log({"p": 18, "n": 16, "s": 16}, both="n"), "both"),
+                         (sequencer_log({"p": 20, "n": 16, "s": 16}, skip=1), "window bits give")):
+        env = fake_calibration(tmp_path, monkeypatch, log)
+        with pytest.raises(lane.LaneError, match=message):
+            lane.calibrate(env)
+
+
+def test_calibrate_fails_on_garbled_log(tmp_path, monkeypatch):
+    print("calibration fails on a missing result, no pass, or a garbled pass line")
+    good = sequencer_log({"p": 17, "n": 15, "s": 16})
+    for log, message in ((good.replace("calibration_result = 0", ""), "no result"),
+                         ("calibration_result = 0", "no search pass"),
+                         (good.replace("low 0 0 0", "low 0 x 0"), "garbled"),
+                         (good.replace("low 0 0 0", "low 0 0"), "garbled"),
+                         (good.replace("high 1 0 0", "high 0.5 0 0"), "read")):
+        env = fake_calibration(tmp_path, monkeypatch, log)
+        with pytest.raises(lane.LaneError, match=message):
+            lane.calibrate(env)
 
 
 def test_calibration_deck_needs_its_parameters(tmp_path, monkeypatch):
-    print("calibration deck refuses a bench with no range parameters")
+    print("calibration deck refuses a bench with no range parameters or two control blocks")
     (tmp_path / "benches").mkdir()
-    (tmp_path / "benches" / "zcal.sp").write_text("zcal\n.param rngp=16 rngn=16 rcal=1.8k\n.end\n")
+    deck = tmp_path / "benches" / "zcal.sp"
     monkeypatch.setattr(lane, "ROOT", pathlib.Path(tmp_path))
-    with pytest.raises(lane.LaneError):
-        lane.calibration_deck({"p": 3, "n": 4, "s": 5})
-    text = lane.calibration_deck({"p": 3, "n": 4})
-    assert ".param rngp=3 rngn=4 rcal=1.8k" in text
+    control = ".control\nrun\n.endc\n"
+    deck.write_text(f"zcal\n.param rngp=16 rngn=16 rcal=1.8k\n.tran 5n 9.5u\n{control}.end\n")
+    with pytest.raises(lane.LaneError, match="rngs"):
+        lane.calibration_deck()
+    deck.write_text(f"zcal\n.param rngp=16 rngn=16 rngs=16\n.tran 5n 9.5u\n{control}{control}.end\n")
+    with pytest.raises(lane.LaneError, match="2 control blocks"):
+        lane.calibration_deck()
+    deck.write_text(f"zcal\n.param rngp=16 rngn=16 rngs=16\n.tran 5n 9.5u\n{control}.end\n")
+    text = lane.calibration_deck()
+    assert "alterparam rngs = $code_s" in text
+    assert text.count(".control") == 1 and text.endswith(".endc\n.end\n")
+
+
+TOY_CALIBRATION = """toy calibration
+.param rngp=16 rngn=16 rngs=16 vdd=1.8
+vvdd VDD 0 {vdd}
+rvcp vcp 0 1k
+ivcp 0 vcp {0.4m + 0.01m*rngp}
+rvcn vcn 0 1k
+ivcn 0 vcn {1.3m}
+rvcs vcs 0 1k
+ivcs 0 vcs {0.5m}
+bwhi WHI 0 v = time < 8u ? {vdd*(rngp < 19)} : (time < 9u ? {vdd*(rngn < 14)} : {vdd*(rngs < 16)})
+bwlo WLO 0 v = time < 8u ? {vdd*(rngp > 19)} : (time < 9u ? {vdd*(rngn > 14)} : {vdd*(rngs > 16)})
+rwhi WHI 0 1meg
+rwlo WLO 0 1meg
+.tran 0.5u 9.5u
+.control
+run
+.endc
+.end
+"""
+
+
+def test_search_deck_in_ngspice(tmp_path, monkeypatch):
+    print("the search deck steps a toy calibration to codes 19 14 16 in ngspice")
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "zcal.sp").write_text(TOY_CALIBRATION)
+    monkeypatch.setattr(lane, "ROOT", pathlib.Path(tmp_path))
+    env = {"header": "", "cells": [], "dir": tmp_path / "run", "corner": "tt", "vdd": 1.8}
+    codes, settled = lane.calibrate(env)
+    assert codes == {"p": 19, "n": 14, "s": 16}
+    assert settled["vcp"] == pytest.approx(0.59, rel=1e-3)
+    assert settled["vcn"] == pytest.approx(1.3, rel=1e-3)
 
 
 def write_lane_file(env, stop, rows):
@@ -135,3 +213,59 @@ def test_main_prints_no_figure_on_failure(tmp_path, monkeypatch, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "lane: failed" in captured.err
+
+
+def fake_bench(tmp_path, monkeypatch, sent_ui, delay_ui, swing_cm):
+    """A bench whose lane sends PRBS7 with 10 mA drawn only while the pads send the compared bits."""
+    env = {"dir": tmp_path, "vdd": 1.8, "corner": "tt", "header": "", "cells": []}
+    monkeypatch.setattr(lane, "environment", lambda: env)
+    monkeypatch.setattr(lane, "pad_capacitance", lambda env: 250.0)
+    monkeypatch.setattr(lane.channel, "write_spice", lambda path, loss: path)
+    monkeypatch.setattr(lane.channel, "channel_loss_db", lambda path: 14.0)
+    monkeypatch.setattr(lane, "calibrate", lambda env: ({"p": 16, "n": 13, "s": 13},
+                                                        {"vcp": 0.4, "vcn": 1.3, "vcs": 0.5}))
+    monkeypatch.setattr(lane, "choose_modes", lambda: {"main": 4, "post": 7, "pre": 1})
+
+    # Words of PRBS7 after the skipped reset words
+    cycles = lane.RTL_SKIP + (lane.SKIP_BITS + lane.COMPARE + lane.MAX_LAG) // 10 + 2
+    bits = lane.replay.prbs7((cycles - lane.RTL_SKIP) * 10)
+    words = [0] * lane.RTL_SKIP + [sum(bit << k for k, bit in enumerate(bits[i:i + 10]))
+                                   for i in range(0, len(bits), 10)]
+    monkeypatch.setattr(lane.replay, "run_rtl", lambda folder, count: words[:count])
+
+    # Near end sends bit 0 sent_ui after the far end's first slot, the far end gets it later
+    t_first = lane.CLOCK_START + lane.PHASE_OFFSET + lane.PHASE_PERIOD + lane.SKIP_BITS * lane.UI
+    sent_at = t_first + sent_ui * lane.UI
+    stop = t_first + (lane.COMPARE + lane.MAX_LAG + 2) * lane.UI
+    time = np.arange(0, stop, 2e-12)
+    symbols = np.where(np.array(bits), 0.3, -0.3)
+
+    def line(start):
+        slot = np.floor((time - start) / lane.UI).astype(int)
+        level = np.where(slot < 0, -0.3, symbols[np.clip(slot, 0, len(symbols) - 1)])
+        return np.convolve(level, np.ones(20) / 20, mode="same")
+
+    near, far = line(sent_at), line(sent_at + delay_ui * lane.UI)
+    common = 0.9 + swing_cm / 2 * np.sin(2 * np.pi * time / (3.3 * lane.UI))
+    sending = (time >= sent_at) & (time < sent_at + lane.COMPARE * lane.UI)
+    data = {"time": time, "v(farp)": far / 2, "v(farn)": -far / 2,
+            "i(vdd)": np.where(sending, -10e-3, -1e-6),
+            "v(txp)": common + near / 2, "v(txn)": common - near / 2}
+    monkeypatch.setattr(lane, "run_lane", lambda *args: (data, stop))
+
+
+@pytest.mark.parametrize("sent_ui, delay_ui", [(2, 3.3), (-20, 23.3)])
+def test_main_takes_energy_where_the_pads_send(tmp_path, monkeypatch, capsys, sent_ui, delay_ui):
+    print(f"energy and common mode of a lane whose far end trails by {delay_ui} UI")
+    fake_bench(tmp_path, monkeypatch, sent_ui, delay_ui, 0.05)
+    lane.main()
+    output = capsys.readouterr().out
+    printed = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+    assert int(printed["bit_errors"]) == 0
+    assert int(printed["bits_compared"]) == lane.COMPARE
+    assert float(printed["energy_pj_per_bit"]) == pytest.approx(1.8 * 10e-3 * lane.UI * 1e12,
+                                                                 rel=2e-3)
+    assert float(printed["cm_pp_mv"]) == pytest.approx(50, rel=1e-3)
+    assert float(printed["cm_rms_mv"]) == pytest.approx(25 / np.sqrt(2), rel=0.02)
+    for name in ("calibration_cpu_seconds", "transient_cpu_seconds", "cpu_seconds"):
+        assert float(printed[name]) >= 0
