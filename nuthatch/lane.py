@@ -29,7 +29,10 @@ D_DELAY = 0.6e-9
 RTL_SKIP = 3
 COMPARE = 136
 SKIP_BITS = 28
-MAX_LAG = 24
+
+# The far end lands 10 bits after SKIP_BITS at tt, and every bit of lag allowed is
+# simulated, so 16 leaves six bits for slower corners.
+MAX_LAG = 16
 
 # Calibration search
 MID_SCALE = 16
@@ -280,20 +283,33 @@ def choose_modes():
     return choice
 
 
-def clock_sources(vdd):
+def pulse_points(low, high, delay, period, stop):
+    """Corners of a clock with CLOCK_EDGE edges, high for half its period, up to stop."""
+    width = period / 2 - CLOCK_EDGE
+    points = [(0.0, low)]
+    start = delay
+    while start < stop:
+        points += [(start, low), (start + CLOCK_EDGE, high), (start + CLOCK_EDGE + width, high),
+                   (start + 2 * CLOCK_EDGE + width, low)]
+        start += period
+    return points
+
+
+def clock_sources(vdd, stop):
     """Half-rate and five-phase clocks, each through 50 ohm with real edges."""
-    high = CK_PERIOD / 2 - CLOCK_EDGE
+    high = f"{vdd:g}"
     lines = [
-        f"vckp ckp_src 0 pulse(0 {vdd} {CLOCK_START} {CLOCK_EDGE} {CLOCK_EDGE} {high} {CK_PERIOD})",
-        f"vckn ckn_src 0 pulse({vdd} 0 {CLOCK_START} {CLOCK_EDGE} {CLOCK_EDGE} {high} {CK_PERIOD})",
+        replay.behavioural_pwl("ckp", "ckp_src", "0", pulse_points(0, high, CLOCK_START, CK_PERIOD,
+                                                                  stop)),
+        replay.behavioural_pwl("ckn", "ckn_src", "0", pulse_points(high, 0, CLOCK_START, CK_PERIOD,
+                                                                  stop)),
         "rckp ckp_src ckp 50",
         "rckn ckn_src ckn 50",
     ]
-    high = PHASE_PERIOD / 2 - CLOCK_EDGE
     for phase in range(5):
         delay = CLOCK_START + PHASE_OFFSET + phase * CK_PERIOD
-        lines.append(f"vs{phase} s{phase}_src 0 pulse(0 {vdd} {delay} {CLOCK_EDGE} {CLOCK_EDGE} "
-                     f"{high} {PHASE_PERIOD})")
+        lines.append(replay.behavioural_pwl(f"s{phase}", f"s{phase}_src", "0",
+                                            pulse_points(0, high, delay, PHASE_PERIOD, stop)))
         lines.append(f"rs{phase} s{phase}_src s{phase} 50")
     return lines
 
@@ -334,10 +350,11 @@ def lane_deck(env, words, modes, codes, settled, stop):
         "vddd VDDD 0 {vdd}",
         "",
         "* clocks",
-        *clock_sources(vdd),
+        *clock_sources(vdd, stop),
         "",
         "* data from the RTL through kit buffers",
-        replay.pwl_sources(words, first_edge, WORD_PERIOD, D_DELAY, vddd="{vdd}", ground="0"),
+        replay.pwl_sources(words, first_edge, WORD_PERIOD, D_DELAY, vddd="{vdd}", ground="0",
+                           breakpoints=False),
         replay.kit_buffers([f"D{k}_SRC" for k in range(10)], [f"D{k}" for k in range(10)],
                            folder, ground="0"),
         "",

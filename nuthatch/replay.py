@@ -107,14 +107,28 @@ def _time(seconds):
     return f"{seconds * 1e12:.3f}p"
 
 
+def behavioural_pwl(name, plus, minus, points):
+    """A B source that follows (seconds, volts) points, volts a number or an expression.
+
+    Unlike a V source, a B source sets no breakpoint at its corners, so ngspice
+    does not cut its time step tenfold at every edge of every source.
+    """
+    pairs = [f"{seconds:.6e}, {volts}" for seconds, volts in points]
+    if len(pairs) < 2:
+        raise ValueError(f"{name} needs at least two points")
+    body = ",\n".join("+ " + ", ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6))
+    return f"B{name} {plus} {minus} v=pwl(time,\n{body})"
+
+
 def pwl_sources(d_words, t_first_edge, period=4e-9, t_d=None, edge=50e-12, vddd=None,
-                ground="VSS", initial=0):
+                ground="VSS", initial=0, breakpoints=True):
     """Ten PWL sources D0_SRC..D9_SRC that replay d_words.
 
     Cycle n starts at the CLK250 rising edge t_first_edge + n * period, and its value
     crosses 50 % at t_d after that edge with a linear edge of the given length (0 to
     100 %). Before the first edge every line sits at the bits of initial. vddd is a
-    number in volts or a parameter expression such as "{vddd}".
+    number in volts or a parameter expression such as "{vddd}". Without breakpoints
+    the same corners come from B sources.
     """
     if t_d is None or vddd is None:
         raise TypeError("pwl_sources needs t_d and vddd")
@@ -127,18 +141,24 @@ def pwl_sources(d_words, t_first_edge, period=4e-9, t_d=None, edge=50e-12, vddd=
     lines = []
     for bit in range(WIDTH):
         level = (initial >> bit) & 1
-        points = [("0", level)]
+        points = [(0.0, level)]
         for cycle, word in enumerate(d_words):
             value = (word >> bit) & 1
             if value == level:
                 continue
             middle = t_first_edge + cycle * period + t_d
-            points.append((_time(middle - edge / 2), level))
-            points.append((_time(middle + edge / 2), value))
+            points.append((middle - edge / 2, level))
+            points.append((middle + edge / 2, value))
             level = value
+        if not breakpoints:
+            if len(points) == 1:
+                points.append((t_first_edge, level))
+            lines.append(behavioural_pwl(f"D{bit}_SRC", f"D{bit}_SRC", ground,
+                                         [(time, high if value else 0) for time, value in points]))
+            continue
 
         # Wrap the point list to keep the lines short
-        text = [f"{time} {high if value else 0}" for time, value in points]
+        text = [f"{_time(time) if time else '0'} {high if value else 0}" for time, value in points]
         body = "\n".join("+ " + " ".join(text[i:i + 6]) for i in range(0, len(text), 6))
         lines.append(f"VD{bit}_SRC D{bit}_SRC {ground} PWL(\n{body} )")
     return "\n".join(lines) + "\n"

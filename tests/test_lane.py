@@ -1,10 +1,11 @@
 """Lane bench pieces"""
 import pathlib
+import re
 
 import numpy as np
 import pytest
 
-from nuthatch import corners, lane
+from nuthatch import corners, lane, replay
 
 
 def env_with_pad(tmp_path, body):
@@ -269,3 +270,68 @@ def test_main_takes_energy_where_the_pads_send(tmp_path, monkeypatch, capsys, se
     assert float(printed["cm_rms_mv"]) == pytest.approx(25 / np.sqrt(2), rel=0.02)
     for name in ("calibration_cpu_seconds", "transient_cpu_seconds", "cpu_seconds"):
         assert float(printed[name]) >= 0
+
+
+def b_source_points(text):
+    """Points of each B source as {name: [(seconds, text of volts), ...]}."""
+    sources = {}
+    for match in re.finditer(r"^B(\S+) \S+ \S+ v=pwl\(time,\n(.*?)\)", text, re.M | re.S):
+        body = re.sub(r"^\+", "", match.group(2), flags=re.M)
+        values = [value.strip() for value in body.split(",")]
+        sources[match.group(1)] = [(float(time), volts) for time, volts in
+                                   zip(values[::2], values[1::2])]
+    return sources
+
+
+def test_clock_points():
+    print("corners of a 800 ps clock with 50 ps edges from 1 ns to 3 ns")
+    points = lane.pulse_points(0, "1.8", 1e-9, 800e-12, 3e-9)
+    times = [1.0, 1.05, 1.4, 1.45, 1.8, 1.85, 2.2, 2.25, 2.6, 2.65, 3.0, 3.05]
+    assert [time for time, _ in points[1:]] == pytest.approx([t * 1e-9 for t in times])
+    assert [volts for _, volts in points] == [0] + [0, "1.8", "1.8", 0] * 3
+
+
+def test_clock_sources_without_breakpoints():
+    print("seven clock sources as B sources with their 50 ohm")
+    lines = lane.clock_sources(1.71, 10e-9)
+    sources = b_source_points("\n".join(lines))
+    assert sorted(sources) == ["ckn", "ckp", "s0", "s1", "s2", "s3", "s4"]
+    assert sources["ckn"][0] == (0.0, "1.71") and sources["ckp"][0] == (0.0, "0")
+    assert sources["s3"][1] == (pytest.approx(lane.CLOCK_START + lane.PHASE_OFFSET
+                                              + 3 * lane.CK_PERIOD), "0")
+    assert "rs4 s4_src s4 50" in lines and "rckn ckn_src ckn 50" in lines
+
+
+@pytest.mark.parametrize("initial", [0, 0x3FF])
+def test_data_b_sources_match_v_sources(initial):
+    print(f"B and V data sources carry the same corners, lines starting at {initial:#x}")
+    words = [0x155, 0x2AA, 0x3FF, 0x000, 0x0F0, 0x0F0]
+    plain = replay.pwl_sources(words, 2e-9, t_d=0.6e-9, vddd="{vdd}", initial=initial)
+    behavioural = b_source_points(replay.pwl_sources(words, 2e-9, t_d=0.6e-9, vddd="{vdd}",
+                                                     initial=initial, breakpoints=False))
+    for match in re.finditer(r"^V(\S+) \S+ \S+ PWL\((.*?)\)", plain, re.M | re.S):
+        values = match.group(2).replace("+", " ").split()
+        points = [(float(t[:-1]) * 1e-12 if t.endswith("p") else float(t), v)
+                  for t, v in zip(values[::2], values[1::2])]
+        got = behavioural[match.group(1)]
+        assert [v for _, v in got[:len(points)]] == [v for _, v in points]
+        assert [t for t, _ in got[:len(points)]] == pytest.approx([t for t, _ in points], abs=1e-15)
+    with pytest.raises(ValueError):
+        replay.behavioural_pwl("x", "a", "0", [(0.0, 0)])
+
+
+def test_b_source_clock_in_ngspice(tmp_path):
+    print("a B-source clock through 50 ohm crosses mid-rail at its edge centres in ngspice")
+    deck = "\n".join(["b-source clock", *lane.clock_sources(1.8, 4e-9)[:4],
+                      "cckp ckp 0 10f", "cckn ckn 0 10f", ".tran 1p 4e-9",
+                      ".control", "run",
+                      "meas tran rise1 when v(ckp)=0.9 rise=1",
+                      "meas tran fall1 when v(ckn)=0.9 fall=2", ".endc", ".end"]) + "\n"
+    (tmp_path / "clock.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    result = lane.subprocess.run(["ngspice", "-b", "clock.sp"], cwd=tmp_path, capture_output=True,
+                                 text=True, timeout=120)
+    figures = dict(re.findall(r"^(rise1|fall1)\s*=\s*(\S+)", result.stdout, re.M))
+    assert float(figures["rise1"]) == pytest.approx(lane.CLOCK_START + 25e-12 + 0.5e-12, abs=2e-12)
+    assert float(figures["fall1"]) == pytest.approx(lane.CLOCK_START + lane.CK_PERIOD + 25e-12
+                                                    + 0.5e-12, abs=2e-12)
