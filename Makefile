@@ -22,9 +22,18 @@ deps: build/deps.stamp
 test: deps
 	$(PYTHON) -m pytest -v -s -p no:cacheprovider tests
 
-# Run the transistor lane at the typical corner
+# Run the transistor lane at the typical corner, following the bench's log
+LANE_RUN := build/signoff/nuthatch.sim.lane/spec/lane/tt
 lane: deps
-	signoff sim $(CONFIG) lane --corner tt
+	@rm -f $(LANE_RUN)/command.log build/lane.out
+	@echo "lane: signoff sim $(CONFIG) lane --corner tt, progress from $(LANE_RUN)/command.log"
+	@signoff sim $(CONFIG) lane --corner tt > build/lane.out 2>&1 & sim=$$!; \
+	tail -n +1 -F --pid=$$sim $(LANE_RUN)/command.log 2>/dev/null; \
+	wait $$sim; status=$$?; \
+	echo "lane: bench figures"; \
+	grep -E '^[a-z_0-9]+ = ' $(LANE_RUN)/command.log || echo "lane: the bench printed no figures"; \
+	echo "lane: signoff sim"; cat build/lane.out; \
+	exit $$status
 
 # Run the whole sign-off
 signoff: deps
