@@ -1,4 +1,5 @@
 """Transistor lane bench"""
+import math
 import os
 import pathlib
 import re
@@ -196,7 +197,8 @@ def read_passes(log):
             fields = [[float(value) for value in group.split()] for group in match.groups()[1:]]
         except ValueError:
             raise LaneError(f"calibration pass line is garbled: {line.strip()!r}") from None
-        if any(len(values) != 3 for values in fields):
+        if any(len(values) != 3 for values in fields) or not all(
+                math.isfinite(value) for values in fields for value in values):
             raise LaneError(f"calibration pass line is garbled: {line.strip()!r}")
         codes, low, high, settled = fields
         passes.append({

@@ -108,6 +108,7 @@ def test_calibrate_fails_on_garbled_log(tmp_path, monkeypatch):
                          ("calibration_result = 0", "no search pass"),
                          (good.replace("low 0 0 0", "low 0 x 0"), "garbled"),
                          (good.replace("low 0 0 0", "low 0 0"), "garbled"),
+                         (good.replace("settled 0.4", "settled nan"), "garbled"),
                          (good.replace("high 1 0 0", "high 0.5 0 0"), "read")):
         env = fake_calibration(tmp_path, monkeypatch, log)
         with pytest.raises(lane.LaneError, match=message):
