@@ -24,3 +24,8 @@ taken over the same window.
 In the run of ``make lane`` at tt on commit 09eb333 (schematic), the near end sends the compared bits
 from 10.410 ns and the far end receives them from 19.900 ns. Over the near-end window the energy is
 22.378 pJ/bit, and over the far-end window of the same run it would be 23.074 pJ/bit.
+
+The near-end common mode of the same run swings 197.48 mV peak to peak and 27.11 mV rms over the
+window. At ss, in ``signoff sim signoff/nuthatch.toml lane --corner ss`` on commit 9c5e07f, it swings
+171.59 mV peak to peak and 24.30 mV rms (schematic), and the energy is 20.483 pJ/bit near end against 21.103 pJ/bit over the
+far-end window.
