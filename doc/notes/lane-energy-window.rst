@@ -26,6 +26,6 @@ from 10.410 ns and the far end receives them from 19.900 ns. Over the near-end w
 22.378 pJ/bit, and over the far-end window of the same run it would be 23.074 pJ/bit.
 
 The near-end common mode of the same run swings 197.48 mV peak to peak and 27.11 mV rms over the
-window. At ss, in ``signoff sim signoff/nuthatch.toml lane --corner ss`` on commit 9c5e07f, it swings
-171.59 mV peak to peak and 24.30 mV rms (schematic), and the energy is 20.483 pJ/bit near end against 21.103 pJ/bit over the
-far-end window.
+window. At ss, in ``signoff sim signoff/nuthatch.toml lane --corner ss`` on commit 9c5e07f, it
+swings 171.59 mV peak to peak and 24.30 mV rms (schematic), and the energy is 20.483 pJ/bit near end
+against 21.103 pJ/bit over the far-end window.
