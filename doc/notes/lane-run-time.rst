@@ -93,6 +93,13 @@ than 1 % and the eye width by less than 0.01 UI.
      - 0.9144
      - 7.1 and 2.1
      - no, no gain
+   * - B sources and Gear integration (``method=gear``)
+     - over 1118, stopped
+     -
+     -
+     -
+     -
+     - no, slower
 
 A V source sets a breakpoint at every corner of its waveform, and ngspice cuts its step to a tenth at
 each breakpoint. The lane's seven clocks and ten data lines have about a thousand corners in a run,
