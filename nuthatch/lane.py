@@ -31,8 +31,8 @@ RTL_SKIP = 3
 COMPARE = 136
 SKIP_BITS = 28
 
-# The far end lands 10 bits after SKIP_BITS at tt, and every bit of lag allowed is
-# simulated, so 16 leaves six bits for slower corners.
+# The far end lands 10 bits after SKIP_BITS at tt and 11 at ss. Every bit of lag
+# allowed is simulated, so the search stops at 16.
 MAX_LAG = 16
 
 # Calibration search
