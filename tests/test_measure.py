@@ -532,22 +532,22 @@ def test_bit_period_refuses_glitches(first):
 
 # Near-end window and common mode
 
-def near_end(lead, t0=130e-12):
-    """A de-emphasised near-end waveform that carries PRBS7 after lead random bits."""
+def near_end(prefix, t0=130e-12):
+    """A de-emphasised near-end waveform that carries PRBS7 after prefix random bits."""
     sent = prbs7(127)
-    bits = np.concatenate((np.random.default_rng(5).integers(0, 2, lead), sent,
+    bits = np.concatenate((np.random.default_rng(5).integers(0, 2, prefix), sent,
                            prbs7(20, seed=0x2B)))
     symbols = np.where(bits, 1.0, -1.0)
     levels = 0.4 * symbols - 0.15 * np.concatenate(([symbols[0]], symbols[:-1]))
     return sent, nrz(levels, 80e-12, t0=t0)
 
 
-@pytest.mark.parametrize("lead", [2, 7])
-def test_send_window_known_answer(lead):
-    print(f"near-end window of PRBS7 sent {lead} bits after the first slot")
-    sent, (t, v) = near_end(lead)
+@pytest.mark.parametrize("prefix", [2, 7])
+def test_send_window_known_answer(prefix):
+    print(f"near-end window of PRBS7 sent {prefix} bits after the first slot")
+    sent, (t, v) = near_end(prefix)
     start, stop = measure.send_window(t, v, sent, UI, 0.0, 10, 127)
-    assert start == pytest.approx(130e-12 + lead * UI, abs=0.02 * UI)
+    assert start == pytest.approx(130e-12 + prefix * UI, abs=0.02 * UI)
     assert stop - start == pytest.approx(127 * UI)
 
 
