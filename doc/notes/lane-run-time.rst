@@ -143,6 +143,11 @@ Before and after
      - 859
      - 916
      - 6.7
+   * - tt after, ``make lane`` on commit 24db602
+     - 61
+     - 904
+     - 978
+     - 7.2
    * - ss before, sign-off run of CI on commit 42c7492
      -
      -
@@ -155,7 +160,8 @@ Before and after
      - 7.6
 
 The bench did not print its calibration time before, so the tt row before gives all that it took
-besides the lane transient, three calibration runs among it. At ss the transient gains as at tt,
+besides the lane transient, three calibration runs among it. The two tt runs after give the same
+figures to the last digit, and their CPU seconds show the spread on a shared machine. At ss the transient gains as at tt,
 while the search from mid-scale to code 26 costs eleven passes where the old search stepped by four.
 
 The lane is still far from 2 CPU s a bit. At 23 ms a matrix load and about five iterations a time
