@@ -227,6 +227,8 @@ def fake_bench(tmp_path, monkeypatch, sent_ui, delay_ui, swing_cm):
     monkeypatch.setattr(lane, "calibrate", lambda env: ({"p": 16, "n": 13, "s": 13},
                                                         {"vcp": 0.4, "vcn": 1.3, "vcs": 0.5}))
     monkeypatch.setattr(lane, "choose_modes", lambda: {"main": 4, "post": 7, "pre": 1})
+    monkeypatch.setattr(lane.pulses, "run", lambda env, codes, settled, modes: None)
+    monkeypatch.setattr(lane.model, "lane_agreement", lambda found, modes, sent, figures: 5.0)
 
     # Words of PRBS7 after the skipped reset words
     cycles = lane.RTL_SKIP + (lane.SKIP_BITS + lane.COMPARE + lane.MAX_LAG) // 10 + 2
