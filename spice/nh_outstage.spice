@@ -61,58 +61,58 @@ xu4 br4 PAD VSS sky130_fd_pr__res_high_po w=0.69 l=10.005 m=4 ; 4 units of bit 4
 * pads with the gate capacitance of the switches that its range code turns on.
 
 * A half, fixed path and range branches
-xrfa ina A VSS sky130_fd_pr__res_high_po w=2.85 l=4.390 ; 643 ohm fixed path
+xrfa ina A VSS sky130_fd_pr__res_high_po w=2.85 l=4.452 ; 651 ohm fixed path
 xna0 abr0 RNGS0 ina VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width
-xpa0 abr0 ga0 ina ina sky130_fd_pr__pfet_01v8_lvt w=1.87 l=0.35 nf=1 ad=0.5423 as=0.5423 pd=4.32 ps=4.32 ; 40 % of its branch at ss -40 C
+xpa0 abr0 ga0 ina ina sky130_fd_pr__pfet_01v8_lvt w=2.06 l=0.35 nf=1 ad=0.5974 as=0.5974 pd=4.7 ps=4.7 ; 40 % of its branch at ss -40 C
 xrga0 RNGS_B0 ga0 VSS sky130_fd_pr__res_high_po w=0.35 l=54 ; 55 kohm, the gate follows its channel above 100 MHz
 xna1 abr1 RNGS1 ina VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width
-xpa1 abr1 ga1 ina ina sky130_fd_pr__pfet_01v8_lvt w=3.73 l=0.35 nf=1 ad=1.082 as=1.082 pd=8.04 ps=8.04 ; 40 % of its branch at ss -40 C
+xpa1 abr1 ga1 ina ina sky130_fd_pr__pfet_01v8_lvt w=4.11 l=0.35 nf=1 ad=1.192 as=1.192 pd=8.8 ps=8.8 ; 40 % of its branch at ss -40 C
 xrga1 RNGS_B1 ga1 VSS sky130_fd_pr__res_high_po w=0.35 l=54 ; 55 kohm, the gate follows its channel above 100 MHz
 xna2 abr2 RNGS2 ina VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width
-xpa2 abr2 ga2 ina ina sky130_fd_pr__pfet_01v8_lvt w=7.47 l=0.35 nf=1 ad=2.166 as=2.166 pd=15.52 ps=15.52 ; 40 % of its branch at ss -40 C
+xpa2 abr2 ga2 ina ina sky130_fd_pr__pfet_01v8_lvt w=8.22 l=0.35 nf=1 ad=2.384 as=2.384 pd=17.02 ps=17.02 ; 40 % of its branch at ss -40 C
 xrga2 RNGS_B2 ga2 VSS sky130_fd_pr__res_high_po w=0.35 l=54 ; 55 kohm, the gate follows its channel above 100 MHz
 xna3 abr3 RNGS3 ina VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width
-xpa3 abr3 ga3 ina ina sky130_fd_pr__pfet_01v8_lvt w=14.94 l=0.35 nf=2 ad=2.166 as=4.333 pd=15.52 ps=31.04 ; 40 % of its branch at ss -40 C
+xpa3 abr3 ga3 ina ina sky130_fd_pr__pfet_01v8_lvt w=16.44 l=0.35 nf=2 ad=2.384 as=4.768 pd=17.02 ps=34.04 ; 40 % of its branch at ss -40 C
 xrga3 RNGS_B3 ga3 VSS sky130_fd_pr__res_high_po w=0.35 l=54 ; 55 kohm, the gate follows its channel above 100 MHz
 xna4 abr4 RNGS4 ina VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width
-xpa4 abr4 ga4 ina ina sky130_fd_pr__pfet_01v8_lvt w=29.88 l=0.35 nf=4 ad=4.333 as=6.499 pd=31.04 ps=46.56 ; 40 % of its branch at ss -40 C
+xpa4 abr4 ga4 ina ina sky130_fd_pr__pfet_01v8_lvt w=32.88 l=0.35 nf=4 ad=4.768 as=7.151 pd=34.04 ps=51.06 ; 40 % of its branch at ss -40 C
 xrga4 RNGS_B4 ga4 VSS sky130_fd_pr__res_high_po w=0.35 l=54 ; 55 kohm, the gate follows its channel above 100 MHz
-xua0_0 abr0 abr0_1 VSS sky130_fd_pr__res_high_po w=0.69 l=7.425 ; unit of bit 0
-xua0_1 abr0_1 abr0_2 VSS sky130_fd_pr__res_high_po w=0.69 l=7.425 ; unit of bit 0
-xua0_2 abr0_2 abr0_3 VSS sky130_fd_pr__res_high_po w=0.69 l=7.425 ; unit of bit 0
-xua0_3 abr0_3 A VSS sky130_fd_pr__res_high_po w=0.69 l=7.425 ; unit of bit 0
-xua1_0 abr1 abr1_1 VSS sky130_fd_pr__res_high_po w=0.69 l=7.425 ; unit of bit 1
-xua1_1 abr1_1 A VSS sky130_fd_pr__res_high_po w=0.69 l=7.425 ; unit of bit 1
-xua2_0 abr2 A VSS sky130_fd_pr__res_high_po w=0.69 l=7.425 ; unit of bit 2
-xua3 abr3 A VSS sky130_fd_pr__res_high_po w=0.69 l=7.425 m=2 ; 2 units of bit 3
-xua4 abr4 A VSS sky130_fd_pr__res_high_po w=0.69 l=7.425 m=4 ; 4 units of bit 4
+xua0_0 abr0 abr0_1 VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 ; unit of bit 0
+xua0_1 abr0_1 abr0_2 VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 ; unit of bit 0
+xua0_2 abr0_2 abr0_3 VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 ; unit of bit 0
+xua0_3 abr0_3 A VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 ; unit of bit 0
+xua1_0 abr1 abr1_1 VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 ; unit of bit 1
+xua1_1 abr1_1 A VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 ; unit of bit 1
+xua2_0 abr2 A VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 ; unit of bit 2
+xua3 abr3 A VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 m=2 ; 2 units of bit 3
+xua4 abr4 A VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 m=4 ; 4 units of bit 4
 
 * B half, fixed path and range branches
-xrfb inb B VSS sky130_fd_pr__res_high_po w=2.85 l=4.390 ; 643 ohm fixed path
+xrfb inb B VSS sky130_fd_pr__res_high_po w=2.85 l=4.452 ; 651 ohm fixed path
 xnb0 bbr0 RNGS0 inb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width
-xpb0 bbr0 gb0 inb mid sky130_fd_pr__pfet_01v8_lvt w=1.87 l=0.35 nf=1 ad=0.5423 as=0.5423 pd=4.32 ps=4.32 ; 40 % of its branch at ss -40 C
+xpb0 bbr0 gb0 inb mid sky130_fd_pr__pfet_01v8_lvt w=2.06 l=0.35 nf=1 ad=0.5974 as=0.5974 pd=4.7 ps=4.7 ; 40 % of its branch at ss -40 C
 xrgb0 RNGS_B0 gb0 VSS sky130_fd_pr__res_high_po w=0.35 l=54 ; 55 kohm, the gate follows its channel above 100 MHz
 xnb1 bbr1 RNGS1 inb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width
-xpb1 bbr1 gb1 inb mid sky130_fd_pr__pfet_01v8_lvt w=3.73 l=0.35 nf=1 ad=1.082 as=1.082 pd=8.04 ps=8.04 ; 40 % of its branch at ss -40 C
+xpb1 bbr1 gb1 inb mid sky130_fd_pr__pfet_01v8_lvt w=4.11 l=0.35 nf=1 ad=1.192 as=1.192 pd=8.8 ps=8.8 ; 40 % of its branch at ss -40 C
 xrgb1 RNGS_B1 gb1 VSS sky130_fd_pr__res_high_po w=0.35 l=54 ; 55 kohm, the gate follows its channel above 100 MHz
 xnb2 bbr2 RNGS2 inb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width
-xpb2 bbr2 gb2 inb mid sky130_fd_pr__pfet_01v8_lvt w=7.47 l=0.35 nf=1 ad=2.166 as=2.166 pd=15.52 ps=15.52 ; 40 % of its branch at ss -40 C
+xpb2 bbr2 gb2 inb mid sky130_fd_pr__pfet_01v8_lvt w=8.22 l=0.35 nf=1 ad=2.384 as=2.384 pd=17.02 ps=17.02 ; 40 % of its branch at ss -40 C
 xrgb2 RNGS_B2 gb2 VSS sky130_fd_pr__res_high_po w=0.35 l=54 ; 55 kohm, the gate follows its channel above 100 MHz
 xnb3 bbr3 RNGS3 inb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width
-xpb3 bbr3 gb3 inb mid sky130_fd_pr__pfet_01v8_lvt w=14.94 l=0.35 nf=2 ad=2.166 as=4.333 pd=15.52 ps=31.04 ; 40 % of its branch at ss -40 C
+xpb3 bbr3 gb3 inb mid sky130_fd_pr__pfet_01v8_lvt w=16.44 l=0.35 nf=2 ad=2.384 as=4.768 pd=17.02 ps=34.04 ; 40 % of its branch at ss -40 C
 xrgb3 RNGS_B3 gb3 VSS sky130_fd_pr__res_high_po w=0.35 l=54 ; 55 kohm, the gate follows its channel above 100 MHz
 xnb4 bbr4 RNGS4 inb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width
-xpb4 bbr4 gb4 inb mid sky130_fd_pr__pfet_01v8_lvt w=29.88 l=0.35 nf=4 ad=4.333 as=6.499 pd=31.04 ps=46.56 ; 40 % of its branch at ss -40 C
+xpb4 bbr4 gb4 inb mid sky130_fd_pr__pfet_01v8_lvt w=32.88 l=0.35 nf=4 ad=4.768 as=7.151 pd=34.04 ps=51.06 ; 40 % of its branch at ss -40 C
 xrgb4 RNGS_B4 gb4 VSS sky130_fd_pr__res_high_po w=0.35 l=54 ; 55 kohm, the gate follows its channel above 100 MHz
-xub0_0 bbr0 bbr0_1 VSS sky130_fd_pr__res_high_po w=0.69 l=7.425 ; unit of bit 0
-xub0_1 bbr0_1 bbr0_2 VSS sky130_fd_pr__res_high_po w=0.69 l=7.425 ; unit of bit 0
-xub0_2 bbr0_2 bbr0_3 VSS sky130_fd_pr__res_high_po w=0.69 l=7.425 ; unit of bit 0
-xub0_3 bbr0_3 B VSS sky130_fd_pr__res_high_po w=0.69 l=7.425 ; unit of bit 0
-xub1_0 bbr1 bbr1_1 VSS sky130_fd_pr__res_high_po w=0.69 l=7.425 ; unit of bit 1
-xub1_1 bbr1_1 B VSS sky130_fd_pr__res_high_po w=0.69 l=7.425 ; unit of bit 1
-xub2_0 bbr2 B VSS sky130_fd_pr__res_high_po w=0.69 l=7.425 ; unit of bit 2
-xub3 bbr3 B VSS sky130_fd_pr__res_high_po w=0.69 l=7.425 m=2 ; 2 units of bit 3
-xub4 bbr4 B VSS sky130_fd_pr__res_high_po w=0.69 l=7.425 m=4 ; 4 units of bit 4
+xub0_0 bbr0 bbr0_1 VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 ; unit of bit 0
+xub0_1 bbr0_1 bbr0_2 VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 ; unit of bit 0
+xub0_2 bbr0_2 bbr0_3 VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 ; unit of bit 0
+xub0_3 bbr0_3 B VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 ; unit of bit 0
+xub1_0 bbr1 bbr1_1 VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 ; unit of bit 1
+xub1_1 bbr1_1 B VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 ; unit of bit 1
+xub2_0 bbr2 B VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 ; unit of bit 2
+xub3 bbr3 B VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 m=2 ; 2 units of bit 3
+xub4 bbr4 B VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 m=4 ; 4 units of bit 4
 
 * switch and control device
 xtgp mid SH_B ina well sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1 ; 0.3 V overdrive at mid-rail, ss -40 C
