@@ -1,0 +1,435 @@
+* de-emphasis of four main and eight post slices
+.include $ROOT/spice/nh_slice.spice
+.include $ROOT/spice/nh_zcal.spice
+
+* supplies, reference current and the off-chip resistor
+vdd VDD 0 {vdd}
+vss VSS 0 0
+iref 0 IREF dc 20u
+riref IREF 0 1meg
+rcal RCAL 0 1.8k
+
+* half-rate and five-phase clocks through 50 ohm
+vckp ckp_src 0 pulse(0 {vdd} 1n 50p 50p 350p 800p)
+vckn ckn_src 0 pulse({vdd} 0 1n 50p 50p 350p 800p)
+rckp ckp_src CKP 50
+rckn ckn_src CKN 50
+vs0 s0_src 0 pulse(0 {vdd} 0.7n 50p 50p 1.95n 4n)
+rs0 s0_src S0 50
+vs1 s1_src 0 pulse(0 {vdd} 1.5n 50p 50p 1.95n 4n)
+rs1 s1_src S1 50
+vs2 s2_src 0 pulse(0 {vdd} 2.3n 50p 50p 1.95n 4n)
+rs2 s2_src S2 50
+vs3 s3_src 0 pulse(0 {vdd} 3.1n 50p 50p 1.95n 4n)
+rs3 s3_src S3 50
+vs4 s4_src 0 pulse(0 {vdd} 3.9n 50p 50p 1.95n 4n)
+rs4 s4_src S4 50
+
+* data words 0, 0x3ff, then 0 again, through 100 ohm with 50 ps edges
+vd0 d0_src 0 pwl(0 0 9.275n 0 9.325n {vdd} 13.275n {vdd} 13.325n 0)
+rd0 d0_src D0 100
+vd1 d1_src 0 pwl(0 0 9.275n 0 9.325n {vdd} 13.275n {vdd} 13.325n 0)
+rd1 d1_src D1 100
+vd2 d2_src 0 pwl(0 0 9.275n 0 9.325n {vdd} 13.275n {vdd} 13.325n 0)
+rd2 d2_src D2 100
+vd3 d3_src 0 pwl(0 0 9.275n 0 9.325n {vdd} 13.275n {vdd} 13.325n 0)
+rd3 d3_src D3 100
+vd4 d4_src 0 pwl(0 0 9.275n 0 9.325n {vdd} 13.275n {vdd} 13.325n 0)
+rd4 d4_src D4 100
+vd5 d5_src 0 pwl(0 0 9.275n 0 9.325n {vdd} 13.275n {vdd} 13.325n 0)
+rd5 d5_src D5 100
+vd6 d6_src 0 pwl(0 0 9.275n 0 9.325n {vdd} 13.275n {vdd} 13.325n 0)
+rd6 d6_src D6 100
+vd7 d7_src 0 pwl(0 0 9.275n 0 9.325n {vdd} 13.275n {vdd} 13.325n 0)
+rd7 d7_src D7 100
+vd8 d8_src 0 pwl(0 0 9.275n 0 9.325n {vdd} 13.275n {vdd} 13.325n 0)
+rd8 d8_src D8 100
+vd9 d9_src 0 pwl(0 0 9.275n 0 9.325n {vdd} 13.275n {vdd} 13.325n 0)
+rd9 d9_src D9 100
+
+* mode codes, slices 0 to 3 main and 4 to 11 post
+vm1_0 m1_0_src 0 {vdd}
+rm1_0 m1_0_src M1_0 100
+vm0_0 m0_0_src 0 {vdd*0}
+rm0_0 m0_0_src M0_0 100
+vm1_1 m1_1_src 0 {vdd}
+rm1_1 m1_1_src M1_1 100
+vm0_1 m0_1_src 0 {vdd*0}
+rm0_1 m0_1_src M0_1 100
+vm1_2 m1_2_src 0 {vdd}
+rm1_2 m1_2_src M1_2 100
+vm0_2 m0_2_src 0 {vdd*0}
+rm0_2 m0_2_src M0_2 100
+vm1_3 m1_3_src 0 {vdd}
+rm1_3 m1_3_src M1_3 100
+vm0_3 m0_3_src 0 {vdd*0}
+rm0_3 m0_3_src M0_3 100
+vm1_4 m1_4_src 0 {vdd}
+rm1_4 m1_4_src M1_4 100
+vm0_4 m0_4_src 0 {vdd*1}
+rm0_4 m0_4_src M0_4 100
+vm1_5 m1_5_src 0 {vdd}
+rm1_5 m1_5_src M1_5 100
+vm0_5 m0_5_src 0 {vdd*1}
+rm0_5 m0_5_src M0_5 100
+vm1_6 m1_6_src 0 {vdd}
+rm1_6 m1_6_src M1_6 100
+vm0_6 m0_6_src 0 {vdd*1}
+rm0_6 m0_6_src M0_6 100
+vm1_7 m1_7_src 0 {vdd}
+rm1_7 m1_7_src M1_7 100
+vm0_7 m0_7_src 0 {vdd*1}
+rm0_7 m0_7_src M0_7 100
+vm1_8 m1_8_src 0 {vdd}
+rm1_8 m1_8_src M1_8 100
+vm0_8 m0_8_src 0 {vdd*1}
+rm0_8 m0_8_src M0_8 100
+vm1_9 m1_9_src 0 {vdd}
+rm1_9 m1_9_src M1_9 100
+vm0_9 m0_9_src 0 {vdd*1}
+rm0_9 m0_9_src M0_9 100
+vm1_10 m1_10_src 0 {vdd}
+rm1_10 m1_10_src M1_10 100
+vm0_10 m0_10_src 0 {vdd*1}
+rm0_10 m0_10_src M0_10 100
+vm1_11 m1_11_src 0 {vdd}
+rm1_11 m1_11_src M1_11 100
+vm0_11 m0_11_src 0 {vdd*1}
+rm0_11 m0_11_src M0_11 100
+
+* range bits, mid-scale until the search moves them
+vrp0 rp0_src 0 {vdd*1}
+rrp0 rp0_src RNGP_B0 100
+vrp1 rp1_src 0 {vdd*1}
+rrp1 rp1_src RNGP_B1 100
+vrp2 rp2_src 0 {vdd*1}
+rrp2 rp2_src RNGP_B2 100
+vrp3 rp3_src 0 {vdd*1}
+rrp3 rp3_src RNGP_B3 100
+vrp4 rp4_src 0 {vdd*0}
+rrp4 rp4_src RNGP_B4 100
+vrn0 rn0_src 0 {vdd*0}
+rrn0 rn0_src RNGN0 100
+vrn1 rn1_src 0 {vdd*0}
+rrn1 rn1_src RNGN1 100
+vrn2 rn2_src 0 {vdd*0}
+rrn2 rn2_src RNGN2 100
+vrn3 rn3_src 0 {vdd*0}
+rrn3 rn3_src RNGN3 100
+vrn4 rn4_src 0 {vdd*1}
+rrn4 rn4_src RNGN4 100
+vrs0 rs0_src 0 {vdd*0}
+rrs0 rs0_src RNGS0 100
+vrsb0 rsb0_src 0 {vdd*1}
+rrsb0 rsb0_src RNGS_B0 100
+vrs1 rs1_src 0 {vdd*0}
+rrs1 rs1_src RNGS1 100
+vrsb1 rsb1_src 0 {vdd*1}
+rrsb1 rsb1_src RNGS_B1 100
+vrs2 rs2_src 0 {vdd*0}
+rrs2 rs2_src RNGS2 100
+vrsb2 rsb2_src 0 {vdd*1}
+rrsb2 rsb2_src RNGS_B2 100
+vrs3 rs3_src 0 {vdd*0}
+rrs3 rs3_src RNGS3 100
+vrsb3 rsb3_src 0 {vdd*1}
+rrsb3 rsb3_src RNGS_B3 100
+vrs4 rs4_src 0 {vdd*1}
+rrs4 rs4_src RNGS4 100
+vrsb4 rsb4_src 0 {vdd*0}
+rrsb4 rsb4_src RNGS_B4 100
+
+* calibration enabled, window select parked
+ven en_src 0 {vdd}
+ren en_src CAL_EN 100
+vws0 WSEL0 0 0
+vws1 WSEL1 0 0
+
+* lane without channel
+.include $ROOT/spice/nh_lane.spice
+xlane CKP CKN S0 S1 S2 S3 S4 D0 D1 D2 D3 D4 D5 D6
++ D7 D8 D9 M1_0 M0_0 M1_1 M0_1 M1_2 M0_2 M1_3 M0_3 M1_4 M0_4 M1_5
++ M0_5 M1_6 M0_6 M1_7 M0_7 M1_8 M0_8 M1_9 M0_9 M1_10 M0_10 M1_11 M0_11 RNGP_B0
++ RNGP_B1 RNGP_B2 RNGP_B3 RNGP_B4 RNGN0 RNGN1 RNGN2 RNGN3 RNGN4 RNGS0 RNGS1 RNGS2 RNGS3 RNGS4
++ RNGS_B0 RNGS_B1 RNGS_B2 RNGS_B3 RNGS_B4 CAL_EN WSEL0 WSEL1 IREF RCAL TXP TXN CLK250 WLO
++ WHI VDD VSS
++ nh_lane
+
+* 100 ohm far end at the pads
+rload TXP TXN 100
+
+* two more output stages with pads for the ac runs, on the calibrated lines
+* One is driven at its TXP pad and the other at its TXN pad, so that a single ac run gives the
+* whole impedance matrix. Every ac run repeats the operating point of the whole lane.
+vacp acp 0 0
+vacn acn 0 0
+vacs acs 0 0
+vpupb pupb 0 0
+vpdp pdp 0 0
+vpunb punb 0 {vdd}
+vpdn pdn 0 {vdd}
+vsh sh 0 0
+vshb shb 0 {vdd}
+xacp
++ pupb pdp punb pdn sh shb pupb pdp punb pdn sh shb pupb pdp punb pdn sh shb
++ pupb pdp punb pdn sh shb pupb pdp punb pdn sh shb pupb pdp punb pdn sh shb
++ pupb pdp punb pdn sh shb pupb pdp punb pdn sh shb pupb pdp punb pdn sh shb
++ pupb pdp punb pdn sh shb pupb pdp punb pdn sh shb pupb pdp punb pdn sh shb
++ acp acn acs RNGP_B0 RNGP_B1 RNGP_B2 RNGP_B3 RNGP_B4 RNGN0 RNGN1 RNGN2 RNGN3 RNGN4
++ RNGS0 RNGS1 RNGS2 RNGS3 RNGS4 RNGS_B0 RNGS_B1 RNGS_B2 RNGS_B3 RNGS_B4 acp_txp acp_txn VDD VSS nh_outstage
+xacppadp ACP_P acp_txp VDD VSS nh_pad
+xacppadn ACP_N acp_txn VDD VSS nh_pad
+cw_acp_txp acp_txp VSS 15f ; 50 um of wide metal to the pad
+cw_acp_txn acp_txn VSS 15f ; 50 um
+racpload ACP_P ACP_N 100
+xacn
++ pupb pdp punb pdn sh shb pupb pdp punb pdn sh shb pupb pdp punb pdn sh shb
++ pupb pdp punb pdn sh shb pupb pdp punb pdn sh shb pupb pdp punb pdn sh shb
++ pupb pdp punb pdn sh shb pupb pdp punb pdn sh shb pupb pdp punb pdn sh shb
++ pupb pdp punb pdn sh shb pupb pdp punb pdn sh shb pupb pdp punb pdn sh shb
++ acp acn acs RNGP_B0 RNGP_B1 RNGP_B2 RNGP_B3 RNGP_B4 RNGN0 RNGN1 RNGN2 RNGN3 RNGN4
++ RNGS0 RNGS1 RNGS2 RNGS3 RNGS4 RNGS_B0 RNGS_B1 RNGS_B2 RNGS_B3 RNGS_B4 acn_txp acn_txn VDD VSS nh_outstage
+xacnpadp ACN_P acn_txp VDD VSS nh_pad
+xacnpadn ACN_N acn_txn VDD VSS nh_pad
+cw_acn_txp acn_txp VSS 15f ; 50 um of wide metal to the pad
+cw_acn_txn acn_txn VSS 15f ; 50 um
+racnload ACN_P ACN_N 100
+iacp 0 ACP_P dc 0 ac 1
+iacn 0 ACN_N dc 0 ac 1
+
+.options klu
+
+.control
+op
+let t = v(VDD)
+set vv = "$&t"
+
+* search the range codes on operating points
+* The window's own flags are read for all three lines at once, so each step costs one operating point.
+* Each code moves by four until its flag reverses and then by one, as an operating point of the
+* whole lane takes a minute or more of gmin stepping.
+echo "progress: range code search"
+set code_p = 16
+set code_n = 16
+set code_s = 16
+set size_p = 4
+set size_n = 4
+set size_s = 4
+set last_p = 0
+set last_n = 0
+set last_s = 0
+set pass = 0
+set moving = 1
+while $moving > 0
+  let lo_p = v(xlane.xzcal.xwin.pw) gt $vv/2
+  let hi_p = v(xlane.xzcal.xwin.ps) gt $vv/2
+  let lo_n = v(xlane.xzcal.xwin.nw) gt $vv/2
+  let hi_n = v(xlane.xzcal.xwin.ns) gt $vv/2
+  let lo_s = v(xlane.xzcal.xwin.sw) gt $vv/2
+  let hi_s = v(xlane.xzcal.xwin.ss) gt $vv/2
+  let d = hi_p - lo_p
+  let rev = (d*$last_p) lt 0
+  let t = $size_p*(1 - rev) + rev
+  set size_p = "$&t"
+  let t = d + $last_p*(d eq 0)
+  set last_p = "$&t"
+  let t = min(31, max(0, $code_p + d*$size_p))
+  let move_p = abs(t - $code_p)
+  set code_p = "$&t"
+  let d = hi_n - lo_n
+  let rev = (d*$last_n) lt 0
+  let t = $size_n*(1 - rev) + rev
+  set size_n = "$&t"
+  let t = d + $last_n*(d eq 0)
+  set last_n = "$&t"
+  let t = min(31, max(0, $code_n + d*$size_n))
+  let move_n = abs(t - $code_n)
+  set code_n = "$&t"
+  let d = hi_s - lo_s
+  let rev = (d*$last_s) lt 0
+  let t = $size_s*(1 - rev) + rev
+  set size_s = "$&t"
+  let t = d + $last_s*(d eq 0)
+  set last_s = "$&t"
+  let t = min(31, max(0, $code_s + d*$size_s))
+  let move_s = abs(t - $code_s)
+  set code_s = "$&t"
+  let t = move_p + move_n + move_s
+  set moving = "$&t"
+  let t = $pass + 1
+  set pass = "$&t"
+  if $pass gt 40
+    set moving = 0
+  end
+  if $moving > 0
+    echo "progress: codes $code_p $code_n $code_s"
+    let b = floor($code_p/1) - 2*floor($code_p/2)
+    let v = $vv*(1 - b)
+    alter vrp0 dc = $&v
+    let b = floor($code_p/2) - 2*floor($code_p/4)
+    let v = $vv*(1 - b)
+    alter vrp1 dc = $&v
+    let b = floor($code_p/4) - 2*floor($code_p/8)
+    let v = $vv*(1 - b)
+    alter vrp2 dc = $&v
+    let b = floor($code_p/8) - 2*floor($code_p/16)
+    let v = $vv*(1 - b)
+    alter vrp3 dc = $&v
+    let b = floor($code_p/16) - 2*floor($code_p/32)
+    let v = $vv*(1 - b)
+    alter vrp4 dc = $&v
+    let b = floor($code_n/1) - 2*floor($code_n/2)
+    let v = $vv*b
+    alter vrn0 dc = $&v
+    let b = floor($code_n/2) - 2*floor($code_n/4)
+    let v = $vv*b
+    alter vrn1 dc = $&v
+    let b = floor($code_n/4) - 2*floor($code_n/8)
+    let v = $vv*b
+    alter vrn2 dc = $&v
+    let b = floor($code_n/8) - 2*floor($code_n/16)
+    let v = $vv*b
+    alter vrn3 dc = $&v
+    let b = floor($code_n/16) - 2*floor($code_n/32)
+    let v = $vv*b
+    alter vrn4 dc = $&v
+    let b = floor($code_s/1) - 2*floor($code_s/2)
+    let v = $vv*b
+    alter vrs0 dc = $&v
+    let v = $vv*(1 - b)
+    alter vrsb0 dc = $&v
+    let b = floor($code_s/2) - 2*floor($code_s/4)
+    let v = $vv*b
+    alter vrs1 dc = $&v
+    let v = $vv*(1 - b)
+    alter vrsb1 dc = $&v
+    let b = floor($code_s/4) - 2*floor($code_s/8)
+    let v = $vv*b
+    alter vrs2 dc = $&v
+    let v = $vv*(1 - b)
+    alter vrsb2 dc = $&v
+    let b = floor($code_s/8) - 2*floor($code_s/16)
+    let v = $vv*b
+    alter vrs3 dc = $&v
+    let v = $vv*(1 - b)
+    alter vrsb3 dc = $&v
+    let b = floor($code_s/16) - 2*floor($code_s/32)
+    let v = $vv*b
+    alter vrs4 dc = $&v
+    let v = $vv*(1 - b)
+    alter vrsb4 dc = $&v
+    op
+  end
+end
+echo "range_code_p = $code_p"
+echo "range_code_n = $code_n"
+echo "range_code_s = $code_s"
+let t = v(xlane.vcp)
+echo "vcp = $&t"
+alter vacp dc = $&t
+let t = v(xlane.vcn)
+echo "vcn = $&t"
+alter vacn dc = $&t
+let t = v(xlane.vcs)
+echo "vcs = $&t"
+alter vacs dc = $&t
+let t = lo_p + hi_p + lo_n + hi_n + lo_s + hi_s
+echo "window_flags = $&t"
+
+* load per pin and differential return loss in each drive state
+* The 100 ohm load stays for the operating point and is taken out of the admittance matrix.
+echo "progress: ac runs of the output stage"
+set names = ( up down shunt idle )
+foreach k 1 2 3 4
+  if $k = 1
+    alter vpupb dc = 0
+    alter vpdp dc = 0
+    alter vpunb dc = $vv
+    alter vpdn dc = $vv
+    alter vsh dc = 0
+    alter vshb dc = $vv
+  end
+  if $k = 2
+    alter vpupb dc = $vv
+    alter vpdp dc = $vv
+    alter vpunb dc = 0
+    alter vpdn dc = 0
+  end
+  if $k = 3
+    alter vpdp dc = 0
+    alter vpunb dc = $vv
+    alter vsh dc = $vv
+    alter vshb dc = 0
+  end
+  if $k = 4
+    alter vsh dc = 0
+    alter vshb dc = $vv
+  end
+  set state = $names[$k]
+  ac lin 1 1.25g 1.25g
+  let z11 = v(ACP_P)
+  let z21 = v(ACP_N)
+  let z12 = v(ACN_P)
+  let z22 = v(ACN_N)
+  let det = z11*z22 - z12*z21
+  let y11 = z22/det - 0.01
+  let y22 = z11/det - 0.01
+  let y12 = -z12/det + 0.01
+  let y21 = -z21/det + 0.01
+  let ydet = y11*y22 - y12*y21
+  let zdd = (y22 + y11 + y12 + y21)/ydet
+  let gam = (zdd - 100)/(zdd + 100)
+  let rl = -20*log10(mag(gam))
+  let cp = imag(y11)/(2*pi*1.25e9)*1e15
+  let cn = imag(y22)/(2*pi*1.25e9)*1e15
+  let zm = mag(zdd)
+  echo "txp_load_ff_$state = $&cp"
+  echo "txn_load_ff_$state = $&cn"
+  echo "zdd_ohm_$state = $&zm"
+  echo "return_loss_db_$state = $&rl"
+end
+
+* transient with the ones word and the zeros after it
+echo "progress: transient"
+save v(TXP) v(TXN)
+tran 2p 22n 0 10p
+let vd = v(TXP) - v(TXN)
+meas tran t_rise when vd=0 rise=1 from=9.3n
+meas tran t_fall when vd=0 fall=1 from=9.3n
+wrdata deemph_pads.txt vd
+
+* each level is the mean over the middle half of its bit
+* The steady level is the seventh bit of the run that the transition bit starts.
+let a = t_rise + 100e-12
+let b = t_rise + 300e-12
+meas tran trans_rise avg vd from=$&a to=$&b
+let a = t_rise + 2500e-12
+let b = t_rise + 2700e-12
+meas tran run_rise avg vd from=$&a to=$&b
+let a = t_fall + 100e-12
+let b = t_fall + 300e-12
+meas tran trans_fall avg vd from=$&a to=$&b
+let a = t_fall + 2500e-12
+let b = t_fall + 2700e-12
+meas tran run_fall avg vd from=$&a to=$&b
+let post_db_rise = 20*log10(trans_rise/run_rise)
+let post_db_fall = 20*log10(trans_fall/run_fall)
+let ideal = 20*log10(12/4)
+let post_db = min(post_db_rise, post_db_fall)
+let ratio_error_db = max(abs(post_db_rise - ideal), abs(post_db_fall - ideal))
+let t = t_fall - t_rise
+echo "run_ones_ps = $&t"
+echo "trans_rise_v = $&trans_rise"
+echo "run_rise_v = $&run_rise"
+echo "trans_fall_v = $&trans_fall"
+echo "run_fall_v = $&run_fall"
+echo "post_db_rise = $&post_db_rise"
+echo "post_db_fall = $&post_db_fall"
+echo "post_db = $&post_db"
+echo "ratio_error_db = $&ratio_error_db"
+
+* CPU time of this run
+shell sh $ROOT/benches/cpu_seconds.sh
+.endc
+
+.end
