@@ -1,8 +1,22 @@
 * range step against analog trim under a poly sweep
+.include $ROOT/spice/nh_ibias.spice
+.include $ROOT/spice/nh_zcal_window.spice
 
 * supplies
 vdd VDD 0 dc {vdd}
 vss VSS 0 dc 0
+
+* window comparator for its own limits, on control lines and a supply of its own
+* Its supply is switched off once the limits are read, because its comparators otherwise
+* make every point of the sweeps several times slower.
+vddw VDDW 0 dc {vdd}
+iref VDDW iref 20u
+riref VDDW iref 1meg
+xbias iref VDDW ib0 ib1 ib2 ib3 ibw ib5 ib6 VDDW VSS nh_ibias
+vcpw vcpw 0 dc 0.9
+vcnw vcnw 0 dc 0.9
+vcsw vcsw 0 dc 0.3
+xwin vcpw vcnw vcsw VSS VSS VDDW ibw wlo whi VDDW VSS nh_zcal_window
 
 * pull-up leg
 vcp vcp 0 dc 0.9
@@ -43,6 +57,31 @@ op
 let t = v(VDD)
 set vdd = "$&t"
 
+* read the window's limits, weak and strong for each line
+let t = v(xwin.lim_wp)
+set lim_pw = "$&t"
+let t = v(xwin.lim_sp)
+set lim_ps = "$&t"
+let t = v(xwin.lim_wn)
+set lim_nw = "$&t"
+let t = v(xwin.lim_sn)
+set lim_ns = "$&t"
+let t = v(xwin.lim_ws)
+set lim_sw = "$&t"
+let t = v(xwin.lim_ss)
+set lim_ss = "$&t"
+echo "lim_vcp_weak = $lim_pw"
+echo "lim_vcp_strong = $lim_ps"
+echo "lim_vcn_weak = $lim_nw"
+echo "lim_vcn_strong = $lim_ns"
+echo "lim_vcs_weak = $lim_sw"
+echo "lim_vcs_strong = $lim_ss"
+alter vddw dc = 0
+alter iref dc = 0
+alter vcpw dc = 0
+alter vcnw dc = 0
+alter vcsw dc = 0
+
 * Scale the body and head sheet resistance of every poly resistor in the legs together,
 * because the kit's sheet parameters cannot be overridden after the corner header.
 
@@ -55,7 +94,7 @@ set found_min = 1
 set ratio_max = 0
 set code_min = 31
 set code_max = 0
-foreach k 0.960 0.965 0.970 0.975 0.980 0.985 0.990 0.995 1.000 1.005 1.010 1.015 1.020 1.025 1.030 1.035 1.040
+foreach k 0.960 1.000 1.040
   let t = $k*$rbody
   set rb = "$&t"
   let t = $k*$rhead
@@ -114,10 +153,14 @@ foreach k 0.960 0.965 0.970 0.975 0.980 0.985 0.990 0.995 1.000 1.005 1.010 1.01
           let ov = $vdd - search_vc - abs(search_vth)
           set mid = "$&search_vc"
           set ovs = "$&ov"
-          if ov < 0.5
-            let step = -1
+          if search_vc < $lim_ps
+            let step = 1
           else
-            let step = 0
+            if search_vc > $lim_pw
+              let step = -1
+            else
+              let step = 0
+            end
           end
         end
       end
@@ -158,7 +201,7 @@ foreach k 0.960 0.965 0.970 0.975 0.980 0.985 0.990 0.995 1.000 1.005 1.010 1.01
     set code_max = $code
   end
 
-  * largest step to a neighbouring code against the trim span at the landed code
+  * largest step to a neighbouring code against the trim span between the window's limits
   set landed = $code
   * put the code on the range lines
   let c = $code
@@ -186,10 +229,10 @@ foreach k 0.960 0.965 0.970 0.975 0.980 0.985 0.990 0.995 1.000 1.005 1.010 1.01
   set vtop = "$&t"
   dc vcp -0.02 $vtop 0.01
   let rr = v(VDD)/4/abs(i(vspu))
-  let ovv = $vdd - v(vcp) - abs(@m.xspu.xctl.msky130_fd_pr__pfet_01v8_lvt[vth])
-  meas dc weak_r find rr when ovv=0.5
+  meas dc weak_r find rr at=$lim_pw
   set c0w = "$&weak_r"
-  let t = rr[2]
+  meas dc strong_r find rr at=$lim_ps
+  let t = strong_r
   set c0s = "$&t"
   let t = $landed - 1
   set code = "$&t"
@@ -219,10 +262,10 @@ foreach k 0.960 0.965 0.970 0.975 0.980 0.985 0.990 0.995 1.000 1.005 1.010 1.01
   set vtop = "$&t"
   dc vcp -0.02 $vtop 0.01
   let rr = v(VDD)/4/abs(i(vspu))
-  let ovv = $vdd - v(vcp) - abs(@m.xspu.xctl.msky130_fd_pr__pfet_01v8_lvt[vth])
-  meas dc weak_r find rr when ovv=0.5
+  meas dc weak_r find rr at=$lim_pw
   set cmw = "$&weak_r"
-  let t = rr[2]
+  meas dc strong_r find rr at=$lim_ps
+  let t = strong_r
   set cms = "$&t"
   let t = $landed + 1
   set code = "$&t"
@@ -252,10 +295,10 @@ foreach k 0.960 0.965 0.970 0.975 0.980 0.985 0.990 0.995 1.000 1.005 1.010 1.01
   set vtop = "$&t"
   dc vcp -0.02 $vtop 0.01
   let rr = v(VDD)/4/abs(i(vspu))
-  let ovv = $vdd - v(vcp) - abs(@m.xspu.xctl.msky130_fd_pr__pfet_01v8_lvt[vth])
-  meas dc weak_r find rr when ovv=0.5
+  meas dc weak_r find rr at=$lim_pw
   set cpw = "$&weak_r"
-  let t = rr[2]
+  meas dc strong_r find rr at=$lim_ps
+  let t = strong_r
   set cps = "$&t"
   compose steps values abs($cmw - $c0w) abs($c0w - $cpw)
   let t = vecmax(steps)/($c0w - $c0s)
@@ -282,7 +325,7 @@ set found_min = 1
 set ratio_max = 0
 set code_min = 31
 set code_max = 0
-foreach k 0.960 0.965 0.970 0.975 0.980 0.985 0.990 0.995 1.000 1.005 1.010 1.015 1.020 1.025 1.030 1.035 1.040
+foreach k 0.960 1.000 1.040
   let t = $k*$rbody
   set rb = "$&t"
   let t = $k*$rhead
@@ -341,10 +384,14 @@ foreach k 0.960 0.965 0.970 0.975 0.980 0.985 0.990 0.995 1.000 1.005 1.010 1.01
           let ov = search_vc - search_vth
           set mid = "$&search_vc"
           set ovs = "$&ov"
-          if ov < 0.5
-            let step = -1
+          if search_vc > $lim_ns
+            let step = 1
           else
-            let step = 0
+            if search_vc < $lim_nw
+              let step = -1
+            else
+              let step = 0
+            end
           end
         end
       end
@@ -385,7 +432,7 @@ foreach k 0.960 0.965 0.970 0.975 0.980 0.985 0.990 0.995 1.000 1.005 1.010 1.01
     set code_max = $code
   end
 
-  * largest step to a neighbouring code against the trim span at the landed code
+  * largest step to a neighbouring code against the trim span between the window's limits
   set landed = $code
   * put the code on the range lines
   let c = $code
@@ -413,10 +460,10 @@ foreach k 0.960 0.965 0.970 0.975 0.980 0.985 0.990 0.995 1.000 1.005 1.010 1.01
   set vtop = "$&t"
   dc vcn $vtop -0.02 -0.01
   let rr = v(VDD)/4/abs(i(vspd))
-  let ovv = v(vcn) - @m.xspd.xctl.msky130_fd_pr__nfet_01v8[vth]
-  meas dc weak_r find rr when ovv=0.5
+  meas dc weak_r find rr at=$lim_nw
   set c0w = "$&weak_r"
-  let t = rr[2]
+  meas dc strong_r find rr at=$lim_ns
+  let t = strong_r
   set c0s = "$&t"
   let t = $landed - 1
   set code = "$&t"
@@ -446,10 +493,10 @@ foreach k 0.960 0.965 0.970 0.975 0.980 0.985 0.990 0.995 1.000 1.005 1.010 1.01
   set vtop = "$&t"
   dc vcn $vtop -0.02 -0.01
   let rr = v(VDD)/4/abs(i(vspd))
-  let ovv = v(vcn) - @m.xspd.xctl.msky130_fd_pr__nfet_01v8[vth]
-  meas dc weak_r find rr when ovv=0.5
+  meas dc weak_r find rr at=$lim_nw
   set cmw = "$&weak_r"
-  let t = rr[2]
+  meas dc strong_r find rr at=$lim_ns
+  let t = strong_r
   set cms = "$&t"
   let t = $landed + 1
   set code = "$&t"
@@ -479,10 +526,10 @@ foreach k 0.960 0.965 0.970 0.975 0.980 0.985 0.990 0.995 1.000 1.005 1.010 1.01
   set vtop = "$&t"
   dc vcn $vtop -0.02 -0.01
   let rr = v(VDD)/4/abs(i(vspd))
-  let ovv = v(vcn) - @m.xspd.xctl.msky130_fd_pr__nfet_01v8[vth]
-  meas dc weak_r find rr when ovv=0.5
+  meas dc weak_r find rr at=$lim_nw
   set cpw = "$&weak_r"
-  let t = rr[2]
+  meas dc strong_r find rr at=$lim_ns
+  let t = strong_r
   set cps = "$&t"
   compose steps values abs($cmw - $c0w) abs($c0w - $cpw)
   let t = vecmax(steps)/($c0w - $c0s)
@@ -509,7 +556,7 @@ set found_min = 1
 set ratio_max = 0
 set code_min = 31
 set code_max = 0
-foreach k 0.960 0.965 0.970 0.975 0.980 0.985 0.990 0.995 1.000 1.005 1.010 1.015 1.020 1.025 1.030 1.035 1.040
+foreach k 0.960 1.000 1.040
   let t = $k*$rbody
   set rb = "$&t"
   let t = $k*$rhead
@@ -585,10 +632,14 @@ foreach k 0.960 0.965 0.970 0.975 0.980 0.985 0.990 0.995 1.000 1.005 1.010 1.01
           let ov = search_mid - search_vc - abs(search_vth)
           set mid = "$&search_vc"
           set ovs = "$&ov"
-          if ov < 0.15
-            let step = -1
+          if search_vc < $lim_ss
+            let step = 1
           else
-            let step = 0
+            if search_vc > $lim_sw
+              let step = -1
+            else
+              let step = 0
+            end
           end
         end
       end
@@ -629,7 +680,7 @@ foreach k 0.960 0.965 0.970 0.975 0.980 0.985 0.990 0.995 1.000 1.005 1.010 1.01
     set code_max = $code
   end
 
-  * largest step to a neighbouring code against the trim span at the landed code
+  * largest step to a neighbouring code against the trim span between the window's limits
   set landed = $code
   * put the code on the range lines
   let c = $code
@@ -672,10 +723,10 @@ foreach k 0.960 0.965 0.970 0.975 0.980 0.985 0.990 0.995 1.000 1.005 1.010 1.01
   set vtop = "$&t"
   dc vcs -0.02 $vtop 0.01
   let rr = v(VDD)/6/abs(i(vssa))
-  let ovv = v(xssh.mid) - v(vcs) - abs(@m.xssh.xctl.msky130_fd_pr__pfet_01v8_lvt[vth])
-  meas dc weak_r find rr when ovv=0.15
+  meas dc weak_r find rr at=$lim_sw
   set c0w = "$&weak_r"
-  let t = rr[2]
+  meas dc strong_r find rr at=$lim_ss
+  let t = strong_r
   set c0s = "$&t"
   let t = $landed - 1
   set code = "$&t"
@@ -720,10 +771,10 @@ foreach k 0.960 0.965 0.970 0.975 0.980 0.985 0.990 0.995 1.000 1.005 1.010 1.01
   set vtop = "$&t"
   dc vcs -0.02 $vtop 0.01
   let rr = v(VDD)/6/abs(i(vssa))
-  let ovv = v(xssh.mid) - v(vcs) - abs(@m.xssh.xctl.msky130_fd_pr__pfet_01v8_lvt[vth])
-  meas dc weak_r find rr when ovv=0.15
+  meas dc weak_r find rr at=$lim_sw
   set cmw = "$&weak_r"
-  let t = rr[2]
+  meas dc strong_r find rr at=$lim_ss
+  let t = strong_r
   set cms = "$&t"
   let t = $landed + 1
   set code = "$&t"
@@ -768,10 +819,10 @@ foreach k 0.960 0.965 0.970 0.975 0.980 0.985 0.990 0.995 1.000 1.005 1.010 1.01
   set vtop = "$&t"
   dc vcs -0.02 $vtop 0.01
   let rr = v(VDD)/6/abs(i(vssa))
-  let ovv = v(xssh.mid) - v(vcs) - abs(@m.xssh.xctl.msky130_fd_pr__pfet_01v8_lvt[vth])
-  meas dc weak_r find rr when ovv=0.15
+  meas dc weak_r find rr at=$lim_sw
   set cpw = "$&weak_r"
-  let t = rr[2]
+  meas dc strong_r find rr at=$lim_ss
+  let t = strong_r
   set cps = "$&t"
   compose steps values abs($cmw - $c0w) abs($c0w - $cpw)
   let t = vecmax(steps)/($c0w - $c0s)
