@@ -417,7 +417,7 @@ let post_db_fall = 20*log10(trans_fall/run_fall)
 let ideal = 20*log10(12/4)
 let post_db = min(post_db_rise, post_db_fall)
 let ratio_error_db = max(abs(post_db_rise - ideal), abs(post_db_fall - ideal))
-let t = t_fall - t_rise
+let t = (t_fall - t_rise)*1e12
 echo "run_ones_ps = $&t"
 echo "trans_rise_v = $&trans_rise"
 echo "run_rise_v = $&run_rise"
