@@ -6,9 +6,9 @@ vdd VDD 0 dc {vdd}
 vss VSS 0 dc 0
 vcp VCP 0 dc 0.760
 vcn VCN 0 dc 1.359
-vcs VCS 0 dc 0.228
+vcs VCS 0 dc 0.073
 
-* range codes 28, 28 and 28
+* range codes 28, 28 and 24
 vrp0 RNGP_B0 0 dc {vdd*1}
 vrp1 RNGP_B1 0 dc {vdd*1}
 vrp2 RNGP_B2 0 dc {vdd*0}
@@ -23,8 +23,8 @@ vrs0 RNGS0 0 dc {vdd*0}
 vrsb0 RNGS_B0 0 dc {vdd*1}
 vrs1 RNGS1 0 dc {vdd*0}
 vrsb1 RNGS_B1 0 dc {vdd*1}
-vrs2 RNGS2 0 dc {vdd*1}
-vrsb2 RNGS_B2 0 dc {vdd*0}
+vrs2 RNGS2 0 dc {vdd*0}
+vrsb2 RNGS_B2 0 dc {vdd*1}
 vrs3 RNGS3 0 dc {vdd*1}
 vrsb3 RNGS_B3 0 dc {vdd*0}
 vrs4 RNGS4 0 dc {vdd*1}
