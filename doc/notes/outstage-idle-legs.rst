@@ -37,6 +37,7 @@ idle pull-down legs and twelve open shunts give 2.4 pF at TXP at 1.25 GHz,
 ten times the pad's own capacitance, and the differential 20 to 80 % edge into
 100 ohm is 169 ps at tt with ideal 50 ps gate edges (h1_outstage_states). Most
 of the shunt's share is its PMOS range switches, which must be wide because
-they work at mid-rail. A lower pad load needs a smaller transistor share in
-the legs, which the linearity and trim rules do not allow, so this figure goes
-to the lane and the model as it is.
+they work at mid-rail. Their gate capacitance has since been taken off the pads
+with gate resistors (see outstage-output-load.rst). A lower load from the
+pull-up and pull-down legs needs a smaller transistor share in them, which the
+linearity and trim rules do not allow.

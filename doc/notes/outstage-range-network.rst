@@ -48,7 +48,9 @@ pull-down leg limits the design at ff -40 C:
      - ff -40 C
      - 2 to 31
 
-These figures come from the window bench used while sizing. The recorded
+These figures come from the window bench used while sizing, before the shunt
+branches were made a tenth stronger for range headroom (see
+outstage-range-headroom.rst). The recorded
 range_step runs repeat the check with the code that a search from mid-scale
 finds, over a poly sweep of plus and minus 4 % at ss -40 C and ff -40 C. Every
 point of both sweeps ends inside the window. The pull-down ratio at ff -40 C is
