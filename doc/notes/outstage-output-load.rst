@@ -63,7 +63,7 @@ the middle half of its UI as a fraction of the full swing.
    * - stage before the change
      - 0.724
      - 6.82 / 6.83
-     - 
+     - reference
    * - shunt switch halved to 48 um
      - 0.729
      - 6.61 / 6.63
@@ -84,14 +84,14 @@ the middle half of its UI as a fraction of the full swing.
      - 0.897
      - 8.80 / 8.82
      - no, the poly share falls further below 88 %
-   * - no shunt legs at all (bound)
+   * - no shunt legs at all
      - 0.928
-     - 
-     - 
-   * - shunt legs of bare poly (bound)
+     - none without shunts
+     - bound only
+   * - shunt legs of bare poly, always open
      - 0.917
-     - 
-     - 
+     - none without shunts
+     - bound only
 
 The load at ss from the deemph bench (schematic) before and after the kept
 changes is given below. The figures before come from a run of the bench on the
@@ -132,11 +132,15 @@ codes that the bench found (28, 28 and 24).
 Result
 ------
 
-In the same run the lane reaches 8.33 dB on the rising and 8.31 dB on the
+In the deemph run above the lane reaches 8.33 dB on the rising and 8.31 dB on the
 falling transition, so deemphasis_slow (at least 9 dB) and
 deemphasis_ratio_slow (1.23 dB off the slice ratio of 9.54 dB, at most 1 dB)
 are still missed. The transition bit averages 0.727 V against a run level of
 0.279 V.
+
+The stage deck on the committed stage, with the ss calibration of that run,
+reaches 0.859 of the full swing on the rising and 0.875 on the falling
+transition, and gives 8.27 and 8.41 dB (doc/runs/stage_deemph.txt).
 
 The step that remains is set mostly by the data switches of the pull-up and
 pull-down legs. Their drain and overlap capacitance sits on the node between
