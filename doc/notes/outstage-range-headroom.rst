@@ -99,3 +99,25 @@ the window comparator and its bias block, and judges every code against them.
 Its poly sweep was cut to three points (0.96, 1.00 and 1.04 of the corner's
 poly), because every DC sweep now also repeats the model check of the
 comparator's devices away from 27 C.
+
+With the comparator's limits the range-step run at ss -40 C (`make range-step`,
+schematic) lands the codes below, with the largest step against the trim
+between the two limits. The sweep moves the poly beyond the corner's own value,
+so its end points are a margin check rather than corners: the shunt code
+reaches 30 only with the poly 4 % above the ss corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leg
+     - Codes at poly 0.96, 1.00 and 1.04
+     - Largest step over trim
+   * - pull-up
+     - 17, 19, 22
+     - 0.35
+   * - pull-down
+     - 16, 17, 19
+     - 0.45
+   * - shunt
+     - 24, 27, 30
+     - 0.48
