@@ -100,24 +100,30 @@ Its poly sweep was cut to three points (0.96, 1.00 and 1.04 of the corner's
 poly), because every DC sweep now also repeats the model check of the
 comparator's devices away from 27 C.
 
-With the comparator's limits the range-step run at ss -40 C (`make range-step`,
-schematic) lands the codes below, with the largest step against the trim
-between the two limits. The sweep moves the poly beyond the corner's own value,
-so its end points are a margin check rather than corners: the shunt code
-reaches 30 only with the poly 4 % above the ss corner.
+With the comparator's limits the range-step runs at ss -40 C and ff -40 C
+(`make range-step`, schematic) land the codes below, with the largest step
+against the trim between the two limits. The sweep moves the poly beyond the
+corner's own value, so its end points are a margin check rather than corners.
+Only there does a code come within two of an end: the shunt reaches 30 with the
+poly 4 % above the ss corner, and the pull-up and pull-down reach 2 with the
+poly 4 % below the ff corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Leg
-     - Codes at poly 0.96, 1.00 and 1.04
-     - Largest step over trim
+     - ss -40 C, codes at poly 0.96, 1.00 and 1.04
+     - ff -40 C, codes at poly 0.96, 1.00 and 1.04
+     - Largest step over trim, ss / ff
    * - pull-up
      - 17, 19, 22
-     - 0.35
+     - 2, 4, 6
+     - 0.35 / 0.45
    * - pull-down
      - 16, 17, 19
-     - 0.45
+     - 2, 4, 5
+     - 0.45 / 0.58
    * - shunt
      - 24, 27, 30
-     - 0.48
+     - 3, 4, 6
+     - 0.48 / 0.53
