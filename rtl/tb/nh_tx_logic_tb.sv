@@ -105,7 +105,9 @@ module nh_tx_logic_tb;
             if (now[line] !== previous[line]) begin
                 moved++;
                 if (CAL_EN && RST_N && dut.seq.state != 3'd1) begin
-                    check(now[line] == previous[line] + 5'd1 || now[line] == previous[line] - 5'd1,
+                    // Compare as integers, so that a wrap from 31 to 0 is a jump
+                    check(int'(now[line]) - int'(previous[line]) == 1
+                          || int'(previous[line]) - int'(now[line]) == 1,
                           $sformatf("line %0d jumped from %0d to %0d", line, previous[line],
                                     now[line]));
                     check($time - last_change >= SETTLE_TIME,
@@ -230,8 +232,8 @@ module nh_tx_logic_tb;
             model.shift[0] = unit;
             if (unit <= 3) model.shift[1] = -unit;
             wait_words(10 * 1250);
-            check(RNGP - last_p <= 1, $sformatf("pull-up code moved from %0d to %0d in one drift unit",
-                                               last_p, RNGP));
+            check(int'(RNGP) - int'(last_p) <= 1 && RNGP >= last_p,
+                  $sformatf("pull-up code moved from %0d to %0d in one drift unit", last_p, RNGP));
             if (RNGP != last_p) steps_p++;
             last_p = RNGP;
         end
