@@ -97,3 +97,12 @@ mux5: deps
 
 mux5-window: deps
 	$(RECORD) mux5_window benches/dr/h4_mux5_window.sp tt ss ff --cells $(CLOCK_CELLS) --target mux5-window
+
+# Window bits against range code for the logic bench's calibration model
+.PHONY: zcal-table logic
+
+zcal-table: deps
+	$(PYTHON) -m nuthatch.zcal_table
+
+logic: deps
+	signoff sim $(CONFIG) logic
