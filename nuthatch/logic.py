@@ -120,7 +120,8 @@ def run(command, folder, timeout=600):
     except subprocess.TimeoutExpired:
         raise BenchError(f"{command[0]} timed out after {timeout} s") from None
     output = result.stdout + result.stderr
-    (folder / f"{pathlib.Path(command[0]).name}.log").open("a").write(output)
+    with (folder / f"{pathlib.Path(command[0]).name}.log").open("a") as log:
+        log.write(output)
     if result.returncode != 0:
         raise BenchError(f"{' '.join(command[:3])} exited with {result.returncode}: "
                          f"{output.strip()[-400:]}")

@@ -3,6 +3,7 @@ import argparse
 import pathlib
 import re
 import resource
+import subprocess
 import sys
 
 from nuthatch import corners, rundeck
@@ -96,23 +97,29 @@ def main():
     parser.add_argument("--out", default=str(TABLE))
     args = parser.parse_args()
 
-    lines = [HEADER, "# window CORNER RCAL LINE CODE WLO WHI LINE_VOLTS", "# found CORNER RCAL LINE CODE"]
+    lines = [HEADER, "# window CORNER RCAL LINE CODE WLO WHI LINE_VOLTS",
+             "# found CORNER RCAL LINE CODE"]
     failed = False
     for corner in args.corners.split(","):
         for name, value in RCALS.items():
             print(f"zcal_table: {corner} with RCAL {name}", file=sys.stderr, flush=True)
             folder = rundeck.ROOT / "build" / "runs" / "zcal_table" / f"{corner}_{name}"
             folder.mkdir(parents=True, exist_ok=True)
+
+            # Set RCAL in a copy of the deck
             deck = folder / "zcal_windows.sp"
             text = (rundeck.ROOT / DECK).read_text()
             if ".param rcal=1.8k" not in text:
                 raise TableError(f"{DECK} has no '.param rcal=1.8k' line")
             deck.write_text(text.replace(".param rcal=1.8k", f".param rcal={value}"))
+
+            # Run it and keep its rows
+            cells = [rundeck.ROOT / "spice" / f"{cell}.spice" for cell in CELLS]
             before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
             try:
-                rundeck.run(deck, folder, corners.named(corner), [rundeck.ROOT / "spice" / f"{cell}.spice" for cell in CELLS])
+                rundeck.run(deck, folder, corners.named(corner), cells)
                 rows, found = parse_log((folder / "run.log").read_text())
-            except (RuntimeError, TableError) as error:
+            except (RuntimeError, TableError, subprocess.TimeoutExpired) as error:
                 print(f"zcal_table: {corner} {name} failed: {error}", file=sys.stderr)
                 failed = True
                 continue

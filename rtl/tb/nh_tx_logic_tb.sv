@@ -39,7 +39,6 @@ module nh_tx_logic_tb;
     int failures = 0;
     bit unreachable = 0;
     bit flagged = 0;
-    bit reachable = 0;
     int found [3];
     logic [4:0] codes [3];
     logic [31:0] value;
