@@ -63,6 +63,7 @@ module nh_cal_seq #(
     // Wait at least MIN_SETTLE, twice the loops' settling time
     assign settle = (SETTLE_CYCLES < MIN_SETTLE) ? MIN_SETTLE : SETTLE_CYCLES;
 
+    // Current line and its code
     assign next_selected = (selected == 2'd2) ? 2'd0 : selected + 2'd1;
     assign line_code = (selected == 2'd0) ? RNGP : (selected == 2'd1) ? RNGN : RNGS;
     assign stepped = step_up ? line_code + 5'd1 : line_code - 5'd1;
@@ -70,6 +71,7 @@ module nh_cal_seq #(
     assign at_bottom = (line_code == 5'd0);
     assign calibrating = (state == ENABLE) || (state == CAL_WAIT) || (state == CAL_READ);
     assign expired = calibrating && (elapsed >= TIMEOUT_CYCLES);
+
     // Fail when a range is used up with its line still outside, or when
     // both limits are asserted at once, which no healthy comparator gives.
     assign fail_now = (state == CAL_READ) && ((WHI_SYNC && WLO_SYNC) || (WHI_SYNC && at_top)
