@@ -172,7 +172,8 @@ def main():
             unreachable = int(rcal != GOOD_RCAL)
             output = run(["vvp", "-n", "bench.vvp", f"+scenario={scenario}",
                           f"+case_index={cases.index((corner, rcal))}",
-                          f"+unreachable={unreachable}", "+windows=windows.mem",
+                          f"+unreachable={unreachable}", f"+cases={len(cases)}",
+                          "+windows=windows.mem",
                           "+found=found.mem"], folder)
             (folder / f"{name}.log").write_text(output)
             result = parse_result(output, scenario)

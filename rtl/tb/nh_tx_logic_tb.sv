@@ -262,7 +262,7 @@ module nh_tx_logic_tb;
         if (!$value$plusargs("found=%s", path)) $fatal(1, "+found=FILE needed");
         $readmemh(path, found_mem);
         for (int line = 0; line < 3; line++) found[line] = found_mem[model.case_index * 3 + line];
-        if ($isunknown(found_mem[35])) $fatal(1, "%s is short", path);
+        if (found_mem[model.case_index * 3 + 2] === 5'bx) $fatal(1, "%s is short", path);
         if ($value$plusargs("unreachable=%d", unreachable)) ;
         $display("nh_tx_logic_tb: scenario %s, case %0d, table codes %0d %0d %0d", scenario,
                  model.case_index, found[0], found[1], found[2]);

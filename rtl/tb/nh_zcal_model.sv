@@ -41,10 +41,18 @@ module nh_zcal_model #(
 
     initial begin
         string path;
+        int cases;
+        logic [1:0] last;
         if (!$value$plusargs("windows=%s", path)) $fatal(1, "nh_zcal_model needs +windows=FILE");
-        $readmemh(path, windows);
-        if ($isunknown(windows[CASES * 96 - 1])) $fatal(1, "%s is short", path);
-        if ($value$plusargs("case_index=%d", case_index) && case_index >= CASES)
+        if (!$value$plusargs("cases=%d", cases) || cases < 1 || cases > CASES)
+            $fatal(1, "nh_zcal_model needs +cases=N, 1 to %0d", CASES);
+        $readmemh(path, windows, 0, cases * 96 - 1);
+
+        // Copy the last word first, because Icarus 13 finds an array word with
+        // a computed index unknown inside $isunknown even when it is known.
+        last = windows[cases * 96 - 1];
+        if ($isunknown(last)) $fatal(1, "%s is short", path);
+        if ($value$plusargs("case_index=%d", case_index) && case_index >= cases)
             $fatal(1, "case_index %0d out of range", case_index);
     end
 
