@@ -95,6 +95,7 @@ def main():
     parser = argparse.ArgumentParser(description="tabulate the window bits against range code")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--rcals", default=",".join(RCALS))
+    parser.add_argument("--skip", default="", help="CORNER:RCAL pairs left out, comma-separated")
     parser.add_argument("--out", default=str(TABLE))
     parser.add_argument("--reuse", action="store_true",
                         help="take a run's log from build/runs/zcal_table when its assembled deck "
@@ -108,6 +109,9 @@ def main():
     for corner in args.corners.split(","):
         for name in args.rcals.split(","):
             value = RCALS[name]
+            if f"{corner}:{name}" in args.skip.split(","):
+                print(f"zcal_table: {corner} with RCAL {name} left out", file=sys.stderr)
+                continue
             print(f"zcal_table: {corner} with RCAL {name}", file=sys.stderr, flush=True)
             folder = rundeck.ROOT / "build" / "runs" / "zcal_table" / f"{corner}_{name}"
             folder.mkdir(parents=True, exist_ok=True)
@@ -147,6 +151,8 @@ def main():
     if failed:
         sys.exit("zcal_table: a run failed, table not written")
     lines[0] += f", corners {args.corners} with RCAL {args.rcals}"
+    if args.skip:
+        lines[0] += f" except {args.skip}"
     pathlib.Path(args.out).write_text("\n".join(lines) + "\n")
     print(f"zcal_table: wrote {args.out}", file=sys.stderr)
 
