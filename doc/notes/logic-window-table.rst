@@ -46,6 +46,10 @@ the table (doc/runs/cal_settle.txt):
      - 0.58519, 1.57032, 0.0739591
      - 0.585174, 1.57046, 0.0739214
 
+One point off the window was also run as a transient, from a copy of benches/zcal_settle.sp with
+its search skipped and the codes held at 12, 15 and 15 at tt. VCP settled at 0.336422 V with WHI
+asserted and WLO low, where the table gives 0.336429 V and the same bits for the pull-up code 12.
+
 Cost
 ----
 
