@@ -150,3 +150,12 @@ export HEADROOM_SCRIPT
 
 range-headroom: deps
 	$(PYTHON) -c "$$HEADROOM_SCRIPT" $(ZCAL_CELLS) $(HEADROOM_CORNERS)
+
+# Window bits against range code for the logic bench's calibration model
+.PHONY: zcal-table logic
+
+zcal-table: deps
+	$(PYTHON) -m nuthatch.zcal_table
+
+logic: deps
+	signoff sim $(CONFIG) logic
