@@ -97,3 +97,9 @@ mux5: deps
 
 mux5-window: deps
 	$(RECORD) mux5_window benches/dr/h4_mux5_window.sp tt ss ff --cells $(CLOCK_CELLS) --target mux5-window
+
+# Gate-line skew of one slice at the legs
+.PHONY: gate-skew
+
+gate-skew: deps
+	$(RECORD) gate_skew benches/dr/gate_skew.sp ss ff --cells nh_slice_sel,nh_mux2,nh_predrv,nh_outstage --target gate-skew
