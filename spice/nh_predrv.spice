@@ -2,35 +2,40 @@
 
 .subckt nh_predrv UP DN PU_P_B PD_P PU_N_B PD_N SH SH_B VDD VSS
 
-* input stage
-xnupi up_b UP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; fan-out four into the second stage
-xpupi up_b UP VDD VDD sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.88 as=1.88 pd=13.6 ps=13.6 ; 2.5 times the nfet
-xndni dn_b DN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; fan-out four into the second stage
-xpdni dn_b DN VDD VDD sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.88 as=1.88 pd=13.6 ps=13.6 ; 2.5 times the nfet
-xnidla idle UP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one device pulls down
-xnidlb idle DN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one device pulls down
-xpidla idle_stack UP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; two-high pfet stack
-xpidlb idle DN idle_stack VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; two-high pfet stack, drives the SH_B inverter
+* The pull-up lines need three inversions and the pull-down lines two. Each path has
+* its own input inverter, sized so that both reach the leg gates together at ss and ff.
 
-* pull-down gate lines
+* pull-up gate lines, three stages
+xnupa up_a UP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; drives only the middle stage, sets the turn-on arrival
+xpupa up_a UP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives only the middle stage, sets the turn-off arrival
+xndna dn_a DN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; drives only the middle stage, sets the turn-on arrival
+xpdna dn_a DN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives only the middle stage, sets the turn-off arrival
+xnupm up_mid up_a VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; fan-out three into the last stage
+xpupm up_mid up_a VDD VDD sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.88 as=1.88 pd=13.6 ps=13.6 ; 2.5 times the nfet
+xndnm dn_mid dn_a VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; fan-out three into the last stage
+xpdnm dn_mid dn_a VDD VDD sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.88 as=1.88 pd=13.6 ps=13.6 ; 2.5 times the nfet
+xnpup PU_P_B up_mid VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6 ; leg pfet gates and wire, 20 to 80 % within 100 ps at ss
+xppup PU_P_B up_mid VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; 2.5 times the nfet
+xnpun PU_N_B dn_mid VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6 ; leg pfet gates and wire, 20 to 80 % within 100 ps at ss
+xppun PU_N_B dn_mid VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; 2.5 times the nfet
+
+* pull-down gate lines, two stages
+xnupb up_b UP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 ; fan-out five, holds the pull-down lines back by one stage of the pull-up path
+xpupb up_b UP VDD VDD sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18 ; 2.6 times the nfet
+xndnb dn_b DN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 ; fan-out five, holds the pull-down lines back by one stage of the pull-up path
+xpdnb dn_b DN VDD VDD sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18 ; 2.6 times the nfet
 xnpdn PD_N up_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 ; leg nfet gates and wire, 20 to 80 % within 100 ps at ss
 xppdn PD_N up_b VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.6 ps=26.6 ; 2.5 times the nfet
 xnpdp PD_P dn_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 ; leg nfet gates and wire, 20 to 80 % within 100 ps at ss
 xppdp PD_P dn_b VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.6 ps=26.6 ; 2.5 times the nfet
 
 * shunt pfet gate line, fed from a NOR of the inputs to keep its 28 um off up_b and dn_b
+xnidla idle UP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one device pulls down
+xnidlb idle DN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one device pulls down
+xpidla idle_stack UP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; two-high pfet stack
+xpidlb idle DN idle_stack VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; two-high pfet stack, drives the SH_B inverter
 xnshb SH_B idle VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; shunt pfet gate and wire, 20 to 80 % within 100 ps at ss
 xpshb SH_B idle VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; 2.5 times the nfet
-
-* pull-up gate lines
-xnupm up_mid up_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; fan-out four into the last stage
-xpupm up_mid up_b VDD VDD sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.88 as=1.88 pd=13.6 ps=13.6 ; 2.5 times the nfet
-xndnm dn_mid dn_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; fan-out four into the last stage
-xpdnm dn_mid dn_b VDD VDD sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.88 as=1.88 pd=13.6 ps=13.6 ; 2.5 times the nfet
-xnpup PU_P_B up_mid VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6 ; leg pfet gates and wire, 20 to 80 % within 100 ps at ss
-xppup PU_P_B up_mid VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; 2.5 times the nfet
-xnpun PU_N_B dn_mid VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6 ; leg pfet gates and wire, 20 to 80 % within 100 ps at ss
-xppun PU_N_B dn_mid VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; 2.5 times the nfet
 
 * shunt nfet gate line
 xnbusya busy_b up_b busy_stack VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; two-high stack
