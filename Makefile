@@ -103,3 +103,29 @@ mux5-window: deps
 
 gate-skew: deps
 	$(RECORD) gate_skew benches/dr/gate_skew.sp ss ff --cells nh_slice_sel,nh_mux2,nh_predrv,nh_outstage --target gate-skew
+
+# Crossed corners, each block's shortest bench, recorded in one file. Every block runs
+# even when one before it fails, and the target fails if any did.
+CROSSED_RUNS := ss_cold ff_hot_low_supply ss_low_rescap ff_high_rescap
+CROSSED := $(RECORD) crossed_corners --target crossed --append
+.PHONY: crossed
+
+crossed: deps
+	rm -f doc/runs/crossed_corners.txt
+	status=0; \
+	$(CROSSED) benches/dr/h4_ckbuf_hr.sp $(CROSSED_RUNS) --cells nh_ckbuf_hr \
+	  --block "half-rate clock buffer" || status=1; \
+	$(CROSSED) benches/dr/dr3_leg_linearity.sp $(CROSSED_RUNS) --cells nh_outstage \
+	  --block "output stage legs" || status=1; \
+	$(CROSSED) benches/dr/h1_pad_cap.sp $(CROSSED_RUNS) --cells nh_pad --block "pad" || status=1; \
+	$(CROSSED) benches/dr/dr6_amp_input.sp $(CROSSED_RUNS) --cells $(AMP_CELLS) \
+	  --block "calibration amplifiers" || status=1; \
+	$(CROSSED) benches/dr/gate_skew.sp $(CROSSED_RUNS) --cells nh_slice_sel,nh_mux2,nh_predrv,nh_outstage \
+	  --block "pre-driver gate lines" || status=1; \
+	$(CROSSED) benches/dr/h4_mux5.sp $(CROSSED_RUNS) --cells $(CLOCK_CELLS) \
+	  --block "5:1 mux and five-phase buffers" || status=1; \
+	$(CROSSED) benches/zcal_settle.sp $(CROSSED_RUNS) --cells $(ZCAL_CELLS) \
+	  --codes code_p,code_n,code_s --block "calibration" || status=1; \
+	$(CROSSED) benches/dr/h3_slice_prbs.sp $(CROSSED_RUNS) --cells $(SLICE_CELLS) \
+	  --block "slice front end" || status=1; \
+	exit $$status

@@ -12,6 +12,17 @@ CORNERS = {
     "ff": {"process": "ff", "vdd": 1.89, "temp": -40, "res": "low", "cap": "low"},
 }
 
+# Crossed corners, run once outside CI before the corners count as closed. The passives
+# cases keep the supply and temperature of their transistors' locked corner.
+CROSSED = {
+    "ss_cold": {"process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"},
+    "ff_hot_low_supply": {"process": "ff", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
+    "ss_low_rescap": {"process": "ss", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
+    "ff_high_rescap": {"process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high"},
+}
+
+LEVELS = ("typical", "high", "low")
+
 
 def header(process, vdd, temp, res="typical", cap="typical", mismatch=False, seed=1):
     """Model header for one corner, laid out as the sign-off benches get it."""
@@ -49,6 +60,44 @@ def named(corner, temp=None, vdd=None, mismatch=False, seed=1):
     if vdd is not None:
         spec["vdd"] = vdd
     return header(**spec, mismatch=mismatch, seed=seed)
+
+
+def spec(text):
+    """Corner of a run written as CORNER, CORNER@TEMP, a crossed name, or any of
+    these followed by :vdd=V, :temp=C, :res=LEVEL or :cap=LEVEL overrides."""
+    base, *overrides = text.split(":")
+    name, at, temp = base.partition("@")
+    if name in CORNERS:
+        result = dict(CORNERS[name])
+    elif name in CROSSED and not at:
+        result = dict(CROSSED[name])
+    else:
+        raise ValueError(f"unknown corner {name!r} in {text!r}")
+    if at:
+        result["temp"] = float(temp)
+    for item in overrides:
+        key, equals, value = item.partition("=")
+        if not equals or key not in ("vdd", "temp", "res", "cap"):
+            raise ValueError(f"bad override {item!r} in {text!r}")
+        if key in ("res", "cap"):
+            if value not in LEVELS:
+                raise ValueError(f"{key} must be one of {', '.join(LEVELS)} in {text!r}")
+            result[key] = value
+        else:
+            result[key] = float(value)
+    if not 1.5 <= result["vdd"] <= 2.0 or not -55 <= result["temp"] <= 150:
+        raise ValueError(f"supply or temperature out of range in {text!r}")
+    return result
+
+
+def label(run):
+    """Short description of a run's corner, with res and cap where they differ from the
+    locked corner of the same transistors."""
+    text = f"{run['process']} {run['vdd']:g} V {run['temp']:g} C"
+    locked = CORNERS[run["process"]]
+    if (run["res"], run["cap"]) != (locked["res"], locked["cap"]):
+        text += f" res {run['res']} cap {run['cap']}"
+    return text
 
 
 def main():

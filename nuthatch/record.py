@@ -7,46 +7,103 @@ import time
 
 from nuthatch import corners, rundeck
 
+HEADER = ("{name}: figures from the schematic (transistors with junction areas and "
+          "estimated wire loads), made by `make {target}`")
+
 
 def parse_run(text):
-    """A run given as CORNER or CORNER@TEMP."""
-    corner, _, temp = text.partition("@")
-    if corner not in corners.CORNERS:
-        raise argparse.ArgumentTypeError(f"unknown corner {corner}")
-    return corner, float(temp) if temp else None
+    """A run given as CORNER, CORNER@TEMP, a crossed corner name, or one of these with
+    :vdd=, :temp=, :res= or :cap= overrides."""
+    try:
+        return corners.spec(text)
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(str(error)) from error
+
+
+def parse_span(text):
+    """A code range written LOW:HIGH."""
+    low, colon, high = text.partition(":")
+    try:
+        low, high = int(low), int(high)
+    except ValueError:
+        low = high = None
+    if not colon or low is None or low >= high:
+        raise argparse.ArgumentTypeError(f"code span must read LOW:HIGH, not {text!r}")
+    return low, high
+
+
+def code_lines(figures, names, span, margin):
+    """Each code's distance from both ends of its range, and a miss line for every code
+    closer than the margin to an end or missing from the figures."""
+    low, high = span
+    lines, misses = [], 0
+    for name in names:
+        if name not in figures:
+            lines.append(f"miss: {name} was not printed")
+            misses += 1
+            continue
+        code = figures[name]
+        below, above = code - low, high - code
+        lines += [f"{name}_from_low = {below:g}", f"{name}_from_high = {above:g}"]
+        if min(below, above) < margin:
+            end = "low" if below < above else "high"
+            lines.append(f"miss: {name} = {code:g} is {min(below, above):g} from the {end} end, "
+                         f"at least {margin} needed")
+            misses += 1
+    return lines, misses
+
+
+def slug(run):
+    """Folder name of one run."""
+    return f"{run['process']}_{run['vdd']:g}V_{run['temp']:g}C_{run['res']}_{run['cap']}"
 
 
 def main():
     parser = argparse.ArgumentParser(description="run a design review deck and record its figures")
     parser.add_argument("name", help="record name, written to doc/runs/NAME.txt")
     parser.add_argument("deck")
-    parser.add_argument("runs", nargs="+", type=parse_run, help="CORNER or CORNER@TEMP")
+    parser.add_argument("runs", nargs="+", type=parse_run,
+                        help="CORNER, CORNER@TEMP or a crossed corner, each with optional "
+                             ":vdd=V:temp=C:res=LEVEL:cap=LEVEL")
     parser.add_argument("--cells", required=True)
     parser.add_argument("--target", required=True, help="the make target that makes this record")
+    parser.add_argument("--block", help="block title, for a record that holds several blocks")
+    parser.add_argument("--append", action="store_true",
+                        help="add to the record instead of starting it again")
+    parser.add_argument("--codes", help="comma-separated range codes to check against their ends")
+    parser.add_argument("--code-span", type=parse_span, default=(0, 31))
+    parser.add_argument("--code-margin", type=int, default=2)
     args = parser.parse_args()
 
+    path = rundeck.ROOT / "doc" / "runs" / f"{args.name}.txt"
     cells = [rundeck.ROOT / "spice" / f"{name}.spice" for name in args.cells.split(",")]
-    lines = [f"{args.name}: figures from the schematic (transistors with junction areas and "
-             f"estimated wire loads), made by `make {args.target}`", ""]
+    adding = args.append and path.exists()
+    lines = [""] if adding else [HEADER.format(name=args.name, target=args.target), ""]
+    if args.block:
+        lines += [f"block: {args.block}", ""]
     failed = False
-    for corner, temp in args.runs:
-        spec = dict(corners.CORNERS[corner])
-        label = f"{corner} {spec['vdd']:g} V {temp if temp is not None else spec['temp']:g} C"
-        out = rundeck.ROOT / "build" / "runs" / args.name / f"{corner}_{temp}"
+    for run in args.runs:
+        label = corners.label(run)
+        out = rundeck.ROOT / "build" / "runs" / args.name / pathlib.Path(args.deck).stem / slug(run)
         print(f"record: {args.name} at {label}", file=sys.stderr, flush=True)
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         started = time.time()
         lines.append(f"run: {args.deck} at {label}")
         try:
-            figures = rundeck.run(args.deck, out, corners.named(corner, temp), cells)
+            figures = rundeck.run(args.deck, out, corners.header(**run), cells)
             lines += [f"{key} = {value:g}" for key, value in figures.items()]
+            if args.codes:
+                extra, misses = code_lines(figures, args.codes.split(","), args.code_span,
+                                           args.code_margin)
+                lines += extra
+                failed = failed or misses > 0
         except Exception as error:
             failed = True
             lines.append(f"failed: {error}")
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         lines += [f"cpu seconds: {cpu:.0f} (wall {time.time() - started:.0f})", ""]
-    path = rundeck.ROOT / "doc" / "runs" / f"{args.name}.txt"
-    path.write_text("\n".join(lines))
+    with path.open("a" if adding else "w") as record:
+        record.write("\n".join(lines))
     print(f"record: wrote {path}", file=sys.stderr)
     sys.exit(1 if failed else 0)
 
