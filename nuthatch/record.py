@@ -78,32 +78,37 @@ def main():
     path = rundeck.ROOT / "doc" / "runs" / f"{args.name}.txt"
     cells = [rundeck.ROOT / "spice" / f"{name}.spice" for name in args.cells.split(",")]
     adding = args.append and path.exists()
-    lines = [""] if adding else [HEADER.format(name=args.name, target=args.target), ""]
+    head = [""] if adding else [HEADER.format(name=args.name, target=args.target), ""]
     if args.block:
-        lines += [f"block: {args.block}", ""]
+        head += [f"block: {args.block}", ""]
     failed = False
-    for run in args.runs:
-        label = corners.label(run)
-        out = rundeck.ROOT / "build" / "runs" / args.name / pathlib.Path(args.deck).stem / slug(run)
-        print(f"record: {args.name} at {label}", file=sys.stderr, flush=True)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        started = time.time()
-        lines.append(f"run: {args.deck} at {label}")
-        try:
-            figures = rundeck.run(args.deck, out, corners.header(**run), cells)
-            lines += [f"{key} = {value:g}" for key, value in figures.items()]
-            if args.codes:
-                extra, misses = code_lines(figures, args.codes.split(","), args.code_span,
-                                           args.code_margin)
-                lines += extra
-                failed = failed or misses > 0
-        except Exception as error:
-            failed = True
-            lines.append(f"failed: {error}")
-        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        lines += [f"cpu seconds: {cpu:.0f} (wall {time.time() - started:.0f})", ""]
+
+    # Write each run as it ends, so that a stopped record keeps the runs before it
     with path.open("a" if adding else "w") as record:
-        record.write("\n".join(lines))
+        record.write("\n".join(head) + "\n")
+        for index, run in enumerate(args.runs):
+            label = corners.label(run)
+            out = (rundeck.ROOT / "build" / "runs" / args.name / pathlib.Path(args.deck).stem
+                   / slug(run))
+            print(f"record: {args.name} at {label}", file=sys.stderr, flush=True)
+            before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+            started = time.time()
+            lines = ([""] if index else []) + [f"run: {args.deck} at {label}"]
+            try:
+                figures = rundeck.run(args.deck, out, corners.header(**run), cells)
+                lines += [f"{key} = {value:g}" for key, value in figures.items()]
+                if args.codes:
+                    extra, misses = code_lines(figures, args.codes.split(","), args.code_span,
+                                               args.code_margin)
+                    lines += extra
+                    failed = failed or misses > 0
+            except Exception as error:
+                failed = True
+                lines.append(f"failed: {error}")
+            cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+            lines.append(f"cpu seconds: {cpu:.0f} (wall {time.time() - started:.0f})")
+            record.write("\n".join(lines) + "\n")
+            record.flush()
     print(f"record: wrote {path}", file=sys.stderr)
     sys.exit(1 if failed else 0)
 

@@ -85,3 +85,37 @@ def test_bad_span_fails(text):
     print(f"refused span: {text!r}")
     with pytest.raises(argparse.ArgumentTypeError):
         record.parse_span(text)
+
+
+def run_record(monkeypatch, tmp_path, argv, figures):
+    """Run record.main on a fake deck runner and return its exit code."""
+    (tmp_path / "doc" / "runs").mkdir(parents=True, exist_ok=True)
+    monkeypatch.setattr(record.rundeck, "ROOT", tmp_path)
+    monkeypatch.setattr(record.rundeck, "run", lambda deck, out, header, cells: dict(figures))
+    monkeypatch.setattr("sys.argv", ["record"] + argv)
+    with pytest.raises(SystemExit) as stop:
+        record.main()
+    return stop.value.code
+
+
+def test_record_layout(monkeypatch, tmp_path):
+    print("a record of two runs, then a second block added to it")
+    code = run_record(monkeypatch, tmp_path, ["both", "deck.sp", "tt", "ss_low_rescap",
+                                              "--cells", "nh_pad", "--target", "both"], {"a": 1.5})
+    assert code == 0
+    text = (tmp_path / "doc" / "runs" / "both.txt").read_text()
+    runs = text.split("\n\n")
+    assert runs[0].startswith("both: figures from the schematic")
+    assert runs[1].startswith("run: deck.sp at tt 1.8 V 27 C\na = 1.5\ncpu seconds:")
+    assert runs[2].startswith("run: deck.sp at ss 1.71 V 125 C res low cap low\na = 1.5")
+    assert text.endswith(")\n")
+    code = run_record(monkeypatch, tmp_path, ["both", "cal.sp", "ff_high_rescap", "--append",
+                                              "--block", "calibration", "--codes", "code_s",
+                                              "--cells", "nh_pad", "--target", "both"],
+                      {"code_s": 30})
+    assert code == 1
+    text = (tmp_path / "doc" / "runs" / "both.txt").read_text()
+    assert text.count("both: figures") == 1
+    block = text.split("\n\nblock: calibration\n\n")[1]
+    assert block.startswith("run: cal.sp at ff 1.89 V -40 C res high cap high\ncode_s = 30\n")
+    assert "code_s_from_high = 1" in block and "miss: code_s = 30" in block
