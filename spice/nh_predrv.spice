@@ -21,21 +21,21 @@ xppun PU_N_B dn_mid VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd
 
 * pull-down gate lines, two stages
 xnupb up_b UP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; fan-out four, holds the pull-down lines back by one stage of the pull-up path
-xpupb up_b UP VDD VDD sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38 ; 2.6 times the nfet
+xpupb up_b UP VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 ; 2.8 times the nfet, sets the turn-off arrival
 xndnb dn_b DN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; fan-out four, holds the pull-down lines back by one stage of the pull-up path
-xpdnb dn_b DN VDD VDD sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38 ; 2.6 times the nfet
+xpdnb dn_b DN VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 ; 2.8 times the nfet, sets the turn-off arrival
 xnpdn PD_N up_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 ; leg nfet gates and wire, 20 to 80 % within 100 ps at ss
 xppdn PD_N up_b VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 3 times the nfet, so the rising line settles with the pull-up lines
 xnpdp PD_P dn_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 ; leg nfet gates and wire, 20 to 80 % within 100 ps at ss
 xppdp PD_P dn_b VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 3 times the nfet, so the rising line settles with the pull-up lines
 
 * shunt pfet gate line, fed from a NOR of the inputs to keep its 28 um off up_b and dn_b
-xnidla idle UP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; one device pulls down, sets the SH_B rising edge
-xnidlb idle DN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; one device pulls down, sets the SH_B rising edge
-xpidla idle_stack UP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; two-high pfet stack
-xpidlb idle DN idle_stack VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; two-high pfet stack, drives the SH_B inverter
-xnshb SH_B idle VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; shunt pfet gate and wire, 20 to 80 % within 100 ps at ss
-xpshb SH_B idle VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; 2.5 times the nfet
+xnidla idle UP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one device pulls down, sets the SH_B rising edge
+xnidlb idle DN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one device pulls down, sets the SH_B rising edge
+xpidla idle_stack UP VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; two-high pfet stack, sets the SH_B falling edge
+xpidlb idle DN idle_stack VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; two-high pfet stack, sets the SH_B falling edge
+xnshb SH_B idle VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; shunt pfet gate and wire, settles with the pull-up lines at ss
+xpshb SH_B idle VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; 2.5 times the nfet
 
 * shunt nfet gate line, from the fast pull-up inputs so that SH keeps up with the drive lines
 xnbusya busy_b up_a busy_stack VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; two-high stack
