@@ -122,10 +122,10 @@ crossed: deps
 	  --block "calibration amplifiers" || status=1; \
 	$(CROSSED) benches/dr/gate_skew.sp $(CROSSED_RUNS) --cells nh_slice_sel,nh_mux2,nh_predrv,nh_outstage \
 	  --block "pre-driver gate lines" || status=1; \
-	$(CROSSED) benches/dr/h4_mux5.sp $(CROSSED_RUNS) --cells $(CLOCK_CELLS) \
-	  --block "5:1 mux and five-phase buffers" || status=1; \
 	$(CROSSED) benches/zcal_settle.sp $(CROSSED_RUNS) --cells $(ZCAL_CELLS) \
 	  --codes code_p,code_n,code_s --block "calibration" || status=1; \
+	$(CROSSED) benches/dr/h4_mux5.sp $(CROSSED_RUNS) --cells $(CLOCK_CELLS) \
+	  --block "5:1 mux and five-phase buffers" || status=1; \
 	$(CROSSED) benches/dr/h3_slice_prbs.sp $(CROSSED_RUNS) --cells $(SLICE_CELLS) \
 	  --block "slice front end" || status=1; \
 	exit $$status
