@@ -97,3 +97,18 @@ mux5: deps
 
 mux5-window: deps
 	$(RECORD) mux5_window benches/dr/h4_mux5_window.sp tt ss ff --cells $(CLOCK_CELLS) --target mux5-window
+
+# Output impedance records, recorded in doc/runs
+ZOUT_CELLS := nh_pad,nh_predrv,nh_outstage,nh_ibias,nh_zcal_ref,nh_zcal_replica,nh_zcal_amp_n,nh_zcal_amp_p,nh_zcal_window
+
+.PHONY: zout-sigma zout-temperature
+
+# DR7: 200 mismatch samples at tt, sigma of each leg type
+zout-sigma: deps
+	$(RECORD) zout_sigma benches/zout.sp tt --cells $(ZOUT_CELLS) --target zout-sigma --samples 200 \
+	  --group pull_up=_pu_ --group pull_down=_pd_ --group shunt=^shunt_
+
+# calibrate at one temperature end, track the codes and measure at the other, both ways
+zout-temperature: deps
+	$(RECORD) zout_temperature benches/dr/zout_temperature.sp ss@-40 ss@125 ff@-40 ff@125 \
+	  --cells $(ZOUT_CELLS) --target zout-temperature

@@ -206,7 +206,7 @@ iinjn 0 xzcal.pdr dc 0
 
 .param stage_end=1
 
-.options reltol=1e-4 klu
+.options reltol=1e-4 klu itl1=200 itl2=100
 
 * Start the loops near their settled point, so that each operating point converges without
 * gmin stepping. The search sets these to its own result before the stage is added.
@@ -214,7 +214,7 @@ iinjn 0 xzcal.pdr dc 0
 + v(xzcal.vcsa)={ns_vcs} v(xzcal.pdcas)={ns_pdcas} v(xzcal.shcas)={ns_shcas}
 + v(xzcal.shsink)={ns_shsink} v(rcal_core)={0.75*vdd} v(xzcal.pdc)={0.75*vdd}
 + v(xzcal.pdr)={0.25*vdd} v(xzcal.shc)={0.75*vdd} v(xzcal.sht)={7*vdd/12}
-+ v(xzcal.shb)={5*vdd/12}
++ v(xzcal.shb)={5*vdd/12} v(xzcal.xrep.xcm.cm)={vdd/2}
 
 .control
 let t = @vdd[dc]
@@ -608,7 +608,8 @@ end
 * DR9: one main and eleven shunting slices with the pull-up and pull-down legs split
 * Test currents into the RCAL pad and the pull-down sense node move the loops as input
 * offsets of their amplifiers would, so the replicas, their copies and the slices all move.
-* The split is taken at DC, where the pads' capacitance is 0.01 % of the 10 MHz value.
+* The odd-mode impedance is taken at DC at 0.75 mA, where the pads' capacitance is 0.01 %
+* of the 10 MHz value.
 echo "progress: DR9 imbalance"
 alter vstate dc = 0
 alter vxs dc = 0
@@ -628,7 +629,7 @@ foreach split 1 -1
   let t = $ircal*(1/fd - 1/fu)
   set injn = "$&t"
   alter iinjn dc = $injn
-  dc vxs 0 2 1 vdata 0 $vdd_now $vdd_now
+  dc vxs 0 1 1 vdata 0 $vdd_now $vdd_now
   let vr = v(rcal_core)[0]
   let gu = ($vdd_now - vr)/(vr/@rcal[resistance] - $injp)/($rup0*@rcal[resistance])
   let gd = v(xzcal.pdr)[0]/(1/gu + $injn/$ircal)/$pdr0
@@ -643,8 +644,8 @@ foreach split 1 -1
   echo $name$f = $&t
   let vp = v(PADP)
   let vn = v(PADN)
-  foreach k 3 0
-    if $k = 3
+  foreach k 2 0
+    if $k = 2
       set pol = up
     else
       set pol = down
@@ -654,10 +655,6 @@ foreach split 1 -1
     echo $name$pol$f = $&t
     let t = abs(vp[$k + 1] - vn[$k + 1] - vp[$k] + vn[$k])/(2*0.75m)
     set f = _odd_dc075_ohm
-    echo $name$pol$f = $&t
-    echo "leg_ohm = $&t"
-    let t = abs(vp[$k + 2] - vn[$k + 2] - vp[$k] + vn[$k])/(2*1.3m)
-    set f = _odd_dc130_ohm
     echo $name$pol$f = $&t
     echo "leg_ohm = $&t"
   end

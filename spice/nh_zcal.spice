@@ -7,7 +7,7 @@ xbias IREF CAL_EN ib_vcp ib_pdcas ib_shcas ib_vcs ib_win ib_vcn ib_hold VDD VSS 
 xref ref75 ref58 ref42 ref25 VDD VSS nh_zcal_ref
 
 * replica stacks
-xrep CAL_EN vcpa VCP VCN vcsa VCS pdcas shcas shsink RNGP_B0 RNGP_B1 RNGP_B2 RNGP_B3 RNGP_B4 RNGN0 RNGN1 RNGN2 RNGN3 RNGN4 RNGS0 RNGS1 RNGS2 RNGS3 RNGS4 RNGS_B0 RNGS_B1 RNGS_B2 RNGS_B3 RNGS_B4 RCAL pdc pdr shc sht shb VDD VSS nh_zcal_replica
+xrep CAL_EN vcpa VCP VCN vcsa VCS pdcas shcas shsink RNGP_B0 RNGP_B1 RNGP_B2 RNGP_B3 RNGP_B4 RNGN0 RNGN1 RNGN2 RNGN3 RNGN4 RNGS0 RNGS1 RNGS2 RNGS3 RNGS4 RNGS_B0 RNGS_B1 RNGS_B2 RNGS_B3 RNGS_B4 RCAL pdc pdr shc sht shb shtref shbref VDD VSS nh_zcal_replica
 
 * pull-up loop
 xampp RCAL ref75 CAL_EN ib_vcp vcpa VDD VSS nh_zcal_amp_n
@@ -18,8 +18,8 @@ xampn pdr ref25 CAL_EN ib_vcn VCN VDD VSS nh_zcal_amp_p
 
 * shunt loop, its cascode and the lower-end hold
 xampc ref75 shc CAL_EN ib_shcas shcas VDD VSS nh_zcal_amp_n
-xamps ref58 sht CAL_EN ib_vcs vcsa VDD VSS nh_zcal_amp_n
-xamph ref42 shb CAL_EN ib_hold shsink VDD VSS nh_zcal_amp_p
+xamps shtref sht CAL_EN ib_vcs vcsa VDD VSS nh_zcal_amp_n
+xamph shbref shb CAL_EN ib_hold shsink VDD VSS nh_zcal_amp_p
 
 * window comparator
 xwin vcpa VCN vcsa WSEL0 WSEL1 CAL_EN ib_win WLO WHI VDD VSS nh_zcal_window
@@ -29,6 +29,8 @@ cw_ref75 ref75 VSS 30f ; 200 um, divider to three amplifiers
 cw_ref58 ref58 VSS 15f ; 100 um
 cw_ref42 ref42 VSS 15f ; 100 um
 cw_ref25 ref25 VSS 15f ; 100 um
+cw_shtref shtref VSS 15f ; 100 um, replica block to its amplifier
+cw_shbref shbref VSS 15f ; 100 um
 cw_pdc pdc VSS 15f ; 100 um, stack to its amplifier
 cw_pdr pdr VSS 15f ; 100 um
 cw_shc shc VSS 15f ; 100 um

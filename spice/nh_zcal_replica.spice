@@ -113,7 +113,43 @@ xwc well SH_B mid well sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.
 
 .ends nh_zcal_replica_shunt
 
-.subckt nh_zcal_replica EN VCPA VCP VCN VCSA VCS PDCAS SHCAS SHSINK RNGP_B0 RNGP_B1 RNGP_B2 RNGP_B3 RNGP_B4 RNGN0 RNGN1 RNGN2 RNGN3 RNGN4 RNGS0 RNGS1 RNGS2 RNGS3 RNGS4 RNGS_B0 RNGS_B1 RNGS_B2 RNGS_B3 RNGS_B4 RCAL PDC PDR SHC SHT SHB VDD VSS
+.subckt nh_zcal_replica_cm EN VCPA VCN RNGP_B0 RNGP_B1 RNGP_B2 RNGP_B3 RNGP_B4 RNGN0 RNGN1 RNGN2 RNGN3 RNGN4 SHTREF SHBREF VDD VSS
+
+* switch drive
+xmeni swp EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives one switch gate
+xmenp swp EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the nfet
+xmbufn swn swp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives one switch gate
+xmbufp swn swp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the nfet
+
+* pull-up copy over pull-down copy
+* Their midpoint moves with any pull-up against pull-down error, as the pads' common mode does in a run.
+xup cm swp VCPA RNGP_B0 RNGP_B1 RNGP_B2 RNGP_B3 RNGP_B4 VDD VSS nh_zcal_replica_up
+xdown cm swn VCN RNGN0 RNGN1 RNGN2 RNGN3 RNGN4 VDD VSS nh_zcal_replica_down
+
+* shunt end references, one sixth of the way from the midpoint to each rail
+* The two taps lie exactly VDD/6 apart for any midpoint, and their centre follows 5/6 of its shift.
+xrt5 VDD t4 VSS sky130_fd_pr__res_high_po w=5.73 l=70 ; unit of the ref divider, 400 um2 for matching
+xrt4 t4 t3 VSS sky130_fd_pr__res_high_po w=5.73 l=70 ; same unit
+xrt3 t3 t2 VSS sky130_fd_pr__res_high_po w=5.73 l=70 ; same unit
+xrt2 t2 t1 VSS sky130_fd_pr__res_high_po w=5.73 l=70 ; same unit
+xrt1 t1 SHTREF VSS sky130_fd_pr__res_high_po w=5.73 l=70 ; same unit
+xrt0 SHTREF cm VSS sky130_fd_pr__res_high_po w=5.73 l=70 ; same unit
+xrb5 cm SHBREF VSS sky130_fd_pr__res_high_po w=5.73 l=70 ; same unit
+xrb4 SHBREF b3 VSS sky130_fd_pr__res_high_po w=5.73 l=70 ; same unit
+xrb3 b3 b2 VSS sky130_fd_pr__res_high_po w=5.73 l=70 ; same unit
+xrb2 b2 b1 VSS sky130_fd_pr__res_high_po w=5.73 l=70 ; same unit
+xrb1 b1 b0 VSS sky130_fd_pr__res_high_po w=5.73 l=70 ; same unit
+xrb0 b0 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=70 ; same unit
+
+* decouple each tap, split between VDD and VSS in its own ratio
+xcsthi SHTREF VDD sky130_fd_pr__cap_mim_m3_1 w=38.08 l=38.08 ; 2.9 pF of the tap's 5 pF
+xcstlo SHTREF VSS sky130_fd_pr__cap_mim_m3_1 w=32.40 l=32.40 ; 2.1 pF of the tap's 5 pF
+xcsbhi SHBREF VDD sky130_fd_pr__cap_mim_m3_1 w=32.40 l=32.40 ; 2.1 pF of the tap's 5 pF
+xcsblo SHBREF VSS sky130_fd_pr__cap_mim_m3_1 w=38.08 l=38.08 ; 2.9 pF of the tap's 5 pF
+
+.ends nh_zcal_replica_cm
+
+.subckt nh_zcal_replica EN VCPA VCP VCN VCSA VCS PDCAS SHCAS SHSINK RNGP_B0 RNGP_B1 RNGP_B2 RNGP_B3 RNGP_B4 RNGN0 RNGN1 RNGN2 RNGN3 RNGN4 RNGS0 RNGS1 RNGS2 RNGS3 RNGS4 RNGS_B0 RNGS_B1 RNGS_B2 RNGS_B3 RNGS_B4 RCAL PDC PDR SHC SHT SHB SHTREF SHBREF VDD VSS
 
 * switch drive
 xmeni swp EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives six switch gates to VSS
@@ -145,6 +181,11 @@ xshunt1 SHT SHB swn swp VCSA RNGS0 RNGS1 RNGS2 RNGS3 RNGS4 RNGS_B0 RNGS_B1 RNGS_
 xshunt2 SHT SHB swn swp VCSA RNGS0 RNGS1 RNGS2 RNGS3 RNGS4 RNGS_B0 RNGS_B1 RNGS_B2 RNGS_B3 RNGS_B4 VDD VSS nh_zcal_replica_shunt
 xmhold VSS SHSINK SHB SHB sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 ; source follower in weak inversion, its gate sits near 0.1 V at ss -40 C
 xrhold SHB VSS VSS sky130_fd_pr__res_high_po w=5.73 l=21.6 ; 1.3 kohm carries most of the stack current at every poly corner
+
+* shunt centre reference
+* The replica ends are held VDD/12 either side of the midpoint of a pull-up copy over a
+* pull-down copy, so the replicas sit at the pads' common mode in a run.
+xcm EN VCPA VCN RNGP_B0 RNGP_B1 RNGP_B2 RNGP_B3 RNGP_B4 RNGN0 RNGN1 RNGN2 RNGN3 RNGN4 SHTREF SHBREF VDD VSS nh_zcal_replica_cm
 
 * slice-side lines
 * The pull-up and shunt lines reach the slices through 2 kohm, so the 16 pF of slice gates stays out of the loop.

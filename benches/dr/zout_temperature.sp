@@ -1,0 +1,784 @@
+* output impedance after calibration at the other temperature end
+.include $ROOT/spice/nh_zcal.spice
+
+.param rcal=1.8k
+.param ns_vcp={0.52*vdd} ns_vcn={0.66*vdd} ns_vcs={0.22*vdd} ns_pdcas={0.39*vdd}
++ ns_shcas={0.37*vdd} ns_shsink={0.21*vdd}
+
+* supplies and reference current
+vdd VDD 0 {vdd}
+vss VSS 0 0
+iref VDD IREF 20u
+riref VDD IREF 1meg
+cw_iref IREF VSS 15f ; 100 um
+
+* range bits from the logic, set by the code search
+vrp0 RNGP_B0 0 {vdd}
+vrp1 RNGP_B1 0 {vdd}
+vrp2 RNGP_B2 0 {vdd}
+vrp3 RNGP_B3 0 {vdd}
+vrp4 RNGP_B4 0 0
+vrn0 RNGN0 0 0
+vrn1 RNGN1 0 0
+vrn2 RNGN2 0 0
+vrn3 RNGN3 0 0
+vrn4 RNGN4 0 {vdd}
+vrs0 RNGS0 0 0
+vrs1 RNGS1 0 0
+vrs2 RNGS2 0 0
+vrs3 RNGS3 0 0
+vrs4 RNGS4 0 {vdd}
+vrsb0 RNGS_B0 0 {vdd}
+vrsb1 RNGS_B1 0 {vdd}
+vrsb2 RNGS_B2 0 {vdd}
+vrsb3 RNGS_B3 0 {vdd}
+vrsb4 RNGS_B4 0 0
+
+* temperature monitor
+btemp tmon 0 v = temper
+
+* enable and window selects from the logic
+ven CAL_EN 0 {vdd}
+vws0 WSEL0 0 0
+vws1 WSEL1 0 0
+
+* calibration and the RCAL pad
+xzcal CAL_EN RNGP_B0 RNGP_B1 RNGP_B2 RNGP_B3 RNGP_B4 RNGN0 RNGN1 RNGN2 RNGN3 RNGN4 RNGS0 RNGS1 RNGS2
++ RNGS3 RNGS4 RNGS_B0 RNGS_B1 RNGS_B2 RNGS_B3 RNGS_B4 WSEL0 WSEL1 IREF rcal_core vcp vcn vcs WLO WHI
++ VDD VSS nh_zcal
+xpadr RCAL rcal_core VDD VSS nh_pad
+rcal RCAL 0 {rcal}
+cw_rcal_core rcal_core VSS 15f ; 100 um
+cw_vcp vcp VSS 60f ; 400 um to the output stage
+cw_vcn vcn VSS 60f ; 400 um
+cw_vcs vcs VSS 60f ; 400 um
+cw_rngp_b0 RNGP_B0 VSS 45f ; 300 um to the output stage and replicas
+cw_rngp_b1 RNGP_B1 VSS 45f ; 300 um to the output stage and replicas
+cw_rngp_b2 RNGP_B2 VSS 45f ; 300 um to the output stage and replicas
+cw_rngp_b3 RNGP_B3 VSS 45f ; 300 um to the output stage and replicas
+cw_rngp_b4 RNGP_B4 VSS 45f ; 300 um to the output stage and replicas
+cw_rngn0 RNGN0 VSS 45f ; 300 um to the output stage and replicas
+cw_rngn1 RNGN1 VSS 45f ; 300 um to the output stage and replicas
+cw_rngn2 RNGN2 VSS 45f ; 300 um to the output stage and replicas
+cw_rngn3 RNGN3 VSS 45f ; 300 um to the output stage and replicas
+cw_rngn4 RNGN4 VSS 45f ; 300 um to the output stage and replicas
+cw_rngs0 RNGS0 VSS 45f ; 300 um to the output stage and replicas
+cw_rngs1 RNGS1 VSS 45f ; 300 um to the output stage and replicas
+cw_rngs2 RNGS2 VSS 45f ; 300 um to the output stage and replicas
+cw_rngs3 RNGS3 VSS 45f ; 300 um to the output stage and replicas
+cw_rngs4 RNGS4 VSS 45f ; 300 um to the output stage and replicas
+cw_rngs_b0 RNGS_B0 VSS 45f ; 300 um to the output stage and replicas
+cw_rngs_b1 RNGS_B1 VSS 45f ; 300 um to the output stage and replicas
+cw_rngs_b2 RNGS_B2 VSS 45f ; 300 um to the output stage and replicas
+cw_rngs_b3 RNGS_B3 VSS 45f ; 300 um to the output stage and replicas
+cw_rngs_b4 RNGS_B4 VSS 45f ; 300 um to the output stage and replicas
+cw_cal_en CAL_EN VSS 15f ; 100 um from the logic
+cw_wsel0 WSEL0 VSS 15f ; 100 um from the logic
+cw_wsel1 WSEL1 VSS 15f ; 100 um from the logic
+cw_wlo WLO VSS 15f ; 100 um to the logic
+cw_whi WHI VSS 15f ; 100 um to the logic
+
+* The code search runs on a copy of this deck without the lines from stage_begin to
+* stage_end. The stage draws no current from the control lines, and without it each
+* operating point of the search costs a fifth.
+.param stage_begin=1
+
+* slot states from the logic
+* Slice 0 is the main slice and drives the data level of vdata. The other eleven follow it
+* while vstate is 1 (main, or post or pre in a transition) and shunt while it is 0 (post or
+* pre in a run, or off).
+vdata dsrc 0 dc {vdd}
+vstate state 0 dc 0
+edn0 dn0 0 VDD dsrc 1
+bupr upr 0 v = v(state)*v(dsrc)
+bdnr dnr 0 v = v(state)*(v(VDD) - v(dsrc))
+
+* pre-drivers
+xdrv0 dsrc dn0 pu_p_b0 pd_p0 pu_n_b0 pd_n0 sh0 sh_b0 VDD VSS nh_predrv
+xdrv1 upr dnr pu_p_b1 pd_p1 pu_n_b1 pd_n1 sh1 sh_b1 VDD VSS nh_predrv
+xdrv2 upr dnr pu_p_b2 pd_p2 pu_n_b2 pd_n2 sh2 sh_b2 VDD VSS nh_predrv
+xdrv3 upr dnr pu_p_b3 pd_p3 pu_n_b3 pd_n3 sh3 sh_b3 VDD VSS nh_predrv
+xdrv4 upr dnr pu_p_b4 pd_p4 pu_n_b4 pd_n4 sh4 sh_b4 VDD VSS nh_predrv
+xdrv5 upr dnr pu_p_b5 pd_p5 pu_n_b5 pd_n5 sh5 sh_b5 VDD VSS nh_predrv
+xdrv6 upr dnr pu_p_b6 pd_p6 pu_n_b6 pd_n6 sh6 sh_b6 VDD VSS nh_predrv
+xdrv7 upr dnr pu_p_b7 pd_p7 pu_n_b7 pd_n7 sh7 sh_b7 VDD VSS nh_predrv
+xdrv8 upr dnr pu_p_b8 pd_p8 pu_n_b8 pd_n8 sh8 sh_b8 VDD VSS nh_predrv
+xdrv9 upr dnr pu_p_b9 pd_p9 pu_n_b9 pd_n9 sh9 sh_b9 VDD VSS nh_predrv
+xdrv10 upr dnr pu_p_b10 pd_p10 pu_n_b10 pd_n10 sh10 sh_b10 VDD VSS nh_predrv
+xdrv11 upr dnr pu_p_b11 pd_p11 pu_n_b11 pd_n11 sh11 sh_b11 VDD VSS nh_predrv
+cw_dsrc dsrc VSS 3f ; 20 um from the slot mux
+cw_dn0 dn0 VSS 3f ; 20 um from the slot mux
+cw_upr upr VSS 33f ; 20 um from each of eleven slot muxes
+cw_dnr dnr VSS 33f ; 20 um from each of eleven slot muxes
+cw_pu_p_b0 pu_p_b0 VSS 22f ; 150 um to the output stage
+cw_pd_p0 pd_p0 VSS 22f ; 150 um to the output stage
+cw_pu_n_b0 pu_n_b0 VSS 22f ; 150 um to the output stage
+cw_pd_n0 pd_n0 VSS 22f ; 150 um to the output stage
+cw_sh0 sh0 VSS 22f ; 150 um to the output stage
+cw_sh_b0 sh_b0 VSS 22f ; 150 um to the output stage
+cw_pu_p_b1 pu_p_b1 VSS 22f ; 150 um to the output stage
+cw_pd_p1 pd_p1 VSS 22f ; 150 um to the output stage
+cw_pu_n_b1 pu_n_b1 VSS 22f ; 150 um to the output stage
+cw_pd_n1 pd_n1 VSS 22f ; 150 um to the output stage
+cw_sh1 sh1 VSS 22f ; 150 um to the output stage
+cw_sh_b1 sh_b1 VSS 22f ; 150 um to the output stage
+cw_pu_p_b2 pu_p_b2 VSS 22f ; 150 um to the output stage
+cw_pd_p2 pd_p2 VSS 22f ; 150 um to the output stage
+cw_pu_n_b2 pu_n_b2 VSS 22f ; 150 um to the output stage
+cw_pd_n2 pd_n2 VSS 22f ; 150 um to the output stage
+cw_sh2 sh2 VSS 22f ; 150 um to the output stage
+cw_sh_b2 sh_b2 VSS 22f ; 150 um to the output stage
+cw_pu_p_b3 pu_p_b3 VSS 22f ; 150 um to the output stage
+cw_pd_p3 pd_p3 VSS 22f ; 150 um to the output stage
+cw_pu_n_b3 pu_n_b3 VSS 22f ; 150 um to the output stage
+cw_pd_n3 pd_n3 VSS 22f ; 150 um to the output stage
+cw_sh3 sh3 VSS 22f ; 150 um to the output stage
+cw_sh_b3 sh_b3 VSS 22f ; 150 um to the output stage
+cw_pu_p_b4 pu_p_b4 VSS 22f ; 150 um to the output stage
+cw_pd_p4 pd_p4 VSS 22f ; 150 um to the output stage
+cw_pu_n_b4 pu_n_b4 VSS 22f ; 150 um to the output stage
+cw_pd_n4 pd_n4 VSS 22f ; 150 um to the output stage
+cw_sh4 sh4 VSS 22f ; 150 um to the output stage
+cw_sh_b4 sh_b4 VSS 22f ; 150 um to the output stage
+cw_pu_p_b5 pu_p_b5 VSS 22f ; 150 um to the output stage
+cw_pd_p5 pd_p5 VSS 22f ; 150 um to the output stage
+cw_pu_n_b5 pu_n_b5 VSS 22f ; 150 um to the output stage
+cw_pd_n5 pd_n5 VSS 22f ; 150 um to the output stage
+cw_sh5 sh5 VSS 22f ; 150 um to the output stage
+cw_sh_b5 sh_b5 VSS 22f ; 150 um to the output stage
+cw_pu_p_b6 pu_p_b6 VSS 22f ; 150 um to the output stage
+cw_pd_p6 pd_p6 VSS 22f ; 150 um to the output stage
+cw_pu_n_b6 pu_n_b6 VSS 22f ; 150 um to the output stage
+cw_pd_n6 pd_n6 VSS 22f ; 150 um to the output stage
+cw_sh6 sh6 VSS 22f ; 150 um to the output stage
+cw_sh_b6 sh_b6 VSS 22f ; 150 um to the output stage
+cw_pu_p_b7 pu_p_b7 VSS 22f ; 150 um to the output stage
+cw_pd_p7 pd_p7 VSS 22f ; 150 um to the output stage
+cw_pu_n_b7 pu_n_b7 VSS 22f ; 150 um to the output stage
+cw_pd_n7 pd_n7 VSS 22f ; 150 um to the output stage
+cw_sh7 sh7 VSS 22f ; 150 um to the output stage
+cw_sh_b7 sh_b7 VSS 22f ; 150 um to the output stage
+cw_pu_p_b8 pu_p_b8 VSS 22f ; 150 um to the output stage
+cw_pd_p8 pd_p8 VSS 22f ; 150 um to the output stage
+cw_pu_n_b8 pu_n_b8 VSS 22f ; 150 um to the output stage
+cw_pd_n8 pd_n8 VSS 22f ; 150 um to the output stage
+cw_sh8 sh8 VSS 22f ; 150 um to the output stage
+cw_sh_b8 sh_b8 VSS 22f ; 150 um to the output stage
+cw_pu_p_b9 pu_p_b9 VSS 22f ; 150 um to the output stage
+cw_pd_p9 pd_p9 VSS 22f ; 150 um to the output stage
+cw_pu_n_b9 pu_n_b9 VSS 22f ; 150 um to the output stage
+cw_pd_n9 pd_n9 VSS 22f ; 150 um to the output stage
+cw_sh9 sh9 VSS 22f ; 150 um to the output stage
+cw_sh_b9 sh_b9 VSS 22f ; 150 um to the output stage
+cw_pu_p_b10 pu_p_b10 VSS 22f ; 150 um to the output stage
+cw_pd_p10 pd_p10 VSS 22f ; 150 um to the output stage
+cw_pu_n_b10 pu_n_b10 VSS 22f ; 150 um to the output stage
+cw_pd_n10 pd_n10 VSS 22f ; 150 um to the output stage
+cw_sh10 sh10 VSS 22f ; 150 um to the output stage
+cw_sh_b10 sh_b10 VSS 22f ; 150 um to the output stage
+cw_pu_p_b11 pu_p_b11 VSS 22f ; 150 um to the output stage
+cw_pd_p11 pd_p11 VSS 22f ; 150 um to the output stage
+cw_pu_n_b11 pu_n_b11 VSS 22f ; 150 um to the output stage
+cw_pd_n11 pd_n11 VSS 22f ; 150 um to the output stage
+cw_sh11 sh11 VSS 22f ; 150 um to the output stage
+cw_sh_b11 sh_b11 VSS 22f ; 150 um to the output stage
+
+* output stage and pads
+xout pu_p_b0 pd_p0 pu_n_b0 pd_n0 sh0 sh_b0 pu_p_b1 pd_p1 pu_n_b1 pd_n1 sh1 sh_b1 pu_p_b2 pd_p2
++ pu_n_b2 pd_n2 sh2 sh_b2 pu_p_b3 pd_p3 pu_n_b3 pd_n3 sh3 sh_b3 pu_p_b4 pd_p4 pu_n_b4 pd_n4 sh4
++ sh_b4 pu_p_b5 pd_p5 pu_n_b5 pd_n5 sh5 sh_b5 pu_p_b6 pd_p6 pu_n_b6 pd_n6 sh6 sh_b6 pu_p_b7 pd_p7
++ pu_n_b7 pd_n7 sh7 sh_b7 pu_p_b8 pd_p8 pu_n_b8 pd_n8 sh8 sh_b8 pu_p_b9 pd_p9 pu_n_b9 pd_n9 sh9
++ sh_b9 pu_p_b10 pd_p10 pu_n_b10 pd_n10 sh10 sh_b10 pu_p_b11 pd_p11 pu_n_b11 pd_n11 sh11 sh_b11 vcp
++ vcn vcs RNGP_B0 RNGP_B1 RNGP_B2 RNGP_B3 RNGP_B4 RNGN0 RNGN1 RNGN2 RNGN3 RNGN4 RNGS0 RNGS1 RNGS2
++ RNGS3 RNGS4 RNGS_B0 RNGS_B1 RNGS_B2 RNGS_B3 RNGS_B4 txp_core txn_core VDD VSS nh_outstage
+xpadp PADP txp_core VDD VSS nh_pad
+xpadn PADN txn_core VDD VSS nh_pad
+cw_txp_core txp_core VSS 15f ; 50 um of wide metal to the pad
+cw_txn_core txn_core VSS 15f ; 50 um of wide metal to the pad
+
+* test currents between the pads, out of PADP and into PADN
+* btest draws the DC load of the driving legs, 0, 0.75 and 1.3 mA a leg for vxs at 0, 1
+* and 2, out of the high pad. itest carries the 10 MHz excitation.
+vxs xs 0 dc 0
+btest PADP PADN i = (2*v(dsrc)/{vdd} - 1)*(1 + 11*v(state))*pwl(v(xs), 0, 0, 1, 0.75m, 2, 1.3m)
+itest PADP PADN dc 0 ac 1
+
+.param stage_end=1
+
+.options reltol=1e-4 klu itl1=200 itl2=100
+
+* Start the loops near their settled point, so that each operating point converges without
+* gmin stepping. The search sets these to its own result before the stage is added.
+.nodeset v(vcp)={ns_vcp} v(vcn)={ns_vcn} v(vcs)={ns_vcs} v(xzcal.vcpa)={ns_vcp}
++ v(xzcal.vcsa)={ns_vcs} v(xzcal.pdcas)={ns_pdcas} v(xzcal.shcas)={ns_shcas}
++ v(xzcal.shsink)={ns_shsink} v(rcal_core)={0.75*vdd} v(xzcal.pdc)={0.75*vdd}
++ v(xzcal.pdr)={0.25*vdd} v(xzcal.shc)={0.75*vdd} v(xzcal.sht)={7*vdd/12}
++ v(xzcal.shb)={5*vdd/12} v(xzcal.xrep.xcm.cm)={vdd/2}
+
+.control
+let t = @vdd[dc]
+set vdd_now = "$&t"
+
+* load the search copy
+shell sh -c "sed -e '1s/.*/* zout code search/' -e '/^.param stage_begin/,/^.param stage_end/d' -e '/^.control/,/^.endc/d' run.sp > search.sp"
+source search.sp
+
+* search each line in turn, as the sequencer selects them
+* The sequencer steps a code by one from mid-scale until its line is inside the window. The
+* window bits are monotonic in the code, so the code that walk ends on is found by bisection.
+echo "progress: code search on operating points"
+set code_p = 16
+set code_n = 16
+set code_s = 16
+set evals = 0
+set bits_set = 0
+foreach line 0 1 2
+  let t = $vdd_now*($line eq 1)
+  alter vws0 dc = $&t
+  let t = $vdd_now*($line eq 2)
+  alter vws1 dc = $&t
+  set cur = 16
+  set dir = 0
+  set low = 16
+  set high = 16
+  set searching = 1
+  set final = 0
+  while $searching > 0
+    if $line = 0
+      set code_p = $cur
+    end
+    if $line = 1
+      set code_n = $cur
+    end
+    if $line = 2
+      set code_s = $cur
+    end
+    let b = floor($code_p/1) - 2*floor($code_p/2)
+    let t = $vdd_now*(1 - b)
+    alter vrp0 dc = $&t
+    let b = floor($code_p/2) - 2*floor($code_p/4)
+    let t = $vdd_now*(1 - b)
+    alter vrp1 dc = $&t
+    let b = floor($code_p/4) - 2*floor($code_p/8)
+    let t = $vdd_now*(1 - b)
+    alter vrp2 dc = $&t
+    let b = floor($code_p/8) - 2*floor($code_p/16)
+    let t = $vdd_now*(1 - b)
+    alter vrp3 dc = $&t
+    let b = floor($code_p/16) - 2*floor($code_p/32)
+    let t = $vdd_now*(1 - b)
+    alter vrp4 dc = $&t
+    let b = floor($code_n/1) - 2*floor($code_n/2)
+    let t = $vdd_now*b
+    alter vrn0 dc = $&t
+    let b = floor($code_n/2) - 2*floor($code_n/4)
+    let t = $vdd_now*b
+    alter vrn1 dc = $&t
+    let b = floor($code_n/4) - 2*floor($code_n/8)
+    let t = $vdd_now*b
+    alter vrn2 dc = $&t
+    let b = floor($code_n/8) - 2*floor($code_n/16)
+    let t = $vdd_now*b
+    alter vrn3 dc = $&t
+    let b = floor($code_n/16) - 2*floor($code_n/32)
+    let t = $vdd_now*b
+    alter vrn4 dc = $&t
+    let b = floor($code_s/1) - 2*floor($code_s/2)
+    let t = $vdd_now*b
+    alter vrs0 dc = $&t
+    let t = $vdd_now*(1 - b)
+    alter vrsb0 dc = $&t
+    let b = floor($code_s/2) - 2*floor($code_s/4)
+    let t = $vdd_now*b
+    alter vrs1 dc = $&t
+    let t = $vdd_now*(1 - b)
+    alter vrsb1 dc = $&t
+    let b = floor($code_s/4) - 2*floor($code_s/8)
+    let t = $vdd_now*b
+    alter vrs2 dc = $&t
+    let t = $vdd_now*(1 - b)
+    alter vrsb2 dc = $&t
+    let b = floor($code_s/8) - 2*floor($code_s/16)
+    let t = $vdd_now*b
+    alter vrs3 dc = $&t
+    let t = $vdd_now*(1 - b)
+    alter vrsb3 dc = $&t
+    let b = floor($code_s/16) - 2*floor($code_s/32)
+    let t = $vdd_now*b
+    alter vrs4 dc = $&t
+    let t = $vdd_now*(1 - b)
+    alter vrsb4 dc = $&t
+    op
+    let t = $evals + 1
+    set evals = "$&t"
+    let t = v(WLO) gt $vdd_now/2
+    set lo = "$&t"
+    let t = v(WHI) gt $vdd_now/2
+    set hi = "$&t"
+
+    * first look at mid-scale sets the direction of the walk
+    if $final > 0
+      set searching = 0
+    else
+      if $dir = 0
+        if $hi > 0
+          set dir = 1
+          set low = 17
+          set high = 31
+        else
+          if $lo > 0
+            set dir = -1
+            set low = 0
+            set high = 15
+          else
+            set searching = 0
+          end
+        end
+      else
+        if $dir > 0
+          if $hi > 0
+            let t = min($cur + 1, $high)
+            set low = "$&t"
+          else
+            set high = $cur
+          end
+        else
+          if $lo > 0
+            let t = max($cur - 1, $low)
+            set high = "$&t"
+          else
+            set low = $cur
+          end
+        end
+      end
+    end
+
+    * next code to look at, or the last one once the bounds meet
+    if $searching > 0
+      if $low = $high
+        if $low = $cur
+          set searching = 0
+        else
+          set cur = $low
+          set final = 1
+        end
+      else
+        if $dir > 0
+          let t = floor(($low + $high)/2)
+        else
+          let t = ceil(($low + $high)/2)
+        end
+        set cur = "$&t"
+      end
+    end
+  end
+  let t = $bits_set + $lo + $hi
+  set bits_set = "$&t"
+end
+echo "search_evaluations = $evals"
+
+* move to the other temperature end and track as the sequencer does in traffic
+* Each line in turn steps its code by one while it stays past a limit, until all are inside.
+let t = v(tmon)
+set temp_cal = "$&t"
+echo "cal_temp_c = $temp_cal"
+echo "cal_code_p = $code_p"
+echo "cal_code_n = $code_n"
+echo "cal_code_s = $code_s"
+if $temp_cal < 40
+  set temp_run = 125
+else
+  set temp_run = -40
+end
+option temp=$temp_run
+echo "progress: tracking at $temp_run C"
+set steps = 0
+set moving = 1
+set pass = 0
+while $moving > 0
+  set moving = 0
+  foreach line 0 1 2
+    let t = $vdd_now*($line eq 1)
+    alter vws0 dc = $&t
+    let t = $vdd_now*($line eq 2)
+    alter vws1 dc = $&t
+    let b = floor($code_p/1) - 2*floor($code_p/2)
+    let t = $vdd_now*(1 - b)
+    alter vrp0 dc = $&t
+    let b = floor($code_p/2) - 2*floor($code_p/4)
+    let t = $vdd_now*(1 - b)
+    alter vrp1 dc = $&t
+    let b = floor($code_p/4) - 2*floor($code_p/8)
+    let t = $vdd_now*(1 - b)
+    alter vrp2 dc = $&t
+    let b = floor($code_p/8) - 2*floor($code_p/16)
+    let t = $vdd_now*(1 - b)
+    alter vrp3 dc = $&t
+    let b = floor($code_p/16) - 2*floor($code_p/32)
+    let t = $vdd_now*(1 - b)
+    alter vrp4 dc = $&t
+    let b = floor($code_n/1) - 2*floor($code_n/2)
+    let t = $vdd_now*b
+    alter vrn0 dc = $&t
+    let b = floor($code_n/2) - 2*floor($code_n/4)
+    let t = $vdd_now*b
+    alter vrn1 dc = $&t
+    let b = floor($code_n/4) - 2*floor($code_n/8)
+    let t = $vdd_now*b
+    alter vrn2 dc = $&t
+    let b = floor($code_n/8) - 2*floor($code_n/16)
+    let t = $vdd_now*b
+    alter vrn3 dc = $&t
+    let b = floor($code_n/16) - 2*floor($code_n/32)
+    let t = $vdd_now*b
+    alter vrn4 dc = $&t
+    let b = floor($code_s/1) - 2*floor($code_s/2)
+    let t = $vdd_now*b
+    alter vrs0 dc = $&t
+    let t = $vdd_now*(1 - b)
+    alter vrsb0 dc = $&t
+    let b = floor($code_s/2) - 2*floor($code_s/4)
+    let t = $vdd_now*b
+    alter vrs1 dc = $&t
+    let t = $vdd_now*(1 - b)
+    alter vrsb1 dc = $&t
+    let b = floor($code_s/4) - 2*floor($code_s/8)
+    let t = $vdd_now*b
+    alter vrs2 dc = $&t
+    let t = $vdd_now*(1 - b)
+    alter vrsb2 dc = $&t
+    let b = floor($code_s/8) - 2*floor($code_s/16)
+    let t = $vdd_now*b
+    alter vrs3 dc = $&t
+    let t = $vdd_now*(1 - b)
+    alter vrsb3 dc = $&t
+    let b = floor($code_s/16) - 2*floor($code_s/32)
+    let t = $vdd_now*b
+    alter vrs4 dc = $&t
+    let t = $vdd_now*(1 - b)
+    alter vrsb4 dc = $&t
+    op
+    let lo = v(WLO) gt $vdd_now/2
+    let hi = v(WHI) gt $vdd_now/2
+    if $line = 0
+      let t = $code_p + hi*($code_p lt 31) - lo*($code_p gt 0)
+      if t ne $code_p
+        set moving = 1
+      end
+      set code_p = "$&t"
+    end
+    if $line = 1
+      let t = $code_n + hi*($code_n lt 31) - lo*($code_n gt 0)
+      if t ne $code_n
+        set moving = 1
+      end
+      set code_n = "$&t"
+    end
+    if $line = 2
+      let t = $code_s + hi*($code_s lt 31) - lo*($code_s gt 0)
+      if t ne $code_s
+        set moving = 1
+      end
+      set code_s = "$&t"
+    end
+  end
+  let t = $pass + 1
+  set pass = "$&t"
+  if $pass gt 12
+    set moving = 0
+  end
+end
+echo "tracking_passes = $pass"
+
+* tracked codes and their distance from both ends
+echo "code_p = $code_p"
+echo "code_n = $code_n"
+echo "code_s = $code_s"
+let t = min($code_p, 31 - $code_p)
+echo "code_p_headroom = $&t"
+let t = min($code_n, 31 - $code_n)
+echo "code_n_headroom = $&t"
+let t = min($code_s, 31 - $code_s)
+echo "code_s_headroom = $&t"
+echo "window_bits_set = $bits_set"
+
+
+* final look at the tracked codes
+let b = floor($code_p/1) - 2*floor($code_p/2)
+let t = $vdd_now*(1 - b)
+alter vrp0 dc = $&t
+let b = floor($code_p/2) - 2*floor($code_p/4)
+let t = $vdd_now*(1 - b)
+alter vrp1 dc = $&t
+let b = floor($code_p/4) - 2*floor($code_p/8)
+let t = $vdd_now*(1 - b)
+alter vrp2 dc = $&t
+let b = floor($code_p/8) - 2*floor($code_p/16)
+let t = $vdd_now*(1 - b)
+alter vrp3 dc = $&t
+let b = floor($code_p/16) - 2*floor($code_p/32)
+let t = $vdd_now*(1 - b)
+alter vrp4 dc = $&t
+let b = floor($code_n/1) - 2*floor($code_n/2)
+let t = $vdd_now*b
+alter vrn0 dc = $&t
+let b = floor($code_n/2) - 2*floor($code_n/4)
+let t = $vdd_now*b
+alter vrn1 dc = $&t
+let b = floor($code_n/4) - 2*floor($code_n/8)
+let t = $vdd_now*b
+alter vrn2 dc = $&t
+let b = floor($code_n/8) - 2*floor($code_n/16)
+let t = $vdd_now*b
+alter vrn3 dc = $&t
+let b = floor($code_n/16) - 2*floor($code_n/32)
+let t = $vdd_now*b
+alter vrn4 dc = $&t
+let b = floor($code_s/1) - 2*floor($code_s/2)
+let t = $vdd_now*b
+alter vrs0 dc = $&t
+let t = $vdd_now*(1 - b)
+alter vrsb0 dc = $&t
+let b = floor($code_s/2) - 2*floor($code_s/4)
+let t = $vdd_now*b
+alter vrs1 dc = $&t
+let t = $vdd_now*(1 - b)
+alter vrsb1 dc = $&t
+let b = floor($code_s/4) - 2*floor($code_s/8)
+let t = $vdd_now*b
+alter vrs2 dc = $&t
+let t = $vdd_now*(1 - b)
+alter vrsb2 dc = $&t
+let b = floor($code_s/8) - 2*floor($code_s/16)
+let t = $vdd_now*b
+alter vrs3 dc = $&t
+let t = $vdd_now*(1 - b)
+alter vrsb3 dc = $&t
+let b = floor($code_s/16) - 2*floor($code_s/32)
+let t = $vdd_now*b
+alter vrs4 dc = $&t
+let t = $vdd_now*(1 - b)
+alter vrsb4 dc = $&t
+op
+
+* settled loops, from the last operating point of the search
+let t = v(vcp)
+echo "search_vcp = $&t"
+set ns_vcp = "$&t"
+let t = v(vcn)
+echo "search_vcn = $&t"
+set ns_vcn = "$&t"
+let t = v(vcs)
+echo "search_vcs = $&t"
+set ns_vcs = "$&t"
+let t = v(xzcal.pdcas)
+set ns_pdcas = "$&t"
+let t = v(xzcal.shcas)
+set ns_shcas = "$&t"
+let t = v(xzcal.shsink)
+set ns_shsink = "$&t"
+let t = v(rcal_core)
+set vr0 = "$&t"
+let t = v(xzcal.pdr)
+set pdr0 = "$&t"
+let t = ($vdd_now - $vr0)/$vr0
+set rup0 = "$&t"
+
+* back to the whole deck, started from the search result, with the codes put back
+echo "progress: output stage"
+setcirc 2
+alterparam ns_vcp=$ns_vcp
+alterparam ns_vcn=$ns_vcn
+alterparam ns_vcs=$ns_vcs
+alterparam ns_pdcas=$ns_pdcas
+alterparam ns_shcas=$ns_shcas
+alterparam ns_shsink=$ns_shsink
+reset
+option temp=$temp_run
+let b = floor($code_p/1) - 2*floor($code_p/2)
+let t = $vdd_now*(1 - b)
+alter vrp0 dc = $&t
+let b = floor($code_p/2) - 2*floor($code_p/4)
+let t = $vdd_now*(1 - b)
+alter vrp1 dc = $&t
+let b = floor($code_p/4) - 2*floor($code_p/8)
+let t = $vdd_now*(1 - b)
+alter vrp2 dc = $&t
+let b = floor($code_p/8) - 2*floor($code_p/16)
+let t = $vdd_now*(1 - b)
+alter vrp3 dc = $&t
+let b = floor($code_p/16) - 2*floor($code_p/32)
+let t = $vdd_now*(1 - b)
+alter vrp4 dc = $&t
+let b = floor($code_n/1) - 2*floor($code_n/2)
+let t = $vdd_now*b
+alter vrn0 dc = $&t
+let b = floor($code_n/2) - 2*floor($code_n/4)
+let t = $vdd_now*b
+alter vrn1 dc = $&t
+let b = floor($code_n/4) - 2*floor($code_n/8)
+let t = $vdd_now*b
+alter vrn2 dc = $&t
+let b = floor($code_n/8) - 2*floor($code_n/16)
+let t = $vdd_now*b
+alter vrn3 dc = $&t
+let b = floor($code_n/16) - 2*floor($code_n/32)
+let t = $vdd_now*b
+alter vrn4 dc = $&t
+let b = floor($code_s/1) - 2*floor($code_s/2)
+let t = $vdd_now*b
+alter vrs0 dc = $&t
+let t = $vdd_now*(1 - b)
+alter vrsb0 dc = $&t
+let b = floor($code_s/2) - 2*floor($code_s/4)
+let t = $vdd_now*b
+alter vrs1 dc = $&t
+let t = $vdd_now*(1 - b)
+alter vrsb1 dc = $&t
+let b = floor($code_s/4) - 2*floor($code_s/8)
+let t = $vdd_now*b
+alter vrs2 dc = $&t
+let t = $vdd_now*(1 - b)
+alter vrsb2 dc = $&t
+let b = floor($code_s/8) - 2*floor($code_s/16)
+let t = $vdd_now*b
+alter vrs3 dc = $&t
+let t = $vdd_now*(1 - b)
+alter vrsb3 dc = $&t
+let b = floor($code_s/16) - 2*floor($code_s/32)
+let t = $vdd_now*b
+alter vrs4 dc = $&t
+let t = $vdd_now*(1 - b)
+alter vrsb4 dc = $&t
+
+* Every mode code reduces to one of two states at the legs, drive (main, and post or pre in
+* a transition) and shunt (post or pre in a run, and off), each with slice 0 as the main slice.
+echo "progress: impedance of each state"
+foreach n 12 1
+  if $n = 12
+    set state = drive_
+    alter vstate dc = 1
+  else
+    set state = shunt_
+    alter vstate dc = 0
+  end
+
+  * DC levels at 0, 0.75 and 1.3 mA a driving leg, both data levels
+  alter vxs dc = 0
+  dc vxs 0 2 1 vdata 0 $vdd_now $vdd_now
+  if $n = 12
+    let t = v(vcp)[0]
+    echo "vcp = $&t"
+    let t = v(vcn)[0]
+    echo "vcn = $&t"
+    let t = v(vcs)[0]
+    echo "vcs = $&t"
+    let t = (v(rcal_core)[0] - 0.75*$vdd_now)*1000
+    echo "rcal_err_mv = $&t"
+    let t = (v(xzcal.pdr)[0] - 0.25*$vdd_now)*1000
+    echo "pdr_err_mv = $&t"
+    let t = (v(xzcal.sht)[0] - v(xzcal.shb)[0] - $vdd_now/6)*1000
+    echo "shunt_drop_err_mv = $&t"
+    let t = (v(xzcal.sht)[0] + v(xzcal.shb)[0])/2
+    echo "shunt_replica_cm_v = $&t"
+  end
+  let vp = v(PADP)
+  let vn = v(PADN)
+  let i075 = $n*0.75m
+  let i130 = $n*1.3m
+  let zp075 = abs(vp[1] - vp[0])/i075
+  let zp130 = abs(vp[2] - vp[0])/i130
+  let zn075 = abs(vn[1] - vn[0])/i075
+  let zn130 = abs(vn[2] - vn[0])/i130
+  let zo075 = abs(vp[1] - vn[1] - vp[0] + vn[0])/(2*i075)
+  let zo130 = abs(vp[2] - vn[2] - vp[0] + vn[0])/(2*i130)
+  let cm = (vp + vn)/2
+  let zup075 = abs(vp[4] - vp[3])/i075
+  let zup130 = abs(vp[5] - vp[3])/i130
+  let znp075 = abs(vn[4] - vn[3])/i075
+  let znp130 = abs(vn[5] - vn[3])/i130
+  let zou075 = abs(vp[4] - vn[4] - vp[3] + vn[3])/(2*i075)
+  let zou130 = abs(vp[5] - vn[5] - vp[3] + vn[3])/(2*i130)
+  let t = cm[0]
+  set cm_down = "$&t"
+  let t = cm[3]
+  set cm_up = "$&t"
+  if $n = 12
+    set dc_down = ( "$&zp075" "$&zp130" "$&zn075" "$&zn130" )
+    set dc_up = ( "$&zup075" "$&zup130" "$&znp075" "$&znp130" )
+  else
+    set dc_down = ( "$&zo075" "$&zo130" )
+    set dc_up = ( "$&zou075" "$&zou130" )
+  end
+
+  * 10 MHz small-signal resistance at the 0.75 mA point, each data level
+  alter vxs dc = 1
+  foreach d 0 1
+    let t = $vdd_now*$d
+    alter vdata dc = $&t
+    ac lin 1 10meg 10meg
+    if $d = 1
+      set pol = up
+      set cmv = $cm_up
+      set dcz = ( $dc_up )
+    else
+      set pol = down
+      set cmv = $cm_down
+      set dcz = ( $dc_down )
+    end
+    set f = _cm_v
+    echo $state$pol$f = $cmv
+    if $n = 12
+      let zpac = mag(v(PADP))
+      let znac = mag(v(PADN))
+      if $d = 1
+        set sidep = _pu
+        set siden = _pd
+      else
+        set sidep = _pd
+        set siden = _pu
+      end
+      set f = _p_dc075_ohm
+      echo $state$pol$sidep$f = $dcz[1]
+      set f = _p_dc130_ohm
+      echo $state$pol$sidep$f = $dcz[2]
+      set f = _p_ac_ohm
+      echo $state$pol$sidep$f = $&zpac
+      set f = _n_dc075_ohm
+      echo $state$pol$siden$f = $dcz[3]
+      set f = _n_dc130_ohm
+      echo $state$pol$siden$f = $dcz[4]
+      set f = _n_ac_ohm
+      echo $state$pol$siden$f = $&znac
+      let t = max(max(abs($dcz[1]/zpac - 1), abs($dcz[2]/zpac - 1)), max(abs($dcz[3]/znac - 1), abs($dcz[4]/znac - 1)))*100
+      set f = _dc_ac_pct
+      echo $state$pol$f = $&t
+      echo "leg_ohm = $dcz[1]"
+      echo "leg_ohm = $dcz[2]"
+      echo "leg_ohm = $&zpac"
+      echo "leg_ohm = $dcz[3]"
+      echo "leg_ohm = $dcz[4]"
+      echo "leg_ohm = $&znac"
+    else
+      let zoac = mag(v(PADP) - v(PADN))/2
+      set f = _odd_dc075_ohm
+      echo $state$pol$f = $dcz[1]
+      set f = _odd_dc130_ohm
+      echo $state$pol$f = $dcz[2]
+      set f = _odd_ac_ohm
+      echo $state$pol$f = $&zoac
+      let t = max(abs($dcz[1]/zoac - 1), abs($dcz[2]/zoac - 1))*100
+      set f = _dc_ac_pct
+      echo $state$pol$f = $&t
+      echo "leg_ohm = $dcz[1]"
+      echo "leg_ohm = $dcz[2]"
+      echo "leg_ohm = $&zoac"
+    end
+  end
+end
+
+* CPU time of this run
+shell sh $ROOT/benches/cpu_seconds.sh
+.endc
+
+.end

@@ -1,0 +1,45 @@
+"""Mismatch statistics of the run records"""
+import math
+
+import pytest
+
+from nuthatch import record
+
+
+def test_statistics_known_values():
+    print("mean and sigma of two known samples")
+    stats = record.statistics([{"leg_pu_ohm": 50.0, "vcp": 0.9}, {"leg_pu_ohm": 52.0, "vcp": 0.7}])
+    mean, sigma = stats["leg_pu_ohm"]
+    assert mean == pytest.approx(51.0)
+    assert sigma == pytest.approx(math.sqrt(2.0))
+    assert stats["vcp"][0] == pytest.approx(0.8)
+
+
+def test_group_sigma_takes_the_largest_in_either_order():
+    print("largest relative sigma of a group, figures in both orders")
+    wide = {"drive_up_pu_p_ohm": 50.0, "drive_down_pu_n_ohm": 50.0}
+    samples = [dict(wide), {"drive_up_pu_p_ohm": 51.0, "drive_down_pu_n_ohm": 54.0}]
+    first = record.group_sigma(record.statistics(samples), {"pu": "_pu_"})
+    samples = [dict(reversed(list(s.items()))) for s in samples]
+    second = record.group_sigma(record.statistics(samples), {"pu": "_pu_"})
+    assert first["pu"] == pytest.approx(100 * math.sqrt(8.0) / 52.0)
+    assert second["pu"] == pytest.approx(first["pu"])
+
+
+def test_missing_or_garbled_samples_fail():
+    print("one sample, no shared figure, a NaN and an unmatched group must fail")
+    with pytest.raises(ValueError):
+        record.statistics([{"a": 1.0}])
+    with pytest.raises(ValueError):
+        record.statistics([{"a": 1.0}, {"b": 2.0}])
+    with pytest.raises(ValueError):
+        record.statistics([{"a": 1.0}, {"a": math.nan}])
+    with pytest.raises(ValueError):
+        record.group_sigma(record.statistics([{"a": 1.0}, {"a": 2.0}]), {"pd": "_pd_"})
+
+
+def test_group_argument():
+    print("groups are NAME=REGEX")
+    assert record.parse_group("pu=_pu_") == ("pu", "_pu_")
+    with pytest.raises(Exception):
+        record.parse_group("pu")
