@@ -101,7 +101,7 @@ mux5-window: deps
 # Output impedance records, recorded in doc/runs
 ZOUT_CELLS := nh_pad,nh_predrv,nh_outstage,nh_ibias,nh_zcal_ref,nh_zcal_replica,nh_zcal_amp_n,nh_zcal_amp_p,nh_zcal_window
 
-.PHONY: zout-sigma zout-temperature
+.PHONY: zout-sigma zout-temperature zout-mismatch zout-poly
 
 # DR7: 200 mismatch samples at tt, sigma of each leg type
 zout-sigma: deps
@@ -112,3 +112,12 @@ zout-sigma: deps
 zout-temperature: deps
 	$(RECORD) zout_temperature benches/dr/zout_temperature.sp ss@-40 ss@125 ff@-40 ff@125 \
 	  --cells $(ZOUT_CELLS) --target zout-temperature
+
+# the leg_impedance_mismatch case, eight fixed seeds at tt, one sample at a time
+zout-mismatch: deps
+	$(RECORD) zout_mismatch benches/zout.sp tt --cells $(ZOUT_CELLS) --target zout-mismatch --samples 8 \
+	  --group pull_up=_pu_ --group pull_down=_pd_ --group shunt=^shunt_
+
+# calibration codes with the legs' poly swept across more than one range step at tt
+zout-poly: deps
+	$(RECORD) zout_poly benches/dr/zout_poly.sp tt --cells $(ZOUT_CELLS) --target zout-poly

@@ -392,11 +392,11 @@ else
 end
 option temp=$temp_run
 echo "progress: tracking at $temp_run C"
-set steps = 0
 set moving = 1
 set pass = 0
 while $moving > 0
   set moving = 0
+  set bits_set = 0
   foreach line 0 1 2
     let t = $vdd_now*($line eq 1)
     alter vws0 dc = $&t
@@ -460,6 +460,8 @@ while $moving > 0
     op
     let lo = v(WLO) gt $vdd_now/2
     let hi = v(WHI) gt $vdd_now/2
+    let t = $bits_set + lo + hi
+    set bits_set = "$&t"
     if $line = 0
       let t = $code_p + hi*($code_p lt 31) - lo*($code_p gt 0)
       if t ne $code_p
