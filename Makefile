@@ -191,3 +191,27 @@ crossed: deps
 	$(CROSSED) benches/dr/h3_slice_prbs.sp $(CROSSED_RUNS) --cells $(SLICE_CELLS) \
 	  --block "slice front end" || status=1; \
 	exit $$status
+
+# Output impedance records, recorded in doc/runs
+ZOUT_CELLS := nh_pad,nh_predrv,nh_outstage,nh_ibias,nh_zcal_ref,nh_zcal_replica,nh_zcal_amp_n,nh_zcal_amp_p,nh_zcal_window
+
+.PHONY: zout-sigma zout-temperature zout-mismatch zout-poly
+
+# DR7: 200 mismatch samples at tt, sigma of each leg type
+zout-sigma: deps
+	$(RECORD) zout_sigma benches/zout.sp tt --cells $(ZOUT_CELLS) --target zout-sigma --samples 200 \
+	  --group pull_up=_pu_ --group pull_down=_pd_ --group shunt=^shunt_
+
+# calibrate at one temperature end, track the codes and measure at the other, both ways
+zout-temperature: deps
+	$(RECORD) zout_temperature benches/dr/zout_temperature.sp ss@-40 ss@125 ff@-40 ff@125 \
+	  --cells $(ZOUT_CELLS) --target zout-temperature
+
+# the leg_impedance_mismatch case, eight fixed seeds at tt, one sample at a time
+zout-mismatch: deps
+	$(RECORD) zout_mismatch benches/zout.sp tt --cells $(ZOUT_CELLS) --target zout-mismatch --samples 8 \
+	  --group pull_up=_pu_ --group pull_down=_pd_ --group shunt=^shunt_
+
+# calibration codes with the legs' poly swept across more than one range step at tt
+zout-poly: deps
+	$(RECORD) zout_poly benches/dr/zout_poly.sp tt --cells $(ZOUT_CELLS) --target zout-poly
