@@ -21,7 +21,7 @@ class ResultsError(RuntimeError):
 
 
 def read_values(path):
-    """Rows of a signoff values table, as {row: {where: (value, unit, netlist)}}."""
+    """Rows of a signoff values table, as {row: {where: [(value, unit, netlist), ...]}}."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise ResultsError(f"no values table at {path}")
@@ -40,8 +40,8 @@ def read_values(path):
                     raise ResultsError(f"{path}:{line}: value {record['value']!r} is not a number")
             if not record["row"] or not record["where"]:
                 raise ResultsError(f"{path}:{line}: row or corner missing")
-            rows.setdefault(record["row"], {})[record["where"]] = (value, record["unit"],
-                                                                   record["netlist"])
+            cells = rows.setdefault(record["row"], {})
+            cells.setdefault(record["where"], []).append((value, record["unit"], record["netlist"]))
     if not rows:
         raise ResultsError(f"{path} holds no row")
     return rows
@@ -79,23 +79,51 @@ def bound(spec):
     return text
 
 
+def column(where):
+    """Corner column of a place, which may add a temperature or a sample to the corner."""
+    corner = where.replace(",", " ").split()[0]
+    return corner if corner in COLUMNS else None
+
+
+def span(figures):
+    """One figure, or the lowest and highest of several."""
+    if any(value is None for value in figures):
+        return "no figure"
+    low, high = min(figures), max(figures)
+    return number(low) if low == high else f"{number(low)} to {number(high)}"
+
+
+def source(spec, netlists):
+    """Where the row's figures come from."""
+    bench = spec["figure"].split(".")[0]
+    if bench == "model":
+        return "model, " + ", ".join(sorted(netlists)) + " pulses"
+    if bench == "logic":
+        return "RTL"
+    return ", ".join(sorted(netlists))
+
+
 def table(values, limits):
     """Markdown table of every row with a figure, one column a corner."""
-    lines = ["| Row | Figure | " + " | ".join(COLUMNS) + " | Netlist | Specification |",
+    lines = ["| Row | Figure | " + " | ".join(COLUMNS) + " | Source | Specification |",
              "|---|---|" + "---|" * len(COLUMNS) + "---|---|"]
     for name, cells in values.items():
         if name not in limits:
             raise ResultsError(f"row {name} is not in the limits file")
         spec = limits[name]
-        extra = [where for where in cells if where not in COLUMNS]
+        extra = [where for where in cells if column(where) is None]
         if extra:
             raise ResultsError(f"row {name} has figures at {', '.join(extra)}, outside the table")
-        unit = next(iter(cells.values()))[1]
-        shown = [f"{number(cells[where][0])}" if where in cells else "" for where in COLUMNS]
-        netlists = sorted({netlist for _, _, netlist in cells.values()})
+        entries = [entry for found in cells.values() for entry in found]
+        unit = entries[0][1]
+        by_column = {}
+        for where, found in cells.items():
+            by_column.setdefault(column(where), []).extend(value for value, _, _ in found)
+        shown = [span(by_column[corner]) if corner in by_column else "" for corner in COLUMNS]
+        netlists = {netlist for _, _, netlist in entries}
         figure = f"{spec['about']}" + (f", {unit}" if unit else "")
         lines.append(f"| {name} | {figure} | " + " | ".join(shown) +
-                     f" | {', '.join(netlists)} | {bound(spec)} |")
+                     f" | {source(spec, netlists)} | {bound(spec)} |")
     return "\n".join(lines)
 
 

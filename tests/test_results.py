@@ -59,7 +59,7 @@ def test_corner_outside_table_fails():
 def test_unknown_row_fails():
     print("a row that the limits file does not hold")
     with pytest.raises(results.ResultsError, match="not in the limits"):
-        results.table({"nokit_row": {"tt": (1.0, "", "schematic")}}, LIMITS)
+        results.table({"nokit_row": {"tt": [(1.0, "", "schematic")]}}, LIMITS)
 
 
 def test_rewrite_between_markers():
@@ -92,3 +92,18 @@ def test_commit_of_run(tmp_path):
     outside.mkdir()
     with pytest.raises(results.ResultsError):
         results.commit_of(outside)
+
+
+def test_several_figures_at_a_corner_give_their_span(tmp_path):
+    print("worst-case values at two temperatures and a sample, lowest and highest shown")
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "leg_impedance,ss temp=-40,51.2,ohm,schematic\n"
+                    "leg_impedance,ss temp=-40,49.5,ohm,schematic\n"
+                    "leg_impedance,ss temp=125,50.3,ohm,schematic\n"
+                    "leg_impedance,tt temp=125,50.1,ohm,schematic\n"
+                    "model_channel_loss,ff,14.0,dB,schematic\n")
+    text = results.table(results.read_values(path), LIMITS)
+    assert row(text, "leg_impedance")[2:5] == ["50.1", "49.5 to 51.2", ""]
+    assert row(text, "model_channel_loss")[5] == "model, schematic pulses"
+    assert row(text, "leg_impedance")[5] == "schematic"
