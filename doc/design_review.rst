@@ -3,11 +3,11 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it
 and who got only the requirements and the plan. They worked concrete cases
-through it and reported only faults they could show. A second review of the
-plan added four cases (S1 to S4). The tables give each failing case, its
-severity, the fix, and the test or run that now covers it. Records of the runs
-are in ``doc/runs/``, made by the make target named beside each. Every figure
-there comes from the schematic.
+through it and reported only faults they could show. A second review of the plan
+added four cases (S1 to S4), found by reading the plan only. The tables give
+each failing case, its severity, the fix, and the test or run that now covers
+it. Records of the runs are in ``doc/runs/``, made by the make target named
+beside each. Every figure there comes from the schematic.
 
 First review
 ------------
@@ -109,9 +109,9 @@ First review
      - serious
      - Each leg type has its own budget (4.4, 6.2 and 7.0 %), with replicas
        matched within 1 % and amplifier offsets of at most 2 mV at 3 sigma.
-     - Pending: the 200-sample zout run waits for the zout bench
-       (``zout_cross_temperature`` and ``leg_impedance_mismatch`` in
-       ``signoff/pending``).
+     - The zout bench and its eight-sample leg_impedance_mismatch row at tt.
+       ``make zout-sigma`` (200 samples, the sigma of each leg type) is
+       written and not run yet (``zout_records``).
    * - DR8
      - A 1e-12 statistical eye and a 127-bit noise-free eye differ by 17 to
        30 % for the same pulse, so the agreement row fails with a perfect
@@ -119,8 +119,10 @@ First review
      - serious
      - The model also superposes its pulses over the lane's own PRBS7 bits,
        noise-free at the lane's sampling phase.
-     - Pending: the model is not built yet (``model`` in
-       ``signoff/pending``).
+     - The lane bench's ``eye_height_error_pct`` (model_agreement) at tt and
+       ss. In a lane run at tt before the shunt and pre-driver changes the
+       model read 327.6 mV over the lane's own bits against the lane's
+       295.7 mV, 10.8 % (``doc/notes/model-agreement.rst``).
 
 Second review
 -------------
@@ -142,9 +144,10 @@ Second review
        one step is at most 0.62 of the in-window trim at the worst corner.
      - ``make range-step``: the poly is swept from -4 % to +4 % in 0.5 % steps at
        ss -40 C and ff -40 C, and an in-window code exists at every point for
-       every leg type. The sweep takes the rail as the strong limit, so the
-       check against the comparator's own limits is still open
-       (``range_step_window`` in ``signoff/pending``).
+       every leg type. The sweep now takes its limits from the window
+       comparator, at three poly points, and the worst step against trim is
+       0.58 (pull-down, ff -40 C). ``make zout-poly``, the poly swept across
+       a full step in zout, is written and not run yet (``zout_records``).
    * - S2
      - The shunt control device cannot reach 0.5 V of overdrive at mid-rail at
        ss -40 C, so VCS always reads weak and RNGS runs out.
@@ -159,10 +162,13 @@ Second review
        past its window when it warms while the benches recalibrate at every
        temperature.
      - serious
-     - The sequencer must keep watching the windows after CAL_DONE and step
-       the codes during traffic. It is not built yet.
-     - Pending (``sequencer`` and ``zout_cross_temperature`` in
-       ``signoff/pending``).
+     - The sequencer keeps selecting each line after CAL_DONE and steps a
+       code by one when its line stays past a limit for the settle time. A
+       code at its end stays there and sets RANGE_END, and the slices keep
+       driving.
+     - The logic bench's drift case (logic_failures). ``make
+       zout-temperature``, calibrated at one end and measured at the other,
+       is written and not run yet (``zout_records``).
    * - S4
      - No check ties the routed logic's output delay to the 5:1 mux capture
        phases, so a late D can be captured by the wrong phase while slack and
@@ -179,8 +185,10 @@ Review of the first lane
 ------------------------
 
 The first lane was reviewed as built, by reading its netlists, notes, recorded
-runs and benches. Only DR12 and part of DR14 are fixed so far, and the others
-stand in ``signoff/pending`` under the keys named below.
+runs and benches. DR9, DR12 and DR13 are fixed. DR10, DR11 and DR14 are
+partly fixed, and what is left stands in ``signoff/pending`` under the keys
+named below. Figures named as sign-off figures come from the CI run that the
+README's results table names.
 
 .. list-table::
    :header-rows: 1
@@ -196,21 +204,44 @@ stand in ``signoff/pending`` under the keys named below.
        sits at the pads' common mode, which moves with any pull-up against
        pull-down imbalance (about 1.8 ohm/mV at ss -40 C).
      - serious
-     - Not fixed yet (``shunt_common_mode``).
-     - Pending: zout at ss -40 C with VCP and VCN offset both ways.
+     - The shunt loop and its lower-end hold take their references from a
+       pull-up copy stacked over a pull-down copy, with two dividers whose
+       taps lie exactly VDD/6 apart about the stack's midpoint, so the shunt
+       replica sits where the pads sit (``doc/notes/zcal-shunt-centre.rst``).
+       The stack raises the calibration's supply to 8.4 mW at tt
+       (``calibration_power``).
+     - The zout bench's split case at ss -40 C, one main and eleven shunting
+       slices, both run polarities: with the pull-up 2 % strong and the
+       pull-down 1.5 % weak the odd-mode impedance moved from 52.11 and
+       52.79 ohm to 51.22 and 51.78 ohm, and the other way from 49.00 and
+       49.48 to 50.01 and 50.53 ohm. The replica's centre follows the pads'
+       common mode within 0.5 mV there (``signoff sim`` of zout, schematic).
    * - DR10
      - About 2.4 pF of idle legs and open shunts on each pad slows a one-UI
        transition bit to about 90 % of its step, so the de-emphasis rows fail.
      - serious
-     - Not fixed yet (``output_load``).
-     - Pending: the deemph bench and an ac run of the output stage.
+     - The shunt's range switches and control device are fed through 55 kohm
+       poly gate resistors, in the stage and its replica, so their gate
+       capacitance no longer loads the pads at 1.25 GHz. The up-state load
+       at ss fell from 2.93 to 2.04 pF a pin. What is left comes from the
+       pull-up and pull-down data switches, and narrowing them would take the
+       poly share further below its aim. Not fixed (``output_load``,
+       ``deemphasis_slow``, ``deemphasis_ratio_slow``).
+     - The deemph bench at ss: 8.31 dB, 1.23 dB short of the 9.54 dB slice
+       ratio. ``make stage-deemph`` and ``doc/notes/outstage-output-load.rst``
+       give the attempts.
    * - DR11
      - The shunt code lands close to the top of its range at ss -40 C, and a
        part that warms or cools in traffic can run it into the end.
      - serious
-     - Not fixed yet (``range_headroom``, ``range_step_window``).
-     - ``make cal-settle``: at ss -40 C the codes are 19, 17 and 29 of 31, so
-       the shunt code has exactly two codes left.
+     - The shunt's range branches conduct about a tenth more and its fixed
+       paths are 651 ohm. ``range_step`` takes its limits from the window
+       comparator. During traffic the sequencer holds a code at its end, sets
+       RANGE_END and keeps the slices driving.
+     - ``make range-headroom``: every code lands at least 4 from either end at
+       the three locked and seven crossed corners, before the shunt's centre
+       stack was merged (``range_headroom``). ``make range-step`` at ss and
+       ff -40 C. The logic bench's drift case.
    * - DR12
      - A recorded run named a deck that no longer existed, two cal-settle
        corners had no record, the README's range codes and settling came from
@@ -220,20 +251,32 @@ stand in ``signoff/pending`` under the keys named below.
      - ``make cal-settle`` and ``make dr1`` (now with ss -40 C) were run again
        on the landed decks, and ``make zcal`` and ``make dr5`` after a wire
        load was added to the calibration enable. The README's table is copied
-       from one sign-off run's values table by ``make results``.
+       from one sign-off run's values table by ``make results``. The shunt
+       changes of DR9 to DR11 leave the calibration records to be remade
+       again (``zcal_records``).
      - ``doc/runs/cal_settle.txt``, ``doc/runs/dr1_cursor_timing.txt``,
        ``doc/runs/zcal.txt``, ``doc/runs/dr5_rcal.txt``.
    * - DR13
      - The pull-up gate lines trail the pull-down lines at the legs, so the
        near-end common mode swings at every transition.
      - moderate
-     - Not fixed yet (``common_mode_noise``).
-     - Pending: the common mode in the lane and a gate-line skew deck.
+     - The pre-driver's pull-up and pull-down paths have their own input
+       inverters, sized so that every gate line reaches the legs with the
+       others (``doc/notes/predrv-gate-skew.rst``).
+     - ``make gate-skew``: the worst skew fell from 58.2 to 3.6 ps at ss and
+       from 35.7 to 4.0 ps at ff. The lane bench prints the near-end common
+       mode, peak to peak and rms (``cm_pp_mv``, ``cm_rms_mv``).
    * - DR14
      - The lane and its calibration search take a large share of the CPU
        that CI can spend.
      - moderate
-     - The lane bench and the zcal deck print their own CPU seconds, and the
-       zcal deck searches its codes within one ngspice run. The lane's own
-       search and transient are not trimmed yet (``lane_cpu``).
-     - ``cpu_seconds`` in each sign-off run of the lane and zcal benches.
+     - The lane searches its range codes within one ngspice run, by one code
+       from mid-scale as the sequencer does, and drives its clocks and data
+       from sources that set no breakpoints. The transient fell from 1102 to
+       859 to 904 CPU s at tt, with the eye within 0.25 %
+       (``doc/notes/lane-run-time.rst``). It is still 6.7 to 7.6 CPU s a
+       compared bit against an aim of 2 (``lane_cpu``), and zout, deemph and
+       the model are over their budgets too (``zout_cpu``, ``deemph_cpu``,
+       ``model_cpu``).
+     - ``cpu_seconds``, ``calibration_cpu_seconds`` and
+       ``transient_cpu_seconds`` of every sign-off bench run.

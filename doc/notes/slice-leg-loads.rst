@@ -23,8 +23,9 @@ Consequences
 Every 20 to 80 % edge is now within 100 ps at ss, but the clock to gate-line
 delay is 270 to 360 ps at ss, against a budget of 150 ps. The delay is the same
 for every slice and both slots, so it shifts the output without closing the
-eye. The pull-up lines trail the pull-down lines by about 60 ps at ss, and the
-two-step edge this gives at the pad is the same for both data directions.
+eye. With this mux the pull-up lines trailed the pull-down lines by about 60 ps
+at ss. The pre-driver has since been resized so that they arrive together
+(``doc/notes/predrv-gate-skew.rst``).
 
 The leg gates also set most of the pre-driver energy. Note that one transition
 of a slice charges about 260 fF of leg gate and wire, so twelve slices toggling

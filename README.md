@@ -13,7 +13,7 @@ nh_zcal (RCAL 1.8 kohm, IREF 20 uA) -> VCP, VCN, VCS -> nh_outstage legs and the
 
 ## Results
 
-Every figure below comes from the schematic: the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice. None comes from an extracted layout yet, and none from the model. The table is copied from the values table of one `signoff run signoff/nuthatch.toml` by `make results`, which you run after the sign-off to remake it. The lane rows come from its `lane` bench and the settling from its `zcal` bench (`benches/zcal_settle.sp`). Each lane run compares 136 bits of PRBS7 after the channel.
+The transistor figures below come from the schematic: the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice. None comes from an extracted layout yet. The model rows come from the statistical model, fed with pulse responses of the schematic at the same corner, and an error rate from the model is an estimate at 2 mV rms noise and 2 ps rms random jitter plus the simulated duty-cycle error. The logic rows come from Icarus. The table is copied from the values table of one `signoff run signoff/nuthatch.toml` by `make results`, which you run after the sign-off to remake it. Each lane run compares 136 bits of PRBS7 after the channel.
 
 <!-- results table: written by python3 -m nuthatch.results, do not edit -->
 | Row | Figure | tt | ss | ff | Netlist | Specification |
@@ -36,7 +36,7 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors hi
 
 ![far-end eye at tt](doc/plots/eye_tt.png)
 
-The rows of the specification that need the extracted output stage (PRBS7 at every corner, the slow-corner eye) are met on the schematic only, because the output stage is not drawn yet. The impedance, de-emphasis, model, training, logic and flow rows are not built yet. `signoff/pending` lists each of them.
+The rows of the specification that need the extracted output stage (PRBS7 at every corner, the slow-corner eye) are met on the schematic only, because the output stage is not drawn yet. The de-emphasis rows are not met: the slow corner reaches 8.3 dB against 9 dB, because the pull-up and pull-down switches still load the pads. The training and flow rows are not built yet. `signoff/pending` lists each of them with its figure or reason.
 
 ## Set-up and use
 
@@ -47,7 +47,7 @@ make lane
 make test
 ```
 
-Both install the Python packages of `requirements.txt` first. The lane takes 17 to 28 minutes of one core a corner in CI (the `lane_cpu` row of `signoff/pending` gives the figures of the last run). The project also needs these tools on the path: ngspice 45, Icarus Verilog, Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, and `signoff`.
+Both install the Python packages of `requirements.txt` first. `make lane` follows the bench's progress while it runs, prints its figures at the end and exits with the sign-off command's status. The lane takes about 20 to 45 minutes of one core a corner (the `lane_cpu` row of `signoff/pending` gives the figures). The project also needs these tools on the path: ngspice 45, Icarus Verilog, Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, and `signoff`.
 
 `signoff` is the project's sign-off command, and the project needs it: `make signoff` runs `signoff run signoff/nuthatch.toml` on the whole configuration. Only a last line of SIGNOFF PASS is signed off. Every figure that is not met yet, and every part of the specification that is not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
 
@@ -56,20 +56,32 @@ Both install the Python packages of `requirements.txt` first. The lane takes 17 
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written SPICE file a block; `nh_slice`, `nh_zcal` and `nh_lane` are parents that decks include |
-| `benches/` | the calibration decks (`zcal.sp` for the lane, `zcal_settle.sp` for sign-off) and the design review decks (`dr/`) |
-| `nuthatch/` | the lane bench (`lane.py`), channel model, measurements, RTL replay, deck runner and the README table script (`results.py`) |
-| `rtl/` | PRBS7 generator and 20:10 stage in SystemVerilog, with an Icarus testbench |
+| `benches/` | the sign-off decks (`zcal_settle.sp`, `zout.sp`, `deemph.sp`), the lane's calibration deck (`zcal.sp`) and the design review decks (`dr/`) |
+| `nuthatch/` | the lane and model bench (`lane.py`, `pulses.py`, `model.py`), the logic bench (`logic.py`), channel model, measurements, RTL replay, deck runner, run records and the README table script (`results.py`) |
+| `rtl/` | the lane logic in SystemVerilog (`nh_tx_logic`: register block, bring-up sequencer, PRBS7 generator and 20:10 stage), with Icarus testbenches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review table, design notes, recorded runs and plots |
 | `tests/` | unit tests; `tests/cases/` holds inputs the project writes |
 
 ## The lane bench
 
-`python3 -m nuthatch.lane` is a command bench of the sign-off configuration. At each corner it measures the pad capacitance by an ac run of `nh_pad` at mid-rail, builds the 14 dB channel and measures its loss by an ac run of the SPICE view, settles the calibration with `benches/zcal.sp` and steps the range codes from the window bits (four codes a step until a window bit turns, then one, so it can stop on another in-window code than the single steps of `benches/zcal_settle.sp`), runs the RTL in Icarus and replays its D[9:0] through kit buffer cells on a separate supply, and then runs the whole transistor lane with PRBS7 through pads, channel and far end. The far-end bits are aligned with those sent and compared, and the eye, the bit period and the energy from the IP's own supply over the compared bits are measured. It prints its own CPU seconds, ngspice and Icarus included. The bench fails, and prints no figure, when ngspice fails, a waveform is missing or short, or no edge is found.
+`python3 -m nuthatch.lane` is a command bench of the sign-off configuration. At each corner it measures the pad capacitance by an ac run of `nh_pad` at mid-rail, builds the 14 dB channel and measures its loss by an ac run of the SPICE view, and settles the calibration with `benches/zcal.sp`, stepping the range codes by one from mid-scale on the window bits within one ngspice run, as the sequencer does. It then runs the slice pulse deck of the model (below), runs the RTL in Icarus and replays its D[9:0] through kit buffer cells on a separate supply, and runs the whole transistor lane with PRBS7 through pads, channel and far end. The far-end bits are aligned with those sent and compared, and the eye and the bit period are measured. The energy from the IP's own supply and the near-end common mode (peak to peak and rms) are taken over the UIs in which the pads send the compared bits. It prints the model's agreement with its eye, and its own CPU seconds, with the calibration and the transient apart. The bench fails, and prints no figure, when ngspice fails, a waveform is missing or short, or no edge is found.
 
 Until the training code exists, the mode codes of the lane are chosen by a linear calculation on the channel model (`nuthatch/ffe.py`): the split of twelve slices into main, post and pre cursors with the tallest worst-case linear eye. At 14 dB this gives four main, seven post and one pre slice. `signoff/pending` lists this too.
 
 The 127-bit noise-free eye of a short transistor run proves no low error rate, and ngspice's devices are silent in a transient. The lane reports the count of bits it compared, and no error rate is claimed from it.
+
+## Impedance and de-emphasis
+
+`benches/zout.sp` calibrates as the sequencer does and then measures the output stage with its pads, driven by twelve pre-drivers, in the drive and shunt states of every mode code, each code on eleven slices with one main. Each leg state is measured as the DC chord at 0.75 and 1.3 mA a leg and as the 10 MHz resistance, and printed as the impedance a side (leg_impedance, at every corner and both temperature ends, and leg_impedance_mismatch with eight mismatch samples at tt). It also runs the shunt case with the pull-up and pull-down legs pulled apart, which the shunt loop's centre stack answers (`doc/notes/zcal-shunt-centre.rst`). `benches/deemph.sp` runs the lane without a channel into 100 ohm with four main and eight post slices, takes each level as the mean over the middle half of its UI after long runs of both polarities, and runs ac analyses of the output stage and pads for the capacitance a pin and the return loss at 1.25 GHz in every drive state.
+
+## Model
+
+`python3 -m nuthatch.lane --model` is the model bench. At each corner it settles the calibration as the lane does and runs one transistor deck in which one slice in each cursor (main, post and pre) drives its own random bits through the clock buffers, the FFE latches, its slice, the output stage and the pads, while the other slices hold still. A least-squares fit gives one near-end pulse a cursor and the duty-cycle error. The pulses are cascaded with the scikit-rf channel and the far-end load, and the statistical eye is built from the ISI distribution with 2 mV rms noise and 2 ps rms random jitter plus the duty-cycle error. It prints the eye height and width at 1e-12 and the log10 error rate at the eye centre on the 6, 14 and 17 dB lines (`doc/notes/model-*.rst`). For the agreement row the lane bench superposes the same pulses over its own PRBS7 bits, noise-free at its sampling phase, and compares that eye with the transistor eye.
+
+## Logic
+
+`rtl/nh_tx_logic.sv` is the top of the logic. Its register block, bring-up sequencer and ports are described in `doc/notes/logic-sequencer.rst`. `python3 -m nuthatch.logic` is the logic bench: it synthesises the logic in Yosys and fails on any latch, runs a self-checking testbench that closes the sequencer's loops around a table of window bits against range code from transistor operating points of the calibration (`tests/cases/zcal_windows.txt`, made by `make zcal-table`), with a good RCAL at tt, ss and ff and RCAL at 0.9 kohm, 3.6 kohm and open, and runs a reset test that fails on any unknown output.
 
 ## Channel
 
