@@ -120,9 +120,9 @@ First review
      - The model also superposes its pulses over the lane's own PRBS7 bits,
        noise-free at the lane's sampling phase.
      - The lane bench's ``eye_height_error_pct`` (model_agreement) at tt and
-       ss. In a lane run at tt before the shunt and pre-driver changes the
-       model read 327.6 mV over the lane's own bits against the lane's
-       295.7 mV, 10.8 % (``doc/notes/model-agreement.rst``).
+       ss: 0.75 % at tt and 2.79 % at ss in the sign-off run. In a lane run at
+       tt before the shunt and pre-driver changes it was 10.8 %
+       (``doc/notes/model-agreement.rst``).
 
 Second review
 -------------
@@ -185,10 +185,10 @@ Review of the first lane
 ------------------------
 
 The first lane was reviewed as built, by reading its netlists, notes, recorded
-runs and benches. DR9, DR12 and DR13 are fixed. DR10, DR11 and DR14 are
+runs and benches. DR9 and DR12 are fixed. DR10, DR11, DR13 and DR14 are
 partly fixed, and what is left stands in ``signoff/pending`` under the keys
-named below. Figures named as sign-off figures come from the CI run that the
-README's results table names.
+named below. Figures named as sign-off figures come from the CI run on commit
+ad92139 that the README's results table names.
 
 .. list-table::
    :header-rows: 1
@@ -265,7 +265,9 @@ README's results table names.
        others (``doc/notes/predrv-gate-skew.rst``).
      - ``make gate-skew``: the worst skew fell from 58.2 to 3.6 ps at ss and
        from 35.7 to 4.0 ps at ff. The lane bench prints the near-end common
-       mode, peak to peak and rms (``cm_pp_mv``, ``cm_rms_mv``).
+       mode. In the sign-off run it swings 251, 226 and 284 mV peak to peak at
+       tt, ss and ff, more than before the change, so a second source remains
+       (``common_mode_noise``).
    * - DR14
      - The lane and its calibration search take a large share of the CPU
        that CI can spend.
@@ -277,6 +279,7 @@ README's results table names.
        (``doc/notes/lane-run-time.rst``). It is still 6.7 to 7.6 CPU s a
        compared bit against an aim of 2 (``lane_cpu``), and zout, deemph and
        the model are over their budgets too (``zout_cpu``, ``deemph_cpu``,
-       ``model_cpu``).
+       ``model_cpu``). The sign-off run of CI took about 356 CPU minutes
+       (``ci_cpu``).
      - ``cpu_seconds``, ``calibration_cpu_seconds`` and
        ``transient_cpu_seconds`` of every sign-off bench run.

@@ -16,7 +16,7 @@ nh_zcal (RCAL 1.8 kohm, IREF 20 uA) -> VCP, VCN, VCS -> nh_outstage legs and the
 The transistor figures below come from the schematic: the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice. None comes from an extracted layout yet. The model rows come from the statistical model, fed with pulse responses of the schematic at the same corner, and an error rate from the model is an estimate at 2 mV rms noise and 2 ps rms random jitter plus the simulated duty-cycle error. The logic rows come from Icarus. The table is copied from the values table of one `signoff run signoff/nuthatch.toml` by `make results`, which you run after the sign-off to remake it. Each lane run compares 136 bits of PRBS7 after the channel.
 
 <!-- results table: written by python3 -m nuthatch.results, do not edit -->
-| Row | Figure | tt | ss | ff | Netlist | Specification |
+| Row | Figure | tt | ss | ff | Source | Specification |
 |---|---|---|---|---|---|---|
 | prbs_typical | PRBS7 bit errors at the typical corner (transistors) | 0 |  |  | schematic | at most 0 at tt |
 | prbs_all | PRBS7 bit errors at every corner (transistors, output stage extracted) | 0 | 0 | 0 | schematic | at most 0 |
@@ -24,12 +24,22 @@ The transistor figures below come from the schematic: the hand-written transisto
 | lane_rate | bit rate of the transistor lane run, Gb/s | 2.5 | 2.5 | 2.5 | schematic | at least 2.5 Gb/s |
 | lane_channel_loss | differential loss at 1.25 GHz of the channel in the lane run, pads excluded, dB | 14 | 14 | 14 | schematic | at least 14 dB |
 | pad_capacitance | pad and ESD capacitance per pin at the driver, fF | 246 | 286 | 204 | schematic | at least 200 fF |
-| eye_height_slow | far-end differential eye height with trained codes (transistors, extracted), mV |  | 259 |  | schematic | at least 60 mV at ss |
-| eye_width_slow | far-end eye width in the same run, UI |  | 0.889 |  | schematic | at least 0.45 UI at ss |
-| energy_typical | energy per bit from the 1.8 V rail, clock buffers included, synthesised logic excluded, pJ | 23.1 |  |  | schematic | at most 30 pJ at tt |
-| cal_settle | time for all three loops to settle within 1 % from enable (transistors), us | 2.24 | 4.48 | 1.96 | schematic | at most 5 us |
+| eye_height_slow | far-end differential eye height with trained codes (transistors, extracted), mV |  | 323 |  | schematic | at least 60 mV at ss |
+| eye_width_slow | far-end eye width in the same run, UI |  | 0.904 |  | schematic | at least 0.45 UI at ss |
+| energy_typical | energy per bit from the 1.8 V rail, clock buffers included, synthesised logic excluded, pJ | 24 |  |  | schematic | at most 30 pJ at tt |
+| model_agreement | model against transistors on far-end eye height, % | 0.75 | 2.79 |  | schematic | at most 20 % at tt, ss |
+| cal_settle | time for all three loops to settle within 1 % from enable (transistors), us | 2.08 | 4.42 | 2.13 | schematic | at most 5 us |
+| leg_impedance | each output leg after calibration, both drive states, every mode code (transistors), ohm | 49.3 to 51.2 | 50 to 51.8 | 47.4 to 51.1 | schematic | at least 46 ohm and at most 54 ohm |
+| leg_impedance_mismatch | the same with device mismatch, fixed seeds, typical corner, ohm | 48.8 to 51.9 |  |  | schematic | at least 46 ohm and at most 54 ohm |
+| deemphasis_slow | largest post-cursor de-emphasis into 100 ohm (transistors), dB |  | 8.3 |  | schematic | at least 9 dB at ss |
+| deemphasis_ratio_slow | de-emphasis against the slice ratio, absolute difference, dB |  | 1.24 |  | schematic | at most 1 dB at ss |
+| model_channel_loss | differential loss at 1.25 GHz of the model's main channel, pads excluded, dB | 14 | 14 | 14 | model, schematic pulses | at least 14 dB |
+| model_eye_17db | model eye height over a 17 dB channel, mV | 199 | 178 | 232 | model, schematic pulses | at least 30 mV |
+| logic_failures | failed checks of the self-checking logic bench | 0 |  |  | RTL | at most 0 at tt |
+| logic_unreachable | cases with a reference resistor that calibration cannot meet, ended in a flagged failure | 9 |  |  | RTL | at least 1 at tt |
+| logic_reset | outputs unknown after reset | 0 |  |  | RTL | at most 0 at tt |
 
-The signoff run behind this table was made on commit 42c7492 and ended OPEN. Its checks took 28 minutes in all, as its report gives them.
+The signoff run behind this table was made on commit ad92139 and ended OPEN. Its checks took 57 minutes in all, as its report gives them.
 <!-- end of results table -->
 
 The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). The lane runs with four main, seven post and one pre slice.
@@ -47,7 +57,7 @@ make lane
 make test
 ```
 
-Both install the Python packages of `requirements.txt` first. `make lane` follows the bench's progress while it runs, prints its figures at the end and exits with the sign-off command's status. The lane takes about 20 to 45 minutes of one core a corner (the `lane_cpu` row of `signoff/pending` gives the figures). The project also needs these tools on the path: ngspice 45, Icarus Verilog, Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, and `signoff`.
+Both install the Python packages of `requirements.txt` first. `make lane` follows the bench's progress while it runs, prints its figures at the end and exits with the sign-off command's status. The lane takes about 25 to 46 minutes of one core a corner (the `lane_cpu` row of `signoff/pending` gives the figures). The project also needs these tools on the path: ngspice 45, Icarus Verilog, Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, and `signoff`.
 
 `signoff` is the project's sign-off command, and the project needs it: `make signoff` runs `signoff run signoff/nuthatch.toml` on the whole configuration. Only a last line of SIGNOFF PASS is signed off. Every figure that is not met yet, and every part of the specification that is not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
 
