@@ -113,49 +113,22 @@ mux5-window: deps
 stage-deemph: deps
 	$(RECORD) stage_deemph benches/dr/h1_stage_deemph.sp ss --cells nh_outstage,nh_pad,nh_predrv --target stage-deemph
 
-# Range codes at the locked and crossed corners, each as process, supply, temperature, poly and capacitors
-HEADROOM_CORNERS := tt:1.8:27:typical ss:1.71:125:high ff:1.89:-40:low ss:1.71:-40:high ff:1.71:125:low \
-	ff:1.89:125:low ss:1.71:-40:low ss:1.71:125:low ff:1.89:-40:high ff:1.89:125:high
-
-define HEADROOM_SCRIPT
-import resource
-import sys
-
-from nuthatch import corners, rundeck
-
-cells = [rundeck.ROOT / "spice" / f"{name}.spice" for name in sys.argv[1].split(",")]
-lines = ["range_headroom: figures from the schematic (transistors with junction areas and "
-         "estimated wire loads), made by `make range-headroom`", ""]
-failed = False
-for spec in sys.argv[2:]:
-    process, vdd, temp, rescap = spec.split(":")
-    label = f"{process} {vdd} V {temp} C, poly and capacitors {rescap}"
-    print(f"range-headroom: {label}", file=sys.stderr, flush=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    lines.append(f"run: benches/dr/range_headroom.sp at {label}")
-    header = corners.header(process, float(vdd), float(temp), rescap, rescap)
-    out = rundeck.ROOT / "build" / "runs" / "range_headroom" / spec.replace(":", "_")
-    try:
-        figures = rundeck.run("benches/dr/range_headroom.sp", out, header, cells)
-        lines += [f"{key} = {value:g}" for key, value in figures.items()]
-    except Exception as error:
-        failed = True
-        lines.append(f"failed: {error}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    lines += [f"cpu seconds: {cpu:.0f}", ""]
-(rundeck.ROOT / "doc" / "runs" / "range_headroom.txt").write_text("\n".join(lines))
-sys.exit(1 if failed else 0)
-endef
-export HEADROOM_SCRIPT
+# Range codes at the locked corners, both temperature ends and the crossed corners
+HEADROOM_RUNS := tt ss ff ss_cold ff_hot_low_supply ff@125 ss@-40:res=low:cap=low ss_low_rescap \
+	ff_high_rescap ff@125:res=high:cap=high
 
 range-headroom: deps
-	$(PYTHON) -c "$$HEADROOM_SCRIPT" $(ZCAL_CELLS) $(HEADROOM_CORNERS)
+	$(RECORD) range_headroom benches/dr/range_headroom.sp $(HEADROOM_RUNS) --cells $(ZCAL_CELLS) \
+	  --codes code_p,code_n,code_s --target range-headroom
 
 # Window bits against range code for the logic bench's calibration model
 .PHONY: zcal-table logic
 
+# twelve ngspice runs, JOBS at a time
+JOBS ?= 4
+
 zcal-table: deps
-	$(PYTHON) -m nuthatch.zcal_table
+	$(PYTHON) -m nuthatch.zcal_table --jobs $(JOBS)
 
 logic: deps
 	signoff sim $(CONFIG) logic

@@ -1,8 +1,8 @@
 """Calibration window table"""
 import argparse
+import concurrent.futures
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 
@@ -91,12 +91,42 @@ def read_table(path=TABLE):
     return windows, found
 
 
+def run_case(corner, name, reuse):
+    """Window rows and found codes of one corner and RCAL, with the run's CPU seconds."""
+    folder = rundeck.ROOT / "build" / "runs" / "zcal_table" / f"{corner}_{name}"
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Set RCAL in a copy of the deck
+    deck = folder / "zcal_windows.sp"
+    text = (rundeck.ROOT / DECK).read_text()
+    if ".param rcal=1.8k" not in text:
+        raise TableError(f"{DECK} has no '.param rcal=1.8k' line")
+    deck.write_text(text.replace(".param rcal=1.8k", f".param rcal={RCALS[name]}"))
+
+    # Run it, or take the last run of the same deck
+    cells = [rundeck.ROOT / "spice" / f"{cell}.spice" for cell in CELLS]
+    header = corners.named(corner)
+    assembled = rundeck.assemble(deck.read_text(), header, cells)
+    done = folder / "run.sp"
+    if reuse and done.exists() and (folder / "run.log").exists() and done.read_text() == assembled:
+        print(f"zcal_table: reusing {folder / 'run.log'}", file=sys.stderr, flush=True)
+    else:
+        rundeck.run(deck, folder, header, cells)
+    log = (folder / "run.log").read_text()
+    rows, found = parse_log(log)
+    cpu = re.search(r"^cpu_seconds = (\S+)\s*$", log, re.M)
+    if not cpu:
+        raise TableError(f"{folder / 'run.log'} prints no cpu_seconds")
+    return rows, found, float(cpu.group(1))
+
+
 def main():
     parser = argparse.ArgumentParser(description="tabulate the window bits against range code")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--rcals", default=",".join(RCALS))
     parser.add_argument("--skip", default="", help="CORNER:RCAL pairs left out, comma-separated")
     parser.add_argument("--out", default=str(TABLE))
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at a time")
     parser.add_argument("--reuse", action="store_true",
                         help="take a run's log from build/runs/zcal_table when its assembled deck "
                              "is byte for byte the one that would run now")
@@ -105,44 +135,31 @@ def main():
     command = " ".join(["python3 -m nuthatch.zcal_table", *sys.argv[1:]])
     lines = [HEADER.format(command=command), "# window CORNER RCAL LINE CODE WLO WHI LINE_VOLTS",
              "# found CORNER RCAL LINE CODE"]
-    failed = False
+
+    # Start every case, one ngspice run a job
+    cases = []
     for corner in args.corners.split(","):
         for name in args.rcals.split(","):
-            value = RCALS[name]
             if f"{corner}:{name}" in args.skip.split(","):
                 print(f"zcal_table: {corner} with RCAL {name} left out", file=sys.stderr)
                 continue
-            print(f"zcal_table: {corner} with RCAL {name}", file=sys.stderr, flush=True)
-            folder = rundeck.ROOT / "build" / "runs" / "zcal_table" / f"{corner}_{name}"
-            folder.mkdir(parents=True, exist_ok=True)
+            cases.append((corner, name))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        futures = {case: pool.submit(run_case, *case, args.reuse) for case in cases}
+        for case in cases:
+            print(f"zcal_table: {case[0]} with RCAL {case[1]} started", file=sys.stderr, flush=True)
 
-            # Set RCAL in a copy of the deck
-            deck = folder / "zcal_windows.sp"
-            text = (rundeck.ROOT / DECK).read_text()
-            if ".param rcal=1.8k" not in text:
-                raise TableError(f"{DECK} has no '.param rcal=1.8k' line")
-            deck.write_text(text.replace(".param rcal=1.8k", f".param rcal={value}"))
-
-            # Run it, or take the last run of the same deck, and keep its rows
-            cells = [rundeck.ROOT / "spice" / f"{cell}.spice" for cell in CELLS]
-            header = corners.named(corner)
-            assembled = rundeck.assemble(deck.read_text(), header, cells)
-            done = folder / "run.sp"
-            reused = (args.reuse and done.exists() and (folder / "run.log").exists()
-                      and done.read_text() == assembled)
-            before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        # Collect the rows in a fixed order
+        failed = False
+        for corner, name in cases:
             try:
-                if reused:
-                    print(f"zcal_table: reusing {folder / 'run.log'}", file=sys.stderr)
-                else:
-                    rundeck.run(deck, folder, header, cells)
-                rows, found = parse_log((folder / "run.log").read_text())
+                rows, found, cpu = futures[(corner, name)].result()
             except (RuntimeError, TableError, subprocess.TimeoutExpired) as error:
                 print(f"zcal_table: {corner} {name} failed: {error}", file=sys.stderr)
                 failed = True
                 continue
-            cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-            print(f"zcal_table: found {found}, {cpu:.0f} CPU s", file=sys.stderr, flush=True)
+            print(f"zcal_table: {corner} with RCAL {name} found {found}, {cpu:.0f} CPU s",
+                  file=sys.stderr, flush=True)
             for line in LINES:
                 lines.append(f"found {corner} {name} {line} {found[line]}")
                 for code in range(CODES):
