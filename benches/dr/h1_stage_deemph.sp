@@ -148,6 +148,7 @@ rload TXP TXN 100
 save v(TXP) v(TXN)
 tran 2p 14.5n 0 10p
 let vd = v(TXP) - v(TXN)
+let vc = (v(TXP) + v(TXN))/2
 meas tran t_rise when vd=0 rise=1 td=1n
 meas tran t_fall when vd=0 fall=1 td=1n
 
@@ -158,9 +159,14 @@ meas tran trans_rise avg vd from=$&a to=$&b
 let a = t_rise + 500e-12
 let b = t_rise + 700e-12
 meas tran second_rise avg vd from=$&a to=$&b
+meas tran cm_second_rise avg vc from=$&a to=$&b
+let a = t_rise + 900e-12
+let b = t_rise + 1100e-12
+meas tran third_rise avg vd from=$&a to=$&b
 let a = t_rise + 2500e-12
 let b = t_rise + 2700e-12
 meas tran run_rise avg vd from=$&a to=$&b
+meas tran cm_run_rise avg vc from=$&a to=$&b
 let a = t_fall + 100e-12
 let b = t_fall + 300e-12
 meas tran trans_fall avg vd from=$&a to=$&b
@@ -178,7 +184,10 @@ let reached_fall = -trans_fall/full
 echo "full = $&full"
 echo "trans_rise = $&trans_rise"
 echo "second_rise = $&second_rise"
+echo "third_rise = $&third_rise"
 echo "run_rise = $&run_rise"
+echo "cm_second_rise = $&cm_second_rise"
+echo "cm_run_rise = $&cm_run_rise"
 echo "trans_fall = $&trans_fall"
 echo "second_fall = $&second_fall"
 echo "run_fall = $&run_fall"
