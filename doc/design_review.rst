@@ -223,13 +223,18 @@ ad92139 that the README's results table names.
      - The shunt's range switches and control device are fed through 55 kohm
        poly gate resistors, in the stage and its replica, so their gate
        capacitance no longer loads the pads at 1.25 GHz. The up-state load
-       at ss fell from 2.93 to 2.04 pF a pin. What is left comes from the
-       pull-up and pull-down data switches, and narrowing them would take the
-       poly share further below its aim. Not fixed (``output_load``,
+       at ss fell from 2.93 to 2.04 pF a pin. What is left is a distributed
+       RC load on 25 ohm, 1.07 pF of differential capacitance at 1 GHz and
+       most of it behind poly. The stage deck prices every part that the
+       architecture lets change, and together they reach 0.89 of the full
+       swing (8.6 dB) against about 0.94 needed. The open shunt legs, whose
+       lvt pfet switch cannot shrink and keep 0.3 V of overdrive at mid-rail
+       at ss -40 C, cost 0.06. Not fixed, and out of reach without a change
+       to the architecture's shunt path (``output_load``,
        ``deemphasis_slow``, ``deemphasis_ratio_slow``).
-     - The deemph bench at ss: 8.31 dB, 1.23 dB short of the 9.54 dB slice
+     - The deemph bench at ss: 8.30 dB, 1.24 dB short of the 9.54 dB slice
        ratio. ``make stage-deemph`` and ``doc/notes/outstage-output-load.rst``
-       give the attempts.
+       give the attempts and the cost of each part.
    * - DR11
      - The shunt code lands close to the top of its range at ss -40 C, and a
        part that warms or cools in traffic can run it into the end.
@@ -266,8 +271,10 @@ ad92139 that the README's results table names.
      - ``make gate-skew``: the worst skew fell from 58.2 to 3.6 ps at ss and
        from 35.7 to 4.0 ps at ff. The lane bench prints the near-end common
        mode. In the sign-off run it swings 251, 226 and 284 mV peak to peak at
-       tt, ss and ff, more than before the change, so a second source remains
-       (``common_mode_noise``).
+       tt, ss and ff, more than before the change, so a second source remains.
+       The stage deck shows a sag of about 100 mV that the shunt switches'
+       charge and well leave for 1 to 2 ns when the post slices close their
+       shunts (``common_mode_noise``).
    * - DR14
      - The lane and its calibration search take a large share of the CPU
        that CI can spend.
