@@ -10,6 +10,11 @@ CK_PERIOD = 2 * UI
 CURSORS = ("main", "post", "pre")
 GATE_LINES = ("pu_p_b", "pd_p", "pu_n_b", "pd_n")
 MODE_PINS = {"main": ("vdd", "0"), "post": ("vdd", "vdd"), "pre": ("0", "vdd")}
+DRIVER_LINES = ("PU_P_B", "PD_P", "PU_N_B", "PD_N", "SH", "SH_B")
+HELD_LINES = {
+    "down": {"PU_P_B": 1, "PD_P": 1, "PU_N_B": 0, "PD_N": 0, "SH": 0, "SH_B": 1},
+    "shunt": {"PU_P_B": 1, "PD_P": 0, "PU_N_B": 1, "PD_N": 0, "SH": 1, "SH_B": 0},
+}
 
 # Bench timing
 CLOCK_START = 1e-9
@@ -85,6 +90,33 @@ def static_states(modes):
     return ["down" if name == "main" else "shunt" for name in order]
 
 
+def held_driver():
+    """Last stage of nh_predrv with its gates brought out, for a slice that never switches.
+
+    Only the inverters that drive the gate lines are kept, so a held line sees
+    the pre-driver's own output devices.
+    """
+    text = (lane.ROOT / "spice" / "nh_predrv.spice").read_text()
+    devices, driven = [], []
+    for line in text.splitlines():
+        fields = line.split(";")[0].split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        if not set(fields[2:5]).isdisjoint(DRIVER_LINES):
+            raise PulseError(f"nh_predrv: {fields[0]} takes a gate line other than at its drain")
+        if fields[1] not in DRIVER_LINES:
+            continue
+        if fields[3] not in ("VDD", "VSS") or fields[4] != fields[3]:
+            raise PulseError(f"nh_predrv: {fields[0]} on {fields[1]} is not an inverter to a rail")
+        devices.append(" ".join([fields[0], fields[1], f"G_{fields[1]}", *fields[3:]]))
+        driven.append((fields[1], fields[3]))
+    if sorted(driven) != sorted((line, rail) for line in DRIVER_LINES for rail in ("VDD", "VSS")):
+        raise PulseError("nh_predrv: a gate line is not driven by one inverter")
+    ports = " ".join(DRIVER_LINES) + " " + " ".join(f"G_{line}" for line in DRIVER_LINES)
+    return "\n".join([f".subckt nh_predrv_held {ports} VDD VSS", *devices,
+                      ".ends nh_predrv_held"])
+
+
 def pulse_deck(codes, settled, modes, bits, stop):
     """One slice in each cursor, the lane's other slices held, pads into a matched load."""
     first = data_start()
@@ -92,7 +124,6 @@ def pulse_deck(codes, settled, modes, bits, stop):
     lines = [
         "slice pulse responses",
         ".include $ROOT/spice/nh_slice.spice",
-        ".include $ROOT/spice/nh_zcal.spice",
         "",
         "* supply",
         "vdd vdd 0 {vdd}",
@@ -146,19 +177,20 @@ def pulse_deck(codes, settled, modes, bits, stop):
                      f"pu_n_b{index} pd_n{index} sh{index} sh_b{index} vdd 0 nh_slice")
         lines.append("")
 
-    # Hold the lane's other slices with their pre-drivers
-    lines.append("* the lane's other slices, held in a run of zeros")
-    levels = {"down": ("0", "vdd"), "shunt": ("0", "0")}
+    # Hold the lane's other slices at their drivers' last stage
+    lines += ["* the lane's other slices, held in a run of zeros", held_driver()]
     for index, state in enumerate(static_states(modes), start=len(CURSORS)):
-        up, down = levels[state]
-        lines.append(f"xdrv{index} {up} {down} pu_p_b{index} pd_p{index} pu_n_b{index} "
-                     f"pd_n{index} sh{index} sh_b{index} vdd 0 nh_predrv")
+        held = HELD_LINES[state]
+        lines.append(f"xdrv{index} pu_p_b{index} pd_p{index} pu_n_b{index} pd_n{index} "
+                     f"sh{index} sh_b{index} "
+                     + " ".join("0" if held[line] else "vdd" for line in DRIVER_LINES)
+                     + " vdd 0 nh_predrv_held")
     for index in range(ffe.SLICES):
         for line in ("pu_p_b", "pd_p", "pu_n_b", "pd_n", "sh", "sh_b"):
             lines.append(f"cw_{line}{index} {line}{index} 0 22f ; 150 um to the output stage")
     lines.append("")
 
-    # Add the output stage, pads and calibration
+    # Add the output stage and pads
     gates = " ".join(f"pu_p_b{k} pd_p{k} pu_n_b{k} pd_n{k} sh{k} sh_b{k}"
                      for k in range(ffe.SLICES))
     ranges = lane.range_levels(codes)
@@ -174,18 +206,11 @@ def pulse_deck(codes, settled, modes, bits, stop):
         "cw_txp_core txp_core 0 15f ; 50 um of wide metal to the pad",
         "cw_txn_core txn_core 0 15f ; 50 um of wide metal to the pad",
         "",
-        "* calibration with its loops closed",
-        f"xzcal vdd {range_nets} 0 0 iref rcal_core vcp vcn vcs wlo whi vdd 0 nh_zcal",
-        "xpadr rcal rcal_core vdd 0 nh_pad",
-        f"rcal rcal 0 {lane.RCAL_OHM}",
-        f"iref 0 iref dc {lane.IREF_AMP}",
-        "riref iref 0 1meg",
-        "cw_rcal_core rcal_core 0 15f ; 100 um",
-        "cw_vcp vcp 0 60f ; 400 um to the output stage",
-        "cw_vcn vcn 0 60f ; 400 um",
-        "cw_vcs vcs 0 60f ; 400 um",
-        "cw_wlo wlo 0 15f ; 100 um to the logic",
-        "cw_whi whi 0 15f ; 100 um to the logic",
+        "* The calibration loops settle over tens of ns, far slower than this run, so the",
+        "* control lines are held at the levels that the calibration run settled to.",
+        f"vvcp vcp 0 {settled['vcp']:.5f}",
+        f"vvcn vcn 0 {settled['vcn']:.5f}",
+        f"vvcs vcs 0 {settled['vcs']:.5f}",
         "",
         "* Terminate the pads in the channel's matched impedance, 50 ohm a side. The channel",
         "* itself is cascaded in the frequency domain from this near-end response.",
@@ -193,8 +218,6 @@ def pulse_deck(codes, settled, modes, bits, stop):
         "rloadn txn centre 50",
         "cloadc centre 0 1n",
         "",
-        f".nodeset v(vcp)={settled['vcp']:.5f} v(vcn)={settled['vcn']:.5f} "
-        f"v(vcs)={settled['vcs']:.5f}",
         ".save v(txp) v(txn) " + " ".join(f"v({line}0)" for line in GATE_LINES),
         ".options klu",
         "",

@@ -1,12 +1,13 @@
 """Statistical eye model and slice pulses"""
 import math
+import re
 
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 from scipy.special import ndtr
 
-from nuthatch import channel, ffe, measure, model, pulses, replay
+from nuthatch import channel, corners, ffe, measure, model, pulses, replay, rundeck
 
 
 def flat_pulse(levels, flat=0.3, ramp=0.4):
@@ -307,10 +308,49 @@ def test_pulse_deck_holds_the_split():
     deck = pulses.pulse_deck({"p": 16, "n": 13, "s": 13}, {"vcp": 0.9, "vcn": 1.4, "vcs": 0.2},
                              modes, pulses.probe_bits(), 20e-9)
     assert deck.count("nh_slice\n") == 3
-    assert deck.count(" nh_predrv") == 9
-    assert "nh_outstage" in deck and "nh_zcal" in deck
+    assert deck.count(" vdd 0 nh_predrv_held\n") == 9
+    assert "nh_outstage" in deck and "nh_zcal" not in deck
+    assert "vvcp vcp 0 0.90000" in deck and "vvcs vcs 0 0.20000" in deck
     with pytest.raises(pulses.PulseError):
         pulses.static_states({"main": 12, "post": 0, "pre": 0})
+
+
+@pytest.mark.parametrize("state,inputs", [("down", ("0", "1.8")), ("shunt", ("0", "0"))])
+def test_held_driver_holds_the_lines_of_the_full_one(tmp_path, state, inputs):
+    print(f"held pre-driver against nh_predrv with UP and DN at {inputs}, {state}")
+    held = pulses.HELD_LINES[state]
+    gates = " ".join("0" if held[line] else "vdd" for line in pulses.DRIVER_LINES)
+    lines = " ".join(pulses.DRIVER_LINES)
+    deck = "\n".join([
+        "held pre-driver", (pulses.lane.ROOT / "spice" / "nh_predrv.spice").read_text(),
+        pulses.held_driver(), "vdd vdd 0 1.8", f"vup up 0 {inputs[0]}", f"vdn dn 0 {inputs[1]}",
+        f"xfull up dn {' '.join(f'f_{line}' for line in pulses.DRIVER_LINES)} vdd 0 nh_predrv",
+        f"xheld {' '.join(f'h_{line}' for line in pulses.DRIVER_LINES)} {gates} vdd 0 "
+        "nh_predrv_held",
+        ".control", "op",
+        *[f'echo "{prefix}_{line} = $&v({prefix}_{line})"' for line in pulses.DRIVER_LINES
+          for prefix in "fh"],
+        ".endc", ".end"]) + "\n"
+    (tmp_path / "held.sp").write_text(deck)
+    found = rundeck.run(tmp_path / "held.sp", tmp_path / "run", corners.named("tt"), [])
+    for line in pulses.DRIVER_LINES:
+        assert found[f"f_{line}"] == pytest.approx(1.8 * held[line], abs=0.01)
+        assert found[f"h_{line}"] == pytest.approx(found[f"f_{line}"], abs=0.001)
+
+
+def test_held_driver_refuses_a_stage_it_cannot_hold(monkeypatch, tmp_path):
+    print("a pre-driver whose gate line is not an inverter to the rails is refused")
+    folder = tmp_path / "spice"
+    folder.mkdir()
+    text = (pulses.lane.ROOT / "spice" / "nh_predrv.spice").read_text()
+    monkeypatch.setattr(pulses.lane, "ROOT", tmp_path)
+    (folder / "nh_predrv.spice").write_text(text.replace("xnsh SH busy_b VSS VSS",
+                                                         "xnsh SH busy_b mid VSS"))
+    with pytest.raises(pulses.PulseError, match="inverter"):
+        pulses.held_driver()
+    (folder / "nh_predrv.spice").write_text(re.sub(r"^xnsh .*$", "", text, flags=re.M))
+    with pytest.raises(pulses.PulseError, match="one inverter"):
+        pulses.held_driver()
 
 
 def test_bench_figures_names_and_values():
