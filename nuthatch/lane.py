@@ -331,7 +331,6 @@ def lane_deck(env, words, modes, codes, settled, stop):
         levels[f"M1_{slice_index}"] = m1
         levels[f"M0_{slice_index}"] = m0
     levels.update({"CAL_EN": 1, "WSEL0": 0, "WSEL1": 0})
-    sources = {f"{net}_SRC": level for net, level in levels.items()}
 
     ports = ["ckp", "ckn"] + [f"s{k}" for k in range(5)] + [f"D{k}" for k in range(10)]
     ports += [f"M{bit}_{s}" for s in range(12) for bit in (1, 0)]
@@ -360,9 +359,8 @@ def lane_deck(env, words, modes, codes, settled, stop):
         replay.kit_buffers([f"D{k}_SRC" for k in range(10)], [f"D{k}" for k in range(10)],
                            folder, ground="0"),
         "",
-        "* static controls through kit buffers",
-        replay.static_sources(sources, vddd="{vdd}", ground="0"),
-        replay.kit_buffers(list(sources), list(levels), folder, ground="0", include=False),
+        "* static controls from held kit buffers",
+        replay.held_buffers(levels, folder, ground="0"),
         "",
         "* reference current and off-chip resistor",
         f"iref 0 iref dc {IREF_AMP}",

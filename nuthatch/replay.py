@@ -189,6 +189,42 @@ def extract_cell(cell, workdir):
     return path
 
 
+def held_buffers(levels, workdir, *, cell="sky130_fd_sc_hd__buf_2", supply="VDDD", ground="VSS"):
+    """Kit buffers that never switch, as the output devices that conduct, given {net: 0 or 1}.
+
+    A held buffer's input stage and its off devices only add transistors to
+    every matrix load, while the devices that conduct set the line's impedance
+    to its rail. Their gates are tied to the other rail.
+    """
+    text = extract_cell(cell, workdir).read_text()
+    header = re.search(rf"^\.subckt {re.escape(cell)} (.*)$", text, re.M | re.I)
+    pins = header.group(1).split()
+    if pins != ["A", "VGND", "VNB", "VPB", "VPWR", "X"]:
+        raise ReplayError(f"{cell} has pins {pins}, expected A VGND VNB VPB VPWR X")
+    held = {1: [], 0: []}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].upper().startswith("X") or "X" not in (fields[1], fields[3]):
+            continue
+        if "pfet" in fields[5]:
+            held[1].append(" ".join([fields[0], fields[1], "VGND", *fields[3:]]))
+        elif "nfet" in fields[5]:
+            held[0].append(" ".join([fields[0], fields[1], "VPWR", *fields[3:]]))
+    if not held[1] or not held[0]:
+        raise ReplayError(f"{cell} has no output device to one of its rails")
+
+    lines = []
+    for level, name in ((1, "high"), (0, "low")):
+        lines += [f".subckt {cell}_held_{name} VGND VNB VPB VPWR X", *held[level],
+                  f".ends {cell}_held_{name}"]
+    for net, level in levels.items():
+        if level not in (0, 1):
+            raise ValueError(f"{net} must be 0 or 1, not {level!r}")
+        name = "high" if level else "low"
+        lines.append(f"Xhold_{net} {ground} {ground} {supply} {supply} {net} {cell}_held_{name}")
+    return "\n".join(lines) + "\n"
+
+
 def kit_buffers(names_in, names_out, workdir, *, cell="sky130_fd_sc_hd__buf_2",
                 supply="VDDD", ground="VSS", include=True):
     """Kit buffer instances from names_in to names_out on supply, with the cell's include.

@@ -338,3 +338,19 @@ def test_b_source_clock_in_ngspice(tmp_path):
     assert float(figures["rise1"]) == pytest.approx(lane.CLOCK_START + 25e-12 + 0.5e-12, abs=2e-12)
     assert float(figures["fall1"]) == pytest.approx(lane.CLOCK_START + lane.CK_PERIOD + 25e-12
                                                     + 0.5e-12, abs=2e-12)
+
+
+def test_lane_deck_holds_static_controls(tmp_path, monkeypatch):
+    print("lane deck: data through kit buffers, static controls from held buffers")
+    env = {"dir": tmp_path, "vdd": 1.8}
+    monkeypatch.setattr(lane.channel, "write_spice", lambda path, loss: path)
+    modes = {"main": 4, "post": 7, "pre": 1}
+    codes = {"p": 16, "n": 15, "s": 14}
+    deck = lane.lane_deck(env, [0x155, 0x2AA] * 3, modes, codes,
+                          {"vcp": 0.9, "vcn": 1.2, "vcs": 0.4}, 10e-9)
+    assert sorted(re.findall(r"^Xbuf_(\S+) ", deck, re.M)) == sorted(f"D{k}" for k in range(10))
+    held = dict(re.findall(r"^Xhold_(\S+) .* sky130_fd_sc_hd__buf_2_held_(high|low)$", deck, re.M))
+    assert len(held) == 20 + 24 + 3
+    for net, level in lane.range_levels(codes).items():
+        assert held[net] == ("high" if level else "low")
+    assert held["CAL_EN"] == "high" and held["WSEL0"] == held["WSEL1"] == "low"

@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from nuthatch import corners, replay
+from nuthatch import corners, replay, rundeck
 
 PATTERN = [0x001, 0x3FE, 0x3FF, 0x000, 0x155]
 T_FIRST = 2e-9
@@ -209,3 +209,36 @@ def test_buffers_follow_pattern_in_ngspice(tmp_path):
             want = VDDD if (word >> bit) & 1 else 0.0
             assert abs(volts - want) < 0.05, f"d{bit} is {volts:.3f} V in cycle {cycle}"
     print(f"all ten outputs follow {len(PATTERN)} cycles")
+
+
+def test_held_buffers_keep_the_conducting_devices(tmp_path):
+    print("held buffers: the output devices that conduct, gates on the other rail")
+    text = replay.held_buffers({"HI": 1, "LO": 0}, tmp_path, ground="0")
+    high = text[text.index("_held_high VGND"):text.index(".ends sky130_fd_sc_hd__buf_2_held_high")]
+    low = text[text.index("_held_low VGND"):text.index(".ends sky130_fd_sc_hd__buf_2_held_low")]
+    assert high.count("pfet") == 2 and "nfet" not in high
+    assert low.count("nfet") == 2 and "pfet" not in low
+    assert all(line.split()[2] == "VGND" for line in high.splitlines()[1:])
+    assert all(line.split()[2] == "VPWR" for line in low.splitlines()[1:])
+    assert "Xhold_HI 0 0 VDDD VDDD HI sky130_fd_sc_hd__buf_2_held_high" in text
+    assert "Xhold_LO 0 0 VDDD VDDD LO sky130_fd_sc_hd__buf_2_held_low" in text
+    with pytest.raises(ValueError):
+        replay.held_buffers({"X": 2}, tmp_path)
+
+
+def test_held_buffer_drives_like_the_buffer_in_ngspice(tmp_path):
+    print("a held buffer and a kit buffer sourcing and sinking 10 uA in ngspice")
+    deck = "\n".join([
+        "held buffer",
+        replay.kit_buffers(["A1", "A0"], ["FULL1", "FULL0"], tmp_path, ground="0"),
+        replay.held_buffers({"HELD1": 1, "HELD0": 0}, tmp_path, ground="0"),
+        "vddd VDDD 0 1.8", "va1 A1 0 1.8", "va0 A0 0 0",
+        "ifull1 FULL1 0 10u", "iheld1 HELD1 0 10u", "ifull0 0 FULL0 10u", "iheld0 0 HELD0 10u",
+        ".control", "op",
+        *[f'echo "{net.lower()} = $&v({net})"' for net in ("FULL1", "HELD1", "FULL0", "HELD0")],
+        ".endc", ".end"]) + "\n"
+    (tmp_path / "held.sp").write_text(deck)
+    found = rundeck.run(tmp_path / "held.sp", tmp_path / "run", corners.named("tt"), [])
+    assert 1.7 < found["full1"] < 1.8 and 0 < found["full0"] < 0.1
+    assert found["held1"] == pytest.approx(found["full1"], abs=1e-4)
+    assert found["held0"] == pytest.approx(found["full0"], abs=1e-4)
