@@ -122,6 +122,105 @@ The far end lands 10 bits after the 28 skipped bits at tt and 11 at ss, and the 
 shortens the run from 80.7 ns to 77.5 ns. The compared bits stay at 136, and the waveform up to the
 new stop time is the same.
 
+Profile on the current deck
+---------------------------
+
+The lane deck that ``signoff sim signoff/nuthatch.toml lane --corner tt`` wrote on commit be5a5c9
+(codes 16/15/14, schematic) was rerun by hand with ``rusage all`` and ``.options itl4=40``. Its
+waveform came out the same as the bench's to the last digit, so the counts below are those of the
+deck as the bench runs it. The bench itself printed 877 transient CPU s, while the rerun, on a busier
+machine, took the CPU seconds below.
+
+============================================ ======= ==========================================
+Part                                         CPU s   Detail
+============================================ ======= ==========================================
+netlist parsing and subcircuit expansion     37      23111 equations
+operating point                              49      1379 Newton iterations, gmin stepping
+transient, 77.5 ns                           956     4316 accepted and 728 rejected points
+matrix load, operating point included        768     4.9 Newton iterations an attempted point
+total                                        1032
+============================================ ======= ==========================================
+
+The largest step is 20 ps, and 77.5 ns at 20 ps is 3875 steps, so about nine tenths of the run goes
+at the largest step. A longer largest step gives no fewer points (tmax 40 ps above), because the
+truncation error holds the step near 20 ps, and it grows only with the cube root of the tolerance.
+The points a UI are therefore set by accuracy, and a cut must come from the cost of each point.
+
+Rejected steps and the operating point
+--------------------------------------
+
+With ``.options itl4=40`` (40 Newton iterations a time point before the step is cut, against 10) the
+waveform came out identical to the last digit, so no step was cut for Newton failing to converge
+within 10 iterations, and all 728 rejected steps were rejected for their truncation error.
+
+The operating point fails its direct Newton iterations because of the calibration loops, which are
+under test in the lane. Nodesets on the amplifier outputs behind the replica's 2 kohm filters
+(``xlane.xzcal.vcpa`` and ``vcsa``, at the settled VCP and VCS) beside the existing three left the
+gmin stepping at 1389 iterations, so they were not kept.
+
+Held static controls
+--------------------
+
+The 47 static control lines (mode pins, range bits, CAL_EN and the window selects) were driven from
+sources through whole kit buffers, 282 transistors that never switch. A held buffer is now its two
+output devices that conduct, with their gates tied to the other rail
+(``replay.held_buffers``), so each line keeps the buffer's own impedance to its rail at every corner.
+The ten data lines keep their whole buffers.
+
+Each deck below is the tt deck of the run on be5a5c9 with only the static lines changed. The far-end
+difference is taken against the unchanged deck from 20 ns to the end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Static lines
+     - Transient CPU s
+     - Eye height, mV
+     - Eye width, UI
+     - Energy, pJ/bit
+     - Common mode, mV pp
+     - Far-end difference, max and rms, mV
+     - Kept
+   * - whole kit buffers (before)
+     - 956
+     - 355.86
+     - 0.9077
+     - 23.983
+     - 251.16
+     -
+     -
+   * - DC sources
+     - 839
+     - 356.49 (+0.18 %)
+     - 0.9086
+     - 24.008
+     - 248.24
+     - 4.8 and 1.1
+     - no
+   * - held buffers
+     - 836
+     - 356.49 (+0.18 %)
+     - 0.9087
+     - 23.982
+     - 250.08
+     - 4.1 and 1.0
+     - yes
+
+Both ways cut the transient by 12 %. The held buffers keep the energy and the near-end common mode
+where they were, while the ideal sources moved the common mode by 3 mV, so the held buffers were kept.
+Both decks moved the eye by the same 0.18 %, so the move comes from the new time steps rather than
+from the way the lines are held. With the model's eye over the same bits at 353.39 mV, the agreement figure moves
+from 0.75 % to 0.87 %.
+
+Further cut not made
+--------------------
+
+The channel's lossless lines delay the far end by 9.31 ns, so the far end up to the stop time
+depends on the near end only up to 9.2 ns (23 UI) before it. The transistor run could stop there,
+and a run of the channel and far end alone, driven by the recorded near-end voltages, would give the
+rest of the far end, which would save about 12 % of the transient. This was not done, because the
+eye plot (``nuthatch/plots.py``) and ``model compare`` read the whole far end from ``lane.txt``.
+
 Before and after
 ----------------
 
@@ -158,11 +257,39 @@ Before and after
      - 736
      - 1033
      - 7.6
+   * - tt before, ``signoff sim`` on commit be5a5c9
+     - 89
+     - 877
+     - 1128
+     - 8.3
+   * - tt after, ``signoff sim`` on commit 0e3542f
+     - 123
+     - 928
+     - 1156
+     - 8.5
+   * - ss before, CI run on commit ad92139
+     - 487
+     - 929
+     - 1592
+     - 11.7
+   * - ss after, ``signoff sim`` on commit 0e3542f
+     - 357
+     - 752
+     - 1205
+     - 8.9
 
 The bench did not print its calibration time before, so the tt row before gives all that it took
 besides the lane transient, three calibration runs among it. The two tt runs after give the same
 figures to the last digit, and their CPU seconds show the spread on a shared machine. At ss the transient gains as at tt,
 while the search from mid-scale to code 26 costs eleven passes where the old search stepped by four.
+
+The last two tt rows give the same eye as the hand runs of the held buffers above (356.49 mV,
+0.909 UI, 0.87 % from the model, 0 errors in 136 bits). Their CPU seconds do not show the gain: the
+calibration, which the change leaves alone, took 38 % longer in the run after, because the machine
+carried more ngspice runs of other worktrees by then. The hand runs of the deck before and after,
+made one after the other, give the 12 % of the transient that the held buffers save. The bench also
+runs the slice pulses, which now take about 90 instead of 150 CPU s at tt
+(``model-pulse-cpu.rst``).
 
 The lane is still far from 2 CPU s a bit. At 23 ms a matrix load and about five iterations a time
 point, 272 CPU s would allow about 2400 time points, 12 a UI over the 194 UI simulated, while the lane

@@ -9,20 +9,21 @@ bench repeats the pulse run before its own transient.
 Cause
 -----
 
-The pulse deck holds three slice front ends (456 transistors), their three
+The first pulse deck held three slice front ends (456 transistors), their three
 FFE delay lines (288), nine held pre-drivers (252), the output stage (660) and
 the calibration block (350), about two thirds of the lane. Its first version
 ran 56 bits a slice and took 196 CPU seconds at tt (schematic). The
-calibration search runs one ngspice run a range step, three at tt and ss and
+calibration search ran one ngspice run a range step, three at tt and ss and
 four at ff.
 
-Fix
----
+Fewer bits
+----------
 
-The deck now runs 27 bits a slice. The least-squares fit takes a four-UI
+The deck runs 27 bits a slice. The least-squares fit takes a four-UI
 window at a latency of 3 or 4 UIs, which leaves 20 fitted UIs for 13 unknowns,
-and the fit residual stays between 1 and 1.5 % of the pulse peak. The bench is
-still over its budget:
+and the fit residual stays between 1 and 1.5 % of the pulse peak. The fit
+needs 1.5 rows an unknown, so 27 bits is also the shortest run it accepts.
+With this deck the bench was still over its budget:
 
 ====== ================= ===============
 Corner Calibration runs  Bench, CPU s
@@ -38,9 +39,124 @@ e69f6c3 (tt), schematic, on a shared machine. At tt the calibration took about
 112 s and the pulse run 112 s, and at ff about 280 s and 208 s. The
 statistical eyes take about 8 s.
 
-The FFE delay lines cost little. A trial deck that drove the slices' taps
-from sources through 50 ohm in their place took 118 CPU s at tt, while the
-pulse run with the delay lines took about 112 s in the bench at tt
-(schematic). It also moved the pulses by a UI in the fit window, so it was not
-kept. The cut that remains is the calibration search,
-which can run within one ngspice run (DR14).
+Where the pulse run's time goes
+-------------------------------
+
+ngspice's ``rusage all`` on the tt pulse deck that ``signoff sim
+signoff/nuthatch.toml lane --corner tt`` wrote on commit be5a5c9 (codes
+16/15/14, schematic) gives the split below.
+
+============================================ ======= =====================================
+Part                                         CPU s   Detail
+============================================ ======= =====================================
+netlist parsing and subcircuit expansion     22      every kit device is a subcircuit
+operating point                              29      1347 Newton iterations, gmin stepping
+transient, 13.1 ns                           106     1150 accepted and 151 rejected points
+total                                        150     13706 equations
+============================================ ======= =====================================
+
+The operating point fails its direct Newton iterations only because of the
+calibration loops, and a deck without them converges in 49 iterations. The
+time points are set by the breakpoints of the V sources (section below).
+
+Held control lines and drivers
+------------------------------
+
+The calibration loops settle over microseconds and the replica drives the
+output stage's control lines through 2 kohm into 16 pF, so within the 13 ns of
+the pulse run the loops do not move. The deck now holds VCP, VCN and VCS at the
+levels that the calibration run settled to, with ideal sources, and leaves the
+calibration block, its pad and resistor out.
+
+The nine slices that do not switch were held by whole pre-drivers with static
+inputs. Only the last inverter of each gate line sets that line's level and
+impedance, so the deck keeps these inverters (``nh_predrv_held``, written from
+``spice/nh_predrv.spice`` when the deck is written) with their gates tied to the
+rails. ``tests/test_model.py`` checks in ngspice that the held lines sit where
+the full pre-driver puts them in the down and shunt states.
+
+Each change was tried on the same deck (tt, codes 16/15/14), and the model
+figures were computed from each waveform as the bench computes them. The
+agreement eye is the model's eye over the lane's own 136 bits, against which
+the lane bench takes ``eye_height_error_pct``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Total CPU s
+     - Transient CPU s
+     - Eye 14 dB, mV
+     - Eye 17 dB, mV
+     - Width 14 dB, UI
+     - Agreement eye, mV
+     - Kept
+   * - before
+     - 150
+     - 106
+     - 300.50
+     - 198.55
+     - 0.763
+     - 353.19
+     -
+   * - control lines from ideal sources
+     - 98
+     - 85
+     - 300.02 (-0.16 %)
+     - 198.81 (+0.13 %)
+     - 0.764
+     - 353.39 (+0.05 %)
+     - yes
+   * - the same through the replica's 2 kohm and capacitors
+     - 96
+     - 84
+     - 300.92 (+0.14 %)
+     - 198.86 (+0.16 %)
+     - 0.765
+     - 353.65 (+0.13 %)
+     - no, no gain
+   * - ideal control lines and held last stages
+     - 90
+     - 83
+     - 300.02 (-0.16 %)
+     - 198.81 (+0.13 %)
+     - 0.764
+     - 353.39 (+0.05 %)
+     - yes
+   * - clocks and data from B sources (calibration block kept)
+     - 126
+     - 88
+     - 302.56 (+0.69 %)
+     - 200.46 (+0.96 %)
+     - 0.768
+     - 355.34 (+0.61 %)
+     - no
+
+The two ways of holding the control lines bracket the deck with the loops
+closed to within 0.16 %, so the loops' response within the run is below what
+the model resolves. The held last stages change no figure at all. The
+duty-cycle error read from the gate lines moved from 1.68 to 1.00 ps. It is
+taken from 27 bits of edges interpolated between time points about 10 ps
+apart, and the three decks with the same circuit and other time steps gave
+0.80 to 1.68 ps, so it moves with the time steps by this much.
+
+The lane moved to B sources without breakpoints (``lane-run-time.rst``). In
+the pulse deck they cut the accepted points from 1150 to 779 but moved the
+17 dB eye by about 1 % and the agreement eye by 0.6 %, which is more than the
+lane's comparison can take, so the pulse deck keeps its V sources. A V source
+sets a breakpoint at each corner, and ngspice restarts at a tenth of the step
+after every breakpoint, so the edges are resolved more finely than with B
+sources. The FFE delay lines stay in the deck as well, because driving the
+taps from sources moved the pulses by a UI in the fit window (first version,
+118 CPU s against 112 s).
+
+Results
+-------
+
+``signoff sim signoff/nuthatch.toml model --corner tt`` on commit d8951be
+(schematic) printed 252 CPU seconds and the figures of the held deck above
+(14 dB eye 300.02 mV, 17 dB eye 198.81 mV). The hand runs in the table shared
+the machine with other ngspice runs and were not repeated, so their CPU
+seconds can move by several percent. The pulse run is still above the 60 CPU s
+that the bench's budget leaves it, and its remaining time is the transient of
+about 1500 transistors with the V sources' breakpoints.
