@@ -134,7 +134,7 @@ machine, took the CPU seconds below.
 ============================================ ======= ==========================================
 Part                                         CPU s   Detail
 ============================================ ======= ==========================================
-netlist parsing and subcircuit expansion     37      23111 equations
+netlist parsing and subcircuit expansion     26      23111 equations
 operating point                              49      1379 Newton iterations, gmin stepping
 transient, 77.5 ns                           956     4316 accepted and 728 rejected points
 matrix load, operating point included        768     4.9 Newton iterations an attempted point
@@ -211,6 +211,36 @@ where they were, while the ideal sources moved the common mode by 3 mV, so the h
 Both decks moved the eye by the same 0.18 %, so the move comes from the new time steps rather than
 from the way the lines are held. With the model's eye over the same bits at 353.39 mV, the agreement figure moves
 from 0.75 % to 0.87 %.
+
+At ss the lane deck of ``signoff sim signoff/nuthatch.toml lane --corner ss`` on commit 0e3542f
+(codes 26/26/24, schematic) was rerun by hand with the whole kit buffers put back. The table compares
+it with the bench's own run of the held deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ss deck
+     - Lane run CPU s
+     - Eye height, mV
+     - Eye width, UI
+     - Energy, pJ/bit
+     - Agreement, %
+   * - whole kit buffers, by hand
+     - 864
+     - 323.43
+     - 0.904
+     - 21.984
+     - 2.79
+   * - held buffers, in the bench
+     - 752
+     - 323.22 (-0.07 %)
+     - 0.903
+     - 21.984
+     - 2.93
+
+Both agreement figures are taken against the model eye of their own pulse deck (before and after the
+changes in ``model-pulse-cpu.rst``). The far ends differ by 1.8 mV at most and 0.22 mV rms, and both
+runs carry the 136 bits without error at a lag of 11 bits.
 
 Further cut not made
 --------------------

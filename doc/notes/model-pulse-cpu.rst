@@ -49,7 +49,7 @@ signoff/nuthatch.toml lane --corner tt`` wrote on commit be5a5c9 (codes
 ============================================ ======= =====================================
 Part                                         CPU s   Detail
 ============================================ ======= =====================================
-netlist parsing and subcircuit expansion     22      every kit device is a subcircuit
+netlist parsing and subcircuit expansion     15      every kit device is a subcircuit
 operating point                              29      1347 Newton iterations, gmin stepping
 transient, 13.1 ns                           106     1150 accepted and 151 rejected points
 total                                        150     13706 equations
@@ -64,9 +64,9 @@ Held control lines and drivers
 
 The calibration loops settle over microseconds and the replica drives the
 output stage's control lines through 2 kohm into 16 pF, so within the 13 ns of
-the pulse run the loops do not move. The deck now holds VCP, VCN and VCS at the
-levels that the calibration run settled to, with ideal sources, and leaves the
-calibration block, its pad and resistor out.
+the pulse run the loops hardly move from their operating point. The deck now
+holds VCP, VCN and VCS at the levels that the calibration run settled to, with
+ideal sources, and leaves the calibration block, its pad and resistor out.
 
 The nine slices that do not switch were held by whole pre-drivers with static
 inputs. Only the last inverter of each gate line sets that line's level and
@@ -133,12 +133,64 @@ the lane bench takes ``eye_height_error_pct``.
      - no
 
 The two ways of holding the control lines bracket the deck with the loops
-closed to within 0.16 %, so the loops' response within the run is below what
-the model resolves. The held last stages change no figure at all. The
-duty-cycle error read from the gate lines moved from 1.68 to 1.00 ps. It is
-taken from 27 bits of edges interpolated between time points about 10 ps
-apart, and the three decks with the same circuit and other time steps gave
-0.80 to 1.68 ps, so it moves with the time steps by this much.
+closed to within 0.16 % on every eye height, and the held last stages change
+no figure at all.
+
+The duty-cycle error does move when the loops are left out, from 1.68 to
+1.00 ps at tt and from 3.10 to 0.70 ps at ss (table below). Rerun with a
+largest step of 5 ps instead of 20 ps, the two ss decks give 3.08 and 0.74 ps,
+so the change is in the circuit and not in the time steps. With the loops
+closed, the ss deck's control lines sit 1.7 mV (VCP), 1.8 mV (VCN) and -3.7 mV
+(VCS) from the levels of the calibration run and ripple by up to 5.8 mV peak to
+peak with the data, of which less than 0.1 mV falls at the half-rate clock
+frequency. Which of these moves the gate lines' parity is not found. The error
+enters the eye as a dual Dirac, so at ss the smaller error widens the model's
+eyes by 0.005 UI and leaves their heights within 0.03 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ss deck (codes 26/26/24)
+     - Operating point and transient CPU s
+     - Eye 14 dB, mV
+     - Eye 17 dB, mV
+     - Width 14 dB, UI
+     - Duty-cycle error, ps
+     - Agreement eye, mV
+   * - loops closed, whole pre-drivers
+     - 148
+     - 266.76
+     - 177.62
+     - 0.723
+     - 3.10
+     - 332.46
+   * - held lines and last stages
+     -
+     - 266.76
+     - 177.57 (-0.03 %)
+     - 0.728
+     - 0.70
+     - 332.67 (+0.06 %)
+   * - loops closed, 5 ps largest step
+     - 268
+     - 267.46
+     - 178.15
+     - 0.724
+     - 3.08
+     - 332.76
+   * - held, 5 ps largest step
+     - 179
+     - 267.45
+     - 178.09
+     - 0.729
+     - 0.74
+     - 332.98
+
+The first row is the pulse deck before these changes, written for the codes
+and levels of ``signoff sim signoff/nuthatch.toml lane --corner ss`` on commit
+0e3542f and run by hand. The second is that bench's own pulse run, which
+prints no ngspice times, and the last two are both decks rerun with the
+largest step at 5 ps.
 
 The lane moved to B sources without breakpoints (``lane-run-time.rst``). In
 the pulse deck they cut the accepted points from 1150 to 779 but moved the
@@ -155,8 +207,14 @@ Results
 
 ``signoff sim signoff/nuthatch.toml model --corner tt`` on commit d8951be
 (schematic) printed 252 CPU seconds and the figures of the held deck above
-(14 dB eye 300.02 mV, 17 dB eye 198.81 mV). The hand runs in the table shared
-the machine with other ngspice runs and were not repeated, so their CPU
-seconds can move by several percent. The pulse run is still above the 60 CPU s
-that the bench's budget leaves it, and its remaining time is the transient of
-about 1500 transistors with the V sources' breakpoints.
+(14 dB eye 300.02 mV, 17 dB eye 198.81 mV, duty-cycle error 1.00 ps). The CI
+run on ad92139 gave the bench 334 CPU s at tt, and the hand runs in the tables
+shared the machine with other ngspice runs and were not repeated, so CPU
+seconds can move by several percent between runs. The CPU seconds in the
+tables are ngspice's own. The totals at tt include the netlist expansion,
+while the ss table gives the operating point and transient alone. The model
+bench was not run at ss or ff.
+
+The pulse run is still above the 60 CPU s that the bench's budget leaves it.
+Its remaining time is the transient of about 1500 transistors with the V
+sources' breakpoints.
