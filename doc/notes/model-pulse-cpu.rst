@@ -143,7 +143,11 @@ so the change is in the circuit and not in the time steps. With the loops
 closed, the ss deck's control lines sit 1.7 mV (VCP), 1.8 mV (VCN) and -3.7 mV
 (VCS) from the levels of the calibration run and ripple by up to 5.8 mV peak to
 peak with the data, of which less than 0.1 mV falls at the half-rate clock
-frequency. Which of these moves the gate lines' parity is not found. The error
+frequency. Held at the closed deck's own mean levels instead (0.58683, 1.57230
+and 0.07797 V), the ss deck still gives 0.70 ps, so the levels are not the
+cause, and what remains is the ripple with the data. Whether that ripple makes
+a real parity error or only a pattern error in 27 bits of edges is not found.
+The error
 enters the eye as a dual Dirac, so at ss the smaller error widens the model's
 eyes by 0.005 UI and leaves their heights within 0.03 %.
 
