@@ -209,15 +209,25 @@ taps from sources moved the pulses by a UI in the fit window (first version,
 Results
 -------
 
-``signoff sim signoff/nuthatch.toml model --corner tt`` on commit d8951be
-(schematic) printed 252 CPU seconds and the figures of the held deck above
-(14 dB eye 300.02 mV, 17 dB eye 198.81 mV, duty-cycle error 1.00 ps). The CI
-run on ad92139 gave the bench 334 CPU s at tt, and the hand runs in the tables
-shared the machine with other ngspice runs and were not repeated, so CPU
-seconds can move by several percent between runs. The CPU seconds in the
-tables are ngspice's own. The totals at tt include the netlist expansion,
-while the ss table gives the operating point and transient alone. The model
-bench was not run at ss or ff.
+``signoff sim signoff/nuthatch.toml model --corner CORNER`` printed the CPU
+seconds below (schematic), on commit d8951be at tt and 4d1a817 at ss and ff,
+against the CI run on ad92139 before the changes. The 17 dB eye of CI is the
+README's, to the mV. The calibration, which these changes leave alone, takes
+most of what remains at ss and ff.
+
+====== ================ =============== ================ ===============
+Corner CI, CPU s        After, CPU s    CI 17 dB eye, mV After, mV
+====== ================ =============== ================ ===============
+tt     334              252             199              198.81
+ss     584              446             178              177.57
+ff     1026             755             232              231.91
+====== ================ =============== ================ ===============
+
+The hand runs in the tables above shared the machine with other ngspice runs
+and were not repeated, so CPU seconds can move by several percent between
+runs. The CPU seconds in those tables are ngspice's own. The totals at tt
+include the netlist expansion, while the ss table gives the operating point
+and transient alone.
 
 The pulse run is still above the 60 CPU s that the bench's budget leaves it.
 Its remaining time is the transient of about 1500 transistors with the V
