@@ -309,8 +309,8 @@ def test_pulse_deck_holds_the_split():
                              modes, pulses.probe_bits(), 20e-9)
     assert deck.count("nh_slice\n") == 3
     assert deck.count(" vdd 0 nh_predrv_held\n") == 9
-    assert "nh_outstage" in deck and "nh_zcal" not in deck
-    assert "vvcp vcp 0 0.90000" in deck and "vvcs vcs 0 0.20000" in deck
+    assert "nh_outstage" in deck and " nh_zcal\n" in deck
+    assert "v(vcp)=0.90000" in deck and "v(vcs)=0.20000" in deck
     with pytest.raises(pulses.PulseError):
         pulses.static_states({"main": 12, "post": 0, "pre": 0})
 

@@ -318,8 +318,10 @@ The last two tt rows give the same eye as the hand runs of the held buffers abov
 calibration, which the change leaves alone, took 38 % longer in the run after, because the machine
 carried more ngspice runs of other worktrees by then. The hand runs of the deck before and after,
 made one after the other, give the 12 % of the transient that the held buffers save. The bench also
-runs the slice pulses, which now take about 90 instead of 150 CPU s at tt
-(``model-pulse-cpu.rst``).
+runs the slice pulses, which took about 90 instead of 150 CPU s at tt with the control lines held
+(``model-pulse-cpu.rst``). The pulse deck keeps its calibration loops closed again because holding
+the lines moved the model's duty-cycle error, so the agreement figures above with held lines are
+replaced by those of the next CI run.
 
 The lane is still far from 2 CPU s a bit. At 23 ms a matrix load and about five iterations a time
 point, 272 CPU s would allow about 2400 time points, 12 a UI over the 194 UI simulated, while the lane

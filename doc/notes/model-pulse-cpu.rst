@@ -64,9 +64,11 @@ Held control lines and drivers
 
 The calibration loops settle over microseconds and the replica drives the
 output stage's control lines through 2 kohm into 16 pF, so within the 13 ns of
-the pulse run the loops hardly move from their operating point. The deck now
-holds VCP, VCN and VCS at the levels that the calibration run settled to, with
-ideal sources, and leaves the calibration block, its pad and resistor out.
+the pulse run the loops hardly move from their operating point. Holding VCP,
+VCN and VCS at the levels that the calibration run settled to, with ideal
+sources, was tried and not kept. It left every eye height within 0.16 %, but
+it moved the duty-cycle error that the model adds to its jitter (below), so
+the deck keeps the calibration block with its loops closed.
 
 The nine slices that do not switch were held by whole pre-drivers with static
 inputs. Only the last inverter of each gate line sets that line's level and
@@ -106,7 +108,7 @@ the lane bench takes ``eye_height_error_pct``.
      - 198.81 (+0.13 %)
      - 0.764
      - 353.39 (+0.05 %)
-     - yes
+     - no, the duty-cycle error moves
    * - the same through the replica's 2 kohm and capacitors
      - 96
      - 84
@@ -122,7 +124,7 @@ the lane bench takes ``eye_height_error_pct``.
      - 198.81 (+0.13 %)
      - 0.764
      - 353.39 (+0.05 %)
-     - yes
+     - the held last stages only
    * - clocks and data from B sources (calibration block kept)
      - 126
      - 88
@@ -134,7 +136,7 @@ the lane bench takes ``eye_height_error_pct``.
 
 The two ways of holding the control lines bracket the deck with the loops
 closed to within 0.16 % on every eye height, and the held last stages change
-no figure at all.
+no figure at all (to 0.01 mV), so only they are kept.
 
 The duty-cycle error does move when the loops are left out, from 1.68 to
 1.00 ps at tt and from 3.10 to 0.70 ps at ss (table below). Rerun with a
@@ -211,17 +213,18 @@ Results
 
 ``signoff sim signoff/nuthatch.toml model --corner CORNER`` printed the CPU
 seconds below (schematic), on commit d8951be at tt and 4d1a817 at ss and ff,
-against the CI run on ad92139 before the changes. The 17 dB eye of CI is the
-README's, to the mV. The calibration, which these changes leave alone, takes
-most of what remains at ss and ff.
+with the control lines held and the last stages held, against the CI run on
+ad92139 before the changes. The committed deck keeps the loops closed, so its
+own figures are those of the next CI run. The calibration takes most of what
+remains at ss and ff.
 
-====== ================ =============== ================ ===============
-Corner CI, CPU s        After, CPU s    CI 17 dB eye, mV After, mV
-====== ================ =============== ================ ===============
-tt     334              252             199              198.81
-ss     584              446             178              177.57
-ff     1026             755             232              231.91
-====== ================ =============== ================ ===============
+====== ================ ================== ================ ===============
+Corner CI, CPU s        Held lines, CPU s  CI 17 dB eye, mV Held lines, mV
+====== ================ ================== ================ ===============
+tt     334              252                199              198.81
+ss     584              446                178              177.57
+ff     1026             755                232              231.91
+====== ================ ================== ================ ===============
 
 The hand runs in the tables above shared the machine with other ngspice runs
 and were not repeated, so CPU seconds can move by several percent between
@@ -230,5 +233,5 @@ include the netlist expansion, while the ss table gives the operating point
 and transient alone.
 
 The pulse run is still above the 60 CPU s that the bench's budget leaves it.
-Its remaining time is the transient of about 1500 transistors with the V
-sources' breakpoints.
+Its remaining time is the operating point of the closed loops and the
+transient of about 1500 transistors with the V sources' breakpoints.
