@@ -244,8 +244,8 @@ ad92139 that the README's results table names.
        comparator. During traffic the sequencer holds a code at its end, sets
        RANGE_END and keeps the slices driving.
      - ``make range-headroom``: every code lands at least 4 from either end at
-       the three locked and seven crossed corners, before the shunt's centre
-       stack was merged (``range_headroom``). ``make range-step`` at ss and
+       the three locked corners, both temperature ends and the crossed
+       corners, ten runs in all (``doc/runs/range_headroom.txt``). ``make range-step`` at ss and
        ff -40 C. The logic bench's drift case.
    * - DR12
      - A recorded run named a deck that no longer existed, two cal-settle

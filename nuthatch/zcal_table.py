@@ -147,7 +147,7 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         futures = {case: pool.submit(run_case, *case, args.reuse) for case in cases}
         for case in cases:
-            print(f"zcal_table: {case[0]} with RCAL {case[1]} started", file=sys.stderr, flush=True)
+            print(f"zcal_table: {case[0]} with RCAL {case[1]} queued", file=sys.stderr, flush=True)
 
         # Collect the rows in a fixed order
         failed = False
