@@ -39,8 +39,16 @@ MAX_LAG = 16
 MID_SCALE = 16
 CODE_TOP = 31
 SEARCH_PASSES = 20
-SETTLED_AT = "7u"
-WINDOW_AT = ("7.45u", "8.45u", "9.45u")
+SETTLED_AT = 7e-6
+WINDOW_AT = (7.45e-6, 8.45e-6, 9.45e-6)
+SELECT_AT = (7.5e-6, 8.5e-6)
+FIRST_STEP_AT = 9.5e-6
+STEP_SETTLE = 6.5e-6
+PASS_TIME = STEP_SETTLE + 2e-6
+SEARCH_TMAX = 200e-9
+
+# Range-bit sources of benches/zcal.sp, with their loop and whether they carry the inverted bit
+RANGE_SOURCES = (("vrp", "p", True), ("vrn", "n", False), ("vrs", "s", False), ("vrsb", "s", True))
 
 
 class LaneError(RuntimeError):
@@ -99,48 +107,79 @@ def pad_capacitance(env):
 
 
 def calibration_deck():
-    """The calibration bench with its control block replaced by the code search."""
+    """The calibration bench with periodic window selects and the code search as its control block."""
     text = (ROOT / "benches" / "zcal.sp").read_text()
     for loop in "pns":
-        if len(re.findall(rf"^\.param\b.*?\brng{loop}\s*=\s*\S+", text, re.M)) != 1:
+        found = re.findall(rf"^\.param\b.*?\brng{loop}\s*=\s*(\S+)", text, re.M)
+        if len(found) != 1:
             raise LaneError(f"benches/zcal.sp sets rng{loop} other than once in a .param line")
+        if found[0] != str(MID_SCALE):
+            raise LaneError(f"benches/zcal.sp starts rng{loop} at {found[0]}, not at mid-scale")
+    for prefix, _, _ in RANGE_SOURCES:
+        for bit in range(5):
+            if not re.search(rf"^{prefix}{bit}\s", text, re.M):
+                raise LaneError(f"benches/zcal.sp has no range-bit source {prefix}{bit}")
     blocks = re.findall(r"^\.control\b.*?^\.endc\b[^\n]*\n?", text, re.M | re.S)
     if len(blocks) != 1:
         raise LaneError(f"benches/zcal.sp has {len(blocks)} control blocks, expected one")
-    if not re.search(r"^\.tran\b", text, re.M):
-        raise LaneError("benches/zcal.sp has no .tran line")
-    return text.replace(blocks[0], search_control())
+    text = text.replace(blocks[0], ".options klu\n" + search_control())
+
+    # Repeat the window selects, VCP to VCS on even passes and back on odd ones
+    # The line read last stays selected across the code step, which saves one select change
+    # a pass, and each select change costs the transient more than the step itself.
+    widths = (1e-6, STEP_SETTLE + 1e-6)
+    for number, (at, width) in enumerate(zip(SELECT_AT, widths)):
+        pattern = rf"^vws{number}\s+(\S+)\s+(\S+)\s.*$"
+        if len(re.findall(pattern, text, re.M)) != 1:
+            raise LaneError(f"benches/zcal.sp has no single window-select source vws{number}")
+        period = PASS_TIME * (1 + number)
+        text = re.sub(pattern, rf"vws{number} \1 \2 pulse(0 {{vdd}} {spice_time(at)} 20n 20n "
+                      rf"{spice_time(width - 20e-9)} {spice_time(period)})", text, flags=re.M)
+    return text
+
+
+def spice_time(seconds):
+    """A time in microseconds as ngspice reads it."""
+    return f"{seconds * 1e6:.6g}u"
 
 
 def search_control():
-    """Control block that steps the range codes as the sequencer does.
+    """Control block that steps the range codes as the sequencer does, in one transient.
 
-    Each pass resets the circuit and reruns the transient from enable, because
-    alterparam takes effect only through reset. A pass prints one line of
-    codes, window bits and settled lines.
+    The first pass settles from enable and reads the window bits at the bench's own
+    times. Each later pass steps the range-bit sources at a breakpoint, resumes the
+    transient, and reads the bits after STEP_SETTLE. A pass prints one line of codes,
+    window bits and settled lines.
     """
     lines = [".control"]
     for loop in "pns":
         lines.append(f"set code_{loop} = {MID_SCALE}")
+    stop = FIRST_STEP_AT + SEARCH_PASSES * PASS_TIME
     lines += [
         "set pass = 0",
         "set searching = 1",
         "set result = 3",
+        f"stop when time = {spice_time(FIRST_STEP_AT)}",
+        f"tran 5n {spice_time(stop)} 0 {spice_time(SEARCH_TMAX)}",
         "while $searching gt 0",
-        "  alterparam rngp = $code_p",
-        "  alterparam rngn = $code_n",
-        "  alterparam rngs = $code_s",
-        "  reset",
-        "  run",
-        f"  meas tran vcp_f find v(vcp) at={SETTLED_AT}",
-        f"  meas tran vcn_f find v(vcn) at={SETTLED_AT}",
-        f"  meas tran vcs_f find v(vcs) at={SETTLED_AT}",
-        f"  meas tran vdd_now find v(VDD) at={SETTLED_AT}",
+        f"  let shift = $pass*{PASS_TIME:.6g}",
+        "  let now = time[length(time) - 1]",
+        f"  if now lt {FIRST_STEP_AT:.6g} + shift - 1e-12",
+        "    set result = 4",
+        "    break",
+        "  end",
+        f"  let at = {SETTLED_AT:.6g} + shift",
+        "  meas tran vcp_f find v(vcp) at=$&at",
+        "  meas tran vcn_f find v(vcn) at=$&at",
+        "  meas tran vcs_f find v(vcs) at=$&at",
+        "  meas tran vdd_now find v(VDD) at=$&at",
     ]
-    for loop, at in zip("pns", WINDOW_AT):
+    lines.append("  let odd = $pass - 2*floor($pass/2)")
+    for loop, at, turn in zip("pns", WINDOW_AT, (1, 0, -1)):
         lines += [
-            f"  meas tran wlo_v{loop} find v(WLO) at={at}",
-            f"  meas tran whi_v{loop} find v(WHI) at={at}",
+            f"  let at = {at:.6g} + shift + {turn}*{WINDOW_AT[2] - WINDOW_AT[0]:.6g}*odd",
+            f"  meas tran wlo_v{loop} find v(WLO) at=$&at",
+            f"  meas tran whi_v{loop} find v(WHI) at=$&at",
             f"  let lo_{loop} = wlo_v{loop} gt vdd_now/2",
             f"  let hi_{loop} = whi_v{loop} gt vdd_now/2",
             f"  let next_{loop} = $code_{loop} + hi_{loop} - lo_{loop}",
@@ -175,7 +214,23 @@ def search_control():
         f"  if $pass ge {SEARCH_PASSES}",
         "    set searching = 0",
         "  end",
-        "  destroy all",
+        "  if $searching gt 0",
+    ]
+
+    # Step the range bits and run on to the end of the next pass
+    for prefix, loop, inverted in RANGE_SOURCES:
+        for bit in range(5):
+            level = "(1 - b)" if inverted else "b"
+            lines += [
+                f"    let b = floor(next_{loop}/{2 ** bit}) - 2*floor(next_{loop}/{2 ** (bit + 1)})",
+                f"    let level = vdd_now*{level}",
+                f"    alter {prefix}{bit} dc = $&level",
+            ]
+    lines += [
+        f"    let at = {FIRST_STEP_AT:.6g} + $pass*{PASS_TIME:.6g}",
+        "    stop when time = $&at",
+        "    resume",
+        "  end",
         "end",
         'echo "calibration_result = $result"',
         ".endc",

@@ -116,36 +116,70 @@ def test_calibrate_fails_on_garbled_log(tmp_path, monkeypatch):
 
 
 def test_calibration_deck_needs_its_parameters(tmp_path, monkeypatch):
-    print("calibration deck refuses a bench with no range parameters or two control blocks")
+    print("calibration deck refuses a bench without its range parameters, range-bit sources, "
+          "window selects or single control block")
     (tmp_path / "benches").mkdir()
     deck = tmp_path / "benches" / "zcal.sp"
     monkeypatch.setattr(lane, "ROOT", pathlib.Path(tmp_path))
     control = ".control\nrun\n.endc\n"
-    deck.write_text(f"zcal\n.param rngp=16 rngn=16 rcal=1.8k\n.tran 5n 9.5u\n{control}.end\n")
-    with pytest.raises(lane.LaneError, match="rngs"):
-        lane.calibration_deck()
-    deck.write_text(f"zcal\n.param rngp=16 rngn=16 rngs=16\n.tran 5n 9.5u\n{control}{control}.end\n")
-    with pytest.raises(lane.LaneError, match="2 control blocks"):
-        lane.calibration_deck()
-    deck.write_text(f"zcal\n.param rngp=16 rngn=16 rngs=16\n.tran 5n 9.5u\n{control}.end\n")
+    sources = "".join(f"{prefix}{bit} r{prefix}{bit} 0 0\n" for prefix, _, _ in lane.RANGE_SOURCES
+                      for bit in range(5))
+    selects = "vws0 WSEL0 0 pwl(0 0 7.5u 0 7.52u 1.8)\nvws1 WSEL1 0 pwl(0 0 8.5u 0 8.52u 1.8)\n"
+    for body, message in ((f".param rngp=16 rngn=16 rcal=1.8k\n{sources}{selects}{control}", "rngs"),
+                          (f".param rngp=16 rngn=17 rngs=16\n{sources}{selects}{control}",
+                           "mid-scale"),
+                          (f".param rngp=16 rngn=16 rngs=16\n{selects}{control}",
+                           "range-bit source vrp0"),
+                          (f".param rngp=16 rngn=16 rngs=16\n{sources}{selects}{control}{control}",
+                           "2 control blocks"),
+                          (f".param rngp=16 rngn=16 rngs=16\n{sources}{control}", "vws0")):
+        deck.write_text(f"zcal\n{body}.end\n")
+        with pytest.raises(lane.LaneError, match=message):
+            lane.calibration_deck()
+
+    # Select sources become periodic and the search steps the range-bit sources
+    deck.write_text(f"zcal\n.param rngp=16 rngn=16 rngs=16\n{sources}{selects}{control}.end\n")
     text = lane.calibration_deck()
-    assert "alterparam rngs = $code_s" in text
+    assert "alter vrsb4 dc = $&level" in text and "resume" in text
+    assert "vws0 WSEL0 0 pulse(0 {vdd} 7.5u 20n 20n 0.98u 8.5u)" in text
+    assert "vws1 WSEL1 0 pulse(0 {vdd} 8.5u 20n 20n 7.48u 17u)" in text
     assert text.count(".control") == 1 and text.endswith(".endc\n.end\n")
 
 
 TOY_CALIBRATION = """toy calibration
 .param rngp=16 rngn=16 rngs=16 vdd=1.8
+.func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1))}
 vvdd VDD 0 {vdd}
-rvcp vcp 0 1k
-ivcp 0 vcp {0.4m + 0.01m*rngp}
-rvcn vcn 0 1k
-ivcn 0 vcn {1.3m}
-rvcs vcs 0 1k
-ivcs 0 vcs {0.5m}
-bwhi WHI 0 v = time < 8u ? {vdd*(rngp < 19)} : (time < 9u ? {vdd*(rngn < 14)} : {vdd*(rngs < 16)})
-bwlo WLO 0 v = time < 8u ? {vdd*(rngp > 19)} : (time < 9u ? {vdd*(rngn > 14)} : {vdd*(rngs > 16)})
-rwhi WHI 0 1meg
-rwlo WLO 0 1meg
+vrp0 RNGP_B0 0 {vdd*(1-bit(rngp, 0))}
+vrp1 RNGP_B1 0 {vdd*(1-bit(rngp, 1))}
+vrp2 RNGP_B2 0 {vdd*(1-bit(rngp, 2))}
+vrp3 RNGP_B3 0 {vdd*(1-bit(rngp, 3))}
+vrp4 RNGP_B4 0 {vdd*(1-bit(rngp, 4))}
+vrn0 RNGN0 0 {vdd*bit(rngn, 0)}
+vrn1 RNGN1 0 {vdd*bit(rngn, 1)}
+vrn2 RNGN2 0 {vdd*bit(rngn, 2)}
+vrn3 RNGN3 0 {vdd*bit(rngn, 3)}
+vrn4 RNGN4 0 {vdd*bit(rngn, 4)}
+vrs0 RNGS0 0 {vdd*bit(rngs, 0)}
+vrs1 RNGS1 0 {vdd*bit(rngs, 1)}
+vrs2 RNGS2 0 {vdd*bit(rngs, 2)}
+vrs3 RNGS3 0 {vdd*bit(rngs, 3)}
+vrs4 RNGS4 0 {vdd*bit(rngs, 4)}
+vrsb0 RNGS_B0 0 {vdd*(1-bit(rngs, 0))}
+vrsb1 RNGS_B1 0 {vdd*(1-bit(rngs, 1))}
+vrsb2 RNGS_B2 0 {vdd*(1-bit(rngs, 2))}
+vrsb3 RNGS_B3 0 {vdd*(1-bit(rngs, 3))}
+vrsb4 RNGS_B4 0 {vdd*(1-bit(rngs, 4))}
+vws0 WSEL0 0 pwl(0 0 7.5u 0 7.52u {vdd} 8.5u {vdd} 8.52u 0)
+vws1 WSEL1 0 pwl(0 0 8.5u 0 8.52u {vdd})
+bcodep codep 0 v = 1*(1 - v(RNGP_B0)/{vdd}) + 2*(1 - v(RNGP_B1)/{vdd}) + 4*(1 - v(RNGP_B2)/{vdd}) + 8*(1 - v(RNGP_B3)/{vdd}) + 16*(1 - v(RNGP_B4)/{vdd})
+bcoden coden 0 v = 1*v(RNGN0)/{vdd} + 2*v(RNGN1)/{vdd} + 4*v(RNGN2)/{vdd} + 8*v(RNGN3)/{vdd} + 16*v(RNGN4)/{vdd}
+bcodes codes 0 v = 1*v(RNGS0)/{vdd} + 2*v(RNGS1)/{vdd} + 4*v(RNGS2)/{vdd} + 8*v(RNGS3)/{vdd} + 16*v(RNGS4)/{vdd}
+bvcp vcp 0 v = 0.4 + 0.01*v(codep)
+bvcn vcn 0 v = 1.3
+bvcs vcs 0 v = 0.5
+bwhi WHI 0 v = {vdd}*(v(WSEL1) > 0.9 ? v(codes) < 15.5 : (v(WSEL0) > 0.9 ? v(coden) < 13.5 : v(codep) < 18.5))
+bwlo WLO 0 v = {vdd}*(v(WSEL1) > 0.9 ? v(codes) > 16.5 : (v(WSEL0) > 0.9 ? v(coden) > 14.5 : v(codep) > 19.5))
 .tran 0.5u 9.5u
 .control
 run
