@@ -33,13 +33,11 @@ vrsb3 RNGS_B3 0 {vdd*(1-bit(rngs, 3))}
 vrsb4 RNGS_B4 0 {vdd*(1-bit(rngs, 4))}
 
 * enable at 1 us, then each line selected for 1 us after 7.5 us
-* The code search runs on operating points with venop at VDD, the transient with it at 0.
-ven CAL_EN en_op pwl(0 0 1u 0 1.02u {vdd})
-venop en_op 0 0
-vws0 WSEL0 ws0_op pwl(0 0 7.5u 0 7.52u {vdd} 8.5u {vdd} 8.52u 0)
-vws0op ws0_op 0 0
-vws1 WSEL1 ws1_op pwl(0 0 8.5u 0 8.52u {vdd})
-vws1op ws1_op 0 0
+* The code search takes 8.5 us a pass and reads VCP to VCS on even passes and VCS to VCP on odd
+* ones, so the selects repeat every 17 us. Up to 9.5 us they are the bench's own.
+ven CAL_EN 0 pwl(0 0 1u 0 1.02u {vdd})
+vws0 WSEL0 0 pulse(0 {vdd} 7.5u 20n 20n 0.98u 8.5u)
+vws1 WSEL1 0 pulse(0 {vdd} 8.5u 20n 20n 7.48u 17u)
 
 * calibration and the RCAL pad
 xzcal CAL_EN RNGP_B0 RNGP_B1 RNGP_B2 RNGP_B3 RNGP_B4 RNGN0 RNGN1 RNGN2 RNGN3 RNGN4
@@ -59,125 +57,123 @@ cw_vcn vcn 0 60f
 cw_vcs vcs 0 60f
 
 .tran 5n 9.5u
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 .control
-op
-let t = v(VDD)
-set vdd_now = "$&t"
-alter venop dc = $vdd_now
-alter vws0op dc = 0
-echo "progress: code search on operating points"
+* code search in one transient, stepping the codes at a breakpoint every 8.5 us
+echo "progress: code search in one transient"
 set code_p = 16
 set code_n = 16
 set code_s = 16
 set pass = 0
-set moving = 1
-while $moving > 0
-  let b = floor($code_p/1) - 2*floor($code_p/2)
-  let v = $vdd_now*(1 - b)
-  alter vrp0 dc = $&v
-  let b = floor($code_p/2) - 2*floor($code_p/4)
-  let v = $vdd_now*(1 - b)
-  alter vrp1 dc = $&v
-  let b = floor($code_p/4) - 2*floor($code_p/8)
-  let v = $vdd_now*(1 - b)
-  alter vrp2 dc = $&v
-  let b = floor($code_p/8) - 2*floor($code_p/16)
-  let v = $vdd_now*(1 - b)
-  alter vrp3 dc = $&v
-  let b = floor($code_p/16) - 2*floor($code_p/32)
-  let v = $vdd_now*(1 - b)
-  alter vrp4 dc = $&v
-  let b = floor($code_n/1) - 2*floor($code_n/2)
-  let v = $vdd_now*(b)
-  alter vrn0 dc = $&v
-  let b = floor($code_n/2) - 2*floor($code_n/4)
-  let v = $vdd_now*(b)
-  alter vrn1 dc = $&v
-  let b = floor($code_n/4) - 2*floor($code_n/8)
-  let v = $vdd_now*(b)
-  alter vrn2 dc = $&v
-  let b = floor($code_n/8) - 2*floor($code_n/16)
-  let v = $vdd_now*(b)
-  alter vrn3 dc = $&v
-  let b = floor($code_n/16) - 2*floor($code_n/32)
-  let v = $vdd_now*(b)
-  alter vrn4 dc = $&v
-  let b = floor($code_s/1) - 2*floor($code_s/2)
-  let v = $vdd_now*(b)
-  alter vrs0 dc = $&v
-  let v = $vdd_now*(1 - b)
-  alter vrsb0 dc = $&v
-  let b = floor($code_s/2) - 2*floor($code_s/4)
-  let v = $vdd_now*(b)
-  alter vrs1 dc = $&v
-  let v = $vdd_now*(1 - b)
-  alter vrsb1 dc = $&v
-  let b = floor($code_s/4) - 2*floor($code_s/8)
-  let v = $vdd_now*(b)
-  alter vrs2 dc = $&v
-  let v = $vdd_now*(1 - b)
-  alter vrsb2 dc = $&v
-  let b = floor($code_s/8) - 2*floor($code_s/16)
-  let v = $vdd_now*(b)
-  alter vrs3 dc = $&v
-  let v = $vdd_now*(1 - b)
-  alter vrsb3 dc = $&v
-  let b = floor($code_s/16) - 2*floor($code_s/32)
-  let v = $vdd_now*(b)
-  alter vrs4 dc = $&v
-  let v = $vdd_now*(1 - b)
-  alter vrsb4 dc = $&v
-  alter vws0op dc = 0*$vdd_now
-  alter vws1op dc = 0*$vdd_now
-  op
-  let t = v(WLO) gt $vdd_now/2
-  set lo_p = "$&t"
-  let t = v(WHI) gt $vdd_now/2
-  set hi_p = "$&t"
-  alter vws0op dc = 1*$vdd_now
-  alter vws1op dc = 0*$vdd_now
-  op
-  let t = v(WLO) gt $vdd_now/2
-  set lo_n = "$&t"
-  let t = v(WHI) gt $vdd_now/2
-  set hi_n = "$&t"
-  alter vws0op dc = 0*$vdd_now
-  alter vws1op dc = 1*$vdd_now
-  op
-  let t = v(WLO) gt $vdd_now/2
-  set lo_s = "$&t"
-  let t = v(WHI) gt $vdd_now/2
-  set hi_s = "$&t"
-  let step = $hi_p*($code_p lt 31) - $lo_p*($code_p gt 0)
-  let newcode = $code_p + step
-  set code_p = "$&newcode"
-  let mp = abs(step)
-  let step = $hi_n*($code_n lt 31) - $lo_n*($code_n gt 0)
-  let newcode = $code_n + step
-  set code_n = "$&newcode"
-  let mn = abs(step)
-  let step = $hi_s*($code_s lt 31) - $lo_s*($code_s gt 0)
-  let newcode = $code_s + step
-  set code_s = "$&newcode"
-  let ms = abs(step)
-  let t = mp + mn + ms
-  set moving = "$&t"
+set searching = 1
+stop when time = 9.5u
+tran 5n 350u 0 200n
+while $searching gt 0
+  let shift = $pass*8.5u
+  let now = time[length(time) - 1]
+  if now lt 9.5u + shift - 1p
+    echo "zcal: the search transient stopped at $&now"
+    quit 1
+  end
+
+  * read the window bits of the pass
+  let at = 7u + shift
+  meas tran vdd_now find v(VDD) at=$&at
+  let odd = $pass - 2*floor($pass/2)
+  let at = 7.45u + shift + 2u*odd
+  meas tran wlo_p find v(WLO) at=$&at
+  meas tran whi_p find v(WHI) at=$&at
+  let at = 8.45u + shift
+  meas tran wlo_n find v(WLO) at=$&at
+  meas tran whi_n find v(WHI) at=$&at
+  let at = 9.45u + shift - 2u*odd
+  meas tran wlo_s find v(WLO) at=$&at
+  meas tran whi_s find v(WHI) at=$&at
+  let next_p = $code_p + (whi_p gt vdd_now/2)*($code_p lt 31) - (wlo_p gt vdd_now/2)*($code_p gt 0)
+  let next_n = $code_n + (whi_n gt vdd_now/2)*($code_n lt 31) - (wlo_n gt vdd_now/2)*($code_n gt 0)
+  let next_s = $code_s + (whi_s gt vdd_now/2)*($code_s lt 31) - (wlo_s gt vdd_now/2)*($code_s gt 0)
+  let moved = abs(next_p - $code_p) + abs(next_n - $code_n) + abs(next_s - $code_s)
+  set code_p = "$&next_p"
+  set code_n = "$&next_n"
+  set code_s = "$&next_s"
   let t = $pass + 1
   set pass = "$&t"
+  if moved eq 0
+    set searching = 0
+  end
   if $pass gt 40
-    set moving = 0
+    set searching = 0
+  end
+
+  * step the range bits and run to the end of the next pass
+  if $searching gt 0
+    let b = floor(next_p/1) - 2*floor(next_p/2)
+    let v = vdd_now*(1 - b)
+    alter vrp0 dc = $&v
+    let b = floor(next_p/2) - 2*floor(next_p/4)
+    let v = vdd_now*(1 - b)
+    alter vrp1 dc = $&v
+    let b = floor(next_p/4) - 2*floor(next_p/8)
+    let v = vdd_now*(1 - b)
+    alter vrp2 dc = $&v
+    let b = floor(next_p/8) - 2*floor(next_p/16)
+    let v = vdd_now*(1 - b)
+    alter vrp3 dc = $&v
+    let b = floor(next_p/16) - 2*floor(next_p/32)
+    let v = vdd_now*(1 - b)
+    alter vrp4 dc = $&v
+    let b = floor(next_n/1) - 2*floor(next_n/2)
+    let v = vdd_now*b
+    alter vrn0 dc = $&v
+    let b = floor(next_n/2) - 2*floor(next_n/4)
+    let v = vdd_now*b
+    alter vrn1 dc = $&v
+    let b = floor(next_n/4) - 2*floor(next_n/8)
+    let v = vdd_now*b
+    alter vrn2 dc = $&v
+    let b = floor(next_n/8) - 2*floor(next_n/16)
+    let v = vdd_now*b
+    alter vrn3 dc = $&v
+    let b = floor(next_n/16) - 2*floor(next_n/32)
+    let v = vdd_now*b
+    alter vrn4 dc = $&v
+    let b = floor(next_s/1) - 2*floor(next_s/2)
+    let v = vdd_now*b
+    alter vrs0 dc = $&v
+    let v = vdd_now*(1 - b)
+    alter vrsb0 dc = $&v
+    let b = floor(next_s/2) - 2*floor(next_s/4)
+    let v = vdd_now*b
+    alter vrs1 dc = $&v
+    let v = vdd_now*(1 - b)
+    alter vrsb1 dc = $&v
+    let b = floor(next_s/4) - 2*floor(next_s/8)
+    let v = vdd_now*b
+    alter vrs2 dc = $&v
+    let v = vdd_now*(1 - b)
+    alter vrsb2 dc = $&v
+    let b = floor(next_s/8) - 2*floor(next_s/16)
+    let v = vdd_now*b
+    alter vrs3 dc = $&v
+    let v = vdd_now*(1 - b)
+    alter vrsb3 dc = $&v
+    let b = floor(next_s/16) - 2*floor(next_s/32)
+    let v = vdd_now*b
+    alter vrs4 dc = $&v
+    let v = vdd_now*(1 - b)
+    alter vrsb4 dc = $&v
+    let at = 9.5u + $pass*8.5u
+    stop when time = $&at
+    resume
   end
 end
 echo "code_p = $code_p"
 echo "code_n = $code_n"
 echo "code_s = $code_s"
-alter venop dc = 0
-alter vws0op dc = 0
-alter vws1op dc = 0
+delete all
 echo "progress: transient from enable through the three window selects"
-run
+tran 5n 9.5u
 
 * final values before the window selects
 meas tran vcp_f find v(vcp) at=7u
