@@ -25,6 +25,9 @@ inside its window. Settled VCP, VCN and VCS are read at 7 us of that pass. The b
 code would leave 0 to 31, when both window bits of a line are asserted, or when the printed passes do
 not follow one another by the sequencer's rule.
 
+The search has since moved into one transient that steps the range-bit sources at a breakpoint each
+pass, with the same codes and settled lines (see zcal-run-time).
+
 The table gives the codes and settled lines that the search now finds, and the codes of the old
 search. Both corners agree with the records of ``make cal-settle`` (``doc/runs/cal_settle.txt``) to
 the last digit printed. Figures are from the schematic, in ``make lane`` at tt on commit 09eb333
