@@ -45,7 +45,7 @@ SELECT_AT = (7.5e-6, 8.5e-6)
 FIRST_STEP_AT = 9.5e-6
 STEP_SETTLE = 6.5e-6
 PASS_TIME = STEP_SETTLE + 2e-6
-SEARCH_TMAX = 200e-9
+SEARCH_TMAX = 500e-9
 
 # Range-bit sources of benches/zcal.sp, with their loop and whether they carry the inverted bit
 RANGE_SOURCES = (("vrp", "p", True), ("vrn", "n", False), ("vrs", "s", False), ("vrsb", "s", True))

@@ -18,8 +18,9 @@ which is the time the first pass gives the loops after enable. The search ends o
 every line inside, and its settled lines are those of that pass.
 
 Even passes read VCP, VCN, then VCS, and odd passes read them back from VCS, so the line read last
-stays selected across the step. That saves one select change a pass. The largest step is 200 ns,
-because the lines hold still for most of a pass, and the runs use the KLU solver.
+stays selected across the step. That saves one select change a pass. The largest step is 500 ns
+in the lane's search and 200 ns in the zcal bench's, because the lines hold still for most of a
+pass, and the runs use the KLU solver.
 
 The zcal bench runs the same search in its own control block and then its 9.5 us transient from
 enable at the codes found, with the 5 ns step it always had. Up to 9.5 us its window selects are
@@ -48,7 +49,7 @@ moved into a transient, which carries the circuit from one code to the next.
 Results
 -------
 
-Every corner finds the same codes as before. The lane's settled lines agree within 0.16 mV (VCN at
+Every corner finds the same codes as before. The lane's settled lines agree within 0.20 mV (VCN at
 ss), and the zcal bench's settle_us within 0.1 %. All figures are from the schematic. The CI figures
 before are those of the sign-off run of CI on commit ad92139. The local runs shared a fully loaded
 machine with other ngspice runs, so their CPU seconds can move by a fifth between runs.
@@ -76,15 +77,16 @@ header from ``nuthatch/corners.py``, on commit be5a5c9 (before) and on this chan
      - 11
      - 487
      - 354
-     - 75
+     - 70
    * - ff
      - 4/4/4
      - 13
      - 858
      - 668
-     - 130
+     - 113
 
-Settling from enable is now most of the cost at tt. The first pass takes 7286 Newton iterations at
+With a largest step of 200 ns the same search took 43, 75 and 130 CPU s, with the same codes and
+settled lines within 0.16 mV. Settling from enable is now most of the cost at tt. The first pass takes 7286 Newton iterations at
 tt and 8461 at ff, and each later pass 900 to 1100 at tt (profiled with a 3 us settle).
 
 The zcal bench figures are from ``make cal-settle`` (``doc/runs/cal_settle.txt``), before on
