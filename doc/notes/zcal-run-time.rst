@@ -86,8 +86,10 @@ header from ``nuthatch/corners.py``, on commit be5a5c9 (before) and on this chan
      - 113
 
 With a largest step of 200 ns the same search took 43, 75 and 130 CPU s, with the same codes and
-settled lines within 0.16 mV. Settling from enable is now most of the cost at tt. The first pass takes 7286 Newton iterations at
-tt and 8461 at ff, and each later pass 900 to 1100 at tt (profiled with a 3 us settle).
+settled lines within 0.16 mV. Settling from enable is now most of the cost at tt. The first pass
+takes 7286 Newton iterations at tt and 8461 at ff, and each later pass 900 to 1100 at tt (profiled
+with a 3 us settle). KLU cuts the CPU time of the bench's 9.5 us transient at tt from 55.5 s to
+42.6 s for the same 9738 and 9717 iterations, and moves settle_us by 0.03 %.
 
 The zcal bench figures are from ``make cal-settle`` (``doc/runs/cal_settle.txt``), before on
 commit d484937 and after on this change. The control lines at 7 us are the same to the six digits
@@ -145,7 +147,7 @@ at tt it gains little.
 Attempts not kept
 -----------------
 
-- A settle of 3 us after each step gave the same codes at every corner, but at ss VCN had not
+- A settle of 3 us after each step gave the same codes at tt, ss and ff, but at ss VCN had not
   recovered from the rail when the last pass read it, and its settled value was 12 mV high
   (1.58244 V against 1.57048 V).
 - Window selects from B sources with a periodic ``pwl`` of ``time`` stalled the transient at 2.5 us,
