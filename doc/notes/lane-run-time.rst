@@ -40,11 +40,12 @@ setting can only help if it cuts one of them.
 Calibration
 -----------
 
-The calibration search runs in one ngspice process, as described in ``lane-calibration-search.rst``.
-Each pass costs one 9.5 us transient of ``benches/zcal.sp`` and a reload of the circuit. At tt the
-search takes two passes and 47 to 69 CPU s, against three separate runs before. A corner whose codes
-lie far from mid-scale takes one pass for each code step, and at ss the search takes eleven passes
-(codes 26/26/26) and 284 CPU s.
+The calibration search runs in one ngspice process and one transient, as described in
+``lane-calibration-search.rst``. The first pass settles the loops from enable, and each later pass
+steps the codes at a breakpoint and resumes, so a corner whose codes lie far from mid-scale no longer
+reloads the circuit for every step. Called alone on a loaded machine, the search took 43, 70 and
+113 CPU s at tt, ss and ff (codes 16/15/14, 26/26/24 and 4/4/4) against 96, 354 and 668 s before
+(``zcal-run-time.rst``).
 
 Transient settings
 ------------------
