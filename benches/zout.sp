@@ -3,10 +3,9 @@
 
 .param rcal=1.8k
 .param ns_vcp={0.52*vdd} ns_vcn={0.66*vdd} ns_vcs={0.22*vdd} ns_pdcas={0.39*vdd}
-+ ns_shcas={0.37*vdd} ns_shsink={0.21*vdd} ns_rcal={0.75*vdd} ns_pdc={0.75*vdd} ns_pdr={0.25*vdd}
-+ ns_shc={0.75*vdd} ns_sht={7*vdd/12} ns_shb={5*vdd/12} ns_cm={vdd/2} ns_ib_vcp={0.4*vdd}
-+ ns_ib_vcs={0.4*vdd} ns_ib_pdcas={0.4*vdd} ns_ib_shcas={0.4*vdd} ns_ib_win={0.4*vdd}
-+ ns_ib_vcn={0.4*vdd} ns_ib_hold={0.4*vdd}
++ ns_shcas={0.37*vdd} ns_shsink={0.21*vdd} ns_ib_vcp={0.4*vdd} ns_ib_vcs={0.4*vdd}
++ ns_ib_pdcas={0.4*vdd} ns_ib_shcas={0.4*vdd} ns_ib_win={0.4*vdd} ns_ib_vcn={0.4*vdd}
++ ns_ib_hold={0.4*vdd}
 
 * supplies and reference current
 vdd VDD 0 {vdd}
@@ -222,9 +221,9 @@ iinjn 0 xzcal.pdr dc 0
 * gmin stepping. The search sets these to its own result before the stage is added.
 .nodeset v(vcp)={ns_vcp} v(vcn)={ns_vcn} v(vcs)={ns_vcs} v(xzcal.vcpa)={ns_vcp}
 + v(xzcal.vcsa)={ns_vcs} v(xzcal.pdcas)={ns_pdcas} v(xzcal.shcas)={ns_shcas}
-+ v(xzcal.shsink)={ns_shsink} v(rcal_core)={ns_rcal} v(xzcal.pdc)={ns_pdc}
-+ v(xzcal.pdr)={ns_pdr} v(xzcal.shc)={ns_shc} v(xzcal.sht)={ns_sht}
-+ v(xzcal.shb)={ns_shb} v(xzcal.xrep.xcm.cm)={ns_cm}
++ v(xzcal.shsink)={ns_shsink} v(rcal_core)={0.75*vdd} v(xzcal.pdc)={0.75*vdd}
++ v(xzcal.pdr)={0.25*vdd} v(xzcal.shc)={0.75*vdd} v(xzcal.sht)={7*vdd/12}
++ v(xzcal.shb)={5*vdd/12} v(xzcal.xrep.xcm.cm)={vdd/2}
 
 .control
 let t = @vdd[dc]
@@ -416,16 +415,6 @@ let t = v(xzcal.shcas)
 set ns_shcas = "$&t"
 let t = v(xzcal.shsink)
 set ns_shsink = "$&t"
-let t = v(xzcal.pdc)
-set ns_pdc = "$&t"
-let t = v(xzcal.shc)
-set ns_shc = "$&t"
-let t = v(xzcal.sht)
-set ns_sht = "$&t"
-let t = v(xzcal.shb)
-set ns_shb = "$&t"
-let t = v(xzcal.xrep.xcm.cm)
-set ns_cm = "$&t"
 let t = v(xzcal.ib_vcp)
 set ns_ib_vcp = "$&t"
 let t = v(xzcal.ib_vcs)
@@ -456,13 +445,6 @@ alterparam ns_vcs=$ns_vcs
 alterparam ns_pdcas=$ns_pdcas
 alterparam ns_shcas=$ns_shcas
 alterparam ns_shsink=$ns_shsink
-alterparam ns_rcal=$vr0
-alterparam ns_pdc=$ns_pdc
-alterparam ns_pdr=$pdr0
-alterparam ns_shc=$ns_shc
-alterparam ns_sht=$ns_sht
-alterparam ns_shb=$ns_shb
-alterparam ns_cm=$ns_cm
 alterparam ns_ib_vcp=$ns_ib_vcp
 alterparam ns_ib_vcs=$ns_ib_vcs
 alterparam ns_ib_pdcas=$ns_ib_pdcas
