@@ -59,9 +59,6 @@ the odd-mode impedance at 0.75 mA. The realized split is read from the sense nod
 Run time
 --------
 
-At tt and 27 C without mismatch a run takes about 90 CPU seconds. Away from 27 C, and with
-mismatch, most operating points of the whole deck fall back to dynamic gmin stepping, even as
-points of a DC sweep, and a run takes 8 to 11 CPU minutes (schematic, commit 99d2cfa: 642 s at
-ss -40 C, 486 s at tt 125 C, 499 s for mismatch seed 1 at tt). At ff -40 C a run did not
-finish within 20 minutes, so the bench has minutes = 40. The cause of the failing Newton steps is not found yet. Larger gmin, rshunt and
-higher iteration limits did not help.
+The whole deck takes its nodesets for the loops and for the amplifiers' bias lines from the last
+operating point of the search. How that keeps its operating points off gmin stepping, and where
+they still need it (ff at -40 C), is described in ``zout-run-time.rst``.
