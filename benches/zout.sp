@@ -3,7 +3,9 @@
 
 .param rcal=1.8k
 .param ns_vcp={0.52*vdd} ns_vcn={0.66*vdd} ns_vcs={0.22*vdd} ns_pdcas={0.39*vdd}
-+ ns_shcas={0.37*vdd} ns_shsink={0.21*vdd}
++ ns_shcas={0.37*vdd} ns_shsink={0.21*vdd} ns_ib_vcp={0.4*vdd} ns_ib_vcs={0.4*vdd}
++ ns_ib_pdcas={0.4*vdd} ns_ib_shcas={0.4*vdd} ns_ib_win={0.4*vdd} ns_ib_vcn={0.4*vdd}
++ ns_ib_hold={0.4*vdd}
 
 * supplies and reference current
 vdd VDD 0 {vdd}
@@ -203,6 +205,13 @@ itest PADP PADN dc 0 ac 1
 * DR9 test currents into the RCAL pad and the pull-down sense node
 iinjp 0 RCAL dc 0
 iinjn 0 xzcal.pdr dc 0
+
+* Start the amplifiers' bias lines at the search result too. Left to start at 0 V, they make
+* Newton fail on the whole deck away from tt and 27 C, even from the last point of a sweep.
+* A fixed guess for them in the search copy does more harm than good.
+.nodeset v(xzcal.ib_vcp)={ns_ib_vcp} v(xzcal.ib_vcs)={ns_ib_vcs} v(xzcal.ib_pdcas)={ns_ib_pdcas}
++ v(xzcal.ib_shcas)={ns_ib_shcas} v(xzcal.ib_win)={ns_ib_win} v(xzcal.ib_vcn)={ns_ib_vcn}
++ v(xzcal.ib_hold)={ns_ib_hold}
 
 .param stage_end=1
 
@@ -406,6 +415,20 @@ let t = v(xzcal.shcas)
 set ns_shcas = "$&t"
 let t = v(xzcal.shsink)
 set ns_shsink = "$&t"
+let t = v(xzcal.ib_vcp)
+set ns_ib_vcp = "$&t"
+let t = v(xzcal.ib_vcs)
+set ns_ib_vcs = "$&t"
+let t = v(xzcal.ib_pdcas)
+set ns_ib_pdcas = "$&t"
+let t = v(xzcal.ib_shcas)
+set ns_ib_shcas = "$&t"
+let t = v(xzcal.ib_win)
+set ns_ib_win = "$&t"
+let t = v(xzcal.ib_vcn)
+set ns_ib_vcn = "$&t"
+let t = v(xzcal.ib_hold)
+set ns_ib_hold = "$&t"
 let t = v(rcal_core)
 set vr0 = "$&t"
 let t = v(xzcal.pdr)
@@ -422,6 +445,13 @@ alterparam ns_vcs=$ns_vcs
 alterparam ns_pdcas=$ns_pdcas
 alterparam ns_shcas=$ns_shcas
 alterparam ns_shsink=$ns_shsink
+alterparam ns_ib_vcp=$ns_ib_vcp
+alterparam ns_ib_vcs=$ns_ib_vcs
+alterparam ns_ib_pdcas=$ns_ib_pdcas
+alterparam ns_ib_shcas=$ns_ib_shcas
+alterparam ns_ib_win=$ns_ib_win
+alterparam ns_ib_vcn=$ns_ib_vcn
+alterparam ns_ib_hold=$ns_ib_hold
 reset
 let b = floor($code_p/1) - 2*floor($code_p/2)
 let t = $vdd_now*(1 - b)
