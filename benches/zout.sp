@@ -37,9 +37,12 @@ vrsb3 RNGS_B3 0 {vdd}
 vrsb4 RNGS_B4 0 0
 
 * enable and window selects from the logic
-ven CAL_EN 0 {vdd}
-vws0 WSEL0 0 0
-vws1 WSEL1 0 0
+* The DC values hold for the whole deck's analyses. The search's transient raises CAL_EN at 1 us
+* and selects VCN from 7.5 us and VCS from 8.5 us, repeating every 8.5 and 17 us, so its passes
+* read VCP to VCS and VCS to VCP in turn.
+ven CAL_EN 0 dc {vdd} pwl(0 0 1u 0 1.02u {vdd})
+vws0 WSEL0 0 dc 0 pulse(0 {vdd} 7.5u 20n 20n 0.98u 8.5u)
+vws1 WSEL1 0 dc 0 pulse(0 {vdd} 8.5u 20n 20n 7.48u 17u)
 
 * calibration and the RCAL pad
 xzcal CAL_EN RNGP_B0 RNGP_B1 RNGP_B2 RNGP_B3 RNGP_B4 RNGN0 RNGN1 RNGN2 RNGN3 RNGN4 RNGS0 RNGS1 RNGS2
@@ -230,162 +233,123 @@ let t = @vdd[dc]
 set vdd_now = "$&t"
 
 * load the search copy
-shell sh -c "sed -e '1s/.*/* zout code search/' -e '/^.param stage_begin/,/^.param stage_end/d' -e '/^.control/,/^.endc/d' run.sp > search.sp"
+shell sh -c "sed -e '1s/.*/* zout code search/' -e '/^.param stage_begin/,/^.param stage_end/d' -e '/^.control/,/^.endc/d' -e 's/^.options /.options method=gear /' -e '/^ven /s/ dc [^ ]*//' -e '/^vws[01] /s/ dc [^ ]*//' run.sp > search.sp"
 source search.sp
 
-* search each line in turn, as the sequencer selects them
-* The sequencer steps a code by one from mid-scale until its line is inside the window. The
-* window bits are monotonic in the code, so the code that walk ends on is found by bisection.
-echo "progress: code search on operating points"
+* search the codes in one transient, stepping them at a breakpoint after each pass
+* Operating points with CAL_EN high fail Newton away from a solved code, so the loops settle
+* from enable instead. Each pass steps every line by one code towards its window, as the
+* sequencer does, and the search ends on the first pass with every line inside.
+echo "progress: code search in one transient"
 set code_p = 16
 set code_n = 16
 set code_s = 16
-set evals = 0
-set bits_set = 0
-foreach line 0 1 2
-  let t = $vdd_now*($line eq 1)
-  alter vws0 dc = $&t
-  let t = $vdd_now*($line eq 2)
-  alter vws1 dc = $&t
-  set cur = 16
-  set dir = 0
-  set low = 16
-  set high = 16
-  set searching = 1
-  set final = 0
-  while $searching > 0
-    if $line = 0
-      set code_p = $cur
-    end
-    if $line = 1
-      set code_n = $cur
-    end
-    if $line = 2
-      set code_s = $cur
-    end
-    let b = floor($code_p/1) - 2*floor($code_p/2)
+set pass = 0
+set searching = 1
+stop when time = 9.5u
+tran 5n 350u 0 200n
+while $searching gt 0
+  let shift = $pass*8.5u
+  let now = time[length(time) - 1]
+  if now lt 9.5u + shift - 1p
+    echo "zout: the search transient stopped at $&now"
+    quit 1
+  end
+
+  * read the window bits of the pass
+  let odd = $pass - 2*floor($pass/2)
+  let at = 7.45u + shift + 2u*odd
+  meas tran wlo_p find v(WLO) at=$&at
+  meas tran whi_p find v(WHI) at=$&at
+  let at = 8.45u + shift
+  meas tran wlo_n find v(WLO) at=$&at
+  meas tran whi_n find v(WHI) at=$&at
+  let at = 9.45u + shift - 2u*odd
+  meas tran wlo_s find v(WLO) at=$&at
+  meas tran whi_s find v(WHI) at=$&at
+  let half = $vdd_now/2
+  let next_p = $code_p + (whi_p gt half)*($code_p lt 31) - (wlo_p gt half)*($code_p gt 0)
+  let next_n = $code_n + (whi_n gt half)*($code_n lt 31) - (wlo_n gt half)*($code_n gt 0)
+  let next_s = $code_s + (whi_s gt half)*($code_s lt 31) - (wlo_s gt half)*($code_s gt 0)
+  let moved = abs(next_p - $code_p) + abs(next_n - $code_n) + abs(next_s - $code_s)
+  let bits = (whi_p gt half) + (wlo_p gt half) + (whi_n gt half) + (wlo_n gt half) + (whi_s gt half) + (wlo_s gt half)
+  set bits_set = "$&bits"
+  set code_p = "$&next_p"
+  set code_n = "$&next_n"
+  set code_s = "$&next_s"
+  let t = $pass + 1
+  set pass = "$&t"
+  if moved eq 0
+    set searching = 0
+  end
+  if $pass gt 40
+    set searching = 0
+  end
+
+  * step the range bits and run to the end of the next pass
+  if $searching gt 0
+    let b = floor(next_p/1) - 2*floor(next_p/2)
     let t = $vdd_now*(1 - b)
     alter vrp0 dc = $&t
-    let b = floor($code_p/2) - 2*floor($code_p/4)
+    let b = floor(next_p/2) - 2*floor(next_p/4)
     let t = $vdd_now*(1 - b)
     alter vrp1 dc = $&t
-    let b = floor($code_p/4) - 2*floor($code_p/8)
+    let b = floor(next_p/4) - 2*floor(next_p/8)
     let t = $vdd_now*(1 - b)
     alter vrp2 dc = $&t
-    let b = floor($code_p/8) - 2*floor($code_p/16)
+    let b = floor(next_p/8) - 2*floor(next_p/16)
     let t = $vdd_now*(1 - b)
     alter vrp3 dc = $&t
-    let b = floor($code_p/16) - 2*floor($code_p/32)
+    let b = floor(next_p/16) - 2*floor(next_p/32)
     let t = $vdd_now*(1 - b)
     alter vrp4 dc = $&t
-    let b = floor($code_n/1) - 2*floor($code_n/2)
+    let b = floor(next_n/1) - 2*floor(next_n/2)
     let t = $vdd_now*b
     alter vrn0 dc = $&t
-    let b = floor($code_n/2) - 2*floor($code_n/4)
+    let b = floor(next_n/2) - 2*floor(next_n/4)
     let t = $vdd_now*b
     alter vrn1 dc = $&t
-    let b = floor($code_n/4) - 2*floor($code_n/8)
+    let b = floor(next_n/4) - 2*floor(next_n/8)
     let t = $vdd_now*b
     alter vrn2 dc = $&t
-    let b = floor($code_n/8) - 2*floor($code_n/16)
+    let b = floor(next_n/8) - 2*floor(next_n/16)
     let t = $vdd_now*b
     alter vrn3 dc = $&t
-    let b = floor($code_n/16) - 2*floor($code_n/32)
+    let b = floor(next_n/16) - 2*floor(next_n/32)
     let t = $vdd_now*b
     alter vrn4 dc = $&t
-    let b = floor($code_s/1) - 2*floor($code_s/2)
+    let b = floor(next_s/1) - 2*floor(next_s/2)
     let t = $vdd_now*b
     alter vrs0 dc = $&t
     let t = $vdd_now*(1 - b)
     alter vrsb0 dc = $&t
-    let b = floor($code_s/2) - 2*floor($code_s/4)
+    let b = floor(next_s/2) - 2*floor(next_s/4)
     let t = $vdd_now*b
     alter vrs1 dc = $&t
     let t = $vdd_now*(1 - b)
     alter vrsb1 dc = $&t
-    let b = floor($code_s/4) - 2*floor($code_s/8)
+    let b = floor(next_s/4) - 2*floor(next_s/8)
     let t = $vdd_now*b
     alter vrs2 dc = $&t
     let t = $vdd_now*(1 - b)
     alter vrsb2 dc = $&t
-    let b = floor($code_s/8) - 2*floor($code_s/16)
+    let b = floor(next_s/8) - 2*floor(next_s/16)
     let t = $vdd_now*b
     alter vrs3 dc = $&t
     let t = $vdd_now*(1 - b)
     alter vrsb3 dc = $&t
-    let b = floor($code_s/16) - 2*floor($code_s/32)
+    let b = floor(next_s/16) - 2*floor(next_s/32)
     let t = $vdd_now*b
     alter vrs4 dc = $&t
     let t = $vdd_now*(1 - b)
     alter vrsb4 dc = $&t
-    op
-    let t = $evals + 1
-    set evals = "$&t"
-    let t = v(WLO) gt $vdd_now/2
-    set lo = "$&t"
-    let t = v(WHI) gt $vdd_now/2
-    set hi = "$&t"
-
-    * first look at mid-scale sets the direction of the walk
-    if $final > 0
-      set searching = 0
-    else
-      if $dir = 0
-        if $hi > 0
-          set dir = 1
-          set low = 17
-          set high = 31
-        else
-          if $lo > 0
-            set dir = -1
-            set low = 0
-            set high = 15
-          else
-            set searching = 0
-          end
-        end
-      else
-        if $dir > 0
-          if $hi > 0
-            let t = min($cur + 1, $high)
-            set low = "$&t"
-          else
-            set high = $cur
-          end
-        else
-          if $lo > 0
-            let t = max($cur - 1, $low)
-            set high = "$&t"
-          else
-            set low = $cur
-          end
-        end
-      end
-    end
-
-    * next code to look at, or the last one once the bounds meet
-    if $searching > 0
-      if $low = $high
-        if $low = $cur
-          set searching = 0
-        else
-          set cur = $low
-          set final = 1
-        end
-      else
-        if $dir > 0
-          let t = floor(($low + $high)/2)
-        else
-          let t = ceil(($low + $high)/2)
-        end
-        set cur = "$&t"
-      end
-    end
+    let at = 9.5u + $pass*8.5u
+    stop when time = $&at
+    resume
   end
-  let t = $bits_set + $lo + $hi
-  set bits_set = "$&t"
 end
-echo "search_evaluations = $evals"
+delete all
+echo "search_passes = $pass"
 
 * codes found and their distance from both ends
 echo "code_p = $code_p"
@@ -399,40 +363,41 @@ let t = min($code_s, 31 - $code_s)
 echo "code_s_headroom = $&t"
 echo "window_bits_set = $bits_set"
 
-* settled loops, from the last operating point of the search
-let t = v(vcp)
-echo "search_vcp = $&t"
-set ns_vcp = "$&t"
-let t = v(vcn)
-echo "search_vcn = $&t"
-set ns_vcn = "$&t"
-let t = v(vcs)
-echo "search_vcs = $&t"
-set ns_vcs = "$&t"
-let t = v(xzcal.pdcas)
-set ns_pdcas = "$&t"
-let t = v(xzcal.shcas)
-set ns_shcas = "$&t"
-let t = v(xzcal.shsink)
-set ns_shsink = "$&t"
-let t = v(xzcal.ib_vcp)
-set ns_ib_vcp = "$&t"
-let t = v(xzcal.ib_vcs)
-set ns_ib_vcs = "$&t"
-let t = v(xzcal.ib_pdcas)
-set ns_ib_pdcas = "$&t"
-let t = v(xzcal.ib_shcas)
-set ns_ib_shcas = "$&t"
-let t = v(xzcal.ib_win)
-set ns_ib_win = "$&t"
-let t = v(xzcal.ib_vcn)
-set ns_ib_vcn = "$&t"
-let t = v(xzcal.ib_hold)
-set ns_ib_hold = "$&t"
-let t = v(rcal_core)
-set vr0 = "$&t"
-let t = v(xzcal.pdr)
-set pdr0 = "$&t"
+* settled loops, 6 us after the last step of the search
+let at = 7u + ($pass - 1)*8.5u
+meas tran settled find v(vcp) at=$&at
+echo "search_vcp = $&settled"
+set ns_vcp = "$&settled"
+meas tran settled find v(vcn) at=$&at
+echo "search_vcn = $&settled"
+set ns_vcn = "$&settled"
+meas tran settled find v(vcs) at=$&at
+echo "search_vcs = $&settled"
+set ns_vcs = "$&settled"
+meas tran settled find v(xzcal.pdcas) at=$&at
+set ns_pdcas = "$&settled"
+meas tran settled find v(xzcal.shcas) at=$&at
+set ns_shcas = "$&settled"
+meas tran settled find v(xzcal.shsink) at=$&at
+set ns_shsink = "$&settled"
+meas tran settled find v(xzcal.ib_vcp) at=$&at
+set ns_ib_vcp = "$&settled"
+meas tran settled find v(xzcal.ib_vcs) at=$&at
+set ns_ib_vcs = "$&settled"
+meas tran settled find v(xzcal.ib_pdcas) at=$&at
+set ns_ib_pdcas = "$&settled"
+meas tran settled find v(xzcal.ib_shcas) at=$&at
+set ns_ib_shcas = "$&settled"
+meas tran settled find v(xzcal.ib_win) at=$&at
+set ns_ib_win = "$&settled"
+meas tran settled find v(xzcal.ib_vcn) at=$&at
+set ns_ib_vcn = "$&settled"
+meas tran settled find v(xzcal.ib_hold) at=$&at
+set ns_ib_hold = "$&settled"
+meas tran settled find v(rcal_core) at=$&at
+set vr0 = "$&settled"
+meas tran settled find v(xzcal.pdr) at=$&at
+set pdr0 = "$&settled"
 let t = ($vdd_now - $vr0)/$vr0
 set rup0 = "$&t"
 

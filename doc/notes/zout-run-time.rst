@@ -1,10 +1,11 @@
 Output impedance bench run time
 ===============================
 
-benches/zout.sp spends its time in operating points. The code search runs one on the copy of the
-deck without the stage for each code it tries (8 to 18 a run), and the whole deck needs one for
-every analysis it starts (two DC sweeps of the leg states, four 10 MHz ac runs and the two DR9
-sweeps) and one for each further point of the DC sweeps. An operating point of the whole deck that
+benches/zout.sp spends its time in operating points. The code search used to run one on the copy
+of the deck without the stage for each code it tried (8 to 18 a run) and now runs one transient
+instead, as described below. The whole deck needs an operating point for every analysis it starts
+(two DC sweeps of the leg states, four 10 MHz ac runs and the two DR9 sweeps) and one for each
+further point of the DC sweeps. An operating point of the whole deck that
 converges by Newton iteration from its starting point costs 1 to 3 CPU s, while one that falls back
 to dynamic gmin stepping costs 20 to 50 CPU s, because the stepping takes 1800 to 3700 Newton
 iterations at 10 to 17 ms a matrix load.
@@ -78,6 +79,53 @@ operating points by then, against 24 in CI. The search copy of that sample fails
 ff, -40 C one below. Setting the bias line nodesets of the search copy from its first step, with a
 reload, did not help it (15 of 15 search steps and 23 points of the whole deck on gmin stepping),
 and was not kept.
+
+Code search in one transient
+----------------------------
+
+The search now runs as benches/zcal_settle.sp does. The search copy raises CAL_EN at 1 us and
+selects VCP, VCN and VCS in turn from 7.5 us, and the transient stops at a breakpoint at the end of
+each 8.5 us pass. The control block reads the window bits of the pass, steps every line that is
+outside its window by one code, as the sequencer does, and resumes. The search ends on the first
+pass with every line inside, and the bias and control lines 6 us after its last step become the
+nodesets of the whole deck, as before. The enable and the selects keep their DC values (CAL_EN high,
+both selects low) for the whole deck's analyses, and the search copy drops them, because ngspice
+otherwise uses the DC value for the transient's own operating point. The copy also solves with
+``method=gear``, as zcal_settle does.
+
+The transient finds the same codes as the operating points did, and the whole deck then gives every
+leg_ohm to the printed digits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Codes (P, N, S)
+     - Before: CPU s, gmin steppings in the search
+     - After: CPU s, gmin steppings in the search
+   * - tt, 27 C, whole bench
+     - 16, 15, 14
+     - 87.3, 1 (12 operating points)
+     - 98.5, 1 (3 passes)
+   * - tt, 27 C, search and parse only
+     - 16, 15, 14
+     - not run
+     - 38.4
+   * - ff, -40 C, search and parse only
+     - 4, 4, 4
+     - 18 of 18 operating points
+     - 120.8, 1 (13 passes)
+
+At tt the operating points of the search converged directly, so the transient costs about 11 CPU s
+more there. Its one gmin stepping is in the operating point at the start of the transient, with
+CAL_EN low. Dropping the loop nodesets from the search copy did not remove it at ff, -40 C, and
+gave 41.6 CPU s at tt, so the nodesets stay.
+
+The runs are these. Before at tt is the deck of ffb73f1 with the same header, run directly with
+ngspice in build/sim/tt27_before. After at tt is ``signoff sim signoff/nuthatch.toml zout --corner
+tt --at temp=27 --samples 0`` on the deck of this change. The search-only runs are the deck of this
+change at each corner with the control block cut after the search. The figures before at ff, -40 C
+are those of the CI run on ad92139.
 
 Cold and fast corners
 ---------------------
