@@ -89,8 +89,8 @@ each 8.5 us pass. The control block reads the window bits of the pass, steps eve
 outside its window by one code, as the sequencer does, and resumes. The search ends on the first
 pass with every line inside, and the bias and control lines 6 us after its last step become the
 nodesets of the whole deck, as before. The enable and the selects keep their DC values (CAL_EN high,
-both selects low) for the whole deck's analyses, and the search copy drops them, because ngspice
-otherwise uses the DC value for the transient's own operating point. The copy also solves with
+both selects low) for the whole deck's analyses. The search copy drops the DC values, because
+ngspice otherwise uses them for the transient's own operating point. The copy also solves with
 ``method=gear``, as zcal_settle does.
 
 The transient finds the same codes as the operating points did, and the whole deck then gives every
@@ -111,28 +111,37 @@ leg_ohm to the printed digits.
      - 16, 15, 14
      - not run
      - 38.4
+   * - ff, -40 C, whole bench
+     - 4, 4, 4
+     - 1368.4, 18 of 18 operating points (1903.5 in CI)
+     - 1133.4, 1 (13 passes)
    * - ff, -40 C, search and parse only
      - 4, 4, 4
-     - 18 of 18 operating points
-     - 120.8, 1 (13 passes)
+     - not run
+     - 120.8
 
-At tt the operating points of the search converged directly, so the transient costs about 11 CPU s
-more there. Its one gmin stepping is in the operating point at the start of the transient, with
-CAL_EN low. Dropping the loop nodesets from the search copy did not remove it at ff, -40 C, and
-gave 41.6 CPU s at tt, so the nodesets stay.
+At ff and -40 C the whole deck still falls back to gmin stepping in 24 operating points, every
+point of its sweeps, as before, and takes the remaining 1000 CPU s or so. The search is no longer
+the problem there. At tt the operating points of the search converged directly, so the transient
+costs about 11 CPU s more there. The transient's one gmin stepping is in its operating point at the
+start, with CAL_EN low. Dropping the loop nodesets from the search copy did not remove it at ff and
+-40 C, and gave 41.6 CPU s at tt, so the nodesets stay.
 
 The runs are these. Before at tt is the deck of ffb73f1 with the same header, run directly with
 ngspice in build/sim/tt27_before. After at tt is ``signoff sim signoff/nuthatch.toml zout --corner
 tt --at temp=27 --samples 0`` on the deck of this change. The search-only runs are the deck of this
-change at each corner with the control block cut after the search. The figures before at ff, -40 C
-are those of the CI run on ad92139.
+change at each corner with the control block cut after the search. Before at ff, -40 C is the
+after run of the section above (with its CI figure), and after is ``signoff sim
+signoff/nuthatch.toml zout --corner ff --at temp=-40 --samples 0`` on the deck of this change. Its
+codes, lines, sense-node errors and every leg_ohm match the CI run to the printed digits.
 
 Cold and fast corners
 ---------------------
 
-The change does not reach ff at -40 C. Its whole deck still needs gmin stepping in 24 operating
-points, as before, and its search copy fails too. No operating point of the search copy there
-converges directly from the deck's nodesets, not even with every loop, bias and reference node of
+The bias line nodesets do not reach ff at -40 C. Its whole deck still needs gmin stepping in 24
+operating points, as before. The search in one transient now avoids the failures of the search
+copy, whose operating points failed as follows. No operating point of the search copy there
+converged directly from the deck's nodesets, not even with every loop, bias and reference node of
 nh_zcal set to its exact solution. It converged in 7 to 17 iterations
 only from a nodeset of nearly every node of nh_zcal, the window's logic and the replica branches
 included, taken from a solution at the same code or one step away. A jump of 12 codes failed again.
@@ -157,7 +166,11 @@ not remove the gmin stepping:
 * spice3 gmin stepping (``gminsteps=20``) and source stepping (``gminsteps=0``), both slower
 * a nodeset of every node from the last search step, reloaded before each step, which left 14 of
   18 search steps on gmin stepping
+* a nodeset of all 558 nodes of the search copy, written by ``wrnodev`` at the end of the search
+  transient, on the whole deck with codes 4, 4 and 4, in place of the deck's own nodesets (the
+  first point of the first DC sweep still fell back to true gmin stepping after dynamic gmin
+  stepping failed)
 * without the pad diodes (as a test only)
 
-The other temperature ends and corners were not run after the change. In the CI log they fail
+The other temperature ends and corners and the mismatch samples were not run after either change. In the CI log they fail
 Newton the same way as ff at -40 C, so they can be expected to keep part of their gmin stepping.
