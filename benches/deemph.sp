@@ -2,12 +2,22 @@
 .include $ROOT/spice/nh_slice.spice
 .include $ROOT/spice/nh_zcal.spice
 
+.param ns_vcp={0.52*vdd} ns_vcn={0.66*vdd} ns_vcs={0.22*vdd} ns_vcpa={0.52*vdd}
++ ns_vcsa={0.22*vdd} ns_pdcas={0.39*vdd} ns_shcas={0.37*vdd} ns_shsink={0.21*vdd}
++ ns_ib_vcp={0.4*vdd} ns_ib_vcs={0.4*vdd} ns_ib_pdcas={0.4*vdd} ns_ib_shcas={0.4*vdd}
++ ns_ib_win={0.4*vdd} ns_ib_vcn={0.4*vdd} ns_ib_hold={0.4*vdd}
+
 * supplies, reference current and the off-chip resistor
 vdd VDD 0 {vdd}
 vss VSS 0 0
 iref 0 IREF dc 20u
 riref IREF 0 1meg
 rcal RCAL 0 1.8k
+
+* The code search, the lane and the ac runs each run on a copy of this deck with only their
+* own block of the three (search_begin, lane_begin and ac_begin to the matching end). This
+* deck itself is never simulated.
+.param lane_begin=1
 
 * half-rate and five-phase clocks through 50 ohm
 vckp ckp_src 0 pulse(0 {vdd} 1n 50p 50p 350p 800p)
@@ -97,46 +107,50 @@ rm1_11 m1_11_src M1_11 100
 vm0_11 m0_11_src 0 {vdd*1}
 rm0_11 m0_11_src M0_11 100
 
+.param lane_end=1
+
 * range bits, mid-scale until the search moves them
-vrp0 rp0_src 0 {vdd*1}
+.param code_p=16 code_n=16 code_s=16
+.func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1))}
+vrp0 rp0_src 0 {vdd*(1-bit(code_p, 0))}
 rrp0 rp0_src RNGP_B0 100
-vrp1 rp1_src 0 {vdd*1}
+vrp1 rp1_src 0 {vdd*(1-bit(code_p, 1))}
 rrp1 rp1_src RNGP_B1 100
-vrp2 rp2_src 0 {vdd*1}
+vrp2 rp2_src 0 {vdd*(1-bit(code_p, 2))}
 rrp2 rp2_src RNGP_B2 100
-vrp3 rp3_src 0 {vdd*1}
+vrp3 rp3_src 0 {vdd*(1-bit(code_p, 3))}
 rrp3 rp3_src RNGP_B3 100
-vrp4 rp4_src 0 {vdd*0}
+vrp4 rp4_src 0 {vdd*(1-bit(code_p, 4))}
 rrp4 rp4_src RNGP_B4 100
-vrn0 rn0_src 0 {vdd*0}
+vrn0 rn0_src 0 {vdd*(bit(code_n, 0))}
 rrn0 rn0_src RNGN0 100
-vrn1 rn1_src 0 {vdd*0}
+vrn1 rn1_src 0 {vdd*(bit(code_n, 1))}
 rrn1 rn1_src RNGN1 100
-vrn2 rn2_src 0 {vdd*0}
+vrn2 rn2_src 0 {vdd*(bit(code_n, 2))}
 rrn2 rn2_src RNGN2 100
-vrn3 rn3_src 0 {vdd*0}
+vrn3 rn3_src 0 {vdd*(bit(code_n, 3))}
 rrn3 rn3_src RNGN3 100
-vrn4 rn4_src 0 {vdd*1}
+vrn4 rn4_src 0 {vdd*(bit(code_n, 4))}
 rrn4 rn4_src RNGN4 100
-vrs0 rs0_src 0 {vdd*0}
+vrs0 rs0_src 0 {vdd*(bit(code_s, 0))}
 rrs0 rs0_src RNGS0 100
-vrsb0 rsb0_src 0 {vdd*1}
+vrsb0 rsb0_src 0 {vdd*(1-bit(code_s, 0))}
 rrsb0 rsb0_src RNGS_B0 100
-vrs1 rs1_src 0 {vdd*0}
+vrs1 rs1_src 0 {vdd*(bit(code_s, 1))}
 rrs1 rs1_src RNGS1 100
-vrsb1 rsb1_src 0 {vdd*1}
+vrsb1 rsb1_src 0 {vdd*(1-bit(code_s, 1))}
 rrsb1 rsb1_src RNGS_B1 100
-vrs2 rs2_src 0 {vdd*0}
+vrs2 rs2_src 0 {vdd*(bit(code_s, 2))}
 rrs2 rs2_src RNGS2 100
-vrsb2 rsb2_src 0 {vdd*1}
+vrsb2 rsb2_src 0 {vdd*(1-bit(code_s, 2))}
 rrsb2 rsb2_src RNGS_B2 100
-vrs3 rs3_src 0 {vdd*0}
+vrs3 rs3_src 0 {vdd*(bit(code_s, 3))}
 rrs3 rs3_src RNGS3 100
-vrsb3 rsb3_src 0 {vdd*1}
+vrsb3 rsb3_src 0 {vdd*(1-bit(code_s, 3))}
 rrsb3 rsb3_src RNGS_B3 100
-vrs4 rs4_src 0 {vdd*1}
+vrs4 rs4_src 0 {vdd*(bit(code_s, 4))}
 rrs4 rs4_src RNGS4 100
-vrsb4 rsb4_src 0 {vdd*0}
+vrsb4 rsb4_src 0 {vdd*(1-bit(code_s, 4))}
 rrsb4 rsb4_src RNGS_B4 100
 
 * calibration enabled, window select parked
@@ -144,6 +158,24 @@ ven en_src 0 {vdd}
 ren en_src CAL_EN 100
 vws0 WSEL0 0 0
 vws1 WSEL1 0 0
+
+* calibration alone for the code search, with the control devices of twelve slices as load
+.param search_begin=1
+xzcal CAL_EN RNGP_B0 RNGP_B1 RNGP_B2 RNGP_B3 RNGP_B4 RNGN0 RNGN1 RNGN2 RNGN3 RNGN4
++ RNGS0 RNGS1 RNGS2 RNGS3 RNGS4 RNGS_B0 RNGS_B1 RNGS_B2 RNGS_B3 RNGS_B4
++ WSEL0 WSEL1 IREF rcal_core vcp vcn vcs WLO WHI VDD VSS nh_zcal
+xpadr RCAL rcal_core VDD VSS nh_pad
+cw_rcal_core rcal_core VSS 15f ; 100 um
+xlp VDD vcp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 m=24
+xln VSS vcn VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=24
+xls shmid vcs shmid shmid sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 m=12
+vshmid shmid 0 {vdd*7/12}
+cw_vcp vcp VSS 60f ; 400 um
+cw_vcn vcn VSS 60f ; 400 um
+cw_vcs vcs VSS 60f ; 400 um
+.param search_end=1
+
+.param lane_begin=1
 
 * lane without channel
 .include $ROOT/spice/nh_lane.spice
@@ -158,12 +190,17 @@ xlane CKP CKN S0 S1 S2 S3 S4 D0 D1 D2 D3 D4 D5 D6
 * 100 ohm far end at the pads
 rload TXP TXN 100
 
+.param lane_end=1
+
 * two more output stages with pads for the ac runs, on the calibrated lines
 * One is driven at its TXP pad and the other at its TXN pad, so that a single ac run gives the
-* whole impedance matrix. Every ac run repeats the operating point of the whole lane.
-vacp acp 0 0
-vacn acn 0 0
-vacs acs 0 0
+* whole impedance matrix. They run on a copy without the lane, as the lane draws no current
+* from their lines.
+.param ac_begin=1
+.param vac_p=0 vac_n=0 vac_s=0
+vacp acp 0 {vac_p}
+vacn acn 0 {vac_n}
+vacs acs 0 {vac_s}
 vpupb pupb 0 0
 vpdp pdp 0 0
 vpunb punb 0 {vdd}
@@ -196,18 +233,33 @@ cw_acn_txn acn_txn VSS 15f ; 50 um
 racnload ACN_P ACN_N 100
 iacp 0 ACP_P dc 0 ac 1
 iacn 0 ACN_N dc 0 ac 1
+.param ac_end=1
+
+.param lane_begin=1
+
+* Start the lane at the settled loops and bias lines of the search. From 0 V the bias lines
+* send every operating point of the whole lane into gmin stepping.
+.nodeset v(xlane.vcp)={ns_vcp} v(xlane.vcn)={ns_vcn} v(xlane.vcs)={ns_vcs}
++ v(xlane.xzcal.vcpa)={ns_vcpa} v(xlane.xzcal.vcsa)={ns_vcsa} v(xlane.xzcal.pdcas)={ns_pdcas}
++ v(xlane.xzcal.shcas)={ns_shcas} v(xlane.xzcal.shsink)={ns_shsink}
++ v(xlane.xzcal.ib_vcp)={ns_ib_vcp} v(xlane.xzcal.ib_vcs)={ns_ib_vcs}
++ v(xlane.xzcal.ib_pdcas)={ns_ib_pdcas} v(xlane.xzcal.ib_shcas)={ns_ib_shcas}
++ v(xlane.xzcal.ib_win)={ns_ib_win} v(xlane.xzcal.ib_vcn)={ns_ib_vcn}
++ v(xlane.xzcal.ib_hold)={ns_ib_hold} v(xlane.rcal_core)={0.75*vdd}
++ v(xlane.xzcal.pdc)={0.75*vdd} v(xlane.xzcal.pdr)={0.25*vdd} v(xlane.xzcal.shc)={0.75*vdd}
++ v(xlane.xzcal.sht)={7*vdd/12} v(xlane.xzcal.shb)={5*vdd/12}
+.param lane_end=1
 
 .options klu
 
 .control
-op
-let t = v(VDD)
-set vv = "$&t"
+* load the search copy
+shell sh -c "sed -e '1s/.*/* deemph code search/' -e '/^.param lane_begin/,/^.param lane_end/d' -e '/^.control/,/^.endc/d' run.sp > search.sp"
+source search.sp
 
-* search the range codes on operating points
-* The window's own flags are read for all three lines at once, so each step costs one operating point.
-* Each code moves by four until its flag reverses and then by one, as an operating point of the
-* whole lane takes a minute or more of gmin stepping.
+* search the range codes in one transient, at a breakpoint every 8 us
+* The window's own flags are read for all three lines at once. Each code moves by four until
+* its flag reverses and then by one, and the loops get 8 us after each step to settle.
 echo "progress: range code search"
 set code_p = 16
 set code_n = 16
@@ -220,13 +272,29 @@ set last_n = 0
 set last_s = 0
 set pass = 0
 set moving = 1
+stop when time = 8u
+tran 5n 330u 0 200n
 while $moving > 0
-  let lo_p = v(xlane.xzcal.xwin.pw) gt $vv/2
-  let hi_p = v(xlane.xzcal.xwin.ps) gt $vv/2
-  let lo_n = v(xlane.xzcal.xwin.nw) gt $vv/2
-  let hi_n = v(xlane.xzcal.xwin.ns) gt $vv/2
-  let lo_s = v(xlane.xzcal.xwin.sw) gt $vv/2
-  let hi_s = v(xlane.xzcal.xwin.ss) gt $vv/2
+  let t = $pass + 1
+  set pass = "$&t"
+  let at = $pass*8u
+  let last = length(time) - 1
+  let now = time[last]
+  if now lt at - 1p
+    echo "deemph: the search transient stopped at $&now"
+    quit 1
+  end
+
+  * window flags at the end of the pass
+  let vv = v(VDD)[last]
+  let lo_p = v(xzcal.xwin.pw)[last] gt vv/2
+  let hi_p = v(xzcal.xwin.ps)[last] gt vv/2
+  let lo_n = v(xzcal.xwin.nw)[last] gt vv/2
+  let hi_n = v(xzcal.xwin.ns)[last] gt vv/2
+  let lo_s = v(xzcal.xwin.sw)[last] gt vv/2
+  let hi_s = v(xzcal.xwin.ss)[last] gt vv/2
+
+  * next codes
   let d = hi_p - lo_p
   let rev = (d*$last_p) lt 0
   let t = $size_p*(1 - rev) + rev
@@ -256,89 +324,180 @@ while $moving > 0
   set code_s = "$&t"
   let t = move_p + move_n + move_s
   set moving = "$&t"
-  let t = $pass + 1
-  set pass = "$&t"
   if $pass gt 40
     set moving = 0
   end
+
+  * step the range bits and run to the end of the next pass
   if $moving > 0
     echo "progress: codes $code_p $code_n $code_s"
     let b = floor($code_p/1) - 2*floor($code_p/2)
-    let v = $vv*(1 - b)
+    let v = vv*(1 - b)
     alter vrp0 dc = $&v
     let b = floor($code_p/2) - 2*floor($code_p/4)
-    let v = $vv*(1 - b)
+    let v = vv*(1 - b)
     alter vrp1 dc = $&v
     let b = floor($code_p/4) - 2*floor($code_p/8)
-    let v = $vv*(1 - b)
+    let v = vv*(1 - b)
     alter vrp2 dc = $&v
     let b = floor($code_p/8) - 2*floor($code_p/16)
-    let v = $vv*(1 - b)
+    let v = vv*(1 - b)
     alter vrp3 dc = $&v
     let b = floor($code_p/16) - 2*floor($code_p/32)
-    let v = $vv*(1 - b)
+    let v = vv*(1 - b)
     alter vrp4 dc = $&v
     let b = floor($code_n/1) - 2*floor($code_n/2)
-    let v = $vv*b
+    let v = vv*b
     alter vrn0 dc = $&v
     let b = floor($code_n/2) - 2*floor($code_n/4)
-    let v = $vv*b
+    let v = vv*b
     alter vrn1 dc = $&v
     let b = floor($code_n/4) - 2*floor($code_n/8)
-    let v = $vv*b
+    let v = vv*b
     alter vrn2 dc = $&v
     let b = floor($code_n/8) - 2*floor($code_n/16)
-    let v = $vv*b
+    let v = vv*b
     alter vrn3 dc = $&v
     let b = floor($code_n/16) - 2*floor($code_n/32)
-    let v = $vv*b
+    let v = vv*b
     alter vrn4 dc = $&v
     let b = floor($code_s/1) - 2*floor($code_s/2)
-    let v = $vv*b
+    let v = vv*b
     alter vrs0 dc = $&v
-    let v = $vv*(1 - b)
+    let v = vv*(1 - b)
     alter vrsb0 dc = $&v
     let b = floor($code_s/2) - 2*floor($code_s/4)
-    let v = $vv*b
+    let v = vv*b
     alter vrs1 dc = $&v
-    let v = $vv*(1 - b)
+    let v = vv*(1 - b)
     alter vrsb1 dc = $&v
     let b = floor($code_s/4) - 2*floor($code_s/8)
-    let v = $vv*b
+    let v = vv*b
     alter vrs2 dc = $&v
-    let v = $vv*(1 - b)
+    let v = vv*(1 - b)
     alter vrsb2 dc = $&v
     let b = floor($code_s/8) - 2*floor($code_s/16)
-    let v = $vv*b
+    let v = vv*b
     alter vrs3 dc = $&v
-    let v = $vv*(1 - b)
+    let v = vv*(1 - b)
     alter vrsb3 dc = $&v
     let b = floor($code_s/16) - 2*floor($code_s/32)
-    let v = $vv*b
+    let v = vv*b
     alter vrs4 dc = $&v
-    let v = $vv*(1 - b)
+    let v = vv*(1 - b)
     alter vrsb4 dc = $&v
-    op
+    let at = ($pass + 1)*8u
+    stop when time = $&at
+    resume
   end
 end
 echo "range_code_p = $code_p"
 echo "range_code_n = $code_n"
 echo "range_code_s = $code_s"
-let t = v(xlane.vcp)
-echo "vcp = $&t"
-alter vacp dc = $&t
-let t = v(xlane.vcn)
-echo "vcn = $&t"
-alter vacn dc = $&t
-let t = v(xlane.vcs)
-echo "vcs = $&t"
-alter vacs dc = $&t
-let t = lo_p + hi_p + lo_n + hi_n + lo_s + hi_s
+echo "search_passes = $pass"
+
+* settled loops and bias lines at the end of the search
+let t = v(vcp)[last]
+echo "search_vcp = $&t"
+set ns = ".param ns_vcp=$&t"
+let t = v(vcn)[last]
+echo "search_vcn = $&t"
+set ns = "$ns ns_vcn=$&t"
+let t = v(vcs)[last]
+echo "search_vcs = $&t"
+set ns = "$ns ns_vcs=$&t"
+let t = v(xzcal.vcpa)[last]
+set ns = "$ns ns_vcpa=$&t"
+let t = v(xzcal.vcsa)[last]
+set ns = "$ns ns_vcsa=$&t"
+let t = v(xzcal.pdcas)[last]
+set ns = "$ns ns_pdcas=$&t"
+let t = v(xzcal.shcas)[last]
+set ns = "$ns ns_shcas=$&t"
+let t = v(xzcal.shsink)[last]
+set ns = "$ns ns_shsink=$&t"
+let t = v(xzcal.ib_vcp)[last]
+set ns = "$ns ns_ib_vcp=$&t"
+let t = v(xzcal.ib_vcs)[last]
+set ns = "$ns ns_ib_vcs=$&t"
+let t = v(xzcal.ib_pdcas)[last]
+set ns = "$ns ns_ib_pdcas=$&t"
+let t = v(xzcal.ib_shcas)[last]
+set ns = "$ns ns_ib_shcas=$&t"
+let t = v(xzcal.ib_win)[last]
+set ns = "$ns ns_ib_win=$&t"
+let t = v(xzcal.ib_vcn)[last]
+set ns = "$ns ns_ib_vcn=$&t"
+let t = v(xzcal.ib_hold)[last]
+set ns = "$ns ns_ib_hold=$&t"
+set vv = "$&vv"
+
+* load the lane at the codes found, with its nodesets at the search result
+echo "progress: transient of the lane"
+set codes = ".param code_p=$code_p code_n=$code_n code_s=$code_s"
+shell sh -c "sed -e '1s/.*/* deemph lane/' -e '/^.param search_begin/,/^.param search_end/d' -e '/^.param ac_begin/,/^.param ac_end/d' -e '/^.control/,/^.endc/d' -e 's/^.param code_p=.*/$codes/' -e 's/^.param ns_vcp=.*/$ns/' run.sp > lane.sp"
+source lane.sp
+
+* transient with the ones word and the zeros after it
+save v(TXP) v(TXN) v(xlane.vcp) v(xlane.vcn) v(xlane.vcs) v(xlane.xzcal.xwin.pw)
+save v(xlane.xzcal.xwin.ps) v(xlane.xzcal.xwin.nw) v(xlane.xzcal.xwin.ns)
+save v(xlane.xzcal.xwin.sw) v(xlane.xzcal.xwin.ss)
+tran 2p 22n 0 10p
+
+* control lines and window flags at the operating point of the lane
+let vcp = v(xlane.vcp)[0]
+echo "vcp = $&vcp"
+let vcn = v(xlane.vcn)[0]
+echo "vcn = $&vcn"
+let vcs = v(xlane.vcs)[0]
+echo "vcs = $&vcs"
+let t = (v(xlane.xzcal.xwin.pw)[0] gt $vv/2) + (v(xlane.xzcal.xwin.ps)[0] gt $vv/2)
+let t = t + (v(xlane.xzcal.xwin.nw)[0] gt $vv/2) + (v(xlane.xzcal.xwin.ns)[0] gt $vv/2)
+let t = t + (v(xlane.xzcal.xwin.sw)[0] gt $vv/2) + (v(xlane.xzcal.xwin.ss)[0] gt $vv/2)
 echo "window_flags = $&t"
+let vd = v(TXP) - v(TXN)
+meas tran t_rise when vd=0 rise=1 from=9.3n
+meas tran t_fall when vd=0 fall=1 from=9.3n
+wrdata deemph_pads.txt vd
+
+* each level is the mean over the middle half of its bit
+* The steady level is the seventh bit of the run that the transition bit starts.
+let a = t_rise + 100e-12
+let b = t_rise + 300e-12
+meas tran trans_rise avg vd from=$&a to=$&b
+let a = t_rise + 2500e-12
+let b = t_rise + 2700e-12
+meas tran run_rise avg vd from=$&a to=$&b
+let a = t_fall + 100e-12
+let b = t_fall + 300e-12
+meas tran trans_fall avg vd from=$&a to=$&b
+let a = t_fall + 2500e-12
+let b = t_fall + 2700e-12
+meas tran run_fall avg vd from=$&a to=$&b
+let post_db_rise = 20*log10(trans_rise/run_rise)
+let post_db_fall = 20*log10(trans_fall/run_fall)
+let ideal = 20*log10(12/4)
+let post_db = min(post_db_rise, post_db_fall)
+let ratio_error_db = max(abs(post_db_rise - ideal), abs(post_db_fall - ideal))
+let t = (t_fall - t_rise)*1e12
+echo "run_ones_ps = $&t"
+echo "trans_rise_v = $&trans_rise"
+echo "run_rise_v = $&run_rise"
+echo "trans_fall_v = $&trans_fall"
+echo "run_fall_v = $&run_fall"
+echo "post_db_rise = $&post_db_rise"
+echo "post_db_fall = $&post_db_fall"
+echo "post_db = $&post_db"
+echo "ratio_error_db = $&ratio_error_db"
+
+* load the ac copy at the codes and control lines of the lane
+echo "progress: ac runs of the output stage"
+set vac = ".param vac_p=$&vcp vac_n=$&vcn vac_s=$&vcs"
+shell sh -c "sed -e '1s/.*/* deemph ac/' -e '/^.param search_begin/,/^.param search_end/d' -e '/^.param lane_begin/,/^.param lane_end/d' -e '/^.control/,/^.endc/d' -e 's/^.param code_p=.*/$codes/' -e 's/^.param vac_p=.*/$vac/' run.sp > ac.sp"
+source ac.sp
 
 * load per pin and differential return loss in each drive state
 * The 100 ohm load stays for the operating point and is taken out of the admittance matrix.
-echo "progress: ac runs of the output stage"
 set names = ( up down shunt idle )
 foreach k 1 2 3 4
   if $k = 1
@@ -388,45 +547,6 @@ foreach k 1 2 3 4
   echo "zdd_ohm_$state = $&zm"
   echo "return_loss_db_$state = $&rl"
 end
-
-* transient with the ones word and the zeros after it
-echo "progress: transient"
-save v(TXP) v(TXN)
-tran 2p 22n 0 10p
-let vd = v(TXP) - v(TXN)
-meas tran t_rise when vd=0 rise=1 from=9.3n
-meas tran t_fall when vd=0 fall=1 from=9.3n
-wrdata deemph_pads.txt vd
-
-* each level is the mean over the middle half of its bit
-* The steady level is the seventh bit of the run that the transition bit starts.
-let a = t_rise + 100e-12
-let b = t_rise + 300e-12
-meas tran trans_rise avg vd from=$&a to=$&b
-let a = t_rise + 2500e-12
-let b = t_rise + 2700e-12
-meas tran run_rise avg vd from=$&a to=$&b
-let a = t_fall + 100e-12
-let b = t_fall + 300e-12
-meas tran trans_fall avg vd from=$&a to=$&b
-let a = t_fall + 2500e-12
-let b = t_fall + 2700e-12
-meas tran run_fall avg vd from=$&a to=$&b
-let post_db_rise = 20*log10(trans_rise/run_rise)
-let post_db_fall = 20*log10(trans_fall/run_fall)
-let ideal = 20*log10(12/4)
-let post_db = min(post_db_rise, post_db_fall)
-let ratio_error_db = max(abs(post_db_rise - ideal), abs(post_db_fall - ideal))
-let t = (t_fall - t_rise)*1e12
-echo "run_ones_ps = $&t"
-echo "trans_rise_v = $&trans_rise"
-echo "run_rise_v = $&run_rise"
-echo "trans_fall_v = $&trans_fall"
-echo "run_fall_v = $&run_fall"
-echo "post_db_rise = $&post_db_rise"
-echo "post_db_fall = $&post_db_fall"
-echo "post_db = $&post_db"
-echo "ratio_error_db = $&ratio_error_db"
 
 * CPU time of this run
 shell sh $ROOT/benches/cpu_seconds.sh
