@@ -2,11 +2,6 @@
 .include $ROOT/spice/nh_slice.spice
 .include $ROOT/spice/nh_zcal.spice
 
-.param ns_vcp={0.52*vdd} ns_vcn={0.66*vdd} ns_vcs={0.22*vdd} ns_vcpa={0.52*vdd}
-+ ns_vcsa={0.22*vdd} ns_pdcas={0.39*vdd} ns_shcas={0.37*vdd} ns_shsink={0.21*vdd}
-+ ns_ib_vcp={0.4*vdd} ns_ib_vcs={0.4*vdd} ns_ib_pdcas={0.4*vdd} ns_ib_shcas={0.4*vdd}
-+ ns_ib_win={0.4*vdd} ns_ib_vcn={0.4*vdd} ns_ib_hold={0.4*vdd}
-
 * supplies, reference current and the off-chip resistor
 vdd VDD 0 {vdd}
 vss VSS 0 0
@@ -14,9 +9,9 @@ iref 0 IREF dc 20u
 riref IREF 0 1meg
 rcal RCAL 0 1.8k
 
-* The code search, the lane and the ac runs each run on a copy of this deck with only their
-* own block of the three (search_begin, lane_begin and ac_begin to the matching end). This
-* deck itself is never simulated.
+* The code search and the ac runs each run on a copy of this deck without the lines from
+* lane_begin to lane_end, with their own subcircuit (nh_cal_alone or nh_ac_pair) opened into
+* the top level.
 .param lane_begin=1
 
 * half-rate and five-phase clocks through 50 ohm
@@ -160,7 +155,9 @@ vws0 WSEL0 0 0
 vws1 WSEL1 0 0
 
 * calibration alone for the code search, with the control devices of twelve slices as load
-.param search_begin=1
+.subckt nh_cal_alone CAL_EN RNGP_B0 RNGP_B1 RNGP_B2 RNGP_B3 RNGP_B4 RNGN0 RNGN1 RNGN2 RNGN3 RNGN4
++ RNGS0 RNGS1 RNGS2 RNGS3 RNGS4 RNGS_B0 RNGS_B1 RNGS_B2 RNGS_B3 RNGS_B4
++ WSEL0 WSEL1 IREF RCAL WLO WHI VDD VSS
 xzcal CAL_EN RNGP_B0 RNGP_B1 RNGP_B2 RNGP_B3 RNGP_B4 RNGN0 RNGN1 RNGN2 RNGN3 RNGN4
 + RNGS0 RNGS1 RNGS2 RNGS3 RNGS4 RNGS_B0 RNGS_B1 RNGS_B2 RNGS_B3 RNGS_B4
 + WSEL0 WSEL1 IREF rcal_core vcp vcn vcs WLO WHI VDD VSS nh_zcal
@@ -173,7 +170,7 @@ vshmid shmid 0 {vdd*7/12}
 cw_vcp vcp VSS 60f ; 400 um
 cw_vcn vcn VSS 60f ; 400 um
 cw_vcs vcs VSS 60f ; 400 um
-.param search_end=1
+.ends nh_cal_alone
 
 .param lane_begin=1
 
@@ -194,10 +191,10 @@ rload TXP TXN 100
 
 * two more output stages with pads for the ac runs, on the calibrated lines
 * One is driven at its TXP pad and the other at its TXN pad, so that a single ac run gives the
-* whole impedance matrix. They run on a copy without the lane, as the lane draws no current
-* from their lines.
-.param ac_begin=1
+* whole impedance matrix. The lane draws no current from their lines, so they run without it.
 .param vac_p=0 vac_n=0 vac_s=0
+.subckt nh_ac_pair RNGP_B0 RNGP_B1 RNGP_B2 RNGP_B3 RNGP_B4 RNGN0 RNGN1 RNGN2 RNGN3 RNGN4
++ RNGS0 RNGS1 RNGS2 RNGS3 RNGS4 RNGS_B0 RNGS_B1 RNGS_B2 RNGS_B3 RNGS_B4 VDD VSS
 vacp acp 0 {vac_p}
 vacn acn 0 {vac_n}
 vacs acs 0 {vac_s}
@@ -233,28 +230,13 @@ cw_acn_txn acn_txn VSS 15f ; 50 um
 racnload ACN_P ACN_N 100
 iacp 0 ACP_P dc 0 ac 1
 iacn 0 ACN_N dc 0 ac 1
-.param ac_end=1
-
-.param lane_begin=1
-
-* Start the lane at the settled loops and bias lines of the search. From 0 V the bias lines
-* send every operating point of the whole lane into gmin stepping.
-.nodeset v(xlane.vcp)={ns_vcp} v(xlane.vcn)={ns_vcn} v(xlane.vcs)={ns_vcs}
-+ v(xlane.xzcal.vcpa)={ns_vcpa} v(xlane.xzcal.vcsa)={ns_vcsa} v(xlane.xzcal.pdcas)={ns_pdcas}
-+ v(xlane.xzcal.shcas)={ns_shcas} v(xlane.xzcal.shsink)={ns_shsink}
-+ v(xlane.xzcal.ib_vcp)={ns_ib_vcp} v(xlane.xzcal.ib_vcs)={ns_ib_vcs}
-+ v(xlane.xzcal.ib_pdcas)={ns_ib_pdcas} v(xlane.xzcal.ib_shcas)={ns_ib_shcas}
-+ v(xlane.xzcal.ib_win)={ns_ib_win} v(xlane.xzcal.ib_vcn)={ns_ib_vcn}
-+ v(xlane.xzcal.ib_hold)={ns_ib_hold} v(xlane.rcal_core)={0.75*vdd}
-+ v(xlane.xzcal.pdc)={0.75*vdd} v(xlane.xzcal.pdr)={0.25*vdd} v(xlane.xzcal.shc)={0.75*vdd}
-+ v(xlane.xzcal.sht)={7*vdd/12} v(xlane.xzcal.shb)={5*vdd/12}
-.param lane_end=1
+.ends nh_ac_pair
 
 .options klu
 
 .control
 * load the search copy
-shell sh -c "sed -e '1s/.*/* deemph code search/' -e '/^.param lane_begin/,/^.param lane_end/d' -e '/^.control/,/^.endc/d' run.sp > search.sp"
+shell sh -c "sed -e '1s/.*/* deemph code search/' -e '/^.param lane_begin/,/^.param lane_end/d' -e '/^.subckt nh_cal_alone/d' -e '/^.ends nh_cal_alone/d' -e '/^.control/,/^.endc/d' run.sp > search.sp"
 source search.sp
 
 * search the range codes in one transient, at a breakpoint every 8 us
@@ -328,64 +310,80 @@ while $moving > 0
     set moving = 0
   end
 
-  * step the range bits and run to the end of the next pass
+  * settled lines, then back to the lane for its range bits
+  if $moving = 0
+    let t = v(vcp)[last]
+    echo "search_vcp = $&t"
+    let t = v(vcn)[last]
+    echo "search_vcn = $&t"
+    let t = v(vcs)[last]
+    echo "search_vcs = $&t"
+    setcirc 2
+  end
+
+  * step the range bits
   if $moving > 0
     echo "progress: codes $code_p $code_n $code_s"
-    let b = floor($code_p/1) - 2*floor($code_p/2)
-    let v = vv*(1 - b)
-    alter vrp0 dc = $&v
-    let b = floor($code_p/2) - 2*floor($code_p/4)
-    let v = vv*(1 - b)
-    alter vrp1 dc = $&v
-    let b = floor($code_p/4) - 2*floor($code_p/8)
-    let v = vv*(1 - b)
-    alter vrp2 dc = $&v
-    let b = floor($code_p/8) - 2*floor($code_p/16)
-    let v = vv*(1 - b)
-    alter vrp3 dc = $&v
-    let b = floor($code_p/16) - 2*floor($code_p/32)
-    let v = vv*(1 - b)
-    alter vrp4 dc = $&v
-    let b = floor($code_n/1) - 2*floor($code_n/2)
-    let v = vv*b
-    alter vrn0 dc = $&v
-    let b = floor($code_n/2) - 2*floor($code_n/4)
-    let v = vv*b
-    alter vrn1 dc = $&v
-    let b = floor($code_n/4) - 2*floor($code_n/8)
-    let v = vv*b
-    alter vrn2 dc = $&v
-    let b = floor($code_n/8) - 2*floor($code_n/16)
-    let v = vv*b
-    alter vrn3 dc = $&v
-    let b = floor($code_n/16) - 2*floor($code_n/32)
-    let v = vv*b
-    alter vrn4 dc = $&v
-    let b = floor($code_s/1) - 2*floor($code_s/2)
-    let v = vv*b
-    alter vrs0 dc = $&v
-    let v = vv*(1 - b)
-    alter vrsb0 dc = $&v
-    let b = floor($code_s/2) - 2*floor($code_s/4)
-    let v = vv*b
-    alter vrs1 dc = $&v
-    let v = vv*(1 - b)
-    alter vrsb1 dc = $&v
-    let b = floor($code_s/4) - 2*floor($code_s/8)
-    let v = vv*b
-    alter vrs2 dc = $&v
-    let v = vv*(1 - b)
-    alter vrsb2 dc = $&v
-    let b = floor($code_s/8) - 2*floor($code_s/16)
-    let v = vv*b
-    alter vrs3 dc = $&v
-    let v = vv*(1 - b)
-    alter vrsb3 dc = $&v
-    let b = floor($code_s/16) - 2*floor($code_s/32)
-    let v = vv*b
-    alter vrs4 dc = $&v
-    let v = vv*(1 - b)
-    alter vrsb4 dc = $&v
+  end
+  set vdd_now = "$&vv"
+  let b = floor($code_p/1) - 2*floor($code_p/2)
+  let v = $vdd_now*(1 - b)
+  alter vrp0 dc = $&v
+  let b = floor($code_p/2) - 2*floor($code_p/4)
+  let v = $vdd_now*(1 - b)
+  alter vrp1 dc = $&v
+  let b = floor($code_p/4) - 2*floor($code_p/8)
+  let v = $vdd_now*(1 - b)
+  alter vrp2 dc = $&v
+  let b = floor($code_p/8) - 2*floor($code_p/16)
+  let v = $vdd_now*(1 - b)
+  alter vrp3 dc = $&v
+  let b = floor($code_p/16) - 2*floor($code_p/32)
+  let v = $vdd_now*(1 - b)
+  alter vrp4 dc = $&v
+  let b = floor($code_n/1) - 2*floor($code_n/2)
+  let v = $vdd_now*b
+  alter vrn0 dc = $&v
+  let b = floor($code_n/2) - 2*floor($code_n/4)
+  let v = $vdd_now*b
+  alter vrn1 dc = $&v
+  let b = floor($code_n/4) - 2*floor($code_n/8)
+  let v = $vdd_now*b
+  alter vrn2 dc = $&v
+  let b = floor($code_n/8) - 2*floor($code_n/16)
+  let v = $vdd_now*b
+  alter vrn3 dc = $&v
+  let b = floor($code_n/16) - 2*floor($code_n/32)
+  let v = $vdd_now*b
+  alter vrn4 dc = $&v
+  let b = floor($code_s/1) - 2*floor($code_s/2)
+  let v = $vdd_now*b
+  alter vrs0 dc = $&v
+  let v = $vdd_now*(1 - b)
+  alter vrsb0 dc = $&v
+  let b = floor($code_s/2) - 2*floor($code_s/4)
+  let v = $vdd_now*b
+  alter vrs1 dc = $&v
+  let v = $vdd_now*(1 - b)
+  alter vrsb1 dc = $&v
+  let b = floor($code_s/4) - 2*floor($code_s/8)
+  let v = $vdd_now*b
+  alter vrs2 dc = $&v
+  let v = $vdd_now*(1 - b)
+  alter vrsb2 dc = $&v
+  let b = floor($code_s/8) - 2*floor($code_s/16)
+  let v = $vdd_now*b
+  alter vrs3 dc = $&v
+  let v = $vdd_now*(1 - b)
+  alter vrsb3 dc = $&v
+  let b = floor($code_s/16) - 2*floor($code_s/32)
+  let v = $vdd_now*b
+  alter vrs4 dc = $&v
+  let v = $vdd_now*(1 - b)
+  alter vrsb4 dc = $&v
+
+  * run to the end of the next pass
+  if $moving > 0
     let at = ($pass + 1)*8u
     stop when time = $&at
     resume
@@ -396,49 +394,13 @@ echo "range_code_n = $code_n"
 echo "range_code_s = $code_s"
 echo "search_passes = $pass"
 
-* settled loops and bias lines at the end of the search
-let t = v(vcp)[last]
-echo "search_vcp = $&t"
-set ns = ".param ns_vcp=$&t"
-let t = v(vcn)[last]
-echo "search_vcn = $&t"
-set ns = "$ns ns_vcn=$&t"
-let t = v(vcs)[last]
-echo "search_vcs = $&t"
-set ns = "$ns ns_vcs=$&t"
-let t = v(xzcal.vcpa)[last]
-set ns = "$ns ns_vcpa=$&t"
-let t = v(xzcal.vcsa)[last]
-set ns = "$ns ns_vcsa=$&t"
-let t = v(xzcal.pdcas)[last]
-set ns = "$ns ns_pdcas=$&t"
-let t = v(xzcal.shcas)[last]
-set ns = "$ns ns_shcas=$&t"
-let t = v(xzcal.shsink)[last]
-set ns = "$ns ns_shsink=$&t"
-let t = v(xzcal.ib_vcp)[last]
-set ns = "$ns ns_ib_vcp=$&t"
-let t = v(xzcal.ib_vcs)[last]
-set ns = "$ns ns_ib_vcs=$&t"
-let t = v(xzcal.ib_pdcas)[last]
-set ns = "$ns ns_ib_pdcas=$&t"
-let t = v(xzcal.ib_shcas)[last]
-set ns = "$ns ns_ib_shcas=$&t"
-let t = v(xzcal.ib_win)[last]
-set ns = "$ns ns_ib_win=$&t"
-let t = v(xzcal.ib_vcn)[last]
-set ns = "$ns ns_ib_vcn=$&t"
-let t = v(xzcal.ib_hold)[last]
-set ns = "$ns ns_ib_hold=$&t"
-set vv = "$&vv"
-
-* load the lane at the codes found, with its nodesets at the search result
+* transient of the lane at the codes found
 echo "progress: transient of the lane"
+set vv = "$vdd_now"
 set codes = ".param code_p=$code_p code_n=$code_n code_s=$code_s"
-shell sh -c "sed -e '1s/.*/* deemph lane/' -e '/^.param search_begin/,/^.param search_end/d' -e '/^.param ac_begin/,/^.param ac_end/d' -e '/^.control/,/^.endc/d' -e 's/^.param code_p=.*/$codes/' -e 's/^.param ns_vcp=.*/$ns/' run.sp > lane.sp"
-source lane.sp
 
 * transient with the ones word and the zeros after it
+delete all
 save v(TXP) v(TXN) v(xlane.vcp) v(xlane.vcn) v(xlane.vcs) v(xlane.xzcal.xwin.pw)
 save v(xlane.xzcal.xwin.ps) v(xlane.xzcal.xwin.nw) v(xlane.xzcal.xwin.ns)
 save v(xlane.xzcal.xwin.sw) v(xlane.xzcal.xwin.ss)
@@ -493,7 +455,7 @@ echo "ratio_error_db = $&ratio_error_db"
 * load the ac copy at the codes and control lines of the lane
 echo "progress: ac runs of the output stage"
 set vac = ".param vac_p=$&vcp vac_n=$&vcn vac_s=$&vcs"
-shell sh -c "sed -e '1s/.*/* deemph ac/' -e '/^.param search_begin/,/^.param search_end/d' -e '/^.param lane_begin/,/^.param lane_end/d' -e '/^.control/,/^.endc/d' -e 's/^.param code_p=.*/$codes/' -e 's/^.param vac_p=.*/$vac/' run.sp > ac.sp"
+shell sh -c "sed -e '1s/.*/* deemph ac/' -e '/^.param lane_begin/,/^.param lane_end/d' -e '/^.subckt nh_ac_pair/d' -e '/^.ends nh_ac_pair/d' -e '/^.control/,/^.endc/d' -e 's/^.param code_p=.*/$codes/' -e 's/^.param vac_p=.*/$vac/' run.sp > ac.sp"
 source ac.sp
 
 * load per pin and differential return loss in each drive state
