@@ -394,7 +394,7 @@ echo "range_code_n = $code_n"
 echo "range_code_s = $code_s"
 echo "search_passes = $pass"
 
-* transient of the lane at the codes found
+* lane at the codes found
 echo "progress: transient of the lane"
 set vv = "$vdd_now"
 set codes = ".param code_p=$code_p code_n=$code_n code_s=$code_s"
