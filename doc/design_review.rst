@@ -185,10 +185,10 @@ Review of the first lane
 ------------------------
 
 The first lane was reviewed as built, by reading its netlists, notes, recorded
-runs and benches. DR9 and DR12 are fixed. DR10, DR11, DR13 and DR14 are
+runs and benches. DR9, DR11 and DR12 are fixed. DR10, DR13 and DR14 are
 partly fixed, and what is left stands in ``signoff/pending`` under the keys
 named below. Figures named as sign-off figures come from the CI run on commit
-ad92139 that the README's results table names.
+2224e3b that the README's results table names.
 
 .. list-table::
    :header-rows: 1
@@ -232,9 +232,10 @@ ad92139 that the README's results table names.
        at ss -40 C, cost 0.06. Not fixed, and out of reach without a change
        to the architecture's shunt path (``output_load``,
        ``deemphasis_slow``, ``deemphasis_ratio_slow``).
-     - The deemph bench at ss: 8.30 dB, 1.24 dB short of the 9.54 dB slice
-       ratio. ``make stage-deemph`` and ``doc/notes/outstage-output-load.rst``
-       give the attempts and the cost of each part.
+     - The deemph bench at ss in the sign-off run: 8.30 dB, 1.24 dB short of
+       the 9.54 dB slice ratio. ``make stage-deemph`` and
+       ``doc/notes/outstage-output-load.rst`` give the attempts and the cost
+       of each part.
    * - DR11
      - The shunt code lands close to the top of its range at ss -40 C, and a
        part that warms or cools in traffic can run it into the end.
@@ -256,11 +257,14 @@ ad92139 that the README's results table names.
      - ``make cal-settle`` and ``make dr1`` (now with ss -40 C) were run again
        on the landed decks, and ``make zcal`` and ``make dr5`` after a wire
        load was added to the calibration enable. The README's table is copied
-       from one sign-off run's values table by ``make results``. The shunt
-       changes of DR9 to DR11 leave the calibration records to be remade
-       again (``zcal_records``).
+       from one sign-off run's values table by ``make results``. After the
+       shunt changes of DR9 to DR11 and the pre-driver change of DR13, every
+       record of ``make dr`` that they touch was made again, with
+       ``make slice`` now at ff too. The window table of the logic bench is
+       not regenerated yet (``zcal_table``).
      - ``doc/runs/cal_settle.txt``, ``doc/runs/dr1_cursor_timing.txt``,
-       ``doc/runs/zcal.txt``, ``doc/runs/dr5_rcal.txt``.
+       ``doc/runs/zcal.txt``, ``doc/runs/dr5_rcal.txt``,
+       ``doc/runs/dr6_loop_gain.txt`` and ``doc/runs/slice_prbs.txt``.
    * - DR13
      - The pull-up gate lines trail the pull-down lines at the legs, so the
        near-end common mode swings at every transition.
@@ -270,7 +274,7 @@ ad92139 that the README's results table names.
        others (``doc/notes/predrv-gate-skew.rst``).
      - ``make gate-skew``: the worst skew fell from 58.2 to 3.6 ps at ss and
        from 35.7 to 4.0 ps at ff. The lane bench prints the near-end common
-       mode. In the sign-off run it swings 251, 226 and 284 mV peak to peak at
+       mode. In the sign-off run it swings 250, 226 and 283 mV peak to peak at
        tt, ss and ff, more than before the change, so a second source remains.
        The stage deck shows a sag of about 100 mV that the shunt switches'
        charge and well leave for 1 to 2 ns when the post slices close their
@@ -279,14 +283,20 @@ ad92139 that the README's results table names.
      - The lane and its calibration search take a large share of the CPU
        that CI can spend.
      - moderate
-     - The lane searches its range codes within one ngspice run, by one code
-       from mid-scale as the sequencer does, and drives its clocks and data
-       from sources that set no breakpoints. The transient fell from 1102 to
-       859 to 904 CPU s at tt, with the eye within 0.25 %
-       (``doc/notes/lane-run-time.rst``). It is still 6.7 to 7.6 CPU s a
-       compared bit against an aim of 2 (``lane_cpu``), and zout, deemph and
-       the model are over their budgets too (``zout_cpu``, ``deemph_cpu``,
-       ``model_cpu``). The sign-off run of CI took about 356 CPU minutes
+     - Both calibration searches (the lane's and the zcal bench's) and the
+       searches of zout and deemph run in one transient, stepping the
+       range-bit sources at breakpoints, because an operating point of the
+       loops with CAL_EN high needs gmin stepping at every code but a solved
+       one (``doc/notes/zcal-run-time.rst``). The lane drives its clocks and
+       data from sources without breakpoints and its static controls from the
+       kit buffers' conducting devices, and the pulse deck holds its idle
+       slices on their pre-drivers' last stage. The sign-off run of CI took
+       39 minutes and about 219 CPU minutes, against 63 and 356 before, and
+       the calibration fell from 167, 487 and 858 to 38, 67 and 113 CPU s.
+       The lane is still 6.4 to 11.9 CPU s a compared bit against an aim of 2
+       (``lane_cpu``), zout's whole deck still falls back to gmin stepping
+       away from tt 27 C (``zout_cpu``), and the CI is over its budget
        (``ci_cpu``).
      - ``cpu_seconds``, ``calibration_cpu_seconds`` and
-       ``transient_cpu_seconds`` of every sign-off bench run.
+       ``transient_cpu_seconds`` of every sign-off bench run, and the notes
+       on each bench's run time.

@@ -84,11 +84,12 @@ res and cap where they differ from the locked corner of those transistors.
 Results
 -------
 
-The first run was made on the schematic by ``make crossed``
-(doc/runs/crossed_corners.txt) before the output stage and calibration
-stacks under rework were merged, so it must be run again once they are. The
-table gives each block's deciding figure at the four corners, in the order of
-the first table, and the limit it is held to.
+``make crossed`` was run again on the schematic of commit 2224e3b, with the
+output stage's shunt changes, the calibration's centre stack and the
+pre-driver's matched gate lines merged, and every block ran at every crossed
+corner (doc/runs/crossed_corners.txt). The table gives each block's deciding
+figure at the four corners, in the order of the first table, and the limit it
+is held to.
 
 .. list-table::
    :header-rows: 1
@@ -106,10 +107,10 @@ the first table, and the limit it is held to.
      - 8.1
      - 20 at the pad
    * - legs, DC against 10 MHz spread, % (pull-up / pull-down / shunt)
-     - 1.11 / 1.16 / 0.74
-     - 2.31 / 1.56 / 0.32
-     - 2.14 / 2.03 / 0.57
-     - 0.38 / 0.95 / 0.11
+     - 1.11 / 1.16 / 0.67
+     - 2.31 / 1.56 / 0.26
+     - 2.14 / 2.03 / 0.61
+     - 0.38 / 0.95 / 0.08
      - 2
    * - pad capacitance, fF
      - 267
@@ -135,12 +136,30 @@ the first table, and the limit it is held to.
      - 358
      - 226
      - 150 (missed at every corner)
+   * - 5:1 mux, bit errors in 2000 bits
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
    * - calibration, range codes p / n / s
-     - 19 / 17 / 29
+     - 19 / 17 / 27
      - 13 / 12 / 9
-     - 14 / 12 / 12
-     - not run
+     - 14 / 12 / 11
+     - 17 / 16 / 16
      - at least 2 from either end of 0 to 31
+   * - calibration, settling, us
+     - 3.06
+     - 2.96
+     - 2.44
+     - 3.09
+     - 5
+   * - slice front end, bit errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
 
 Misses
 ------
@@ -157,14 +176,6 @@ Misses
   gate-line skew is 8.1 ps at ss_cold, the largest of all corners, because the
   turn-on pair follows the nfet and pfet strengths differently with
   temperature.
-* Calibration. At ss_cold the shunt code lands at 29, exactly two codes from
-  the end of its range, so it meets the rule with no margin left (DR11).
 
-Not run yet
------------
-
-The first run was stopped for time during the calibration at
-ff_high_rescap. That corner of the calibration, the 5:1 mux and five-phase
-buffers (h4_mux5.sp) and the slice front end (h3_slice_prbs.sp, about 14 CPU
-minutes a corner) have no crossed figures yet. Run ``make crossed`` again to
-complete the record.
+Every range code lands at least 4 codes from either end of its range. The
+shunt code at ss_cold is 27, against 29 before the shunt's range was widened.

@@ -25,9 +25,9 @@ The transistor figures below come from the schematic: the hand-written transisto
 | lane_channel_loss | differential loss at 1.25 GHz of the channel in the lane run, pads excluded, dB | 14 | 14 | 14 | schematic | at least 14 dB |
 | pad_capacitance | pad and ESD capacitance per pin at the driver, fF | 246 | 286 | 204 | schematic | at least 200 fF |
 | eye_height_slow | far-end differential eye height with trained codes (transistors, extracted), mV |  | 323 |  | schematic | at least 60 mV at ss |
-| eye_width_slow | far-end eye width in the same run, UI |  | 0.904 |  | schematic | at least 0.45 UI at ss |
+| eye_width_slow | far-end eye width in the same run, UI |  | 0.903 |  | schematic | at least 0.45 UI at ss |
 | energy_typical | energy per bit from the 1.8 V rail, clock buffers included, synthesised logic excluded, pJ | 24 |  |  | schematic | at most 30 pJ at tt |
-| model_agreement | model against transistors on far-end eye height, % | 0.75 | 2.79 |  | schematic | at most 20 % at tt, ss |
+| model_agreement | model against transistors on far-end eye height, % | 0.93 | 2.86 |  | schematic | at most 20 % at tt, ss |
 | cal_settle | time for all three loops to settle within 1 % from enable (transistors), us | 2.08 | 4.42 | 2.13 | schematic | at most 5 us |
 | leg_impedance | each output leg after calibration, both drive states, every mode code (transistors), ohm | 49.3 to 51.2 | 50 to 51.8 | 47.4 to 51.1 | schematic | at least 46 ohm and at most 54 ohm |
 | leg_impedance_mismatch | the same with device mismatch, fixed seeds, typical corner, ohm | 48.8 to 51.9 |  |  | schematic | at least 46 ohm and at most 54 ohm |
@@ -39,14 +39,14 @@ The transistor figures below come from the schematic: the hand-written transisto
 | logic_unreachable | cases with a reference resistor that calibration cannot meet, ended in a flagged failure | 9 |  |  | RTL | at least 1 at tt |
 | logic_reset | outputs unknown after reset | 0 |  |  | RTL | at most 0 at tt |
 
-The signoff run behind this table was made on commit ad92139 and ended OPEN. Its checks took 57 minutes in all, as its report gives them.
+The signoff run behind this table was made on commit 2224e3b and ended OPEN. Its checks took 37 minutes in all, as its report gives them.
 <!-- end of results table -->
 
 The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). The lane runs with four main, seven post and one pre slice.
 
 ![far-end eye at tt](doc/plots/eye_tt.png)
 
-The rows of the specification that need the extracted output stage (PRBS7 at every corner, the slow-corner eye) are met on the schematic only, because the output stage is not drawn yet. The de-emphasis rows are not met: the slow corner reaches 8.3 dB against 9 dB, because the pull-up and pull-down switches still load the pads. The training and flow rows are not built yet. `signoff/pending` lists each of them with its figure or reason.
+The rows of the specification that need the extracted output stage (PRBS7 at every corner, the slow-corner eye) are met on the schematic only, because the output stage is not drawn yet. The de-emphasis rows are not met: the slow corner reaches 8.3 dB against 9 dB, because each pad is a distributed RC load of the twenty-four driver legs, twelve shunt legs and the ESD diodes, and the parts that the architecture lets change reach about 8.6 dB at best (`doc/notes/outstage-output-load.rst`). The training and flow rows are not built yet. `signoff/pending` lists each of them with its figure or reason.
 
 ## Set-up and use
 
@@ -57,7 +57,7 @@ make lane
 make test
 ```
 
-Both install the Python packages of `requirements.txt` first. `make lane` follows the bench's progress while it runs, prints its figures at the end and exits with the sign-off command's status. The lane takes about 25 to 46 minutes of one core a corner (the `lane_cpu` row of `signoff/pending` gives the figures). The project also needs these tools on the path: ngspice 45, Icarus Verilog, Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, and `signoff`.
+Both install the Python packages of `requirements.txt` first. `make lane` follows the bench's progress while it runs, prints its figures at the end and exits with the sign-off command's status. The lane takes about 15 to 27 minutes of one core a corner (the `lane_cpu` row of `signoff/pending` gives the figures of the sign-off run of CI on 2224e3b). The project also needs these tools on the path: ngspice 45, Icarus Verilog, Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, and `signoff`.
 
 `signoff` is the project's sign-off command, and the project needs it: `make signoff` runs `signoff run signoff/nuthatch.toml` on the whole configuration. Only a last line of SIGNOFF PASS is signed off. Every figure that is not met yet, and every part of the specification that is not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
 
