@@ -62,3 +62,40 @@ Run time
 The whole deck takes its nodesets for the loops and for the amplifiers' bias lines from the last
 operating point of the search. How that keeps its operating points off gmin stepping, and where
 they still need it (ff at -40 C), is described in ``zout-run-time.rst``.
+
+Calibrated at the other temperature end
+---------------------------------------
+
+``make zout-temperature`` runs ``benches/dr/zout_temperature.sp``, which calibrates at one
+temperature end, moves the part to the other end, steps the codes by one as the sequencer tracks
+them, and then measures every leg state as the zout bench does. The record
+(``doc/runs/zout_temperature.txt``, schematic, made after the sign-off run of CI on 2224e3b) names
+each run by its calibration temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Calibrated at, C
+     - Codes found
+     - Codes tracked
+   * - ss
+     - -40
+     - 19 / 17 / 27
+     - 26 / 26 / 25
+   * - ss
+     - 125
+     - 26 / 26 / 24
+     - 21 / 18 / 27
+   * - ff
+     - 125
+     - 11 / 12 / 7
+     - 4 / 4 / 4
+   * - ff
+     - -40
+     - 4 / 4 / 4
+     - 8 / 9 / 6
+
+Every leg state lands between 47.4 and 51.1 ohm after tracking, and every code stays at least 4
+from the ends of its range. The largest DC against 10 MHz difference is 5.1 %, in the drive state
+at ff 125 C, as in the sign-off run (``leg_dc_ac`` in ``signoff/pending``).
