@@ -103,6 +103,10 @@ while $searching gt 0
     set searching = 0
   end
   if $pass gt 40
+    if moved gt 0
+      echo "zcal: the code search ran out of passes at codes $code_p $code_n $code_s"
+      quit 1
+    end
     set searching = 0
   end
 
