@@ -25,6 +25,11 @@ EXTRA = [
     ("reset", "reset", "ss", GOOD_RCAL),
     ("timeout", "timeout", "ss", GOOD_RCAL),
     ("chatter", "chatter", "tt", GOOD_RCAL),
+    ("bus", "bus", "tt", GOOD_RCAL),
+    ("prbs", "prbs", "tt", GOOD_RCAL),
+    ("mode_boundary", "mode_boundary", "tt", GOOD_RCAL),
+    ("window_fault", "window_fault", "tt", GOOD_RCAL),
+    ("start_tracking", "start_tracking", "ss", GOOD_RCAL),
 ]
 
 RESULT = re.compile(r"^RESULT scenario=(\S+) case=(\d+) checks=(\d+) failures=(\d+) "
@@ -128,9 +133,9 @@ def run(command, folder, timeout=600):
     return output
 
 
-def synthesise(folder):
+def synthesise(folder, rtl_folder):
     """Latches in the top after Yosys synthesis."""
-    sources = " ".join(str(ROOT / "rtl" / name) for name in SOURCES)
+    sources = " ".join(str(rtl_folder / name) for name in SOURCES)
     script = (f"read_slang {sources}; synth -top {TOP}; check -assert; "
               f"tee -q -o {folder / 'stat.txt'} stat")
     run(["yosys", "-q", "-p", script], folder)
@@ -141,13 +146,16 @@ def main():
     parser = argparse.ArgumentParser(description="self-checking bench of the lane logic")
     parser.add_argument("--table", default=str(zcal_table.TABLE))
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
+    parser.add_argument("--rtl", default=str(ROOT / "rtl"),
+                        help="folder of the design sources, the testbenches stay in rtl/tb")
     args = parser.parse_args()
     folder = pathlib.Path(args.out).resolve()
+    rtl_folder = pathlib.Path(args.rtl).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        say("synthesising the top in Yosys")
-        latches = synthesise(folder)
+        say(f"synthesising the top from {rtl_folder} in Yosys")
+        latches = synthesise(folder, rtl_folder)
         say(f"{latches} latches after synthesis")
 
         say(f"reading {args.table}")
@@ -155,7 +163,7 @@ def main():
         cases = write_memories(windows, found, folder)
 
         say("compiling the testbenches in Icarus")
-        rtl = [str(ROOT / "rtl" / name) for name in SOURCES]
+        rtl = [str(rtl_folder / name) for name in SOURCES]
         bench = [str(ROOT / "rtl" / "tb" / name) for name in BENCH]
         reset = [str(ROOT / "rtl" / "tb" / name) for name in RESET_BENCH]
         run(["iverilog", "-g2012", "-o", "bench.vvp", *rtl, *bench], folder)

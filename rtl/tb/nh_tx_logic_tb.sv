@@ -68,6 +68,17 @@ module nh_tx_logic_tb;
         data = REG_RDATA;
     endtask
 
+    // One access a word clock, called back to back from a falling edge of CLK125
+    task automatic access(input bit write, input logic [3:0] address, input logic [31:0] data,
+                          output logic [31:0] read);
+        REG_WE = write;
+        REG_ADDR = address;
+        REG_WDATA = data;
+        @(negedge CLK125);
+        REG_WE = 1'b0;
+        read = REG_RDATA;
+    endtask
+
     task automatic wait_words(input int count);
         repeat (count) @(posedge CLK125);
     endtask
@@ -120,12 +131,76 @@ module nh_tx_logic_tb;
         last_change = $time;
     end
 
-    // MODE changes only on a word clock edge, outside reset
-    time word_edge = 0;
-    always @(posedge CLK125) word_edge = $time;
-    always @(MODE) begin
-        if (RST_N) check($time == word_edge, "MODE changed between word clock edges");
+    // Words as D sends them. D holds a low half in the CLK250 cycle after
+    // CLK125 falls, and the high half in the next one.
+    logic [9:0] low_half;
+    logic [23:0] low_mode;
+    logic [23:0] word_mode = '0;
+    bit have_low = 0;
+    bit capture = 0;
+    logic [19:0] sent [$];
+
+    always @(negedge CLK250) begin
+        if (!RST_N) begin
+            have_low = 0;
+        end else if (!CLK125) begin
+            low_half = D;
+            low_mode = MODE;
+            have_low = 1;
+        end else if (have_low) begin
+            if (MODE !== low_mode || MODE !== word_mode)
+                check(MODE === low_mode, $sformatf("MODE changed from %h to %h inside a word at D",
+                                                   low_mode, MODE));
+            word_mode = MODE;
+            if (capture) sent.push_back({D, low_half});
+            have_low = 0;
+        end
     end
+
+    // MODE changes only on the CLK250 edge that starts a word at D
+    time word_start = 0;
+    always @(posedge CLK250) if (CLK125) word_start = $time;
+    always @(MODE) begin
+        if (RST_N) check($time == word_start, "MODE changed away from a word start at D");
+    end
+
+    // PRBS7 by its recurrence, seed of seven ones first
+    bit prbs_bits [127];
+    initial begin
+        for (int index = 0; index < 127; index++)
+            prbs_bits[index] = (index < 7) ? 1'b1 : prbs_bits[index - 6] ^ prbs_bits[index - 7];
+    end
+
+    function automatic logic [19:0] prbs_word(int index);
+        logic [19:0] word;
+        for (int bit_index = 0; bit_index < 20; bit_index++)
+            word[bit_index] = prbs_bits[(20 * index + bit_index) % 127];
+        return word;
+    endfunction
+
+    // Check the captured words: user words, and PRBS7 from its seed word on
+    // with nothing left out across the gaps
+    task automatic check_stream(input logic [19:0] user_word, output int prbs_count,
+                                output int gap_count, output bit whole);
+        int index;
+        index = 0;
+        prbs_count = 0;
+        gap_count = 0;
+        whole = 0;
+        while (index < sent.size() && sent[index] == user_word) index++;
+        for (; index < sent.size(); index++) begin
+            if (sent[index] == user_word) begin
+                gap_count++;
+            end else if (sent[index] !== prbs_word(prbs_count)) begin
+                check(0, $sformatf("word %0d of the traffic is %05h, PRBS7 word %0d is %05h",
+                                   index, sent[index], prbs_count, prbs_word(prbs_count)));
+                return;
+            end else begin
+                prbs_count++;
+            end
+        end
+        whole = 1;
+    endtask
 
     // MODE follows CAL_DONE one word clock later
     always @(posedge CLK125) begin
@@ -205,6 +280,15 @@ module nh_tx_logic_tb;
         write_reg(4'h1, 32'h2);
         read_reg(4'h1, value);
         check(value == 32'h2, $sformatf("CTRL reads %h with PRBS_EN set", value));
+        write_reg(4'h1, 32'h4);
+        read_reg(4'h1, value);
+        check(value == 32'h2, $sformatf("CTRL reads %h after APPLY alone", value));
+        write_reg(4'h1, 32'h0);
+        read_reg(4'h1, value);
+        check(value == 32'h0, $sformatf("CTRL reads %h after a write of zero", value));
+        write_reg(4'h1, 32'h6);
+        read_reg(4'h1, value);
+        check(value == 32'h2, $sformatf("CTRL reads %h after APPLY with PRBS_EN", value));
         write_reg(4'h1, 32'h0);
     endtask
 
@@ -250,6 +334,155 @@ module nh_tx_logic_tb;
         check(RNGP == 5'd31, "pull-up code left the end of its range");
         check(MODE == {MODE1_VALUE, MODE0_VALUE}, "slices stopped driving at RANGE_END");
         check(CAL_EN, "loops disabled at RANGE_END");
+    endtask
+
+    // Back-to-back accesses, START among them
+    task automatic bus_checks();
+        logic [31:0] read;
+        logic [31:0] status;
+        @(negedge CLK125);
+        access(0, 4'h2, '0, read);
+        check(read[1:0] == 2'b10, $sformatf("STATUS %h before the accesses", read));
+        access(1, 4'h4, 32'h0000_1234, read);
+        access(0, 4'h4, '0, read);
+        check(read == 32'h0000_1234, $sformatf("MODE0 reads %h right after its write", read));
+        access(1, 4'h4, {16'd0, MODE0_VALUE}, read);
+        access(1, 4'h6, {20'h30000, 12'd1400}, read);
+        access(0, 4'h4, '0, read);
+        check(read == {16'd0, MODE0_VALUE}, $sformatf("MODE0 reads %h after a write", read));
+        access(0, 4'h6, '0, read);
+        check(read == {20'h30000, 12'd1400}, $sformatf("TIMING reads %h after a write", read));
+        access(1, 4'h6, {20'h20000, 12'd1250}, read);
+        access(1, 4'h7, 32'hFFFF_FFFF, read);
+        access(0, 4'h7, '0, read);
+        check(read == '0, $sformatf("undefined register 7 reads %h after a write", read));
+        access(0, 4'h0, '0, read);
+        check(read == ID_VALUE, $sformatf("ID reads %h between accesses", read));
+        access(0, 4'h3, '0, read);
+        check(read[19:15] == RNGP && read[24:20] == RNGN && read[29:25] == RNGS,
+              $sformatf("CAL reads %h between accesses", read));
+        access(1, 4'h1, 32'h1, read);
+        access(0, 4'h2, '0, read);
+        check(read == 32'h0000_0101, $sformatf("STATUS reads %h right after START", read));
+        access(0, 4'h6, '0, read);
+        check(read == {20'h20000, 12'd1250}, $sformatf("TIMING reads %h after START", read));
+        access(0, 4'h2, '0, read);
+        check(read[4:0] == 5'b00001, $sformatf("STATUS reads %h two words after START", read));
+        wait_calibration(400_000, status);
+        expect_done(status);
+    endtask
+
+    // PRBS_EN through CTRL, strobes during traffic, then a stop and a restart
+    task automatic prbs_checks();
+        logic [31:0] value;
+        int prbs_count;
+        int gap_count;
+        bit whole;
+        sent.delete();
+        capture = 1;
+        write_reg(4'h1, 32'h2);
+        wait_words(20);
+        write_reg(4'h1, 32'h4);
+        read_reg(4'h1, value);
+        check(value == 32'h2, $sformatf("CTRL reads %h after APPLY", value));
+        wait_words(20);
+        write_reg(4'h1, 32'h1);
+        read_reg(4'h1, value);
+        check(value == 32'h2, $sformatf("CTRL reads %h after START", value));
+        wait_words(20);
+        write_reg(4'h1, 32'h0);
+        wait_words(10);
+        write_reg(4'h1, 32'h2);
+        wait_words(20);
+        capture = 0;
+        check_stream(WORD, prbs_count, gap_count, whole);
+        if (whole) begin
+            check(prbs_count >= 80, $sformatf("only %0d PRBS7 words sent", prbs_count));
+            check(gap_count >= 8 && gap_count <= 14,
+                  $sformatf("%0d user words sent while PRBS_EN was low", gap_count));
+        end
+    endtask
+
+    // New mode codes during traffic, compared against D by the monitors
+    task automatic mode_checks();
+        logic [15:0] codes [4] = '{16'h5555, 16'hAAAA, 16'h9669, MODE0_VALUE};
+        write_reg(4'h1, 32'h2);
+        for (int round = 0; round < 4; round++) begin
+            write_reg(4'h4, {16'd0, codes[round]});
+            wait_words(3);
+            write_reg(4'h1, 32'h4);
+            wait_words(2);
+            check(MODE == {MODE1_VALUE, codes[round]},
+                  $sformatf("MODE %h after APPLY of %h", MODE, codes[round]));
+        end
+    endtask
+
+    // Both window bits high, in the search and then in tracking
+    task automatic window_fault_checks();
+        logic [31:0] status;
+        logic [14:0] held;
+        model.stuck_line = 1;
+        calibrate(400_000, status);
+        check(status[2] && !status[3] && !status[1],
+              $sformatf("both bits high in the search gave STATUS %h", status));
+        check(!seen_done, "CAL_DONE with both bits high");
+        check(MODE == '0 && !CAL_EN, "slices or loops left on after the fault");
+
+        model.stuck_line = -1;
+        calibrate(400_000, status);
+        expect_done(status);
+        model.stuck_line = 1;
+        for (int waited = 0; WSEL != 2'd1 && waited < 5000; waited++) wait_words(1);
+        check(WSEL == 2'd1, "tracking never selected VCN");
+        held = {RNGS, RNGN, RNGP};
+        for (int sample = 0; sample < 60; sample++) begin
+            wait_words(125);
+            if (WSEL != 2'd1 || {RNGS, RNGN, RNGP} != held) begin
+                check(0, $sformatf("tracking took both bits high as inside, WSEL %0d, codes %0d %0d %0d",
+                                   WSEL, RNGP, RNGN, RNGS));
+                break;
+            end
+        end
+        read_reg(4'h3, status);
+        check(status[31:30] == 2'b11, $sformatf("CAL reads %h with both bits high", status));
+        read_reg(4'h2, status);
+        check(status[4:0] == 5'b00010, $sformatf("STATUS %h with both bits high in tracking",
+                                                 status));
+        check(MODE == {MODE1_VALUE, MODE0_VALUE}, "slices stopped driving on the fault");
+
+        model.stuck_line = -1;
+        for (int waited = 0; WSEL == 2'd1 && waited < 3 * 1250; waited += 50) wait_words(50);
+        check(WSEL != 2'd1, "tracking stayed on VCN after the fault cleared");
+        check({RNGS, RNGN, RNGP} == held, "codes moved after the fault cleared");
+        read_reg(4'h2, status);
+        check(status[4:0] == 5'b00010, $sformatf("STATUS %h after the fault cleared", status));
+    endtask
+
+    // START while the codes follow a drift
+    task automatic start_tracking_checks();
+        logic [31:0] read;
+        logic [31:0] status;
+        logic [4:0] before_p;
+        write_reg(4'h1, 32'h2);
+        before_p = RNGP;
+        model.shift[0] = 2;
+        for (int waited = 0; RNGP != before_p + 5'd2 && waited < 200; waited++) wait_words(500);
+        check(RNGP == before_p + 5'd2, $sformatf("pull-up code %0d did not track", RNGP));
+
+        // Restart from the undrifted table, so that the search ends on its codes
+        @(negedge CLK125);
+        model.shift[0] = 0;
+        access(1, 4'h1, 32'h1, read);
+        access(0, 4'h2, '0, read);
+        check(read == 32'h0000_0101, $sformatf("STATUS reads %h right after START", read));
+        access(0, 4'h1, '0, read);
+        check(read == 32'h2, $sformatf("CTRL reads %h after START", read));
+        wait_words(1);
+        check(MODE == '0, $sformatf("slices still driving after START, MODE %h", MODE));
+        check(CAL_EN && WSEL == 2'd0 && RNGP == 5'd16 && RNGN == 5'd16 && RNGS == 5'd16,
+              "search did not restart from mid-scale");
+        wait_calibration(400_000, status);
+        expect_done(status);
     endtask
 
     initial begin
@@ -310,6 +543,7 @@ module nh_tx_logic_tb;
             write_reg(4'h6, {20'd6000, 12'd1250});
             calibrate(400_000, status);
             check(status[3] && !status[1], $sformatf("no TIMEOUT, STATUS %h", status));
+            check(status[2], $sformatf("CAL_FAIL not set with TIMEOUT, STATUS %h", status));
             check(!seen_done, "CAL_DONE despite the time-out");
             check(MODE == '0 && !CAL_EN, "slices or loops left on after the time-out");
         end else if (scenario == "chatter") begin
@@ -318,8 +552,28 @@ module nh_tx_logic_tb;
             model.chatter = 1'b1;
             calibrate(400_000, status);
             check(status[3] && !status[1], $sformatf("no TIMEOUT, STATUS %h", status));
+            check(status[2], $sformatf("CAL_FAIL not set with TIMEOUT, STATUS %h", status));
             check(!seen_done, "CAL_DONE while the shunt line chatters");
             check(MODE == '0 && !CAL_EN, "slices or loops left on after the time-out");
+        end else if (scenario == "bus") begin
+            calibrate(400_000, status);
+            expect_done(status);
+            bus_checks();
+        end else if (scenario == "prbs") begin
+            WORD = 20'hFFFFF;
+            calibrate(400_000, status);
+            expect_done(status);
+            prbs_checks();
+        end else if (scenario == "mode_boundary") begin
+            calibrate(400_000, status);
+            expect_done(status);
+            mode_checks();
+        end else if (scenario == "window_fault") begin
+            window_fault_checks();
+        end else if (scenario == "start_tracking") begin
+            calibrate(400_000, status);
+            expect_done(status);
+            start_tracking_checks();
         end else begin
             $fatal(1, "unknown scenario %s", scenario);
         end

@@ -27,6 +27,9 @@ module nh_zcal_model #(
     logic chatter = 1'b0;
     logic [4:0] chatter_code = 5'd16;
 
+    // A comparator that asserts both bits while this line is selected
+    int stuck_line = -1;
+
     logic [1:0] target [3];
     logic [1:0] shown [3];
     logic [1:0] selected;
@@ -71,7 +74,11 @@ module nh_zcal_model #(
     end
 
     // Comparator output, late by its own delay and held low while disabled
-    always_comb selected = (WSEL == 2'b11) ? 2'b00 : shown[WSEL];
+    always_comb begin
+        if (WSEL == 2'b11) selected = 2'b00;
+        else if (int'(WSEL) == stuck_line) selected = 2'b11;
+        else selected = shown[WSEL];
+    end
 
     logic [1:0] compared = 2'b00;
     always @(selected) compared <= #(COMPARATOR_DELAY) selected;
