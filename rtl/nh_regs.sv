@@ -31,7 +31,7 @@ module nh_regs #(
     output logic        PRBS_EN,
     output logic [11:0] SETTLE_CYCLES,
     output logic [19:0] TIMEOUT_CYCLES,
-    output logic [23:0] MODE
+    output logic [23:0] MODE_WORD
 );
 
     localparam logic [3:0] ADDR_ID = 4'h0;
@@ -75,11 +75,11 @@ module nh_regs #(
         end
     end
 
-    // Load the slices' mode codes on a word clock edge, and only after CAL_DONE
+    // Mode codes for the data path, only after CAL_DONE
     always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N) MODE <= '0;
-        else if (!CAL_DONE) MODE <= '0;
-        else if (LOAD_MODES || apply) MODE <= {mode1, mode0};
+        if (!RST_N) MODE_WORD <= '0;
+        else if (!CAL_DONE) MODE_WORD <= '0;
+        else if (LOAD_MODES || apply) MODE_WORD <= {mode1, mode0};
     end
 
     // Read back, undefined addresses as zero

@@ -5,8 +5,10 @@ module nh_tx_data (
     input  logic        RST_N,
     input  logic        PRBS_EN,
     input  logic [19:0] WORD,
+    input  logic [23:0] MODE_WORD,
     output logic        CLK125,
-    output logic [9:0]  D
+    output logic [9:0]  D,
+    output logic [23:0] MODE
 );
 
     logic [1:0] reset_sync;
@@ -14,6 +16,7 @@ module nh_tx_data (
     logic [19:0] prbs_word;
     logic [19:0] word_q;
     logic [19:0] payload;
+    logic prbs_on;
 
     // Synchronise reset release to CLK250
     always_ff @(posedge CLK250 or negedge RST_N) begin
@@ -36,12 +39,19 @@ module nh_tx_data (
         .WORD(prbs_word)
     );
 
+    // Register the source select along with the words, so that the first word
+    // sent after PRBS_EN rises is the generator's next one, not its held one.
     always_ff @(posedge CLK125 or negedge rst_n_sync) begin
-        if (!rst_n_sync) word_q <= '0;
-        else word_q <= WORD;
+        if (!rst_n_sync) begin
+            word_q <= '0;
+            prbs_on <= 1'b0;
+        end else begin
+            word_q <= WORD;
+            prbs_on <= PRBS_EN;
+        end
     end
 
-    assign payload = PRBS_EN ? prbs_word : word_q;
+    assign payload = prbs_on ? prbs_word : word_q;
 
     // CLK125 high marks the CLK250 cycle in which the word has settled, so the
     // 20:10 stage takes it there, half a word period after launch.
@@ -52,5 +62,12 @@ module nh_tx_data (
         .WORD(payload),
         .D(D)
     );
+
+    // Take the mode codes with the low half of a word, so that a slice changes
+    // its mode between words as D sees them, not between the two halves.
+    always_ff @(posedge CLK250 or negedge rst_n_sync) begin
+        if (!rst_n_sync) MODE <= '0;
+        else if (CLK125) MODE <= MODE_WORD;
+    end
 
 endmodule

@@ -38,6 +38,7 @@ module nh_tx_logic (
     logic timeout;
     logic range_end;
     logic load_modes;
+    logic [23:0] mode_word;
     logic [2:0] state;
 
     // Data path, which makes the word clock
@@ -46,8 +47,10 @@ module nh_tx_logic (
         .RST_N(RST_N),
         .PRBS_EN(prbs_en),
         .WORD(WORD),
+        .MODE_WORD(mode_word),
         .CLK125(CLK125),
-        .D(D)
+        .D(D),
+        .MODE(MODE)
     );
 
     // Clear the word side from a CLK250 flop as well, because CLK125 stops in
@@ -95,7 +98,7 @@ module nh_tx_logic (
         .PRBS_EN(prbs_en),
         .SETTLE_CYCLES(settle_cycles),
         .TIMEOUT_CYCLES(timeout_cycles),
-        .MODE(MODE)
+        .MODE_WORD(mode_word)
     );
 
     nh_cal_seq seq (

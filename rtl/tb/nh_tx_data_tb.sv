@@ -11,8 +11,10 @@ module nh_tx_data_tb;
     logic RST_N = 1'b0;
     logic PRBS_EN = 1'b1;
     logic [19:0] WORD = '0;
+    logic [23:0] MODE_WORD = '0;
     logic CLK125;
     logic [9:0] D;
+    logic [23:0] MODE;
 
     logic [19:0] words [MAX_WORDS];
     int word_count = 0;
