@@ -44,41 +44,43 @@ module nh_regs #(
 
     logic [15:0] mode0;
     logic [7:0] mode1;
+    logic write_ctrl;
     logic apply;
     logic [31:0] read_value;
 
-    // Writable registers, START and APPLY as one-clock strobes
+    // Strobes go straight from the bus to the sequencer, so that the read after
+    // a START write already sees the restart.
+    assign write_ctrl = WE && ADDR == ADDR_CTRL;
+    assign START = write_ctrl && WDATA[0];
+    assign apply = write_ctrl && WDATA[2];
+
+    // Writable registers
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
-            START <= 1'b0;
-            apply <= 1'b0;
             PRBS_EN <= 1'b0;
             mode0 <= '0;
             mode1 <= '0;
             SETTLE_CYCLES <= SETTLE_RESET;
             TIMEOUT_CYCLES <= TIMEOUT_RESET;
-        end else begin
-            START <= WE && ADDR == ADDR_CTRL && WDATA[0];
-            apply <= WE && ADDR == ADDR_CTRL && WDATA[2];
-            if (WE) begin
-                case (ADDR)
-                    ADDR_CTRL: PRBS_EN <= WDATA[1];
-                    ADDR_MODE0: mode0 <= WDATA[15:0];
-                    ADDR_MODE1: mode1 <= WDATA[7:0];
-                    ADDR_TIMING: begin
-                        SETTLE_CYCLES <= WDATA[11:0];
-                        TIMEOUT_CYCLES <= WDATA[31:12];
-                    end
-                    default: ;
-                endcase
-            end
+        end else if (WE) begin
+            case (ADDR)
+                // A write that carries a strobe can set PRBS_EN but never clears it
+                ADDR_CTRL: PRBS_EN <= WDATA[1] || ((WDATA[0] || WDATA[2]) && PRBS_EN);
+                ADDR_MODE0: mode0 <= WDATA[15:0];
+                ADDR_MODE1: mode1 <= WDATA[7:0];
+                ADDR_TIMING: begin
+                    SETTLE_CYCLES <= WDATA[11:0];
+                    TIMEOUT_CYCLES <= WDATA[31:12];
+                end
+                default: ;
+            endcase
         end
     end
 
-    // Mode codes for the data path, only after CAL_DONE
+    // Mode codes for the data path, zero from START until CAL_DONE
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) MODE_WORD <= '0;
-        else if (!CAL_DONE) MODE_WORD <= '0;
+        else if (START || !CAL_DONE) MODE_WORD <= '0;
         else if (LOAD_MODES || apply) MODE_WORD <= {mode1, mode0};
     end
 
