@@ -59,6 +59,8 @@ module nh_cal_seq #(
     logic expired;
     logic watched_bit;
     logic fail_now;
+    logic in_window;
+    logic both_high;
 
     // Wait at least MIN_SETTLE, twice the loops' settling time
     assign settle = (SETTLE_CYCLES < MIN_SETTLE) ? MIN_SETTLE : SETTLE_CYCLES;
@@ -72,9 +74,13 @@ module nh_cal_seq #(
     assign calibrating = (state == ENABLE) || (state == CAL_WAIT) || (state == CAL_READ);
     assign expired = calibrating && (elapsed >= TIMEOUT_CYCLES);
 
+    // Window bits
+    assign in_window = !WHI_SYNC && !WLO_SYNC;
+    assign both_high = WHI_SYNC && WLO_SYNC;
+
     // Fail when a range is used up with its line still outside, or when
     // both limits are asserted at once, which no healthy comparator gives.
-    assign fail_now = (state == CAL_READ) && ((WHI_SYNC && WLO_SYNC) || (WHI_SYNC && at_top)
+    assign fail_now = (state == CAL_READ) && (both_high || (WHI_SYNC && at_top)
                                                || (WLO_SYNC && at_bottom));
     assign watched_bit = watch_up ? (WHI_SYNC && !WLO_SYNC) : (WLO_SYNC && !WHI_SYNC);
 
@@ -138,7 +144,7 @@ module nh_cal_seq #(
                 // Record the codes, then park the loops with the slices off
                 state <= FAILED;
                 TIMEOUT <= expired;
-                CAL_FAIL <= !expired;
+                CAL_FAIL <= 1'b1;
                 FOUND_P <= RNGP;
                 FOUND_N <= RNGN;
                 FOUND_S <= RNGS;
@@ -162,7 +168,7 @@ module nh_cal_seq #(
                     end
 
                     CAL_READ: begin
-                        if (WHI_SYNC == WLO_SYNC && !WHI_SYNC) begin
+                        if (in_window) begin
                             // Line inside, done once three lines in a row are
                             if (inside_count == 2'd2) begin
                                 state <= TRACK_WAIT;
@@ -184,15 +190,16 @@ module nh_cal_seq #(
                         end
                     end
 
+                    // Both bits high is a comparator fault, not a line inside.
+                    // Hold every code and read the same line again.
                     TRACK_WAIT: begin
                         if (timer == '0) begin
-                            if (WHI_SYNC != WLO_SYNC) begin
+                            timer <= settle;
+                            if (in_window) begin
+                                selected <= next_selected;
+                            end else if (!both_high) begin
                                 state <= TRACK_WATCH;
                                 watch_up <= WHI_SYNC;
-                                timer <= settle;
-                            end else begin
-                                selected <= next_selected;
-                                timer <= settle;
                             end
                         end
                     end
@@ -201,7 +208,7 @@ module nh_cal_seq #(
                         if (!watched_bit) begin
                             // Back inside before the settle time ran out
                             state <= TRACK_WAIT;
-                            selected <= next_selected;
+                            if (in_window) selected <= next_selected;
                             timer <= settle;
                         end else if (timer == '0) begin
                             state <= TRACK_WAIT;
