@@ -124,6 +124,24 @@ def test_committed_table_is_whole():
             assert windows[(corner, "1k8", line, code)] == (0, 0)
 
 
+def test_every_scenario_is_in_the_testbench():
+    source = (logic.ROOT / "rtl" / "tb" / "nh_tx_logic_tb.sv").read_text()
+    names = {scenario for _, scenario, _, _ in logic.EXTRA} | {"calibrate"}
+    print(f"\nscenarios run by the bench: {sorted(names)}")
+    for name in names:
+        assert f'scenario == "{name}"' in source, name
+    assert {"bus", "prbs", "mode_boundary", "window_fault", "start_tracking"} <= names
+
+
+def test_bench_fails_without_rtl(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "nuthatch.logic", "--rtl",
+                             str(tmp_path / "missing"), "--out", str(tmp_path)],
+                            capture_output=True, text=True, timeout=600)
+    print(result.stderr[-400:])
+    assert result.returncode != 0
+    assert "failures =" not in result.stdout
+
+
 def test_bench_fails_without_table(tmp_path):
     result = subprocess.run([sys.executable, "-m", "nuthatch.logic", "--table",
                              str(tmp_path / "missing.txt"), "--out", str(tmp_path)],
