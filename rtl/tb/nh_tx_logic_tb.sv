@@ -542,6 +542,7 @@ module nh_tx_logic_tb;
             // An overall time-out shorter than the search
             write_reg(4'h6, {20'd6000, 12'd1250});
             calibrate(400_000, status);
+            check(status == 32'h0000_360C, $sformatf("STATUS %h after the time-out", status));
             check(status[3] && !status[1], $sformatf("no TIMEOUT, STATUS %h", status));
             check(status[2], $sformatf("CAL_FAIL not set with TIMEOUT, STATUS %h", status));
             check(!seen_done, "CAL_DONE despite the time-out");
