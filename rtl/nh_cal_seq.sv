@@ -206,7 +206,7 @@ module nh_cal_seq #(
 
                     TRACK_WATCH: begin
                         if (!watched_bit) begin
-                            // Back inside before the settle time ran out
+                            // Watched bit gone early, so read again, on the next line if inside
                             state <= TRACK_WAIT;
                             if (in_window) selected <= next_selected;
                             timer <= settle;

@@ -202,7 +202,7 @@ module nh_tx_logic_tb;
         whole = 1;
     endtask
 
-    // MODE follows CAL_DONE one word clock later
+    // Slices off from the second word clock edge after CAL_DONE falls
     always @(posedge CLK125) begin
         if (dut.cal_done) seen_done = 1;
         if (RST_N && !dut.cal_done && !done_before && MODE !== '0)
