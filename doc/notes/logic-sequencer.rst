@@ -4,8 +4,8 @@ Lane logic, registers and bring-up sequencer
 nh_tx_logic is the top that you instantiate. It holds the data path (nh_tx_data, with the PRBS7
 generator and the 20:10 stage), the register block (nh_regs) and the bring-up sequencer
 (nh_cal_seq). Everything except the 20:10 stage and the MODE register beside it runs on the word
-clock CLK125, which the data path makes from CLK250. Every flop has an asynchronous reset, and the word side is released by two flops
-on CLK125 (see logic-word-reset).
+clock CLK125, which the data path makes from CLK250. Every flop has an asynchronous reset, and the
+word side is released by two flops on CLK125 (see logic-word-reset).
 
 Ports
 -----
@@ -149,10 +149,10 @@ To calibrate and start traffic:
    at which the search stopped.
 5. Write 0x2 to CTRL to send PRBS7, or 0x0 to send WORD.
 
-To change the mode codes during traffic, write MODE0 and MODE1 and then 0x4 to CTRL (APPLY, or 0x6
-to keep PRBS_EN set). The new codes reach MODE one CLK250 cycle after the CLK125 edge that takes
-the write, together with the low half of the first word that D starts after that edge. Writing START at any time, tracking included, turns every slice off and runs the search
-again from code 16.
+To change the mode codes during traffic, write MODE0 and MODE1 and then 0x4 to CTRL (APPLY, which
+leaves PRBS_EN as it is). The new codes reach MODE one CLK250 cycle after the CLK125 edge that takes
+the write, together with the low half of the first word that D starts after that edge. Writing START
+at any time, tracking included, turns every slice off and runs the search again from code 16.
 
 Calibration
 -----------
@@ -231,7 +231,7 @@ window at every step.
      - CAL_DONE with the codes that the table's own search finds, each line inside, MODE loaded
    * - calibrate
      - tt, ss and ff with RCAL at 0.9 kohm, 3.6 kohm and open
-     - CAL_FAIL or TIMEOUT, CAL_DONE never seen, MODE zero, loops parked
+     - CAL_FAIL (with TIMEOUT if the time-out ended the search), CAL_DONE never seen, MODE zero, loops parked
    * - registers
      - tt, 1.8 kohm
      - ID, reset values, undefined addresses, read back, PRBS_EN kept by APPLY and set by 0x6, APPLY ignored before CAL_DONE and taken after it
@@ -281,7 +281,7 @@ The bench prints these figures:
    * - failures
      - failed checks over every scenario, plus latches after synthesis
    * - unreachable_flagged
-     - calibrations with RCAL at 0.9 kohm, 3.6 kohm or open that ended in CAL_FAIL or TIMEOUT
+     - calibrations with RCAL at 0.9 kohm, 3.6 kohm or open that ended in CAL_FAIL
    * - reset_unknown_outputs
      - outputs of nh_tx_logic seen unknown (x or z) in reset or after it
    * - cpu_seconds
