@@ -124,8 +124,8 @@ range-headroom: deps
 # Window bits against range code for the logic bench's calibration model
 .PHONY: zcal-table logic
 
-# twelve ngspice runs, JOBS at a time
-JOBS ?= 4
+# twelve ngspice transients, JOBS at a time, about 20 minutes with two
+JOBS ?= 2
 
 zcal-table: deps
 	$(PYTHON) -m nuthatch.zcal_table --jobs $(JOBS)
