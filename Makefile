@@ -124,7 +124,7 @@ range-headroom: deps
 # Window bits against range code for the logic bench's calibration model
 .PHONY: zcal-table logic
 
-# twelve ngspice transients, JOBS at a time, about 20 minutes with two
+# twelve ngspice transients, JOBS at a time, about ten minutes with two
 JOBS ?= 2
 
 zcal-table: deps
