@@ -260,8 +260,9 @@ named below. Figures named as sign-off figures come from the CI run on commit
        from one sign-off run's values table by ``make results``. After the
        shunt changes of DR9 to DR11 and the pre-driver change of DR13, every
        record of ``make dr`` that they touch was made again, with
-       ``make slice`` now at ff too. The window table of the logic bench is
-       not regenerated yet (``zcal_table``).
+       ``make slice`` now at ff too. ``make zcal-table`` remade the logic
+       bench's window table on the merged design from one transient a case
+       (``doc/notes/logic-window-table.rst``).
      - ``doc/runs/cal_settle.txt``, ``doc/runs/dr1_cursor_timing.txt``,
        ``doc/runs/zcal.txt``, ``doc/runs/dr5_rcal.txt``,
        ``doc/runs/dr6_loop_gain.txt`` and ``doc/runs/slice_prbs.txt``.

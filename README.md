@@ -91,7 +91,7 @@ The 127-bit noise-free eye of a short transistor run proves no low error rate, a
 
 ## Logic
 
-`rtl/nh_tx_logic.sv` is the top of the logic. Its register block, bring-up sequencer and ports are described in `doc/notes/logic-sequencer.rst`. `python3 -m nuthatch.logic` is the logic bench: it synthesises the logic in Yosys and fails on any latch, runs a self-checking testbench that closes the sequencer's loops around a table of window bits against range code from transistor operating points of the calibration (`tests/cases/zcal_windows.txt`, made by `make zcal-table`), with a good RCAL at tt, ss and ff and RCAL at 0.9 kohm, 3.6 kohm and open, and runs a reset test that fails on any unknown output.
+`rtl/nh_tx_logic.sv` is the top of the logic. Its register block, bring-up sequencer and ports are described in `doc/notes/logic-sequencer.rst`. `python3 -m nuthatch.logic` is the logic bench: it synthesises the logic in Yosys and fails on any latch, runs a self-checking testbench that closes the sequencer's loops around a table of window bits against range code from transistor transients of the calibration (`tests/cases/zcal_windows.txt`, made by `make zcal-table`), with a good RCAL at tt, ss and ff and RCAL at 0.9 kohm, 3.6 kohm and open, and runs a reset test that fails on any unknown output. The bench also checks back-to-back register accesses, PRBS7 started and kept through CTRL writes, mode changes at the word boundary as D[9:0] sees it, a comparator with both window bits high, and START during tracking.
 
 ## Channel
 
