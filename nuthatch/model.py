@@ -9,9 +9,9 @@ import numpy as np
 from scipy.signal import fftconvolve
 from scipy.special import log_ndtr, logsumexp, ndtr
 
-from nuthatch import channel, ffe, lane, measure, pulses, replay, waveform
+from nuthatch import channel, ffe, measure, pulses, replay, sim, waveform
+from nuthatch.sim import UI
 
-UI = 400e-12
 PHASES = 64
 STEP = UI / PHASES
 FFT_POINTS = 1 << 15
@@ -366,28 +366,28 @@ def compare(folder):
                                 ["v(farp)", "v(farn)", "i(vdd)", "v(txp)", "v(txn)"],
                                 min_rows=1000, single_scale=True)
     far = data["v(farp)"] - data["v(farn)"]
-    cycles = lane.RTL_SKIP + (lane.SKIP_BITS + lane.COMPARE + lane.MAX_LAG) // 10 + 2
+    cycles = sim.RTL_SKIP + (sim.SKIP_BITS + sim.COMPARE + sim.MAX_LAG) // 10 + 2
     sent = replay.serial_bits(replay.read_dump(folder / "rtl" / "d_words.txt",
-                                               cycles)[lane.RTL_SKIP:])
-    t_first = lane.CLOCK_START + lane.PHASE_OFFSET + lane.PHASE_PERIOD + lane.SKIP_BITS * UI
-    figures = measure.lane_figures(data["time"], far, sent, UI, t_first, lane.MAX_LAG,
-                                   lane.COMPARE)
-    modes = lane.choose_modes()
+                                               cycles)[sim.RTL_SKIP:])
+    t_first = sim.CLOCK_START + sim.PHASE_OFFSET + sim.PHASE_PERIOD + sim.SKIP_BITS * UI
+    figures = measure.lane_figures(data["time"], far, sent, UI, t_first, sim.MAX_LAG,
+                                   sim.COMPARE)
+    modes = sim.choose_modes()
     agreement = lane_agreement(result, modes, sent, figures)
 
     # Fit the lane's own far end and set its cursors beside the model's
     start = t_first + figures["lag_bits"] * UI
-    count = figures["bits_compared"] + lane.MAX_LAG - figures["lag_bits"]
+    count = figures["bits_compared"] + sim.MAX_LAG - figures["lag_bits"]
     fitted, residual = fitted_pulse(data["time"], far, sent[:count], start)
-    far_pulses = {cursor: far_pulse(pulse, lane.CHANNEL_LOSS_DB)
+    far_pulses = {cursor: far_pulse(pulse, sim.CHANNEL_LOSS_DB)
                   for cursor, pulse in result["pulses"].items()}
     ours = cursors_at_peak(combined_pulse(far_pulses, modes), 4)[:44]
     theirs = cursors_at_peak(fitted, 4)[:44]
     # Fit the lane's near end at the lag that fits it best
     near = data["v(txp)"] - data["v(txn)"]
-    origin = lane.CLOCK_START + lane.PHASE_OFFSET + lane.PHASE_PERIOD
+    origin = sim.CLOCK_START + sim.PHASE_OFFSET + sim.PHASE_PERIOD
     fits = [fitted_pulse(data["time"], near, sent[:count], origin + lag * UI, 2, 30)
-            for lag in range(lane.SKIP_BITS)]
+            for lag in range(sim.SKIP_BITS)]
     near_fit, near_residual = min(fits, key=lambda fit: fit[1])
 
     print(f"lane_eye_height_mv = {figures['eye_height_mv']:.2f}")
@@ -416,8 +416,8 @@ def plot(folder, out, vdd, title):
     result = pulses.identify(run["time"], run["v(txp)"] - run["v(txn)"], pulses.probe_bits())
     lines = {line: run[f"v({line}0)"] for line in pulses.GATE_LINES}
     dcd = pulses.duty_cycle_error(run["time"], lines, vdd, pulses.data_start())
-    modes = line_modes(lane.CHANNEL_LOSS_DB)
-    eye = line_figures(result["pulses"], dcd * 1e12, lane.CHANNEL_LOSS_DB, modes)
+    modes = line_modes(sim.CHANNEL_LOSS_DB)
+    eye = line_figures(result["pulses"], dcd * 1e12, sim.CHANNEL_LOSS_DB, modes)
 
     # Error rate of a threshold at each voltage, both rails, the lower one mirrored
     reach = 1.2 * eye["height"] / 2 + 0.02
@@ -484,7 +484,7 @@ def line_figures(near, dcd, loss, modes):
 
 def lane_agreement(result, modes, sent, figures):
     """Agreement of the model's eye over the lane's bits with the lane's measured eye."""
-    far = {cursor: far_pulse(pulse, lane.CHANNEL_LOSS_DB)
+    far = {cursor: far_pulse(pulse, sim.CHANNEL_LOSS_DB)
            for cursor, pulse in result["pulses"].items()}
     eye = lane_eye(combined_pulse(far, modes), sent, figures["bits_compared"])
     say(f"model eye over the lane's bits {eye['eye_height_mv']:.2f} mV, "
@@ -494,20 +494,20 @@ def lane_agreement(result, modes, sent, figures):
 
 def bench(env):
     """Model bench: calibrate, run the slice pulses of this corner, print the eyes."""
-    codes, settled = lane.calibrate(env)
-    modes = lane.choose_modes()
+    codes, settled = sim.calibrate(env)
+    modes = sim.choose_modes()
     result = pulses.run(env, codes, settled, modes)
     say(f"latency {result['latency_bits']} bits, fit residual {result['residual_pct']:.2f} % "
         f"of the peak, duty-cycle error {result['dcd_ps']:.2f} ps")
     for name, value in figures(result):
         print(f"{name} = {value}")
-    print(f"cpu_seconds = {lane.cpu_seconds():.0f}")
+    print(f"cpu_seconds = {sim.cpu_seconds():.0f}")
 
 
 def figures(result):
     """Figures of the model bench, all computed before any is printed."""
     near, dcd = result["pulses"], result["dcd_ps"]
-    loss = channel.loss_db(channel.length_for_loss(lane.CHANNEL_LOSS_DB))
+    loss = channel.loss_db(channel.length_for_loss(sim.CHANNEL_LOSS_DB))
     rows = [("channel_loss_db", f"{loss:.3f}")]
     for line in LOSSES_DB:
         modes = line_modes(line)
@@ -516,7 +516,7 @@ def figures(result):
         say(f"{tag}: {modes['main']} main, {modes['post']} post, {modes['pre']} pre, "
             f"centre {eye['centre_ps']:.1f} ps from the pulse peak")
         name = f"log10_ber_{tag}_linear_modes"
-        if line == lane.CHANNEL_LOSS_DB:
+        if line == sim.CHANNEL_LOSS_DB:
             name = "log10_ber_linear_modes"
         rows += [(f"eye_height_{tag}_mv", f"{eye['height'] * 1e3:.2f}"),
                  (f"eye_width_{tag}_ui", f"{eye['width']:.3f}"),

@@ -3,10 +3,9 @@ import sys
 
 import numpy as np
 
-from nuthatch import ffe, lane, measure, waveform
+from nuthatch import ffe, measure, sim, waveform
+from nuthatch.sim import CK_PERIOD, CLOCK_EDGE, CLOCK_START, UI
 
-UI = 400e-12
-CK_PERIOD = 2 * UI
 CURSORS = ("main", "post", "pre")
 GATE_LINES = ("pu_p_b", "pd_p", "pu_n_b", "pd_n")
 MODE_PINS = {"main": ("vdd", "0"), "post": ("vdd", "vdd"), "pre": ("0", "vdd")}
@@ -17,8 +16,6 @@ HELD_LINES = {
 }
 
 # Bench timing
-CLOCK_START = 1e-9
-CLOCK_EDGE = 50e-12
 DATA_DELAY = 250e-12
 DATA_EDGE = 50e-12
 WARMUP_BITS = 2
@@ -96,7 +93,7 @@ def held_driver():
     Only the inverters that drive the gate lines are kept, so a held line sees
     the pre-driver's own output devices.
     """
-    text = (lane.ROOT / "spice" / "nh_predrv.spice").read_text()
+    text = (sim.ROOT / "spice" / "nh_predrv.spice").read_text()
     devices, driven = [], []
     for line in text.splitlines():
         fields = line.split(";")[0].split()
@@ -194,7 +191,7 @@ def pulse_deck(codes, settled, modes, bits, stop):
     # Add the output stage and pads
     gates = " ".join(f"pu_p_b{k} pd_p{k} pu_n_b{k} pd_n{k} sh{k} sh_b{k}"
                      for k in range(ffe.SLICES))
-    ranges = lane.range_levels(codes)
+    ranges = sim.range_levels(codes)
     range_nets = " ".join(ranges)
     lines += [
         "* range bits tied to their levels",
@@ -210,8 +207,8 @@ def pulse_deck(codes, settled, modes, bits, stop):
         "* calibration with its loops closed",
         f"xzcal vdd {range_nets} 0 0 iref rcal_core vcp vcn vcs wlo whi vdd 0 nh_zcal",
         "xpadr rcal rcal_core vdd 0 nh_pad",
-        f"rcal rcal 0 {lane.RCAL_OHM}",
-        f"iref 0 iref dc {lane.IREF_AMP}",
+        f"rcal rcal 0 {sim.RCAL_OHM}",
+        f"iref 0 iref dc {sim.IREF_AMP}",
         "riref iref 0 1meg",
         "cw_rcal_core rcal_core 0 15f ; 100 um",
         "cw_vcp vcp 0 60f ; 400 um to the output stage",
@@ -260,7 +257,7 @@ def run(env, codes, settled, modes, bits=None):
     count = len(next(iter(bits.values())))
     stop = stop_time(count)
     say(f"pulse run to {stop * 1e9:.1f} ns, {count} bits a slice")
-    lane.simulate(env, "pulses", pulse_deck(codes, settled, modes, bits, stop), timeout=1800)
+    sim.simulate(env, "pulses", pulse_deck(codes, settled, modes, bits, stop), timeout=1800)
     names = ["v(txp)", "v(txn)"] + [f"v({line}0)" for line in GATE_LINES]
     data = waveform.read_wrdata(env["dir"] / "pulses" / "run" / "pulses.txt", names,
                                 min_rows=200, single_scale=True)

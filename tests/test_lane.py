@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from nuthatch import corners, lane, replay
+from nuthatch import corners, lane, replay, sim
 
 
 def env_with_pad(tmp_path, body):
@@ -19,8 +19,8 @@ def env_with_pad(tmp_path, body):
 
 def test_pad_capacitance_known_answer(tmp_path):
     print("pad capacitance of 200 fF and 400 fF stand-ins")
-    small = lane.pad_capacitance(env_with_pad(tmp_path / "a", "cpad PAD VSS 200f\nrpad PAD CORE 1"))
-    large = lane.pad_capacitance(env_with_pad(tmp_path / "b", "cpad PAD VSS 400f\nrpad PAD CORE 1"))
+    small = sim.pad_capacitance(env_with_pad(tmp_path / "a", "cpad PAD VSS 200f\nrpad PAD CORE 1"))
+    large = sim.pad_capacitance(env_with_pad(tmp_path / "b", "cpad PAD VSS 400f\nrpad PAD CORE 1"))
     assert small == pytest.approx(200, rel=0.01)
     assert large == pytest.approx(400, rel=0.01)
 
@@ -29,13 +29,13 @@ def test_pad_capacitance_fails_without_pad(tmp_path):
     print("pad capacitance fails with no nh_pad")
     env = env_with_pad(tmp_path, "cpad PAD VSS 200f")
     env["cells"][0].write_text("* nothing\n")
-    with pytest.raises(lane.LaneError):
-        lane.pad_capacitance(env)
+    with pytest.raises(sim.SimulationError):
+        sim.pad_capacitance(env)
 
 
 def test_range_levels():
     print("range bits of codes 1 and 30")
-    levels = lane.range_levels({"p": 1, "n": 30, "s": 16})
+    levels = sim.range_levels({"p": 1, "n": 30, "s": 16})
     assert [levels[f"RNGP_B{bit}"] for bit in range(5)] == [0, 1, 1, 1, 1]
     assert [levels[f"RNGN{bit}"] for bit in range(5)] == [0, 1, 1, 1, 1]
     assert [levels[f"RNGS{bit}"] for bit in range(5)] == [0, 0, 0, 0, 1]
@@ -47,7 +47,7 @@ def sequencer_log(targets, both=None, skip=None):
     """The log that the search deck prints for loops that sit in their windows at the targets."""
     codes = {loop: 16 for loop in "pns"}
     lines = ["Note: Simulation executed from .control section"]
-    for number in range(lane.SEARCH_PASSES):
+    for number in range(sim.SEARCH_PASSES):
         high = {loop: int(codes[loop] < targets[loop]) for loop in "pns"}
         low = {loop: int(codes[loop] > targets[loop]) for loop in "pns"}
         if both:
@@ -77,7 +77,7 @@ def fake_calibration(tmp_path, monkeypatch, log):
         return {name: float(value) for name, _, value in
                 (line.partition(" = ") for line in log.splitlines() if " = " in line)}
 
-    monkeypatch.setattr(lane, "simulate", simulate)
+    monkeypatch.setattr(sim, "simulate", simulate)
     return {"dir": tmp_path}
 
 
@@ -85,7 +85,7 @@ def fake_calibration(tmp_path, monkeypatch, log):
 def test_calibrate_steps_both_ways(tmp_path, monkeypatch, targets):
     print(f"calibration steps one code a pass to {targets}")
     env = fake_calibration(tmp_path, monkeypatch, sequencer_log(targets))
-    codes, settled = lane.calibrate(env)
+    codes, settled = sim.calibrate(env)
     assert codes == targets
     assert settled == {"vcp": 0.4, "vcn": 1.3, "vcs": 0.5}
 
@@ -97,8 +97,8 @@ def test_calibrate_fails_out_of_range_or_inconsistent(tmp_path, monkeypatch):
                          (sequencer_log({"p": 18, "n": 16, "s": 16}, both="n"), "both"),
                          (sequencer_log({"p": 20, "n": 16, "s": 16}, skip=1), "window bits give")):
         env = fake_calibration(tmp_path, monkeypatch, log)
-        with pytest.raises(lane.LaneError, match=message):
-            lane.calibrate(env)
+        with pytest.raises(sim.SimulationError, match=message):
+            sim.calibrate(env)
 
 
 def test_calibrate_fails_on_garbled_log(tmp_path, monkeypatch):
@@ -111,8 +111,8 @@ def test_calibrate_fails_on_garbled_log(tmp_path, monkeypatch):
                          (good.replace("settled 0.4", "settled nan"), "garbled"),
                          (good.replace("high 1 0 0", "high 0.5 0 0"), "read")):
         env = fake_calibration(tmp_path, monkeypatch, log)
-        with pytest.raises(lane.LaneError, match=message):
-            lane.calibrate(env)
+        with pytest.raises(sim.SimulationError, match=message):
+            sim.calibrate(env)
 
 
 def test_calibration_deck_needs_its_parameters(tmp_path, monkeypatch):
@@ -120,9 +120,9 @@ def test_calibration_deck_needs_its_parameters(tmp_path, monkeypatch):
           "window selects or single control block")
     (tmp_path / "benches").mkdir()
     deck = tmp_path / "benches" / "zcal.sp"
-    monkeypatch.setattr(lane, "ROOT", pathlib.Path(tmp_path))
+    monkeypatch.setattr(sim, "ROOT", pathlib.Path(tmp_path))
     control = ".control\nrun\n.endc\n"
-    sources = "".join(f"{prefix}{bit} r{prefix}{bit} 0 0\n" for prefix, _, _ in lane.RANGE_SOURCES
+    sources = "".join(f"{prefix}{bit} r{prefix}{bit} 0 0\n" for prefix, _, _ in sim.RANGE_SOURCES
                       for bit in range(5))
     selects = "vws0 WSEL0 0 pwl(0 0 7.5u 0 7.52u 1.8)\nvws1 WSEL1 0 pwl(0 0 8.5u 0 8.52u 1.8)\n"
     for body, message in ((f".param rngp=16 rngn=16 rcal=1.8k\n{sources}{selects}{control}", "rngs"),
@@ -134,12 +134,12 @@ def test_calibration_deck_needs_its_parameters(tmp_path, monkeypatch):
                            "2 control blocks"),
                           (f".param rngp=16 rngn=16 rngs=16\n{sources}{control}", "vws0")):
         deck.write_text(f"zcal\n{body}.end\n")
-        with pytest.raises(lane.LaneError, match=message):
-            lane.calibration_deck()
+        with pytest.raises(sim.SimulationError, match=message):
+            sim.calibration_deck()
 
     # Select sources become periodic and the search steps the range-bit sources
     deck.write_text(f"zcal\n.param rngp=16 rngn=16 rngs=16\n{sources}{selects}{control}.end\n")
-    text = lane.calibration_deck()
+    text = sim.calibration_deck()
     assert "alter vrsb4 dc = $&level" in text and "resume" in text
     assert "vws0 WSEL0 0 pulse(0 {vdd} 7.5u 20n 20n 0.98u 8.5u)" in text
     assert "vws1 WSEL1 0 pulse(0 {vdd} 8.5u 20n 20n 7.48u 17u)" in text
@@ -192,9 +192,9 @@ def test_search_deck_in_ngspice(tmp_path, monkeypatch):
     print("the search deck steps a toy calibration to codes 19 14 16 in ngspice")
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "zcal.sp").write_text(TOY_CALIBRATION)
-    monkeypatch.setattr(lane, "ROOT", pathlib.Path(tmp_path))
+    monkeypatch.setattr(sim, "ROOT", pathlib.Path(tmp_path))
     env = {"header": "", "cells": [], "dir": tmp_path / "run", "corner": "tt", "vdd": 1.8}
-    codes, settled = lane.calibrate(env)
+    codes, settled = sim.calibrate(env)
     assert codes == {"p": 19, "n": 14, "s": 16}
     assert settled["vcp"] == pytest.approx(0.59, rel=1e-3)
     assert settled["vcn"] == pytest.approx(1.3, rel=1e-3)
@@ -217,13 +217,13 @@ def test_run_lane_refuses_short_waveform(tmp_path, monkeypatch):
     monkeypatch.setattr(lane, "lane_deck", lambda *args: "")
     full = lane.CLOCK_START + lane.PHASE_OFFSET + lane.PHASE_PERIOD
     full += (lane.SKIP_BITS + lane.COMPARE + lane.MAX_LAG + 2) * lane.UI
-    monkeypatch.setattr(lane, "simulate", lambda env, name, body, timeout: write_lane_file(
+    monkeypatch.setattr(lane.sim, "simulate", lambda env, name, body, timeout: write_lane_file(
         env, full / 2, 2000))
     with pytest.raises(lane.LaneError, match="ends at"):
         lane.run_lane(env, [], {}, {}, {})
 
     print("the same waveform to its stop time is read")
-    monkeypatch.setattr(lane, "simulate", lambda env, name, body, timeout: write_lane_file(
+    monkeypatch.setattr(lane.sim, "simulate", lambda env, name, body, timeout: write_lane_file(
         env, full, 2000))
     data, stop = lane.run_lane(env, [], {}, {}, {})
     assert stop == pytest.approx(full)
@@ -233,15 +233,15 @@ def test_run_lane_refuses_short_waveform(tmp_path, monkeypatch):
 def test_main_prints_no_figure_on_failure(tmp_path, monkeypatch, capsys):
     print("a failed lane run exits 1 with nothing on stdout")
     env = {"dir": tmp_path, "vdd": 1.8, "corner": "tt", "header": "", "cells": []}
-    monkeypatch.setattr(lane, "environment", lambda: env)
-    monkeypatch.setattr(lane, "pad_capacitance", lambda env: 250.0)
+    monkeypatch.setattr(lane.sim, "environment", lambda: env)
+    monkeypatch.setattr(lane.sim, "pad_capacitance", lambda env: 250.0)
     monkeypatch.setattr(lane.channel, "write_spice", lambda path, loss: path)
     monkeypatch.setattr(lane.channel, "channel_loss_db", lambda path: 14.0)
 
     def stalled(*args, **kwargs):
         raise lane.subprocess.TimeoutExpired("ngspice", 600)
 
-    monkeypatch.setattr(lane, "calibrate", stalled)
+    monkeypatch.setattr(lane.sim, "calibrate", stalled)
     capsys.readouterr()
     with pytest.raises(SystemExit) as ended:
         lane.main()
@@ -254,13 +254,13 @@ def test_main_prints_no_figure_on_failure(tmp_path, monkeypatch, capsys):
 def fake_bench(tmp_path, monkeypatch, sent_ui, delay_ui, swing_cm):
     """A bench whose lane sends PRBS7 with 10 mA drawn only while the pads send the compared bits."""
     env = {"dir": tmp_path, "vdd": 1.8, "corner": "tt", "header": "", "cells": []}
-    monkeypatch.setattr(lane, "environment", lambda: env)
-    monkeypatch.setattr(lane, "pad_capacitance", lambda env: 250.0)
+    monkeypatch.setattr(lane.sim, "environment", lambda: env)
+    monkeypatch.setattr(lane.sim, "pad_capacitance", lambda env: 250.0)
     monkeypatch.setattr(lane.channel, "write_spice", lambda path, loss: path)
     monkeypatch.setattr(lane.channel, "channel_loss_db", lambda path: 14.0)
-    monkeypatch.setattr(lane, "calibrate", lambda env: ({"p": 16, "n": 13, "s": 13},
+    monkeypatch.setattr(lane.sim, "calibrate", lambda env: ({"p": 16, "n": 13, "s": 13},
                                                         {"vcp": 0.4, "vcn": 1.3, "vcs": 0.5}))
-    monkeypatch.setattr(lane, "choose_modes", lambda: {"main": 4, "post": 7, "pre": 1})
+    monkeypatch.setattr(lane.sim, "choose_modes", lambda: {"main": 4, "post": 7, "pre": 1})
     monkeypatch.setattr(lane.pulses, "run", lambda env, codes, settled, modes: None)
     monkeypatch.setattr(lane.model, "lane_agreement", lambda found, modes, sent, figures: 5.0)
 
@@ -385,6 +385,6 @@ def test_lane_deck_holds_static_controls(tmp_path, monkeypatch):
     assert sorted(re.findall(r"^Xbuf_(\S+) ", deck, re.M)) == sorted(f"D{k}" for k in range(10))
     held = dict(re.findall(r"^Xhold_(\S+) .* sky130_fd_sc_hd__buf_2_held_(high|low)$", deck, re.M))
     assert len(held) == 20 + 24 + 3
-    for net, level in lane.range_levels(codes).items():
+    for net, level in sim.range_levels(codes).items():
         assert held[net] == ("high" if level else "low")
     assert held["CAL_EN"] == "high" and held["WSEL0"] == held["WSEL1"] == "low"

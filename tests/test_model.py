@@ -284,7 +284,7 @@ def test_pulse_run_fails_on_missing_or_short_waveform(tmp_path, monkeypatch):
     modes = {"main": 4, "post": 7, "pre": 1}
     settled = {"vcp": 0.9, "vcn": 1.4, "vcs": 0.2}
     codes = {"p": 16, "n": 16, "s": 16}
-    monkeypatch.setattr(pulses.lane, "simulate", lambda *args, **kwargs: {})
+    monkeypatch.setattr(pulses.sim, "simulate", lambda *args, **kwargs: {})
     with pytest.raises(Exception):
         pulses.run(env, codes, settled, modes)
 
@@ -295,7 +295,7 @@ def test_pulse_run_fails_on_missing_or_short_waveform(tmp_path, monkeypatch):
         rows += [f" {k * 1e-11:.6e} 0.9 0.9 1.8 0 1.8 0" for k in range(400)]
         (folder / "pulses.txt").write_text("\n".join(rows) + "\n")
 
-    monkeypatch.setattr(pulses.lane, "simulate", short)
+    monkeypatch.setattr(pulses.sim, "simulate", short)
     with pytest.raises(pulses.PulseError, match="ends at"):
         pulses.run(env, codes, settled, modes)
 
@@ -322,7 +322,7 @@ def test_held_driver_holds_the_lines_of_the_full_one(tmp_path, state, inputs):
     gates = " ".join("0" if held[line] else "vdd" for line in pulses.DRIVER_LINES)
     lines = " ".join(pulses.DRIVER_LINES)
     deck = "\n".join([
-        "held pre-driver", (pulses.lane.ROOT / "spice" / "nh_predrv.spice").read_text(),
+        "held pre-driver", (pulses.sim.ROOT / "spice" / "nh_predrv.spice").read_text(),
         pulses.held_driver(), "vdd vdd 0 1.8", f"vup up 0 {inputs[0]}", f"vdn dn 0 {inputs[1]}",
         f"xfull up dn {' '.join(f'f_{line}' for line in pulses.DRIVER_LINES)} vdd 0 nh_predrv",
         f"xheld {' '.join(f'h_{line}' for line in pulses.DRIVER_LINES)} {gates} vdd 0 "
@@ -342,8 +342,8 @@ def test_held_driver_refuses_a_stage_it_cannot_hold(monkeypatch, tmp_path):
     print("a pre-driver whose gate line is not an inverter to the rails is refused")
     folder = tmp_path / "spice"
     folder.mkdir()
-    text = (pulses.lane.ROOT / "spice" / "nh_predrv.spice").read_text()
-    monkeypatch.setattr(pulses.lane, "ROOT", tmp_path)
+    text = (pulses.sim.ROOT / "spice" / "nh_predrv.spice").read_text()
+    monkeypatch.setattr(pulses.sim, "ROOT", tmp_path)
     (folder / "nh_predrv.spice").write_text(text.replace("xnsh SH busy_b VSS VSS",
                                                          "xnsh SH busy_b mid VSS"))
     with pytest.raises(pulses.PulseError, match="inverter"):
@@ -371,7 +371,7 @@ def test_model_bench_prints_nothing_on_failure(tmp_path, monkeypatch, capsys):
     print("a failed model bench exits 1 with nothing on stdout")
     from nuthatch import lane
     env = {"dir": tmp_path, "vdd": 1.8, "corner": "tt", "header": "", "cells": []}
-    monkeypatch.setattr(lane, "environment", lambda: env)
+    monkeypatch.setattr(lane.sim, "environment", lambda: env)
     monkeypatch.setattr(lane.sys, "argv", ["lane", "--model"])
 
     def failed(env):

@@ -16,7 +16,7 @@ step.
 Fix
 ---
 
-``calibrate`` in ``nuthatch/lane.py`` now runs one ngspice process on ``benches/zcal.sp`` with a
+``calibrate`` in ``nuthatch/sim.py`` now runs one ngspice process on ``benches/zcal.sp`` with a
 control block of its own. Every code starts at mid-scale (16). Each pass sets the codes with
 ``alterparam``, reloads the circuit with ``reset``, reruns the bench's transient from enable and
 reads the window bits of VCP, VCN and VCS after the settle time (7.45, 8.45 and 9.45 us). A code
