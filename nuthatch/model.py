@@ -88,27 +88,64 @@ def far_pulse(near, loss):
 
 
 # equalised pulse
-def combined_pulse(far, modes):
+def slot_pulse(pulse, dcd, parity):
+    """Near-end pulse of one slot of the given parity, each edge moved by half the duty-cycle error.
+
+    An even slot starts dcd/2 late and ends dcd/2 early and an odd one the
+    reverse, so even slots are dcd shorter than a UI and odd ones dcd longer.
+    With s the step response, pulse(t) = s(t) - s(t - UI) and an even slot gives
+    s(t - dcd/2) - s(t - UI + dcd/2). The result is a UI longer than the pulse.
+    """
+    pulse = checked_pulse(pulse)
+    rows, extra = divmod(len(pulse), PHASES)
+    if extra:
+        raise ModelError(f"a pulse of {len(pulse)} points is not a whole number of UIs")
+    if dcd == 0:
+        return pulse
+
+    # Spread each phase's ripple over the rows so that the step response settles
+    # A fitted pulse is not exactly a difference of two steps, and its step
+    # response would keep a ripple at the bit rate that a delay turns into an
+    # offset lasting as long as the step.
+    table = pulse.reshape(rows, PHASES)
+    table = table - (table.sum(axis=0) - table.sum() / PHASES) / rows
+    step = np.cumsum(table, axis=0).reshape(-1)
+    step = np.concatenate([step, np.full(PHASES, step[-1])])
+
+    # Move the leading and trailing edges
+    time = np.arange(len(step)) * STEP
+    move = dcd / 2 if parity % 2 == 0 else -dcd / 2
+    leading = np.interp(time - move, time, step, left=0.0) - step
+    trailing = np.interp(time + move, time, step, left=0.0) - step
+    return (np.concatenate([pulse, np.zeros(PHASES)]) + leading
+            - np.concatenate([np.zeros(PHASES), trailing[:-PHASES]]))
+
+
+def combined_pulse(far, modes, other=None):
     """Pulse of one symbol through the slice split.
 
     A main slice drives a(n); a post slice drives (a(n) - a(n-1)) / 2, which is
     a(n) when the bit changes and shunt otherwise; a pre slice drives
-    (a(n) - a(n+1)) / 2. Each term uses its own cursor's measured pulse.
+    (a(n) - a(n+1)) / 2. Each term uses its own cursor's measured pulse. far
+    holds the cursor pulses of the symbol's own slot and other those of the
+    slots on either side, which have the other parity (far itself if None).
     """
     ffe.taps(modes["main"], modes["post"], modes["pre"])
-    main = checked_pulse(far["main"], "main pulse")
-    pulse = modes["main"] * main
+    other = far if other is None else other
+    pulse = modes["main"] * checked_pulse(far["main"], "main pulse")
     if modes["post"]:
         post = checked_pulse(far["post"], "post pulse")
-        pulse = pulse + modes["post"] / 2 * (post - np.roll(post, PHASES))
+        later = checked_pulse(other["post"], "post pulse")
+        pulse = pulse + modes["post"] / 2 * (post - np.roll(later, PHASES))
     if modes["pre"]:
         pre = checked_pulse(far["pre"], "pre pulse")
-        pulse = pulse + modes["pre"] / 2 * (pre - np.roll(pre, -PHASES))
+        earlier = checked_pulse(other["pre"], "pre pulse")
+        pulse = pulse + modes["pre"] / 2 * (pre - np.roll(earlier, -PHASES))
     return pulse
 
 
-def cursor_window(pulse):
-    """Pulse from PRECURSOR_BITS before its peak to POSTCURSOR_BITS after.
+def cursor_span(pulse):
+    """First and last index of the cursors, PRECURSOR_BITS before the peak to POSTCURSOR_BITS after.
 
     The peak is the middle of the samples within 5 % of the largest, so that a
     flat-topped pulse is centred on its top.
@@ -121,7 +158,13 @@ def cursor_window(pulse):
     stop = peak + POSTCURSOR_BITS * PHASES
     if start < 0 or stop > len(pulse):
         raise ModelError("the pulse does not hold its cursors around the peak")
-    return pulse[start:stop], PRECURSOR_BITS * PHASES
+    return start, stop
+
+
+def cursor_window(pulse):
+    """Pulse from PRECURSOR_BITS before its peak to POSTCURSOR_BITS after, and the peak's index."""
+    start, stop = cursor_span(pulse)
+    return checked_pulse(pulse)[start:stop], PRECURSOR_BITS * PHASES
 
 
 # statistical eye
@@ -170,53 +213,80 @@ def gaussian_masses(sigma, step):
     return np.where(edges[:-1] >= 0, upper, lower)
 
 
-def jitter_weights(dcd, step=TIME_STEP, sigma=JITTER_RMS):
-    """Weights of sampling offsets: Gaussian jitter with the duty-cycle error as a dual Dirac."""
-    reach = int(math.ceil((JITTER_SPAN * sigma + dcd / 2) / step))
+def jitter_weights(sigma=JITTER_RMS, step=TIME_STEP):
+    """Weights of Gaussian sampling offsets on the time grid, and their reach in steps."""
+    reach = int(math.ceil(JITTER_SPAN * sigma / step))
     offsets = np.arange(-reach, reach + 1) * step
-    weights = 0.5 * (np.exp(-0.5 * ((offsets - dcd / 2) / sigma) ** 2)
-                     + np.exp(-0.5 * ((offsets + dcd / 2) / sigma) ** 2))
+    weights = np.exp(-0.5 * (offsets / sigma) ** 2)
     return weights / weights.sum(), reach
 
 
-def statistical_eye(pulse, dcd=0.0, noise=NOISE_RMS, target=TARGET_BER):
+def rail_cursors(own, other, times):
+    """Main cursor and ISI terms at each instant, ISI from other at odd distances."""
+    instants = np.arange(len(own)) * STEP
+    bits = np.arange(-PRECURSOR_BITS + 1, POSTCURSOR_BITS)
+    bits = bits[bits != 0]
+    main = np.interp(times, instants, own)
+    isi = np.empty((len(times), len(bits)))
+    for pulse, parity in ((own, 0), (other, 1)):
+        chosen = bits % 2 == parity
+        isi[:, chosen] = np.interp(times[:, None] + bits[chosen][None, :] * UI, instants, pulse)
+    return main, isi
+
+
+def statistical_eye(pulse, odd=None, noise=NOISE_RMS, jitter=JITTER_RMS, target=TARGET_BER):
     """Eye height (V) and width (UI) at the target rate, and log10 error rate at the centre.
 
-    pulse is the far-end response to one symbol a = +1, sampled at STEP. The rail
-    at each sampling instant is the main cursor plus the sum of a(k) times every
-    other cursor, with independent equally likely symbols, plus Gaussian noise.
+    pulse is the far-end response to one symbol a = +1 sent in an even slot,
+    sampled at STEP, and odd the response in an odd slot (pulse itself if
+    None). The rail at each sampling instant is the main cursor plus the sum of
+    a(k) times every other cursor, with independent equally likely symbols, plus
+    Gaussian noise. Even and odd bits are decided at the same instants, each
+    with its neighbours of the other parity, and their error rates are averaged.
     Jitter moves the sampling instant, the same for every cursor. The lower rail
     is the mirror of the upper one, so the eye height is twice the upper rail's
     target quantile.
+
+    Cursors below a quarter of the noise join the noise as a variance. Their sum
+    is bounded where a Gaussian is not, so the centre error rate is an upper bound.
     """
-    window, peak = cursor_window(pulse)
-    instants = np.arange(len(window)) * STEP
-    weights, reach = jitter_weights(dcd)
+    pulse = checked_pulse(pulse)
+    odd = pulse if odd is None else checked_pulse(odd, "odd-slot pulse")
+    if odd.shape != pulse.shape:
+        raise ModelError("the even- and odd-slot pulses differ in length")
+    start, stop = cursor_span(pulse)
+    peak = PRECURSOR_BITS * PHASES
+    eyes = [(pulse[start:stop], odd[start:stop])]
+    if not np.array_equal(odd, pulse):
+        eyes.append((odd[start:stop], pulse[start:stop]))
+    weights, reach = jitter_weights(jitter)
     half = int(round(0.75 * UI / TIME_STEP))
     times = peak * STEP + np.arange(-half - reach, half + reach + 1) * TIME_STEP
-    bits = np.arange(-PRECURSOR_BITS + 1, POSTCURSOR_BITS) * UI
 
-    # Sample the cursors at every instant
-    main = np.interp(times, instants, window)
-    isi = np.interp(times[:, None] + bits[bits != 0][None, :], instants, window)
-    spread = np.abs(isi).sum(axis=1)
-    small = np.where(np.abs(isi) < noise / 4, isi, 0.0)
-    sigma = math.sqrt(noise ** 2 + float(np.max(np.sum(small ** 2, axis=1))))
-    low = float(np.min(main - spread)) - (NOISE_SPAN + 2) * sigma
-    high = float(np.max(main + spread)) + (NOISE_SPAN + 2) * sigma
+    # Sample the cursors at every instant and size one voltage grid for both eyes
+    cursors = [rail_cursors(own, other, times) for own, other in eyes]
+    low, high = math.inf, -math.inf
+    for main, isi in cursors:
+        spread = np.abs(isi).sum(axis=1)
+        small = np.where(np.abs(isi) < noise / 4, isi, 0.0)
+        sigma = math.sqrt(noise ** 2 + float(np.max(np.sum(small ** 2, axis=1))))
+        low = min(low, float(np.min(main - spread)) - (NOISE_SPAN + 2) * sigma)
+        high = max(high, float(np.max(main + spread)) + (NOISE_SPAN + 2) * sigma)
     grid = low + np.arange(int((high - low) / VOLTAGE_STEP) + 2) * VOLTAGE_STEP
     if not (grid[0] < 0 < grid[-1]):
         raise ModelError("the voltage grid does not hold the threshold")
 
-    # Convolve the noise into each rail distribution and accumulate it
-    cumulative = np.empty((len(times), len(grid)))
-    atoms = []
-    for index in range(len(times)):
-        pdf, lumped = rail_distribution(main[index], isi[index], grid, noise / 4)
-        total = math.sqrt(noise ** 2 + lumped)
-        atoms.append((pdf, total))
-        noisy = np.clip(fftconvolve(pdf, gaussian_masses(total, VOLTAGE_STEP), "same"), 0, None)
-        cumulative[index] = np.cumsum(noisy)
+    # Convolve the noise into each rail distribution and average the eyes
+    cumulative = np.zeros((len(times), len(grid)))
+    atoms = [[] for _ in eyes]
+    for (main, isi), found in zip(cursors, atoms):
+        for index in range(len(times)):
+            pdf, lumped = rail_distribution(main[index], isi[index], grid, noise / 4)
+            total = math.sqrt(noise ** 2 + lumped)
+            found.append((pdf, total))
+            noisy = np.clip(fftconvolve(pdf, gaussian_masses(total, VOLTAGE_STEP), "same"), 0,
+                            None)
+            cumulative[index] += np.cumsum(noisy) / len(eyes)
 
     # Mix the instants over the jitter
     inner = len(times) - 2 * reach
@@ -224,14 +294,10 @@ def statistical_eye(pulse, dcd=0.0, noise=NOISE_RMS, target=TARGET_BER):
     for offset, weight in enumerate(weights):
         mixed += weight * cumulative[offset:offset + inner]
 
-    # Find the target quantile and the threshold error rate at each instant
-    zero = int(np.searchsorted(grid, 0.0))
+    # Find the target quantile at each instant
     quantile = np.full(inner, -np.inf)
-    error_rate = np.empty(inner)
     for index in range(inner):
         row = mixed[index]
-        error_rate[index] = row[zero - 1] + (row[zero] - row[zero - 1]) * (
-            (0.0 - grid[zero - 1]) / VOLTAGE_STEP)
         above = np.flatnonzero(row >= target)
         if len(above) and above[0] > 0:
             k = above[0]
@@ -257,13 +323,14 @@ def statistical_eye(pulse, dcd=0.0, noise=NOISE_RMS, target=TARGET_BER):
         width = (right_edge - left_edge) * TIME_STEP / UI
         centre = int(round((left_edge + right_edge) / 2))
 
-    # Sum the error rate at the centre in logarithms
+    # Sum the error rate at the centre in logarithms over both eyes and the jitter
     terms = []
-    for offset, weight in enumerate(weights):
-        pdf, total = atoms[centre + offset]
-        nonzero = pdf > 0
-        terms.append(math.log(weight) + logsumexp(np.log(pdf[nonzero])
-                                                  + log_ndtr(-grid[nonzero] / total)))
+    for found in atoms:
+        for offset, weight in enumerate(weights):
+            pdf, total = found[centre + offset]
+            nonzero = pdf > 0
+            terms.append(math.log(weight / len(eyes))
+                         + logsumexp(np.log(pdf[nonzero]) + log_ndtr(-grid[nonzero] / total)))
     log10_ber = float(logsumexp(terms) / math.log(10))
     return {
         "height": height,
@@ -277,33 +344,43 @@ def statistical_eye(pulse, dcd=0.0, noise=NOISE_RMS, target=TARGET_BER):
 
 
 # superposition over known bits
-def superpose(pulse, bits, history):
+def superpose(pulse, bits, history, odd=None):
     """Noise-free far-end waveform of the bits after the history bits.
 
-    Returns time, voltage and the start of the slot of the first bit, the slot
-    being centred on that bit's pulse peak.
+    Bits in even places of the whole sequence take pulse and those in odd places
+    take odd (pulse itself if None). Returns time, voltage and the start of the
+    slot of the first bit, the slot being centred on that bit's pulse peak.
     """
-    window, peak = cursor_window(pulse)
+    start, stop = cursor_span(pulse)
+    peak = PRECURSOR_BITS * PHASES
+    odd = pulse if odd is None else checked_pulse(odd, "odd-slot pulse")
     sequence = np.concatenate([np.asarray(history, dtype=int), np.asarray(bits, dtype=int)])
     if sequence.ndim != 1 or not np.all((sequence == 0) | (sequence == 1)):
         raise ModelError("bits must be zeros and ones")
     symbols = 2.0 * sequence - 1
-    impulses = np.zeros((len(symbols) + PRECURSOR_BITS + POSTCURSOR_BITS) * PHASES)
-    impulses[np.arange(len(symbols)) * PHASES] = symbols
-    voltage = fftconvolve(impulses, window)[:len(impulses)]
+    voltage = np.zeros((len(symbols) + PRECURSOR_BITS + POSTCURSOR_BITS) * PHASES)
+    for parity, shape in enumerate((pulse, odd)):
+        impulses = np.zeros(len(voltage))
+        places = np.arange(parity, len(symbols), 2)
+        impulses[places * PHASES] = symbols[places]
+        voltage += fftconvolve(impulses, checked_pulse(shape)[start:stop])[:len(voltage)]
     time = np.arange(len(voltage)) * STEP
     first = (len(history) * PHASES + peak) * STEP - UI / 2
     return time, voltage, first
 
 
-def lane_eye(pulse, sent, compare):
-    """Eye of the model over the lane's own bits, measured as the lane measures its own."""
+def lane_eye(pulse, sent, compare, odd=None):
+    """Eye of the model over the lane's own bits, measured as the lane measures its own.
+
+    The lane's first compared bit is an even one, so its bits take pulse in
+    even places and odd in odd places.
+    """
     sent = list(sent)
 
     # The lane's data lines sit low before its first word, so its history is zeros
     history = [0] * HISTORY_BITS
     tail = [0] * (MAX_LAG + LEAD_BITS + 4)
-    time, voltage, first = superpose(pulse, sent + tail, history)
+    time, voltage, first = superpose(pulse, sent + tail, history, odd)
     return measure.lane_figures(time, voltage, sent, UI, first - LEAD_BITS * UI, MAX_LAG,
                                 compare)
 
@@ -355,13 +432,17 @@ def cursors_at_peak(pulse, count):
     return samples[peak // PHASES - count:]
 
 
-def compare(folder):
+def compare(folder, vdd):
     """Model against a recorded lane run: eye heights and the cursors of each."""
     folder = pathlib.Path(folder)
     names = ["v(txp)", "v(txn)"] + [f"v({line}0)" for line in pulses.GATE_LINES]
     run = waveform.read_wrdata(folder / "pulses" / "run" / "pulses.txt", names,
                                min_rows=200, single_scale=True)
-    result = pulses.identify(run["time"], run["v(txp)"] - run["v(txn)"], pulses.probe_bits())
+    bits = pulses.probe_bits()
+    result = pulses.identify(run["time"], run["v(txp)"] - run["v(txn)"], bits)
+    lines = {line: run[f"v({line}0)"] for line in pulses.GATE_LINES}
+    result["dcd_ps"] = 1e12 * pulses.duty_cycle_error(run["time"], lines, vdd,
+                                                      pulses.data_start(), bits["main"])
     data = waveform.read_wrdata(folder / "lane" / "run" / "lane.txt",
                                 ["v(farp)", "v(farn)", "i(vdd)", "v(txp)", "v(txn)"],
                                 min_rows=1000, single_scale=True)
@@ -451,6 +532,7 @@ def main():
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser("compare", help="model against a recorded lane run folder")
     command.add_argument("folder")
+    command.add_argument("--vdd", type=float, default=1.8)
     command = commands.add_parser("plot", help="statistical eye of a model bench run folder")
     command.add_argument("folder")
     command.add_argument("out")
@@ -459,7 +541,7 @@ def main():
     args = parser.parse_args()
     try:
         if args.command == "compare":
-            compare(args.folder)
+            compare(args.folder, args.vdd)
         else:
             plot(args.folder, args.out, args.vdd, args.title)
     except (ModelError, pulses.PulseError, measure.MeasureError, waveform.WaveformError,
@@ -476,17 +558,25 @@ def line_modes(loss):
     return {name: choice[name] for name in ("main", "post", "pre")}
 
 
+def symbol_pulses(near, dcd, loss, modes):
+    """Far-end pulses of a symbol in an even and in an odd slot, through the slice split.
+
+    dcd is in ps, positive when even slots are the short ones.
+    """
+    even, odd = ({cursor: far_pulse(slot_pulse(pulse, dcd * 1e-12, parity), loss)
+                  for cursor, pulse in near.items()} for parity in (0, 1))
+    return combined_pulse(even, modes, odd), combined_pulse(odd, modes, even)
+
+
 def line_figures(near, dcd, loss, modes):
     """Statistical eye of the slice pulses through one line with the given split."""
-    far = {cursor: far_pulse(pulse, loss) for cursor, pulse in near.items()}
-    return statistical_eye(combined_pulse(far, modes), dcd=dcd * 1e-12)
+    return statistical_eye(*symbol_pulses(near, dcd, loss, modes))
 
 
 def lane_agreement(result, modes, sent, figures):
     """Agreement of the model's eye over the lane's bits with the lane's measured eye."""
-    far = {cursor: far_pulse(pulse, sim.CHANNEL_LOSS_DB)
-           for cursor, pulse in result["pulses"].items()}
-    eye = lane_eye(combined_pulse(far, modes), sent, figures["bits_compared"])
+    even, odd = symbol_pulses(result["pulses"], result["dcd_ps"], sim.CHANNEL_LOSS_DB, modes)
+    eye = lane_eye(even, sent, figures["bits_compared"], odd)
     say(f"model eye over the lane's bits {eye['eye_height_mv']:.2f} mV, "
         f"{eye['bit_errors']} errors, lane {figures['eye_height_mv']:.2f} mV")
     return agreement_pct(eye["eye_height_mv"], figures["eye_height_mv"])
@@ -498,7 +588,8 @@ def bench(env):
     modes = sim.choose_modes()
     result = pulses.run(env, codes, settled, modes)
     say(f"latency {result['latency_bits']} bits, fit residual {result['residual_pct']:.2f} % "
-        f"of the peak, duty-cycle error {result['dcd_ps']:.2f} ps")
+        f"of the peak, duty-cycle error {abs(result['dcd_ps']):.2f} ps, even slots "
+        f"{'short' if result['dcd_ps'] > 0 else 'long'}")
     for name, value in figures(result):
         print(f"{name} = {value}")
     print(f"cpu_seconds = {sim.cpu_seconds():.0f}")
@@ -515,15 +606,15 @@ def figures(result):
         tag = f"{line:g}db"
         say(f"{tag}: {modes['main']} main, {modes['post']} post, {modes['pre']} pre, "
             f"centre {eye['centre_ps']:.1f} ps from the pulse peak")
-        name = f"log10_ber_{tag}_linear_modes"
+        name = f"log10_ber_bound_{tag}_linear_modes"
         if line == sim.CHANNEL_LOSS_DB:
-            name = "log10_ber_linear_modes"
+            name = "log10_ber_bound_linear_modes"
         rows += [(f"eye_height_{tag}_mv", f"{eye['height'] * 1e3:.2f}"),
                  (f"eye_width_{tag}_ui", f"{eye['width']:.3f}"),
                  (name, f"{eye['log10_ber']:.2f}")]
         rows += [(f"slices_{cursor}_{tag}", str(modes[cursor]))
                  for cursor in ("main", "post", "pre")]
-    rows += [("duty_cycle_error_ps", f"{dcd:.2f}"),
+    rows += [("duty_cycle_error_ps", f"{abs(dcd):.2f}"),
              ("superposition_residual_pct", f"{result['residual_pct']:.2f}")]
     return rows
 

@@ -265,7 +265,8 @@ def run(env, codes, settled, modes, bits=None):
         raise PulseError(f"pulse waveform ends at {data['time'][-1] * 1e9:.2f} ns")
     result = identify(data["time"], data["v(txp)"] - data["v(txn)"], bits)
     lines = {line: data[f"v({line}0)"] for line in GATE_LINES}
-    result["dcd_ps"] = 1e12 * duty_cycle_error(data["time"], lines, env["vdd"], data_start())
+    result["dcd_ps"] = 1e12 * duty_cycle_error(data["time"], lines, env["vdd"], data_start(),
+                                               bits["main"])
     return result
 
 
@@ -346,12 +347,15 @@ def identify(time, voltage, bits):
     }
 
 
-def duty_cycle_error(time, lines, vdd, start):
-    """Peak-to-peak displacement between edges on even and odd slot boundaries.
+def duty_cycle_error(time, lines, vdd, start, bits=None):
+    """Displacement between edges on even and odd slot boundaries.
 
     Each gate line's rising and falling edges are kept apart, because their
     delays differ and random data puts unequal numbers of each on the two
-    parities.
+    parities. Without bits the peak-to-peak size is returned. Given the bits of
+    the slice that drives the lines, the error is signed by the bits' own
+    places: positive when the bits in even places start late and end early,
+    which makes their slots short.
     """
     differences = []
     for name, voltage in lines.items():
@@ -366,6 +370,10 @@ def duty_cycle_error(time, lines, vdd, start):
         phase = np.angle(np.mean(np.exp(2j * np.pi * position))) / (2 * np.pi)
         slots = np.rint(position - phase).astype(int)
         offsets = (position - phase - slots) * UI
+
+        # Renumber them by the bit that each edge starts
+        if bits is not None:
+            slots = slots - edge_latency(slots, bits, name)
         for direction in (True, False):
             even = offsets[(rising == direction) & (slots % 2 == 0)]
             odd = offsets[(rising == direction) & (slots % 2 == 1)]
@@ -373,4 +381,24 @@ def duty_cycle_error(time, lines, vdd, start):
                 raise PulseError(f"{name} lacks {'rising' if direction else 'falling'} edges "
                                  "on one parity")
             differences.append(even.mean() - odd.mean())
-    return abs(float(np.mean(differences)))
+    error = float(np.mean(differences))
+    return abs(error) if bits is None else error
+
+
+def edge_latency(slots, bits, name):
+    """Slots from a bit's start to the gate-line edge that it makes, matched on the bit changes.
+
+    Edges before the second bit come from the latches' starting states and are
+    not matched.
+    """
+    bits = np.asarray(bits)
+    changes = set((np.flatnonzero(np.diff(bits) != 0) + 1).tolist())
+    best = None
+    for latency in range(int(slots.max()) + 1):
+        places = slots[slots - latency >= 1] - latency
+        matched = sum(int(place) in changes for place in places)
+        if matched == len(places) and (best is None or matched > best[0]):
+            best = (matched, latency)
+    if best is None or best[0] < len(changes) / 2:
+        raise PulseError(f"{name}: the edges do not follow the bit changes at any one latency")
+    return best[1]

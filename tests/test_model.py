@@ -49,17 +49,140 @@ def test_two_tap_eye_known_answer(levels):
     assert 0.3 < eye["width"] < 1.0
 
 
-def test_two_tap_eye_sees_noise_and_jitter():
-    print("doubled noise and a duty-cycle error close the eye")
+def test_two_tap_eye_sees_noise():
+    print("doubled noise closes the two-tap eye as its closed form does")
     pulse = flat_pulse({0: 0.10, 1: 0.03})
     base = model.statistical_eye(pulse)
     noisy = model.statistical_eye(pulse, noise=2 * model.NOISE_RMS)
     assert noisy["height"] == pytest.approx(two_tap_height(0.10, 0.03, 2 * model.NOISE_RMS),
                                             rel=0.003)
     assert noisy["height"] < base["height"] - 0.02
-    skewed = model.statistical_eye(pulse, dcd=40e-12)
-    assert skewed["width"] < base["width"] - 0.08
-    assert skewed["height"] == pytest.approx(base["height"], rel=0.003)
+
+
+# Linear edges
+LEVEL = 0.1
+RAMP = 100e-12
+CENTRE = 100 * model.PHASES
+
+
+def edge_pulse(leading=0.0, trailing=0.0, length=model.FFT_POINTS, delay=0):
+    """One symbol with linear edges RAMP long, its edges moved late by leading and trailing.
+
+    The edges' corners fall on the sampling grid when the edges are not moved.
+    """
+    time = (np.arange(length) - CENTRE - delay * model.PHASES) * model.STEP
+    rise = np.clip((time + model.UI / 2 - leading) / RAMP + 0.5, 0, 1)
+    fall = np.clip((time - model.UI / 2 - trailing) / RAMP + 0.5, 0, 1)
+    return LEVEL * (rise - fall)
+
+
+def edge_eye_width(jitter, dcd, noise=2e-3, target=1e-12):
+    """Width of the eye of edge_pulse symbols, even slots dcd short and odd ones dcd long.
+
+    Past the flat top only the next symbol reaches the sample. On a change of
+    bit the rail falls at 2 LEVEL / RAMP through zero at the slot's end, so
+    jitter and noise act together as one Gaussian there, and the bit is wrong on
+    half the changes.
+    """
+    slope = 2 * LEVEL / RAMP
+    sigma = math.hypot(noise, slope * jitter)
+
+    def rate(instant):
+        ends = (model.UI / 2 - dcd / 2, model.UI / 2 + dcd / 2)
+        return sum(0.25 * ndtr(-slope * (end - instant) / sigma) for end in ends)
+
+    return 2 * brentq(lambda instant: rate(instant) - target, 0, model.UI, xtol=1e-16) / model.UI
+
+
+@pytest.mark.parametrize("jitter", [2e-12, 4e-12])
+def test_jitter_closes_the_linear_edge_eye_as_its_closed_form(jitter):
+    print(f"{jitter * 1e12:g} ps rms jitter on symbols with linear edges")
+    eye = model.statistical_eye(edge_pulse(), jitter=jitter)
+    expected = edge_eye_width(jitter, 0.0)
+    print(f"width {eye['width']:.4f} UI, closed form {expected:.4f} UI")
+    assert eye["width"] == pytest.approx(expected, abs=0.002)
+    assert eye["height"] == pytest.approx(2 * LEVEL - 2 * 7.03 * 2e-3, abs=0.5e-3)
+
+
+def test_model_jitter_is_two_ps():
+    print("the model's own jitter and noise give the 2 ps and 2 mV closed form")
+    eye = model.statistical_eye(edge_pulse())
+    assert eye["width"] == pytest.approx(edge_eye_width(2e-12, 0.0), abs=0.002)
+    assert edge_eye_width(4e-12, 0.0) < edge_eye_width(2e-12, 0.0) - 0.05
+
+
+@pytest.mark.parametrize("dcd", [0.0, 5e-12, 20e-12, -20e-12])
+def test_slot_pulses_move_each_edge_by_half_the_error(dcd):
+    print(f"even and odd slots of a linear-edge symbol at {dcd * 1e12:g} ps")
+    pulse = edge_pulse()
+    even = model.slot_pulse(pulse, dcd, 0)[:len(pulse)]
+    odd = model.slot_pulse(pulse, dcd, 1)[:len(pulse)]
+    assert np.max(np.abs(even - edge_pulse(dcd / 2, -dcd / 2))) < 1e-9
+    assert np.max(np.abs(odd - edge_pulse(-dcd / 2, dcd / 2))) < 1e-9
+
+    # A doubled move or a swapped edge is far outside the tolerance
+    if dcd:
+        least = LEVEL * abs(dcd) / RAMP / 4
+        for leading, trailing in ((dcd, -dcd), (-dcd / 2, dcd / 2), (dcd / 2, dcd / 2)):
+            assert np.max(np.abs(even - edge_pulse(leading, trailing))) > least
+
+
+def test_slot_pulse_of_a_rippled_pulse_settles():
+    print("a pulse that is not a difference of steps gives a slot pulse that ends with it")
+    pulse = edge_pulse(length=8 * model.PHASES, delay=-96)
+    pulse[6 * model.PHASES:7 * model.PHASES] += 1e-3 * np.sin(np.linspace(0, 2 * np.pi, 64))
+    even = model.slot_pulse(pulse, 10e-12, 0)
+    assert len(even) == len(pulse) + model.PHASES
+    assert np.max(np.abs(even[-model.PHASES:])) < 1e-12
+    assert np.sum(even) == pytest.approx(np.sum(pulse) * (1 - 10e-12 / model.UI), rel=1e-3)
+
+
+@pytest.mark.parametrize("dcd", [10e-12, 20e-12, 40e-12])
+def test_duty_cycle_error_closes_the_linear_edge_eye_as_its_closed_form(dcd):
+    print(f"{dcd * 1e12:g} ps duty-cycle error on symbols with linear edges")
+    pulse = edge_pulse()
+    eye = model.statistical_eye(model.slot_pulse(pulse, dcd, 0), model.slot_pulse(pulse, dcd, 1))
+    expected = edge_eye_width(2e-12, dcd)
+    print(f"width {eye['width']:.4f} UI, closed form {expected:.4f} UI")
+    assert eye["width"] == pytest.approx(expected, abs=0.002)
+    assert abs(edge_eye_width(2e-12, 2 * dcd) - expected) > 0.02
+
+
+def test_neighbours_take_the_other_parity():
+    print("a main and a post cursor: the post term sits in the next slot, of the other parity")
+    dcd = 20e-12
+    pulse = edge_pulse()
+    near = {"main": pulse, "post": pulse, "pre": pulse}
+    slots = [{name: model.slot_pulse(shape, dcd, parity) for name, shape in near.items()}
+             for parity in (0, 1)]
+    modes = {"main": 8, "post": 4, "pre": 0}
+    even = model.combined_pulse(slots[0], modes, slots[1])
+    length = len(pulse) + model.PHASES
+    expected = (8 * edge_pulse(dcd / 2, -dcd / 2, length)
+                + 2 * (edge_pulse(dcd / 2, -dcd / 2, length)
+                       - edge_pulse(-dcd / 2, dcd / 2, length, delay=1)))
+    assert np.max(np.abs(even - expected)) < 1e-9
+
+    # The bench's pulses take the error in ps and put the channel behind the slots
+    short = {name: edge_pulse(length=4 * model.PHASES, delay=-98) for name in near}
+    far = [{name: model.far_pulse(model.slot_pulse(shape, dcd, parity), 14.0)
+            for name, shape in short.items()} for parity in (0, 1)]
+    both = model.symbol_pulses(short, dcd * 1e12, 14.0, modes)
+    assert np.max(np.abs(both[0] - model.combined_pulse(far[0], modes, far[1]))) < 1e-12
+    assert np.max(np.abs(both[1] - model.combined_pulse(far[1], modes, far[0]))) < 1e-12
+
+
+def test_centre_error_rate_is_a_bound():
+    print("small cursors lumped into the noise give a centre error rate above the exact one")
+    levels = {0: 0.012, 1: 0.0004, 2: -0.0004, 3: 0.0004, 4: 0.0004, 5: -0.0004, 6: 0.0004}
+    eye = model.statistical_eye(flat_pulse(levels))
+    others = np.array([level for cursor, level in levels.items() if cursor])
+    exact = 0.0
+    for pattern in range(2 ** len(others)):
+        signs = np.array([1 if pattern >> k & 1 else -1 for k in range(len(others))])
+        exact += ndtr(-(levels[0] + signs @ others) / 2e-3) / 2 ** len(others)
+    print(f"model {eye['log10_ber']:.3f}, exact {math.log10(exact):.3f}")
+    assert math.log10(exact) < eye["log10_ber"] < math.log10(exact) + 0.3
 
 
 def test_channel_transfer_is_sdd21_into_a_matched_far_end():
@@ -132,6 +255,37 @@ def test_linear_driver_eye_agrees_with_direct_waveform():
     assert superposed["lag_bits"] == direct["lag_bits"] == 2
     assert superposed["eye_height_mv"] == pytest.approx(direct["eye_height_mv"], rel=0.01)
     assert superposed["eye_width_ui"] == pytest.approx(direct["eye_width_ui"], abs=0.02)
+
+
+def test_slot_pulses_agree_with_a_direct_waveform_of_short_even_uis():
+    print("superposed PRBS7 with 20 ps short even UIs against the same waveform through the channel")
+    dcd = 20e-12
+    bits = replay.prbs7(136)
+    _, near = trapezoid(4 * model.PHASES)
+    even, odd = (model.far_pulse(model.slot_pulse(near, dcd, parity), 14.0) for parity in (0, 1))
+    superposed = model.lane_eye(even, bits, 127, odd)
+    plain = model.lane_eye(model.far_pulse(near, 14.0), bits, 127)
+
+    # Drive the bits with each even slot starting dcd/2 late and each odd one dcd/2 early
+    sequence = [0] * model.HISTORY_BITS + bits + [0] * 40
+    levels = [0.0] + [0.5 * (2 * bit - 1) for bit in sequence] + [0.0]
+    instants, values = [], []
+    for index in range(len(levels) - 1):
+        boundary = (index + 1) * model.UI + (dcd / 2 if index % 2 == 0 else -dcd / 2)
+        instants += [boundary - 25e-12, boundary + 25e-12]
+        values += [levels[index], levels[index + 1]]
+    time = np.arange(model.FFT_POINTS) * model.STEP
+    drive = np.interp(time, instants, values, left=0.0, right=0.0)
+    voltage = np.fft.irfft(np.fft.rfft(drive) * model.channel_transfer(14.0), model.FFT_POINTS)
+    peak = int(np.argmax(model.far_pulse(near, 14.0)))
+    first = (model.HISTORY_BITS * model.PHASES + peak) * model.STEP - model.UI / 2
+    direct = measure.lane_figures(time, voltage, bits, model.UI, first - 2 * model.UI, 4, 127)
+    print(f"superposed {superposed['eye_height_mv']:.2f} mV {superposed['eye_width_ui']:.3f} UI, "
+          f"direct {direct['eye_height_mv']:.2f} mV {direct['eye_width_ui']:.3f} UI, "
+          f"equal UIs {plain['eye_height_mv']:.2f} mV {plain['eye_width_ui']:.3f} UI")
+    assert superposed["eye_height_mv"] == pytest.approx(direct["eye_height_mv"], rel=0.003)
+    assert superposed["eye_width_ui"] == pytest.approx(direct["eye_width_ui"], abs=0.005)
+    assert abs(plain["eye_width_ui"] - direct["eye_width_ui"]) > 0.02
 
 
 def test_combined_pulse_gives_the_fir_weights():
@@ -271,6 +425,28 @@ def test_duty_cycle_error_known_answer(shift):
     assert dcd == pytest.approx(2 * abs(shift), abs=0.2e-12)
 
 
+@pytest.mark.parametrize("shift,latency", [(3e-12, 4), (-3e-12, 4), (3e-12, 5)])
+def test_duty_cycle_error_signed_by_the_bits(shift, latency):
+    print(f"edges that start even bits {shift * 1e12:+.0f} ps late, {latency} slots behind them")
+    start = 1e-9
+    bits = pulses.probe_bits()["main"]
+    changes = np.flatnonzero(np.diff(bits) != 0) + 1
+    edges = start + (changes + latency) * pulses.UI + 0.3 * pulses.UI
+    edges = edges + np.where(changes % 2 == 0, shift, -shift)
+    edges[1::2] += 20e-12
+    time, level = gate_line(list(edges))
+    fine = np.linspace(time[0], time[-1], 40000)
+    line = np.interp(fine, time, level)
+    dcd = pulses.duty_cycle_error(fine, {"pd_p": line}, 1.8, start, bits)
+    assert dcd == pytest.approx(2 * shift, abs=0.2e-12)
+    assert pulses.duty_cycle_error(fine, {"pd_p": line}, 1.8, start) == pytest.approx(abs(dcd))
+
+    # Edges that follow other bits are refused
+    with pytest.raises(pulses.PulseError, match="latency"):
+        pulses.duty_cycle_error(fine, {"pd_p": line}, 1.8, start,
+                                 np.random.default_rng(5).integers(0, 2, len(bits)))
+
+
 def test_duty_cycle_error_refuses_a_quiet_line():
     print("a gate line with no edges fails")
     time = np.linspace(0, 20e-9, 2000)
@@ -363,7 +539,7 @@ def test_bench_figures_names_and_values():
         assert float(rows[f"eye_height_{tag}_mv"]) > 0
     assert float(rows["eye_height_6db_mv"]) > float(rows["eye_height_14db_mv"])
     assert float(rows["eye_height_14db_mv"]) > float(rows["eye_height_17db_mv"])
-    assert "log10_ber_linear_modes" in rows and "log10_ber_17db_linear_modes" in rows
+    assert "log10_ber_bound_linear_modes" in rows and "log10_ber_bound_17db_linear_modes" in rows
     assert "log10_ber" not in rows and "deemph_drop_db" not in rows
 
 
