@@ -1,16 +1,22 @@
 """Deck runner"""
 import argparse
 import math
+import os
 import pathlib
 import re
 import subprocess
 import sys
+import time
 
 from nuthatch import corners
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PARENTS = ("nh_slice", "nh_zcal", "nh_lane")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class Stopped(RuntimeError):
+    pass
 
 
 def leaf_cells():
@@ -28,18 +34,31 @@ def assemble(deck_text, header_text, cells=None):
     return "\n".join(parts)
 
 
-def run(deck, out, header_text, cells=None, timeout=3600):
-    """Run one deck in its own folder and return the figures it printed."""
+def run(deck, out, header_text, cells=None, timeout=3600, stop=None, usage=None):
+    """Run one deck in its own folder and return the figures it printed.
+
+    Setting stop, a threading.Event, ends the run, which then raises Stopped.
+    usage, a dict, receives the run's own CPU seconds as cpu_seconds.
+    """
     out = pathlib.Path(out)
     out.mkdir(parents=True, exist_ok=True)
     (out / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     text = assemble(pathlib.Path(deck).read_text(), header_text, cells)
     (out / "run.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, capture_output=True,
-                            text=True, timeout=timeout)
-    log = result.stdout + result.stderr
+    streams = (out / "stdout.txt", out / "stderr.txt")
+    with open(streams[0], "w") as stdout, open(streams[1], "w") as stderr:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=out, stdout=stdout,
+                                   stderr=stderr)
+    returncode, seconds = wait(process, timeout, stop)
+    log = "".join(stream.read_text() for stream in streams)
+    for stream in streams:
+        stream.unlink()
     (out / "run.log").write_text(log)
-    failed = result.returncode != 0 or re.search(r"^\s*(Error|error):", log, re.M)
+    if usage is not None:
+        usage["cpu_seconds"] = seconds
+    if returncode is None:
+        raise Stopped(f"ngspice stopped on {deck}, as another run failed")
+    failed = returncode != 0 or re.search(r"^\s*(Error|error):", log, re.M)
     if failed:
         raise RuntimeError(f"ngspice failed on {deck}, see {out / 'run.log'}")
     figures = {}
@@ -54,6 +73,32 @@ def run(deck, out, header_text, cells=None, timeout=3600):
                 raise RuntimeError(f"{deck} printed {match.group(1)} = {match.group(2)}")
             figures[match.group(1)] = value
     return figures
+
+
+def wait(process, timeout, stop=None):
+    """Exit code and CPU seconds of a process, None for the code when stop was set.
+
+    The process is reaped with wait4, which gives its own resource use, so that
+    runs side by side in threads can each count their time.
+    """
+    deadline = time.monotonic() + timeout
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return process.returncode, usage.ru_utime + usage.ru_stime
+        late = time.monotonic() > deadline
+        if late or (stop is not None and stop.is_set()):
+            process.kill()
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            if late:
+                raise subprocess.TimeoutExpired(process.args, timeout)
+            return None, usage.ru_utime + usage.ru_stime
+        if stop is None:
+            time.sleep(0.2)
+        else:
+            stop.wait(0.2)
 
 
 def main():

@@ -1,11 +1,14 @@
 """Lane bench pieces"""
 import pathlib
 import re
+import subprocess
+import sys
+import time
 
 import numpy as np
 import pytest
 
-from nuthatch import corners, lane, replay, sim
+from nuthatch import corners, lane, replay, rundeck, sim
 
 
 def env_with_pad(tmp_path, body):
@@ -261,7 +264,11 @@ def fake_bench(tmp_path, monkeypatch, sent_ui, delay_ui, swing_cm):
     monkeypatch.setattr(lane.sim, "calibrate", lambda env: ({"p": 16, "n": 13, "s": 13},
                                                         {"vcp": 0.4, "vcn": 1.3, "vcs": 0.5}))
     monkeypatch.setattr(lane.sim, "choose_modes", lambda: {"main": 4, "post": 7, "pre": 1})
-    monkeypatch.setattr(lane.pulses, "run", lambda env, codes, settled, modes: None)
+
+    def pulse_run(env, codes, settled, modes):
+        env.setdefault("cpu", {})["pulses"] = 100.0
+
+    monkeypatch.setattr(lane.pulses, "run", pulse_run)
     monkeypatch.setattr(lane.model, "lane_agreement", lambda found, modes, sent, figures: 5.0)
 
     # Words of PRBS7 after the skipped reset words
@@ -289,7 +296,12 @@ def fake_bench(tmp_path, monkeypatch, sent_ui, delay_ui, swing_cm):
     data = {"time": time, "v(farp)": far / 2, "v(farn)": -far / 2,
             "i(vdd)": np.where(sending, -10e-3, -1e-6),
             "v(txp)": common + near / 2, "v(txn)": common - near / 2}
-    monkeypatch.setattr(lane, "run_lane", lambda *args: (data, stop))
+
+    def lane_run(env, *args):
+        env.setdefault("cpu", {})["lane"] = 800.0
+        return data, stop
+
+    monkeypatch.setattr(lane, "run_lane", lane_run)
 
 
 @pytest.mark.parametrize("sent_ui, delay_ui", [(2, 3.3), (-20, 23.3)])
@@ -305,8 +317,71 @@ def test_main_takes_energy_where_the_pads_send(tmp_path, monkeypatch, capsys, se
                                                                  rel=2e-3)
     assert float(printed["cm_pp_mv"]) == pytest.approx(50, rel=1e-3)
     assert float(printed["cm_rms_mv"]) == pytest.approx(25 / np.sqrt(2), rel=0.02)
-    for name in ("calibration_cpu_seconds", "transient_cpu_seconds", "cpu_seconds"):
+    for name in ("calibration_cpu_seconds", "cpu_seconds"):
         assert float(printed[name]) >= 0
+    assert float(printed["pulse_cpu_seconds"]) == 100
+    assert float(printed["transient_cpu_seconds"]) == 800
+
+
+def test_main_fails_when_the_pulse_run_fails(tmp_path, monkeypatch, capsys):
+    print("a pulse run that fails beside a good lane run fails the bench")
+    fake_bench(tmp_path, monkeypatch, 2, 3.3, 0.05)
+
+    def broken(env, codes, settled, modes):
+        raise lane.pulses.PulseError("pulse waveform ends at 3.00 ns")
+
+    monkeypatch.setattr(lane.pulses, "run", broken)
+    capsys.readouterr()
+    with pytest.raises(SystemExit) as ended:
+        lane.main()
+    assert ended.value.code == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "ends at 3.00 ns" in captured.err
+
+
+def test_side_by_side_runs_at_once_and_stops_the_other_on_failure(tmp_path):
+    print("two runs side by side: both results, then a failure that ends the other run")
+    env = {"dir": tmp_path}
+    started = []
+
+    def meet(name):
+        started.append(name)
+        for _ in range(100):
+            if len(started) == 2:
+                return name
+            time.sleep(0.01)
+        raise AssertionError("the calls ran one after the other")
+
+    assert lane.side_by_side(env, (meet, "a"), (meet, "b")) == ["a", "b"]
+    assert "stop" not in env
+
+    # A sleeping process stands in for the long run
+    def failing():
+        time.sleep(0.3)
+        raise sim.SimulationError("pulses: ngspice failed")
+
+    def long_run():
+        process = subprocess.Popen(["sleep", "60"])
+        code, _ = rundeck.wait(process, 120, env["stop"])
+        if code is None:
+            raise sim.SimulationError("lane: stopped") from rundeck.Stopped("stopped")
+        return code
+
+    began = time.monotonic()
+    with pytest.raises(sim.SimulationError, match="pulses"):
+        lane.side_by_side(env, (long_run,), (failing,))
+    assert time.monotonic() - began < 10
+
+
+def test_wait_counts_the_cpu_of_its_own_process():
+    print("wait gives a busy process's own CPU seconds and times out a slow one")
+    busy = subprocess.Popen([sys.executable, "-c", "import time\nend = time.process_time() + 0.5\n"
+                             "while time.process_time() < end: pass"])
+    code, seconds = rundeck.wait(busy, 60)
+    assert code == 0 and 0.4 < seconds < 2
+    with pytest.raises(subprocess.TimeoutExpired):
+        rundeck.wait(subprocess.Popen(["sleep", "60"]), 0.5)
 
 
 def b_source_points(text):
