@@ -6,11 +6,13 @@ its own run it superposes the model's far-end pulses over the bits that the
 lane sent, with the lane's history of zeros ahead of them and no noise or
 jitter, and measures that waveform with ``measure.lane_figures``, as the lane
 measures its own far end. ``eye_height_error_pct`` is the difference in
-percent of the lane's eye height. The statistical eye at 1e-12 is not
+percent of the lane's eye height. The lane's even bits take the model's
+even-slot pulse and its odd bits the odd-slot pulse, with the signed
+duty-cycle error of the pulse run (``model-duty-cycle.rst``). The statistical eye at 1e-12 is not
 compared, because it sits about 20 % below a 136-bit eye for the same pulse.
 
 You can repeat the comparison on a finished lane run, without running
-ngspice, with ``python3 -m nuthatch.model compare FOLDER``, where FOLDER is the
+ngspice, with ``python3 -m nuthatch.model compare FOLDER --vdd VDD``, where FOLDER is the
 lane bench's run folder (``build/signoff/nuthatch.sim.lane/spec/lane/tt``
 after ``make lane``). It also fits the lane's own far and near ends with one
 linear pulse each by least squares, prints the far-end cursors beside the

@@ -6,10 +6,20 @@ The statistical eye is computed on a voltage grid of 0.1 mV and a time grid of
 rail's distribution is the main cursor convolved with the two-point
 distribution of every other cursor. Cursors below a quarter of the noise rms
 are added to the noise as a variance instead, which errs on the closed side.
-The noise is convolved in, the rail is mixed over the jitter, and the eye
+The noise is convolved in, the even and odd eyes are averaged
+(``model-duty-cycle.rst``), the rail is mixed over the jitter, and the eye
 height is twice the upper rail's 1e-12 quantile, the lower rail being its
 mirror. The error rate at the centre is summed in logarithms from the
 distribution itself, so that rates far below 1e-300 are still given.
+
+The centre error rate is an upper bound and not an estimate. The small cursors
+join the noise as a Gaussian, whose tails reach further than their bounded
+sum, so the rate is overstated where they matter. The bench prints it as
+``log10_ber_bound_linear_modes`` on the 14 dB line and
+``log10_ber_bound_6db_linear_modes`` and ``log10_ber_bound_17db_linear_modes``
+on the others. ``test_centre_error_rate_is_a_bound`` in ``tests/test_model.py``
+gives a 12 mV cursor six others of 0.4 mV and checks that the model's rate lies
+above the exact sum over their 64 patterns and within 0.3 decades of it.
 
 Cause
 -----

@@ -4,7 +4,7 @@ Model: CPU time of the model bench
 The model bench settles the calibration with the lane's own search, runs one
 transistor deck of slice pulses and computes three statistical eyes in NumPy.
 The architecture's CPU table gives it about 3 minutes a corner, and the lane
-bench repeats the pulse run before its own transient.
+bench repeats the pulse run beside its own transient (``lane-run-time.rst``).
 
 Cause
 -----
@@ -150,8 +150,10 @@ and 0.07797 V), the ss deck still gives 0.70 ps, so the levels are not the
 cause, and what remains is the ripple with the data. Whether that ripple makes
 a real parity error or only a pattern error in 27 bits of edges is not found.
 The error
-enters the eye as a dual Dirac, so at ss the smaller error widens the model's
-eyes by 0.005 UI and leaves their heights within 0.03 %.
+entered the eye as a dual Dirac at the time, so at ss the smaller error widened
+the model's eyes by 0.005 UI and left their heights within 0.03 %. With the
+even and odd slot pulses of ``model-duty-cycle.rst`` the error moves the eye
+heights too, which makes the choice to keep the loops closed matter more.
 
 .. list-table::
    :header-rows: 1
