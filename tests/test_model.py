@@ -258,7 +258,7 @@ def test_linear_driver_eye_agrees_with_direct_waveform():
 
 
 def test_slot_pulses_agree_with_a_direct_waveform_of_short_even_uis():
-    print("superposed PRBS7 with 20 ps short even UIs against the same waveform through the channel")
+    print("PRBS7 superposed with 20 ps short even UIs against the same bits through the channel")
     dcd = 20e-12
     bits = replay.prbs7(136)
     _, near = trapezoid(4 * model.PHASES)

@@ -243,6 +243,41 @@ Both agreement figures are taken against the model eye of their own pulse deck (
 changes in ``model-pulse-cpu.rst``). The far ends differ by 1.8 mV at most and 0.22 mV rms, and both
 runs carry the 136 bits without error at a lag of 11 bits.
 
+Pulse run beside the transient
+------------------------------
+
+Because benches share no results, the lane bench runs its own slice pulse deck for the agreement row.
+It ran that deck between the calibration and the lane transient, so the bench's wall time carried
+the pulse run (about 100 to 200 CPU s, ``model-pulse-cpu.rst``) on top of the transient. The two
+decks need only the calibration's codes and settled lines, so the bench now starts both after the
+calibration as two ngspice processes, each on one thread, and waits for both. The pulse run ends
+long before the transient, and the bench's wall time is the calibration, the transient and a few
+seconds of Python.
+
+The bench reaps each process itself (``rundeck.wait``), which gives that process's own CPU seconds,
+and prints them as ``pulse_cpu_seconds`` and ``transient_cpu_seconds``. ``cpu_seconds`` still
+counts both runs, the calibration, Icarus and the bench's Python. When either run fails, the bench
+stops the other and fails with the first error, and ``tests/test_lane.py`` checks both paths.
+
+``signoff sim signoff/nuthatch.toml lane --corner tt`` on commit e160487 (schematic) gave the same
+lane figures as before to the last digit (0 errors in 136 bits, 356.49 mV, 0.909 UI,
+23.982 pJ/bit, 250.08 mV of common mode) and the CPU seconds below.
+
+============================== ==========
+Part                           CPU s
+============================== ==========
+calibration                    36
+pulse run                      128
+lane transient                 817
+bench, all parts               996
+============================== ==========
+
+The whole ``signoff sim`` took 872 s of wall time, 124 s less than the bench's CPU seconds, and the
+pulse run's 128 s are what the bench no longer waits for. At ff, where the model bench took 313 CPU s
+in the sign-off run of CI on 2224e3b with about 113 s of calibration, the pulse run is about 190 s,
+and the ff lane, CI's longest job, should finish about three minutes sooner. The ss and ff lanes
+were not run with this change.
+
 Further cut not made
 --------------------
 

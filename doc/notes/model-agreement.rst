@@ -8,7 +8,11 @@ jitter, and measures that waveform with ``measure.lane_figures``, as the lane
 measures its own far end. ``eye_height_error_pct`` is the difference in
 percent of the lane's eye height. The lane's even bits take the model's
 even-slot pulse and its odd bits the odd-slot pulse, with the signed
-duty-cycle error of the pulse run (``model-duty-cycle.rst``). The statistical eye at 1e-12 is not
+duty-cycle error of the pulse run (``model-duty-cycle.rst``). In
+``signoff sim signoff/nuthatch.toml lane --corner tt`` on commit e160487
+(schematic) the model's eye over the lane's bits was 352.58 mV against the
+lane's 356.49 mV, an error of 1.10 %, where equal slots would give 353.19 mV
+and 0.93 %. The statistical eye at 1e-12 is not
 compared, because it sits about 20 % below a 136-bit eye for the same pulse.
 
 You can repeat the comparison on a finished lane run, without running
