@@ -3,10 +3,9 @@ import sys
 
 import numpy as np
 
-from nuthatch import ffe, lane, measure, waveform
+from nuthatch import ffe, measure, sim, waveform
+from nuthatch.sim import CK_PERIOD, CLOCK_EDGE, CLOCK_START, UI
 
-UI = 400e-12
-CK_PERIOD = 2 * UI
 CURSORS = ("main", "post", "pre")
 GATE_LINES = ("pu_p_b", "pd_p", "pu_n_b", "pd_n")
 MODE_PINS = {"main": ("vdd", "0"), "post": ("vdd", "vdd"), "pre": ("0", "vdd")}
@@ -17,8 +16,6 @@ HELD_LINES = {
 }
 
 # Bench timing
-CLOCK_START = 1e-9
-CLOCK_EDGE = 50e-12
 DATA_DELAY = 250e-12
 DATA_EDGE = 50e-12
 WARMUP_BITS = 2
@@ -96,7 +93,7 @@ def held_driver():
     Only the inverters that drive the gate lines are kept, so a held line sees
     the pre-driver's own output devices.
     """
-    text = (lane.ROOT / "spice" / "nh_predrv.spice").read_text()
+    text = (sim.ROOT / "spice" / "nh_predrv.spice").read_text()
     devices, driven = [], []
     for line in text.splitlines():
         fields = line.split(";")[0].split()
@@ -194,7 +191,7 @@ def pulse_deck(codes, settled, modes, bits, stop):
     # Add the output stage and pads
     gates = " ".join(f"pu_p_b{k} pd_p{k} pu_n_b{k} pd_n{k} sh{k} sh_b{k}"
                      for k in range(ffe.SLICES))
-    ranges = lane.range_levels(codes)
+    ranges = sim.range_levels(codes)
     range_nets = " ".join(ranges)
     lines += [
         "* range bits tied to their levels",
@@ -210,8 +207,8 @@ def pulse_deck(codes, settled, modes, bits, stop):
         "* calibration with its loops closed",
         f"xzcal vdd {range_nets} 0 0 iref rcal_core vcp vcn vcs wlo whi vdd 0 nh_zcal",
         "xpadr rcal rcal_core vdd 0 nh_pad",
-        f"rcal rcal 0 {lane.RCAL_OHM}",
-        f"iref 0 iref dc {lane.IREF_AMP}",
+        f"rcal rcal 0 {sim.RCAL_OHM}",
+        f"iref 0 iref dc {sim.IREF_AMP}",
         "riref iref 0 1meg",
         "cw_rcal_core rcal_core 0 15f ; 100 um",
         "cw_vcp vcp 0 60f ; 400 um to the output stage",
@@ -260,7 +257,7 @@ def run(env, codes, settled, modes, bits=None):
     count = len(next(iter(bits.values())))
     stop = stop_time(count)
     say(f"pulse run to {stop * 1e9:.1f} ns, {count} bits a slice")
-    lane.simulate(env, "pulses", pulse_deck(codes, settled, modes, bits, stop), timeout=1800)
+    sim.simulate(env, "pulses", pulse_deck(codes, settled, modes, bits, stop), timeout=1800)
     names = ["v(txp)", "v(txn)"] + [f"v({line}0)" for line in GATE_LINES]
     data = waveform.read_wrdata(env["dir"] / "pulses" / "run" / "pulses.txt", names,
                                 min_rows=200, single_scale=True)
@@ -268,7 +265,8 @@ def run(env, codes, settled, modes, bits=None):
         raise PulseError(f"pulse waveform ends at {data['time'][-1] * 1e9:.2f} ns")
     result = identify(data["time"], data["v(txp)"] - data["v(txn)"], bits)
     lines = {line: data[f"v({line}0)"] for line in GATE_LINES}
-    result["dcd_ps"] = 1e12 * duty_cycle_error(data["time"], lines, env["vdd"], data_start())
+    result["dcd_ps"] = 1e12 * duty_cycle_error(data["time"], lines, env["vdd"], data_start(),
+                                               bits["main"])
     return result
 
 
@@ -349,12 +347,15 @@ def identify(time, voltage, bits):
     }
 
 
-def duty_cycle_error(time, lines, vdd, start):
-    """Peak-to-peak displacement between edges on even and odd slot boundaries.
+def duty_cycle_error(time, lines, vdd, start, bits=None):
+    """Displacement between edges on even and odd slot boundaries.
 
     Each gate line's rising and falling edges are kept apart, because their
     delays differ and random data puts unequal numbers of each on the two
-    parities.
+    parities. Without bits the peak-to-peak size is returned. Given the bits of
+    the slice that drives the lines, the error is signed by the bits' own
+    places: positive when the bits in even places start late and end early,
+    which makes their slots short.
     """
     differences = []
     for name, voltage in lines.items():
@@ -369,6 +370,10 @@ def duty_cycle_error(time, lines, vdd, start):
         phase = np.angle(np.mean(np.exp(2j * np.pi * position))) / (2 * np.pi)
         slots = np.rint(position - phase).astype(int)
         offsets = (position - phase - slots) * UI
+
+        # Renumber them by the bit that each edge starts
+        if bits is not None:
+            slots = slots - edge_latency(slots, bits, name)
         for direction in (True, False):
             even = offsets[(rising == direction) & (slots % 2 == 0)]
             odd = offsets[(rising == direction) & (slots % 2 == 1)]
@@ -376,4 +381,24 @@ def duty_cycle_error(time, lines, vdd, start):
                 raise PulseError(f"{name} lacks {'rising' if direction else 'falling'} edges "
                                  "on one parity")
             differences.append(even.mean() - odd.mean())
-    return abs(float(np.mean(differences)))
+    error = float(np.mean(differences))
+    return abs(error) if bits is None else error
+
+
+def edge_latency(slots, bits, name):
+    """Slots from a bit's start to the gate-line edge that it makes, matched on the bit changes.
+
+    Edges before the second bit come from the latches' starting states and are
+    not matched.
+    """
+    bits = np.asarray(bits)
+    changes = set((np.flatnonzero(np.diff(bits) != 0) + 1).tolist())
+    best = None
+    for latency in range(int(slots.max()) + 1):
+        places = slots[slots - latency >= 1] - latency
+        matched = sum(int(place) in changes for place in places)
+        if matched == len(places) and (best is None or matched > best[0]):
+            best = (matched, latency)
+    if best is None or best[0] < len(changes) / 2:
+        raise PulseError(f"{name}: the edges do not follow the bit changes at any one latency")
+    return best[1]
