@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from nuthatch import lane, measure, replay, waveform
+from nuthatch import measure, replay, sim, waveform
 
 
 def far_end_eye(run, out, title):
@@ -19,18 +19,18 @@ def far_end_eye(run, out, title):
                                 min_rows=1000, single_scale=True)
     dump = run / "rtl" / "d_words.txt"
     cycles = len(dump.read_text().splitlines()) if dump.is_file() else 0
-    words = replay.read_dump(dump, cycles)[lane.RTL_SKIP:]
+    words = replay.read_dump(dump, cycles)[sim.RTL_SKIP:]
     sent = replay.serial_bits(words)
     time, far = data["time"], data["v(farp)"] - data["v(farn)"]
-    t_first = lane.CLOCK_START + lane.PHASE_OFFSET + lane.PHASE_PERIOD + lane.SKIP_BITS * lane.UI
-    figures = measure.lane_figures(time, far, sent, lane.UI, t_first, lane.MAX_LAG, lane.COMPARE)
+    t_first = sim.CLOCK_START + sim.PHASE_OFFSET + sim.PHASE_PERIOD + sim.SKIP_BITS * sim.UI
+    figures = measure.lane_figures(time, far, sent, sim.UI, t_first, sim.MAX_LAG, sim.COMPARE)
 
     # Cut the compared bits into two-UI traces centred on the eye
-    start = t_first + (figures["lag_bits"] + figures["eye_phase"] - 1) * lane.UI
+    start = t_first + (figures["lag_bits"] + figures["eye_phase"] - 1) * sim.UI
     fig, axis = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     for index in range(figures["bits_compared"] - 2):
-        begin = start + index * lane.UI
-        inside = (time >= begin) & (time <= begin + 2 * lane.UI)
+        begin = start + index * sim.UI
+        inside = (time >= begin) & (time <= begin + 2 * sim.UI)
         axis.plot((time[inside] - begin) * 1e12, far[inside] * 1e3, color="tab:blue",
                   linewidth=0.5, alpha=0.35)
     axis.set_xlabel("time (ps)")

@@ -2,7 +2,7 @@ Calibration run time
 ====================
 
 Two runs find the range codes. The lane and model benches each run the code search of
-``nuthatch/lane.py`` on ``benches/zcal.sp``, and the zcal bench (row cal_settle) runs its own search
+``nuthatch/sim.py`` on ``benches/zcal.sp``, and the zcal bench (row cal_settle) runs its own search
 in ``benches/zcal_settle.sp`` before its transient from enable. Both now search in one transient.
 
 How the search runs
