@@ -67,7 +67,7 @@ Both install the Python packages of `requirements.txt` first. `make lane` follow
 |---|---|
 | `spice/` | one hand-written SPICE file a block; `nh_slice`, `nh_zcal` and `nh_lane` are parents that decks include |
 | `benches/` | the sign-off decks (`zcal_settle.sp`, `zout.sp`, `deemph.sp`), the lane's calibration deck (`zcal.sp`) and the design review decks (`dr/`) |
-| `nuthatch/` | the lane and model bench (`lane.py`, `pulses.py`, `model.py`), the logic bench (`logic.py`), channel model, measurements, RTL replay, deck runner, run records and the README table script (`results.py`) |
+| `nuthatch/` | the lane and model bench (`lane.py`, `pulses.py`, `model.py`, with the shared simulation steps in `sim.py`), the logic bench (`logic.py`), channel model, measurements, RTL replay, deck runner, run records and the README table script (`results.py`) |
 | `rtl/` | the lane logic in SystemVerilog (`nh_tx_logic`: register block, bring-up sequencer, PRBS7 generator and 20:10 stage), with Icarus testbenches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review table, design notes, recorded runs and plots |
@@ -75,7 +75,7 @@ Both install the Python packages of `requirements.txt` first. `make lane` follow
 
 ## The lane bench
 
-`python3 -m nuthatch.lane` is a command bench of the sign-off configuration. At each corner it measures the pad capacitance by an ac run of `nh_pad` at mid-rail, builds the 14 dB channel and measures its loss by an ac run of the SPICE view, and settles the calibration with `benches/zcal.sp`, stepping the range codes by one from mid-scale on the window bits within one ngspice run, as the sequencer does. It then runs the slice pulse deck of the model (below), runs the RTL in Icarus and replays its D[9:0] through kit buffer cells on a separate supply, and runs the whole transistor lane with PRBS7 through pads, channel and far end. The far-end bits are aligned with those sent and compared, and the eye and the bit period are measured. The energy from the IP's own supply and the near-end common mode (peak to peak and rms) are taken over the UIs in which the pads send the compared bits. It prints the model's agreement with its eye, and its own CPU seconds, with the calibration and the transient apart. The bench fails, and prints no figure, when ngspice fails, a waveform is missing or short, or no edge is found.
+`python3 -m nuthatch.lane` is a command bench of the sign-off configuration. At each corner it measures the pad capacitance by an ac run of `nh_pad` at mid-rail, builds the 14 dB channel and measures its loss by an ac run of the SPICE view, and settles the calibration with `benches/zcal.sp`, stepping the range codes by one from mid-scale on the window bits within one ngspice run, as the sequencer does. It then runs the RTL in Icarus, and runs the slice pulse deck of the model (below) beside the whole transistor lane, two single-threaded ngspice runs at once. The lane replays the RTL's D[9:0] through kit buffer cells on a separate supply and carries PRBS7 through pads, channel and far end. The far-end bits are aligned with those sent and compared, and the eye and the bit period are measured. The energy from the IP's own supply and the near-end common mode (peak to peak and rms) are taken over the UIs in which the pads send the compared bits. It prints the model's agreement with its eye, and its own CPU seconds, with the calibration, the pulse run and the transient apart. The bench fails, and prints no figure, when ngspice fails, a waveform is missing or short, or no edge is found.
 
 Until the training code exists, the mode codes of the lane are chosen by a linear calculation on the channel model (`nuthatch/ffe.py`): the split of twelve slices into main, post and pre cursors with the tallest worst-case linear eye. At 14 dB this gives four main, seven post and one pre slice. `signoff/pending` lists this too.
 
@@ -87,7 +87,7 @@ The 127-bit noise-free eye of a short transistor run proves no low error rate, a
 
 ## Model
 
-`python3 -m nuthatch.lane --model` is the model bench. At each corner it settles the calibration as the lane does and runs one transistor deck in which one slice in each cursor (main, post and pre) drives its own random bits through the clock buffers, the FFE latches, its slice, the output stage and the pads, while the other slices hold still. A least-squares fit gives one near-end pulse a cursor and the duty-cycle error. The pulses are cascaded with the scikit-rf channel and the far-end load, and the statistical eye is built from the ISI distribution with 2 mV rms noise and 2 ps rms random jitter plus the duty-cycle error. It prints the eye height and width at 1e-12 and the log10 error rate at the eye centre on the 6, 14 and 17 dB lines (`doc/notes/model-*.rst`). For the agreement row the lane bench superposes the same pulses over its own PRBS7 bits, noise-free at its sampling phase, and compares that eye with the transistor eye.
+`python3 -m nuthatch.lane --model` is the model bench. At each corner it settles the calibration as the lane does and runs one transistor deck in which one slice in each cursor (main, post and pre) drives its own random bits through the clock buffers, the FFE latches, its slice, the output stage and the pads, while the other slices hold still. A least-squares fit gives one near-end pulse a cursor and the duty-cycle error. Each cursor gets an even and an odd slot pulse, with its edges moved by half the signed duty-cycle error, because the half-rate clock makes one slot's UIs short and the other's long. The pulses are cascaded with the scikit-rf channel and the far-end load, the statistical eye of each slot is built from the ISI distribution with 2 mV rms noise and 2 ps rms random jitter, and the two eyes' error rates are averaged. It prints the eye height and width at 1e-12 on the 6, 14 and 17 dB lines, and a bound on the log10 error rate at the eye centre, which lumps the small cursors into the noise (`doc/notes/model-*.rst`). For the agreement row the lane bench superposes the same pulses over its own PRBS7 bits, noise-free at its sampling phase, and compares that eye with the transistor eye.
 
 ## Logic
 
