@@ -20,7 +20,8 @@ class LaneError(RuntimeError):
 
 
 def say(text):
-    print(f"lane: {text}", file=sys.stderr, flush=True)
+    sys.stderr.write(f"lane: {text}\n")
+    sys.stderr.flush()
 
 
 def pulse_points(low, high, delay, period, stop):

@@ -42,7 +42,8 @@ class ModelError(RuntimeError):
 
 
 def say(text):
-    print(f"model: {text}", file=sys.stderr, flush=True)
+    sys.stderr.write(f"model: {text}\n")
+    sys.stderr.flush()
 
 
 def checked_pulse(pulse, name="pulse"):

@@ -33,7 +33,9 @@ class PulseError(RuntimeError):
 
 
 def say(text):
-    print(f"pulses: {text}", file=sys.stderr, flush=True)
+    # write each line whole, because the pulse run and the lane transient report from two threads
+    sys.stderr.write(f"pulses: {text}\n")
+    sys.stderr.flush()
 
 
 def probe_bits(seed=SEED, count=BITS):

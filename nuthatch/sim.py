@@ -51,7 +51,9 @@ class SimulationError(RuntimeError):
 
 
 def say(text):
-    print(f"lane: {text}", file=sys.stderr, flush=True)
+    # write each line whole, because the pulse run and the lane transient report from two threads
+    sys.stderr.write(f"lane: {text}\n")
+    sys.stderr.flush()
 
 
 def environment():
