@@ -1,4 +1,4 @@
-* de-emphasis of four main and eight post slices
+* de-emphasis at four main with eight post and one main with eleven post
 .include $ROOT/spice/nh_slice.spice
 .include $ROOT/spice/nh_zcal.spice
 
@@ -30,76 +30,79 @@ rs3 s3_src S3 50
 vs4 s4_src 0 pulse(0 {vdd} 3.9n 50p 50p 1.95n 4n)
 rs4 s4_src S4 50
 
-* data words 0, 0x3ff, then 0 again, through 100 ohm with 50 ps edges
-vd0 d0_src 0 pwl(0 0 9.275n 0 9.325n {vdd} 13.275n {vdd} 13.325n 0)
+* data words 0, 0x0ff, 0x300, 0x03f, then 0 again, through 100 ohm with 50 ps edges
+* D0 leaves first, so the pads carry eight ones, ten zeros, eight ones and zeros after them.
+vd0 d0_src 0 pwl(0 0 5275p {vdd*0} 5325p {vdd*1} 9275p {vdd*1} 9325p {vdd*0} 13275p {vdd*0} 13325p {vdd*1} 17275p {vdd*1} 17325p {vdd*0})
 rd0 d0_src D0 100
-vd1 d1_src 0 pwl(0 0 9.275n 0 9.325n {vdd} 13.275n {vdd} 13.325n 0)
+vd1 d1_src 0 pwl(0 0 5275p {vdd*0} 5325p {vdd*1} 9275p {vdd*1} 9325p {vdd*0} 13275p {vdd*0} 13325p {vdd*1} 17275p {vdd*1} 17325p {vdd*0})
 rd1 d1_src D1 100
-vd2 d2_src 0 pwl(0 0 9.275n 0 9.325n {vdd} 13.275n {vdd} 13.325n 0)
+vd2 d2_src 0 pwl(0 0 5275p {vdd*0} 5325p {vdd*1} 9275p {vdd*1} 9325p {vdd*0} 13275p {vdd*0} 13325p {vdd*1} 17275p {vdd*1} 17325p {vdd*0})
 rd2 d2_src D2 100
-vd3 d3_src 0 pwl(0 0 9.275n 0 9.325n {vdd} 13.275n {vdd} 13.325n 0)
+vd3 d3_src 0 pwl(0 0 5275p {vdd*0} 5325p {vdd*1} 9275p {vdd*1} 9325p {vdd*0} 13275p {vdd*0} 13325p {vdd*1} 17275p {vdd*1} 17325p {vdd*0})
 rd3 d3_src D3 100
-vd4 d4_src 0 pwl(0 0 9.275n 0 9.325n {vdd} 13.275n {vdd} 13.325n 0)
+vd4 d4_src 0 pwl(0 0 5275p {vdd*0} 5325p {vdd*1} 9275p {vdd*1} 9325p {vdd*0} 13275p {vdd*0} 13325p {vdd*1} 17275p {vdd*1} 17325p {vdd*0})
 rd4 d4_src D4 100
-vd5 d5_src 0 pwl(0 0 9.275n 0 9.325n {vdd} 13.275n {vdd} 13.325n 0)
+vd5 d5_src 0 pwl(0 0 5275p {vdd*0} 5325p {vdd*1} 9275p {vdd*1} 9325p {vdd*0} 13275p {vdd*0} 13325p {vdd*1} 17275p {vdd*1} 17325p {vdd*0})
 rd5 d5_src D5 100
-vd6 d6_src 0 pwl(0 0 9.275n 0 9.325n {vdd} 13.275n {vdd} 13.325n 0)
+vd6 d6_src 0 pwl(0 0 5275p {vdd*0} 5325p {vdd*1} 9275p {vdd*1} 9325p {vdd*0})
 rd6 d6_src D6 100
-vd7 d7_src 0 pwl(0 0 9.275n 0 9.325n {vdd} 13.275n {vdd} 13.325n 0)
+vd7 d7_src 0 pwl(0 0 5275p {vdd*0} 5325p {vdd*1} 9275p {vdd*1} 9325p {vdd*0})
 rd7 d7_src D7 100
-vd8 d8_src 0 pwl(0 0 9.275n 0 9.325n {vdd} 13.275n {vdd} 13.325n 0)
+vd8 d8_src 0 pwl(0 0 9275p {vdd*0} 9325p {vdd*1} 13275p {vdd*1} 13325p {vdd*0})
 rd8 d8_src D8 100
-vd9 d9_src 0 pwl(0 0 9.275n 0 9.325n {vdd} 13.275n {vdd} 13.325n 0)
+vd9 d9_src 0 pwl(0 0 9275p {vdd*0} 9325p {vdd*1} 13275p {vdd*1} 13325p {vdd*0})
 rd9 d9_src D9 100
 
-* mode codes, slices 0 to 3 main and 4 to 11 post
+* mode codes, every slice main for the full swing, then slices 4 to 11 post from 6.6 ns
+* (four main and eight post) and slices 1 to 3 post as well from 13.3 ns (one main and eleven post)
+* A mode change reaches the pads 0.9 to 1.3 ns later, at the start of a bit.
 vm1_0 m1_0_src 0 {vdd}
 rm1_0 m1_0_src M1_0 100
 vm0_0 m0_0_src 0 {vdd*0}
 rm0_0 m0_0_src M0_0 100
 vm1_1 m1_1_src 0 {vdd}
 rm1_1 m1_1_src M1_1 100
-vm0_1 m0_1_src 0 {vdd*0}
+vm0_1 m0_1_src 0 pwl(0 0 13275p 0 13325p {vdd})
 rm0_1 m0_1_src M0_1 100
 vm1_2 m1_2_src 0 {vdd}
 rm1_2 m1_2_src M1_2 100
-vm0_2 m0_2_src 0 {vdd*0}
+vm0_2 m0_2_src 0 pwl(0 0 13275p 0 13325p {vdd})
 rm0_2 m0_2_src M0_2 100
 vm1_3 m1_3_src 0 {vdd}
 rm1_3 m1_3_src M1_3 100
-vm0_3 m0_3_src 0 {vdd*0}
+vm0_3 m0_3_src 0 pwl(0 0 13275p 0 13325p {vdd})
 rm0_3 m0_3_src M0_3 100
 vm1_4 m1_4_src 0 {vdd}
 rm1_4 m1_4_src M1_4 100
-vm0_4 m0_4_src 0 {vdd*1}
+vm0_4 m0_4_src 0 pwl(0 0 6575p 0 6625p {vdd})
 rm0_4 m0_4_src M0_4 100
 vm1_5 m1_5_src 0 {vdd}
 rm1_5 m1_5_src M1_5 100
-vm0_5 m0_5_src 0 {vdd*1}
+vm0_5 m0_5_src 0 pwl(0 0 6575p 0 6625p {vdd})
 rm0_5 m0_5_src M0_5 100
 vm1_6 m1_6_src 0 {vdd}
 rm1_6 m1_6_src M1_6 100
-vm0_6 m0_6_src 0 {vdd*1}
+vm0_6 m0_6_src 0 pwl(0 0 6575p 0 6625p {vdd})
 rm0_6 m0_6_src M0_6 100
 vm1_7 m1_7_src 0 {vdd}
 rm1_7 m1_7_src M1_7 100
-vm0_7 m0_7_src 0 {vdd*1}
+vm0_7 m0_7_src 0 pwl(0 0 6575p 0 6625p {vdd})
 rm0_7 m0_7_src M0_7 100
 vm1_8 m1_8_src 0 {vdd}
 rm1_8 m1_8_src M1_8 100
-vm0_8 m0_8_src 0 {vdd*1}
+vm0_8 m0_8_src 0 pwl(0 0 6575p 0 6625p {vdd})
 rm0_8 m0_8_src M0_8 100
 vm1_9 m1_9_src 0 {vdd}
 rm1_9 m1_9_src M1_9 100
-vm0_9 m0_9_src 0 {vdd*1}
+vm0_9 m0_9_src 0 pwl(0 0 6575p 0 6625p {vdd})
 rm0_9 m0_9_src M0_9 100
 vm1_10 m1_10_src 0 {vdd}
 rm1_10 m1_10_src M1_10 100
-vm0_10 m0_10_src 0 {vdd*1}
+vm0_10 m0_10_src 0 pwl(0 0 6575p 0 6625p {vdd})
 rm0_10 m0_10_src M0_10 100
 vm1_11 m1_11_src 0 {vdd}
 rm1_11 m1_11_src M1_11 100
-vm0_11 m0_11_src 0 {vdd*1}
+vm0_11 m0_11_src 0 pwl(0 0 6575p 0 6625p {vdd})
 rm0_11 m0_11_src M0_11 100
 
 .param lane_end=1
@@ -307,7 +310,8 @@ while $moving > 0
   let t = move_p + move_n + move_s
   set moving = "$&t"
   if $pass gt 40
-    set moving = 0
+    echo "deemph: the range codes still moved after 40 passes"
+    quit 1
   end
 
   * settled lines, then back to the lane for its range bits
@@ -399,12 +403,12 @@ echo "progress: transient of the lane"
 set vv = "$vdd_now"
 set codes = ".param code_p=$code_p code_n=$code_n code_s=$code_s"
 
-* transient with the ones word and the zeros after it
+* transient through both settings
 delete all
 save v(TXP) v(TXN) v(xlane.vcp) v(xlane.vcn) v(xlane.vcs) v(xlane.xzcal.xwin.pw)
 save v(xlane.xzcal.xwin.ps) v(xlane.xzcal.xwin.nw) v(xlane.xzcal.xwin.ns)
 save v(xlane.xzcal.xwin.sw) v(xlane.xzcal.xwin.ss)
-tran 2p 22n 0 10p
+tran 2p 21.4n 0 10p
 
 * control lines and window flags at the operating point of the lane
 let vcp = v(xlane.vcp)[0]
@@ -418,39 +422,98 @@ let t = t + (v(xlane.xzcal.xwin.nw)[0] gt $vv/2) + (v(xlane.xzcal.xwin.ns)[0] gt
 let t = t + (v(xlane.xzcal.xwin.sw)[0] gt $vv/2) + (v(xlane.xzcal.xwin.ss)[0] gt $vv/2)
 echo "window_flags = $&t"
 let vd = v(TXP) - v(TXN)
-meas tran t_rise when vd=0 rise=1 from=9.3n
-meas tran t_fall when vd=0 fall=1 from=9.3n
 wrdata deemph_pads.txt vd
 
-* each level is the mean over the middle half of its bit
-* The steady level is the seventh bit of the run that the transition bit starts.
-let a = t_rise + 100e-12
-let b = t_rise + 300e-12
-meas tran trans_rise avg vd from=$&a to=$&b
-let a = t_rise + 2500e-12
-let b = t_rise + 2700e-12
-meas tran run_rise avg vd from=$&a to=$&b
-let a = t_fall + 100e-12
-let b = t_fall + 300e-12
-meas tran trans_fall avg vd from=$&a to=$&b
-let a = t_fall + 2500e-12
-let b = t_fall + 2700e-12
-meas tran run_fall avg vd from=$&a to=$&b
-let post_db_rise = 20*log10(trans_rise/run_rise)
-let post_db_fall = 20*log10(trans_fall/run_fall)
-let ideal = 20*log10(12/4)
-let post_db = min(post_db_rise, post_db_fall)
-let ratio_error_db = max(abs(post_db_rise - ideal), abs(post_db_fall - ideal))
-let t = (t_fall - t_rise)*1e12
-echo "run_ones_ps = $&t"
-echo "trans_rise_v = $&trans_rise"
-echo "run_rise_v = $&run_rise"
-echo "trans_fall_v = $&trans_fall"
-echo "run_fall_v = $&run_fall"
-echo "post_db_rise = $&post_db_rise"
-echo "post_db_fall = $&post_db_fall"
+* full swing with every slice main, in the zeros before the first mode change
+meas tran full avg vd from=7.446n to=7.646n
+let full = -full
+echo "full_v = $&full"
+
+* every level is the mean over the middle half of its bit
+* The zeros level of a setting is taken from the bit before its rising transition, because the
+* next mode change follows its falling transition bit. Each crossing is checked against its
+* place, because a failed measurement keeps an older value.
+let post_db = -100
+let ratio_error_db = 0
+let reached_min = 1
+foreach k 1 2
+  if $k = 1
+    set tag = "4m8p"
+    let main = 4
+    let t_expect = 10.55n
+  else
+    set tag = "1m11p"
+    let main = 1
+    let t_expect = 17.75n
+  end
+  let a = t_expect - 1n
+  let t_rise = 0
+  let t_fall = 0
+  meas tran t_rise when vd=0 rise=1 from=$&a
+  meas tran t_fall when vd=0 fall=1 from=$&a
+  if (abs(t_rise - t_expect) gt 0.3n) or (abs(t_fall - t_rise - 3.2n) gt 0.1n)
+    echo "deemph: the transitions of $tag are not where the words put them"
+    quit 1
+  end
+  let a = t_rise - 300e-12
+  let b = t_rise - 100e-12
+  meas tran run_fall avg vd from=$&a to=$&b
+  let a = t_rise + 100e-12
+  let b = t_rise + 300e-12
+  meas tran trans_rise avg vd from=$&a to=$&b
+  let a = t_rise + 2500e-12
+  let b = t_rise + 2700e-12
+  meas tran run_rise avg vd from=$&a to=$&b
+  let a = t_fall + 100e-12
+  let b = t_fall + 300e-12
+  meas tran trans_fall avg vd from=$&a to=$&b
+  let ratio = 20*log10(12/main)
+  let db_rise = 20*log10(trans_rise/run_rise)
+  let db_fall = 20*log10(trans_fall/run_fall)
+  let reached_rise = trans_rise/full
+  let reached_fall = -trans_fall/full
+  let run_share = (run_rise - run_fall)/(2*full)
+  let share_ideal = main/12
+  let t = min(db_rise, db_fall)
+  let post_db = max(post_db, t)
+  let ratio_error_db = max(ratio_error_db, max(abs(db_rise - ratio), abs(db_fall - ratio)))
+  let reached_min = min(reached_min, min(reached_rise, reached_fall))
+  echo "t_rise_$tag = $&t_rise"
+  echo "run_fall_v_$tag = $&run_fall"
+  echo "trans_rise_v_$tag = $&trans_rise"
+  echo "run_rise_v_$tag = $&run_rise"
+  echo "trans_fall_v_$tag = $&trans_fall"
+  echo "reached_rise_$tag = $&reached_rise"
+  echo "reached_fall_$tag = $&reached_fall"
+  echo "run_share_$tag = $&run_share"
+  echo "run_share_ideal_$tag = $&share_ideal"
+  echo "slice_ratio_db_$tag = $&ratio"
+  echo "post_db_rise_$tag = $&db_rise"
+  echo "post_db_fall_$tag = $&db_fall"
+  if $k = 1
+    let rise_a = t_rise
+    let fall_a = t_fall
+    let run_a = run_fall
+  end
+end
+
+* each mode change must reach the pads between the bits that it separates
+let t_mode_a = 0
+let t_mode_b = 0
+let level = (run_a - full)/2
+meas tran t_mode_a when vd=$&level rise=1 from=7n
+let a = fall_a + 350e-12
+let level = (run_a + run_fall)/2
+meas tran t_mode_b when vd=$&level rise=1 from=$&a
+echo "t_mode_4m8p = $&t_mode_a"
+echo "t_mode_1m11p = $&t_mode_b"
+if (t_mode_a lt 7.7n) or (t_mode_a gt rise_a - 2.4n) or (t_mode_b lt fall_a) or (t_mode_b gt t_rise - 2.4n)
+  echo "deemph: a mode change reached the pads outside its place"
+  quit 1
+end
 echo "post_db = $&post_db"
 echo "ratio_error_db = $&ratio_error_db"
+echo "reached_min = $&reached_min"
 
 * load the ac copy at the codes and control lines of the lane
 echo "progress: ac runs of the output stage"
