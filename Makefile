@@ -113,6 +113,23 @@ mux5-window: deps
 stage-deemph: deps
 	$(RECORD) stage_deemph benches/dr/h1_stage_deemph.sp ss --cells nh_outstage,nh_pad,nh_predrv --target stage-deemph
 
+# De-emphasis attempts on the output stage, recorded in doc/runs
+LANE_CELLS := nh_ckbuf_hr,nh_ckbuf_5ph,nh_ibias,nh_mux5,nh_ffe_latch,nh_slice_sel,nh_mux2,nh_predrv
+LANE_CELLS := $(LANE_CELLS),nh_outstage,nh_zcal_replica,nh_zcal_amp_n,nh_zcal_amp_p,nh_zcal_ref,nh_zcal_window,nh_pad
+.PHONY: deemph-attempt-switches deemph-attempt-shunt deemph-attempt-combined
+
+deemph-attempt-switches: deps
+	$(RECORD) deemph_attempt_switches benches/dr/deemph_attempt_switches.sp ss --cells nh_pad,nh_predrv \
+	  --target deemph-attempt-switches
+
+deemph-attempt-shunt: deps
+	$(RECORD) deemph_attempt_shunt benches/dr/deemph_attempt_shunt.sp ss --cells nh_pad,nh_predrv \
+	  --target deemph-attempt-shunt
+
+# the lane's de-emphasis bench on the committed stage
+deemph-attempt-combined: deps
+	$(RECORD) deemph_attempt_combined benches/deemph.sp ss --cells $(LANE_CELLS) --target deemph-attempt-combined
+
 # Range codes at the locked corners, both temperature ends and the crossed corners
 HEADROOM_RUNS := tt ss ff ss_cold ff_hot_low_supply ff@125 ss@-40:res=low:cap=low ss_low_rescap \
 	ff_high_rescap ff@125:res=high:cap=high

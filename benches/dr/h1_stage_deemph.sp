@@ -30,22 +30,28 @@ vrsb3 RNGS_B3 0 dc {vdd*0}
 vrs4 RNGS4 0 dc {vdd*1}
 vrsb4 RNGS_B4 0 dc {vdd*0}
 
-* slot states through 100 ohm with 60 ps edges: six zeros, ten ones, ten zeros, then eight ones
-* with the post slices driving like main slices, for the full swing
-vmu mu_src 0 pwl(0p {vdd*0} 2870p {vdd*0} 2930p {vdd*1} 6870p {vdd*1} 6930p {vdd*0} 10870p {vdd*0} 10930p {vdd*1})
-vmd md_src 0 pwl(0p {vdd*1} 2870p {vdd*1} 2930p {vdd*0} 6870p {vdd*0} 6930p {vdd*1} 10870p {vdd*1} 10930p {vdd*0})
-vpu pu_src 0 pwl(0p {vdd*0} 2870p {vdd*0} 2930p {vdd*1} 3270p {vdd*1} 3330p {vdd*0} 10870p {vdd*0} 10930p {vdd*1})
-vpd pd_src 0 pwl(0p {vdd*0} 6870p {vdd*0} 6930p {vdd*1} 7270p {vdd*1} 7330p {vdd*0})
+* slot states through 100 ohm with 60 ps edges
+* Four main and eight post first: six zeros, ten ones, fifteen zeros. Slices 1 to 3 then turn
+* from main to post within the zeros, for one main and eleven post: eight more zeros, ten ones,
+* ten zeros. Every slice then drives ones, for the full swing.
+vmu mu_src 0 pwl(0p {vdd*0} 2870p {vdd*0} 2930p {vdd*1} 6870p {vdd*1} 6930p {vdd*0} 12870p {vdd*0} 12930p {vdd*1} 16870p {vdd*1} 16930p {vdd*0} 20870p {vdd*0} 20930p {vdd*1})
+vmd md_src 0 pwl(0p {vdd*1} 2870p {vdd*1} 2930p {vdd*0} 6870p {vdd*0} 6930p {vdd*1} 12870p {vdd*1} 12930p {vdd*0} 16870p {vdd*0} 16930p {vdd*1} 20870p {vdd*1} 20930p {vdd*0})
+vsu su_src 0 pwl(0p {vdd*0} 2870p {vdd*0} 2930p {vdd*1} 6870p {vdd*1} 6930p {vdd*0} 12870p {vdd*0} 12930p {vdd*1} 13270p {vdd*1} 13330p {vdd*0} 20870p {vdd*0} 20930p {vdd*1})
+vsd sd_src 0 pwl(0p {vdd*1} 2870p {vdd*1} 2930p {vdd*0} 6870p {vdd*0} 6930p {vdd*1} 9670p {vdd*1} 9730p {vdd*0} 16870p {vdd*0} 16930p {vdd*1} 17270p {vdd*1} 17330p {vdd*0})
+vpu pu_src 0 pwl(0p {vdd*0} 2870p {vdd*0} 2930p {vdd*1} 3270p {vdd*1} 3330p {vdd*0} 12870p {vdd*0} 12930p {vdd*1} 13270p {vdd*1} 13330p {vdd*0} 20870p {vdd*0} 20930p {vdd*1})
+vpd pd_src 0 pwl(0p {vdd*0} 6870p {vdd*0} 6930p {vdd*1} 7270p {vdd*1} 7330p {vdd*0} 16870p {vdd*0} 16930p {vdd*1} 17270p {vdd*1} 17330p {vdd*0})
 rmu mu_src mu 100
 rmd md_src md 100
+rsu su_src su 100
+rsd sd_src sd 100
 rpu pu_src pu 100
 rpd pd_src pd 100
 
-* pre-drivers, slices 0 to 3 main and 4 to 11 post
+* pre-drivers, slice 0 main, slices 1 to 3 main then post, slices 4 to 11 post
 xdrv0 mu md pu_p_b0 pd_p0 pu_n_b0 pd_n0 sh0 sh_b0 VDD VSS nh_predrv
-xdrv1 mu md pu_p_b1 pd_p1 pu_n_b1 pd_n1 sh1 sh_b1 VDD VSS nh_predrv
-xdrv2 mu md pu_p_b2 pd_p2 pu_n_b2 pd_n2 sh2 sh_b2 VDD VSS nh_predrv
-xdrv3 mu md pu_p_b3 pd_p3 pu_n_b3 pd_n3 sh3 sh_b3 VDD VSS nh_predrv
+xdrv1 su sd pu_p_b1 pd_p1 pu_n_b1 pd_n1 sh1 sh_b1 VDD VSS nh_predrv
+xdrv2 su sd pu_p_b2 pd_p2 pu_n_b2 pd_n2 sh2 sh_b2 VDD VSS nh_predrv
+xdrv3 su sd pu_p_b3 pd_p3 pu_n_b3 pd_n3 sh3 sh_b3 VDD VSS nh_predrv
 xdrv4 pu pd pu_p_b4 pd_p4 pu_n_b4 pd_n4 sh4 sh_b4 VDD VSS nh_predrv
 xdrv5 pu pd pu_p_b5 pd_p5 pu_n_b5 pd_n5 sh5 sh_b5 VDD VSS nh_predrv
 xdrv6 pu pd pu_p_b6 pd_p6 pu_n_b6 pd_n6 sh6 sh_b6 VDD VSS nh_predrv
@@ -146,55 +152,78 @@ rload TXP TXN 100
 
 .control
 save v(TXP) v(TXN)
-tran 2p 14.5n 0 10p
+tran 2p 23.5n 0 10p
 let vd = v(TXP) - v(TXN)
 let vc = (v(TXP) + v(TXN))/2
-meas tran t_rise when vd=0 rise=1 td=1n
-meas tran t_fall when vd=0 fall=1 td=1n
+meas tran full avg vd from=23.0n to=23.2n
+echo "full = $&full"
 
 * each level is the mean over the middle half of its bit
-let a = t_rise + 100e-12
-let b = t_rise + 300e-12
-meas tran trans_rise avg vd from=$&a to=$&b
-let a = t_rise + 500e-12
-let b = t_rise + 700e-12
-meas tran second_rise avg vd from=$&a to=$&b
-meas tran cm_second_rise avg vc from=$&a to=$&b
-let a = t_rise + 900e-12
-let b = t_rise + 1100e-12
-meas tran third_rise avg vd from=$&a to=$&b
-let a = t_rise + 2500e-12
-let b = t_rise + 2700e-12
-meas tran run_rise avg vd from=$&a to=$&b
-meas tran cm_run_rise avg vc from=$&a to=$&b
-let a = t_fall + 100e-12
-let b = t_fall + 300e-12
-meas tran trans_fall avg vd from=$&a to=$&b
-let a = t_fall + 500e-12
-let b = t_fall + 700e-12
-meas tran second_fall avg vd from=$&a to=$&b
-let a = t_fall + 2500e-12
-let b = t_fall + 2700e-12
-meas tran run_fall avg vd from=$&a to=$&b
-meas tran full avg vd from=1.3e-08 to=1.32e-08
-let post_db_rise = 20*log10(trans_rise/run_rise)
-let post_db_fall = 20*log10(trans_fall/run_fall)
-let reached_rise = trans_rise/full
-let reached_fall = -trans_fall/full
-echo "full = $&full"
-echo "trans_rise = $&trans_rise"
-echo "second_rise = $&second_rise"
-echo "third_rise = $&third_rise"
-echo "run_rise = $&run_rise"
-echo "cm_second_rise = $&cm_second_rise"
-echo "cm_run_rise = $&cm_run_rise"
-echo "trans_fall = $&trans_fall"
-echo "second_fall = $&second_fall"
-echo "run_fall = $&run_fall"
-echo "reached_rise = $&reached_rise"
-echo "reached_fall = $&reached_fall"
-echo "post_db_rise = $&post_db_rise"
-echo "post_db_fall = $&post_db_fall"
+* The run level is the seventh bit of the run that the transition bit starts.
+let worst_reached = 1
+let worst_error = 0
+foreach k 1 2
+  if $k = 1
+    set tag = "4m8p"
+    let main = 4
+  else
+    set tag = "1m11p"
+    let main = 1
+  end
+  let edge = 2.9n + ($k - 1)*10n
+
+  * check both crossings, because a failed measurement keeps the value of the setting before
+  let t_rise = 0
+  let t_fall = 0
+  meas tran t_rise when vd=0 rise=$k td=1n
+  meas tran t_fall when vd=0 fall=$k td=1n
+  if (t_rise lt edge) or (t_rise gt edge + 1n) or (t_fall lt edge + 4n) or (t_fall gt edge + 5n)
+    echo "h1_stage_deemph: no transition of setting $tag where expected"
+    quit 1
+  end
+  let a = t_rise + 100e-12
+  let b = t_rise + 300e-12
+  meas tran trans_rise avg vd from=$&a to=$&b
+  let a = t_rise + 500e-12
+  let b = t_rise + 700e-12
+  meas tran second_rise avg vd from=$&a to=$&b
+  meas tran cm_second_rise avg vc from=$&a to=$&b
+  let a = t_rise + 2500e-12
+  let b = t_rise + 2700e-12
+  meas tran run_rise avg vd from=$&a to=$&b
+  meas tran cm_run_rise avg vc from=$&a to=$&b
+  let a = t_fall + 100e-12
+  let b = t_fall + 300e-12
+  meas tran trans_fall avg vd from=$&a to=$&b
+  let a = t_fall + 2500e-12
+  let b = t_fall + 2700e-12
+  meas tran run_fall avg vd from=$&a to=$&b
+  let ratio_db = 20*log10(12/main)
+  let post_db_rise = 20*log10(trans_rise/run_rise)
+  let post_db_fall = 20*log10(trans_fall/run_fall)
+  let reached_rise = trans_rise/full
+  let reached_fall = -trans_fall/full
+  let run_share = (run_rise - run_fall)/(2*full)
+  let error_db = max(abs(post_db_rise - ratio_db), abs(post_db_fall - ratio_db))
+  let worst_reached = min(worst_reached, min(reached_rise, reached_fall))
+  let worst_error = max(worst_error, error_db)
+  echo "trans_rise_$tag = $&trans_rise"
+  echo "second_rise_$tag = $&second_rise"
+  echo "run_rise_$tag = $&run_rise"
+  echo "cm_second_rise_$tag = $&cm_second_rise"
+  echo "cm_run_rise_$tag = $&cm_run_rise"
+  echo "trans_fall_$tag = $&trans_fall"
+  echo "run_fall_$tag = $&run_fall"
+  echo "reached_rise_$tag = $&reached_rise"
+  echo "reached_fall_$tag = $&reached_fall"
+  echo "run_share_$tag = $&run_share"
+  echo "ratio_db_$tag = $&ratio_db"
+  echo "post_db_rise_$tag = $&post_db_rise"
+  echo "post_db_fall_$tag = $&post_db_fall"
+  echo "error_db_$tag = $&error_db"
+end
+echo "reached_min = $&worst_reached"
+echo "error_db_max = $&worst_error"
 
 * CPU time of this run
 shell sh $ROOT/benches/cpu_seconds.sh
