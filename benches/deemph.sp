@@ -11,7 +11,8 @@ rcal RCAL 0 1.8k
 
 * The code search and the ac runs each run on a copy of this deck without the lines from
 * lane_begin to lane_end, with their own subcircuit (nh_cal_alone or nh_ac_pair) opened into
-* the top level.
+* the top level. The copies blank the header's continuation lines too, because a deck run
+* outside signoff keeps them.
 .param lane_begin=1
 
 * half-rate and five-phase clocks through 50 ohm
@@ -239,7 +240,7 @@ iacn 0 ACN_N dc 0 ac 1
 
 .control
 * load the search copy
-shell sh -c "sed -e '1s/.*/* deemph code search/' -e '/^.param lane_begin/,/^.param lane_end/d' -e '/^.subckt nh_cal_alone/d' -e '/^.ends nh_cal_alone/d' -e '/^.control/,/^.endc/d' run.sp > search.sp"
+shell sh -c "sed -e '1s/.*/* deemph code search/' -e '/^.param lane_begin/,/^.param lane_end/d' -e '/^.subckt nh_cal_alone/,/^[^+]/s/^+.*//' -e '/^.subckt nh_cal_alone/d' -e '/^.ends nh_cal_alone/d' -e '/^.control/,/^.endc/d' run.sp > search.sp"
 source search.sp
 
 * search the range codes in one transient, at a breakpoint every 8 us
@@ -518,7 +519,7 @@ echo "reached_min = $&reached_min"
 * load the ac copy at the codes and control lines of the lane
 echo "progress: ac runs of the output stage"
 set vac = ".param vac_p=$&vcp vac_n=$&vcn vac_s=$&vcs"
-shell sh -c "sed -e '1s/.*/* deemph ac/' -e '/^.param lane_begin/,/^.param lane_end/d' -e '/^.subckt nh_ac_pair/d' -e '/^.ends nh_ac_pair/d' -e '/^.control/,/^.endc/d' -e 's/^.param code_p=.*/$codes/' -e 's/^.param vac_p=.*/$vac/' run.sp > ac.sp"
+shell sh -c "sed -e '1s/.*/* deemph ac/' -e '/^.param lane_begin/,/^.param lane_end/d' -e '/^.subckt nh_ac_pair/,/^[^+]/s/^+.*//' -e '/^.subckt nh_ac_pair/d' -e '/^.ends nh_ac_pair/d' -e '/^.control/,/^.endc/d' -e 's/^.param code_p=.*/$codes/' -e 's/^.param vac_p=.*/$vac/' run.sp > ac.sp"
 source ac.sp
 
 * load per pin and differential return loss in each drive state
