@@ -126,7 +126,7 @@ deemph-attempt-shunt: deps
 	$(RECORD) deemph_attempt_shunt benches/dr/deemph_attempt_shunt.sp ss --cells nh_pad,nh_predrv \
 	  --target deemph-attempt-shunt
 
-# the lane's de-emphasis bench on the committed stage
+# run the lane's de-emphasis bench on the committed stage
 deemph-attempt-combined: deps
 	$(RECORD) deemph_attempt_combined benches/deemph.sp ss --cells $(LANE_CELLS) --target deemph-attempt-combined
 

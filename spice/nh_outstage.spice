@@ -7,24 +7,24 @@
 
 * control device and switch
 xctl ctl VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 ; 95 ohm at 0.5 V overdrive, ff 125 C
-xsw top PU_B ctl VDD sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1 ; 41 ohm at ss 125 C
+xsw top PU_B ctl VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 ; 81 ohm at ss 125 C
 
 * fixed path and range branches
-xrf top PAD VSS sky130_fd_pr__res_high_po w=2.85 l=4.820 ; 692 ohm fixed path
+xrf top PAD VSS sky130_fd_pr__res_high_po w=2.85 l=4.500 ; 646 ohm fixed path
 xr0 br0 RNGP_B0 top VDD sky130_fd_pr__pfet_01v8 w=0.61 l=0.15 nf=1 ad=0.1769 as=0.1769 pd=1.8 ps=1.8 ; 20 % of its branch at tt
 xr1 br1 RNGP_B1 top VDD sky130_fd_pr__pfet_01v8 w=1.22 l=0.15 nf=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02 ; 20 % of its branch at tt
 xr2 br2 RNGP_B2 top VDD sky130_fd_pr__pfet_01v8 w=2.43 l=0.15 nf=1 ad=0.7047 as=0.7047 pd=5.44 ps=5.44 ; 20 % of its branch at tt
 xr3 br3 RNGP_B3 top VDD sky130_fd_pr__pfet_01v8 w=4.85 l=0.15 nf=1 ad=1.406 as=1.406 pd=10.28 ps=10.28 ; 20 % of its branch at tt
 xr4 br4 RNGP_B4 top VDD sky130_fd_pr__pfet_01v8 w=9.71 l=0.15 nf=1 ad=2.816 as=2.816 pd=20 ps=20 ; 20 % of its branch at tt
-xu0_0 br0 br0_1 VSS sky130_fd_pr__res_high_po w=0.69 l=12.345 ; unit of bit 0
-xu0_1 br0_1 br0_2 VSS sky130_fd_pr__res_high_po w=0.69 l=12.345 ; unit of bit 0
-xu0_2 br0_2 br0_3 VSS sky130_fd_pr__res_high_po w=0.69 l=12.345 ; unit of bit 0
-xu0_3 br0_3 PAD VSS sky130_fd_pr__res_high_po w=0.69 l=12.345 ; unit of bit 0
-xu1_0 br1 br1_1 VSS sky130_fd_pr__res_high_po w=0.69 l=12.345 ; unit of bit 1
-xu1_1 br1_1 PAD VSS sky130_fd_pr__res_high_po w=0.69 l=12.345 ; unit of bit 1
-xu2_0 br2 PAD VSS sky130_fd_pr__res_high_po w=0.69 l=12.345 ; unit of bit 2
-xu3 br3 PAD VSS sky130_fd_pr__res_high_po w=0.69 l=12.345 m=2 ; 2 units of bit 3
-xu4 br4 PAD VSS sky130_fd_pr__res_high_po w=0.69 l=12.345 m=4 ; 4 units of bit 4
+xu0_0 br0 br0_1 VSS sky130_fd_pr__res_high_po w=0.35 l=5.020 ; unit of bit 0
+xu0_1 br0_1 br0_2 VSS sky130_fd_pr__res_high_po w=0.35 l=5.020 ; unit of bit 0
+xu0_2 br0_2 br0_3 VSS sky130_fd_pr__res_high_po w=0.35 l=5.020 ; unit of bit 0
+xu0_3 br0_3 PAD VSS sky130_fd_pr__res_high_po w=0.35 l=5.020 ; unit of bit 0
+xu1_0 br1 br1_1 VSS sky130_fd_pr__res_high_po w=0.35 l=5.020 ; unit of bit 1
+xu1_1 br1_1 PAD VSS sky130_fd_pr__res_high_po w=0.35 l=5.020 ; unit of bit 1
+xu2_0 br2 PAD VSS sky130_fd_pr__res_high_po w=0.35 l=5.020 ; unit of bit 2
+xu3 br3 PAD VSS sky130_fd_pr__res_high_po w=0.35 l=5.020 m=2 ; 2 units of bit 3
+xu4 br4 PAD VSS sky130_fd_pr__res_high_po w=0.35 l=5.020 m=4 ; 4 units of bit 4
 
 .ends nh_outstage_leg_pu
 
@@ -33,24 +33,24 @@ xu4 br4 PAD VSS sky130_fd_pr__res_high_po w=0.69 l=12.345 m=4 ; 4 units of bit 4
 * control device and switch
 xctl ctl VCN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; with xrc, 135 ohm at 0.5 V overdrive, ss 125 C
 xrc VSS ctl VSS sky130_fd_pr__res_high_po w=5.73 l=2.800 ; carries most of 1.3 mA so the device stays in triode
-xsw top PD ctl VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 ; 18 ohm at ss 125 C
+xsw top PD ctl VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; 36 ohm at ss 125 C
 
 * fixed path and range branches
-xrf top PAD VSS sky130_fd_pr__res_high_po w=2.85 l=4.755 ; 685 ohm fixed path
+xrf top PAD VSS sky130_fd_pr__res_high_po w=2.85 l=4.640 ; 669 ohm fixed path
 xr0 br0 RNGN0 top VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width
 xr1 br1 RNGN1 top VSS sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 nf=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 ; 5 % of its branch at tt
 xr2 br2 RNGN2 top VSS sky130_fd_pr__nfet_01v8 w=1.69 l=0.15 nf=1 ad=0.4901 as=0.4901 pd=3.96 ps=3.96 ; 5 % of its branch at tt
 xr3 br3 RNGN3 top VSS sky130_fd_pr__nfet_01v8 w=3.39 l=0.15 nf=1 ad=0.9831 as=0.9831 pd=7.36 ps=7.36 ; 5 % of its branch at tt
 xr4 br4 RNGN4 top VSS sky130_fd_pr__nfet_01v8 w=6.77 l=0.15 nf=2 ad=0.9816 as=1.963 pd=7.35 ps=14.7 ; 5 % of its branch at tt
-xu0_0 br0 br0_1 VSS sky130_fd_pr__res_high_po w=0.69 l=10.005 ; unit of bit 0
-xu0_1 br0_1 br0_2 VSS sky130_fd_pr__res_high_po w=0.69 l=10.005 ; unit of bit 0
-xu0_2 br0_2 br0_3 VSS sky130_fd_pr__res_high_po w=0.69 l=10.005 ; unit of bit 0
-xu0_3 br0_3 PAD VSS sky130_fd_pr__res_high_po w=0.69 l=10.005 ; unit of bit 0
-xu1_0 br1 br1_1 VSS sky130_fd_pr__res_high_po w=0.69 l=10.005 ; unit of bit 1
-xu1_1 br1_1 PAD VSS sky130_fd_pr__res_high_po w=0.69 l=10.005 ; unit of bit 1
-xu2_0 br2 PAD VSS sky130_fd_pr__res_high_po w=0.69 l=10.005 ; unit of bit 2
-xu3 br3 PAD VSS sky130_fd_pr__res_high_po w=0.69 l=10.005 m=2 ; 2 units of bit 3
-xu4 br4 PAD VSS sky130_fd_pr__res_high_po w=0.69 l=10.005 m=4 ; 4 units of bit 4
+xu0_0 br0 br0_1 VSS sky130_fd_pr__res_high_po w=0.35 l=4.185 ; unit of bit 0
+xu0_1 br0_1 br0_2 VSS sky130_fd_pr__res_high_po w=0.35 l=4.185 ; unit of bit 0
+xu0_2 br0_2 br0_3 VSS sky130_fd_pr__res_high_po w=0.35 l=4.185 ; unit of bit 0
+xu0_3 br0_3 PAD VSS sky130_fd_pr__res_high_po w=0.35 l=4.185 ; unit of bit 0
+xu1_0 br1 br1_1 VSS sky130_fd_pr__res_high_po w=0.35 l=4.185 ; unit of bit 1
+xu1_1 br1_1 PAD VSS sky130_fd_pr__res_high_po w=0.35 l=4.185 ; unit of bit 1
+xu2_0 br2 PAD VSS sky130_fd_pr__res_high_po w=0.35 l=4.185 ; unit of bit 2
+xu3 br3 PAD VSS sky130_fd_pr__res_high_po w=0.35 l=4.185 m=2 ; 2 units of bit 3
+xu4 br4 PAD VSS sky130_fd_pr__res_high_po w=0.35 l=4.185 m=4 ; 4 units of bit 4
 
 .ends nh_outstage_leg_pd
 
@@ -77,15 +77,15 @@ xrga3 RNGS_B3 ga3 VSS sky130_fd_pr__res_high_po w=0.35 l=54 ; 55 kohm, the gate 
 xna4 abr4 RNGS4 ina VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width
 xpa4 abr4 ga4 ina ina sky130_fd_pr__pfet_01v8_lvt w=32.88 l=0.35 nf=4 ad=4.768 as=7.151 pd=34.04 ps=51.06 ; 40 % of its branch at ss -40 C
 xrga4 RNGS_B4 ga4 VSS sky130_fd_pr__res_high_po w=0.35 l=54 ; 55 kohm, the gate follows its channel above 100 MHz
-xua0_0 abr0 abr0_1 VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 ; unit of bit 0
-xua0_1 abr0_1 abr0_2 VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 ; unit of bit 0
-xua0_2 abr0_2 abr0_3 VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 ; unit of bit 0
-xua0_3 abr0_3 A VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 ; unit of bit 0
-xua1_0 abr1 abr1_1 VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 ; unit of bit 1
-xua1_1 abr1_1 A VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 ; unit of bit 1
-xua2_0 abr2 A VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 ; unit of bit 2
-xua3 abr3 A VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 m=2 ; 2 units of bit 3
-xua4 abr4 A VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 m=4 ; 4 units of bit 4
+xua0_0 abr0 abr0_1 VSS sky130_fd_pr__res_high_po w=0.35 l=2.710 ; unit of bit 0
+xua0_1 abr0_1 abr0_2 VSS sky130_fd_pr__res_high_po w=0.35 l=2.710 ; unit of bit 0
+xua0_2 abr0_2 abr0_3 VSS sky130_fd_pr__res_high_po w=0.35 l=2.710 ; unit of bit 0
+xua0_3 abr0_3 A VSS sky130_fd_pr__res_high_po w=0.35 l=2.710 ; unit of bit 0
+xua1_0 abr1 abr1_1 VSS sky130_fd_pr__res_high_po w=0.35 l=2.710 ; unit of bit 1
+xua1_1 abr1_1 A VSS sky130_fd_pr__res_high_po w=0.35 l=2.710 ; unit of bit 1
+xua2_0 abr2 A VSS sky130_fd_pr__res_high_po w=0.35 l=2.710 ; unit of bit 2
+xua3 abr3 A VSS sky130_fd_pr__res_high_po w=0.35 l=2.710 m=2 ; 2 units of bit 3
+xua4 abr4 A VSS sky130_fd_pr__res_high_po w=0.35 l=2.710 m=4 ; 4 units of bit 4
 
 * B half, fixed path and range branches
 xrfb inb B VSS sky130_fd_pr__res_high_po w=2.85 l=4.452 ; 651 ohm fixed path
@@ -104,15 +104,15 @@ xrgb3 RNGS_B3 gb3 VSS sky130_fd_pr__res_high_po w=0.35 l=54 ; 55 kohm, the gate 
 xnb4 bbr4 RNGS4 inb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width
 xpb4 bbr4 gb4 inb mid sky130_fd_pr__pfet_01v8_lvt w=32.88 l=0.35 nf=4 ad=4.768 as=7.151 pd=34.04 ps=51.06 ; 40 % of its branch at ss -40 C
 xrgb4 RNGS_B4 gb4 VSS sky130_fd_pr__res_high_po w=0.35 l=54 ; 55 kohm, the gate follows its channel above 100 MHz
-xub0_0 bbr0 bbr0_1 VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 ; unit of bit 0
-xub0_1 bbr0_1 bbr0_2 VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 ; unit of bit 0
-xub0_2 bbr0_2 bbr0_3 VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 ; unit of bit 0
-xub0_3 bbr0_3 B VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 ; unit of bit 0
-xub1_0 bbr1 bbr1_1 VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 ; unit of bit 1
-xub1_1 bbr1_1 B VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 ; unit of bit 1
-xub2_0 bbr2 B VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 ; unit of bit 2
-xub3 bbr3 B VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 m=2 ; 2 units of bit 3
-xub4 bbr4 B VSS sky130_fd_pr__res_high_po w=0.69 l=6.649 m=4 ; 4 units of bit 4
+xub0_0 bbr0 bbr0_1 VSS sky130_fd_pr__res_high_po w=0.35 l=2.710 ; unit of bit 0
+xub0_1 bbr0_1 bbr0_2 VSS sky130_fd_pr__res_high_po w=0.35 l=2.710 ; unit of bit 0
+xub0_2 bbr0_2 bbr0_3 VSS sky130_fd_pr__res_high_po w=0.35 l=2.710 ; unit of bit 0
+xub0_3 bbr0_3 B VSS sky130_fd_pr__res_high_po w=0.35 l=2.710 ; unit of bit 0
+xub1_0 bbr1 bbr1_1 VSS sky130_fd_pr__res_high_po w=0.35 l=2.710 ; unit of bit 1
+xub1_1 bbr1_1 B VSS sky130_fd_pr__res_high_po w=0.35 l=2.710 ; unit of bit 1
+xub2_0 bbr2 B VSS sky130_fd_pr__res_high_po w=0.35 l=2.710 ; unit of bit 2
+xub3 bbr3 B VSS sky130_fd_pr__res_high_po w=0.35 l=2.710 m=2 ; 2 units of bit 3
+xub4 bbr4 B VSS sky130_fd_pr__res_high_po w=0.35 l=2.710 m=4 ; 4 units of bit 4
 
 * switch and control device
 xtgp mid SH_B ina well sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1 ; 0.3 V overdrive at mid-rail, ss -40 C

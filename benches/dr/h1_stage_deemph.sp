@@ -4,9 +4,9 @@
 * The lines are fixed here, so the deck runs at ss only.
 vdd VDD 0 dc {vdd}
 vss VSS 0 dc 0
-vcp VCP 0 dc 0.760
-vcn VCN 0 dc 1.359
-vcs VCS 0 dc 0.073
+vcp VCP 0 dc 0.564
+vcn VCN 0 dc 1.455
+vcs VCS 0 dc 0.108
 
 * range codes 28, 28 and 24
 vrp0 RNGP_B0 0 dc {vdd*1}
