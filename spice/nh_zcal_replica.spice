@@ -6,7 +6,7 @@
 
 * control device and switch
 xctl ctl VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 ; 95 ohm at 0.5 V overdrive, ff 125 C
-xsw top PU_B ctl VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 ; 81 ohm at ss 125 C
+xsw top PU_B ctl VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 ; 81 ohm at ss 125 C, kept small for its switching charge
 
 * fixed path and range branches
 xrf top PAD VSS sky130_fd_pr__res_high_po w=2.85 l=4.475 ; 644 ohm fixed path
@@ -32,7 +32,7 @@ xu4 br4 PAD VSS sky130_fd_pr__res_high_po w=0.35 l=4.985 m=4 ; 4 units of bit 4
 * control device and switch
 xctl ctl VCN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; with xrc, 135 ohm at 0.5 V overdrive, ss 125 C
 xrc VSS ctl VSS sky130_fd_pr__res_high_po w=5.73 l=2.775 ; carries most of 1.3 mA so the device stays in triode
-xsw top PD ctl VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; 36 ohm at ss 125 C
+xsw top PD ctl VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; 36 ohm at ss 125 C, kept small for its switching charge
 
 * fixed path and range branches
 xrf top PAD VSS sky130_fd_pr__res_high_po w=2.85 l=4.610 ; 665 ohm fixed path
