@@ -13,6 +13,7 @@ Transient
 
 Every latch holds zero at the operating point, but the muxes and latches pass undefined bits
 until the clocks have run for a while, and the pads carry steady zeros only from about 6.6 ns.
+A first layout that measured the full swing at 4 ns read one of those bits and was moved.
 The pipeline from a data word to the pads takes 5.25 ns at ss, and a mode code reaches the pads
 0.9 to 1.3 ns after it changes, at the start of a bit. The run is laid out as follows.
 
@@ -99,6 +100,12 @@ first point of its transient.
 The ac copy (``ac.sp``) holds two output stages with pads on the lane's control lines and codes,
 one driven at each pad, so one ac run gives the whole impedance matrix. Both copies are written by
 ``sed`` from the deck in the run folder.
+
+The copies delete the ``.subckt`` line of their own subcircuit to open it into the top level.
+signoff joins continuation lines before it writes the deck, but a deck assembled by
+nuthatch.rundeck (as for ``make deemph-attempt-combined``) keeps them, and the orphaned ``+``
+lines then joined the source above them and stopped the search copy with an unknown parameter.
+The copies now blank the continuation lines of that header as well.
 
 Every operating point of the whole lane needs dynamic gmin stepping, because the calibration
 loops do not converge from the initial guess. A nodeset of the whole lane at the search result
