@@ -426,9 +426,15 @@ let vd = v(TXP) - v(TXN)
 wrdata deemph_pads.txt vd
 
 * full swing with every slice main, in the zeros before the first mode change
+* The bit before it must hold the same level, or the start-up bits are not yet flushed.
 meas tran full avg vd from=7.446n to=7.646n
+meas tran full_before avg vd from=7.046n to=7.246n
 let full = -full
 echo "full_v = $&full"
+if abs(full + full_before) gt 0.01*full
+  echo "deemph: the full swing is not settled before the first mode change"
+  quit 1
+end
 
 * every level is the mean over the middle half of its bit
 * The zeros level of a setting is taken from the bit before its rising transition, because the
