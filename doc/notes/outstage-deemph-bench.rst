@@ -133,6 +133,6 @@ comes from the zeros that follow the pipeline's start.
    * - both settings, stage of e27a5c1
      - 21.4 ns
      - 415
-   * - both settings, stage with halved data switches and narrow poly units
+   * - both settings, stage with halved data switches and narrow poly units (7a8c0f4)
      - 21.4 ns
-     - 357
+     - 374

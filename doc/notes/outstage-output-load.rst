@@ -197,9 +197,12 @@ The checks that decide the split were run on the changed stage and replica (sche
    * - gate lines at the legs
      - ``make gate-skew``, doc/runs/gate_skew.txt
      - skew 4.2 ps at most, clock to the slowest gate line 338 ps (357 ps before)
+   * - every slice shunting, RCAL sweep, calibration alone
+     - ``make dr4``, ``make dr5`` and ``make zcal`` (doc/runs)
+     - all-shunt differential 100.1 to 100.7 ohm, every loop settles within 3.31 us
 
-On the changed stage the deemph bench (``signoff sim signoff/nuthatch.toml deemph --corner ss``,
-schematic) gives 20.93 dB for ``post_db`` at one main and eleven post, against its slice ratio
+On the changed stage the deemph bench (``signoff sim signoff/nuthatch.toml deemph --corner ss``
+on 7a8c0f4, schematic) gives 20.93 dB for ``post_db`` at one main and eleven post, against its slice ratio
 of 21.58 dB, and 0.65 dB for ``ratio_error_db``, so both de-emphasis rows are met. At four main
 and eight post the de-emphasis is 8.94 dB rising and 8.97 dB falling.
 
@@ -253,8 +256,8 @@ gives 1.57 % for the pull-down leg, and a scratch run of the stage deck with tha
 main and eleven post, against 0.918 with the halved switch. The halved pull-down switch is
 kept, and the 2 % rule at ss 125 C stands open with the other corners that miss it.
 
-Not run on the change: make dr4, dr5, dr6-loop, zcal, crossed, zcal-table and the zout records,
-and the lane and model benches.
+Not run on the change: make dr6-loop, crossed, zcal-table and the zout records, and the lane and
+model benches.
 
 Load on the pads
 ----------------
