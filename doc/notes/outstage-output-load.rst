@@ -16,7 +16,7 @@ as a fraction of the full swing (``reached_*``), the de-emphasis and the load pe
 (doc/notes/outstage-deemph-bench.rst). The stage deck, benches/dr/h1_stage_deemph.sp, drives the
 output stage through its twelve pre-drivers from slot states with 60 ps edges, at the control
 lines and range codes of the deemph bench's ss calibration, and gives the same fractions in about
-a third of the CPU time. Both run at ss 1.71 V 125 C on the schematic.
+a quarter of the CPU time. Both run at ss 1.71 V 125 C on the schematic.
 
 What limits the transition bit
 ------------------------------
@@ -60,8 +60,8 @@ per pad.
 The data switches cost through their switching charge and not through their capacitance. A
 smaller data switch, a control device without gate capacitance and removing the pad wire leave
 the step response of a stepped current unchanged, while halving the switches moves the
-transition bit by 0.035 to 0.048. The shunt switch cannot shrink. It must be an lvt pfet, because at
-mid-rail at ss -40 C an nfet_01v8 is below threshold and a pfet_01v8 has 0.99 V of threshold,
+transition bit by 0.035 to 0.048. The shunt switch cannot shrink. It must be an lvt pfet, because
+at mid-rail at ss -40 C an nfet_01v8 is below threshold and a pfet_01v8 has 0.99 V of threshold,
 and with 0.60 V the lvt pfet keeps the 0.3 V of overdrive asked for. Its on-resistance is already
 133 ohm of the 1.2 kohm leg, its length is the device minimum, and a smaller switch would move
 the shunt code at ss -40 C (27, four from the end) past the range.
@@ -247,11 +247,12 @@ The zout runs on the changed stage give:
      - 5.70
      - 436
 
-The plan asks the DC and 10 MHz figures to agree within 2 % at every corner and temperature. In
-zout they stay near where they were before the change (5.8 % at ff 125 C and 2.1 % at tt 125 C in
-the sign-off run of CI on 2224e3b) and reach 2.24 % at ss 125 C. The halved pull-down switch is
-the cause at ss 125 C: with the pull-down switch back at 64 um, a scratch run of the dr3 deck
-gives 1.57 % for the pull-down leg, and a scratch run of the stage deck with that leg
+A leg's DC figures at both points and its 10 MHz figure must agree within 2 % at every corner
+and temperature. In zout they stay near the figures before the change (5.8 % at ff 125 C and
+2.1 % at tt 125 C in the sign-off run of CI on 2224e3b) and are 2.24 % at ss 125 C. At ss 125 C
+the halved pull-down switch raises the figure. With the pull-down switch back at 64 um, a
+scratch run of the dr3 deck gives 1.57 % for the pull-down leg, and a scratch run of the stage
+deck with that leg
 (pull-down poly 6 % longer) reaches only 0.895 of the full swing on the rising transition at one
 main and eleven post, against 0.918 with the halved switch. The halved pull-down switch is
 kept, and the 2 % rule at ss 125 C stands open with the other corners that miss it.
