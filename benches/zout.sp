@@ -370,6 +370,15 @@ foreach k 0 2 1 3 5 4 6 8 7 9 11 10
     let tseg = tseg + 300n
   end
   set first = 0
+
+  * stop one tone period early too, to take the drift across the fitted period
+  if xs eq 1
+    let from = tseg - 100n
+    stop when time = $&from
+    resume
+    let ypstart = v(PADP)[length(time) - 1]
+    let ynstart = v(PADN)[length(time) - 1]
+  end
   stop when time = $&tseg
   resume
   let last = length(time) - 1
@@ -382,7 +391,6 @@ foreach k 0 2 1 3 5 4 6 8 7 9 11 10
 
   * fit offset and 10 MHz tone over the last period, less the drift across it
   if xs eq 1
-    let from = tseg - 100n
     let mid = tseg - 50n
     let m = (time ge from) and (time le tseg)
     let wc = cos(2*pi*10meg*time)
@@ -394,16 +402,14 @@ foreach k 0 2 1 3 5 4 6 8 7 9 11 10
     let sss = mean(m*ws*ws)
     let scs = mean(m*wc*ws)
     let det = s0*(scc*sss - scs*scs) - sc*(sc*sss - scs*ss) + ss*(sc*scs - scc*ss)
-    meas tran ystart find v(PADP) at=$&from
-    let y = v(PADP) - (v(PADP)[last] - ystart)*(time - mid)/100n
+    let y = v(PADP) - (v(PADP)[last] - ypstart)*(time - mid)/100n
     let y0 = mean(m*y)
     let yc = mean(m*y*wc)
     let ys = mean(m*y*ws)
     let dp = (y0*(scc*sss - scs*scs) - sc*(yc*sss - scs*ys) + ss*(yc*scs - scc*ys))/det
     let cp = (s0*(yc*sss - ys*scs) - y0*(sc*sss - scs*ss) + ss*(sc*ys - yc*ss))/det
     let sp = (s0*(scc*ys - scs*yc) - sc*(sc*ys - yc*ss) + y0*(sc*scs - scc*ss))/det
-    meas tran ystart find v(PADN) at=$&from
-    let y = v(PADN) - (v(PADN)[last] - ystart)*(time - mid)/100n
+    let y = v(PADN) - (v(PADN)[last] - ynstart)*(time - mid)/100n
     let y0 = mean(m*y)
     let yc = mean(m*y*wc)
     let ys = mean(m*y*ws)
