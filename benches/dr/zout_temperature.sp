@@ -2,8 +2,6 @@
 .include $ROOT/spice/nh_zcal.spice
 
 .param rcal=1.8k
-.param ns_vcp={0.52*vdd} ns_vcn={0.66*vdd} ns_vcs={0.22*vdd} ns_pdcas={0.39*vdd}
-+ ns_shcas={0.37*vdd} ns_shsink={0.21*vdd}
 
 * supplies and reference current
 vdd VDD 0 {vdd}
@@ -12,35 +10,39 @@ iref VDD IREF 20u
 riref VDD IREF 1meg
 cw_iref IREF VSS 15f ; 100 um
 
-* range bits from the logic, set by the code search
-vrp0 RNGP_B0 0 {vdd}
-vrp1 RNGP_B1 0 {vdd}
-vrp2 RNGP_B2 0 {vdd}
-vrp3 RNGP_B3 0 {vdd}
-vrp4 RNGP_B4 0 0
-vrn0 RNGN0 0 0
-vrn1 RNGN1 0 0
-vrn2 RNGN2 0 0
-vrn3 RNGN3 0 0
-vrn4 RNGN4 0 {vdd}
-vrs0 RNGS0 0 0
-vrs1 RNGS1 0 0
-vrs2 RNGS2 0 0
-vrs3 RNGS3 0 0
-vrs4 RNGS4 0 {vdd}
-vrsb0 RNGS_B0 0 {vdd}
-vrsb1 RNGS_B1 0 {vdd}
-vrsb2 RNGS_B2 0 {vdd}
-vrsb3 RNGS_B3 0 {vdd}
-vrsb4 RNGS_B4 0 0
-
 * temperature monitor
 btemp tmon 0 v = temper
 
+* range bits from the logic's codes, which the search steps
+.func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1))}
+vcodep codep 0 dc 16
+vcoden coden 0 dc 16
+vcodes codes 0 dc 16
+brp0 RNGP_B0 0 v = v(VDD)*(1 - bit(v(codep), 0))
+brp1 RNGP_B1 0 v = v(VDD)*(1 - bit(v(codep), 1))
+brp2 RNGP_B2 0 v = v(VDD)*(1 - bit(v(codep), 2))
+brp3 RNGP_B3 0 v = v(VDD)*(1 - bit(v(codep), 3))
+brp4 RNGP_B4 0 v = v(VDD)*(1 - bit(v(codep), 4))
+brn0 RNGN0 0 v = v(VDD)*bit(v(coden), 0)
+brn1 RNGN1 0 v = v(VDD)*bit(v(coden), 1)
+brn2 RNGN2 0 v = v(VDD)*bit(v(coden), 2)
+brn3 RNGN3 0 v = v(VDD)*bit(v(coden), 3)
+brn4 RNGN4 0 v = v(VDD)*bit(v(coden), 4)
+brs0 RNGS0 0 v = v(VDD)*bit(v(codes), 0)
+brs1 RNGS1 0 v = v(VDD)*bit(v(codes), 1)
+brs2 RNGS2 0 v = v(VDD)*bit(v(codes), 2)
+brs3 RNGS3 0 v = v(VDD)*bit(v(codes), 3)
+brs4 RNGS4 0 v = v(VDD)*bit(v(codes), 4)
+brsb0 RNGS_B0 0 v = v(VDD)*(1 - bit(v(codes), 0))
+brsb1 RNGS_B1 0 v = v(VDD)*(1 - bit(v(codes), 1))
+brsb2 RNGS_B2 0 v = v(VDD)*(1 - bit(v(codes), 2))
+brsb3 RNGS_B3 0 v = v(VDD)*(1 - bit(v(codes), 3))
+brsb4 RNGS_B4 0 v = v(VDD)*(1 - bit(v(codes), 4))
+
 * enable and window selects from the logic
-ven CAL_EN 0 {vdd}
-vws0 WSEL0 0 0
-vws1 WSEL1 0 0
+ven CAL_EN 0 pwl(0 0 1u 0 1.02u {vdd})
+vws0 WSEL0 0 dc 0
+vws1 WSEL1 0 dc 0
 
 * calibration and the RCAL pad
 xzcal CAL_EN RNGP_B0 RNGP_B1 RNGP_B2 RNGP_B3 RNGP_B4 RNGN0 RNGN1 RNGN2 RNGN3 RNGN4 RNGS0 RNGS1 RNGS2
@@ -78,17 +80,12 @@ cw_wsel1 WSEL1 VSS 15f ; 100 um from the logic
 cw_wlo WLO VSS 15f ; 100 um to the logic
 cw_whi WHI VSS 15f ; 100 um to the logic
 
-* The code search runs on a copy of this deck without the lines from stage_begin to
-* stage_end. The stage draws no current from the control lines, and without it each
-* operating point of the search costs a fifth.
-.param stage_begin=1
-
 * slot states from the logic
 * Slice 0 is the main slice and drives the data level of vdata. The other eleven follow it
 * while vstate is 1 (main, or post or pre in a transition) and shunt while it is 0 (post or
 * pre in a run, or off).
-vdata dsrc 0 dc {vdd}
-vstate state 0 dc 0
+vdata dsrc 0 dc 0
+vstate state 0 dc 1
 edn0 dn0 0 VDD dsrc 1
 bupr upr 0 v = v(state)*v(dsrc)
 bdnr dnr 0 v = v(state)*(v(VDD) - v(dsrc))
@@ -196,303 +193,168 @@ xpadn PADN txn_core VDD VSS nh_pad
 cw_txp_core txp_core VSS 15f ; 50 um of wide metal to the pad
 cw_txn_core txn_core VSS 15f ; 50 um of wide metal to the pad
 
-* test currents between the pads, out of PADP and into PADN
-* btest draws the DC load of the driving legs, 0, 0.75 and 1.3 mA a leg for vxs at 0, 1
-* and 2, out of the high pad. itest carries the 10 MHz excitation.
+* test currents between the pads, out of the high pad and into the low one
+* btest draws 0, 0.75 or 1.3 mA a driving leg for vxs at 0, 1 and 2, plus a 10 MHz tone of
+* vtone amperes a driving leg.
 vxs xs 0 dc 0
-btest PADP PADN i = (2*v(dsrc)/{vdd} - 1)*(1 + 11*v(state))*pwl(v(xs), 0, 0, 1, 0.75m, 2, 1.3m)
-itest PADP PADN dc 0 ac 1
+vtone tone_on 0 dc 0
+btest PADP PADN i = (2*v(dsrc)/{vdd} - 1)*(1 + 11*v(state))
++ *(pwl(v(xs), 0, 0, 1, 0.75m, 2, 1.3m) + v(tone_on)*sin(2*pi*10meg*time))
 
-.param stage_end=1
+* Hold the time step short while the tone runs. The deck's loose truncation tolerance would
+* otherwise sample the tone about six times a period and read its amplitude up to 0.6 % low. The
+* marker's charge is large and four times the tone's frequency, so its truncation error sets
+* the step. It starts with a step from 0 to 1 V, which cuts the time step at once, because a
+* marker sampled coarsely from its start can alias and pass the truncation test.
+bmark mark 0 v = (v(tone_on) > 0)*cos(2*pi*40meg*time)
+cmark mark 0 1n
 
-.options reltol=1e-4 klu itl1=200 itl2=100
+* DR9 test currents into the RCAL pad and the pull-down sense node
+iinjp 0 RCAL dc 0
+iinjn 0 xzcal.pdr dc 0
 
-* Start the loops near their settled point, so that each operating point converges without
-* gmin stepping. The search sets these to its own result before the stage is added.
-.nodeset v(vcp)={ns_vcp} v(vcn)={ns_vcn} v(vcs)={ns_vcs} v(xzcal.vcpa)={ns_vcp}
-+ v(xzcal.vcsa)={ns_vcs} v(xzcal.pdcas)={ns_pdcas} v(xzcal.shcas)={ns_shcas}
-+ v(xzcal.shsink)={ns_shsink} v(rcal_core)={0.75*vdd} v(xzcal.pdc)={0.75*vdd}
-+ v(xzcal.pdr)={0.25*vdd} v(xzcal.shc)={0.75*vdd} v(xzcal.sht)={7*vdd/12}
-+ v(xzcal.shb)={5*vdd/12} v(xzcal.xrep.xcm.cm)={vdd/2}
+* Solve loosely, because every figure is read on a settled level, where each time point's Newton
+* step starts from the last solution. The tolerances were checked against operating points at
+* ss -40 C and tt 27 C (doc/notes/zout-run-time.rst). rshunt keeps Newton converging on the
+* shunt legs' wells, which float between edges.
+.options reltol=1e-3 klu method=gear trtol=30 rshunt=1e12
 
 .control
 let t = @vdd[dc]
 set vdd_now = "$&t"
+let t = $vdd_now/2
+set half = "$&t"
+save v(WLO) v(WHI) v(vcp) v(vcn) v(vcs) v(rcal_core) v(xzcal.pdr) v(xzcal.sht) v(xzcal.shb)
++ v(PADP) v(PADN) v(tmon)
 
-* load the search copy
-shell sh -c "sed -e '1s/.*/* zout code search/' -e '/^.param stage_begin/,/^.param stage_end/d' -e '/^.control/,/^.endc/d' run.sp > search.sp"
-source search.sp
-
-* search each line in turn, as the sequencer selects them
-* The sequencer steps a code by one from mid-scale until its line is inside the window. The
-* window bits are monotonic in the code, so the code that walk ends on is found by bisection.
-echo "progress: code search on operating points"
+* calibrate at the run's temperature, then move to the other end and track
+* Both phases walk the codes as the sequencer does. The selected line's code steps by one while
+* its window bit is set, and the next line is selected once it is inside, until three lines in
+* a row read inside. The sequencer waits 10 us after each step or select. The loops settle from
+* one code step in under a microsecond, so the bench waits 4 us after a step and 2 us after a
+* select. Calibration fails at the end of a range. Tracking holds the end code there, as the
+* sequencer does in traffic, and the line then counts as inside.
 set code_p = 16
 set code_n = 16
 set code_s = 16
-set evals = 0
-set bits_set = 0
-foreach line 0 1 2
-  let t = $vdd_now*($line eq 1)
-  alter vws0 dc = $&t
-  let t = $vdd_now*($line eq 2)
-  alter vws1 dc = $&t
-  set cur = 16
-  set dir = 0
-  set low = 16
-  set high = 16
+set range_end = 0
+foreach phase 1 2
+  if $phase = 1
+    echo "progress: code search"
+  else
+    echo "progress: tracking at $temp_run C"
+    delete all
+    save v(WLO) v(WHI) v(vcp) v(vcn) v(vcs) v(rcal_core) v(xzcal.pdr) v(xzcal.sht) v(xzcal.shb)
+    + v(PADP) v(PADN) v(tmon)
+    option temp=$temp_run
+    alter vws0 dc = 0
+    alter vws1 dc = 0
+  end
+  set line = 0
+  set inside = 0
+  set reads = 0
   set searching = 1
-  set final = 0
-  while $searching > 0
+  stop when time = 7.5u
+  tran 5n 400u 0 1u
+  let tread = 7.5u
+  while $searching gt 0
+    let now = time[length(time) - 1]
+    if now lt tread - 1p
+      echo "zout: the transient stopped at $&now in the code walk"
+      quit 1
+    end
+    let last = length(time) - 1
+    let lo = v(WLO)[last] gt $half
+    let hi = v(WHI)[last] gt $half
+    let t = $reads + 1
+    set reads = "$&t"
+
+    * fail as the sequencer does, with both bits set or a code at the end of its range
     if $line = 0
-      set code_p = $cur
+      set code = $code_p
     end
     if $line = 1
-      set code_n = $cur
+      set code = $code_n
     end
     if $line = 2
-      set code_s = $cur
+      set code = $code_s
     end
-    let b = floor($code_p/1) - 2*floor($code_p/2)
-    let t = $vdd_now*(1 - b)
-    alter vrp0 dc = $&t
-    let b = floor($code_p/2) - 2*floor($code_p/4)
-    let t = $vdd_now*(1 - b)
-    alter vrp1 dc = $&t
-    let b = floor($code_p/4) - 2*floor($code_p/8)
-    let t = $vdd_now*(1 - b)
-    alter vrp2 dc = $&t
-    let b = floor($code_p/8) - 2*floor($code_p/16)
-    let t = $vdd_now*(1 - b)
-    alter vrp3 dc = $&t
-    let b = floor($code_p/16) - 2*floor($code_p/32)
-    let t = $vdd_now*(1 - b)
-    alter vrp4 dc = $&t
-    let b = floor($code_n/1) - 2*floor($code_n/2)
-    let t = $vdd_now*b
-    alter vrn0 dc = $&t
-    let b = floor($code_n/2) - 2*floor($code_n/4)
-    let t = $vdd_now*b
-    alter vrn1 dc = $&t
-    let b = floor($code_n/4) - 2*floor($code_n/8)
-    let t = $vdd_now*b
-    alter vrn2 dc = $&t
-    let b = floor($code_n/8) - 2*floor($code_n/16)
-    let t = $vdd_now*b
-    alter vrn3 dc = $&t
-    let b = floor($code_n/16) - 2*floor($code_n/32)
-    let t = $vdd_now*b
-    alter vrn4 dc = $&t
-    let b = floor($code_s/1) - 2*floor($code_s/2)
-    let t = $vdd_now*b
-    alter vrs0 dc = $&t
-    let t = $vdd_now*(1 - b)
-    alter vrsb0 dc = $&t
-    let b = floor($code_s/2) - 2*floor($code_s/4)
-    let t = $vdd_now*b
-    alter vrs1 dc = $&t
-    let t = $vdd_now*(1 - b)
-    alter vrsb1 dc = $&t
-    let b = floor($code_s/4) - 2*floor($code_s/8)
-    let t = $vdd_now*b
-    alter vrs2 dc = $&t
-    let t = $vdd_now*(1 - b)
-    alter vrsb2 dc = $&t
-    let b = floor($code_s/8) - 2*floor($code_s/16)
-    let t = $vdd_now*b
-    alter vrs3 dc = $&t
-    let t = $vdd_now*(1 - b)
-    alter vrsb3 dc = $&t
-    let b = floor($code_s/16) - 2*floor($code_s/32)
-    let t = $vdd_now*b
-    alter vrs4 dc = $&t
-    let t = $vdd_now*(1 - b)
-    alter vrsb4 dc = $&t
-    op
-    let t = $evals + 1
-    set evals = "$&t"
-    let t = v(WLO) gt $vdd_now/2
-    set lo = "$&t"
-    let t = v(WHI) gt $vdd_now/2
-    set hi = "$&t"
+    let atend = (hi and ($code eq 31)) or (lo and ($code eq 0))
+    if (lo and hi) or (atend and ($phase eq 1))
+      echo "zout: calibration failed on line $line at codes $code_p, $code_n and $code_s"
+      quit 1
+    end
+    if atend
+      set range_end = 1
+    end
 
-    * first look at mid-scale sets the direction of the walk
-    if $final > 0
-      set searching = 0
+    if (lo or hi) and not atend
+      * step the selected code
+      set inside = 0
+      let t = $code + hi - lo
+      if $line = 0
+        set code_p = "$&t"
+        alter vcodep dc = $code_p
+      end
+      if $line = 1
+        set code_n = "$&t"
+        alter vcoden dc = $code_n
+      end
+      if $line = 2
+        set code_s = "$&t"
+        alter vcodes dc = $code_s
+      end
+      let tread = tread + 4u
     else
-      if $dir = 0
-        if $hi > 0
-          set dir = 1
-          set low = 17
-          set high = 31
-        else
-          if $lo > 0
-            set dir = -1
-            set low = 0
-            set high = 15
-          else
-            set searching = 0
-          end
-        end
+      * select the next line, or end after three lines in a row inside
+      let t = $inside + 1
+      set inside = "$&t"
+      if $inside ge 3
+        set searching = 0
       else
-        if $dir > 0
-          if $hi > 0
-            let t = min($cur + 1, $high)
-            set low = "$&t"
-          else
-            set high = $cur
-          end
-        else
-          if $lo > 0
-            let t = max($cur - 1, $low)
-            set high = "$&t"
-          else
-            set low = $cur
-          end
-        end
+        let t = $line + 1 - 3*($line eq 2)
+        set line = "$&t"
+        let t = $vdd_now*($line eq 1)
+        alter vws0 dc = $&t
+        let t = $vdd_now*($line eq 2)
+        alter vws1 dc = $&t
+        let tread = tread + 2u
       end
     end
 
-    * next code to look at, or the last one once the bounds meet
-    if $searching > 0
-      if $low = $high
-        if $low = $cur
-          set searching = 0
-        else
-          set cur = $low
-          set final = 1
-        end
-      else
-        if $dir > 0
-          let t = floor(($low + $high)/2)
-        else
-          let t = ceil(($low + $high)/2)
-        end
-        set cur = "$&t"
+    * A walk from mid-scale to an end takes 16 steps, so 56 reads cover all three lines.
+    if $searching gt 0
+      if $reads ge 56
+        echo "zout: the code walk ran out of reads at codes $code_p, $code_n and $code_s"
+        quit 1
       end
+      stop when time = $&tread
+      resume
     end
   end
-  let t = $bits_set + $lo + $hi
-  set bits_set = "$&t"
-end
-echo "search_evaluations = $evals"
 
-* move to the other temperature end and track as the sequencer does in traffic
-* Each line in turn steps its code by one while it stays past a limit, until all are inside.
-let t = v(tmon)
-set temp_cal = "$&t"
-echo "cal_temp_c = $temp_cal"
-echo "cal_code_p = $code_p"
-echo "cal_code_n = $code_n"
-echo "cal_code_s = $code_s"
-if $temp_cal < 40
-  set temp_run = 125
-else
-  set temp_run = -40
-end
-option temp=$temp_run
-echo "progress: tracking at $temp_run C"
-set moving = 1
-set pass = 0
-while $moving > 0
-  set moving = 0
-  set bits_set = 0
-  foreach line 0 1 2
-    let t = $vdd_now*($line eq 1)
-    alter vws0 dc = $&t
-    let t = $vdd_now*($line eq 2)
-    alter vws1 dc = $&t
-    let b = floor($code_p/1) - 2*floor($code_p/2)
-    let t = $vdd_now*(1 - b)
-    alter vrp0 dc = $&t
-    let b = floor($code_p/2) - 2*floor($code_p/4)
-    let t = $vdd_now*(1 - b)
-    alter vrp1 dc = $&t
-    let b = floor($code_p/4) - 2*floor($code_p/8)
-    let t = $vdd_now*(1 - b)
-    alter vrp2 dc = $&t
-    let b = floor($code_p/8) - 2*floor($code_p/16)
-    let t = $vdd_now*(1 - b)
-    alter vrp3 dc = $&t
-    let b = floor($code_p/16) - 2*floor($code_p/32)
-    let t = $vdd_now*(1 - b)
-    alter vrp4 dc = $&t
-    let b = floor($code_n/1) - 2*floor($code_n/2)
-    let t = $vdd_now*b
-    alter vrn0 dc = $&t
-    let b = floor($code_n/2) - 2*floor($code_n/4)
-    let t = $vdd_now*b
-    alter vrn1 dc = $&t
-    let b = floor($code_n/4) - 2*floor($code_n/8)
-    let t = $vdd_now*b
-    alter vrn2 dc = $&t
-    let b = floor($code_n/8) - 2*floor($code_n/16)
-    let t = $vdd_now*b
-    alter vrn3 dc = $&t
-    let b = floor($code_n/16) - 2*floor($code_n/32)
-    let t = $vdd_now*b
-    alter vrn4 dc = $&t
-    let b = floor($code_s/1) - 2*floor($code_s/2)
-    let t = $vdd_now*b
-    alter vrs0 dc = $&t
-    let t = $vdd_now*(1 - b)
-    alter vrsb0 dc = $&t
-    let b = floor($code_s/2) - 2*floor($code_s/4)
-    let t = $vdd_now*b
-    alter vrs1 dc = $&t
-    let t = $vdd_now*(1 - b)
-    alter vrsb1 dc = $&t
-    let b = floor($code_s/4) - 2*floor($code_s/8)
-    let t = $vdd_now*b
-    alter vrs2 dc = $&t
-    let t = $vdd_now*(1 - b)
-    alter vrsb2 dc = $&t
-    let b = floor($code_s/8) - 2*floor($code_s/16)
-    let t = $vdd_now*b
-    alter vrs3 dc = $&t
-    let t = $vdd_now*(1 - b)
-    alter vrsb3 dc = $&t
-    let b = floor($code_s/16) - 2*floor($code_s/32)
-    let t = $vdd_now*b
-    alter vrs4 dc = $&t
-    let t = $vdd_now*(1 - b)
-    alter vrsb4 dc = $&t
-    op
-    let lo = v(WLO) gt $vdd_now/2
-    let hi = v(WHI) gt $vdd_now/2
-    let t = $bits_set + lo + hi
-    set bits_set = "$&t"
-    if $line = 0
-      let t = $code_p + hi*($code_p lt 31) - lo*($code_p gt 0)
-      if t ne $code_p
-        set moving = 1
-      end
-      set code_p = "$&t"
+  * calibration temperature and codes, and the other end to move to
+  if $phase = 1
+    let t = v(tmon)[length(time) - 1]
+    set temp_cal = "$&t"
+    echo "search_reads = $reads"
+    echo "cal_temp_c = $temp_cal"
+    echo "cal_code_p = $code_p"
+    echo "cal_code_n = $code_n"
+    echo "cal_code_s = $code_s"
+    if $temp_cal < 40
+      set temp_run = 125
+    else
+      set temp_run = -40
     end
-    if $line = 1
-      let t = $code_n + hi*($code_n lt 31) - lo*($code_n gt 0)
-      if t ne $code_n
-        set moving = 1
-      end
-      set code_n = "$&t"
-    end
-    if $line = 2
-      let t = $code_s + hi*($code_s lt 31) - lo*($code_s gt 0)
-      if t ne $code_s
-        set moving = 1
-      end
-      set code_s = "$&t"
-    end
-  end
-  let t = $pass + 1
-  set pass = "$&t"
-  if $pass gt 12
-    set moving = 0
+  else
+    let t = v(tmon)[length(time) - 1]
+    echo "run_temp_c = $&t"
+    echo "tracking_reads = $reads"
   end
 end
-echo "tracking_passes = $pass"
 
-* tracked codes and their distance from both ends
+* codes found and their distance from both ends
 echo "code_p = $code_p"
 echo "code_n = $code_n"
 echo "code_s = $code_s"
@@ -502,279 +364,194 @@ let t = min($code_n, 31 - $code_n)
 echo "code_n_headroom = $&t"
 let t = min($code_s, 31 - $code_s)
 echo "code_s_headroom = $&t"
-echo "window_bits_set = $bits_set"
+echo "range_end = $range_end"
 
-
-* final look at the tracked codes
-let b = floor($code_p/1) - 2*floor($code_p/2)
-let t = $vdd_now*(1 - b)
-alter vrp0 dc = $&t
-let b = floor($code_p/2) - 2*floor($code_p/4)
-let t = $vdd_now*(1 - b)
-alter vrp1 dc = $&t
-let b = floor($code_p/4) - 2*floor($code_p/8)
-let t = $vdd_now*(1 - b)
-alter vrp2 dc = $&t
-let b = floor($code_p/8) - 2*floor($code_p/16)
-let t = $vdd_now*(1 - b)
-alter vrp3 dc = $&t
-let b = floor($code_p/16) - 2*floor($code_p/32)
-let t = $vdd_now*(1 - b)
-alter vrp4 dc = $&t
-let b = floor($code_n/1) - 2*floor($code_n/2)
-let t = $vdd_now*b
-alter vrn0 dc = $&t
-let b = floor($code_n/2) - 2*floor($code_n/4)
-let t = $vdd_now*b
-alter vrn1 dc = $&t
-let b = floor($code_n/4) - 2*floor($code_n/8)
-let t = $vdd_now*b
-alter vrn2 dc = $&t
-let b = floor($code_n/8) - 2*floor($code_n/16)
-let t = $vdd_now*b
-alter vrn3 dc = $&t
-let b = floor($code_n/16) - 2*floor($code_n/32)
-let t = $vdd_now*b
-alter vrn4 dc = $&t
-let b = floor($code_s/1) - 2*floor($code_s/2)
-let t = $vdd_now*b
-alter vrs0 dc = $&t
-let t = $vdd_now*(1 - b)
-alter vrsb0 dc = $&t
-let b = floor($code_s/2) - 2*floor($code_s/4)
-let t = $vdd_now*b
-alter vrs1 dc = $&t
-let t = $vdd_now*(1 - b)
-alter vrsb1 dc = $&t
-let b = floor($code_s/4) - 2*floor($code_s/8)
-let t = $vdd_now*b
-alter vrs2 dc = $&t
-let t = $vdd_now*(1 - b)
-alter vrsb2 dc = $&t
-let b = floor($code_s/8) - 2*floor($code_s/16)
-let t = $vdd_now*b
-alter vrs3 dc = $&t
-let t = $vdd_now*(1 - b)
-alter vrsb3 dc = $&t
-let b = floor($code_s/16) - 2*floor($code_s/32)
-let t = $vdd_now*b
-alter vrs4 dc = $&t
-let t = $vdd_now*(1 - b)
-alter vrsb4 dc = $&t
-op
-
-* settled loops, from the last operating point of the search
-let t = v(vcp)
+* settled loops at the end of the search
+let last = length(time) - 1
+let t = v(vcp)[last]
 echo "search_vcp = $&t"
-set ns_vcp = "$&t"
-let t = v(vcn)
+let t = v(vcn)[last]
 echo "search_vcn = $&t"
-set ns_vcn = "$&t"
-let t = v(vcs)
+let t = v(vcs)[last]
 echo "search_vcs = $&t"
-set ns_vcs = "$&t"
-let t = v(xzcal.pdcas)
-set ns_pdcas = "$&t"
-let t = v(xzcal.shcas)
-set ns_shcas = "$&t"
-let t = v(xzcal.shsink)
-set ns_shsink = "$&t"
-let t = v(rcal_core)
-set vr0 = "$&t"
-let t = v(xzcal.pdr)
-set pdr0 = "$&t"
-let t = ($vdd_now - $vr0)/$vr0
-set rup0 = "$&t"
+let vr0 = v(rcal_core)[last]
+let pdr0 = v(xzcal.pdr)[last]
+let rup0 = ($vdd_now - vr0)/vr0
 
-* back to the whole deck, started from the search result, with the codes put back
-echo "progress: output stage"
-setcirc 2
-alterparam ns_vcp=$ns_vcp
-alterparam ns_vcn=$ns_vcn
-alterparam ns_vcs=$ns_vcs
-alterparam ns_pdcas=$ns_pdcas
-alterparam ns_shcas=$ns_shcas
-alterparam ns_shsink=$ns_shsink
-reset
-option temp=$temp_run
-let b = floor($code_p/1) - 2*floor($code_p/2)
-let t = $vdd_now*(1 - b)
-alter vrp0 dc = $&t
-let b = floor($code_p/2) - 2*floor($code_p/4)
-let t = $vdd_now*(1 - b)
-alter vrp1 dc = $&t
-let b = floor($code_p/4) - 2*floor($code_p/8)
-let t = $vdd_now*(1 - b)
-alter vrp2 dc = $&t
-let b = floor($code_p/8) - 2*floor($code_p/16)
-let t = $vdd_now*(1 - b)
-alter vrp3 dc = $&t
-let b = floor($code_p/16) - 2*floor($code_p/32)
-let t = $vdd_now*(1 - b)
-alter vrp4 dc = $&t
-let b = floor($code_n/1) - 2*floor($code_n/2)
-let t = $vdd_now*b
-alter vrn0 dc = $&t
-let b = floor($code_n/2) - 2*floor($code_n/4)
-let t = $vdd_now*b
-alter vrn1 dc = $&t
-let b = floor($code_n/4) - 2*floor($code_n/8)
-let t = $vdd_now*b
-alter vrn2 dc = $&t
-let b = floor($code_n/8) - 2*floor($code_n/16)
-let t = $vdd_now*b
-alter vrn3 dc = $&t
-let b = floor($code_n/16) - 2*floor($code_n/32)
-let t = $vdd_now*b
-alter vrn4 dc = $&t
-let b = floor($code_s/1) - 2*floor($code_s/2)
-let t = $vdd_now*b
-alter vrs0 dc = $&t
-let t = $vdd_now*(1 - b)
-alter vrsb0 dc = $&t
-let b = floor($code_s/2) - 2*floor($code_s/4)
-let t = $vdd_now*b
-alter vrs1 dc = $&t
-let t = $vdd_now*(1 - b)
-alter vrsb1 dc = $&t
-let b = floor($code_s/4) - 2*floor($code_s/8)
-let t = $vdd_now*b
-alter vrs2 dc = $&t
-let t = $vdd_now*(1 - b)
-alter vrsb2 dc = $&t
-let b = floor($code_s/8) - 2*floor($code_s/16)
-let t = $vdd_now*b
-alter vrs3 dc = $&t
-let t = $vdd_now*(1 - b)
-alter vrsb3 dc = $&t
-let b = floor($code_s/16) - 2*floor($code_s/32)
-let t = $vdd_now*b
-alter vrs4 dc = $&t
-let t = $vdd_now*(1 - b)
-alter vrsb4 dc = $&t
-
+* measure each leg state in the same transient, with VCP selected
 * Every mode code reduces to one of two states at the legs, drive (main, and post or pre in
 * a transition) and shunt (post or pre in a run, and off), each with slice 0 as the main slice.
+* Each state and data level is held for 300 ns at each test current, 0, 1.3 and then 0.75 mA a
+* leg with the tone. At ss -40 C the tone read 0.4 % low for 300 ns after the step from no
+* current, so it always follows the larger current.
 echo "progress: impedance of each state"
+alter vws0 dc = 0
+alter vws1 dc = 0
+let tseg = 100n*ceil(time[length(time) - 1]/100n) + 4u
+let tone = 75u
+let vps = vector(12)
+let vns = vector(12)
+let zacp = vector(12)
+let zacn = vector(12)
+let zaco = vector(12)
+set first = 1
+foreach k 0 2 1 3 5 4 6 8 7 9 11 10
+  let n = 12 - 11*($k ge 6)
+  let d = floor($k/3) - 2*floor($k/6)
+  let xs = $k - 3*floor($k/3)
+  let t = (n eq 12)
+  alter vstate dc = $&t
+  let t = $vdd_now*d
+  alter vdata dc = $&t
+  alter vxs dc = $&xs
+  let t = tone*(xs eq 1)
+  alter vtone dc = $&t
+  if $first = 0
+    let tseg = tseg + 300n
+  end
+  set first = 0
+
+  * stop one tone period early too, to take the drift across the fitted period
+  if xs eq 1
+    let from = tseg - 100n
+    stop when time = $&from
+    resume
+    let ypstart = v(PADP)[length(time) - 1]
+    let ynstart = v(PADN)[length(time) - 1]
+  end
+  stop when time = $&tseg
+  resume
+  let last = length(time) - 1
+  if time[last] lt tseg - 1p
+    echo "zout: the transient stopped in the leg states"
+    quit 1
+  end
+  let vps[$k] = v(PADP)[last]
+  let vns[$k] = v(PADN)[last]
+
+  * fit offset and 10 MHz tone over the last period, less the drift across it
+  if xs eq 1
+    let mid = tseg - 50n
+    let m = (time ge from) and (time le tseg)
+    let wc = cos(2*pi*10meg*time)
+    let ws = sin(2*pi*10meg*time)
+    let s0 = mean(m)
+    let sc = mean(m*wc)
+    let ss = mean(m*ws)
+    let scc = mean(m*wc*wc)
+    let sss = mean(m*ws*ws)
+    let scs = mean(m*wc*ws)
+    let det = s0*(scc*sss - scs*scs) - sc*(sc*sss - scs*ss) + ss*(sc*scs - scc*ss)
+    let y = v(PADP) - (v(PADP)[last] - ypstart)*(time - mid)/100n
+    let y0 = mean(m*y)
+    let yc = mean(m*y*wc)
+    let ys = mean(m*y*ws)
+    let dp = (y0*(scc*sss - scs*scs) - sc*(yc*sss - scs*ys) + ss*(yc*scs - scc*ys))/det
+    let cp = (s0*(yc*sss - ys*scs) - y0*(sc*sss - scs*ss) + ss*(sc*ys - yc*ss))/det
+    let sp = (s0*(scc*ys - scs*yc) - sc*(sc*ys - yc*ss) + y0*(sc*scs - scc*ss))/det
+    let y = v(PADN) - (v(PADN)[last] - ynstart)*(time - mid)/100n
+    let y0 = mean(m*y)
+    let yc = mean(m*y*wc)
+    let ys = mean(m*y*ws)
+    let dn = (y0*(scc*sss - scs*scs) - sc*(yc*sss - scs*ys) + ss*(yc*scs - scc*ys))/det
+    let cn = (s0*(yc*sss - ys*scs) - y0*(sc*sss - scs*ss) + ss*(sc*ys - yc*ss))/det
+    let sn = (s0*(scc*ys - scs*yc) - sc*(sc*ys - yc*ss) + y0*(sc*scs - scc*ss))/det
+    let vps[$k] = dp
+    let vns[$k] = dn
+    let amp = n*tone
+    let zacp[$k] = sqrt(cp^2 + sp^2)/amp
+    let zacn[$k] = sqrt(cn^2 + sn^2)/amp
+    let zaco[$k] = sqrt((cp - cn)^2 + (sp - sn)^2)/(2*amp)
+  end
+
+  * loops and replicas in the drive state
+  if $k = 0
+    let t = v(vcp)[last]
+    echo "vcp = $&t"
+    let t = v(vcn)[last]
+    echo "vcn = $&t"
+    let t = v(vcs)[last]
+    echo "vcs = $&t"
+    let t = (v(rcal_core)[last] - 0.75*$vdd_now)*1000
+    echo "rcal_err_mv = $&t"
+    let t = (v(xzcal.pdr)[last] - 0.25*$vdd_now)*1000
+    echo "pdr_err_mv = $&t"
+    let t = (v(xzcal.sht)[last] - v(xzcal.shb)[last] - $vdd_now/6)*1000
+    echo "shunt_drop_err_mv = $&t"
+    let t = (v(xzcal.sht)[last] + v(xzcal.shb)[last])/2
+    echo "shunt_replica_cm_v = $&t"
+  end
+end
+
+* DC chords and 10 MHz resistance of each state and data level
 foreach n 12 1
   if $n = 12
     set state = drive_
-    alter vstate dc = 1
   else
     set state = shunt_
-    alter vstate dc = 0
   end
-
-  * DC levels at 0, 0.75 and 1.3 mA a driving leg, both data levels
-  alter vxs dc = 0
-  dc vxs 0 2 1 vdata 0 $vdd_now $vdd_now
-  if $n = 12
-    let t = v(vcp)[0]
-    echo "vcp = $&t"
-    let t = v(vcn)[0]
-    echo "vcn = $&t"
-    let t = v(vcs)[0]
-    echo "vcs = $&t"
-    let t = (v(rcal_core)[0] - 0.75*$vdd_now)*1000
-    echo "rcal_err_mv = $&t"
-    let t = (v(xzcal.pdr)[0] - 0.25*$vdd_now)*1000
-    echo "pdr_err_mv = $&t"
-    let t = (v(xzcal.sht)[0] - v(xzcal.shb)[0] - $vdd_now/6)*1000
-    echo "shunt_drop_err_mv = $&t"
-    let t = (v(xzcal.sht)[0] + v(xzcal.shb)[0])/2
-    echo "shunt_replica_cm_v = $&t"
-  end
-  let vp = v(PADP)
-  let vn = v(PADN)
-  let i075 = $n*0.75m
-  let i130 = $n*1.3m
-  let zp075 = abs(vp[1] - vp[0])/i075
-  let zp130 = abs(vp[2] - vp[0])/i130
-  let zn075 = abs(vn[1] - vn[0])/i075
-  let zn130 = abs(vn[2] - vn[0])/i130
-  let zo075 = abs(vp[1] - vn[1] - vp[0] + vn[0])/(2*i075)
-  let zo130 = abs(vp[2] - vn[2] - vp[0] + vn[0])/(2*i130)
-  let cm = (vp + vn)/2
-  let zup075 = abs(vp[4] - vp[3])/i075
-  let zup130 = abs(vp[5] - vp[3])/i130
-  let znp075 = abs(vn[4] - vn[3])/i075
-  let znp130 = abs(vn[5] - vn[3])/i130
-  let zou075 = abs(vp[4] - vn[4] - vp[3] + vn[3])/(2*i075)
-  let zou130 = abs(vp[5] - vn[5] - vp[3] + vn[3])/(2*i130)
-  let t = cm[0]
-  set cm_down = "$&t"
-  let t = cm[3]
-  set cm_up = "$&t"
-  if $n = 12
-    set dc_down = ( "$&zp075" "$&zp130" "$&zn075" "$&zn130" )
-    set dc_up = ( "$&zup075" "$&zup130" "$&znp075" "$&znp130" )
-  else
-    set dc_down = ( "$&zo075" "$&zo130" )
-    set dc_up = ( "$&zou075" "$&zou130" )
-  end
-
-  * 10 MHz small-signal resistance at the 0.75 mA point, each data level
-  alter vxs dc = 1
   foreach d 0 1
-    let t = $vdd_now*$d
-    alter vdata dc = $&t
-    ac lin 1 10meg 10meg
     if $d = 1
       set pol = up
-      set cmv = $cm_up
-      set dcz = ( $dc_up )
+      set sidep = _pu
+      set siden = _pd
     else
       set pol = down
-      set cmv = $cm_down
-      set dcz = ( $dc_down )
+      set sidep = _pd
+      set siden = _pu
     end
+    let k = 6*($n eq 1) + 3*$d
+    let vp = vps[k, k + 2]
+    let vn = vns[k, k + 2]
+    let i075 = $n*0.75m
+    let i130 = $n*1.3m
+    let t = (vp[0] + vn[0])/2
     set f = _cm_v
-    echo $state$pol$f = $cmv
+    echo $state$pol$f = $&t
     if $n = 12
-      let zpac = mag(v(PADP))
-      let znac = mag(v(PADN))
-      if $d = 1
-        set sidep = _pu
-        set siden = _pd
-      else
-        set sidep = _pd
-        set siden = _pu
-      end
+      let z1 = abs(vp[1] - vp[0])/i075
+      let z2 = abs(vp[2] - vp[0])/i130
+      let z3 = zacp[k + 1]
+      let z4 = abs(vn[1] - vn[0])/i075
+      let z5 = abs(vn[2] - vn[0])/i130
+      let z6 = zacn[k + 1]
       set f = _p_dc075_ohm
-      echo $state$pol$sidep$f = $dcz[1]
+      echo $state$pol$sidep$f = $&z1
       set f = _p_dc130_ohm
-      echo $state$pol$sidep$f = $dcz[2]
+      echo $state$pol$sidep$f = $&z2
       set f = _p_ac_ohm
-      echo $state$pol$sidep$f = $&zpac
+      echo $state$pol$sidep$f = $&z3
       set f = _n_dc075_ohm
-      echo $state$pol$siden$f = $dcz[3]
+      echo $state$pol$siden$f = $&z4
       set f = _n_dc130_ohm
-      echo $state$pol$siden$f = $dcz[4]
+      echo $state$pol$siden$f = $&z5
       set f = _n_ac_ohm
-      echo $state$pol$siden$f = $&znac
-      let t = max(max(abs($dcz[1]/zpac - 1), abs($dcz[2]/zpac - 1)), max(abs($dcz[3]/znac - 1), abs($dcz[4]/znac - 1)))*100
+      echo $state$pol$siden$f = $&z6
+      let t = max(max(abs(z1/z3 - 1), abs(z2/z3 - 1)), max(abs(z4/z6 - 1), abs(z5/z6 - 1)))*100
       set f = _dc_ac_pct
       echo $state$pol$f = $&t
-      echo "leg_ohm = $dcz[1]"
-      echo "leg_ohm = $dcz[2]"
-      echo "leg_ohm = $&zpac"
-      echo "leg_ohm = $dcz[3]"
-      echo "leg_ohm = $dcz[4]"
-      echo "leg_ohm = $&znac"
+      echo "leg_ohm = $&z1"
+      echo "leg_ohm = $&z2"
+      echo "leg_ohm = $&z3"
+      echo "leg_ohm = $&z4"
+      echo "leg_ohm = $&z5"
+      echo "leg_ohm = $&z6"
     else
-      let zoac = mag(v(PADP) - v(PADN))/2
+      let z1 = abs(vp[1] - vn[1] - vp[0] + vn[0])/(2*i075)
+      let z2 = abs(vp[2] - vn[2] - vp[0] + vn[0])/(2*i130)
+      let z3 = zaco[k + 1]
       set f = _odd_dc075_ohm
-      echo $state$pol$f = $dcz[1]
+      echo $state$pol$f = $&z1
       set f = _odd_dc130_ohm
-      echo $state$pol$f = $dcz[2]
+      echo $state$pol$f = $&z2
       set f = _odd_ac_ohm
-      echo $state$pol$f = $&zoac
-      let t = max(abs($dcz[1]/zoac - 1), abs($dcz[2]/zoac - 1))*100
+      echo $state$pol$f = $&z3
+      let t = max(abs(z1/z3 - 1), abs(z2/z3 - 1))*100
       set f = _dc_ac_pct
       echo $state$pol$f = $&t
-      echo "leg_ohm = $dcz[1]"
-      echo "leg_ohm = $dcz[2]"
-      echo "leg_ohm = $&zoac"
+      echo "leg_ohm = $&z1"
+      echo "leg_ohm = $&z2"
+      echo "leg_ohm = $&z3"
     end
   end
 end
