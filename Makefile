@@ -170,20 +170,22 @@ ZOUT_CELLS := nh_pad,nh_predrv,nh_outstage,nh_ibias,nh_zcal_ref,nh_zcal_replica,
 
 .PHONY: zout-sigma zout-temperature zout-mismatch zout-poly
 
-# DR7: 200 mismatch samples at tt, sigma of each leg type
+# DR7: 200 mismatch samples at tt, sigma of each leg type, three samples at once
+ZOUT_GROUPS := --group pull_up='^drive_.*_pu_[pn]_.*_ohm$$' --group pull_down='^drive_.*_pd_[pn]_.*_ohm$$' \
+  --group shunt='^shunt_.*_odd_.*_ohm$$'
 zout-sigma: deps
 	$(RECORD) zout_sigma benches/zout.sp tt --cells $(ZOUT_CELLS) --target zout-sigma --samples 200 \
-	  --group pull_up=_pu_ --group pull_down=_pd_ --group shunt=^shunt_
+	  --jobs 3 $(ZOUT_GROUPS)
 
 # calibrate at one temperature end, track the codes and measure at the other, both ways
 zout-temperature: deps
 	$(RECORD) zout_temperature benches/dr/zout_temperature.sp ss@-40 ss@125 ff@-40 ff@125 \
 	  --cells $(ZOUT_CELLS) --target zout-temperature
 
-# the leg_impedance_mismatch case, eight fixed seeds at tt, one sample at a time
+# the leg_impedance_mismatch case, eight fixed seeds at tt, three samples at once
 zout-mismatch: deps
 	$(RECORD) zout_mismatch benches/zout.sp tt --cells $(ZOUT_CELLS) --target zout-mismatch --samples 8 \
-	  --group pull_up=_pu_ --group pull_down=_pd_ --group shunt=^shunt_
+	  --jobs 3 $(ZOUT_GROUPS)
 
 # calibration codes with the legs' poly swept across more than one range step at tt
 zout-poly: deps

@@ -1,5 +1,6 @@
 """Design review run records"""
 import argparse
+import concurrent.futures
 import math
 import pathlib
 import re
@@ -98,23 +99,30 @@ def parse_group(text):
 
 
 def record_samples(args, cells, lines):
-    """Mismatch samples with seeds 1 to N at each run, then their statistics."""
+    """Mismatch samples with seeds 1 to N at each run, up to --jobs at once, then their statistics."""
     failed = False
     groups = dict(args.group)
     for run in args.runs:
         label = corners.label(run)
         lines.append(f"run: {args.deck} at {label}, {args.samples} mismatch samples, seeds 1 to {args.samples}")
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        samples = []
-        for seed in range(1, args.samples + 1):
+
+        def sample(seed, run=run, label=label):
             print(f"record: {args.name} at {label}, sample {seed}", file=sys.stderr, flush=True)
             out = rundeck.ROOT / "build" / "runs" / args.name / f"{slug(run)}_sample_{seed}"
             header = corners.header(**run, mismatch=True, seed=seed)
-            try:
-                samples.append(rundeck.run(args.deck, out, header, cells))
-            except Exception as error:
-                failed = True
-                lines.append(f"sample {seed} failed: {error}")
+            return rundeck.run(args.deck, out, header, cells)
+
+        samples = []
+        with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            futures = {pool.submit(sample, seed): seed for seed in range(1, args.samples + 1)}
+            for future in concurrent.futures.as_completed(futures):
+                seed = futures[future]
+                try:
+                    samples.append(future.result())
+                except Exception as error:
+                    failed = True
+                    lines.append(f"sample {seed} failed: {error}")
         try:
             stats = statistics(samples)
             lines += [f"{name} = {mean:g} (sigma {sigma:g})" for name, (mean, sigma) in stats.items()]
@@ -124,7 +132,7 @@ def record_samples(args, cells, lines):
             failed = True
             lines.append(f"failed: {error}")
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        lines += [f"cpu seconds: {cpu:.0f}", ""]
+        lines += [f"samples run: {len(samples)} of {args.samples}", f"cpu seconds: {cpu:.0f}", ""]
     return failed
 
 
@@ -145,6 +153,8 @@ def main():
     parser.add_argument("--code-margin", type=int, default=2)
     parser.add_argument("--samples", type=int, default=0,
                         help="mismatch samples with seeds 1 to N at each run, recorded as statistics")
+    parser.add_argument("--jobs", type=int, default=1,
+                        help="mismatch samples run at once, each one ngspice process")
     parser.add_argument("--group", type=parse_group, action="append", default=[],
                         help="NAME=REGEX, print the largest sigma of the matching figures")
     args = parser.parse_args()
