@@ -381,9 +381,9 @@ let rup0 = ($vdd_now - vr0)/vr0
 * measure each leg state in the same transient, with VCP selected
 * Every mode code reduces to one of two states at the legs, drive (main, and post or pre in
 * a transition) and shunt (post or pre in a run, and off), each with slice 0 as the main slice.
-* Each state and data level is held for 300 ns at each test current, 0, 1.3 and then 0.75 mA a
-* leg with the tone. At ss -40 C the tone read 0.4 % low for 300 ns after the step from no
-* current, so it always follows the larger current.
+* Each state and data level is held for 300 ns with no test current and with 1.3 mA a leg, and
+* then for 200 ns at 0.75 mA a leg with the tone. At ss -40 C the tone read 0.4 % low for 300 ns
+* after the step from no current, so it always follows the larger current.
 echo "progress: impedance of each state"
 alter vws0 dc = 0
 alter vws1 dc = 0
@@ -407,7 +407,7 @@ foreach k 0 2 1 3 5 4 6 8 7 9 11 10
   let t = tone*(xs eq 1)
   alter vtone dc = $&t
   if $first = 0
-    let tseg = tseg + 300n
+    let tseg = tseg + 300n - 100n*(xs eq 1)
   end
   set first = 0
 
