@@ -2,22 +2,20 @@ Output impedance bench
 ======================
 
 benches/zout.sp calibrates the replica loops as the sequencer does and then measures the output
-stage with its pads at the settled control voltages and codes. The stage takes VCP, VCN and VCS
-straight from nh_zcal through their wire loads, and twelve nh_predrv instances drive its gate
-lines from the slot states.
+stage with its pads in the same transient, with the loops still closed. The stage takes VCP, VCN
+and VCS straight from nh_zcal through their wire loads, and twelve nh_predrv instances drive its
+gate lines from the slot states. No source holds a control line, so the DR9 currents and a change
+of temperature act through the loops.
 
 Calibration
 -----------
 
-The code search runs on a copy of the deck without the pre-drivers, the stage and the pads. The
-deck writes that copy with sed from its own run.sp and loads it with ``source``. The stage draws
-no current from the control lines, and without it an operating point costs about a fifth. Each
-line is taken in turn (VCP, then VCN, then VCS), as the sequencer selects them. The sequencer steps
-a code by one from mid-scale until the window bits clear, and because the bits are monotonic in
-the code the bench finds the code that walk ends on by bisection. The bench then returns to the
-whole deck with ``setcirc``, sets its node guesses to the search result with ``alterparam`` and
-``reset``, and puts the codes back. The control voltages of both circuits are printed and agree
-to the microvolt.
+CAL_EN rises at 1 us with every code at mid-scale (16). The bench then walks the codes as
+nh_cal_seq does. It reads the selected line's window bits, steps that line's code by one while a
+bit is set, selects the next line (VCP, VCN, VCS, then VCP again) once the line reads inside, and
+ends after three lines in a row read inside. It reads 4 us after a step and 2 us after a select,
+against the sequencer's 10 us. Both bits set, a bit set with the code at the end of its range, or
+more than 56 reads fail the bench, which then prints no leg figure and exits with status 1.
 
 Leg states
 ----------
@@ -46,31 +44,34 @@ Every figure below is printed as leg_ohm too, so the leg_impedance row judges al
 Measurements
 ------------
 
-The DC figure is the Thevenin chord from the pad's open-circuit level, with a test current between
-the pads of n x 0.75 mA and n x 1.3 mA, where n is the number of driving slices (12 or 1). The
-current leaves the high pad. The 10 MHz figure is taken at the 0.75 mA point. The
-``*_dc_ac_pct`` figures give the largest difference between the DC and 10 MHz values of a state.
+Each state and data level is held for 300 ns with no test current between the pads and with
+n x 1.3 mA, and then for 200 ns at n x 0.75 mA with a 10 MHz tone of n x 75 uA, where n is the
+number of driving slices (12 or 1). The current leaves the high pad. The DC figure is the Thevenin
+chord from the pad's open level. The tone's amplitude at the pads, fitted over its last period,
+gives the 10 MHz figure. The ``*_dc_ac_pct`` figures give the largest difference between the DC and
+10 MHz values of a state.
 
 The DR9 case splits the pull-up and pull-down legs with test currents into the RCAL pad and the
-pull-down sense node, in the shunt state, and prints the pads' common mode, the replica centre and
-the odd-mode impedance at 0.75 mA. The realized split is read from the sense nodes
-(``dr9_*_pu_pct`` and ``dr9_*_pd_pct``).
+pull-down sense node, in the shunt state, waits 30 us for the loops, and prints the pads' common
+mode, the replica centre and the odd-mode impedance at 0.75 mA. The realized split is read from the
+sense nodes (``dr9_*_pu_pct`` and ``dr9_*_pd_pct``).
 
 Run time
 --------
 
-The whole deck takes its nodesets for the loops and for the amplifiers' bias lines from the last
-operating point of the search. How that keeps its operating points off gmin stepping, and where
-they still need it (ff at -40 C), is described in ``zout-run-time.rst``.
+The bench takes 48 to 301 CPU s a run at the sign-off corners and 53 to 63 CPU s a mismatch sample.
+The solver settings, the tone's time step, the cost at the cold corners and the comparison with the
+operating-point bench it replaced are in ``zout-run-time.rst``.
 
 Calibrated at the other temperature end
 ---------------------------------------
 
-``make zout-temperature`` runs ``benches/dr/zout_temperature.sp``, which calibrates at one
-temperature end, moves the part to the other end, steps the codes by one as the sequencer tracks
-them, and then measures every leg state as the zout bench does. The record
-(``doc/runs/zout_temperature.txt``, schematic, made after the sign-off run of CI on 2224e3b) names
-each run by its calibration temperature.
+``make zout-temperature`` runs ``benches/dr/zout_temperature.sp``. It walks the codes at one
+temperature end as the zout bench does, starts a second transient at the other end from those
+codes, walks them again as the sequencer tracks them in traffic, and then measures every leg state
+as the zout bench does. Tracking holds a code at the end of its range (``range_end``) instead of
+failing. The record (``doc/runs/zout_temperature.txt``, schematic, made on 63d5706) names each run
+by its calibration temperature.
 
 .. list-table::
    :header-rows: 1
@@ -79,23 +80,30 @@ each run by its calibration temperature.
      - Calibrated at, C
      - Codes found
      - Codes tracked
+     - Leg states after tracking, ohm
    * - ss
      - -40
      - 19 / 17 / 27
-     - 26 / 26 / 25
+     - 26 / 26 / 27
+     - 50.20 to 51.10
    * - ss
      - 125
      - 26 / 26 / 24
      - 21 / 18 / 27
-   * - ff
-     - 125
-     - 11 / 12 / 7
-     - 4 / 4 / 4
+     - 50.18 to 50.95
    * - ff
      - -40
      - 4 / 4 / 4
      - 8 / 9 / 6
+     - 47.43 to 50.21
+   * - ff
+     - 125
+     - 11 / 12 / 7
+     - 4 / 4 / 4
+     - 49.98 to 50.39
 
-Every leg state lands between 47.4 and 51.1 ohm after tracking, and every code stays at least 4
-from the ends of its range. The largest DC against 10 MHz difference is 5.1 %, in the drive state
-at ff 125 C, as in the sign-off run (``leg_dc_ac`` in ``signoff/pending``).
+Every code stays at least 4 from the ends of its range, and no line reached an end. The largest DC
+against 10 MHz difference is 5.1 %, in the drive state at ff and 125 C after calibration at -40 C.
+The operating-point bench that this record replaces stepped every line in each pass and tracked the
+shunt code from 27 to 25 at ss after calibration at -40 C. The walk now finishes VCP and VCN before
+it reads VCS, as nh_cal_seq does, and 27 reads inside there.

@@ -1,176 +1,212 @@
 Output impedance bench run time
 ===============================
 
-benches/zout.sp spends its time in operating points. The code search used to run one on the copy
-of the deck without the stage for each code it tried (8 to 18 a run) and now runs one transient
-instead, as described below. The whole deck needs an operating point for every analysis it starts
-(two DC sweeps of the leg states, four 10 MHz ac runs and the two DR9 sweeps) and one for each
-further point of the DC sweeps. An operating point of the whole deck that
-converges by Newton iteration from its starting point costs 1 to 3 CPU s, while one that falls back
-to dynamic gmin stepping costs 20 to 50 CPU s, because the stepping takes 1800 to 3700 Newton
-iterations at 10 to 17 ms a matrix load.
+benches/zout.sp runs one transient of the whole deck. The loops are enabled at 1 us, the range codes
+are walked as the sequencer walks them, and the leg states are then measured in the same transient
+with the loops still closed. The test currents and the 10 MHz tone are stepped in time, so no
+operating point is solved after the transient's first, which is taken with CAL_EN low. Away from tt
+and 27 C that one falls back to dynamic gmin stepping (about 500 iterations at ff and -40 C). Every figure in this note is from the
+schematic. The machine was shared with other ngspice runs, so the CPU seconds of one deck can move
+by a fifth between runs.
 
-Every figure in this note is from the schematic. The machine was shared with other ngspice runs, so
-the CPU seconds of one deck can move by tens of percent between runs.
+Why the old bench cost so much
+------------------------------
 
-What was seen
--------------
+The old bench found the codes in a transient of a copy of the deck without the stage, and then
+solved the whole deck at operating points: two DC sweeps of the leg states, four 10 MHz ac runs and
+two DR9 sweeps. Away from tt at 27 C, each of these operating points fell back to gmin stepping, at
+20 to 50 CPU s each, and neither nodesets of the loops and bias lines nor any solver option removed
+it. In the clean-clone CI run of adf81d9 the 14 zout runs took 172 to 1546 CPU s each, 180 CPU
+minutes together.
 
-In the sign-off run of CI on ad92139, 25 to 42 operating points of each run fell back to gmin
-stepping, and every point of the whole deck did so in most runs, the second and later points of a
-DC sweep included. Only mismatch samples 2, 5 and 8 converged directly, which is why the run time
-swung from 109 to 1904 CPU s. CI does not run tt at 27 C without mismatch, which also converges
-directly.
+How the bench runs now
+----------------------
 
-Starting points of the whole deck
----------------------------------
+The walk follows nh_cal_seq. The selected line's code steps by one while a window bit is set, the
+next line is selected once it reads inside, and the walk ends after three lines in a row read
+inside. Both bits set, or a bit set with the code at the end of its range, fail the bench as they
+set CAL_FAIL in the sequencer, and so does a walk that runs past 56 reads. A failed walk prints no
+leg figure and ends ngspice with exit status 1. The sequencer waits 10 us after each step or select.
+The bench reads 4 us after a step and 2 us after a select, several times the loops' settling from
+one code step at tt and 27 C (under 1 us).
 
-The whole deck started the loops from nodesets on the control lines and on the replica nodes, but
-it left the seven bias lines from nh_ibias (``ib_vcp``, ``ib_vcs``, ``ib_pdcas``, ``ib_shcas``,
-``ib_win``, ``ib_vcn`` and ``ib_hold``) to start at 0 V. Each of them is a mirror output into the
-diode of an amplifier, a node that Newton moves only slowly out of cut-off. With mismatch sample 1
-at tt, a single operating point of the whole deck took 1972 iterations and gmin stepping from the
-old nodesets, and 74 iterations and no stepping once these seven lines and the loop nodes started at
-their settled values. The deck with only the bias lines added converged directly as well. Once the
-first point of a sweep was found directly, the further points converged directly too.
+After the walk the selects return to VCP, and every leg state and data level is held for 300 ns with
+no test current and with 1.3 mA a leg, and then for 200 ns at 0.75 mA a leg with a 10 MHz tone of 75
+uA a leg. A DC level is the pad voltage at the end of its 300 ns. The tone is fitted over its last
+period by least squares to an offset, a cosine and a sine, after the drift across that period is
+taken out. The offset is the 0.75 mA level. In the DR9 case the test currents into the RCAL pad and
+the pull-down sense node change, and the loops get 30 us to follow before the pads are read.
 
-The search already ends on an operating point of the same loops, so the deck now copies the seven
-bias lines from that point into the nodesets of the whole deck, as it did for the control lines.
-The bias lines stay out of the search copy, because a fixed guess for them there made all 8 search
-steps of sample 1 fall back to gmin stepping, against 1 of 8 without. Copying the replica nodes
-(``pdc``, ``pdr``, ``shc``, ``sht``, ``shb``, the centre reference and ``rcal_core``) as well was
-tried first and dropped. It gave the same codes, moved leg_ohm by up to 0.0001 ohm and cost 2608
-Newton iterations at tt and 27 C against 1784 before and 2000 with the bias lines alone (109.5,
-84.1 and 85.9 CPU s).
+Solver settings
+---------------
+
+The transient runs with ``reltol=1e-3``, ``trtol=30``, a largest step of 1 us and ``rshunt=1e12``.
+Settling from enable costs most at tt, and the settings were chosen on partial runs of the whole
+deck there:
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Before: CPU s, gmin steppings
-     - After: CPU s, gmin steppings
-   * - tt, 27 C
-     - 60.8 and 77.2, 1
-     - 91.5, 1
-   * - tt, 27 C, mismatch sample 1
-     - 583.6, 25 (705.3 in CI)
-     - 91.4, 1
-   * - ff, -40 C
-     - 1464.7, 42 (1903.5 in CI)
-     - 1368.4, 42
+   * - Options
+     - Transient
+     - Time points
+     - CPU s of the analysis
+   * - reltol=1e-4, trtol=7
+     - 0 to 3 us
+     - 1073
+     - 105.7
+   * - reltol=1e-4, trtol=30, device bypass
+     - 0 to 4 us
+     - 521
+     - about 36
+   * - reltol=1e-3, trtol=7, device bypass
+     - 0 to 4 us
+     - 313
+     - 23.3
+   * - reltol=1e-3, trtol=30, device bypass
+     - 0 to 4 us
+     - 111
+     - 10.9
 
-Each after run gives the same codes and the same figures as its before run, every leg_ohm
-included, to the printed digits. At tt and 27 C the difference in CPU time is within the spread of
-the machine. Reruns of both decks with ``rusage`` took 1784 and 2000 Newton iterations (84.1 and
-85.9 CPU s). The runs are these:
+The loose tolerances do not reach the figures, because every level is read where the circuit has
+settled and each time point's Newton iteration starts from the last solution. The comparison below
+checks that. Device bypass saves about a quarter of the CPU time (30.7 against 41.3 CPU s to 16.5 us
+at reltol=1e-3) and is not used, because it left 0.1 mV of noise on VCP and VCN, the level that the
+shunt state's odd-mode figures need (0.15 mV for 0.1 ohm).
 
-* tt, 27 C: ``signoff sim signoff/nuthatch.toml zout --corner tt --at temp=27 --samples 0``, before
-  on be5a5c9 and again from that run's deck, after on the deck of this change.
-* Mismatch sample 1: the tt, 27 C deck of the same runs with ``MC_MM_SWITCH=1`` and seed 1, as
-  signoff writes it for ``--samples 8``, run directly with ngspice, because ``--samples`` does not
-  take 1.
-* ff, -40 C: ``signoff sim signoff/nuthatch.toml zout --corner ff --at temp=-40 --samples 0``, before
-  on be5a5c9 and after on the deck of this change. The first version of the change, which also
-  copied the replica nodes, took 1431.8 CPU s there with the same 42 gmin steppings.
+With these tolerances alone, the walk at tt and 27 C took about 120 CPU s for its 8 reads, against
+31 CPU s with ``rshunt=1e12``. After a shunt code step, Newton stalled around the shunt replica's
+switch wells (``xzcal.xrep.xshunt2.ina``, ``ga2``, ``ga3``), which are charged only through small
+devices, and these nodes moved by about 1 mV from one time point to the next. ``abstol=1e-10`` did
+not help, and ``gmin=1e-10`` was slower. The 1 pS from every node is far below any conductance that
+sets a figure.
 
-Mismatch sample 3 (seed 3) was started on the same deck and stopped before its end. Its search
-still fell back to gmin stepping in all 15 steps, as in CI, while its whole deck had needed it in 5
-operating points by then, against 24 in CI. The search copy of that sample fails Newton like the
-ff, -40 C one below. Setting the bias line nodesets of the search copy from its first step, with a
-reload, did not help it (15 of 15 search steps and 23 points of the whole deck on gmin stepping),
-and was not kept.
+The tone needs a short time step, which the loose truncation tolerance does not give. Sampled about
+six times a period, its amplitude read 0.1 to 0.3 ohm low (up to 0.6 %). A bench-side marker
+(``bmark`` across ``cmark``, 1 V at 40 MHz) runs while the tone is on, and its truncation error
+holds the step to a few nanoseconds. It starts with a step from 0 to 1 V, because a marker that
+starts at zero was sampled every 20 ns for its first periods and passed the truncation test. The
+tone follows the 1.3 mA level rather than the open level, because at ss and -40 C the drive state's
+tone read 0.06 to 0.37 ohm low in the first 300 ns after the step from no current.
 
-Code search in one transient
-----------------------------
+Old and new figures at ss and -40 C
+-----------------------------------
 
-The search now runs as benches/zcal_settle.sp does. The search copy raises CAL_EN at 1 us and
-selects VCP, VCN and VCS in turn from 7.5 us, and the transient stops at a breakpoint at the end of
-each 8.5 us pass. The control block reads the window bits of the pass, steps every line that is
-outside its window by one code, as the sequencer does, and resumes. The search ends on the first
-pass with every line inside, and the bias and control lines 6 us after its last step become the
-nodesets of the whole deck, as before. The enable and the selects keep their DC values (CAL_EN high,
-both selects low) for the whole deck's analyses. The search copy drops the DC values, because
-ngspice otherwise uses them for the transient's own operating point. The copy also solves with
-``method=gear``, as zcal_settle does.
+The old figures are ``signoff sim signoff/nuthatch.toml zout --corner ss --at temp=-40 --samples 0``
+on adf81d9 (534 CPU s), and the new ones ``signoff sim signoff/nuthatch.toml zout --corner ss
+--samples 0`` on 63d5706 (88.0 CPU s). Both walks end at codes 19, 17 and 27. The control lines
+agree within 7 uV, and every printed impedance within 0.01 ohm:
 
-The transient finds the same codes as the operating points did, and the whole deck then gives every
-leg_ohm to the printed digits.
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - DC 0.75 mA, old / new
+     - DC 1.3 mA, old / new
+     - 10 MHz, old / new
+   * - drive down, pull-down of PADP
+     - 50.1662 / 50.1700
+     - 50.6678 / 50.6674
+     - 50.7526 / 50.7502
+   * - drive down, pull-up of PADN
+     - 50.1809 / 50.1854
+     - 50.6727 / 50.6736
+     - 50.5295 / 50.5202
+   * - drive up, pull-up of PADP
+     - 50.1809 / 50.1855
+     - 50.6727 / 50.6736
+     - 50.5900 / 50.5828
+   * - drive up, pull-down of PADN
+     - 50.1662 / 50.1699
+     - 50.6678 / 50.6672
+     - 50.7478 / 50.7447
+   * - shunt down, odd mode
+     - 50.8789 / 50.8747
+     - 50.8657 / 50.8631
+     - 50.8421 / 50.8395
+   * - shunt up, odd mode
+     - 50.3287 / 50.3299
+     - 50.4572 / 50.4574
+     - 50.4712 / 50.4690
+   * - DR9 +2 %/-2 %, up
+     - 51.2200 / 51.2201
+     -
+     -
+   * - DR9 +2 %/-2 %, down
+     - 51.7899 / 51.7898
+     -
+     -
+   * - DR9 -2 %/+2 %, up
+     - 50.0065 / 50.0065
+     -
+     -
+   * - DR9 -2 %/+2 %, down
+     - 50.5406 / 50.5403
+     -
+     -
+
+The pads' common modes agree within 17 uV, and the DR9 splits read from the sense nodes within 0.002
+%. At tt and 27 C both decks were run with ngspice on the header that ``nuthatch/rundeck.py`` writes
+(99.2 CPU s for the deck of adf81d9, 60.8 CPU s for the deck of 63d5706). They end at the same codes
+(16, 15 and 14), and every printed impedance agrees within 0.021 ohm.
+
+CPU time of the sign-off runs
+-----------------------------
+
+The six corner runs are ``signoff sim signoff/nuthatch.toml zout --corner CORNER --samples 0`` on
+63d5706, and the eight mismatch samples are ``make zout-mismatch`` on the same deck
+(``doc/runs/zout_mismatch.txt``). Run directly with ngspice under ``/usr/bin/time``, the deck held
+at most 1.0 GB at tt, 27 C and at ss, -40 C, against 1.34 GB for the old deck at tt, 27 C.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Codes (P, N, S)
-     - Before: CPU s, gmin steppings in the search
-     - After: CPU s, gmin steppings in the search
-   * - tt, 27 C, whole bench
-     - 16, 15, 14
-     - 87.3, 1 (12 operating points)
-     - 98.5, 1 (3 passes)
-   * - tt, 27 C, search and parse only
-     - 16, 15, 14
-     - not run
-     - 38.4
-   * - ff, -40 C, whole bench
+     - Reads
+     - leg_ohm, ohm
+     - CPU s
+   * - ss, -40 C
+     - 19, 17, 27
+     - 20
+     - 50.01 to 51.79
+     - 88.0
+   * - ss, 125 C
+     - 26, 26, 24
+     - 33
+     - 49.95 to 51.40
+     - 72.7
+   * - tt, -40 C
+     - 12, 11, 13
+     - 17
+     - 49.38 to 51.14
+     - 125.9
+   * - tt, 125 C
+     - 17, 17, 16
+     - 6
+     - 49.32 to 51.21
+     - 47.8
+   * - ff, -40 C
      - 4, 4, 4
-     - 1368.4, 18 of 18 operating points (1903.5 in CI)
-     - 1133.4, 1 (13 passes)
-   * - ff, -40 C, search and parse only
-     - 4, 4, 4
-     - not run
-     - 120.8
+     - 41
+     - 49.18 to 51.01
+     - 300.5
+   * - ff, 125 C
+     - 11, 12, 7
+     - 23
+     - 47.41 to 51.10
+     - 61.2
+   * - tt, 27 C, mismatch seeds 1 to 8
+     - 15 to 16, 14 to 16, 13 to 15
+     - 7 to 10
+     - 48.82 to 51.93
+     - 52.7 to 62.5, 472.0 together
 
-At ff and -40 C the whole deck still falls back to gmin stepping in 24 operating points, every
-point of its sweeps, as before, and takes the remaining 1000 CPU s or so. The search is no longer
-the problem there. At tt the operating points of the search converged directly, so the transient
-costs about 11 CPU s more there. The transient's one gmin stepping is in its operating point at the
-start, with CAL_EN low. Dropping the loop nodesets from the search copy did not remove it at ff and
--40 C, and gave 41.6 CPU s at tt, so the nodesets stay.
-
-The runs are these. Before at tt is the deck of ffb73f1 with the same header, run directly with
-ngspice in build/sim/tt27_before. After at tt is ``signoff sim signoff/nuthatch.toml zout --corner
-tt --at temp=27 --samples 0`` on the deck of this change. The search-only runs are the deck of this
-change at each corner with the control block cut after the search. Before at ff, -40 C is the
-after run of the section above (with its CI figure), and after is ``signoff sim
-signoff/nuthatch.toml zout --corner ff --at temp=-40 --samples 0`` on the deck of this change. Its
-codes, lines, sense-node errors and every leg_ohm match the CI run to the printed digits.
-
-Cold and fast corners
----------------------
-
-The bias line nodesets do not reach ff at -40 C. Its whole deck still needs gmin stepping in 24
-operating points, as before. The search in one transient now avoids the failures of the search
-copy, whose operating points failed as follows. No operating point of the search copy there
-converged directly from the deck's nodesets, not even with every loop, bias and reference node of
-nh_zcal set to its exact solution. It converged in 7 to 17 iterations
-only from a nodeset of nearly every node of nh_zcal, the window's logic and the replica branches
-included, taken from a solution at the same code or one step away. A jump of 12 codes failed again.
-The whole deck behaves alike. A nodeset of all 2579 of its nodes from the neighbouring sweep point
-converged in 10 iterations, but a nodeset of the nh_zcal nodes and the pre-drivers did not.
-
-Continuation does not help at this corner. The second point of a DC sweep fails from the first one
-even when the step is 0.5 % of IREF on the search copy, or one step of the test current (0.75 mA a
-leg) on the whole deck, so reordering the sweeps or stepping the data level through intermediate points
-cannot avoid the stepping. Taking a nodeset of every node from the last point is not cheap either.
-ngspice applies nodesets at a cost that grows with their number times the number of nodes, about
-1.4 s a Newton iteration for all nodes of the whole deck, and a new nodeset needs the deck to be
-parsed again (9 s for the whole deck, 2 s for the search copy).
-
-These settings were tried on one operating point or one short sweep of the ff, -40 C deck and did
-not remove the gmin stepping:
-
-* ``itl1=3000`` and ``itl2=2000``
-* ``reltol=1e-3``
-* Sparse 1.3 in place of KLU
-* ``rshunt`` of 1e9 and 1e12 ohm
-* spice3 gmin stepping (``gminsteps=20``) and source stepping (``gminsteps=0``), both slower
-* a nodeset of every node from the last search step, reloaded before each step, which left 14 of
-  18 search steps on gmin stepping
-* a nodeset of all 558 nodes of the search copy, written by ``wrnodev`` at the end of the search
-  transient, on the whole deck with codes 4, 4 and 4, in place of the deck's own nodesets (the
-  first point of the first DC sweep still fell back to true gmin stepping after dynamic gmin
-  stepping failed)
-* without the pad diodes (as a test only)
-
-The other temperature ends and corners and the mismatch samples were not run after either change. In the CI log they fail
-Newton the same way as ff at -40 C, so they can be expected to keep part of their gmin stepping.
+The 14 runs take 1168 CPU s together (19.5 minutes), against 180 CPU minutes in CI on adf81d9 and
+the 15 minutes aimed at. The cold corners at tt and ff cost most. At ff and -40 C the first read
+comes 110 CPU s into the run, about 100 s of it in the first microseconds after enable, where the
+whole deck needs about 25 Newton iterations a time point (7500 for 300 time points) while the
+amplifiers slew. There a select change onto a line outside its window costs up to 30 CPU s, against
+about 1 s at tt and 27 C. Neither vntol=1e-5 or 1e-4, itl4=40, rshunt=1e10 nor trtol=7 changed the
+settling from enable by more than a fifth. At tt and 27 C a code step or a leg state costs 0.5 to 4
+CPU s, the tone segments most.
