@@ -5,9 +5,9 @@ benches/zout.sp runs one transient of the whole deck. The loops are enabled at 1
 are walked as the sequencer walks them, and the leg states are then measured in the same transient
 with the loops still closed. The test currents and the 10 MHz tone are stepped in time, so no
 operating point is solved after the transient's first, which is taken with CAL_EN low. Away from tt
-and 27 C that one falls back to dynamic gmin stepping (about 500 iterations at ff and -40 C). Every figure in this note is from the
-schematic. The machine was shared with other ngspice runs, so the CPU seconds of one deck can move
-by a fifth between runs.
+and 27 C that one falls back to dynamic gmin stepping (about 500 iterations at ff and -40 C). Every
+figure in this note is from the schematic. The machine was shared with other ngspice runs, so the
+CPU seconds of one deck can move by a fifth between runs.
 
 Why the old bench cost so much
 ------------------------------
