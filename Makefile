@@ -156,30 +156,37 @@ logic: deps
 gate-skew: deps
 	$(RECORD) gate_skew benches/dr/gate_skew.sp ss ff --cells nh_slice_sel,nh_mux2,nh_predrv,nh_outstage --target gate-skew
 
-# Crossed corners, each block's shortest bench, recorded in one file. Every block runs
-# even when one before it fails, and the target fails if any did.
+# Crossed corners, each block's shortest bench, recorded in one file. The blocks run at
+# once, each into its own part in build/crossed, and every block runs even when another
+# fails; the target fails if any did. The parts are joined in the order below.
 CROSSED_RUNS := ss_cold ff_hot_low_supply ss_low_rescap ff_high_rescap
-CROSSED := $(RECORD) crossed_corners --target crossed --append
+CROSSED := $(RECORD) crossed_corners --target crossed
 .PHONY: crossed
 
 crossed: deps
-	rm -f doc/runs/crossed_corners.txt
-	status=0; \
-	$(CROSSED) benches/dr/h4_ckbuf_hr.sp $(CROSSED_RUNS) --cells nh_ckbuf_hr \
-	  --block "half-rate clock buffer" || status=1; \
-	$(CROSSED) benches/dr/dr3_leg_linearity.sp $(CROSSED_RUNS) --cells nh_outstage \
-	  --block "output stage legs" || status=1; \
-	$(CROSSED) benches/dr/h1_pad_cap.sp $(CROSSED_RUNS) --cells nh_pad --block "pad" || status=1; \
-	$(CROSSED) benches/dr/dr6_amp_input.sp $(CROSSED_RUNS) --cells $(AMP_CELLS) \
-	  --block "calibration amplifiers" || status=1; \
-	$(CROSSED) benches/dr/gate_skew.sp $(CROSSED_RUNS) --cells nh_slice_sel,nh_mux2,nh_predrv,nh_outstage \
-	  --block "pre-driver gate lines" || status=1; \
-	$(CROSSED) benches/zcal_settle.sp $(CROSSED_RUNS) --cells $(ZCAL_CELLS) \
-	  --codes code_p,code_n,code_s --block "calibration" || status=1; \
-	$(CROSSED) benches/dr/h4_mux5.sp $(CROSSED_RUNS) --cells $(CLOCK_CELLS) \
-	  --block "5:1 mux and five-phase buffers" || status=1; \
-	$(CROSSED) benches/dr/h3_slice_prbs.sp $(CROSSED_RUNS) --cells $(SLICE_CELLS) \
-	  --block "slice front end" || status=1; \
+	rm -rf build/crossed doc/runs/crossed_corners.txt
+	mkdir -p build/crossed
+	status=0; pids=; \
+	$(CROSSED) --record build/crossed/1.txt benches/dr/h4_ckbuf_hr.sp $(CROSSED_RUNS) \
+	  --cells nh_ckbuf_hr --block "half-rate clock buffer" & pids="$$pids $$!"; \
+	$(CROSSED) --record build/crossed/2.txt benches/dr/dr3_leg_linearity.sp $(CROSSED_RUNS) \
+	  --cells nh_outstage --block "output stage legs" & pids="$$pids $$!"; \
+	$(CROSSED) --record build/crossed/3.txt benches/dr/h1_pad_cap.sp $(CROSSED_RUNS) \
+	  --cells nh_pad --block "pad" & pids="$$pids $$!"; \
+	$(CROSSED) --record build/crossed/4.txt benches/dr/dr6_amp_input.sp $(CROSSED_RUNS) \
+	  --cells $(AMP_CELLS) --block "calibration amplifiers" & pids="$$pids $$!"; \
+	$(CROSSED) --record build/crossed/5.txt benches/dr/gate_skew.sp $(CROSSED_RUNS) \
+	  --cells nh_slice_sel,nh_mux2,nh_predrv,nh_outstage --block "pre-driver gate lines" & pids="$$pids $$!"; \
+	$(CROSSED) --record build/crossed/6.txt benches/zcal_settle.sp $(CROSSED_RUNS) \
+	  --cells $(ZCAL_CELLS) --codes code_p,code_n,code_s --block "calibration" & pids="$$pids $$!"; \
+	$(CROSSED) --record build/crossed/7.txt benches/dr/h4_mux5.sp $(CROSSED_RUNS) \
+	  --cells $(CLOCK_CELLS) --block "5:1 mux and five-phase buffers" & pids="$$pids $$!"; \
+	$(CROSSED) --record build/crossed/8.txt benches/dr/h3_slice_prbs.sp $(CROSSED_RUNS) \
+	  --cells $(SLICE_CELLS) --block "slice front end" & pids="$$pids $$!"; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	cat build/crossed/1.txt > doc/runs/crossed_corners.txt; \
+	for part in 2 3 4 5 6 7 8; do echo >> doc/runs/crossed_corners.txt; \
+	  tail -n +3 build/crossed/$$part.txt >> doc/runs/crossed_corners.txt; done; \
 	exit $$status
 
 # Output impedance records, recorded in doc/runs

@@ -148,6 +148,8 @@ def main():
     parser.add_argument("--block", help="block title, for a record that holds several blocks")
     parser.add_argument("--append", action="store_true",
                         help="add to the record instead of starting it again")
+    parser.add_argument("--record", type=pathlib.Path,
+                        help="write the record here instead of doc/runs/NAME.txt")
     parser.add_argument("--codes", help="comma-separated range codes to check against their ends")
     parser.add_argument("--code-span", type=parse_span, default=(0, 31))
     parser.add_argument("--code-margin", type=int, default=2)
@@ -164,12 +166,12 @@ def main():
         cells = [rundeck.ROOT / "spice" / f"{name}.spice" for name in args.cells.split(",")]
         lines = [HEADER.format(name=args.name, target=args.target), ""]
         failed = record_samples(args, cells, lines)
-        path = rundeck.ROOT / "doc" / "runs" / f"{args.name}.txt"
+        path = args.record or rundeck.ROOT / "doc" / "runs" / f"{args.name}.txt"
         path.write_text("\n".join(lines))
         print(f"record: wrote {path}", file=sys.stderr)
         sys.exit(1 if failed else 0)
 
-    path = rundeck.ROOT / "doc" / "runs" / f"{args.name}.txt"
+    path = args.record or rundeck.ROOT / "doc" / "runs" / f"{args.name}.txt"
     cells = [rundeck.ROOT / "spice" / f"{name}.spice" for name in args.cells.split(",")]
     adding = args.append and path.exists()
     head = [""] if adding else [HEADER.format(name=args.name, target=args.target), ""]
