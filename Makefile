@@ -194,22 +194,23 @@ ZOUT_CELLS := nh_pad,nh_predrv,nh_outstage,nh_ibias,nh_zcal_ref,nh_zcal_replica,
 
 .PHONY: zout-sigma zout-temperature zout-mismatch zout-poly
 
-# DR7: 200 mismatch samples at tt, sigma of each leg type, three samples at once
+# DR7: 200 mismatch samples at tt, sigma of each leg type, ZOUT_JOBS samples at once
+ZOUT_JOBS ?= 3
 ZOUT_GROUPS := --group pull_up='^drive_.*_pu_[pn]_.*_ohm$$' --group pull_down='^drive_.*_pd_[pn]_.*_ohm$$' \
   --group shunt='^shunt_.*_odd_.*_ohm$$'
 zout-sigma: deps
 	$(RECORD) zout_sigma benches/zout.sp tt --cells $(ZOUT_CELLS) --target zout-sigma --samples 200 \
-	  --jobs 3 $(ZOUT_GROUPS)
+	  --jobs $(ZOUT_JOBS) $(ZOUT_GROUPS)
 
 # calibrate at one temperature end, track the codes and measure at the other, both ways
 zout-temperature: deps
 	$(RECORD) zout_temperature benches/dr/zout_temperature.sp ss@-40 ss@125 ff@-40 ff@125 \
 	  --cells $(ZOUT_CELLS) --target zout-temperature
 
-# the leg_impedance_mismatch case, eight fixed seeds at tt, three samples at once
+# the leg_impedance_mismatch case, eight fixed seeds at tt, ZOUT_JOBS samples at once
 zout-mismatch: deps
 	$(RECORD) zout_mismatch benches/zout.sp tt --cells $(ZOUT_CELLS) --target zout-mismatch --samples 8 \
-	  --jobs 3 $(ZOUT_GROUPS)
+	  --jobs $(ZOUT_JOBS) $(ZOUT_GROUPS)
 
 # calibration codes with the legs' poly swept across more than one range step at tt
 zout-poly: deps

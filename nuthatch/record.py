@@ -98,6 +98,27 @@ def parse_group(text):
     return name, pattern
 
 
+def repeated(out):
+    """Least and largest value of each figure that a run printed more than once."""
+    values = {}
+    for line in (pathlib.Path(out) / "run.log").read_text().splitlines():
+        match = rundeck.FIGURE.match(line)
+        if match:
+            values.setdefault(match.group(1), []).append(float(match.group(2)))
+    return {name: (min(found), max(found), len(found))
+            for name, found in values.items() if len(found) > 1}
+
+
+def with_spans(figures, out):
+    """Figures with each repeated one replaced by its least and largest value."""
+    figures = dict(figures)
+    for name, (low, high, count) in repeated(out).items():
+        figures.pop(name, None)
+        figures[f"{name}_min"] = low
+        figures[f"{name}_max"] = high
+    return figures
+
+
 def record_samples(args, cells, lines):
     """Mismatch samples with seeds 1 to N at each run, up to --jobs at once, then their statistics."""
     failed = False
@@ -111,7 +132,7 @@ def record_samples(args, cells, lines):
             print(f"record: {args.name} at {label}, sample {seed}", file=sys.stderr, flush=True)
             out = rundeck.ROOT / "build" / "runs" / args.name / f"{slug(run)}_sample_{seed}"
             header = corners.header(**run, mismatch=True, seed=seed)
-            return rundeck.run(args.deck, out, header, cells)
+            return with_spans(rundeck.run(args.deck, out, header, cells), out)
 
         samples = []
         with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
@@ -191,7 +212,7 @@ def main():
             started = time.time()
             lines = ([""] if index else []) + [f"run: {args.deck} at {label}"]
             try:
-                figures = rundeck.run(args.deck, out, corners.header(**run), cells)
+                figures = with_spans(rundeck.run(args.deck, out, corners.header(**run), cells), out)
                 lines += [f"{key} = {value:g}" for key, value in figures.items()]
                 if args.codes:
                     extra, misses = code_lines(figures, args.codes.split(","), args.code_span,

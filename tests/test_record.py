@@ -43,3 +43,16 @@ def test_group_argument():
     assert record.parse_group("pu=_pu_") == ("pu", "_pu_")
     with pytest.raises(Exception):
         record.parse_group("pu")
+
+
+def test_repeated_figures_become_spans(tmp_path):
+    print("a figure printed three times becomes its least and largest value")
+    (tmp_path / "run.log").write_text("leg_ohm = 50.5\nother = 1\nleg_ohm = 48.25\nleg_ohm = 51\n")
+    figures = record.with_spans({"leg_ohm": 51.0, "other": 1.0}, tmp_path)
+    assert figures == {"other": 1.0, "leg_ohm_min": 48.25, "leg_ohm_max": 51.0}
+
+
+def test_repeated_needs_a_log(tmp_path):
+    print("a run folder without its log fails")
+    with pytest.raises(FileNotFoundError):
+        record.repeated(tmp_path)
