@@ -258,9 +258,10 @@ foreach phase 1 2
   tran 5n 400u 0 1u
   let tread = 7.5u
   while $searching gt 0
+    * A stop that ngspice passes over lets the transient run on to its end, so check both ways.
     let now = time[length(time) - 1]
-    if now lt tread - 1p
-      echo "zout: the transient stopped at $&now in the code walk"
+    if abs(now - tread) gt 1p
+      echo "zout: the transient stopped at $&now in the code walk, not at the read"
       quit 1
     end
     let last = length(time) - 1
@@ -416,14 +417,18 @@ foreach k 0 2 1 3 5 4 6 8 7 9 11 10
     let from = tseg - 100n
     stop when time = $&from
     resume
+    if abs(time[length(time) - 1] - from) gt 1p
+      echo "zout: the transient passed the start of the fitted tone period"
+      quit 1
+    end
     let ypstart = v(PADP)[length(time) - 1]
     let ynstart = v(PADN)[length(time) - 1]
   end
   stop when time = $&tseg
   resume
   let last = length(time) - 1
-  if time[last] lt tseg - 1p
-    echo "zout: the transient stopped in the leg states"
+  if abs(time[last] - tseg) gt 1p
+    echo "zout: the transient stopped away from the end of a leg state"
     quit 1
   end
   let vps[$k] = v(PADP)[last]

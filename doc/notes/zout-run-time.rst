@@ -210,3 +210,17 @@ amplifiers slew. There a select change onto a line outside its window costs up t
 about 1 s at tt and 27 C. Neither vntol=1e-5 or 1e-4, itl4=40, rshunt=1e10 nor trtol=7 changed the
 settling from enable by more than a fifth. At tt and 27 C a code step or a leg state costs 0.5 to 4
 CPU s, the tone segments most.
+
+Missed stops
+------------
+
+The bench moves from one read or level to the next with ``stop when time``, which sets a breakpoint
+and pauses the transient on it. In 2 of the 88 mismatch samples that ``make zout-sigma`` finished
+(seeds 10 and 34, tt and 27 C, before the make was ended from outside), ngspice passed over one
+such breakpoint, and the transient ran on to its end at 400 us. Seed 10 then read the same window
+bits at every later read, walked the shunt code to 0 and failed calibration. Seed 34 printed
+meaningless shunt figures (0 and 689 ohm) next to ``Can't evaluate`` errors, which
+``nuthatch/rundeck.py`` rejects. The bench now fails as soon as the transient stands anywhere but
+at the time it was sent to, so a missed stop can no longer pass as a calibration failure or a
+figure. The cause in ngspice is not found. The old operating-point bench calibrates seed 10 at
+codes 15, 14 and 14.
