@@ -59,7 +59,7 @@ sense nodes (``dr9_*_pu_pct`` and ``dr9_*_pd_pct``).
 Run time
 --------
 
-The bench takes 48 to 301 CPU s a run at the sign-off corners and 53 to 63 CPU s a mismatch sample.
+The bench takes 48 to 301 CPU s a run at the sign-off corners and 55 to 63 CPU s a mismatch sample.
 The solver settings, the tone's time step, the cost at the cold corners and the comparison with the
 operating-point bench it replaced are in ``zout-run-time.rst``.
 
@@ -70,7 +70,7 @@ Calibrated at the other temperature end
 temperature end as the zout bench does, starts a second transient at the other end from those
 codes, walks them again as the sequencer tracks them in traffic, and then measures every leg state
 as the zout bench does. Tracking holds a code at the end of its range (``range_end``) instead of
-failing. The record (``doc/runs/zout_temperature.txt``, schematic, made on 63d5706) names each run
+failing. The record (``doc/runs/zout_temperature.txt``, schematic, made on 7c28960) names each run
 by its calibration temperature.
 
 .. list-table::

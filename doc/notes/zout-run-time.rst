@@ -154,9 +154,10 @@ CPU time of the sign-off runs
 -----------------------------
 
 The six corner runs are ``signoff sim signoff/nuthatch.toml zout --corner CORNER --samples 0`` on
-63d5706, and the eight mismatch samples are ``make zout-mismatch`` on the same deck
-(``doc/runs/zout_mismatch.txt``). Run directly with ngspice under ``/usr/bin/time``, the deck held
-at most 1.0 GB at tt, 27 C and at ss, -40 C, against 1.34 GB for the old deck at tt, 27 C.
+63d5706. The eight mismatch samples are the zout-mismatch record (``doc/runs/zout_mismatch.txt``) on
+7c28960, which adds only the check of the stop times, run two samples at a time. Run directly with
+ngspice under ``/usr/bin/time``, the deck held at most 1.0 GB at tt, 27 C and at ss, -40 C, against
+1.34 GB for the old deck at tt, 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -200,9 +201,9 @@ at most 1.0 GB at tt, 27 C and at ss, -40 C, against 1.34 GB for the old deck at
      - 15 to 16, 14 to 16, 13 to 15
      - 7 to 10
      - 48.82 to 51.93
-     - 52.7 to 62.5, 472.0 together
+     - 55.0 to 62.9, 473.4 together
 
-The 14 runs take 1168 CPU s together (19.5 minutes), against 180 CPU minutes in CI on adf81d9 and
+The 14 runs take 1170 CPU s together (19.5 minutes), against 180 CPU minutes in CI on adf81d9 and
 the 15 minutes aimed at. The cold corners at tt and ff cost most. At ff and -40 C the first read
 comes 110 CPU s into the run, about 100 s of it in the first microseconds after enable, where the
 whole deck needs about 25 Newton iterations a time point (7500 for 300 time points) while the
@@ -215,12 +216,11 @@ Missed stops
 ------------
 
 The bench moves from one read or level to the next with ``stop when time``, which sets a breakpoint
-and pauses the transient on it. In 2 of the 88 mismatch samples that ``make zout-sigma`` finished
-(seeds 10 and 34, tt and 27 C, before the make was ended from outside), ngspice passed over one
-such breakpoint, and the transient ran on to its end at 400 us. Seed 10 then read the same window
-bits at every later read, walked the shunt code to 0 and failed calibration. Seed 34 printed
-meaningless shunt figures (0 and 689 ohm) next to ``Can't evaluate`` errors, which
-``nuthatch/rundeck.py`` rejects. The bench now fails as soon as the transient stands anywhere but
-at the time it was sent to, so a missed stop can no longer pass as a calibration failure or a
-figure. The cause in ngspice is not found. The old operating-point bench calibrates seed 10 at
-codes 15, 14 and 14.
+and pauses the transient on it. In 2 of the 87 mismatch samples that ``make zout-sigma`` finished
+(seeds 10 and 34, tt and 27 C, before the make was ended from outside), ngspice passed over one such
+breakpoint, and the transient ran on to its end at 400 us. Seed 10 then read the same window bits at
+every later read, walked the shunt code to 0 and failed calibration. Seed 34 printed meaningless
+shunt figures (0 and 689 ohm) next to ``Can't evaluate`` errors, which ``nuthatch/rundeck.py``
+rejects. The bench now fails as soon as the transient stands anywhere but at the time it was sent
+to, so a missed stop can no longer pass as a calibration failure or a figure. The cause in ngspice
+is not found. The old bench's code search, run on its own for seed 10, ends at codes 15, 14 and 14.
