@@ -91,7 +91,14 @@ def run_record(monkeypatch, tmp_path, argv, figures):
     """Run record.main on a fake deck runner and return its exit code."""
     (tmp_path / "doc" / "runs").mkdir(parents=True, exist_ok=True)
     monkeypatch.setattr(record.rundeck, "ROOT", tmp_path)
-    monkeypatch.setattr(record.rundeck, "run", lambda deck, out, header, cells: dict(figures))
+
+    # Write the run's log as the deck runner does, since the record reads repeated figures from it
+    def fake_run(deck, out, header, cells):
+        out.mkdir(parents=True, exist_ok=True)
+        (out / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+        return dict(figures)
+
+    monkeypatch.setattr(record.rundeck, "run", fake_run)
     monkeypatch.setattr("sys.argv", ["record"] + argv)
     with pytest.raises(SystemExit) as stop:
         record.main()
