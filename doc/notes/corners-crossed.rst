@@ -86,7 +86,7 @@ res and cap where they differ from the locked corner of those transistors.
 Results
 -------
 
-``make crossed`` was run again on the schematic of commit da04ac8, on the
+``make crossed`` was run again on the schematic of commit 380728d, on the
 output stage with halved data switches and range units 0.35 um wide, and every
 block ran at every crossed corner (doc/runs/crossed_corners.txt, 4629 CPU s in
 all). The table gives each block's deciding figure at the four corners, in the
