@@ -110,8 +110,15 @@ First review
      - Each leg type has its own budget (4.4, 6.2 and 7.0 %), with replicas
        matched within 1 % and amplifier offsets of at most 2 mV at 3 sigma.
      - The zout bench and its eight-sample leg_impedance_mismatch row at tt.
-       ``make zout-sigma`` (200 samples, the sigma of each leg type) is
-       written and not run yet (``zout_records``).
+       ``make zout-sigma`` at tt on the stage with halved data switches: 199
+       of 200 samples ran (sample 180 failed where ngspice passed one of the
+       bench's stops, ``zout_stops``), and the largest sigma of a leg figure
+       is 0.64 % for the pull-up, 1.15 % for the pull-down and 0.85 % for the
+       shunt. At 3 sigma (1.9, 3.4 and 2.5 %) the pull-up and pull-down are
+       above the 1.6 and 3.2 % that their budgets give the mismatch terms.
+       The least and largest leg figures of a sample, at their mean less and
+       plus 3 sigma, span 48.2 to 52.6 ohm, inside 50 ohm +-8 %
+       (``doc/runs/zout_sigma.txt``).
    * - DR8
      - A 1e-12 statistical eye and a 127-bit noise-free eye differ by 17 to
        30 % for the same pulse, so the agreement row fails with a perfect
@@ -145,9 +152,10 @@ Second review
      - ``make range-step``: the poly is swept from -4 % to +4 % in 0.5 % steps at
        ss -40 C and ff -40 C, and an in-window code exists at every point for
        every leg type. The sweep now takes its limits from the window
-       comparator, at three poly points, and the worst step against trim is
-       0.58 (pull-down, ff -40 C). ``make zout-poly``, the poly swept across
-       a full step in zout, is written and not run yet (``zout_records``).
+       comparator, at three poly points, and on the stage with halved data
+       switches and narrow range units the worst step against trim is 0.56.
+       ``make zout-poly``, the poly swept across a full step in zout, is
+       written and not run yet (``zout_records``).
    * - S2
      - The shunt control device cannot reach 0.5 V of overdrive at mid-rail at
        ss -40 C, so VCS always reads weak and RNGS runs out.
@@ -167,8 +175,10 @@ Second review
        code at its end stays there and sets RANGE_END, and the slices keep
        driving.
      - The logic bench's drift case (logic_failures). ``make
-       zout-temperature``, calibrated at one end and measured at the other,
-       is written and not run yet (``zout_records``).
+       zout-temperature``, calibrated at one temperature end with its codes
+       tracked as the sequencer tracks and measured at the other, at ss and
+       ff both ways: every leg 47.66 to 51.81 ohm and every code at least 3
+       from its ends (``doc/runs/zout_temperature.txt``).
    * - S4
      - No check ties the routed logic's output delay to the 5:1 mux capture
        phases, so a late D can be captured by the wrong phase while slack and
@@ -185,10 +195,10 @@ Review of the first lane
 ------------------------
 
 The first lane was reviewed as built, by reading its netlists, notes, recorded
-runs and benches. DR9, DR11 and DR12 are fixed. DR10, DR13 and DR14 are
-partly fixed, and what is left stands in ``signoff/pending`` under the keys
-named below. Figures named as sign-off figures come from the CI run on commit
-2224e3b that the README's results table names.
+runs and benches. DR9 to DR12 are fixed, DR10 with the change of DR16
+below. DR13 and DR14 are partly fixed, and what is left stands in
+``signoff/pending`` under the keys named below. Figures named as sign-off
+figures in this section come from the CI run on commit 2224e3b.
 
 .. list-table::
    :header-rows: 1
@@ -223,17 +233,13 @@ named below. Figures named as sign-off figures come from the CI run on commit
      - The shunt's range switches and control device are fed through 55 kohm
        poly gate resistors, in the stage and its replica, so their gate
        capacitance no longer loads the pads at 1.25 GHz. The up-state load
-       at ss fell from 2.93 to 2.04 pF a pin. What is left is a distributed
-       RC load on 25 ohm, 1.07 pF of differential capacitance at 1 GHz and
-       most of it behind poly. The stage deck prices every part that the
-       architecture lets change, and together they reach 0.89 of the full
-       swing (8.6 dB) against about 0.94 needed. The open shunt legs, whose
-       lvt pfet switch cannot shrink and keep 0.3 V of overdrive at mid-rail
-       at ss -40 C, cost 0.06. Not fixed, and out of reach without a change
-       to the architecture's shunt path (``output_load``,
-       ``deemphasis_slow``, ``deemphasis_ratio_slow``).
-     - The deemph bench at ss in the sign-off run: 8.30 dB, 1.24 dB short of
-       the 9.54 dB slice ratio. ``make stage-deemph`` and
+       at ss fell from 2.93 to 2.04 pF a pin. What was left is a distributed
+       RC load on 25 ohm, and DR16 took it the rest of the way by halving the
+       data switches and drawing every range unit 0.35 um wide, which leaves
+       about 1.5 pF a pin in the up and down states.
+     - The deemph bench at ss in the clean-clone CI run of e34061e: 20.93 dB
+       at one main and eleven post, and at most 0.65 dB from the slice ratio
+       at either setting. ``make stage-deemph`` and
        ``doc/notes/outstage-output-load.rst`` give the attempts and the cost
        of each part.
    * - DR11
@@ -301,3 +307,109 @@ named below. Figures named as sign-off figures come from the CI run on commit
      - ``cpu_seconds``, ``calibration_cpu_seconds`` and
        ``transient_cpu_seconds`` of every sign-off bench run, and the notes
        on each bench's run time.
+
+Review of the logic, model and corners work
+-------------------------------------------
+
+The logic, the model and the corners work were reviewed as built, on a clean
+clone with an empty HOME, by running CI, reading the netlists, benches, notes
+and records and the tt lane's waveforms, and by two reviewers with no part in
+the work, one for the logic and one for the model. Figures named as sign-off
+figures come from the CI run that the README's results table names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR15
+     - CI took 55.9 minutes wall and 293 CPU minutes on 8 cores, zout 180
+       of them, because every operating point of its closed-loop deck fell
+       back to gmin stepping away from tt 27 C, and the ff lane alone ran
+       34 minutes in one process.
+     - serious
+     - zout walks the codes as the sequencer does and measures every leg
+       state in the same transient, with the loops closed, by stepping test
+       currents and a 10 MHz tone into the pads in time. No source holds a
+       control line, and the DR9 imbalance acts through the loops. At ss
+       -40 C every printed impedance is within 0.01 ohm of the old
+       operating-point bench (``doc/notes/zout-run-time.rst``). The lane
+       bench runs its pulse deck beside its whole-lane transient, and the
+       bench code's layers import only downward (``nuthatch/sim.py``). The
+       14 zout runs still take 20.6 CPU minutes against the 15 aimed at
+       (``zout_cpu``), and the lane is 4.7 to 9.7 CPU s a compared bit
+       (``lane_cpu``).
+     - The clean-clone CI run of e34061e: 34 minutes wall and about 113 CPU
+       minutes (zout 21, lane 59), with each bench's printed CPU seconds
+       (``ci_cpu``).
+   * - DR16
+     - The deemph bench drove only four main and eight post slices, while
+       the 9 dB row takes the largest de-emphasis, and the transition bit
+       reached about 0.865 of the full swing at ss, where the 1 dB row needs
+       0.89 at any setting.
+     - serious
+     - The deemph bench drives four main with eight post and one main with
+       eleven post in one transient and prints, for each, the de-emphasis,
+       the slice ratio, the transition bit's fraction of the full swing and
+       the run level against M/(M+P). The output stage's data switches are
+       halved (48 and 32 um) and every range unit of the legs and the shunt
+       is drawn 0.35 um wide, in the stage and its replica. The narrow units
+       cut the poly's own capacitance on each pad from about 0.47 to
+       0.17 pF, and the smaller switches carry less switching charge
+       (``doc/notes/outstage-output-load.rst``). The pull-down leg's DC
+       against 10 MHz spread rose to 2.15 % at ss 125 C in ``make dr3``
+       (``leg_dc_ac``).
+     - Three recorded attempts at ss: halved switches (0.893 to 0.911 of the
+       full swing), narrow shunt units (0.860 to 0.876) and both with
+       narrow leg units (0.918 to 0.936), in ``make
+       deemph-attempt-switches``, ``deemph-attempt-shunt`` and
+       ``deemph-attempt-combined``. The deemph bench at ss on the kept
+       stage: transition bit at least 0.929, 20.93 dB, 0.65 dB from the
+       slice ratio (``signoff sim``, schematic). zout at every corner and
+       both temperature ends, ``make range-headroom`` and ``make
+       range-step`` on the changed stage.
+   * - DR17
+     - The register interface: a STATUS read right after START showed the
+       old CAL_DONE with BUSY low, a START or APPLY write cleared PRBS_EN, the
+       first PRBS word was all zeros, APPLY changed MODE inside a word at D,
+       and a time-out left CAL_FAIL low.
+     - serious
+     - START and APPLY reach the sequencer in the write cycle, so the first
+       read after START shows BUSY and cleared flags. A strobe write never
+       clears PRBS_EN. The seed word follows the user words directly. MODE
+       is a 250 MHz flop loaded with the low half of a word, so it changes
+       at the word boundary as D[9:0] sees it. A time-out sets CAL_FAIL and
+       TIMEOUT. With both window bits high during tracking the sequencer now
+       holds its codes (``doc/notes/logic-sequencer.rst`` and one note a
+       fault).
+     - The logic bench's cases for back-to-back accesses, PRBS7 through CTRL
+       with APPLY in traffic, MODE against D, both window bits high and
+       START during tracking. Run on the RTL of adf81d9 they give 53
+       failures, and on the fixed RTL none (``python3 -m nuthatch.logic
+       --rtl``, RTL in Icarus).
+   * - DR18
+     - The model added the half-rate duty-cycle error to the sampling
+       instant, which misses the short even and long odd UIs, and its tests
+       passed with the jitter or the duty-cycle error doubled.
+     - moderate
+     - Each cursor has an even and an odd slot pulse with its edges moved by
+       half the signed duty-cycle error, both eyes are read at one sampling
+       phase and their error rates averaged. The agreement superposition
+       takes the same slot pulses. The eye-centre error rate is printed as a
+       bound (``doc/notes/model-duty-cycle.rst``).
+     - Closed-form tests on pulses with linear edges for jitter at 2 and 4 ps
+       and duty-cycle error at 10, 20 and 40 ps, which fail with either
+       doubled or the sign swapped. The model bench at every corner.
+   * - DR19
+     - The near-end common mode swings about 250 mV peak to peak (36 to
+       39 mV rms), a spike at each transition and a slow dip after the
+       shunts close. No row of the specification judges it.
+     - minor
+     - Not fixed. It is aimed at about 20 mV rms once the specification
+       stands, with the output stage of the plan's later work
+       (``common_mode_noise``).
+     - The lane's printed ``cm_pp_mv`` and ``cm_rms_mv`` at every corner.
