@@ -46,7 +46,7 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors hi
 
 ![far-end eye at tt](doc/plots/eye_tt.png)
 
-The rows of the specification that need the extracted output stage (PRBS7 at every corner, the slow-corner eye) are met on the schematic only, because the output stage is not drawn yet. The de-emphasis rows are not met: the slow corner reaches 8.3 dB against 9 dB, because each pad is a distributed RC load of the twenty-four driver legs, twelve shunt legs and the ESD diodes, and the parts that the architecture lets change reach about 8.6 dB at best (`doc/notes/outstage-output-load.rst`). The training and flow rows are not built yet. `signoff/pending` lists each of them with its figure or reason.
+The rows of the specification that need the extracted output stage (PRBS7 at every corner, the slow-corner eye) are met on the schematic only, because the output stage is not drawn yet. The de-emphasis rows are met at the slow corner since the output stage's data switches were halved and its range units drawn 0.35 um wide, which brought the transition bit from about 0.87 to at least 0.93 of the full swing (`doc/notes/outstage-output-load.rst`). The training and flow rows are not built yet. `signoff/pending` lists each of them with its figure or reason.
 
 ## Set-up and use
 
@@ -57,7 +57,7 @@ make lane
 make test
 ```
 
-Both install the Python packages of `requirements.txt` first. `make lane` follows the bench's progress while it runs, prints its figures at the end and exits with the sign-off command's status. The lane takes about 15 to 27 minutes of one core a corner (the `lane_cpu` row of `signoff/pending` gives the figures of the sign-off run of CI on 2224e3b). The project also needs these tools on the path: ngspice 45, Icarus Verilog, Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, and `signoff`.
+Both install the Python packages of `requirements.txt` first. `make lane` follows the bench's progress while it runs, prints its figures at the end and exits with the sign-off command's status. The lane bench runs its pulse deck beside its transient on two cores and takes about 14 minutes at tt (951 CPU s in a `make lane` on a fresh clone of 4290b60 with an empty HOME), and up to 28 CPU minutes at ff (the `lane_cpu` row of `signoff/pending`). The project also needs these tools on the path: ngspice 45, Icarus Verilog, Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, and `signoff`.
 
 `signoff` is the project's sign-off command, and the project needs it: `make signoff` runs `signoff run signoff/nuthatch.toml` on the whole configuration. Only a last line of SIGNOFF PASS is signed off. Every figure that is not met yet, and every part of the specification that is not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
 
