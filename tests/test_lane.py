@@ -11,6 +11,17 @@ import pytest
 from nuthatch import corners, lane, replay, rundeck, sim
 
 
+def assert_bench_fails(capsys, message):
+    """Run the lane bench, which must exit 1 with no figure and say why."""
+    capsys.readouterr()
+    with pytest.raises(SystemExit) as ended:
+        lane.main()
+    assert ended.value.code == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert message in captured.err
+
+
 def env_with_pad(tmp_path, body):
     """A bench environment whose only cell is a stand-in pad."""
     tmp_path.mkdir(parents=True, exist_ok=True)
@@ -245,13 +256,7 @@ def test_main_prints_no_figure_on_failure(tmp_path, monkeypatch, capsys):
         raise lane.subprocess.TimeoutExpired("ngspice", 600)
 
     monkeypatch.setattr(lane.sim, "calibrate", stalled)
-    capsys.readouterr()
-    with pytest.raises(SystemExit) as ended:
-        lane.main()
-    assert ended.value.code == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert "lane: failed" in captured.err
+    assert_bench_fails(capsys, "lane: failed")
 
 
 def fake_bench(tmp_path, monkeypatch, sent_ui, delay_ui, swing_cm):
@@ -331,13 +336,7 @@ def test_main_fails_when_the_pulse_run_fails(tmp_path, monkeypatch, capsys):
         raise lane.pulses.PulseError("pulse waveform ends at 3.00 ns")
 
     monkeypatch.setattr(lane.pulses, "run", broken)
-    capsys.readouterr()
-    with pytest.raises(SystemExit) as ended:
-        lane.main()
-    assert ended.value.code == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert "ends at 3.00 ns" in captured.err
+    assert_bench_fails(capsys, "ends at 3.00 ns")
 
 
 def test_side_by_side_runs_at_once_and_stops_the_other_on_failure(tmp_path):
