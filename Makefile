@@ -43,11 +43,13 @@ signoff: deps
 results: deps
 	$(PYTHON) -m nuthatch.results
 
-# Draw the committed plots; the eye needs a finished sign-off run
+# Draw the committed plots; the eyes need a finished sign-off run
 plots: deps
 	$(PYTHON) -m nuthatch.channel plot doc/plots/channel_loss.png
 	$(PYTHON) -m nuthatch.plots eye build/signoff/nuthatch/spec/lane/tt doc/plots/eye_tt.png \
-	  --title "far-end eye at tt, transistor lane (schematic), signoff run, bench lane"
+	  --title "far-end eye at tt, schematic lane, signoff run"
+	$(PYTHON) -m nuthatch.model plot build/signoff/nuthatch/spec/model/tt doc/plots/model_eye_tt.png \
+	  --vdd 1.8 --title "model eye at tt, 14 dB, schematic pulses, signoff run"
 
 clean:
 	rm -rf build

@@ -237,7 +237,7 @@ figures in this section come from the CI run on commit 2224e3b.
        RC load on 25 ohm, and DR16 took it the rest of the way by halving the
        data switches and drawing every range unit 0.35 um wide, which leaves
        about 1.5 pF a pin in the up and down states.
-     - The deemph bench at ss in the clean-clone CI run of e34061e: 20.93 dB
+     - The deemph bench at ss in the clean-clone CI run of 7bde1bc: 20.93 dB
        at one main and eleven post, and at most 0.65 dB from the slice ratio
        at either setting. ``make stage-deemph`` and
        ``doc/notes/outstage-output-load.rst`` give the attempts and the cost
@@ -340,12 +340,13 @@ figures come from the CI run that the README's results table names.
        operating-point bench (``doc/notes/zout-run-time.rst``). The lane
        bench runs its pulse deck beside its whole-lane transient, and the
        bench code's layers import only downward (``nuthatch/sim.py``). The
-       14 zout runs still take 20.6 CPU minutes against the 15 aimed at
+       14 zout runs still take 20.5 CPU minutes against the 15 aimed at
        (``zout_cpu``), and the lane is 4.7 to 9.7 CPU s a compared bit
        (``lane_cpu``).
-     - The clean-clone CI run of e34061e: 34 minutes wall and about 113 CPU
-       minutes (zout 21, lane 59), with each bench's printed CPU seconds
-       (``ci_cpu``).
+     - The clean-clone CI run of 7bde1bc: 29 minutes wall and about 114 CPU
+       minutes (zout 20.5, lane 58), with each bench's printed CPU seconds
+       (``ci_cpu``). The deemph bench's ngspice run still holds 4.1 GB at its
+       peak (``deemph_cpu``).
    * - DR16
      - The deemph bench drove only four main and eight post slices, while
        the 9 dB row takes the largest de-emphasis, and the transition bit

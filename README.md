@@ -24,22 +24,22 @@ The transistor figures below come from the schematic: the hand-written transisto
 | lane_rate | bit rate of the transistor lane run, Gb/s | 2.5 | 2.5 | 2.5 | schematic | at least 2.5 Gb/s |
 | lane_channel_loss | differential loss at 1.25 GHz of the channel in the lane run, pads excluded, dB | 14 | 14 | 14 | schematic | at least 14 dB |
 | pad_capacitance | pad and ESD capacitance per pin at the driver, fF | 246 | 286 | 204 | schematic | at least 200 fF |
-| eye_height_slow | far-end differential eye height with trained codes (transistors, extracted), mV |  | 323 |  | schematic | at least 60 mV at ss |
-| eye_width_slow | far-end eye width in the same run, UI |  | 0.903 |  | schematic | at least 0.45 UI at ss |
-| energy_typical | energy per bit from the 1.8 V rail, clock buffers included, synthesised logic excluded, pJ | 24 |  |  | schematic | at most 30 pJ at tt |
-| model_agreement | model against transistors on far-end eye height, % | 0.93 | 2.86 |  | schematic | at most 20 % at tt, ss |
-| cal_settle | time for all three loops to settle within 1 % from enable (transistors), us | 2.08 | 4.42 | 2.13 | schematic | at most 5 us |
-| leg_impedance | each output leg after calibration, both drive states, every mode code (transistors), ohm | 49.3 to 51.2 | 50 to 51.8 | 47.4 to 51.1 | schematic | at least 46 ohm and at most 54 ohm |
-| leg_impedance_mismatch | the same with device mismatch, fixed seeds, typical corner, ohm | 48.8 to 51.9 |  |  | schematic | at least 46 ohm and at most 54 ohm |
-| deemphasis_slow | largest post-cursor de-emphasis into 100 ohm (transistors), dB |  | 8.3 |  | schematic | at least 9 dB at ss |
-| deemphasis_ratio_slow | de-emphasis against the slice ratio, absolute difference, dB |  | 1.24 |  | schematic | at most 1 dB at ss |
+| eye_height_slow | far-end differential eye height with trained codes (transistors, extracted), mV |  | 353 |  | schematic | at least 60 mV at ss |
+| eye_width_slow | far-end eye width in the same run, UI |  | 0.907 |  | schematic | at least 0.45 UI at ss |
+| energy_typical | energy per bit from the 1.8 V rail, clock buffers included, synthesised logic excluded, pJ | 21.6 |  |  | schematic | at most 30 pJ at tt |
+| model_agreement | model against transistors on far-end eye height, % | 0.81 | 1 |  | schematic | at most 20 % at tt, ss |
+| cal_settle | time for all three loops to settle within 1 % from enable (transistors), us | 2.02 | 3.96 | 2.09 | schematic | at most 5 us |
+| leg_impedance | each output leg after calibration, both drive states, every mode code (transistors), ohm | 49.4 to 51.3 | 49.9 to 51.8 | 47.6 to 51 | schematic | at least 46 ohm and at most 54 ohm |
+| leg_impedance_mismatch | the same with device mismatch, fixed seeds, typical corner, ohm | 48.8 to 52.1 |  |  | schematic | at least 46 ohm and at most 54 ohm |
+| deemphasis_slow | largest post-cursor de-emphasis into 100 ohm (transistors), dB |  | 20.9 |  | schematic | at least 9 dB at ss |
+| deemphasis_ratio_slow | de-emphasis against the slice ratio, absolute difference, dB |  | 0.65 |  | schematic | at most 1 dB at ss |
 | model_channel_loss | differential loss at 1.25 GHz of the model's main channel, pads excluded, dB | 14 | 14 | 14 | model, schematic pulses | at least 14 dB |
-| model_eye_17db | model eye height over a 17 dB channel, mV | 199 | 178 | 232 | model, schematic pulses | at least 30 mV |
+| model_eye_17db | model eye height over a 17 dB channel, mV | 220 | 187 | 250 | model, schematic pulses | at least 30 mV |
 | logic_failures | failed checks of the self-checking logic bench | 0 |  |  | RTL | at most 0 at tt |
 | logic_unreachable | cases with a reference resistor that calibration cannot meet, ended in a flagged failure | 9 |  |  | RTL | at least 1 at tt |
 | logic_reset | outputs unknown after reset | 0 |  |  | RTL | at most 0 at tt |
 
-The signoff run behind this table was made on commit 2224e3b and ended OPEN. Its checks took 37 minutes in all, as its report gives them.
+The signoff run behind this table was made on commit 7bde1bc and ended OPEN. Its checks took 28 minutes in all, as its report gives them.
 <!-- end of results table -->
 
 The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). The lane runs with four main, seven post and one pre slice.
