@@ -133,18 +133,10 @@ def test_every_scenario_is_in_the_testbench():
     assert {"bus", "prbs", "mode_boundary", "window_fault", "start_tracking"} <= names
 
 
-def test_bench_fails_without_rtl(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "nuthatch.logic", "--rtl",
-                             str(tmp_path / "missing"), "--out", str(tmp_path)],
-                            capture_output=True, text=True, timeout=600)
-    print(result.stderr[-400:])
-    assert result.returncode != 0
-    assert "failures =" not in result.stdout
-
-
-def test_bench_fails_without_table(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "nuthatch.logic", "--table",
-                             str(tmp_path / "missing.txt"), "--out", str(tmp_path)],
+@pytest.mark.parametrize("option, missing", [("--rtl", "missing"), ("--table", "missing.txt")])
+def test_bench_fails_without_its_input(tmp_path, option, missing):
+    result = subprocess.run([sys.executable, "-m", "nuthatch.logic", option,
+                             str(tmp_path / missing), "--out", str(tmp_path)],
                             capture_output=True, text=True, timeout=600)
     print(result.stderr[-400:])
     assert result.returncode != 0

@@ -68,6 +68,16 @@ module nh_tx_logic_tb;
         data = REG_RDATA;
     endtask
 
+    // Write a register, read it back and check the value read
+    task automatic write_read(input logic [3:0] address, input logic [31:0] data,
+                              input logic [31:0] expected, input string name, input string when);
+        string suffix = "";
+        if (when != "") suffix = {" ", when};
+        write_reg(address, data);
+        read_reg(address, value);
+        check(value == expected, $sformatf("%s reads %h%s", name, value, suffix));
+    endtask
+
     // One access a word clock, called back to back from a falling edge of CLK125
     task automatic access(input bit write, input logic [3:0] address, input logic [31:0] data,
                           output logic [31:0] read);
@@ -263,12 +273,8 @@ module nh_tx_logic_tb;
             read_reg(address[3:0], value);
             check(value == '0, $sformatf("undefined register %h reads %h", address, value));
         end
-        write_reg(4'h4, 32'hFFFF_FFFF);
-        read_reg(4'h4, value);
-        check(value == 32'h0000_FFFF, $sformatf("MODE0 reads %h", value));
-        write_reg(4'h5, 32'hFFFF_FFFF);
-        read_reg(4'h5, value);
-        check(value == 32'h0000_00FF, $sformatf("MODE1 reads %h", value));
+        write_read(4'h4, 32'hFFFF_FFFF, 32'h0000_FFFF, "MODE0", "");
+        write_read(4'h5, 32'hFFFF_FFFF, 32'h0000_00FF, "MODE1", "");
         read_reg(4'h0, value);
         check(value == ID_VALUE, "ID changed by writes elsewhere");
         write_reg(4'h0, 32'h0);
@@ -277,18 +283,10 @@ module nh_tx_logic_tb;
         write_reg(4'h1, 32'h4);
         wait_words(2);
         check(MODE == '0, "APPLY before CAL_DONE drove the slices");
-        write_reg(4'h1, 32'h2);
-        read_reg(4'h1, value);
-        check(value == 32'h2, $sformatf("CTRL reads %h with PRBS_EN set", value));
-        write_reg(4'h1, 32'h4);
-        read_reg(4'h1, value);
-        check(value == 32'h2, $sformatf("CTRL reads %h after APPLY alone", value));
-        write_reg(4'h1, 32'h0);
-        read_reg(4'h1, value);
-        check(value == 32'h0, $sformatf("CTRL reads %h after a write of zero", value));
-        write_reg(4'h1, 32'h6);
-        read_reg(4'h1, value);
-        check(value == 32'h2, $sformatf("CTRL reads %h after APPLY with PRBS_EN", value));
+        write_read(4'h1, 32'h2, 32'h2, "CTRL", "with PRBS_EN set");
+        write_read(4'h1, 32'h4, 32'h2, "CTRL", "after APPLY alone");
+        write_read(4'h1, 32'h0, 32'h0, "CTRL", "after a write of zero");
+        write_read(4'h1, 32'h6, 32'h2, "CTRL", "after APPLY with PRBS_EN");
         write_reg(4'h1, 32'h0);
     endtask
 
