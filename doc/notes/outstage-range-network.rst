@@ -4,7 +4,7 @@ Output stage: range network and trim span
 Each driver leg runs from its rail through the control device, the data switch
 and a poly network to the pad. The network is a fixed poly path in parallel
 with five binary-weighted branches. A branch is one to four poly units in
-series or parallel (0.69 um wide, one unit per leg type) behind a small range
+series or parallel (0.35 um wide, one unit length per leg type) behind a small range
 switch at the rail side of the network, so every range switch sees the same
 source voltage and full gate drive. The shunt leg carries one such network on
 each end, with transmission-gate range switches at its inner node.
