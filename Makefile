@@ -18,6 +18,23 @@ build/deps.stamp: requirements.txt
 
 deps: build/deps.stamp
 
+# Layout
+LAYOUT := build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout layout-clean
+
+layout: $(LAYOUT)/nh_outstage.gds
+
+# Start from an empty folder, because Magic would load a stale cell of the same name.
+$(LAYOUT)/nh_outstage.gds $(LAYOUT)/nh_outstage.mag &: $(wildcard layout/*.tcl) spice/nh_outstage.spice
+	rm -rf $(LAYOUT)
+	mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && $(MAGIC) $(CURDIR)/layout/nh_outstage.tcl < /dev/null
+	test -s $(LAYOUT)/nh_outstage.gds
+
+layout-clean:
+	rm -rf $(LAYOUT)
+
 # Run the unit tests
 test: deps
 	$(PYTHON) -m pytest -v -s -p no:cacheprovider tests
