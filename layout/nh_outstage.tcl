@@ -153,7 +153,7 @@ proc build_outstage {} {
     foreach row $rows {
         lassign $row name leg
         dict set base $name $y
-        puts "nh_outstage: row $name at y $y"
+        puts [format "nh_outstage: row %s at y %.3f" $name $y]
         for {set k 0} {$k < $slices} {incr k} {
             box values 0um 0um 0um 0um
             getcell nh_outstage_leg_$leg child 0 0 parent [grid [expr {$k * $pitch}]]um [grid $y]um
@@ -215,7 +215,7 @@ proc build_outstage {} {
     set reach $strips
     foreach keeper $keepers gap $gaps {
         lassign $keeper name left right
-        puts "nh_outstage: keeper $name from $left to $right at y $gap"
+        puts [format "nh_outstage: keeper %s from %s to %s at y %.3f" $name $left $right $gap]
         set origin [expr {$first + $head_offset}]
         box values 0um 0um 0um 0um
         getcell $device 90 child 0 0 parent [grid $origin]um [grid $gap]um
