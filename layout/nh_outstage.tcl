@@ -34,7 +34,7 @@ set wide_width 4.0
 set wide_pitch 5.5
 set group_space 1.5
 set met4_space 0.3
-set wide_nets {VDD TXP TXN VSS}
+set wide_nets {VDD TXP VSS TXN}
 set narrow_groups {
     {VCN RNGN0 RNGN1 RNGN2 RNGN3 RNGN4}
     {VCP RNGP_B0 RNGP_B1 RNGP_B2 RNGP_B3 RNGP_B4}
@@ -46,7 +46,7 @@ set keeper_device sky130::sky130_fd_pr__res_high_po_0p69
 set keeper_width 0.69
 set keeper_length 41.35
 set keepers {
-    {xkln TXN VSS}
+    {xkln VSS TXN}
     {xklp TXP VSS}
     {xkhn VDD TXN}
     {xkhp VDD TXP}
