@@ -2,36 +2,55 @@
 
 namespace eval leg_pu {
     variable width 40.0
-    variable height 24.2
+    variable height 19.4
 
     # Strips, bottom to top
     variable strips {
         VCP     1.2  2.0
-        RNGP_B0 4.2  5.0
-        RNGP_B1 5.6  6.4
-        RNGP_B2 7.0  7.8
-        RNGP_B3 8.4  9.2
-        VDD     11.6 13.6
-        RNGP_B4 14.2 15.0
-        VSS     15.6 17.6
-        PAD     20.9 22.9
+        RNGP_B0 2.6  3.4
+        RNGP_B1 4.0  4.8
+        RNGP_B2 5.4  6.2
+        RNGP_B3 6.8  7.6
+        VDD     8.2  10.2
+        RNGP_B4 10.8 11.6
+        VSS     12.2 14.2
+        PAD     16.2 18.2
     }
     variable ports {PAD PU_B VCP RNGP_B0 RNGP_B1 RNGP_B2 RNGP_B3 RNGP_B4 VDD VSS}
-    variable pu_b_square {19.8 9.8 20.8 10.8}
+    variable pu_b_square {19.8 14.7 20.8 15.7}
 
-    # Range switches: bit, finger width, centre x
+    # Top node bar along the bottom
+    variable top_bar {1.05 1.45}
+
+    # Range switches: bit, finger width, centre x, landing x on the branch
     variable switches {
-        4 9.71 23.0
-        3 4.85 25.2
-        2 2.43 27.4
-        1 1.22 29.6
-        0 0.61 31.8
+        4 9.71 23.0 23.75
+        3 4.85 26.0 27.92
+        2 2.43 28.2 29.58
+        1 1.22 30.4 31.24
+        0 0.61 32.6 32.07
     }
-    variable switch_bottom 2.9
+    variable switch_bottom 2.0
+    variable jog {7.9 8.2}
 
-    # Resistor row
-    variable resistor_bottom 13.8
-    variable unit_pitch 0.83
+    # Poly units: name, centre x, the net on each head
+    variable resistor_bottom 9.0
+    variable units {
+        xu4_0 24.6  br4   PAD
+        xu4_1 25.43 br4   PAD
+        xu4_2 26.26 br4   PAD
+        xu4_3 27.09 br4   PAD
+        xu3_0 27.92 br3   PAD
+        xu3_1 28.75 br3   PAD
+        xu2_0 29.58 br2   PAD
+        xu1_1 30.41 br1_1 PAD
+        xu1_0 31.24 br1_1 br1
+        xu0_0 32.07 br0_1 br0
+        xu0_1 32.9  br0_1 br0_2
+        xu0_2 33.73 br0_3 br0_2
+        xu0_3 34.56 br0_3 PAD
+    }
+    variable fixed_x 35.335
 }
 
 proc leg_pu::snap {value} {
@@ -43,7 +62,7 @@ proc leg_pu::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Paint a via with its metal pads, 0.06 um of metal around the cut area
+# Paint a via with 0.06 um of metal around it on both sides
 proc leg_pu::via {via x1 y1 x2 y2} {
     set layers [dict get {mcon {locali metal1} via1 {metal1 metal2} via2 {metal2 metal3}} $via]
     foreach layer $layers {
@@ -57,19 +76,18 @@ proc leg_pu::device {device name x y args} {
     magic::gencell sky130::$device $name {*}$args
 }
 
-# Tie a tap of the given diffusion to met3 with mcon, via1 and via2 side by side
-proc leg_pu::tap {diffusion contact x1 y1 x2 y2} {
+# Tap up to met2, or to met3 when it lies under its strip
+proc leg_pu::tap {diffusion contact x1 y1 x2 y2 {to_met3 0}} {
     rect $diffusion $x1 $y1 $x2 $y2
     rect locali $x1 $y1 $x2 $y2
     rect $contact [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    set third [expr {($x2 - $x1) / 3.0}]
-    set a [expr {$x1 + $third}]
-    set b [expr {$x1 + 2 * $third}]
-    rect metal1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$b - 0.05}] [expr {$y2 - 0.05}]
-    rect metal2 [expr {$a + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
-    rect mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$a - 0.12}] [expr {$y2 - 0.12}]
-    rect via1 [expr {$a + 0.11}] [expr {$y1 + 0.11}] [expr {$b - 0.11}] [expr {$y2 - 0.11}]
-    rect via2 [expr {$b + 0.11}] [expr {$y1 + 0.11}] [expr {$x2 - 0.11}] [expr {$y2 - 0.11}]
+    rect metal1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+    rect metal2 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+    rect mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect via1 [expr {$x1 + 0.11}] [expr {$y1 + 0.11}] [expr {$x2 - 0.11}] [expr {$y2 - 0.11}]
+    if {$to_met3} {
+        rect via2 [expr {$x1 + 0.11}] [expr {$y1 + 0.11}] [expr {$x2 - 0.11}] [expr {$y2 - 0.11}]
+    }
 }
 
 proc leg_pu::strip_centre {name} {
@@ -82,10 +100,27 @@ proc leg_pu::strip_centre {name} {
     error "no strip $name"
 }
 
-# Drop a via2 from a met2 column onto a strip
 proc leg_pu::to_strip {name x} {
     set y [strip_centre $name]
     via via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc leg_pu::draw_wells {} {
+    puts "nh_outstage_leg_pu: wells and taps"
+
+    # N-well under the control device, switch and range switches
+    rect nwell 1.2 1.0 22.3 13.3
+    rect nwell 22.0 1.0 23.9 12.3
+    rect nwell 22.0 1.0 37.2 7.4
+
+    # Tie the well above the control device and right of the range switches
+    tap nsubdiff nsubdiffcont 1.7 12.45 17.3 13.05
+    tap nsubdiff nsubdiffcont 34.4 2.0 37.0 2.6
+    rect metal2 35.6 2.0 36.0 8.84
+    via via2 35.66 8.5 35.94 8.78
+
+    # Tie the substrate under VSS
+    tap psubdiff psubdiffcont 2.0 13.45 14.0 14.05 1
 }
 
 proc leg_pu::draw_control {} {
@@ -97,29 +132,31 @@ proc leg_pu::draw_control {} {
     device sky130_fd_pr__pfet_01v8_lvt xctl $x0 $y0 w 10 l 0.35 nf 24 guard 0
     set cx [expr {$x0 + 8.005}]
     set cy [expr {$y0 + 5.5}]
+    set first [expr {$cx - 7.68}]
+    set last [expr {$cx + 7.68}]
 
-    # Join the sources to VDD
+    # Join the sources under VDD
     for {set j 0} {$j <= 24} {incr j 2} {
-        set x [expr {$cx - 7.68 + 0.64 * $j}]
-        via via1 [expr {$x - 0.13}] 10.8 [expr {$x + 0.13}] 11.5
+        set x [expr {$first + 0.64 * $j}]
+        via via1 [expr {$x - 0.13}] 8.5 [expr {$x + 0.13}] 9.9
     }
-    rect metal2 [expr {$cx - 7.68 - 0.19}] 10.74 [expr {$cx + 7.68 + 0.19}] 12.0
+    rect metal2 [expr {$first - 0.19}] 8.44 [expr {$last + 0.19}] 12.95
     for {set j 1} {$j <= 24} {incr j 4} {
-        set x [expr {$cx - 7.68 + 0.64 * $j}]
-        via via2 [expr {$x - 0.14}] 11.66 [expr {$x + 0.14}] 11.94
+        set x [expr {$first + 0.64 * $j}]
+        via via2 [expr {$x - 0.14}] 8.9 [expr {$x + 0.14}] 9.5
     }
 
-    # Join the drains to the switch
+    # Join the drains toward the switch
     for {set j 1} {$j <= 24} {incr j 2} {
-        set x [expr {$cx - 7.68 + 0.64 * $j}]
-        via via1 [expr {$x - 0.13}] 4.06 [expr {$x + 0.13}] 4.94
+        set x [expr {$first + 0.64 * $j}]
+        via via1 [expr {$x - 0.13}] 3.06 [expr {$x + 0.13}] 3.94
     }
 
     # Join the gates, top and bottom, and take the bottom row to VCP
     set y [expr {$cy + 5.205}]
-    rect metal1 [expr {$cx - 7.36 - 0.155}] $y [expr {$cx + 7.36 + 0.155}] [expr {$y + 0.23}]
+    rect metal1 [expr {$cx - 7.515}] $y [expr {$cx + 7.515}] [expr {$y + 0.23}]
     set y [expr {$cy - 5.435}]
-    rect metal1 [expr {$cx - 7.36 - 0.155}] [expr {$y - 0.165}] [expr {$cx + 7.36 + 0.155}] [expr {$y + 0.23}]
+    rect metal1 [expr {$cx - 7.515}] [expr {$y - 0.165}] [expr {$cx + 7.515}] [expr {$y + 0.23}]
     foreach i {2 8 14 20} {
         set x [expr {$cx - 7.36 + 0.64 * $i}]
         via via1 [expr {$x - 0.13}] [expr {$y - 0.095}] [expr {$x + 0.13}] [expr {$y + 0.165}]
@@ -127,11 +164,12 @@ proc leg_pu::draw_control {} {
         rect metal2 [expr {$x - 0.19}] [expr {$y - 0.155}] [expr {$x + 0.79}] 1.64
     }
 
-    return [expr {$cx - 7.68 + 0.64}]
+    return [expr {$first + 0.64}]
 }
 
-proc leg_pu::draw_switch {ctl_left} {
+proc leg_pu::draw_switch {ctl_drain} {
     variable pu_b_square
+    variable top_bar
     puts "nh_outstage_leg_pu: data switch"
 
     # Place the switch
@@ -141,89 +179,86 @@ proc leg_pu::draw_switch {ctl_left} {
     set cx [expr {$x0 + 1.765}]
     set cy [expr {$y0 + 4.5}]
 
-    # Sources to the control device, drains to the top node
+    # Sources to the control device, drains down to the top node
     for {set j 0} {$j <= 6} {incr j} {
         set x [expr {$cx - 1.44 + 0.48 * $j}]
         if {$j % 2 == 0} {
-            via via1 [expr {$x - 0.13}] 4.06 [expr {$x + 0.13}] 4.94
+            via via1 [expr {$x - 0.13}] 3.06 [expr {$x + 0.13}] 3.94
         } else {
-            via via1 [expr {$x - 0.13}] 2.06 [expr {$x + 0.13}] 2.54
+            via via1 [expr {$x - 0.13}] 2.0 [expr {$x + 0.13}] 2.4
+            rect metal2 [expr {$x - 0.19}] [lindex $top_bar 0] [expr {$x + 0.19}] 2.46
         }
     }
-    rect metal2 [expr {$ctl_left - 0.19}] 4.0 [expr {$cx + 1.44 + 0.19}] 5.0
+    rect metal2 [expr {$ctl_drain - 0.19}] 3.0 [expr {$cx + 1.44 + 0.19}] 4.0
 
     # Join the gate contacts, top and bottom, down the left side
     set join 17.85
     set top [expr {$cy + 4.205}]
     set bottom [expr {$cy - 4.435}]
-    rect metal1 $join $top [expr {$cx + 1.2 + 0.145}] [expr {$top + 0.395}]
-    rect metal1 $join $bottom [expr {$cx + 0.72 + 0.145}] [expr {$bottom + 0.23}]
+    rect metal1 $join $top [expr {$cx + 1.345}] [expr {$top + 0.395}]
+    rect metal1 $join $bottom [expr {$cx + 0.865}] [expr {$bottom + 0.23}]
     rect metal1 $join $bottom [expr {$join + 0.3}] [expr {$top + 0.395}]
 
     # Bring the gate up to the PU_B square
     set x [expr {$cx + 0.24}]
     via via1 [expr {$x - 0.13}] [expr {$top + 0.06}] [expr {$x + 0.13}] [expr {$top + 0.32}]
+    rect metal2 [expr {$x - 0.19}] $top [expr {$x + 0.19}] [lindex $pu_b_square 1]
     rect metal2 {*}$pu_b_square
 
-    return [expr {$cx - 1.44 + 0.48 - 0.19}]
+    return [expr {$cx - 0.96 - 0.19}]
 }
 
 proc leg_pu::draw_range {top_left} {
     variable switches
     variable switch_bottom
     variable resistor_bottom
-    variable unit_pitch
+    variable jog
+    variable top_bar
     puts "nh_outstage_leg_pu: range switches"
     set d0 $switch_bottom
     set r0 $resistor_bottom
+    lassign $jog jog1 jog2
 
-    # Place each switch, source tab to the left, drain tab to the right
-    foreach {bit w x} $switches {
+    foreach {bit w x land} $switches {
+        set t [expr {$d0 + $w}]
+
+        # Place the switch and give its unused bottom gate contact some area
         device sky130_fd_pr__pfet_01v8 xr$bit [expr {$x - 0.545}] [expr {$d0 - 0.5}] w $w l 0.15 nf 1 guard 0
         rect metal1 [expr {$x - 0.145}] [expr {$d0 - 0.52}] [expr {$x + 0.145}] [expr {$d0 - 0.205}]
+
+        # Source tab down to the top node
         rect metal1 [expr {$x - 0.94}] [expr {$d0 - 0.03}] [expr {$x - 0.22}] [expr {$d0 + 0.38}]
         via via1 [expr {$x - 0.88}] [expr {$d0 + 0.06}] [expr {$x - 0.62}] [expr {$d0 + 0.32}]
-        rect metal2 [expr {$x - 0.94}] 2.0 [expr {$x - 0.56}] [expr {$d0 + 0.38}]
-        set t [expr {$d0 + $w}]
-        rect metal1 [expr {$x + 0.22}] [expr {$t - 0.38}] [expr {$x + 0.94}] [expr {$t + 0.03}]
-        via via1 [expr {$x + 0.62}] [expr {$t - 0.32}] [expr {$x + 0.88}] [expr {$t - 0.06}]
+        rect metal2 [expr {$x - 0.94}] [lindex $top_bar 0] [expr {$x - 0.56}] [expr {$d0 + 0.38}]
 
-        # Gate up to its range strip
+        # Gate to its range strip
         via via1 [expr {$x - 0.13}] [expr {$t + 0.265}] [expr {$x + 0.13}] [expr {$t + 0.525}]
         set y [strip_centre RNGP_B$bit]
-        rect metal2 [expr {$x - 0.15}] [expr {$t + 0.205}] [expr {$x + 0.15}] [expr {$y + 0.2}]
+        rect metal2 [expr {$x - 0.2}] [expr {min($t + 0.205, $y - 0.2)}] \
+            [expr {$x + 0.2}] [expr {max($t + 0.585, $y + 0.2)}]
         to_strip RNGP_B$bit $x
 
-        # Drain up to its branch
+        # Drain tab and its run to the branch
         set d [expr {$x + 0.75}]
+        rect metal1 [expr {$x + 0.22}] [expr {$t - 0.38}] [expr {$x + 0.94}] [expr {$t + 0.03}]
+        via via1 [expr {$x + 0.62}] [expr {$t - 0.32}] [expr {$x + 0.88}] [expr {$t - 0.06}]
+        if {$bit == 4} {
+            rect metal2 [expr {$d - 0.15}] [expr {$r0 + 0.1}] [expr {$d + 0.15}] $t
+            continue
+        }
+        rect metal2 [expr {$d - 0.15}] [expr {$t - 0.38}] [expr {$d + 0.15}] $jog2
+        rect metal2 [expr {min($d, $land) - 0.15}] $jog1 [expr {max($d, $land) + 0.15}] $jog2
         if {$bit >= 2} {
-            set y2 [expr {$r0 + 0.62}]
+            set y2 [expr {$r0 + 0.42}]
         } else {
             set y2 [expr {$r0 + 7.62}]
         }
-        rect metal2 [expr {$d - 0.15}] [expr {$t - 0.38}] [expr {$d + 0.15}] $y2
+        rect metal2 [expr {$land - 0.15}] $jog1 [expr {$land + 0.15}] $y2
     }
 
-    # Top node along the bottom
-    set last [lindex $switches end]
-    rect metal2 $top_left 2.0 [expr {$last - 0.56}] 2.6
-}
-
-proc leg_pu::draw_taps {} {
-    puts "nh_outstage_leg_pu: taps"
-
-    # N-well over every pfet, tied to VDD above the control device and right of the switches
-    rect nwell 1.2 1.0 38.0 13.3
-    tap nsubdiff nsubdiffcont 1.7 12.45 21.6 13.05
-    tap nsubdiff nsubdiffcont 34.0 12.45 37.6 13.05
-
-    # Substrate tie to VSS
-    tap psubdiff psubdiffcont 2.0 16.0 14.0 17.2
-}
-
-proc leg_pu::unit {name x} {
-    variable resistor_bottom
-    device sky130_fd_pr__res_high_po_0p35 $name [expr {$x - 0.175}] $resistor_bottom l 5.02 guard 0
+    # Top node bar
+    lassign $top_bar y1 y2
+    rect metal2 $top_left $y1 37.8 $y2
 }
 
 # Via1 onto a resistor head, widening its met1
@@ -233,69 +268,47 @@ proc leg_pu::head_via {x y} {
 
 proc leg_pu::draw_resistors {} {
     variable resistor_bottom
-    variable unit_pitch
+    variable units
+    variable fixed_x
+    variable top_bar
+    variable switches
     puts "nh_outstage_leg_pu: poly network"
     set r0 $resistor_bottom
-    set p $unit_pitch
 
-    # Fixed path, top aligned with the units
-    set fx 18.4
-    set fy [expr {$r0 + 0.52}]
-    device sky130_fd_pr__res_high_po_2p85 xrf $fx $fy l 4.5 guard 0
-    set fc [expr {$fx + 1.425}]
-
-    # Branch units, each PAD end at the top
+    # Place the units with the switch end at the bottom
     set centres [dict create]
-    set x 22.09
-    foreach name {xu4_0 xu4_1 xu4_2 xu4_3} {
-        unit $name $x
+    foreach {name x bottom top} $units {
+        device sky130_fd_pr__res_high_po_0p35 $name [expr {$x - 0.175}] $r0 l 5.02 guard 0
         dict set centres $name $x
-        set x [expr {$x + $p}]
-    }
-    set x 25.95
-    foreach name {xu3_0 xu3_1} {
-        unit $name $x
-        dict set centres $name $x
-        set x [expr {$x + $p}]
-    }
-    unit xu2_0 28.15
-    dict set centres xu2_0 28.15
-    set x 30.35
-    foreach name {xu1_0 xu1_1} {
-        unit $name $x
-        dict set centres $name $x
-        set x [expr {$x + $p}]
-    }
-    set x 32.55
-    foreach name {xu0_0 xu0_1 xu0_2 xu0_3} {
-        unit $name $x
-        dict set centres $name $x
-        set x [expr {$x + $p}]
     }
 
-    # Bottom bars and jumpers
-    foreach {a b} {xu4_0 xu4_3 xu3_0 xu3_1 xu1_0 xu1_1 xu0_0 xu0_1 xu0_2 xu0_3} {
+    # Fixed path, its top head level with the units
+    set fy [expr {$r0 + 0.52}]
+    device sky130_fd_pr__res_high_po_2p85 xrf $fixed_x $fy l 4.5 guard 0
+    set fc [expr {$fixed_x + 1.425}]
+
+    # Join the heads of each branch
+    set land [dict create]
+    foreach {bit w x landing} $switches {
+        dict set land $bit $landing
+    }
+    rect metal1 [expr {[dict get $land 4] - 0.2}] [expr {$r0 + 0.03}] \
+        [expr {[dict get $centres xu4_3] + 0.125}] [expr {$r0 + 0.43}]
+    foreach {a b} {xu3_0 xu3_1 xu1_1 xu1_0 xu0_0 xu0_1 xu0_2 xu0_3} {
         rect metal1 [expr {[dict get $centres $a] - 0.125}] [expr {$r0 + 0.03}] \
             [expr {[dict get $centres $b] + 0.125}] [expr {$r0 + 0.33}]
     }
-
-    # Top jumper of bit 0
     rect metal1 [expr {[dict get $centres xu0_1] - 0.125}] [expr {$r0 + 8.85}] \
         [expr {[dict get $centres xu0_2] + 0.125}] [expr {$r0 + 9.15}]
 
-    # Branch drains onto their heads
-    foreach name {xu4_2 xu3_0 xu2_0} {
-        head_via [dict get $centres $name] [expr {$r0 + 0.3}]
-    }
-    foreach name {xu1_0 xu0_0} {
-        head_via [dict get $centres $name] [expr {$r0 + 7.3}]
+    # Land the range switches' drains, bits 0 and 1 on their top heads
+    dict for {bit x} $land {
+        head_via $x [expr {$r0 + ($bit >= 2 ? 0.1 : 7.3)}]
     }
 
-    # PAD heads up to the strip
-    set pad_y1 [expr {$r0 + 7.2}]
-    set pad_y2 [expr {$r0 + 8.9}]
-    foreach name {xu4_0 xu4_1 xu4_2 xu4_3 xu3_0 xu3_1 xu2_0 xu1_1 xu0_3} {
-        set x [dict get $centres $name]
+    # Take every PAD head up to the strip
+    foreach {name x bottom top} $units {
+        if {$top ne "PAD"} continue
         rect metal1 [expr {$x - 0.19}] [expr {$r0 + 7.1}] [expr {$x + 0.19}] [expr {$r0 + 9.1}]
         rect metal2 [expr {$x - 0.19}] [expr {$r0 + 7.1}] [expr {$x + 0.19}] [expr {$r0 + 9.1}]
         rect via1 [expr {$x - 0.13}] [expr {$r0 + 7.2}] [expr {$x + 0.13}] [expr {$r0 + 7.9}]
@@ -305,12 +318,9 @@ proc leg_pu::draw_resistors {} {
     rect via1 [expr {$fc - 1.2}] [expr {$r0 + 7.2}] [expr {$fc + 1.2}] [expr {$r0 + 7.9}]
     rect via2 [expr {$fc - 1.2}] [expr {$r0 + 8.2}] [expr {$fc + 1.2}] [expr {$r0 + 8.96}]
 
-    # Top node up the left of the switches and into the fixed path
-    set x 22.25
-    set y [expr {$fy + 1.0}]
-    rect metal2 [expr {$x - 0.19}] 2.0 [expr {$x + 0.19}] [expr {$y + 0.4}]
-    rect metal2 [expr {$fc + 0.5}] $y [expr {$x + 0.19}] [expr {$y + 0.4}]
-    via via1 [expr {$fc + 0.6}] [expr {$y + 0.07}] [expr {$fc + 1.2}] [expr {$y + 0.33}]
+    # Bring the top node up into the fixed path
+    rect metal2 37.4 [lindex $top_bar 0] 37.8 [expr {$fy + 0.9}]
+    via via1 37.47 [expr {$fy + 0.38}] 37.73 [expr {$fy + 0.64}]
 }
 
 proc leg_pu::draw_strips {} {
@@ -339,7 +349,6 @@ proc leg_pu::label_ports {} {
         box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
         label $net c [dict get {met2 metal2 met3 metal3} $layer]
         port make
-        port use [expr {$net in {VDD VSS} ? ($net eq "VDD" ? "power" : "ground") : "signal"}]
     }
     return $shapes
 }
@@ -349,9 +358,9 @@ proc draw_leg_pu {} {
     file delete -force nh_outstage_leg_pu.mag
     load nh_outstage_leg_pu
 
-    leg_pu::draw_taps
-    set ctl_left [leg_pu::draw_control]
-    set top_left [leg_pu::draw_switch $ctl_left]
+    leg_pu::draw_wells
+    set ctl_drain [leg_pu::draw_control]
+    set top_left [leg_pu::draw_switch $ctl_drain]
     leg_pu::draw_range $top_left
     leg_pu::draw_resistors
     leg_pu::draw_strips
