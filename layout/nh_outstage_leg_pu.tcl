@@ -58,7 +58,7 @@ proc leg_pu::snap {value} {
 }
 
 proc leg_pu::rect {layer x1 y1 x2 y2} {
-    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
     paint $layer
 }
 
@@ -72,7 +72,7 @@ proc leg_pu::via {via x1 y1 x2 y2} {
 }
 
 proc leg_pu::device {device name x y args} {
-    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     magic::gencell sky130::$device $name {*}$args
 }
 
@@ -346,7 +346,7 @@ proc leg_pu::label_ports {} {
     # Label in the subcircuit's order
     foreach net $ports {
         lassign [dict get $shapes $net] layer x1 y1 x2 y2
-        box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+        box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
         label $net c [dict get {met2 metal2 met3 metal3} $layer]
         port make
     }
