@@ -276,10 +276,8 @@ proc leg_pu::draw_resistors {} {
     set r0 $resistor_bottom
 
     # Place the units with the switch end at the bottom
-    set centres [dict create]
     foreach {name x bottom top} $units {
         device sky130_fd_pr__res_high_po_0p35 $name [expr {$x - 0.175}] $r0 l 5.02 guard 0
-        dict set centres $name $x
     }
 
     # Fixed path, its top head level with the units
@@ -287,19 +285,34 @@ proc leg_pu::draw_resistors {} {
     device sky130_fd_pr__res_high_po_2p85 xrf $fixed_x $fy l 4.5 guard 0
     set fc [expr {$fixed_x + 1.425}]
 
-    # Join the heads of each branch
+    # Find the span of each head net, the bit 4 bar reaching out to its switch
     set land [dict create]
     foreach {bit w x landing} $switches {
         dict set land $bit $landing
     }
-    rect metal1 [expr {[dict get $land 4] - 0.2}] [expr {$r0 + 0.03}] \
-        [expr {[dict get $centres xu4_3] + 0.125}] [expr {$r0 + 0.43}]
-    foreach {a b} {xu3_0 xu3_1 xu1_1 xu1_0 xu0_0 xu0_1 xu0_2 xu0_3} {
-        rect metal1 [expr {[dict get $centres $a] - 0.125}] [expr {$r0 + 0.03}] \
-            [expr {[dict get $centres $b] + 0.125}] [expr {$r0 + 0.33}]
+    set span [dict create br4 [list [dict get $land 4] [dict get $land 4]]]
+    foreach {name x bottom top} $units {
+        foreach {net end} [list $bottom bottom $top top] {
+            if {$net eq "PAD"} continue
+            set x1 $x
+            set x2 $x
+            if {[dict exists $span $net]} {
+                lassign [dict get $span $net] x1 x2
+            }
+            dict set span $net [list [expr {min($x1, $x)}] [expr {max($x2, $x)}] $end]
+        }
     }
-    rect metal1 [expr {[dict get $centres xu0_1] - 0.125}] [expr {$r0 + 8.85}] \
-        [expr {[dict get $centres xu0_2] + 0.125}] [expr {$r0 + 9.15}]
+
+    # Join the heads of each net
+    dict for {net extent} $span {
+        lassign $extent x1 x2 end
+        if {$x1 == $x2} continue
+        if {$end eq "bottom"} {
+            rect metal1 [expr {$x1 - 0.125}] [expr {$r0 + 0.03}] [expr {$x2 + 0.125}] [expr {$r0 + 0.43}]
+        } else {
+            rect metal1 [expr {$x1 - 0.125}] [expr {$r0 + 8.75}] [expr {$x2 + 0.125}] [expr {$r0 + 9.15}]
+        }
+    }
 
     # Land the range switches' drains, bits 0 and 1 on their top heads
     dict for {bit x} $land {
