@@ -108,7 +108,8 @@ proc leg_pu::to_strip {name x} {
 proc leg_pu::draw_wells {} {
     puts "nh_outstage_leg_pu: wells and taps"
 
-    # N-well under the control device, switch and range switches
+    # N-well under the control device, switch and range switches, covering the
+    # bit 4 switch's own well, which would otherwise leave a notch
     rect nwell 1.2 1.0 22.3 13.3
     rect nwell 22.0 1.0 23.9 12.3
     rect nwell 22.0 1.0 37.2 7.4
@@ -370,6 +371,12 @@ proc draw_leg_pu {} {
     puts "nh_outstage_leg_pu: drawing"
     file delete -force nh_outstage_leg_pu.mag
     load nh_outstage_leg_pu
+
+    # Clear an earlier drawing in this session
+    box values -100um -100um 100um 100um
+    select area
+    delete
+    select clear
 
     leg_pu::draw_wells
     set ctl_drain [leg_pu::draw_control]
