@@ -56,7 +56,7 @@ the GDS (0.2 um beyond the resistor heads, up to y = 18.38).
 
 The cell passes Magic's full DRC and the kit's KLayout deck, and matches the
 subcircuit nh_outstage_leg_pu in LVS (17 devices and 10 ports after merging,
-49 drawn). Magic's capacitance extraction of the cell alone
+from 49 extracted fingers and units). Magic's capacitance extraction of the cell alone
 (``signoff extract``, build/extracted/nh_outstage_leg_pu.spice) gives 8.8 fF on
 PAD, 7.6 fF of it to VSS. The leg has not been simulated from this layout.
 
