@@ -3,7 +3,7 @@
 proc draw_leg_pd {} {
     set cell nh_outstage_leg_pd
     set width 40.0
-    set height 17.6
+    set height 17.4
 
     # Paint a box in microns on the 5 nm grid
     set rect {{layer x1 y1 x2 y2} {
@@ -51,15 +51,15 @@ proc draw_leg_pd {} {
 
     # Strips, bottom to top
     set strips {
-        VSS   0.4  2.4
-        RNGN0 3.0  3.8
-        RNGN1 4.4  5.2
-        RNGN2 5.8  6.6
-        RNGN3 7.2  8.0
-        RNGN4 8.6  9.4
-        VCN   10.0 10.8
-        VDD   11.4 13.4
-        PAD   15.2 17.2
+        VSS   0.3  2.3
+        RNGN0 2.9  3.7
+        RNGN1 4.3  5.1
+        RNGN2 5.7  6.5
+        RNGN3 7.1  7.9
+        RNGN4 8.5  9.3
+        VCN   9.9  10.7
+        VDD   11.3 13.3
+        PAD   15.1 17.1
     }
     foreach {net y1 y2} $strips {
         apply $rect metal3 0.0 $y1 $width $y2
@@ -71,11 +71,12 @@ proc draw_leg_pd {} {
     set control_y 7.28
     set switch_x 11.5
     set switch_y 6.0
-    set shunt_x 4.0
+    set shunt_x 4.2
     set shunt_y 6.2
-    set unit_y 12.425
+    set unit_y 12.025
+    set unit_drop 1.8
     set fixed_x 31.0
-    set fixed_y 12.2
+    set fixed_y 11.8
     apply $device xrc res_high_po_5p73 $shunt_x $shunt_y w 5.73 l 2.8 guard 0
     apply $device xctl nfet_01v8 $control_x $control_y w 6 l 0.15 nf 1 guard 0 botc 0
     apply $device xsw nfet_01v8 $switch_x $switch_y w 4 l 0.15 nf 8 guard 0
@@ -87,7 +88,7 @@ proc draw_leg_pd {} {
         xr1 0.85  1 19.38 3.9
         xr2 1.69  1 21.78 4.3
         xr3 3.39  1 23.8  5.15
-        xr4 3.385 2 27.0  5.3
+        xr4 3.385 2 27.0  5.2
     }
     foreach {name w nf x y} $switches {
         if {$nf == 1} {
@@ -97,36 +98,39 @@ proc draw_leg_pd {} {
         }
     }
 
-    # Range units: name, x, bottom net, top net
+    # Range units: name, x, tier, bottom net, top net
+    # The units whose top heads are not on PAD sit one tier lower, out from under the PAD strip.
     set units {
-        xu0_0 16.0  br0_1 br0
-        xu0_1 16.83 br0_1 br0_2
-        xu0_2 17.66 br0_3 br0_2
-        xu0_3 18.49 br0_3 PAD
-        xu1_0 19.6  br1_1 br1
-        xu1_1 20.43 br1_1 PAD
-        xu2_0 22.0  br2   PAD
-        xu3_0 23.6  br3   PAD
-        xu3_1 24.43 br3   PAD
-        xu4_0 26.0  br4   PAD
-        xu4_1 26.83 br4   PAD
-        xu4_2 27.66 br4   PAD
-        xu4_3 28.49 br4   PAD
+        xu0_0 16.0  1 br0_1 br0
+        xu0_1 16.83 1 br0_1 br0_2
+        xu0_2 17.66 1 br0_3 br0_2
+        xu0_3 18.49 0 br0_3 PAD
+        xu1_0 19.6  1 br1_1 br1
+        xu1_1 20.43 0 br1_1 PAD
+        xu2_0 22.0  0 br2   PAD
+        xu3_0 23.6  0 br3   PAD
+        xu3_1 24.43 0 br3   PAD
+        xu4_0 26.0  0 br4   PAD
+        xu4_1 26.83 0 br4   PAD
+        xu4_2 27.66 0 br4   PAD
+        xu4_3 28.49 0 br4   PAD
     }
-    foreach {name x bottom top} $units {
-        apply $device $name res_high_po_0p35 $x $unit_y w 0.35 l 4.185 guard 0
+    foreach {name x tier bottom top} $units {
+        set y [expr {$unit_y - $tier * $unit_drop}]
+        dict set unit_at $name $y
+        apply $device $name res_high_po_0p35 $x $y w 0.35 l 4.185 guard 0
     }
 
     # Substrate tap under the VSS strip
-    apply $rect psubdiff 1.2 1.0 32.5 1.42
-    apply $rect locali 1.245 1.125 32.455 1.295
-    apply $rect psubdiffcont 1.325 1.125 32.375 1.295
-    apply $rect mcon 1.325 1.125 32.375 1.295
-    apply $rect metal1 1.2 1.0 32.5 2.2
+    apply $rect psubdiff 1.2 1.13 32.5 1.55
+    apply $rect locali 1.245 1.255 32.455 1.425
+    apply $rect psubdiffcont 1.325 1.255 32.375 1.425
+    apply $rect mcon 1.325 1.255 32.375 1.425
+    apply $rect metal1 1.2 1.13 32.5 2.2
     foreach {x1 x2} {1.5 6.5 8.5 13.5 15.5 31.5} {
-        apply $via1 $x1 1.1 $x2 1.5
+        apply $via1 $x1 1.23 $x2 1.55
         apply $via2 $x1 1.7 $x2 2.05
-        apply $rect metal2 [expr {$x1 - 0.045}] 1.07 [expr {$x2 + 0.045}] 2.095
+        apply $rect metal2 [expr {$x1 - 0.045}] 1.2 [expr {$x2 + 0.045}] 2.095
     }
 
     # Shunt resistor and control device
@@ -155,8 +159,8 @@ proc draw_leg_pd {} {
     apply $rect metal1 $loop_x $bottom_pad [expr {$loop_x + 0.25}] [expr {$top_pad + 0.23}]
     set pin_x [expr {$loop_x + 0.125}]
     apply $via1 [expr {$pin_x - 0.13}] [expr {$switch_y - 0.13}] [expr {$pin_x + 0.13}] [expr {$switch_y + 0.13}]
-    apply $rect metal2 [expr {$pin_x - 0.16}] [expr {$switch_y - 0.16}] [expr {$pin_x + 0.16}] 14.8
-    set pd_pin [list met2 [expr {$pin_x - 0.5}] 13.8 [expr {$pin_x + 0.5}] 14.8]
+    apply $rect metal2 [expr {$pin_x - 0.16}] [expr {$switch_y - 0.16}] [expr {$pin_x + 0.16}] 14.7
+    set pd_pin [list met2 [expr {$pin_x - 0.5}] 13.7 [expr {$pin_x + 0.5}] 14.7]
     apply $rect metal2 {*}[lrange $pd_pin 1 end]
 
     # Net top from the switch drains to the range switches and the fixed resistor
@@ -165,10 +169,10 @@ proc draw_leg_pd {} {
         apply $via1 [expr {$x - 0.13}] 4.3 [expr {$x + 0.13}] 4.56
     }
     apply $rect metal2 [expr {$switch_x - 1.6}] 4.15 14.7 4.75
-    apply $rect metal2 14.3 2.6 14.7 4.75
-    apply $via1 14.37 2.67 14.63 2.93
-    apply $rect metal1 14.2 2.6 [expr {$fixed_x + 1.0}] 3.0
-    apply $rect metal1 [expr {$fixed_x - 1.0}] 2.6 [expr {$fixed_x + 1.0}] [expr {$fixed_y - 4.2}]
+    apply $rect metal2 14.3 2.59 14.7 4.75
+    apply $via1 14.37 2.62 14.63 2.88
+    apply $rect metal1 14.2 2.55 [expr {$fixed_x + 1.0}] 2.95
+    apply $rect metal1 [expr {$fixed_x - 1.0}] 2.55 [expr {$fixed_x + 1.0}] [expr {$fixed_y - 4.2}]
 
     # Range switch sources, drains and gates
     foreach {name w nf x y} $switches {
@@ -193,8 +197,8 @@ proc draw_leg_pd {} {
             apply $rect metal1 [expr {$x - 1.15}] $loop_low [expr {$x - 0.9}] $loop_high
             apply $rect metal1 [expr {$x + 0.365}] 2.9 [expr {$x + 0.595}] [expr {$y - 1.6}]
             apply $via1 [expr {$x - 0.61}] [expr {$y - 0.3}] [expr {$x - 0.35}] [expr {$y - 0.04}]
-            apply $rect metal2 [expr {$x - 0.61}] 2.64 [expr {$x - 0.35}] [expr {$y - 0.04}]
-            apply $via1 [expr {$x - 0.61}] 2.67 [expr {$x - 0.35}] 2.93
+            apply $rect metal2 [expr {$x - 0.61}] 2.59 [expr {$x - 0.35}] [expr {$y - 0.04}]
+            apply $via1 [expr {$x - 0.61}] 2.62 [expr {$x - 0.35}] 2.88
             apply $via1 [expr {$x - 0.13}] [expr {$y + 0.3}] [expr {$x + 0.13}] [expr {$y + 0.56}]
             set drain_x $x
             set drain_low [expr {$y + 0.27}]
@@ -212,7 +216,7 @@ proc draw_leg_pd {} {
 
         # Drain up to its units
         if {$k < 2} {
-            set drain_high [expr {$unit_y + 2.1}]
+            set drain_high [expr {[dict get $unit_at xu${k}_0] + 2.1}]
         } else {
             set drain_high [expr {$unit_y - 4.115}]
         }
@@ -221,25 +225,30 @@ proc draw_leg_pd {} {
     }
 
     # Unit links on metal1 and PAD stacks
+    set pad_via_low [expr {[lindex [dict get $band PAD] 0] + 0.1}]
+    set pad_via_high [expr {$unit_y + 4.145 - 0.1}]
     set previous {}
-    foreach {name x bottom top} $units {
+    foreach {name x tier bottom top} $units {
+        set y [dict get $unit_at $name]
         if {$previous ne {}} {
-            lassign $previous last_x last_bottom last_top
+            lassign $previous last_x last_y last_bottom last_top
+            set low [expr {max($y, $last_y) - 4.145}]
+            set high [expr {min($y, $last_y) - 2.04}]
             if {$last_bottom eq $bottom} {
-                apply $rect metal1 [expr {$last_x - 0.125}] [expr {$unit_y - 4.145}] [expr {$x + 0.125}] [expr {$unit_y - 3.825}]
+                apply $rect metal1 [expr {$last_x - 0.125}] $low [expr {$x + 0.125}] [expr {min($high, $low + 0.32)}]
             }
             if {$last_top eq $top && $top ne "PAD"} {
-                apply $rect metal1 [expr {$last_x - 0.125}] [expr {$unit_y + 3.825}] [expr {$x + 0.125}] [expr {$unit_y + 4.145}]
+                apply $rect metal1 [expr {$last_x - 0.125}] [expr {$y + 3.825}] [expr {$x + 0.125}] [expr {$y + 4.145}]
             }
         }
         if {$top eq "PAD"} {
-            apply $via1 [expr {$x - 0.13}] 15.35 [expr {$x + 0.13}] 16.45
-            apply $via2 [expr {$x - 0.14}] 15.4 [expr {$x + 0.14}] 16.4
+            apply $via1 [expr {$x - 0.13}] $pad_via_low [expr {$x + 0.13}] $pad_via_high
+            apply $via2 [expr {$x - 0.14}] $pad_via_low [expr {$x + 0.14}] $pad_via_high
         }
-        set previous [list $x $bottom $top]
+        set previous [list $x $y $bottom $top]
     }
-    apply $via1 [expr {$fixed_x - 1.3}] 15.35 [expr {$fixed_x + 1.3}] 16.45
-    apply $via2 [expr {$fixed_x - 1.3}] 15.4 [expr {$fixed_x + 1.3}] 16.4
+    apply $via1 [expr {$fixed_x - 1.3}] $pad_via_low [expr {$fixed_x + 1.3}] $pad_via_high
+    apply $via2 [expr {$fixed_x - 1.3}] $pad_via_low [expr {$fixed_x + 1.3}] $pad_via_high
 
     # Port labels in the subcircuit's order
     set result [dict create height $height]
