@@ -45,11 +45,17 @@ proc draw_leg_pd {} {
     }}
 
     # Start an empty cell
+    # Delete a stale .mag first, because load would read it back.
+    puts "$cell: drawing"
     file delete -force $cell.mag
     load $cell
     select clear
+    set saved_snap [snap]
+    snap internal
 
-    # Strips, bottom to top
+    # Draw the strips, bottom to top
+    # The gap under PAD holds the PD pin and keeps the PAD strip 1.8 um from VDD.
+    puts "$cell: strips"
     set strips {
         VSS   0.3  2.3
         RNGN0 2.9  3.7
@@ -66,7 +72,9 @@ proc draw_leg_pd {} {
         dict set band $net [list $y1 $y2]
     }
 
-    # Devices
+    # Place the devices
+    # Offsets further down are the generators' own terminal positions around each device origin.
+    puts "$cell: devices"
     set control_x 8.0
     set control_y 7.28
     set switch_x 11.5
@@ -82,7 +90,8 @@ proc draw_leg_pd {} {
     apply $device xsw nfet_01v8 $switch_x $switch_y w 4 l 0.15 nf 8 guard 0
     apply $device xrf res_high_po_2p85 $fixed_x $fixed_y w 2.85 l 4.64 guard 0
 
-    # Range switches: name, width, fingers, x, y
+    # Place the range switches (name, width, fingers, x, y)
+    # Each drain lines up under the first unit of its branch.
     set switches {
         xr0 0.42  1 15.78 3.6
         xr1 0.85  1 19.38 3.9
@@ -98,7 +107,7 @@ proc draw_leg_pd {} {
         }
     }
 
-    # Range units: name, x, tier, bottom net, top net
+    # Place the range units (name, x, tier, bottom net, top net)
     # The units whose top heads are not on PAD sit one tier lower, out from under the PAD strip.
     set units {
         xu0_0 16.0  1 br0_1 br0
@@ -121,7 +130,8 @@ proc draw_leg_pd {} {
         apply $device $name res_high_po_0p35 $x $y w 0.35 l 4.185 guard 0
     }
 
-    # Substrate tap under the VSS strip
+    # Tap the substrate under the VSS strip
+    puts "$cell: wiring"
     apply $rect psubdiff 1.2 1.13 32.5 1.55
     apply $rect locali 1.245 1.255 32.455 1.425
     apply $rect psubdiffcont 1.325 1.255 32.375 1.425
@@ -133,7 +143,7 @@ proc draw_leg_pd {} {
         apply $rect metal2 [expr {$x1 - 0.045}] 1.2 [expr {$x2 + 0.045}] 2.095
     }
 
-    # Shunt resistor and control device
+    # Tie the shunt resistor and control device to VSS and VCN
     set head_bottom [expr {$shunt_y - 3.42}]
     apply $rect metal1 [expr {$shunt_x - 2.7}] 2.2 [expr {$shunt_x + 2.7}] [expr {$head_bottom + 0.1}]
     apply $rect metal1 [expr {$control_x - 0.335}] 2.2 [expr {$control_x - 0.105}] [expr {$control_y - 3.1}]
@@ -141,7 +151,7 @@ proc draw_leg_pd {} {
     apply $via1 [expr {$control_x - 0.13}] [expr {$pad_low + 0.03}] [expr {$control_x + 0.13}] [expr {$pad_low + 0.29}]
     apply $via2 [expr {$control_x - 0.14}] [expr {$pad_low + 0.02}] [expr {$control_x + 0.14}] [expr {$pad_low + 0.3}]
 
-    # Net ctl on metal2
+    # Join net ctl on metal2
     apply $rect metal2 [expr {$shunt_x - 2.7}] 7.25 [expr {$switch_x + 2.08}] 8.0
     apply $via1 [expr {$shunt_x - 2.6}] 7.64 [expr {$shunt_x + 2.6}] 7.94
     apply $via1 [expr {$control_x + 0.09}] 7.45 [expr {$control_x + 0.35}] 7.71
@@ -150,7 +160,7 @@ proc draw_leg_pd {} {
         apply $via1 [expr {$x - 0.13}] 7.4 [expr {$x + 0.13}] 7.66
     }
 
-    # Switch gates around the right side, up to the PD pin
+    # Loop the switch gates round the right side and up to the PD pin
     set top_pad [expr {$switch_y + 2.16}]
     set bottom_pad [expr {$switch_y - 2.39}]
     set loop_x [expr {$switch_x + 2.3}]
@@ -163,7 +173,7 @@ proc draw_leg_pd {} {
     set pd_pin [list met2 [expr {$pin_x - 0.5}] 13.7 [expr {$pin_x + 0.5}] 14.7]
     apply $rect metal2 {*}[lrange $pd_pin 1 end]
 
-    # Net top from the switch drains to the range switches and the fixed resistor
+    # Run net top from the switch drains to the range switches and the fixed resistor
     for {set i 1} {$i <= 7} {incr i 2} {
         set x [expr {$switch_x - 1.92 + 0.48 * $i}]
         apply $via1 [expr {$x - 0.13}] 4.3 [expr {$x + 0.13}] 4.56
@@ -174,10 +184,10 @@ proc draw_leg_pd {} {
     apply $rect metal1 14.2 2.55 [expr {$fixed_x + 1.0}] 2.95
     apply $rect metal1 [expr {$fixed_x - 1.0}] 2.55 [expr {$fixed_x + 1.0}] [expr {$fixed_y - 4.2}]
 
-    # Range switch sources, drains and gates
+    # Wire the range switch sources, drains and gates
     foreach {name w nf x y} $switches {
         set k [string index $name end]
-        lassign [dict get $band RNGN$k] band_low band_high
+        set band_low [lindex [dict get $band RNGN$k] 0]
         if {$nf == 1} {
             set strip_low [expr {$y - $w / 2.0 - 0.155}]
             set pad_low [expr {$y + $w / 2.0 + 0.005}]
@@ -189,7 +199,7 @@ proc draw_leg_pd {} {
             set gate_x [expr {$x - 0.7}]
             set gate_y [expr {$pad_low + 0.16}]
         } else {
-            # Both gates join in a loop on the left, as their contacts alternate ends
+            # Join the two gates in a loop on the left, because their contacts sit at opposite ends.
             set loop_low [expr {$y - 2.085}]
             set loop_high [expr {$y + 2.085}]
             apply $rect metal1 [expr {$x - 1.15}] [expr {$loop_high - 0.23}] [expr {$x + 0.385}] $loop_high
@@ -206,7 +216,7 @@ proc draw_leg_pd {} {
             set gate_y [expr {$y + 1.5}]
         }
 
-        # Gate up or down to its strip
+        # Take the gate up or down to its strip
         apply $via1 [expr {$gate_x - 0.13}] [expr {$gate_y - 0.13}] [expr {$gate_x + 0.13}] [expr {$gate_y + 0.13}]
         set via_low [expr {$band_low + 0.2}]
         apply $via2 [expr {$gate_x - 0.14}] $via_low [expr {$gate_x + 0.14}] [expr {$via_low + 0.28}]
@@ -214,7 +224,7 @@ proc draw_leg_pd {} {
         set high [expr {max($gate_y + 0.16, $via_low + 0.325)}]
         apply $rect metal2 [expr {$gate_x - 0.16}] $low [expr {$gate_x + 0.16}] $high
 
-        # Drain up to its units
+        # Take the drain up to its units
         if {$k < 2} {
             set drain_high [expr {[dict get $unit_at xu${k}_0] + 2.1}]
         } else {
@@ -224,7 +234,7 @@ proc draw_leg_pd {} {
         apply $via1 [expr {$drain_x - 0.13}] $drain_high [expr {$drain_x + 0.13}] [expr {$drain_high + 0.26}]
     }
 
-    # Unit links on metal1 and PAD stacks
+    # Link the units on metal1 and stack vias up to PAD
     set pad_via_low [expr {[lindex [dict get $band PAD] 0] + 0.1}]
     set pad_via_high [expr {$unit_y + 4.145 - 0.1}]
     set previous {}
@@ -250,7 +260,7 @@ proc draw_leg_pd {} {
     apply $via1 [expr {$fixed_x - 1.3}] $pad_via_low [expr {$fixed_x + 1.3}] $pad_via_high
     apply $via2 [expr {$fixed_x - 1.3}] $pad_via_low [expr {$fixed_x + 1.3}] $pad_via_high
 
-    # Port labels in the subcircuit's order
+    # Label the ports in the subcircuit's order
     set result [dict create height $height]
     foreach {net y1 y2} $strips {
         dict set result $net [list met3 0.0 $y1 $width $y2]
@@ -265,6 +275,8 @@ proc draw_leg_pd {} {
     }
 
     select clear
+    snap $saved_snap
     save $cell
+    puts "$cell: saved, height $height"
     return $result
 }
