@@ -91,7 +91,7 @@ proc draw_leg_pd {} {
     apply $device xrf res_high_po_2p85 $fixed_x $fixed_y w 2.85 l 4.64 guard 0
 
     # Place the range switches (name, width, fingers, x, y)
-    # Each drain lines up under the first unit of its branch.
+    # Each drain lines up under the units of its branch.
     set switches {
         xr0 0.42  1 15.78 3.6
         xr1 0.85  1 19.38 3.9
