@@ -3,7 +3,7 @@
 namespace eval leg_sh {
     variable mirror 0
     variable width 40.0
-    variable height 60.6
+    variable height 60.3
 }
 
 # Paint in the current half, mirrored about x = 20 for the B half
@@ -190,39 +190,36 @@ proc leg_sh::port_shape {name layer x1 y1 x2 y2} {
 proc leg_sh::draw_half {side} {
     variable mirror
     set mirror [expr {$side eq "B"}]
-    set pad $side
-    set inner [expr {$mirror ? "inb" : "ina"}]
     set prefix [expr {$mirror ? "b" : "a"}]
 
+    # Raise the B units onto their own strip, so the A strip never covers a B head
+    set lift [expr {$mirror ? 2.5 : 0.0}]
+    set low_via [expr {2.2 + $lift}]
+    set high_via [expr {7.2 + $lift}]
+
     # Place the fixed path and the units
-    set head_via 2.2
-    set body_bottom 3.26
+    set unit_bottom [expr {3.26 + $lift}]
     set fixed [device sky130_fd_pr__res_high_po_2p85 xrf$prefix \
-        {w 2.85 l 4.452 guard 0} 2.725 $body_bottom]
+        {w 2.85 l 4.452 guard 0} 2.725 $unit_bottom]
     set order {u0_0 u0_1 u0_2 u0_3 u4_0 u4_1 u4_2 u4_3 u3_0 u3_1 u1_0 u1_1 u2_0}
-    set units {}
     set index 0
     foreach unit $order {
-        set x [expr {4.925 + 0.8 * $index}]
-        lappend units [device sky130_fd_pr__res_high_po_0p35 xu$prefix$unit \
-            {w 0.35 l 2.71 guard 0} $x $body_bottom]
+        device sky130_fd_pr__res_high_po_0p35 xu$prefix$unit \
+            {w 0.35 l 2.71 guard 0} [expr {4.925 + 0.8 * $index}] $unit_bottom
         incr index
     }
 
     # Join the unit chains at their heads
     foreach {first last end} {0 1 top 1 2 bottom 2 3 top 4 7 top 8 9 top 10 11 top 3 9 bottom 11 12 bottom} {
-        set y [expr {$end eq "top" ? 7.2 : 1.85}]
+        set y [expr {$end eq "top" ? $high_via : $low_via - 0.35}]
         wire metal1 [expr {4.925 + 0.8 * $first - 0.16}] [expr {$y - 0.16}] \
             [expr {4.925 + 0.8 * $last + 0.16}] [expr {$y + 0.16}]
     }
 
     # Connect the pad ends to the pad strip
-    set strip_y [expr {$mirror ? 4.7 : 2.6}]
     foreach x [list 2.725 [expr {4.925 + 0.8 * 3}] [expr {4.925 + 0.8 * 5}] \
         [expr {4.925 + 0.8 * 7}] [expr {4.925 + 0.8 * 9}] [expr {4.925 + 0.8 * 11}]] {
-        via1 $x 2.6
-        track metal2 0.38 $x 2.6 $x $strip_y
-        via2 $x $strip_y
+        stack $x [expr {2.6 + 1.12 * $lift}]
     }
 
     # Tie the inner node to its spine
@@ -231,9 +228,10 @@ proc leg_sh::draw_half {side} {
     wire metal1 1.3 [expr {$hy1 + 0.5}] 1.6 $spine_top
 
     # Tap the substrate under the VSS strip
-    tap psubdiff 5.4 10.2 14.4 10.61
-    mcon 6.4 10.405
-    stack 6.4 10.405
+    set tap_y [expr {$mirror ? 11.0 : 10.2}]
+    tap psubdiff 5.4 $tap_y 14.4 [expr {$tap_y + 0.41}]
+    mcon 6.4 [expr {$tap_y + 0.205}]
+    stack 6.4 [expr {$tap_y + 0.205}]
 
     # Place the range nfets and run their gates to the RNGS strips
     set drops {0 4.925 4 8.925 3 11.325 1 12.925 2 14.525}
@@ -294,9 +292,7 @@ proc leg_sh::draw_half {side} {
         track metal2 0.3 [tcl::mathfunc::min {*}$dxs] $dbar_y [tcl::mathfunc::max {*}$dxs] $dbar_y
 
         # Drop the drain to its units and its nfet
-        set unit_index [dict get {0 0 4 5 3 8 1 10 2 12} $bit]
-        set end [dict get $drop_end $bit]
-        set land [expr {$end eq "top" ? 7.2 : $head_via}]
+        set land [expr {[dict get $drop_end $bit] eq "top" ? $high_via : $low_via}]
         via1 $drop $land
         track metal2 0.2 $drop $land $drop $dbar_y
 
@@ -312,10 +308,10 @@ proc leg_sh::draw_half {side} {
         via1 $stub_x $track_y
         set rx [expr {16.0 + 0.8 * $p}]
         track metal2 0.3 $stub_x $track_y $rx $track_y
-        set gate_res [device sky130_fd_pr__res_high_po_0p35 xrg$prefix$bit \
-            {w 0.35 l 54 guard 0} $rx $body_bottom]
-        via1 $rx $head_via
-        track metal2 0.3 $rx $head_via $rx [expr {$track_y + 0.15}]
+        device sky130_fd_pr__res_high_po_0p35 xrg$prefix$bit \
+            {w 0.35 l 54 guard 0} $rx 3.26
+        via1 $rx 2.2
+        track metal2 0.3 $rx 2.2 $rx [expr {$track_y + 0.15}]
 
         # Tie the far end to its RNGS_B strip
         set strip [expr {50.9 + 1.4 * $bit + 0.4}]
@@ -481,7 +477,7 @@ proc draw_leg_sh {} {
     # Draw the strips
     set shapes [dict create height $leg_sh::height]
     set strips {
-        A 1.1 3.1  B 3.7 5.7  VSS 9.4 11.4
+        A 1.1 3.1  B 5.1 7.1  VSS 9.4 11.4
         RNGS4 12.0 12.8  RNGS3 13.4 14.2  RNGS2 14.8 15.6  RNGS1 16.2 17.0  RNGS0 17.6 18.4
         VCS 49.5 50.3  RNGS_B0 50.9 51.7  RNGS_B1 52.3 53.1  RNGS_B2 53.7 54.5
         RNGS_B3 55.1 55.9  RNGS_B4 56.5 57.3  VDD 57.9 59.9
