@@ -3,16 +3,20 @@
 namespace eval leg_sh {
     variable mirror 0
     variable width 40.0
-    variable height 60.3
+    variable height 60.6
+    variable base 0.1
 }
 
 # Paint in the current half, mirrored about x = 20 for the B half
 proc leg_sh::paint_box {layer x1 y1 x2 y2} {
     variable mirror
     variable width
+    variable base
     if {$mirror} {
         lassign [list [expr {$width - $x2}] [expr {$width - $x1}]] x1 x2
     }
+    set y1 [expr {$y1 + $base}]
+    set y2 [expr {$y2 + $base}]
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
 }
@@ -129,6 +133,7 @@ proc leg_sh::terminals {rects} {
 proc leg_sh::device {type name params xc yb} {
     variable mirror
     variable width
+    variable base
     box 0um 0um 0um 0um
     magic::gencell sky130::$type $name {*}$params
     set def [instance list celldef $name]
@@ -140,7 +145,7 @@ proc leg_sh::device {type name params xc yb} {
     set dx [expr {$mirror ? ($width - $xc) - $acx : $xc - $acx}]
     set dy [expr {$yb - $ay1}]
     select cell $name
-    move to [format %.3fum [expr {$ex1 + $dx}]] [format %.3fum [expr {$ey1 + $dy}]]
+    move to [format %.3fum [expr {$ex1 + $dx}]] [format %.3fum [expr {$ey1 + $dy + $base}]]
     select clear
 
     # Report terminals in the coordinates of the A half
@@ -180,6 +185,9 @@ proc leg_sh::cy {b} { return [lindex [centre $b] 1] }
 
 # Label a port on its metal and return its shape for the caller
 proc leg_sh::port_shape {name layer x1 y1 x2 y2} {
+    variable base
+    set y1 [expr {$y1 + $base}]
+    set y2 [expr {$y2 + $base}]
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
     label $name c $layer
