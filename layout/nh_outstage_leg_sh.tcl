@@ -17,7 +17,7 @@ proc leg_sh::paint_box {layer x1 y1 x2 y2} {
     }
     set y1 [expr {$y1 + $base}]
     set y2 [expr {$y2 + $base}]
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
 }
 
@@ -69,7 +69,8 @@ proc leg_sh::tap {kind x1 y1 x2 y2} {
     wire locali [expr {$x1 + 0.04}] [expr {$ymid - 0.13}] [expr {$x2 - 0.04}] [expr {$ymid + 0.13}]
 }
 
-# Read the rectangles of a generated device from its saved cell
+# Read the rectangles of a generated device back from its saved cell.
+# The generator returns no geometry, so terminals are found in the file.
 proc leg_sh::read_cell {def} {
     writeall force $def
     set handle [open $def.mag]
@@ -134,7 +135,7 @@ proc leg_sh::device {type name params xc yb} {
     variable mirror
     variable width
     variable base
-    box 0um 0um 0um 0um
+    box values 0um 0um 0um 0um
     magic::gencell sky130::$type $name {*}$params
     set def [instance list celldef $name]
     set rects [read_cell $def]
@@ -175,20 +176,17 @@ proc leg_sh::device {type name params xc yb} {
     return [dict create body $body columns $columns top $top bottom $bottom]
 }
 
-proc leg_sh::centre {b} {
+proc leg_sh::cx {b} {
     lassign $b x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+    return [expr {($x1 + $x2) / 2.0}]
 }
-
-proc leg_sh::cx {b} { return [lindex [centre $b] 0] }
-proc leg_sh::cy {b} { return [lindex [centre $b] 1] }
 
 # Label a port on its metal and return its shape for the caller
 proc leg_sh::port_shape {name layer x1 y1 x2 y2} {
     variable base
     set y1 [expr {$y1 + $base}]
     set y2 [expr {$y2 + $base}]
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
     label $name c $layer
     return [list [expr {$layer eq "metal3" ? "met3" : "met2"}] $x1 $y1 $x2 $y2]
@@ -209,7 +207,7 @@ proc leg_sh::draw_half {side} {
     set unit_bottom [expr {3.26 + $lift}]
     set fixed [device sky130_fd_pr__res_high_po_2p85 xrf$prefix \
         {w 2.85 l 4.452 guard 0} 2.725 $unit_bottom]
-    set order {u0_0 u0_1 u0_2 u0_3 u4_0 u4_1 u4_2 u4_3 u3_0 u3_1 u1_0 u1_1 u2_0}
+    set order {0_0 0_1 0_2 0_3 4_0 4_1 4_2 4_3 3_0 3_1 1_0 1_1 2_0}
     set index 0
     foreach unit $order {
         device sky130_fd_pr__res_high_po_0p35 xu$prefix$unit \
@@ -245,12 +243,11 @@ proc leg_sh::draw_half {side} {
     set drops {0 4.925 4 8.925 3 11.325 1 12.925 2 14.525}
     set drop_end {0 bottom 4 top 3 top 1 bottom 2 top}
     set rngs_y {0 18.0 1 16.6 2 15.2 3 13.8 4 12.4}
-    set s_bar {20.1 20.44}
     foreach {bit x} $drops {
         set nfet [device sky130_fd_pr__nfet_01v8 xn$prefix$bit \
             {w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 1} [expr {$x - 0.22}] 19.1]
         lassign [lindex [dict get $nfet columns] 0] sx1 sy1 sx2 sy2
-        wire metal1 $sx1 $sy2 $sx2 [lindex $s_bar 0]
+        wire metal1 $sx1 $sy2 $sx2 20.1
         via1 $x 19.31
         lassign [lindex [dict get $nfet bottom] 0] gx1 gy1 gx2 gy2
         set stub [expr {$x - 0.22 - 0.75}]
@@ -263,13 +260,13 @@ proc leg_sh::draw_half {side} {
     # Share one source bar between the nfets and pfets, with the n-well tap under it
     wire metal1 1.3 20.1 14.2 20.44
     wire nwell 3.9 19.86 15.0 29.7
+    tap nsubdiff 4.2 20.1 14.2 20.44
+    # Take the B well tap past the source bar to mid, since the B pfets' body is not their source
     if {$mirror} {
-        tap nsubdiff 4.2 20.1 14.2 20.44
         wire locali 14.1 20.14 15.2 20.4
         mcon 15.05 20.27
         wire metal1 14.9 20.27 15.2 37.85
     } else {
-        tap nsubdiff 4.2 20.1 14.2 20.44
         foreach x {4.6 6.4 9.6 11.9 13.6} { mcon $x 20.27 }
     }
 
@@ -348,8 +345,9 @@ proc leg_sh::draw_switch {} {
             via1 [expr {($cx1 + $cx2) / 2.0}] 37.7
         }
     }
-    set first [cx [lindex $columns 1]]
     track metal2 0.3 2.3 37.7 15.35 37.7
+
+    # Carry mid across the band on metal1, under the metal2 riser of gctl
     via1 15.2 37.7
     track metal1 0.3 15.05 37.7 27.8 37.7
 
@@ -501,7 +499,7 @@ proc draw_leg_sh {} {
     foreach name {A B SH SH_B VCS RNGS0 RNGS1 RNGS2 RNGS3 RNGS4
                   RNGS_B0 RNGS_B1 RNGS_B2 RNGS_B3 RNGS_B4 VDD VSS} {
         lassign [dict get $shapes $name] layer x1 y1 x2 y2
-        box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+        box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
         port make $index
         incr index
     }
