@@ -184,8 +184,8 @@ proc leg_sh::cx {b} {
 # Label a port on its metal and return its shape for the caller
 proc leg_sh::port_shape {name layer x1 y1 x2 y2} {
     variable base
-    set y1 [expr {$y1 + $base}]
-    set y2 [expr {$y2 + $base}]
+    set y1 [expr {round(($y1 + $base) * 1000) / 1000.0}]
+    set y2 [expr {round(($y2 + $base) * 1000) / 1000.0}]
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
     label $name c $layer
