@@ -200,7 +200,7 @@ proc leg_sh::draw_half {side} {
 
     # Raise the B units onto their own strip, so the A strip never covers a B head
     set lift [expr {$mirror ? 2.5 : 0.0}]
-    set low_via [expr {2.2 + $lift}]
+    set low_via [expr {2.95 + $lift}]
     set high_via [expr {7.2 + $lift}]
 
     # Place the fixed path and the units
@@ -217,7 +217,7 @@ proc leg_sh::draw_half {side} {
 
     # Join the unit chains at their heads
     foreach {first last end} {0 1 top 1 2 bottom 2 3 top 4 7 top 8 9 top 10 11 top 3 9 bottom 11 12 bottom} {
-        set y [expr {$end eq "top" ? $high_via : $low_via - 0.35}]
+        set y [expr {$end eq "top" ? $high_via : $low_via - 1.1}]
         wire metal1 [expr {4.925 + 0.8 * $first - 0.16}] [expr {$y - 0.16}] \
             [expr {4.925 + 0.8 * $last + 0.16}] [expr {$y + 0.16}]
     }
@@ -315,8 +315,8 @@ proc leg_sh::draw_half {side} {
         track metal2 0.3 $stub_x $track_y $rx $track_y
         device sky130_fd_pr__res_high_po_0p35 xrg$prefix$bit \
             {w 0.35 l 54 guard 0} $rx 3.26
-        via1 $rx 2.2
-        track metal2 0.3 $rx 2.2 $rx [expr {$track_y + 0.15}]
+        via1 $rx 2.95
+        track metal2 0.2 $rx 2.95 $rx [expr {$track_y + 0.15}]
 
         # Tie the far end to its RNGS_B strip
         set strip [expr {50.9 + 1.4 * $bit + 0.4}]
@@ -458,8 +458,8 @@ proc leg_sh::draw_control {} {
     track metal2 0.3 3.625 $gate_y 20.0 $gate_y
     set mirror 0
     device sky130_fd_pr__res_high_po_0p35 xrgctl {w 0.35 l 54 guard 0} 20.0 3.26
-    via1 20.0 2.2
-    track metal2 0.3 20.0 2.2 20.0 [expr {$gate_y + 0.15}]
+    via1 20.0 2.95
+    track metal2 0.2 20.0 2.95 20.0 [expr {$gate_y + 0.15}]
     via1 20.0 58.2
     track metal2 0.3 20.0 58.2 20.0 49.9
     via2 20.0 49.9
