@@ -17,7 +17,7 @@ You can check the cell alone with a scratch configuration of kind analog on
 build/layout/nh_outstage_leg_sh.gds and spice/nh_outstage.spice, as for the
 other leg cells. The results below come from `signoff run --only drc`,
 `--only lvs` and `signoff extract` on such a configuration, on the layout of
-commit 459d9b6.
+commit 1aa9141.
 
 =================================  ============================================
 Check                              Result
@@ -25,8 +25,8 @@ Check                              Result
 DRC (KLayout deck, Magic full)     no violation
 LVS of the cell alone              match, 50 devices and 42 nets after merging
 Drawn devices                      66 generated, 89 in the extracted netlist
-Wiring capacitance on A            10.7 fF (5.3 fF of it to VSS, 1.6 fF to B)
-Wiring capacitance on B            12.1 fF (5.1 fF of it to VSS)
+Wiring capacitance on A            9.9 fF (5.3 fF of it to VSS, 1.6 fF to B)
+Wiring capacitance on B            11.9 fF (5.2 fF of it to VSS)
 =================================  ============================================
 
 Problems met while drawing
@@ -73,7 +73,9 @@ Pad strips coupled to each other (extraction)
    0.6 um apart. The extraction gave 4.4 fF from A to B and 13.2 fF and
    14.7 fF in all on A and B. The B units are now raised by 2.5 um, so each
    pad strip covers only its own heads, and the strips are 2.0 um apart. This
-   brought A to B down to 1.6 fF.
+   brought A to B down to 1.6 fF. The metal2 risers of the band's gate lines
+   also started under the A strip. They now start at the top of their heads
+   and are 0.2 um wide, which took A from 10.7 fF to 9.9 fF.
 
 Note that Magic prints "writing out-of-date timestamp" when the script saves a
 generated device to read its shapes back. The message is harmless.
