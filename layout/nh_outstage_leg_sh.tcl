@@ -4,16 +4,20 @@ namespace eval leg_sh {
     variable mirror 0
     variable width 40.0
     variable height 60.6
+    variable base 0.1
 }
 
 # Paint in the current half, mirrored about x = 20 for the B half
 proc leg_sh::paint_box {layer x1 y1 x2 y2} {
     variable mirror
     variable width
+    variable base
     if {$mirror} {
         lassign [list [expr {$width - $x2}] [expr {$width - $x1}]] x1 x2
     }
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    set y1 [expr {$y1 + $base}]
+    set y2 [expr {$y2 + $base}]
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
 }
 
@@ -65,7 +69,8 @@ proc leg_sh::tap {kind x1 y1 x2 y2} {
     wire locali [expr {$x1 + 0.04}] [expr {$ymid - 0.13}] [expr {$x2 - 0.04}] [expr {$ymid + 0.13}]
 }
 
-# Read the rectangles of a generated device from its saved cell
+# Read the rectangles of a generated device back from its saved cell.
+# The generator returns no geometry, so terminals are found in the file.
 proc leg_sh::read_cell {def} {
     writeall force $def
     set handle [open $def.mag]
@@ -129,7 +134,8 @@ proc leg_sh::terminals {rects} {
 proc leg_sh::device {type name params xc yb} {
     variable mirror
     variable width
-    box 0um 0um 0um 0um
+    variable base
+    box values 0um 0um 0um 0um
     magic::gencell sky130::$type $name {*}$params
     set def [instance list celldef $name]
     set rects [read_cell $def]
@@ -140,7 +146,7 @@ proc leg_sh::device {type name params xc yb} {
     set dx [expr {$mirror ? ($width - $xc) - $acx : $xc - $acx}]
     set dy [expr {$yb - $ay1}]
     select cell $name
-    move to [format %.3fum [expr {$ex1 + $dx}]] [format %.3fum [expr {$ey1 + $dy}]]
+    move to [format %.3fum [expr {$ex1 + $dx}]] [format %.3fum [expr {$ey1 + $dy + $base}]]
     select clear
 
     # Report terminals in the coordinates of the A half
@@ -170,17 +176,17 @@ proc leg_sh::device {type name params xc yb} {
     return [dict create body $body columns $columns top $top bottom $bottom]
 }
 
-proc leg_sh::centre {b} {
+proc leg_sh::cx {b} {
     lassign $b x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+    return [expr {($x1 + $x2) / 2.0}]
 }
-
-proc leg_sh::cx {b} { return [lindex [centre $b] 0] }
-proc leg_sh::cy {b} { return [lindex [centre $b] 1] }
 
 # Label a port on its metal and return its shape for the caller
 proc leg_sh::port_shape {name layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    variable base
+    set y1 [expr {round(($y1 + $base) * 1000) / 1000.0}]
+    set y2 [expr {round(($y2 + $base) * 1000) / 1000.0}]
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
     label $name c $layer
     return [list [expr {$layer eq "metal3" ? "met3" : "met2"}] $x1 $y1 $x2 $y2]
@@ -190,39 +196,36 @@ proc leg_sh::port_shape {name layer x1 y1 x2 y2} {
 proc leg_sh::draw_half {side} {
     variable mirror
     set mirror [expr {$side eq "B"}]
-    set pad $side
-    set inner [expr {$mirror ? "inb" : "ina"}]
     set prefix [expr {$mirror ? "b" : "a"}]
 
+    # Raise the B units onto their own strip, so the A strip never covers a B head
+    set lift [expr {$mirror ? 2.5 : 0.0}]
+    set low_via [expr {2.95 + $lift}]
+    set high_via [expr {7.2 + $lift}]
+
     # Place the fixed path and the units
-    set head_via 2.2
-    set body_bottom 3.26
+    set unit_bottom [expr {3.26 + $lift}]
     set fixed [device sky130_fd_pr__res_high_po_2p85 xrf$prefix \
-        {w 2.85 l 4.452 guard 0} 2.725 $body_bottom]
-    set order {u0_0 u0_1 u0_2 u0_3 u4_0 u4_1 u4_2 u4_3 u3_0 u3_1 u1_0 u1_1 u2_0}
-    set units {}
+        {w 2.85 l 4.452 guard 0} 2.725 $unit_bottom]
+    set order {0_0 0_1 0_2 0_3 4_0 4_1 4_2 4_3 3_0 3_1 1_0 1_1 2_0}
     set index 0
     foreach unit $order {
-        set x [expr {4.925 + 0.8 * $index}]
-        lappend units [device sky130_fd_pr__res_high_po_0p35 xu$prefix$unit \
-            {w 0.35 l 2.71 guard 0} $x $body_bottom]
+        device sky130_fd_pr__res_high_po_0p35 xu$prefix$unit \
+            {w 0.35 l 2.71 guard 0} [expr {4.925 + 0.8 * $index}] $unit_bottom
         incr index
     }
 
     # Join the unit chains at their heads
     foreach {first last end} {0 1 top 1 2 bottom 2 3 top 4 7 top 8 9 top 10 11 top 3 9 bottom 11 12 bottom} {
-        set y [expr {$end eq "top" ? 7.2 : 1.85}]
+        set y [expr {$end eq "top" ? $high_via : $low_via - 1.1}]
         wire metal1 [expr {4.925 + 0.8 * $first - 0.16}] [expr {$y - 0.16}] \
             [expr {4.925 + 0.8 * $last + 0.16}] [expr {$y + 0.16}]
     }
 
     # Connect the pad ends to the pad strip
-    set strip_y [expr {$mirror ? 4.7 : 2.6}]
     foreach x [list 2.725 [expr {4.925 + 0.8 * 3}] [expr {4.925 + 0.8 * 5}] \
         [expr {4.925 + 0.8 * 7}] [expr {4.925 + 0.8 * 9}] [expr {4.925 + 0.8 * 11}]] {
-        via1 $x 2.6
-        track metal2 0.38 $x 2.6 $x $strip_y
-        via2 $x $strip_y
+        stack $x [expr {2.6 + 1.12 * $lift}]
     }
 
     # Tie the inner node to its spine
@@ -231,20 +234,20 @@ proc leg_sh::draw_half {side} {
     wire metal1 1.3 [expr {$hy1 + 0.5}] 1.6 $spine_top
 
     # Tap the substrate under the VSS strip
-    tap psubdiff 5.4 10.2 14.4 10.61
-    mcon 6.4 10.405
-    stack 6.4 10.405
+    set tap_y [expr {$mirror ? 11.0 : 10.2}]
+    tap psubdiff 5.4 $tap_y 14.4 [expr {$tap_y + 0.41}]
+    mcon 6.4 [expr {$tap_y + 0.205}]
+    stack 6.4 [expr {$tap_y + 0.205}]
 
     # Place the range nfets and run their gates to the RNGS strips
     set drops {0 4.925 4 8.925 3 11.325 1 12.925 2 14.525}
     set drop_end {0 bottom 4 top 3 top 1 bottom 2 top}
     set rngs_y {0 18.0 1 16.6 2 15.2 3 13.8 4 12.4}
-    set s_bar {20.1 20.44}
     foreach {bit x} $drops {
         set nfet [device sky130_fd_pr__nfet_01v8 xn$prefix$bit \
             {w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 1} [expr {$x - 0.22}] 19.1]
         lassign [lindex [dict get $nfet columns] 0] sx1 sy1 sx2 sy2
-        wire metal1 $sx1 $sy2 $sx2 [lindex $s_bar 0]
+        wire metal1 $sx1 $sy2 $sx2 20.1
         via1 $x 19.31
         lassign [lindex [dict get $nfet bottom] 0] gx1 gy1 gx2 gy2
         set stub [expr {$x - 0.22 - 0.75}]
@@ -257,13 +260,13 @@ proc leg_sh::draw_half {side} {
     # Share one source bar between the nfets and pfets, with the n-well tap under it
     wire metal1 1.3 20.1 14.2 20.44
     wire nwell 3.9 19.86 15.0 29.7
+    tap nsubdiff 4.2 20.1 14.2 20.44
+    # Take the B well tap past the source bar to mid, since the B pfets' body is not their source
     if {$mirror} {
-        tap nsubdiff 4.2 20.1 14.2 20.44
         wire locali 14.1 20.14 15.2 20.4
         mcon 15.05 20.27
         wire metal1 14.9 20.27 15.2 37.85
     } else {
-        tap nsubdiff 4.2 20.1 14.2 20.44
         foreach x {4.6 6.4 9.6 11.9 13.6} { mcon $x 20.27 }
     }
 
@@ -294,9 +297,7 @@ proc leg_sh::draw_half {side} {
         track metal2 0.3 [tcl::mathfunc::min {*}$dxs] $dbar_y [tcl::mathfunc::max {*}$dxs] $dbar_y
 
         # Drop the drain to its units and its nfet
-        set unit_index [dict get {0 0 4 5 3 8 1 10 2 12} $bit]
-        set end [dict get $drop_end $bit]
-        set land [expr {$end eq "top" ? 7.2 : $head_via}]
+        set land [expr {[dict get $drop_end $bit] eq "top" ? $high_via : $low_via}]
         via1 $drop $land
         track metal2 0.2 $drop $land $drop $dbar_y
 
@@ -312,10 +313,10 @@ proc leg_sh::draw_half {side} {
         via1 $stub_x $track_y
         set rx [expr {16.0 + 0.8 * $p}]
         track metal2 0.3 $stub_x $track_y $rx $track_y
-        set gate_res [device sky130_fd_pr__res_high_po_0p35 xrg$prefix$bit \
-            {w 0.35 l 54 guard 0} $rx $body_bottom]
-        via1 $rx $head_via
-        track metal2 0.3 $rx $head_via $rx [expr {$track_y + 0.15}]
+        device sky130_fd_pr__res_high_po_0p35 xrg$prefix$bit \
+            {w 0.35 l 54 guard 0} $rx 3.26
+        via1 $rx 2.95
+        track metal2 0.2 $rx 2.95 $rx [expr {$track_y + 0.15}]
 
         # Tie the far end to its RNGS_B strip
         set strip [expr {50.9 + 1.4 * $bit + 0.4}]
@@ -344,8 +345,9 @@ proc leg_sh::draw_switch {} {
             via1 [expr {($cx1 + $cx2) / 2.0}] 37.7
         }
     }
-    set first [cx [lindex $columns 1]]
     track metal2 0.3 2.3 37.7 15.35 37.7
+
+    # Carry mid across the band on metal1, under the metal2 riser of gctl
     via1 15.2 37.7
     track metal1 0.3 15.05 37.7 27.8 37.7
 
@@ -456,8 +458,8 @@ proc leg_sh::draw_control {} {
     track metal2 0.3 3.625 $gate_y 20.0 $gate_y
     set mirror 0
     device sky130_fd_pr__res_high_po_0p35 xrgctl {w 0.35 l 54 guard 0} 20.0 3.26
-    via1 20.0 2.2
-    track metal2 0.3 20.0 2.2 20.0 [expr {$gate_y + 0.15}]
+    via1 20.0 2.95
+    track metal2 0.2 20.0 2.95 20.0 [expr {$gate_y + 0.15}]
     via1 20.0 58.2
     track metal2 0.3 20.0 58.2 20.0 49.9
     via2 20.0 49.9
@@ -481,7 +483,7 @@ proc draw_leg_sh {} {
     # Draw the strips
     set shapes [dict create height $leg_sh::height]
     set strips {
-        A 1.1 3.1  B 3.7 5.7  VSS 9.4 11.4
+        A 1.1 3.1  B 5.1 7.1  VSS 9.4 11.4
         RNGS4 12.0 12.8  RNGS3 13.4 14.2  RNGS2 14.8 15.6  RNGS1 16.2 17.0  RNGS0 17.6 18.4
         VCS 49.5 50.3  RNGS_B0 50.9 51.7  RNGS_B1 52.3 53.1  RNGS_B2 53.7 54.5
         RNGS_B3 55.1 55.9  RNGS_B4 56.5 57.3  VDD 57.9 59.9
@@ -497,7 +499,7 @@ proc draw_leg_sh {} {
     foreach name {A B SH SH_B VCS RNGS0 RNGS1 RNGS2 RNGS3 RNGS4
                   RNGS_B0 RNGS_B1 RNGS_B2 RNGS_B3 RNGS_B4 VDD VSS} {
         lassign [dict get $shapes $name] layer x1 y1 x2 y2
-        box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+        box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
         port make $index
         incr index
     }
