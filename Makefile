@@ -217,3 +217,11 @@ zout-mismatch: deps
 # calibration codes with the legs' poly swept across more than one range step at tt
 zout-poly: deps
 	$(RECORD) zout_poly benches/dr/zout_poly.sp tt --cells $(ZOUT_CELLS) --target zout-poly
+
+# Layout plot
+LAYOUT_GDS := build/layout/nh_outstage.gds
+.PHONY: layout-plot
+
+layout-plot:
+	@test -n "$(PYTHON_EXE)" || { echo "layout-plot: PYTHON_EXE is not set, and the plot needs its klayout module"; exit 1; }
+	$(PYTHON_EXE) nuthatch/layout_plot.py $(LAYOUT_GDS) doc/plots/layout.png --cell nh_outstage
