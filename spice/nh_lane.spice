@@ -199,29 +199,29 @@ xzcal CAL_EN RNGP_B0 RNGP_B1 RNGP_B2 RNGP_B3 RNGP_B4 RNGN0 RNGN1 RNGN2 RNGN3 RNG
 + VDD VSS nh_zcal
 xpadr RCAL rcal_core VDD VSS nh_pad
 cw_rcal_core rcal_core VSS 15f ; 100 um
-cw_vcp vcp VSS 60f ; 400 um to the output stage
-cw_vcn vcn VSS 60f ; 400 um
-cw_vcs vcs VSS 60f ; 400 um
-cw_rngp_b0 RNGP_B0 VSS 45f ; 300 um to the output stage and replicas
-cw_rngp_b1 RNGP_B1 VSS 45f ; 300 um to the output stage and replicas
-cw_rngp_b2 RNGP_B2 VSS 45f ; 300 um to the output stage and replicas
-cw_rngp_b3 RNGP_B3 VSS 45f ; 300 um to the output stage and replicas
-cw_rngp_b4 RNGP_B4 VSS 45f ; 300 um to the output stage and replicas
-cw_rngn0 RNGN0 VSS 45f ; 300 um to the output stage and replicas
-cw_rngn1 RNGN1 VSS 45f ; 300 um to the output stage and replicas
-cw_rngn2 RNGN2 VSS 45f ; 300 um to the output stage and replicas
-cw_rngn3 RNGN3 VSS 45f ; 300 um to the output stage and replicas
-cw_rngn4 RNGN4 VSS 45f ; 300 um to the output stage and replicas
-cw_rngs0 RNGS0 VSS 45f ; 300 um to the output stage and replicas
-cw_rngs1 RNGS1 VSS 45f ; 300 um to the output stage and replicas
-cw_rngs2 RNGS2 VSS 45f ; 300 um to the output stage and replicas
-cw_rngs3 RNGS3 VSS 45f ; 300 um to the output stage and replicas
-cw_rngs4 RNGS4 VSS 45f ; 300 um to the output stage and replicas
-cw_rngs_b0 RNGS_B0 VSS 45f ; 300 um to the output stage and replicas
-cw_rngs_b1 RNGS_B1 VSS 45f ; 300 um to the output stage and replicas
-cw_rngs_b2 RNGS_B2 VSS 45f ; 300 um to the output stage and replicas
-cw_rngs_b3 RNGS_B3 VSS 45f ; 300 um to the output stage and replicas
-cw_rngs_b4 RNGS_B4 VSS 45f ; 300 um to the output stage and replicas
+cw_vcp vcp VSS 15f ; 100 um to the output stage's edge
+cw_vcn vcn VSS 15f ; 100 um to the output stage's edge
+cw_vcs vcs VSS 15f ; 100 um to the output stage's edge
+cw_rngp_b0 RNGP_B0 VSS 15f ; 100 um to the replicas and the output stage's edge
+cw_rngp_b1 RNGP_B1 VSS 15f ; 100 um to the replicas and the output stage's edge
+cw_rngp_b2 RNGP_B2 VSS 15f ; 100 um to the replicas and the output stage's edge
+cw_rngp_b3 RNGP_B3 VSS 15f ; 100 um to the replicas and the output stage's edge
+cw_rngp_b4 RNGP_B4 VSS 15f ; 100 um to the replicas and the output stage's edge
+cw_rngn0 RNGN0 VSS 15f ; 100 um to the replicas and the output stage's edge
+cw_rngn1 RNGN1 VSS 15f ; 100 um to the replicas and the output stage's edge
+cw_rngn2 RNGN2 VSS 15f ; 100 um to the replicas and the output stage's edge
+cw_rngn3 RNGN3 VSS 15f ; 100 um to the replicas and the output stage's edge
+cw_rngn4 RNGN4 VSS 15f ; 100 um to the replicas and the output stage's edge
+cw_rngs0 RNGS0 VSS 15f ; 100 um to the replicas and the output stage's edge
+cw_rngs1 RNGS1 VSS 15f ; 100 um to the replicas and the output stage's edge
+cw_rngs2 RNGS2 VSS 15f ; 100 um to the replicas and the output stage's edge
+cw_rngs3 RNGS3 VSS 15f ; 100 um to the replicas and the output stage's edge
+cw_rngs4 RNGS4 VSS 15f ; 100 um to the replicas and the output stage's edge
+cw_rngs_b0 RNGS_B0 VSS 15f ; 100 um to the replicas and the output stage's edge
+cw_rngs_b1 RNGS_B1 VSS 15f ; 100 um to the replicas and the output stage's edge
+cw_rngs_b2 RNGS_B2 VSS 15f ; 100 um to the replicas and the output stage's edge
+cw_rngs_b3 RNGS_B3 VSS 15f ; 100 um to the replicas and the output stage's edge
+cw_rngs_b4 RNGS_B4 VSS 15f ; 100 um to the replicas and the output stage's edge
 cw_iref IREF VSS 15f ; 100 um
 cw_cal_en CAL_EN VSS 15f ; 100 um from the logic
 cw_wsel0 WSEL0 VSS 15f ; 100 um from the logic
