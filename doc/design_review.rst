@@ -414,3 +414,58 @@ figures come from the CI run that the README's results table names.
        stands, with the output stage of the plan's later work
        (``common_mode_noise``).
      - The lane's printed ``cm_pp_mv`` and ``cm_rms_mv`` at every corner.
+
+Drawn output stage
+------------------
+
+The output stage is drawn in Magic by ``layout/nh_outstage.tcl`` and its three leg scripts, from
+the kit's device generators, and built by ``make layout``. ``signoff/nh_outstage.toml`` judges
+the drawn block alone (DRC, LVS against ``spice/nh_outstage.spice``, a capacitance-only
+extraction and the leg_impedance row of ``benches/outstage.sp``), and ``signoff/nuthatch.toml``
+gives it its layout key, so every bench that holds the stage simulates the extraction. The
+failures met while drawing are listed below. Each has its cause and fix in the note named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Fix
+     - Note
+   * - Unjoined gate contacts of the generator under the met1 minimum area (met1.6)
+     - Gate rows joined by met1 bars, unused contacts enlarged
+     - ``layout-leg-pu.rst``
+   * - Fingers more than 15 um from a tap (LU.2, LU.3)
+     - Added tap rows beside the control device and the helper nfet
+     - ``layout-leg-pu.rst``, ``layout-leg-sh.rst``
+   * - Well and metal notches under the spacing rules (nwell.2a, met1.2, met2.2)
+     - Wells and runs drawn to cover their neighbours' edges
+     - ``layout-leg-pu.rst``, ``layout-leg-pd.rst``, ``layout-leg-sh.rst``
+   * - Gate contact or tap too close to a poly resistor (poly.9)
+     - Moved apart by 0.15 um
+     - ``layout-leg-pd.rst``, ``layout-leg-sh.rst``
+   * - Tap contact too narrow (licon.1)
+     - Taps at least 0.41 um wide
+     - ``layout-leg-sh.rst``
+   * - Resistor implants past the 1 um cell margin that the stacked rows rely on
+     - Units drawn higher, cells kept inside their margins
+     - ``layout-leg-pd.rst``, ``layout-leg-sh.rst``
+   * - The shunt leg's mid net split in two in LVS
+     - The mid bar reaches the well switch's source
+     - ``layout-leg-sh.rst``
+   * - Via2 enclosure at the keeper heads (m3.4)
+     - Met3 over the whole head
+     - ``layout-top.rst``
+   * - Pad strips over other nets' resistor heads, and the shunt leg's pad strips 0.6 um
+       apart (extraction)
+     - Heads moved out from under the pad strips, the B units raised, VSS strap between the
+       pad straps
+     - ``layout-leg-pd.rst``, ``layout-leg-pu.rst``, ``layout-leg-sh.rst``, ``layout-top.rst``
+
+The extraction puts 349 fF of wiring on TXP and 387 fF on TXN (``layout-top.rst``), against
+15 fF of estimated wire on each pad line in the schematic. The extracted lane at ss, run with
+``signoff sim`` on 202dae4's configuration, had no bit error in 136 bits, a 290 mV eye of
+0.894 UI against 353 mV and 0.907 UI on the schematic, and its transient took 1008 CPU s
+against 678, because Magic extracts each finger as its own device. The planted layout fault
+(``tests/faults/layout_pu_unit_missing.patch``) leaves one of the four units of the pull-up
+legs' bit 4 branch out of the drawing, and LVS fails.

@@ -26,27 +26,25 @@ shape.
 Results
 -------
 
-The runs below were made on commit d7240e7 from the worktree root, with an analog configuration
-for nh_outstage alone (kit sky130, the three corners of the specification, layout
-build/layout/{cell}.gds, schematic spice/nh_outstage.spice). The capacitances are the sums of
-the capacitors on each net in build/extracted/nh_outstage.spice, from the extracted layout.
+The runs below were made on commit 202dae4 with the final leg cells (pu 19.4 um, pd 17.4 um and
+sh 60.6 um high). DRC, LVS and the extraction come from ``signoff run signoff/nh_outstage.toml``,
+and the capacitances are the sums of the capacitors on each net in
+build/extracted/nh_outstage.spice, from the extracted layout.
 
 ========================  ====================================================  ====================
 Run                       Result                                                Time
 ========================  ====================================================  ====================
-``make layout``           528.26 x 154.58 um bounding box, 81,658 um2           6.5 s
-``signoff run ... drc``   no error in the KLayout deck or Magic's full rules    41 s
-``signoff run ... lvs``   circuits match uniquely, 1351 devices, 735 nets,      32 s
-                          area figure 81,764 um2
-``signoff extract``       TXP 401.5 fF, TXN 433.2 fF, of which 60.6 fF          29.2 s
-                          between TXP and TXN
+``make layout``           528.26 x 144.70 um bounding box, 76,439 um2           about 7 s
+drc                       no error in the KLayout deck or Magic's full rules    51 s
+lvs                       match, area figure 76,534 um2                         42 s
+pex                       TXP 349.1 fF, TXN 386.6 fF, 23.2 fF between them      42 s
 ========================  ====================================================  ====================
 
-Before VSS was placed between the TXP and TXN straps, the extraction gave 65.4 fF between the
-pads. Most of the 60.6 fF left is in the shunt legs, whose A and B strips run 0.6 um apart: one
-shunt leg extracted alone (``signoff extract`` on a configuration for nh_outstage_leg_sh) has
-4.43 fF between A and B, 53.2 fF for twelve. TXN carries 31.7 fF more than TXP, of which 15.5 fF
-is to the shunt legs' inner nets, 8.7 fF to VSS and 6.8 fF to VCP.
+Of the pads' wiring capacitance, 239.0 fF (TXP) and 243.8 fF (TXN) is to VSS, mostly the 2 um
+pad strips and the poly of the legs' fixed paths and range units. TXN carries 37.5 fF more than
+TXP, 21.5 fF of it to the shunt legs' inner nets, because each shunt leg's B strip runs over the
+A half's unit heads and gate risers. An earlier top with the first leg cells gave 401.5 and
+433.2 fF, and 60.6 fF between the pads, before the shunt leg's pad strips were parted.
 
 Via2 enclosure at the keeper heads
 ----------------------------------
