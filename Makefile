@@ -41,7 +41,7 @@ test: deps
 
 # Run the transistor lane at the typical corner, following the bench's log
 LANE_RUN := build/signoff/nuthatch.sim.lane/spec/lane/tt
-lane: deps
+lane: deps layout
 	@rm -f $(LANE_RUN)/command.log build/lane.out
 	@echo "lane: signoff sim $(CONFIG) lane --corner tt, progress from $(LANE_RUN)/command.log"
 	@signoff sim $(CONFIG) lane --corner tt > build/lane.out 2>&1 & sim=$$!; \
@@ -53,7 +53,7 @@ lane: deps
 	exit $$status
 
 # Run the whole sign-off
-signoff: deps
+signoff: deps layout
 	signoff run $(CONFIG)
 
 # Copy the last sign-off run's values into the README

@@ -13,7 +13,7 @@ nh_zcal (RCAL 1.8 kohm, IREF 20 uA) -> VCP, VCN, VCS -> nh_outstage legs and the
 
 ## Results
 
-The transistor figures below come from the schematic: the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice. None comes from an extracted layout yet. The model rows come from the statistical model, fed with pulse responses of the schematic at the same corner, and an error rate from the model is an estimate at 2 mV rms noise and 2 ps rms random jitter plus the simulated duty-cycle error. The logic rows come from Icarus. The table is copied from the values table of one `signoff run signoff/nuthatch.toml` by `make results`, which you run after the sign-off to remake it. Each lane run compares 136 bits of PRBS7 after the channel.
+The transistor figures below come from the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice, with the output stage taken from its drawn layout's capacitance-only extraction in every bench that holds it. The Source column names the netlists of each row: schematic for the other blocks, layout for the extracted stage. The model rows come from the statistical model, fed with pulse responses of the schematic at the same corner, and an error rate from the model is an estimate at 2 mV rms noise and 2 ps rms random jitter plus the simulated duty-cycle error. The logic rows come from Icarus. The table is copied from the values table of one `signoff run signoff/nuthatch.toml` by `make results`, which you run after the sign-off to remake it. Each lane run compares 136 bits of PRBS7 after the channel.
 
 <!-- results table: written by python3 -m nuthatch.results, do not edit -->
 | Row | Figure | tt | ss | ff | Source | Specification |
@@ -46,7 +46,7 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors hi
 
 ![far-end eye at tt](doc/plots/eye_tt.png)
 
-The rows of the specification that need the extracted output stage (PRBS7 at every corner, the slow-corner eye) are met on the schematic only, because the output stage is not drawn yet. The de-emphasis rows are met at the slow corner since the output stage's data switches were halved and its range units drawn 0.35 um wide, which brought the transition bit from about 0.87 to at least 0.93 of the full swing (`doc/notes/outstage-output-load.rst`). The training and flow rows are not built yet. `signoff/pending` lists each of them with its figure or reason.
+The rows of the specification that need the extracted output stage (PRBS7 at every corner, the slow-corner eye) are met on it. The de-emphasis rows are met at the slow corner since the output stage's data switches were halved and its range units drawn 0.35 um wide, which brought the transition bit from about 0.87 to at least 0.93 of the full swing on the schematic (`doc/notes/outstage-output-load.rst`). The training and flow rows are not built yet. `signoff/pending` lists each of them with its figure or reason.
 
 ## Set-up and use
 
@@ -57,9 +57,9 @@ make lane
 make test
 ```
 
-Both install the Python packages of `requirements.txt` first. `make lane` follows the bench's progress while it runs, prints its figures at the end and exits with the sign-off command's status. The lane bench runs its pulse deck beside its transient on two cores and takes about 14 minutes at tt (951 CPU s in a `make lane` on a fresh clone of 4290b60 with an empty HOME), and up to 28 CPU minutes at ff (the `lane_cpu` row of `signoff/pending`). The project also needs these tools on the path: ngspice 45, Icarus Verilog, Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, and `signoff`.
+Both install the Python packages of `requirements.txt` first. `make lane` follows the bench's progress while it runs, prints its figures at the end and exits with the sign-off command's status. The lane bench runs its pulse deck beside its transient on two cores and takes about 14 minutes at tt (951 CPU s in a `make lane` on a fresh clone of 4290b60 with an empty HOME), and up to 28 CPU minutes at ff (the `lane_cpu` row of `signoff/pending`). The project also needs these tools on the path: ngspice 45, Icarus Verilog, Yosys with read_slang, Magic and Netgen, the sky130A PDK under `$PDK_ROOT`, and `signoff`. The benches that hold the output stage need its layout, which `make layout` draws into `build/layout/` in a few seconds.
 
-`signoff` is the project's sign-off command, and the project needs it: `make signoff` runs `signoff run signoff/nuthatch.toml` on the whole configuration. Only a last line of SIGNOFF PASS is signed off. Every figure that is not met yet, and every part of the specification that is not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
+`signoff` is the project's sign-off command, and the project needs it: `make signoff` runs `signoff run signoff/nuthatch.toml` on the whole configuration, and `signoff run signoff/nh_outstage.toml` judges the drawn output stage alone. Only a last line of SIGNOFF PASS is signed off. Every figure that is not met yet, and every part of the specification that is not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## Repository
 
@@ -68,8 +68,9 @@ Both install the Python packages of `requirements.txt` first. `make lane` follow
 | `spice/` | one hand-written SPICE file a block; `nh_slice`, `nh_zcal` and `nh_lane` are parents that decks include |
 | `benches/` | the sign-off decks (`zcal_settle.sp`, `zout.sp`, `deemph.sp`), the lane's calibration deck (`zcal.sp`) and the design review decks (`dr/`) |
 | `nuthatch/` | the lane and model bench (`lane.py`, `pulses.py`, `model.py`, with the shared simulation steps in `sim.py`), the logic bench (`logic.py`), channel model, measurements, RTL replay, deck runner, run records and the README table script (`results.py`) |
+| `layout/` | the Magic scripts that draw the output stage (`nh_outstage.tcl` and one script a leg cell) |
 | `rtl/` | the lane logic in SystemVerilog (`nh_tx_logic`: register block, bring-up sequencer, PRBS7 generator and 20:10 stage), with Icarus testbenches |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`nuthatch.toml` for the lane, `nh_outstage.toml` for the drawn output stage), the locked limits and the pending list |
 | `doc/` | design review table, design notes, recorded runs and plots |
 | `tests/` | unit tests; `tests/cases/` holds inputs the project writes |
 
@@ -84,6 +85,12 @@ The 127-bit noise-free eye of a short transistor run proves no low error rate, a
 ## Impedance and de-emphasis
 
 `benches/zout.sp` walks the range codes from mid-scale as the sequencer does and then, in the same transient with the loops still closed, measures the output stage with its pads, driven by twelve pre-drivers, in the drive and shunt states of every mode code, each code on eleven slices with one main. Test currents into the pads are stepped in time after the loops have settled, so that no operating point is solved for each point. Each leg state is measured as the DC chord at 0.75 and 1.3 mA a leg and as the 10 MHz resistance, fitted over one period of a tone, and printed as the impedance a side (leg_impedance, at every corner and both temperature ends, and leg_impedance_mismatch with eight mismatch samples at tt). It also runs the shunt case with the pull-up and pull-down legs pulled apart by test currents that act through the loops, which the shunt loop's centre stack answers (`doc/notes/zcal-shunt-centre.rst`). The bench fails, and prints no leg figure, when a code walk does not end inside every window or the transient passes one of its stops (`doc/notes/zout-run-time.rst`). `benches/deemph.sp` runs the lane without a channel into 100 ohm, with four main and eight post slices and then one main and eleven post in one transient. For each setting it takes each level as the mean over the middle half of its UI after long runs of both polarities and prints the de-emphasis, the slice ratio, the transition bit as a fraction of the full swing and the run level against M/(M+P). deemph.post_db is the larger de-emphasis and deemph.ratio_error_db the larger error. The bench also runs ac analyses of the output stage and pads for the capacitance a pin and the return loss at 1.25 GHz in every drive state (`doc/notes/outstage-deemph-bench.rst`).
+
+## Output stage layout
+
+The output stage is the one drawn block. `make layout` runs `layout/nh_outstage.tcl` in Magic, which draws one pull-up, one pull-down and one shunt leg from the kit's device generators and places each twelve times a row, 40 um a slice, with the pad keepers and the straps that join the rows in a zone on the left. The block is 528 by 145 um. `signoff/nh_outstage.toml` judges it alone: DRC with no error in the kit's KLayout deck and Magic's full rules, LVS against `spice/nh_outstage.spice`, a capacitance-only extraction, and the leg_impedance row from `benches/outstage.sp`, which calibrates through the replica loops and measures the twelve pull-up legs of TXP in the drive state (49.85 to 49.97 ohm at tt, ss and ff on the extraction, in `signoff run signoff/nh_outstage.toml` on 202dae4). The extraction puts 349 fF of wiring on TXP and 387 fF on TXN (`doc/notes/layout-top.rst`). A planted fault leaves one poly unit out of the pull-up legs' largest range branch, and LVS fails.
+
+![output stage layout](doc/plots/layout.png)
 
 ## Model
 
