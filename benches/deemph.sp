@@ -12,7 +12,8 @@ rcal RCAL 0 1.8k
 * The code search and the ac runs each run on a copy of this deck without the lines from
 * lane_begin to lane_end, with their own subcircuit (nh_cal_alone or nh_ac_pair) opened into
 * the top level. The copies blank the header's continuation lines too, because a deck run
-* outside signoff keeps them.
+* outside signoff keeps them. The lane runs on a copy at the codes found, and every circuit is
+* removed before the next is loaded, so that the run holds one at a time.
 .param lane_begin=1
 
 * half-rate and five-phase clocks through 50 ohm
@@ -31,23 +32,23 @@ rs3 s3_src S3 50
 vs4 s4_src 0 pulse(0 {vdd} 3.9n 50p 50p 1.95n 4n)
 rs4 s4_src S4 50
 
-* data words 0, 0x0ff, 0x300, 0x03f, then 0 again, through 100 ohm with 50 ps edges
-* D0 leaves first, so the pads carry eight ones, ten zeros, eight ones and zeros after them.
+* data words 0, 0x0ff, 0x3f0, 0x003, then 0 again, through 100 ohm with 50 ps edges
+* D0 leaves first, so the pads carry eight ones, six zeros, eight ones and zeros after them.
 vd0 d0_src 0 pwl(0 0 5275p {vdd*0} 5325p {vdd*1} 9275p {vdd*1} 9325p {vdd*0} 13275p {vdd*0} 13325p {vdd*1} 17275p {vdd*1} 17325p {vdd*0})
 rd0 d0_src D0 100
 vd1 d1_src 0 pwl(0 0 5275p {vdd*0} 5325p {vdd*1} 9275p {vdd*1} 9325p {vdd*0} 13275p {vdd*0} 13325p {vdd*1} 17275p {vdd*1} 17325p {vdd*0})
 rd1 d1_src D1 100
-vd2 d2_src 0 pwl(0 0 5275p {vdd*0} 5325p {vdd*1} 9275p {vdd*1} 9325p {vdd*0} 13275p {vdd*0} 13325p {vdd*1} 17275p {vdd*1} 17325p {vdd*0})
+vd2 d2_src 0 pwl(0 0 5275p {vdd*0} 5325p {vdd*1} 9275p {vdd*1} 9325p {vdd*0})
 rd2 d2_src D2 100
-vd3 d3_src 0 pwl(0 0 5275p {vdd*0} 5325p {vdd*1} 9275p {vdd*1} 9325p {vdd*0} 13275p {vdd*0} 13325p {vdd*1} 17275p {vdd*1} 17325p {vdd*0})
+vd3 d3_src 0 pwl(0 0 5275p {vdd*0} 5325p {vdd*1} 9275p {vdd*1} 9325p {vdd*0})
 rd3 d3_src D3 100
-vd4 d4_src 0 pwl(0 0 5275p {vdd*0} 5325p {vdd*1} 9275p {vdd*1} 9325p {vdd*0} 13275p {vdd*0} 13325p {vdd*1} 17275p {vdd*1} 17325p {vdd*0})
+vd4 d4_src 0 pwl(0 0 5275p {vdd*0} 5325p {vdd*1} 13275p {vdd*1} 13325p {vdd*0})
 rd4 d4_src D4 100
-vd5 d5_src 0 pwl(0 0 5275p {vdd*0} 5325p {vdd*1} 9275p {vdd*1} 9325p {vdd*0} 13275p {vdd*0} 13325p {vdd*1} 17275p {vdd*1} 17325p {vdd*0})
+vd5 d5_src 0 pwl(0 0 5275p {vdd*0} 5325p {vdd*1} 13275p {vdd*1} 13325p {vdd*0})
 rd5 d5_src D5 100
-vd6 d6_src 0 pwl(0 0 5275p {vdd*0} 5325p {vdd*1} 9275p {vdd*1} 9325p {vdd*0})
+vd6 d6_src 0 pwl(0 0 5275p {vdd*0} 5325p {vdd*1} 13275p {vdd*1} 13325p {vdd*0})
 rd6 d6_src D6 100
-vd7 d7_src 0 pwl(0 0 5275p {vdd*0} 5325p {vdd*1} 9275p {vdd*1} 9325p {vdd*0})
+vd7 d7_src 0 pwl(0 0 5275p {vdd*0} 5325p {vdd*1} 13275p {vdd*1} 13325p {vdd*0})
 rd7 d7_src D7 100
 vd8 d8_src 0 pwl(0 0 9275p {vdd*0} 9325p {vdd*1} 13275p {vdd*1} 13325p {vdd*0})
 rd8 d8_src D8 100
@@ -239,7 +240,11 @@ iacn 0 ACN_N dc 0 ac 1
 .options klu
 
 .control
-* load the search copy
+* free the deck's own circuit and load the search copy
+* The lane stays in the deck itself because signoff takes the bench's cells from its top-level
+* instances. Loading it again after the search costs about 20 CPU s and keeps the search copy's
+* 0.3 GB out of the peak.
+remcirc
 shell sh -c "sed -e '1s/.*/* deemph code search/' -e '/^.param lane_begin/,/^.param lane_end/d' -e '/^.subckt nh_cal_alone/,/^[^+]/s/^+.*//' -e '/^.subckt nh_cal_alone/d' -e '/^.ends nh_cal_alone/d' -e '/^.control/,/^.endc/d' run.sp > search.sp"
 source search.sp
 
@@ -258,6 +263,8 @@ set last_n = 0
 set last_s = 0
 set pass = 0
 set moving = 1
+save v(VDD) v(vcp) v(vcn) v(vcs) v(xzcal.xwin.pw) v(xzcal.xwin.ps) v(xzcal.xwin.nw)
+save v(xzcal.xwin.ns) v(xzcal.xwin.sw) v(xzcal.xwin.ss)
 stop when time = 8u
 tran 5n 330u 0 200n
 while $moving > 0
@@ -273,6 +280,7 @@ while $moving > 0
 
   * window flags at the end of the pass
   let vv = v(VDD)[last]
+  set vdd_now = "$&vv"
   let lo_p = v(xzcal.xwin.pw)[last] gt vv/2
   let hi_p = v(xzcal.xwin.ps)[last] gt vv/2
   let lo_n = v(xzcal.xwin.nw)[last] gt vv/2
@@ -315,7 +323,7 @@ while $moving > 0
     quit 1
   end
 
-  * settled lines, then back to the lane for its range bits
+  * settled lines
   if $moving = 0
     let t = v(vcp)[last]
     echo "search_vcp = $&t"
@@ -323,14 +331,11 @@ while $moving > 0
     echo "search_vcn = $&t"
     let t = v(vcs)[last]
     echo "search_vcs = $&t"
-    setcirc 2
+    break
   end
 
   * step the range bits
-  if $moving > 0
-    echo "progress: codes $code_p $code_n $code_s"
-  end
-  set vdd_now = "$&vv"
+  echo "progress: codes $code_p $code_n $code_s"
   let b = floor($code_p/1) - 2*floor($code_p/2)
   let v = $vdd_now*(1 - b)
   alter vrp0 dc = $&v
@@ -388,28 +393,29 @@ while $moving > 0
   alter vrsb4 dc = $&v
 
   * run to the end of the next pass
-  if $moving > 0
-    let at = ($pass + 1)*8u
-    stop when time = $&at
-    resume
-  end
+  let at = ($pass + 1)*8u
+  stop when time = $&at
+  resume
 end
 echo "range_code_p = $code_p"
 echo "range_code_n = $code_n"
 echo "range_code_s = $code_s"
 echo "search_passes = $pass"
 
-* lane at the codes found
+* free the search and load the lane copy at the codes found
 echo "progress: transient of the lane"
+destroy all
+remcirc
 set vv = "$vdd_now"
 set codes = ".param code_p=$code_p code_n=$code_n code_s=$code_s"
+shell sh -c "sed -e '1s/.*/* deemph lane/' -e '/^.control/,/^.endc/d' -e 's/^.param code_p=.*/$codes/' run.sp > lane.sp"
+source lane.sp
 
 * transient through both settings
-delete all
 save v(TXP) v(TXN) v(xlane.vcp) v(xlane.vcn) v(xlane.vcs) v(xlane.xzcal.xwin.pw)
 save v(xlane.xzcal.xwin.ps) v(xlane.xzcal.xwin.nw) v(xlane.xzcal.xwin.ns)
 save v(xlane.xzcal.xwin.sw) v(xlane.xzcal.xwin.ss)
-tran 2p 21.4n 0 10p
+tran 2p 19.8n 0 10p
 
 * control lines and window flags at the operating point of the lane
 let vcp = v(xlane.vcp)[0]
@@ -451,7 +457,7 @@ foreach k 1 2
   else
     set tag = "1m11p"
     let main = 1
-    let t_expect = 17.75n
+    let t_expect = 16.15n
   end
   let a = t_expect - 1n
   let t_rise = 0
@@ -514,7 +520,7 @@ let level = (run_a + run_fall)/2
 meas tran t_mode_b when vd=$&level rise=1 from=$&a
 echo "t_mode_4m8p = $&t_mode_a"
 echo "t_mode_1m11p = $&t_mode_b"
-if (t_mode_a lt 7.7n) or (t_mode_a gt rise_a - 2.4n) or (t_mode_b lt fall_a) or (t_mode_b gt t_rise - 2.4n)
+if (t_mode_a lt 7.7n) or (t_mode_a gt rise_a - 1.2n) or (t_mode_b lt fall_a) or (t_mode_b gt t_rise - 1.2n)
   echo "deemph: a mode change reached the pads outside its place"
   quit 1
 end
@@ -522,11 +528,17 @@ echo "post_db = $&post_db"
 echo "ratio_error_db = $&ratio_error_db"
 echo "reached_min = $&reached_min"
 
-* load the ac copy at the codes and control lines of the lane
+* free the lane and load the ac copy at its codes and control lines
 echo "progress: ac runs of the output stage"
 set vac = ".param vac_p=$&vcp vac_n=$&vcn vac_s=$&vcs"
+destroy all
+remcirc
 shell sh -c "sed -e '1s/.*/* deemph ac/' -e '/^.param lane_begin/,/^.param lane_end/d' -e '/^.subckt nh_ac_pair/,/^[^+]/s/^+.*//' -e '/^.subckt nh_ac_pair/d' -e '/^.ends nh_ac_pair/d' -e '/^.control/,/^.endc/d' -e 's/^.param code_p=.*/$codes/' -e 's/^.param vac_p=.*/$vac/' run.sp > ac.sp"
 source ac.sp
+
+* save the four pad voltages only
+* Without a save list every ac run keeps a vector for each node and adds about 0.12 GB.
+save v(ACP_P) v(ACP_N) v(ACN_P) v(ACN_N)
 
 * load per pin and differential return loss in each drive state
 * The 100 ohm load stays for the operating point and is taken out of the admittance matrix.
