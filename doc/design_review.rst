@@ -345,8 +345,9 @@ figures come from the CI run that the README's results table names.
        (``lane_cpu``).
      - The clean-clone CI run of 7bde1bc: 29 minutes wall and about 114 CPU
        minutes (zout 20.5, lane 58), with each bench's printed CPU seconds
-       (``ci_cpu``). The deemph bench's ngspice run still holds 4.1 GB at its
-       peak (``deemph_cpu``).
+       (``ci_cpu``). The deemph bench now holds one circuit at a time and
+       peaks at 2.47 GiB at ss on d275e2a, and still takes 416 CPU s
+       (``deemph_cpu``).
    * - DR16
      - The deemph bench drove only four main and eight post slices, while
        the 9 dB row takes the largest de-emphasis, and the transition bit
