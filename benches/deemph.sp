@@ -34,29 +34,29 @@ rs4 s4_src S4 50
 
 * data words 0, 0x0ff, 0x3f0, 0x003, then 0 again, through 100 ohm with 50 ps edges
 * D0 leaves first, so the pads carry eight ones, six zeros, eight ones and zeros after them.
-vd0 d0_src 0 pwl(0 0 5275p {vdd*0} 5325p {vdd*1} 9275p {vdd*1} 9325p {vdd*0} 13275p {vdd*0} 13325p {vdd*1} 17275p {vdd*1} 17325p {vdd*0})
+vd0 d0_src 0 pwl(0 0 9275p {vdd*0} 9325p {vdd*1} 13275p {vdd*1} 13325p {vdd*0} 17275p {vdd*0} 17325p {vdd*1} 21275p {vdd*1} 21325p {vdd*0})
 rd0 d0_src D0 100
-vd1 d1_src 0 pwl(0 0 5275p {vdd*0} 5325p {vdd*1} 9275p {vdd*1} 9325p {vdd*0} 13275p {vdd*0} 13325p {vdd*1} 17275p {vdd*1} 17325p {vdd*0})
+vd1 d1_src 0 pwl(0 0 9275p {vdd*0} 9325p {vdd*1} 13275p {vdd*1} 13325p {vdd*0} 17275p {vdd*0} 17325p {vdd*1} 21275p {vdd*1} 21325p {vdd*0})
 rd1 d1_src D1 100
-vd2 d2_src 0 pwl(0 0 5275p {vdd*0} 5325p {vdd*1} 9275p {vdd*1} 9325p {vdd*0})
+vd2 d2_src 0 pwl(0 0 9275p {vdd*0} 9325p {vdd*1} 13275p {vdd*1} 13325p {vdd*0})
 rd2 d2_src D2 100
-vd3 d3_src 0 pwl(0 0 5275p {vdd*0} 5325p {vdd*1} 9275p {vdd*1} 9325p {vdd*0})
+vd3 d3_src 0 pwl(0 0 9275p {vdd*0} 9325p {vdd*1} 13275p {vdd*1} 13325p {vdd*0})
 rd3 d3_src D3 100
-vd4 d4_src 0 pwl(0 0 5275p {vdd*0} 5325p {vdd*1} 13275p {vdd*1} 13325p {vdd*0})
+vd4 d4_src 0 pwl(0 0 9275p {vdd*0} 9325p {vdd*1} 17275p {vdd*1} 17325p {vdd*0})
 rd4 d4_src D4 100
-vd5 d5_src 0 pwl(0 0 5275p {vdd*0} 5325p {vdd*1} 13275p {vdd*1} 13325p {vdd*0})
+vd5 d5_src 0 pwl(0 0 9275p {vdd*0} 9325p {vdd*1} 17275p {vdd*1} 17325p {vdd*0})
 rd5 d5_src D5 100
-vd6 d6_src 0 pwl(0 0 5275p {vdd*0} 5325p {vdd*1} 13275p {vdd*1} 13325p {vdd*0})
+vd6 d6_src 0 pwl(0 0 9275p {vdd*0} 9325p {vdd*1} 17275p {vdd*1} 17325p {vdd*0})
 rd6 d6_src D6 100
-vd7 d7_src 0 pwl(0 0 5275p {vdd*0} 5325p {vdd*1} 13275p {vdd*1} 13325p {vdd*0})
+vd7 d7_src 0 pwl(0 0 9275p {vdd*0} 9325p {vdd*1} 17275p {vdd*1} 17325p {vdd*0})
 rd7 d7_src D7 100
-vd8 d8_src 0 pwl(0 0 9275p {vdd*0} 9325p {vdd*1} 13275p {vdd*1} 13325p {vdd*0})
+vd8 d8_src 0 pwl(0 0 13275p {vdd*0} 13325p {vdd*1} 17275p {vdd*1} 17325p {vdd*0})
 rd8 d8_src D8 100
-vd9 d9_src 0 pwl(0 0 9275p {vdd*0} 9325p {vdd*1} 13275p {vdd*1} 13325p {vdd*0})
+vd9 d9_src 0 pwl(0 0 13275p {vdd*0} 13325p {vdd*1} 17275p {vdd*1} 17325p {vdd*0})
 rd9 d9_src D9 100
 
-* mode codes, every slice main for the full swing, then slices 4 to 11 post from 6.6 ns
-* (four main and eight post) and slices 1 to 3 post as well from 13.3 ns (one main and eleven post)
+* mode codes, every slice main for the full swing, then slices 4 to 11 post from 10.6 ns
+* (four main and eight post) and slices 1 to 3 post as well from 17.3 ns (one main and eleven post)
 * A mode change reaches the pads 0.9 to 1.3 ns later, at the start of a bit.
 vm1_0 m1_0_src 0 {vdd}
 rm1_0 m1_0_src M1_0 100
@@ -64,47 +64,47 @@ vm0_0 m0_0_src 0 {vdd*0}
 rm0_0 m0_0_src M0_0 100
 vm1_1 m1_1_src 0 {vdd}
 rm1_1 m1_1_src M1_1 100
-vm0_1 m0_1_src 0 pwl(0 0 13275p 0 13325p {vdd})
+vm0_1 m0_1_src 0 pwl(0 0 17275p 0 17325p {vdd})
 rm0_1 m0_1_src M0_1 100
 vm1_2 m1_2_src 0 {vdd}
 rm1_2 m1_2_src M1_2 100
-vm0_2 m0_2_src 0 pwl(0 0 13275p 0 13325p {vdd})
+vm0_2 m0_2_src 0 pwl(0 0 17275p 0 17325p {vdd})
 rm0_2 m0_2_src M0_2 100
 vm1_3 m1_3_src 0 {vdd}
 rm1_3 m1_3_src M1_3 100
-vm0_3 m0_3_src 0 pwl(0 0 13275p 0 13325p {vdd})
+vm0_3 m0_3_src 0 pwl(0 0 17275p 0 17325p {vdd})
 rm0_3 m0_3_src M0_3 100
 vm1_4 m1_4_src 0 {vdd}
 rm1_4 m1_4_src M1_4 100
-vm0_4 m0_4_src 0 pwl(0 0 6575p 0 6625p {vdd})
+vm0_4 m0_4_src 0 pwl(0 0 10575p 0 10625p {vdd})
 rm0_4 m0_4_src M0_4 100
 vm1_5 m1_5_src 0 {vdd}
 rm1_5 m1_5_src M1_5 100
-vm0_5 m0_5_src 0 pwl(0 0 6575p 0 6625p {vdd})
+vm0_5 m0_5_src 0 pwl(0 0 10575p 0 10625p {vdd})
 rm0_5 m0_5_src M0_5 100
 vm1_6 m1_6_src 0 {vdd}
 rm1_6 m1_6_src M1_6 100
-vm0_6 m0_6_src 0 pwl(0 0 6575p 0 6625p {vdd})
+vm0_6 m0_6_src 0 pwl(0 0 10575p 0 10625p {vdd})
 rm0_6 m0_6_src M0_6 100
 vm1_7 m1_7_src 0 {vdd}
 rm1_7 m1_7_src M1_7 100
-vm0_7 m0_7_src 0 pwl(0 0 6575p 0 6625p {vdd})
+vm0_7 m0_7_src 0 pwl(0 0 10575p 0 10625p {vdd})
 rm0_7 m0_7_src M0_7 100
 vm1_8 m1_8_src 0 {vdd}
 rm1_8 m1_8_src M1_8 100
-vm0_8 m0_8_src 0 pwl(0 0 6575p 0 6625p {vdd})
+vm0_8 m0_8_src 0 pwl(0 0 10575p 0 10625p {vdd})
 rm0_8 m0_8_src M0_8 100
 vm1_9 m1_9_src 0 {vdd}
 rm1_9 m1_9_src M1_9 100
-vm0_9 m0_9_src 0 pwl(0 0 6575p 0 6625p {vdd})
+vm0_9 m0_9_src 0 pwl(0 0 10575p 0 10625p {vdd})
 rm0_9 m0_9_src M0_9 100
 vm1_10 m1_10_src 0 {vdd}
 rm1_10 m1_10_src M1_10 100
-vm0_10 m0_10_src 0 pwl(0 0 6575p 0 6625p {vdd})
+vm0_10 m0_10_src 0 pwl(0 0 10575p 0 10625p {vdd})
 rm0_10 m0_10_src M0_10 100
 vm1_11 m1_11_src 0 {vdd}
 rm1_11 m1_11_src M1_11 100
-vm0_11 m0_11_src 0 pwl(0 0 6575p 0 6625p {vdd})
+vm0_11 m0_11_src 0 pwl(0 0 10575p 0 10625p {vdd})
 rm0_11 m0_11_src M0_11 100
 
 .param lane_end=1
@@ -415,7 +415,7 @@ source lane.sp
 save v(TXP) v(TXN) v(xlane.vcp) v(xlane.vcn) v(xlane.vcs) v(xlane.xzcal.xwin.pw)
 save v(xlane.xzcal.xwin.ps) v(xlane.xzcal.xwin.nw) v(xlane.xzcal.xwin.ns)
 save v(xlane.xzcal.xwin.sw) v(xlane.xzcal.xwin.ss)
-tran 2p 19.8n 0 10p
+tran 2p 23.8n 0 10p
 
 * control lines and window flags at the operating point of the lane
 let vcp = v(xlane.vcp)[0]
@@ -433,8 +433,8 @@ wrdata deemph_pads.txt vd
 
 * full swing with every slice main, in the zeros before the first mode change
 * The bit before it must hold the same level, or the start-up bits are not yet flushed.
-meas tran full avg vd from=7.446n to=7.646n
-meas tran full_before avg vd from=7.046n to=7.246n
+meas tran full avg vd from=11.446n to=11.646n
+meas tran full_before avg vd from=11.046n to=11.246n
 let full = -full
 echo "full_v = $&full"
 if abs(full + full_before) gt 0.01*full
@@ -453,11 +453,11 @@ foreach k 1 2
   if $k = 1
     set tag = "4m8p"
     let main = 4
-    let t_expect = 10.55n
+    let t_expect = 14.55n
   else
     set tag = "1m11p"
     let main = 1
-    let t_expect = 16.15n
+    let t_expect = 20.15n
   end
   let a = t_expect - 1n
   let t_rise = 0
@@ -514,13 +514,13 @@ end
 let t_mode_a = 0
 let t_mode_b = 0
 let level = (run_a - full)/2
-meas tran t_mode_a when vd=$&level rise=1 from=7n
+meas tran t_mode_a when vd=$&level rise=1 from=11n
 let a = fall_a + 350e-12
 let level = (run_a + run_fall)/2
 meas tran t_mode_b when vd=$&level rise=1 from=$&a
 echo "t_mode_4m8p = $&t_mode_a"
 echo "t_mode_1m11p = $&t_mode_b"
-if (t_mode_a lt 7.7n) or (t_mode_a gt rise_a - 1.2n) or (t_mode_b lt fall_a) or (t_mode_b gt t_rise - 1.2n)
+if (t_mode_a lt 11.7n) or (t_mode_a gt rise_a - 1.2n) or (t_mode_b lt fall_a) or (t_mode_b gt t_rise - 1.2n)
   echo "deemph: a mode change reached the pads outside its place"
   quit 1
 end
