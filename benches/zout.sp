@@ -4,7 +4,10 @@
 .param rcal=1.8k
 
 * supplies and reference current
-vdd VDD 0 {vdd}
+* Ramp the supply and CAL_EN from zero and start the transient from uic, so that no operating
+* point of the closed loops is solved. Away from tt and 27 C that point fell back to gmin stepping,
+* and a 3 us ramp costs fewer Newton iterations than enabling the loops with a step.
+vdd VDD 0 dc {vdd} pwl(0 0 3u {vdd})
 vss VSS 0 0
 iref VDD IREF 20u
 riref VDD IREF 1meg
@@ -37,7 +40,7 @@ brsb3 RNGS_B3 0 v = v(VDD)*(1 - bit(v(codes), 3))
 brsb4 RNGS_B4 0 v = v(VDD)*(1 - bit(v(codes), 4))
 
 * enable and window selects from the logic
-ven CAL_EN 0 pwl(0 0 1u 0 1.02u {vdd})
+ven CAL_EN 0 dc {vdd} pwl(0 0 3u {vdd})
 vws0 WSEL0 0 dc 0
 vws1 WSEL1 0 dc 0
 
@@ -228,7 +231,9 @@ save v(WLO) v(WHI) v(vcp) v(vcn) v(vcs) v(rcal_core) v(xzcal.pdr) v(xzcal.sht) v
 * The selected line's code steps by one while its window bit is set, and the next line is
 * selected once it is inside. The search ends after three lines in a row read inside. The
 * sequencer waits 10 us after each step or select. The loops settle from one code step in
-* under a microsecond, so the bench waits 4 us after a step and 2 us after a select.
+* under a microsecond, so the bench waits 4 us after a step and 2 us after a select. Note that a
+* comparator with little overdrive is slower, and at ff and -40 C the flag of the pull-down line
+* cleared 3.6 us after its last step.
 echo "progress: code search"
 set code_p = 16
 set code_n = 16
@@ -238,7 +243,7 @@ set inside = 0
 set reads = 0
 set searching = 1
 stop when time = 7.5u
-tran 5n 400u 0 1u
+tran 5n 400u 0 1u uic
 let tread = 7.5u
 while $searching gt 0
   * A stop that ngspice passes over lets the transient run on to its end, so check both ways.
@@ -524,7 +529,7 @@ end
 * DR9: one main and eleven shunting slices with the pull-up and pull-down legs split
 * Test currents into the RCAL pad and the pull-down sense node move the loops as input
 * offsets of their amplifiers would, so the replicas, their copies and the slices all move.
-* The odd-mode impedance is taken at DC at 0.75 mA. The loops get 10 us to follow each split.
+* The odd-mode impedance is taken at DC at 0.75 mA. The loops get 30 us to follow each split.
 echo "progress: DR9 imbalance"
 alter vstate dc = 0
 alter vtone dc = 0
