@@ -10,7 +10,8 @@ of temperature act through the loops.
 Calibration
 -----------
 
-CAL_EN rises at 1 us with every code at mid-scale (16). The bench then walks the codes as
+The supply and CAL_EN ramp up together from zero over the first 3 us, with every code at
+mid-scale (16), and the transient starts from zero with no operating point. The bench then walks the codes as
 nh_cal_seq does. It reads the selected line's window bits, steps that line's code by one while a
 bit is set, selects the next line (VCP, VCN, VCS, then VCP again) once the line reads inside, and
 ends after three lines in a row read inside. It reads 4 us after a step and 2 us after a select,
