@@ -340,8 +340,10 @@ figures come from the CI run that the README's results table names.
        operating-point bench (``doc/notes/zout-run-time.rst``). The lane
        bench runs its pulse deck beside its whole-lane transient, and the
        bench code's layers import only downward (``nuthatch/sim.py``). The
-       14 zout runs still take 20.5 CPU minutes against the 15 aimed at
-       (``zout_cpu``), and the lane is 4.7 to 9.7 CPU s a compared bit
+       14 zout runs still take 20.5 CPU minutes against the 15 aimed at.
+       Started from a 3 us ramp of the supply and CAL_EN, zout solves no
+       operating point, and its 14 runs took 22.1 CPU minutes on f024646
+       against 22.7 for the deck before in the same session (``zout_cpu``), and the lane is 4.7 to 9.7 CPU s a compared bit
        (``lane_cpu``).
      - The clean-clone CI run of 7bde1bc: 29 minutes wall and about 114 CPU
        minutes (zout 20.5, lane 58), with each bench's printed CPU seconds

@@ -84,7 +84,7 @@ The 127-bit noise-free eye of a short transistor run proves no low error rate, a
 
 ## Impedance and de-emphasis
 
-`benches/zout.sp` walks the range codes from mid-scale as the sequencer does and then, in the same transient with the loops still closed, measures the output stage with its pads, driven by twelve pre-drivers, in the drive and shunt states of every mode code, each code on eleven slices with one main. Test currents into the pads are stepped in time after the loops have settled, so that no operating point is solved for each point. Each leg state is measured as the DC chord at 0.75 and 1.3 mA a leg and as the 10 MHz resistance, fitted over one period of a tone, and printed as the impedance a side (leg_impedance, at every corner and both temperature ends, and leg_impedance_mismatch with eight mismatch samples at tt). It also runs the shunt case with the pull-up and pull-down legs pulled apart by test currents that act through the loops, which the shunt loop's centre stack answers (`doc/notes/zcal-shunt-centre.rst`). The bench fails, and prints no leg figure, when a code walk does not end inside every window or the transient passes one of its stops (`doc/notes/zout-run-time.rst`). `benches/deemph.sp` runs the lane without a channel into 100 ohm, with four main and eight post slices and then one main and eleven post in one transient. For each setting it takes each level as the mean over the middle half of its UI, after a run of eight ones and a run of seven or four zeros, and prints the de-emphasis, the slice ratio, the transition bit as a fraction of the full swing and the run level against M/(M+P). deemph.post_db is the larger de-emphasis and deemph.ratio_error_db the larger error. The bench also runs ac analyses of the output stage and pads for the capacitance a pin and the return loss at 1.25 GHz in every drive state (`doc/notes/outstage-deemph-bench.rst`).
+`benches/zout.sp` starts from a 3 us ramp of the supply and CAL_EN, so it solves no operating point, walks the range codes from mid-scale as the sequencer does and then, in the same transient with the loops still closed, measures the output stage with its pads, driven by twelve pre-drivers, in the drive and shunt states of every mode code, each code on eleven slices with one main. Test currents into the pads are stepped in time after the loops have settled, so that no operating point is solved for each point. Each leg state is measured as the DC chord at 0.75 and 1.3 mA a leg and as the 10 MHz resistance, fitted over one period of a tone, and printed as the impedance a side (leg_impedance, at every corner and both temperature ends, and leg_impedance_mismatch with eight mismatch samples at tt). It also runs the shunt case with the pull-up and pull-down legs pulled apart by test currents that act through the loops, which the shunt loop's centre stack answers (`doc/notes/zcal-shunt-centre.rst`). The bench fails, and prints no leg figure, when a code walk does not end inside every window or the transient passes one of its stops (`doc/notes/zout-run-time.rst`). `benches/deemph.sp` runs the lane without a channel into 100 ohm, with four main and eight post slices and then one main and eleven post in one transient. For each setting it takes each level as the mean over the middle half of its UI, after a run of eight ones and a run of seven or four zeros, and prints the de-emphasis, the slice ratio, the transition bit as a fraction of the full swing and the run level against M/(M+P). deemph.post_db is the larger de-emphasis and deemph.ratio_error_db the larger error. The bench also runs ac analyses of the output stage and pads for the capacitance a pin and the return loss at 1.25 GHz in every drive state (`doc/notes/outstage-deemph-bench.rst`).
 
 ## Output stage layout
 
