@@ -242,3 +242,14 @@ LAYOUT_GDS := build/layout/nh_outstage.gds
 layout-plot:
 	@test -n "$(PYTHON_EXE)" || { echo "layout-plot: PYTHON_EXE is not set, and the plot needs its klayout module"; exit 1; }
 	$(PYTHON_EXE) nuthatch/layout_plot.py $(LAYOUT_GDS) doc/plots/layout.png --cell nh_outstage
+
+# Flow
+# The lane logic through the stock flow on two cores, about ten minutes, into build/flow
+.PHONY: flow flow-reports
+
+flow: deps
+	$(PYTHON) -m nuthatch.flow
+
+# Read the reports of the last run again
+flow-reports: deps
+	$(PYTHON) -m nuthatch.flow --finished
