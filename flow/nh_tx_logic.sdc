@@ -42,8 +42,10 @@ set_output_delay -clock MUX_ODD -max 0.39 $odd
 set_output_delay -clock MUX_ODD -min 0.18 $odd
 
 # Mode codes to the slices
-set_output_delay -clock CLK250 -max 2.0 [get_ports {MODE[*]}]
-set_output_delay -clock CLK250 -min 0.0 [get_ports {MODE[*]}]
+# MODE changes with the low half of a word on D, and the slices use it only once that
+# word leaves the muxes, so it is held to the even mux window like the even D bits.
+set_output_delay -clock MUX_EVEN -max 0.39 [get_ports {MODE[*]}]
+set_output_delay -clock MUX_EVEN -min 0.18 [get_ports {MODE[*]}]
 
 # Word clock ports
 # The word source and the register bus run on CLK125 beside the lane. Their flops and wires
