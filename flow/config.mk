@@ -21,10 +21,13 @@ export HOLD_SLACK_MARGIN = 0.05
 
 # Repair after the tree with port delays taken from it
 export SKIP_CTS_REPAIR_TIMING = 1
-export CTS_CLUSTER_SIZE = 30
-export CTS_CLUSTER_DIAMETER = 100
 export PRE_CTS_TCL = $(NH_ROOT)/flow/pre_cts.tcl
 export POST_CTS_TCL = $(NH_ROOT)/flow/post_cts.tcl
+
+# Build the tree without insertion delay, because the builder takes the 20:10 load select as
+# a branch of the word clock and would balance it against the registers with delay buffers.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 30 \
+  -sink_clustering_max_diameter 100 -no_insertion_delay
 
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6

@@ -8,8 +8,9 @@ orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work
 export NH_ROOT=$root
 export TMPDIR=/tmp
 
-# Run the flow on two cores
+# Run the flow on two cores from an empty work folder
 echo "flow: $FLOW_HOME with $root/flow/config.mk into $work"
+rm -rf "$work"/{logs,objects,reports,results}
 mkdir -p "$work"
 "${orfs[@]}" finish
 
