@@ -10,7 +10,7 @@ export TMPDIR=/tmp
 
 # Run the flow on two cores from an empty work folder
 echo "flow: $FLOW_HOME with $root/flow/config.mk into $work"
-rm -rf "$work"/{logs,objects,reports,results}
+rm -rf "$work"/{logs,objects,reports,results} "$work"/timing_*.txt "$work"/constraints_*.sdc "$work"/d_delays.txt
 mkdir -p "$work"
 "${orfs[@]}" finish
 
