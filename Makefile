@@ -242,3 +242,17 @@ LAYOUT_GDS := build/layout/nh_outstage.gds
 layout-plot:
 	@test -n "$(PYTHON_EXE)" || { echo "layout-plot: PYTHON_EXE is not set, and the plot needs its klayout module"; exit 1; }
 	$(PYTHON_EXE) nuthatch/layout_plot.py $(LAYOUT_GDS) doc/plots/layout.png --cell nh_outstage
+
+# Training bench
+.PHONY: training-bench
+
+# cocotb runs only in the logic bench, so it keeps its own requirements
+build/cocotb.stamp: tests/cocotb/requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r tests/cocotb/requirements.txt
+	@touch $@
+
+deps: build/cocotb.stamp
+
+training-bench: deps
+	$(PYTHON) -m nuthatch.logic --training-only --out build/training-bench

@@ -7,6 +7,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import xml.etree.ElementTree as ElementTree
 
 from nuthatch import zcal_table
 
@@ -17,6 +18,16 @@ BENCH = ["nh_zcal_model.sv", "nh_tx_logic_tb.sv"]
 RESET_BENCH = ["nh_tx_logic_reset_tb.sv"]
 TOP = "nh_tx_logic"
 GOOD_RCAL = "1k8"
+OPEN_RCAL = "open"
+
+# Training bench: the C code through cocotb against the register RTL
+TRAIN_BENCH = ["nh_zcal_model.sv", "cocotb/nh_train_top.sv"]
+TRAIN_TOP = "nh_train_top"
+TRAIN_MODULE = "training_bench"
+TRAIN_FOLDER = ROOT / "tests" / "cocotb"
+TRAIN_SOURCE = ROOT / "train" / "nh_train.c"
+TRAIN_TABLE = ROOT / "tests" / "cases" / "training_eyes.txt"
+TRAIN_CFLAGS = ["-std=c99", "-O2", "-fPIC", "-shared", "-Wall", "-Wextra"]
 
 # Scenarios after the twelve calibrations: name, scenario, corner, RCAL
 EXTRA = [
@@ -36,6 +47,7 @@ RESULT = re.compile(r"^RESULT scenario=(\S+) case=(\d+) checks=(\d+) failures=(\
                     r"unreachable=([01]) flagged=([01])\s*$", re.M)
 RESET = re.compile(r"^RESET samples=(\d+) unknown_outputs=(\d+)\s*$", re.M)
 CELL = re.compile(r"^\s*(\d+)\s+(\$_\w+)\s*$", re.M)
+TRAINING = re.compile(r"^TRAINING checks=(\d+) failures=(\d+)\s*$", re.M)
 
 
 class BenchError(Exception):
@@ -115,14 +127,17 @@ def count_latches(stat_text):
     return sum(int(count) for count, name in cells if "DLATCH" in name or "_SR_" in name)
 
 
-def run(command, folder, timeout=600):
+def run(command, folder, timeout=600, env=None):
     """Run a tool and return its output, which must end cleanly."""
     if shutil.which(command[0]) is None:
         raise BenchError(f"{command[0]} is not installed")
     try:
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
-                                timeout=timeout, env=dict(os.environ, TMPDIR="/tmp"))
-    except subprocess.TimeoutExpired:
+                                timeout=timeout, env=dict(os.environ, TMPDIR="/tmp", **(env or {})))
+    except subprocess.TimeoutExpired as error:
+        with (folder / f"{pathlib.Path(command[0]).name}.log").open("a") as log:
+            for part in (error.stdout, error.stderr):
+                log.write(part.decode(errors="replace") if isinstance(part, bytes) else part or "")
         raise BenchError(f"{command[0]} timed out after {timeout} s") from None
     output = result.stdout + result.stderr
     with (folder / f"{pathlib.Path(command[0]).name}.log").open("a") as log:
@@ -142,64 +157,188 @@ def synthesise(folder, rtl_folder):
     return count_latches((folder / "stat.txt").read_text())
 
 
+def parse_training(text):
+    """Checks and failures of the training bench's run."""
+    for line in text.splitlines():
+        if re.search(r"VVP ERROR|^\S+\.sv:\d+: (error|sorry)", line):
+            raise BenchError(f"training: the simulation reported '{line.strip()}'")
+    results = TRAINING.findall(text)
+    if len(results) != 1:
+        raise BenchError(f"training: {len(results)} TRAINING lines")
+    checks, failures = (int(value) for value in results[0])
+    if checks == 0:
+        raise BenchError("training: no checks were made")
+    listed = len(re.findall(r"^FAIL training ", text, re.M))
+    if listed != failures:
+        raise BenchError(f"training: {listed} FAIL lines against failures={failures}")
+    return checks, failures
+
+
+def parse_test_results(path):
+    """Raise unless cocotb's results file holds one test that ran to its end."""
+    try:
+        root = ElementTree.parse(path).getroot()
+    except (OSError, ElementTree.ParseError) as error:
+        raise BenchError(f"training: no results from cocotb ({error})") from None
+    cases = root.findall(".//testcase")
+    if len(cases) != 1:
+        raise BenchError(f"training: cocotb ran {len(cases)} tests")
+    for tag in ("failure", "error", "skipped"):
+        found = cases[0].find(tag)
+        if found is not None:
+            raise BenchError(f"training: the cocotb test ended in {tag}: "
+                             f"{(found.get('message') or '').strip()[:300]}")
+
+
+def build_library(folder, source):
+    """Training library built from its C source into the bench's own folder."""
+    source = pathlib.Path(source)
+    if not source.is_file():
+        raise BenchError(f"training: {source} does not exist")
+    library = folder / "libnh_train.so"
+    library.unlink(missing_ok=True)
+    run(["gcc", *TRAIN_CFLAGS, f"-I{source.parent}", str(source), "-o", str(library)], folder)
+    return library
+
+
+def run_training(folder, rtl_folder, cases, library, table):
+    """Training bench: checks and failures of the C code against the register RTL."""
+    try:
+        import find_libpython
+        from cocotb_tools import config
+    except ImportError:
+        raise BenchError("training: cocotb is not installed") from None
+    libpython = find_libpython.find_libpython()
+    if libpython is None:
+        raise BenchError("training: cocotb cannot find libpython")
+    library = pathlib.Path(library).resolve()
+    table = pathlib.Path(table).resolve()
+    for path in (library, table):
+        if not path.is_file():
+            raise BenchError(f"training: {path} does not exist")
+    for rcal in (GOOD_RCAL, OPEN_RCAL):
+        if ("tt", rcal) not in cases:
+            raise BenchError(f"training: the window table has no tt {rcal} case")
+
+    rtl = [str(rtl_folder / name) for name in SOURCES]
+    bench = [str(ROOT / "rtl" / "tb" / name) for name in TRAIN_BENCH]
+    run(["iverilog", "-g2012", "-s", TRAIN_TOP, "-o", "training.vvp", *rtl, *bench], folder)
+
+    results = folder / "training_results.xml"
+    results.unlink(missing_ok=True)
+    env = {
+        "COCOTB_TEST_MODULES": TRAIN_MODULE,
+        "COCOTB_TOPLEVEL": TRAIN_TOP,
+        "TOPLEVEL_LANG": "verilog",
+        "COCOTB_RESULTS_FILE": str(results),
+        "COCOTB_RANDOM_SEED": "1",
+        "COCOTB_ANSI_OUTPUT": "0",
+        "PYGPI_PYTHON_BIN": sys.executable,
+        "GPI_USERS": f"{libpython};{config.pygpi_entry_point()}",
+        "PYTHONPATH": os.pathsep.join([str(TRAIN_FOLDER), *sys.path]),
+        "NH_TRAIN_LIBRARY": str(library),
+        "NH_TRAIN_TABLE": str(table),
+    }
+    output = run(["vvp", "-n", "-m", config.lib_entry("vpi", "icarus"), "training.vvp",
+                  f"+good_case={cases.index(('tt', GOOD_RCAL))}",
+                  f"+open_case={cases.index(('tt', OPEN_RCAL))}",
+                  f"+cases={len(cases)}", "+windows=windows.mem"], folder, env=env)
+    (folder / "training.log").write_text(output)
+    for line in output.splitlines():
+        if line.startswith(("training", "FAIL training")):
+            say(line)
+    parse_test_results(results)
+    return parse_training(output)
+
+
+def logic_bench(folder, rtl_folder, cases):
+    """Figures of the synthesis, the SV testbench and the reset test."""
+    say(f"synthesising the top from {rtl_folder} in Yosys")
+    latches = synthesise(folder, rtl_folder)
+    say(f"{latches} latches after synthesis")
+
+    say("compiling the testbenches in Icarus")
+    rtl = [str(rtl_folder / name) for name in SOURCES]
+    bench = [str(ROOT / "rtl" / "tb" / name) for name in BENCH]
+    reset = [str(ROOT / "rtl" / "tb" / name) for name in RESET_BENCH]
+    run(["iverilog", "-g2012", "-o", "bench.vvp", *rtl, *bench], folder)
+    run(["iverilog", "-g2012", "-o", "reset.vvp", *rtl, *reset], folder)
+
+    runs = [(f"calibrate_{corner}_{rcal}", "calibrate", corner, rcal)
+            for corner, rcal in cases]
+    runs += EXTRA
+    failures = latches
+    flagged = 0
+    for name, scenario, corner, rcal in runs:
+        if (corner, rcal) not in cases:
+            raise BenchError(f"{name}: the table has no {corner} {rcal} case")
+        unreachable = int(rcal != GOOD_RCAL)
+        output = run(["vvp", "-n", "bench.vvp", f"+scenario={scenario}",
+                      f"+case_index={cases.index((corner, rcal))}",
+                      f"+unreachable={unreachable}", f"+cases={len(cases)}",
+                      "+windows=windows.mem",
+                      "+found=found.mem"], folder)
+        (folder / f"{name}.log").write_text(output)
+        result = parse_result(output, scenario)
+        if result["unreachable"] != bool(unreachable):
+            raise BenchError(f"{name}: the testbench did not take the unreachable flag")
+        failures += result["failures"]
+        flagged += result["unreachable"] and result["flagged"]
+        say(f"{name}: {result['checks']} checks, {result['failures']} failed"
+            + (", flagged" if result["flagged"] else ""))
+        for line in output.splitlines():
+            if line.startswith("FAIL "):
+                say(line)
+
+    say("reset test")
+    output = run(["vvp", "-n", "reset.vvp"], folder)
+    (folder / "reset.log").write_text(output)
+    unknown = parse_reset(output)
+    say(f"reset test: {unknown} outputs unknown")
+    return {"failures": failures, "unreachable_flagged": flagged,
+            "reset_unknown_outputs": unknown}
+
+
+def training_bench(folder, rtl_folder, cases, library, table):
+    """Figures of the training code run against the register RTL."""
+    if library:
+        library = pathlib.Path(library)
+    else:
+        say(f"building the training library from {TRAIN_SOURCE}")
+        library = build_library(folder, TRAIN_SOURCE)
+    say(f"training bench: {library} through cocotb, eyes from {table}")
+    checks, failures = run_training(folder, rtl_folder, cases, library, table)
+    say(f"training bench: {checks} checks, {failures} failed")
+    return {"training_failures": failures, "training_checks": checks}
+
+
 def main():
     parser = argparse.ArgumentParser(description="self-checking bench of the lane logic")
     parser.add_argument("--table", default=str(zcal_table.TABLE))
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
     parser.add_argument("--rtl", default=str(ROOT / "rtl"),
                         help="folder of the design sources, the testbenches stay in rtl/tb")
+    parser.add_argument("--training-table", default=str(TRAIN_TABLE),
+                        help="eye heights by setting that the training bench reports")
+    parser.add_argument("--library", help="training library to load in place of one built "
+                        f"from {TRAIN_SOURCE.relative_to(ROOT)}")
+    parser.add_argument("--training-only", action="store_true",
+                        help="run the training bench alone")
     args = parser.parse_args()
     folder = pathlib.Path(args.out).resolve()
     rtl_folder = pathlib.Path(args.rtl).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        say(f"synthesising the top from {rtl_folder} in Yosys")
-        latches = synthesise(folder, rtl_folder)
-        say(f"{latches} latches after synthesis")
-
         say(f"reading {args.table}")
         windows, found = zcal_table.read_table(args.table)
         cases = write_memories(windows, found, folder)
 
-        say("compiling the testbenches in Icarus")
-        rtl = [str(rtl_folder / name) for name in SOURCES]
-        bench = [str(ROOT / "rtl" / "tb" / name) for name in BENCH]
-        reset = [str(ROOT / "rtl" / "tb" / name) for name in RESET_BENCH]
-        run(["iverilog", "-g2012", "-o", "bench.vvp", *rtl, *bench], folder)
-        run(["iverilog", "-g2012", "-o", "reset.vvp", *rtl, *reset], folder)
-
-        runs = [(f"calibrate_{corner}_{rcal}", "calibrate", corner, rcal)
-                for corner, rcal in cases]
-        runs += EXTRA
-        failures = latches
-        flagged = 0
-        for name, scenario, corner, rcal in runs:
-            if (corner, rcal) not in cases:
-                raise BenchError(f"{name}: the table has no {corner} {rcal} case")
-            unreachable = int(rcal != GOOD_RCAL)
-            output = run(["vvp", "-n", "bench.vvp", f"+scenario={scenario}",
-                          f"+case_index={cases.index((corner, rcal))}",
-                          f"+unreachable={unreachable}", f"+cases={len(cases)}",
-                          "+windows=windows.mem",
-                          "+found=found.mem"], folder)
-            (folder / f"{name}.log").write_text(output)
-            result = parse_result(output, scenario)
-            if result["unreachable"] != bool(unreachable):
-                raise BenchError(f"{name}: the testbench did not take the unreachable flag")
-            failures += result["failures"]
-            flagged += result["unreachable"] and result["flagged"]
-            say(f"{name}: {result['checks']} checks, {result['failures']} failed"
-                + (", flagged" if result["flagged"] else ""))
-            for line in output.splitlines():
-                if line.startswith("FAIL "):
-                    say(line)
-
-        say("reset test")
-        output = run(["vvp", "-n", "reset.vvp"], folder)
-        (folder / "reset.log").write_text(output)
-        unknown = parse_reset(output)
-        say(f"reset test: {unknown} outputs unknown")
+        figures = {}
+        if not args.training_only:
+            figures.update(logic_bench(folder, rtl_folder, cases))
+        figures.update(training_bench(folder, rtl_folder, cases, args.library,
+                                      args.training_table))
     except (BenchError, zcal_table.TableError, OSError) as error:
         say(f"error: {error}")
         sys.exit(1)
@@ -207,9 +346,8 @@ def main():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-    print(f"failures = {failures}")
-    print(f"unreachable_flagged = {flagged}")
-    print(f"reset_unknown_outputs = {unknown}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
     print(f"cpu_seconds = {cpu:.1f}")
 
 
