@@ -242,3 +242,19 @@ LAYOUT_GDS := build/layout/nh_outstage.gds
 layout-plot:
 	@test -n "$(PYTHON_EXE)" || { echo "layout-plot: PYTHON_EXE is not set, and the plot needs its klayout module"; exit 1; }
 	$(PYTHON_EXE) nuthatch/layout_plot.py $(LAYOUT_GDS) doc/plots/layout.png --cell nh_outstage
+
+# Training
+TRAIN_LIB := build/train/libnh_train.so
+TRAIN_CFLAGS := -std=c99 -O2 -fPIC -shared -Wall -Wextra -Wpedantic
+.PHONY: train training-table training-plot
+
+train: $(TRAIN_LIB)
+
+# Link under a temporary name, because the model and lane benches load the library while it may be rebuilt
+$(TRAIN_LIB): train/nh_train.c train/nh_train.h
+	@mkdir -p $(@D)
+	$(CC) $(TRAIN_CFLAGS) -o $@.tmp train/nh_train.c -lm
+	mv $@.tmp $@
+
+# The tests and the benches load the library
+test lane signoff: train
