@@ -99,6 +99,7 @@ int nh_train(void *context, nh_read_fn read, nh_write_fn write, nh_eye_fn eye,
             uint32_t mode0;
             uint32_t mode1;
             double height = 0.0;
+            int report;
 
             if (main < 1)
                 continue;
@@ -107,10 +108,12 @@ int nh_train(void *context, nh_read_fn read, nh_write_fn write, nh_eye_fn eye,
             tried++;
 
             /* Turn every slice off on a bad report, so no unchosen setting stays applied */
+            report = eye(context, &height);
             status = NH_TRAIN_OK;
-            if (eye(context, &height) != 0)
+            if (report != NH_EYE_OPEN && report != NH_EYE_CLOSED)
                 status = NH_TRAIN_NO_REPORT;
-            else if (!isfinite(height) || height <= 0.0 || height > limits->swing_mv)
+            else if (report == NH_EYE_OPEN
+                     && (!isfinite(height) || height <= 0.0 || height > limits->swing_mv))
                 status = NH_TRAIN_BAD_EYE;
             if (status != NH_TRAIN_OK) {
                 apply_modes(context, write, ctrl, 0, 0);
@@ -118,6 +121,8 @@ int nh_train(void *context, nh_read_fn read, nh_write_fn write, nh_eye_fn eye,
                 return status;
             }
 
+            if (report == NH_EYE_CLOSED)
+                continue;
             if (!chosen || better(height, post + pre, &best)) {
                 chosen = 1;
                 best.main = main;
@@ -128,6 +133,12 @@ int nh_train(void *context, nh_read_fn read, nh_write_fn write, nh_eye_fn eye,
                 best.mode1 = mode1;
             }
         }
+    }
+
+    if (!chosen) {
+        apply_modes(context, write, ctrl, 0, 0);
+        result->settings_tried = tried;
+        return NH_TRAIN_NO_EYE;
     }
 
     apply_modes(context, write, ctrl, best.mode0, best.mode1);
@@ -151,6 +162,8 @@ const char *nh_train_status_name(int status)
         return "no eye report";
     case NH_TRAIN_BAD_ARGUMENT:
         return "bad argument";
+    case NH_TRAIN_NO_EYE:
+        return "every eye closed";
     default:
         return "unknown status";
     }

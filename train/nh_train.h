@@ -36,8 +36,11 @@
 typedef uint32_t (*nh_read_fn)(void *context, uint32_t address);
 typedef void (*nh_write_fn)(void *context, uint32_t address, uint32_t value);
 
-/* Far-end eye report for the setting now applied: returns 0 with the height in mV,
-   or nonzero when the far end has no report. */
+/* Far-end eye report for the setting now applied: NH_EYE_OPEN with the height in mV,
+   NH_EYE_CLOSED when the far end finds no opening at its error rate, any other value when
+   it has no report. */
+#define NH_EYE_OPEN 0
+#define NH_EYE_CLOSED 1
 typedef int (*nh_eye_fn)(void *context, double *height_mv);
 
 enum nh_train_status {
@@ -46,7 +49,8 @@ enum nh_train_status {
     NH_TRAIN_TIMEOUT = -2,
     NH_TRAIN_BAD_EYE = -3,
     NH_TRAIN_NO_REPORT = -4,
-    NH_TRAIN_BAD_ARGUMENT = -5
+    NH_TRAIN_BAD_ARGUMENT = -5,
+    NH_TRAIN_NO_EYE = -6
 };
 
 struct nh_train_limits {
@@ -69,7 +73,8 @@ void nh_train_modes(int main, int post, int pre, uint32_t *mode0, uint32_t *mode
 
 /* Bring-up from reset, then the sweep of post 0 to 10 and pre 0 to 3 with at least one
    main. Returns NH_TRAIN_OK with the tallest eye's setting applied, or a negative
-   status with no setting chosen. */
+   status with no setting chosen. A failed bring-up writes no mode; an error in the sweep,
+   or a sweep in which every eye is closed, applies every slice off. */
 int nh_train(void *context, nh_read_fn read, nh_write_fn write, nh_eye_fn eye,
              const struct nh_train_limits *limits, struct nh_train_result *result);
 
