@@ -27,7 +27,6 @@ TRAIN_MODULE = "training_bench"
 TRAIN_FOLDER = ROOT / "tests" / "cocotb"
 TRAIN_SOURCE = ROOT / "train" / "nh_train.c"
 TRAIN_TABLE = ROOT / "tests" / "cases" / "training_eyes.txt"
-TRAIN_CFLAGS = ["-std=c99", "-O2", "-fPIC", "-shared", "-Wall", "-Wextra"]
 
 # Scenarios after the twelve calibrations: name, scenario, corner, RCAL
 EXTRA = [
@@ -190,14 +189,16 @@ def parse_test_results(path):
                              f"{(found.get('message') or '').strip()[:300]}")
 
 
-def build_library(folder, source):
-    """Training library built from its C source into the bench's own folder."""
-    source = pathlib.Path(source)
-    if not source.is_file():
-        raise BenchError(f"training: {source} does not exist")
+def build_library(folder):
+    """Training library built by the Makefile's own rule into the bench's folder."""
+    if not TRAIN_SOURCE.is_file():
+        raise BenchError(f"training: {TRAIN_SOURCE} does not exist")
     library = folder / "libnh_train.so"
     library.unlink(missing_ok=True)
-    run(["gcc", *TRAIN_CFLAGS, f"-I{source.parent}", str(source), "-o", str(library)], folder)
+    run(["make", "--no-print-directory", "-C", str(ROOT), f"TRAIN_LIB={library}", str(library)],
+        folder)
+    if not library.is_file():
+        raise BenchError(f"training: make built no {library}")
     return library
 
 
@@ -305,7 +306,7 @@ def training_bench(folder, rtl_folder, cases, library, table):
         library = pathlib.Path(library)
     else:
         say(f"building the training library from {TRAIN_SOURCE}")
-        library = build_library(folder, TRAIN_SOURCE)
+        library = build_library(folder)
     say(f"training bench: {library} through cocotb, eyes from {table}")
     checks, failures = run_training(folder, rtl_folder, cases, library, table)
     say(f"training bench: {checks} checks, {failures} failed")

@@ -81,6 +81,15 @@ def test_tie_takes_least_deemphasis(tmp_path):
     assert training_bench.best_settings(eyes) == [training_bench.TIED_WINNER]
 
 
+def test_closed_eyes_never_win(tmp_path):
+    lines = table_lines(lambda main, post, pre: -50.0 if post == 3 else 100.0 + post)
+    eyes = training_bench.read_table(write_table(tmp_path, lines))
+    assert training_bench.best_settings(eyes) == [(2, 10, 0)]
+    closed = table_lines(lambda *_: -1.0)
+    with pytest.raises(training_bench.TableError):
+        training_bench.read_table(write_table(tmp_path, closed))
+
+
 def test_mode_word_follows_ffe_codes():
     for main, post, pre in [(12, 0, 0), (9, 3, 0), (1, 10, 1), (1, 8, 3), (5, 4, 3)]:
         word = training_bench.mode_word(main, post, pre)

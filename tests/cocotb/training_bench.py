@@ -31,10 +31,11 @@ SHORT_TIMEOUT_WORDS = 2000
 TIED = [(9, 0, 3), (10, 1, 1), (9, 3, 0)]
 TIED_WINNER = (10, 1, 1)
 
-# Training status codes
+# Training status and eye report codes
 STATUS_NAMES = {0: "ok", -1: "cal_fail", -2: "timeout", -3: "bad_eye", -4: "no_report",
-                -5: "bad_argument"}
-OK, FAILED_CAL, TIMED_OUT, BAD_EYE, NO_REPORT = 0, -1, -2, -3, -4
+                -5: "bad_argument", -6: "no_eye"}
+OK, FAILED_CAL, TIMED_OUT, BAD_EYE, NO_REPORT, NO_EYE = 0, -1, -2, -3, -4, -6
+EYE_OPEN, EYE_CLOSED, EYE_MISSING = 0, 1, 2
 
 
 class TableError(Exception):
@@ -77,13 +78,17 @@ def read_table(path, loss_db=LOSS_DB):
     if missing:
         raise TableError(f"{path} lacks {len(missing)} settings at {loss_db:g} dB, "
                          f"first {missing[0]}")
+    if not best_settings(eyes):
+        raise TableError(f"{path} has no open eye at {loss_db:g} dB")
     return eyes
 
 
 def best_settings(eyes):
-    """Tallest eye, and among equal eyes the least post plus pre."""
-    tallest = max(eyes[setting] for setting in sweep())
-    tied = [setting for setting in sweep() if eyes[setting] == tallest]
+    """Tallest open eye, and among equal eyes the least post plus pre."""
+    heights = [eyes[setting] for setting in sweep() if eyes[setting] > 0]
+    if not heights:
+        return []
+    tied = [setting for setting in sweep() if eyes[setting] == max(heights)]
     least = min(post + pre for _, post, pre in tied)
     return [setting for setting in tied if setting[1] + setting[2] == least]
 
@@ -167,7 +172,8 @@ class Bus:
 
 
 class FarEnd:
-    """Eye reports for the split that the slices now hold, from the model's table."""
+    """Eye reports for the split that the slices now hold, from the model's table.
+    A height at or below zero in the table is a closed eye."""
 
     def __init__(self, top, eyes):
         self.top = top
@@ -184,10 +190,12 @@ class FarEnd:
         setting = decode_mode(value.to_unsigned()) if value.is_resolvable else None
         self.reported.append(setting)
         if self.silent or setting not in self.eyes:
-            return None
+            return EYE_MISSING, 0.0
         if self.absurd_at == len(self.reported):
-            return self.absurd_mv
-        return self.eyes[setting]
+            return EYE_OPEN, self.absurd_mv
+        if self.eyes[setting] <= 0:
+            return EYE_CLOSED, 0.0
+        return EYE_OPEN, self.eyes[setting]
 
 
 class Bench:
@@ -241,14 +249,11 @@ class Bench:
 
         def eye(context, height):
             try:
-                value = resume(far_end.report)()
+                code, height[0] = resume(far_end.report)()
             except BaseException as error:
                 errors.append(error)
-                return 1
-            if value is None:
-                return 1
-            height[0] = value
-            return 0
+                return EYE_MISSING
+            return code
 
         callbacks = READ_FN(read), WRITE_FN(write), EYE_FN(eye)
         limits = Limits(swing_mv, POLL_LIMIT)
@@ -333,26 +338,32 @@ class Bench:
         self.name = "open_rcal"
         await self.reset("open")
         far_end = FarEnd(self.top, self.eyes)
-        status, _ = await self.train(far_end)
-        self.check(status == FAILED_CAL, f"status {STATUS_NAMES.get(status, status)}, not cal_fail")
+        status, result = await self.train(far_end)
+        await self.expect_error(status, result, FAILED_CAL)
         register = await self.bus.read(STATUS)
         self.check(register & (BUSY | CAL_DONE | CAL_FAIL | TIMEOUT) == CAL_FAIL,
                    f"STATUS {register:#06x} after bring-up")
         self.check(not far_end.reported, f"{len(far_end.reported)} eye reports asked for")
-        held, sent = await self.mode_outputs()
-        self.check(held == 0 and sent == 0, f"slices not off, MODE_WORD {held} MODE {sent}")
 
     async def time_out(self):
         self.name = "timeout"
         await self.reset("good")
         await self.bus.write(TIMING, SHORT_TIMEOUT_WORDS << 12 | SETTLE_WORDS)
         far_end = FarEnd(self.top, self.eyes)
-        status, _ = await self.train(far_end)
-        self.check(status == TIMED_OUT, f"status {STATUS_NAMES.get(status, status)}, not timeout")
+        status, result = await self.train(far_end)
+        await self.expect_error(status, result, TIMED_OUT)
         register = await self.bus.read(STATUS)
         self.check(register & (BUSY | CAL_DONE | TIMEOUT) == TIMEOUT,
                    f"STATUS {register:#06x} after the time-out")
         self.check(not far_end.reported, f"{len(far_end.reported)} eye reports asked for")
+
+    async def expect_error(self, status, result, expected):
+        """An error status, no chosen setting and every slice off."""
+        self.check(status == expected, f"status {STATUS_NAMES.get(status, status)}, "
+                                       f"not {STATUS_NAMES[expected]}")
+        chosen = (result.main, result.post, result.pre)
+        self.check(chosen not in sweep() and result.mode0 == result.mode1 == 0,
+                   f"result holds {chosen}, MODE1 {result.mode1:#x} MODE0 {result.mode0:#x}")
         held, sent = await self.mode_outputs()
         self.check(held == 0 and sent == 0, f"slices not off, MODE_WORD {held} MODE {sent}")
 
@@ -362,9 +373,8 @@ class Bench:
         far_end = FarEnd(self.top, self.eyes)
         far_end.absurd_at = 5
         far_end.absurd_mv = height_mv
-        status, _ = await self.train(far_end)
-        self.check(status == BAD_EYE, f"status {STATUS_NAMES.get(status, status)} on a report "
-                                      f"of {height_mv} mV, not bad_eye")
+        status, result = await self.train(far_end)
+        await self.expect_error(status, result, BAD_EYE)
         self.check(len(far_end.reported) == far_end.absurd_at,
                    f"sweep went on for {len(far_end.reported)} reports")
 
@@ -373,8 +383,17 @@ class Bench:
         await self.reset("good")
         far_end = FarEnd(self.top, self.eyes)
         far_end.silent = True
-        status, _ = await self.train(far_end)
-        self.check(status == NO_REPORT, f"status {STATUS_NAMES.get(status, status)}, not no_report")
+        status, result = await self.train(far_end)
+        await self.expect_error(status, result, NO_REPORT)
+
+    async def all_closed(self):
+        self.name = "all_closed"
+        await self.reset("good")
+        far_end = FarEnd(self.top, {setting: -1.0 for setting in self.eyes})
+        status, result = await self.train(far_end)
+        await self.expect_error(status, result, NO_EYE)
+        self.check(len(far_end.reported) == len(sweep()),
+                   f"{len(far_end.reported)} eye reports in a closed sweep")
 
 
 @cocotb.test()
@@ -396,5 +415,6 @@ async def training(top):
     await bench.absurd_eye("negative", -5.0)
     await bench.absurd_eye("too_tall", SWING_MV + 1.0)
     await bench.no_report()
+    await bench.all_closed()
 
     print(f"TRAINING checks={bench.checks} failures={bench.failures}", flush=True)
