@@ -243,7 +243,7 @@ def run_training(folder, rtl_folder, cases, library, table):
     output = run(["vvp", "-n", "-m", config.lib_entry("vpi", "icarus"), "training.vvp",
                   f"+good_case={cases.index(('tt', GOOD_RCAL))}",
                   f"+open_case={cases.index(('tt', OPEN_RCAL))}",
-                  f"+cases={len(cases)}", "+windows=windows.mem"], folder, env=env)
+                  f"+cases={len(cases)}", "+windows=windows.mem"], folder, timeout=240, env=env)
     (folder / "training.log").write_text(output)
     for line in output.splitlines():
         if line.startswith(("training", "FAIL training")):

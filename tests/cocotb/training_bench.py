@@ -15,10 +15,8 @@ POLL_LIMIT = 100_000
 MODE_BITS = {"off": 0, "pre": 1, "main": 2, "post": 3}
 
 # Registers and bits
-CTRL = 0x1
 STATUS = 0x2
 TIMING = 0x6
-START = 0x1
 BUSY = 0x1
 CAL_DONE = 0x2
 CAL_FAIL = 0x4
@@ -222,7 +220,7 @@ class Bench:
 
     async def reset(self, case):
         top = self.top
-        self.top.model.case_index.value = self.cases[case]
+        top.model.case_index.value = self.cases[case]
         top.RST_N.value = 0
         top.REG_WE.value = 0
         await ClockCycles(top.CLK250, 8, rising=False)
@@ -267,7 +265,7 @@ class Bench:
         reads, writes = bus.reads, bus.writes
         status = await run()
 
-        # A Python error inside a callback never reaches C, so raise it here
+        # Raise a callback's Python error here, because ctypes only prints it and returns to C
         if errors:
             raise errors[0]
         self.say(f"nh_train returned {STATUS_NAMES.get(status, status)} after "
