@@ -15,8 +15,10 @@ POLL_LIMIT = 100_000
 MODE_BITS = {"off": 0, "pre": 1, "main": 2, "post": 3}
 
 # Registers and bits
+CTRL = 0x1
 STATUS = 0x2
 TIMING = 0x6
+PRBS_EN = 0x2
 BUSY = 0x1
 CAL_DONE = 0x2
 CAL_FAIL = 0x4
@@ -284,6 +286,7 @@ class Bench:
     async def good_rcal(self):
         self.name = "good_rcal"
         await self.reset("good")
+        await self.bus.write(CTRL, PRBS_EN)
         far_end = FarEnd(self.top, self.eyes)
         status, result = await self.train(far_end)
         self.check(status == OK, f"status {STATUS_NAMES.get(status, status)}, not ok")
@@ -291,6 +294,8 @@ class Bench:
         register = await self.bus.read(STATUS)
         self.check(register & (BUSY | CAL_DONE | CAL_FAIL | TIMEOUT) == CAL_DONE,
                    f"STATUS {register:#06x} after bring-up")
+        register = await self.bus.read(CTRL)
+        self.check(register == PRBS_EN, f"CTRL {register:#x} after training with PRBS_EN set")
 
         expected = best_settings(self.eyes)
         chosen = (result.main, result.post, result.pre)
