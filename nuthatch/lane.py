@@ -1,15 +1,13 @@
 """Transistor lane bench"""
-import concurrent.futures
 import os
 import subprocess
 import sys
-import threading
 
 # Hold BLAS to one thread before numpy loads, as every bench runs on one core
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
-from nuthatch import channel, ffe, measure, model, pulses, replay, sim, waveform
+from nuthatch import channel, ffe, measure, model, pulses, replay, sim, training, waveform
 from nuthatch.sim import (CHANNEL_LOSS_DB, CK_PERIOD, CLOCK_EDGE, CLOCK_START, COMPARE, D_DELAY,
                           IREF_AMP, MAX_LAG, PHASE_OFFSET, PHASE_PERIOD, RCAL_OHM, RTL_SKIP,
                           SKIP_BITS, UI, WORD_PERIOD)
@@ -143,34 +141,6 @@ def run_lane(env, words, modes, codes, settled):
     return data, stop
 
 
-def side_by_side(env, *calls):
-    """Results of calls made in threads at once, each a function and its arguments.
-
-    The first call to fail stops the runs of the others, and its error is raised.
-    """
-    halt = threading.Event()
-    env["stop"] = halt
-
-    def watched(function, *arguments):
-        try:
-            return function(*arguments)
-        except BaseException:
-            halt.set()
-            raise
-
-    try:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=len(calls)) as pool:
-            jobs = [pool.submit(watched, *call) for call in calls]
-            concurrent.futures.wait(jobs)
-    finally:
-        del env["stop"]
-    errors = [job.exception() for job in jobs if job.exception() is not None]
-    errors.sort(key=sim.stopped)
-    if errors:
-        raise errors[0]
-    return [job.result() for job in jobs]
-
-
 def main():
     try:
         env = sim.environment()
@@ -191,7 +161,10 @@ def main():
         calibration_cpu = sim.simulation_seconds() - before
         say(f"calibration codes {codes['p']} {codes['n']} {codes['s']}, "
             f"{calibration_cpu:.0f} CPU s")
-        modes = sim.choose_modes()
+
+        # Hold the pulse deck's other slices as the linear split has them, because the deck
+        # needs a slice of every cursor and the trained split may have no pre slice
+        held = sim.choose_modes()
 
         # Data from the RTL
         cycles = RTL_SKIP + (SKIP_BITS + COMPARE + MAX_LAG) // 10 + 2
@@ -199,11 +172,14 @@ def main():
         sent = replay.serial_bits(words)
         replay.check_prbs(sent)
 
-        # Pulse run and lane transient side by side, each ngspice run on one thread
-        found, (data, _) = side_by_side(env, (pulses.run, env, codes, settled, modes),
-                                        (run_lane, env, words, modes, codes, settled))
+        # Train on the model's 14 dB eyes, then run the lane with the trained codes
+        found = pulses.run(env, codes, settled, held)
+        trained = training.train_line(found, CHANNEL_LOSS_DB)
+        modes = {cursor: trained[cursor] for cursor in ("main", "post", "pre")}
+        data, _ = run_lane(env, words, modes, codes, settled)
         pulse_cpu, transient_cpu = env["cpu"]["pulses"], env["cpu"]["lane"]
-        say(f"pulse run in {pulse_cpu:.0f} CPU s, lane transient in {transient_cpu:.0f} CPU s")
+        say(f"pulse run in {pulse_cpu:.0f} CPU s, training in {trained['cpu_seconds']:.0f} CPU s, "
+            f"lane transient in {transient_cpu:.0f} CPU s")
         t_first = CLOCK_START + PHASE_OFFSET + PHASE_PERIOD + SKIP_BITS * UI
         far = data["v(farp)"] - data["v(farn)"]
         figures = measure.lane_figures(data["time"], far, sent, UI, t_first, MAX_LAG, COMPARE)
@@ -253,6 +229,7 @@ def main():
     print(f"slices_pre = {modes['pre']}")
     print(f"calibration_cpu_seconds = {calibration_cpu:.0f}")
     print(f"pulse_cpu_seconds = {pulse_cpu:.0f}")
+    print(f"training_cpu_seconds = {trained['cpu_seconds']:.0f}")
     print(f"transient_cpu_seconds = {transient_cpu:.0f}")
     print(f"cpu_seconds = {sim.cpu_seconds():.0f}")
 

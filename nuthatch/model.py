@@ -454,7 +454,11 @@ def compare(folder, vdd):
     t_first = sim.CLOCK_START + sim.PHASE_OFFSET + sim.PHASE_PERIOD + sim.SKIP_BITS * UI
     figures = measure.lane_figures(data["time"], far, sent, UI, t_first, sim.MAX_LAG,
                                    sim.COMPARE)
-    modes = sim.choose_modes()
+
+    # Train again on the run's own pulses to get the split that the lane drove
+    from nuthatch import training
+    trained = training.train_line(result, sim.CHANNEL_LOSS_DB)
+    modes = {cursor: trained[cursor] for cursor in ("main", "post", "pre")}
     agreement = lane_agreement(result, modes, sent, figures)
 
     # Fit the lane's own far end and set its cursors beside the model's
@@ -584,14 +588,18 @@ def lane_agreement(result, modes, sent, figures):
 
 
 def bench(env):
-    """Model bench: calibrate, run the slice pulses of this corner, print the eyes."""
+    """Model bench: calibrate, run the slice pulses of this corner, print the eyes and training."""
+    # Import here, because the training's eye reports come from this module
+    from nuthatch import training
+
     codes, settled = sim.calibrate(env)
     modes = sim.choose_modes()
     result = pulses.run(env, codes, settled, modes)
     say(f"latency {result['latency_bits']} bits, fit residual {result['residual_pct']:.2f} % "
         f"of the peak, duty-cycle error {abs(result['dcd_ps']):.2f} ps, even slots "
         f"{'short' if result['dcd_ps'] > 0 else 'long'}")
-    for name, value in figures(result):
+    rows = figures(result) + training.figures(result, trace=env["dir"] / "training" / "eyes.txt")
+    for name, value in rows:
         print(f"{name} = {value}")
     print(f"cpu_seconds = {sim.cpu_seconds():.0f}")
 

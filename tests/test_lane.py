@@ -3,7 +3,6 @@ import pathlib
 import re
 import subprocess
 import sys
-import time
 
 import numpy as np
 import pytest
@@ -274,6 +273,8 @@ def fake_bench(tmp_path, monkeypatch, sent_ui, delay_ui, swing_cm):
         env.setdefault("cpu", {})["pulses"] = 100.0
 
     monkeypatch.setattr(lane.pulses, "run", pulse_run)
+    monkeypatch.setattr(lane.training, "train_line", lambda found, loss: {
+        "main": 4, "post": 7, "pre": 1, "cpu_seconds": 30.0})
     monkeypatch.setattr(lane.model, "lane_agreement", lambda found, modes, sent, figures: 5.0)
 
     # Words of PRBS7 after the skipped reset words
@@ -326,10 +327,12 @@ def test_main_takes_energy_where_the_pads_send(tmp_path, monkeypatch, capsys, se
         assert float(printed[name]) >= 0
     assert float(printed["pulse_cpu_seconds"]) == 100
     assert float(printed["transient_cpu_seconds"]) == 800
+    assert float(printed["training_cpu_seconds"]) == 30
+    assert [printed[f"slices_{cursor}"] for cursor in ("main", "post", "pre")] == ["4", "7", "1"]
 
 
 def test_main_fails_when_the_pulse_run_fails(tmp_path, monkeypatch, capsys):
-    print("a pulse run that fails beside a good lane run fails the bench")
+    print("a pulse run that fails ahead of a good lane run fails the bench")
     fake_bench(tmp_path, monkeypatch, 2, 3.3, 0.05)
 
     def broken(env, codes, settled, modes):
@@ -337,40 +340,6 @@ def test_main_fails_when_the_pulse_run_fails(tmp_path, monkeypatch, capsys):
 
     monkeypatch.setattr(lane.pulses, "run", broken)
     assert_bench_fails(capsys, "ends at 3.00 ns")
-
-
-def test_side_by_side_runs_at_once_and_stops_the_other_on_failure(tmp_path):
-    print("two runs side by side: both results, then a failure that ends the other run")
-    env = {"dir": tmp_path}
-    started = []
-
-    def meet(name):
-        started.append(name)
-        for _ in range(100):
-            if len(started) == 2:
-                return name
-            time.sleep(0.01)
-        raise AssertionError("the calls ran one after the other")
-
-    assert lane.side_by_side(env, (meet, "a"), (meet, "b")) == ["a", "b"]
-    assert "stop" not in env
-
-    # A sleeping process stands in for the long run
-    def failing():
-        time.sleep(0.3)
-        raise sim.SimulationError("pulses: ngspice failed")
-
-    def long_run():
-        process = subprocess.Popen(["sleep", "60"])
-        code, _ = rundeck.wait(process, 120, env["stop"])
-        if code is None:
-            raise sim.SimulationError("lane: stopped") from rundeck.Stopped("stopped")
-        return code
-
-    began = time.monotonic()
-    with pytest.raises(sim.SimulationError, match="pulses"):
-        lane.side_by_side(env, (long_run,), (failing,))
-    assert time.monotonic() - began < 10
 
 
 def test_wait_counts_the_cpu_of_its_own_process():
