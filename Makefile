@@ -258,3 +258,13 @@ $(TRAIN_LIB): train/nh_train.c train/nh_train.h
 
 # The tests and the benches load the library
 test lane signoff: train
+
+# The model bench's training at tt writes every setting's eye, which the table copies with its origin
+MODEL_TT := build/signoff/nuthatch.sim.model/spec/model/tt
+
+training-table: deps train
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) -m nuthatch.training table $(MODEL_TT) tests/cases/training_eyes.txt
+
+training-plot: deps
+	$(PYTHON) -m nuthatch.training plot tests/cases/training_eyes.txt doc/plots/training_trace.png
