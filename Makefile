@@ -267,4 +267,5 @@ training-table: deps train
 	$(PYTHON) -m nuthatch.training table $(MODEL_TT) tests/cases/training_eyes.txt
 
 training-plot: deps
-	$(PYTHON) -m nuthatch.training plot tests/cases/training_eyes.txt doc/plots/training_trace.png
+	$(PYTHON) -m nuthatch.training plot tests/cases/training_eyes.txt doc/plots/training_trace.png \
+	  --title "model eyes of the training sweep at tt, extracted output stage (make training-table)"

@@ -366,7 +366,7 @@ def table(folder, out):
     say(f"wrote {len(lines)} settings to {out}")
 
 
-def plot(path, out):
+def plot(path, out, title):
     """Eye height of each setting in the order of the sweep, one trace a line."""
     import matplotlib
     matplotlib.use("Agg")
@@ -381,15 +381,15 @@ def plot(path, out):
         heights = [eyes.get(split, math.nan) for split in order]
         best = max(range(len(order)), key=lambda index: (heights[index], -sum(order[index][1:])))
         axis.plot(range(len(order)), heights, ".-", color=colour, linewidth=0.8, markersize=3,
-                  label=f"{loss:g} dB, picks {'/'.join(map(str, order[best]))}")
+                  label=f"{loss:g} dB, picks {'/'.join(map(str, order[best]))} (main/post/pre)")
         axis.plot(best, heights[best], "o", color=colour, fillstyle="none")
     starts = [index for index, split in enumerate(order) if split[1] == 0]
     axis.set_xticks(starts)
     axis.set_xticklabels([f"pre {order[index][2]}" for index in starts], fontsize=7)
     axis.axhline(0, color="grey", linewidth=0.5)
     axis.set_xlabel("setting in sweep order, post 0 up within each pre")
-    axis.set_ylabel("eye height at 1e-12 (mV)")
-    axis.set_title("training sweep at tt, model eyes (main/post/pre picked)", fontsize=8)
+    axis.set_ylabel("eye height at 1e-12 (mV), closed below 0", fontsize=8)
+    axis.set_title(title, fontsize=8)
     axis.legend(fontsize=7)
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
@@ -407,12 +407,13 @@ def main():
     command = commands.add_parser("plot", help="eye height of each setting from an eye table")
     command.add_argument("table")
     command.add_argument("out")
+    command.add_argument("--title", default="model eyes of the training sweep")
     args = parser.parse_args()
     try:
         if args.command == "table":
             table(args.folder, args.out)
         else:
-            plot(args.table, args.out)
+            plot(args.table, args.out, args.title)
     except (TrainingError, OSError, subprocess.CalledProcessError) as error:
         print(f"training: failed: {error}", file=sys.stderr)
         sys.exit(1)
