@@ -157,8 +157,8 @@ linear calculation is given beside each trained one.
 The estimated log10 error rate of the 14 dB split is -951.4 (row ``training_ber``, at most -12),
 and ``deemph_drop_db`` is 7.36 dB (row ``training_6db``, at least 1 dB). The three trainings
 took 637 CPU s of the bench's 924, about 5 CPU s an eye. The ss and ff corners were not run. The
-lane bench with trained codes was not run either, so its figures still come from the linear
-split.
+lane bench was not run with trained codes, so the lane figures recorded so far come from the
+linear split.
 
 Eye table and plot
 ------------------
