@@ -20,7 +20,7 @@ TOP = "nh_tx_logic"
 GOOD_RCAL = "1k8"
 OPEN_RCAL = "open"
 
-# Training bench: the C code through cocotb against the register RTL
+# Training bench
 TRAIN_BENCH = ["nh_zcal_model.sv", "cocotb/nh_train_top.sv"]
 TRAIN_TOP = "nh_train_top"
 TRAIN_MODULE = "training_bench"
@@ -132,7 +132,8 @@ def run(command, folder, timeout=600, env=None):
         raise BenchError(f"{command[0]} is not installed")
     try:
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
-                                timeout=timeout, env=dict(os.environ, TMPDIR="/tmp", **(env or {})))
+                                timeout=timeout,
+                                env=dict(os.environ, TMPDIR="/tmp", **(env or {})))
     except subprocess.TimeoutExpired as error:
         with (folder / f"{pathlib.Path(command[0]).name}.log").open("a") as log:
             for part in (error.stdout, error.stderr):
