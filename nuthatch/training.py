@@ -294,10 +294,10 @@ def train_line(found, loss, library=None):
 # figures of the model bench
 def figures(found, losses=model.LOSSES_DB, trace=None):
     """Training rows of the model bench, the 14 dB line's error rate and the drop to 6 dB."""
+    if 14.0 not in losses or 6.0 not in losses:
+        raise TrainingError("the training rows need the 6 and 14 dB lines")
     library = load()
     trained = {loss: train_line(found, loss, library) for loss in losses}
-    if 14.0 not in trained or 6.0 not in trained:
-        raise TrainingError("the training rows need the 6 and 14 dB lines")
     rows = []
     for loss, chosen in trained.items():
         tag = f"{loss:g}db"
