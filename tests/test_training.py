@@ -296,3 +296,42 @@ def test_committed_eye_table(library):
         assert status == training.OK
         best = max(SWEEP, key=lambda split: (eyes[split], -split[1] - split[2]))
         assert (result["main"], result["post"], result["pre"]) == best
+
+
+def test_bench_rows_from_trained_lines(tmp_path, monkeypatch):
+    print("model bench rows: the 14 dB error rate, the drop from 6 dB, and the trace written")
+    splits = {6.0: (9, 3, 0), 14.0: (4, 8, 0), 17.0: (1, 11, 0)}
+
+    def trained(found, loss, library):
+        main, post, pre = splits[loss]
+        return {"main": main, "post": post, "pre": pre, "eye_mv": 100.0 + loss,
+                "log10_ber": -20.0 - loss, "deemph_db": training.deemphasis_db(main, post, pre),
+                "trace": [(loss, main, post, pre, 100.0 + loss)], "cpu_seconds": 2.0}
+
+    monkeypatch.setattr(training, "train_line", trained)
+    rows = dict(training.figures({}, trace=tmp_path / "eyes.txt"))
+    assert float(rows["log10_ber"]) == pytest.approx(-34.0)
+    assert float(rows["deemph_drop_db"]) == pytest.approx(9.54 - 2.50, abs=0.01)
+    assert rows["trained_main_17db"] == "1" and rows["trained_post_14db"] == "8"
+    assert float(rows["trained_eye_height_6db_mv"]) == pytest.approx(106.0)
+    assert float(rows["training_cpu_seconds"]) == 6
+    assert [line[0] for line in training.read_trace(tmp_path / "eyes.txt")] == [6.0, 14.0, 17.0]
+    with pytest.raises(training.TrainingError, match="6 and 14"):
+        training.figures({}, losses=(14.0, 17.0))
+
+
+def test_train_line_fails_on_an_error_status(monkeypatch, library):
+    print("a training that ends in an error, or has no pulses, fails with no split")
+    with pytest.raises(training.TrainingError, match="pulse run"):
+        training.train_line(None, 14.0, library)
+
+    class Silent:
+        def __init__(self, registers, near, dcd_ps, loss):
+            self.trace = []
+
+        def report(self):
+            return training.EYE_MISSING, 0.0
+
+    monkeypatch.setattr(training, "ModelEye", Silent)
+    with pytest.raises(training.TrainingError, match="no eye report"):
+        training.train_line({"pulses": {}, "dcd_ps": 0.0}, 14.0, library)
