@@ -253,3 +253,44 @@ flow: deps
 # Read the reports of the last run again
 flow-reports: deps
 	$(PYTHON) -m nuthatch.flow --finished
+
+# Training
+TRAIN_LIB := build/train/libnh_train.so
+TRAIN_CFLAGS := -std=c99 -O2 -fPIC -shared -Wall -Wextra -Wpedantic
+.PHONY: train training-table training-plot
+
+train: $(TRAIN_LIB)
+
+# Link under a temporary name, because the model and lane benches load the library while it may be rebuilt
+$(TRAIN_LIB): train/nh_train.c train/nh_train.h
+	@mkdir -p $(@D)
+	$(CC) $(TRAIN_CFLAGS) -o $@.tmp train/nh_train.c -lm
+	mv $@.tmp $@
+
+# The tests and the benches load the library
+test lane signoff: train
+
+# The model bench's training at tt writes every setting's eye, which the table copies with its origin
+MODEL_TT := build/signoff/nuthatch.sim.model/spec/model/tt
+
+training-table: deps train
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) -m nuthatch.training table $(MODEL_TT) tests/cases/training_eyes.txt
+
+training-plot: deps
+	$(PYTHON) -m nuthatch.training plot tests/cases/training_eyes.txt doc/plots/training_trace.png \
+	  --title "model eyes of the training sweep at tt, extracted output stage (make training-table)"
+
+# Training bench
+.PHONY: training-bench
+
+# cocotb runs only in the logic bench, so it keeps its own requirements
+build/cocotb.stamp: tests/cocotb/requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r tests/cocotb/requirements.txt
+	@touch $@
+
+deps: build/cocotb.stamp
+
+training-bench: deps
+	$(PYTHON) -m nuthatch.logic --training-only --out build/training-bench
