@@ -156,14 +156,14 @@ linear calculation is given beside each trained one.
 
 The estimated log10 error rate of the 14 dB split is -951.4 (row ``training_ber``, at most -12),
 and ``deemph_drop_db`` is 7.36 dB (row ``training_6db``, at least 1 dB). The three trainings
-took 637 CPU s of the bench's 924, about 5 CPU s an eye. The ss and ff corners were not run.
+took 637 CPU s of the bench's 924, about 5 CPU s an eye.
 
 The lane bench at tt on commit 1ffb6f1 (``signoff sim signoff/nuthatch.toml lane --corner tt``,
 transistors with the output stage extracted) drove the trained split of three main, eight post
 and one pre slice. It compared 136 bits with no error and gave a far-end eye of 320.54 mV by
 0.849 UI, 22.334 pJ a bit, and a model agreement of 2.49 %. It took 1682 CPU s: 34 for the
-calibration, 247 for the pulse run, 221 for the training and 1164 for the transient. The other
-corners were not run.
+calibration, 247 for the pulse run, 221 for the training and 1164 for the transient. Neither bench
+was run at ss or ff.
 
 Eye table and plot
 ------------------
