@@ -46,7 +46,7 @@ The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors hi
 
 ![far-end eye at tt](doc/plots/eye_tt.png)
 
-The rows of the specification that need the extracted output stage (PRBS7 at every corner, the slow-corner eye) are met on it. The de-emphasis rows are met at the slow corner since the output stage's data switches were halved and its range units drawn 0.35 um wide, which brought the transition bit from about 0.87 to at least 0.93 of the full swing on the schematic (`doc/notes/outstage-output-load.rst`). The training and flow rows are not built yet. `signoff/pending` lists each of them with its figure or reason.
+The rows of the specification that need the extracted output stage (PRBS7 at every corner, the slow-corner eye) are met on it. The de-emphasis rows were met at the slow corner on the schematic since the output stage's data switches were halved and its range units drawn 0.35 um wide, which brought the transition bit from about 0.87 to at least 0.93 of the full swing on the schematic (`doc/notes/outstage-output-load.rst`). On the extracted stage the transition bit falls to about 0.80 of the full swing, so the de-emphasis ratio row is missed there (`doc/notes/outstage-extracted-transition-bit.rst`). `signoff/pending` lists each unmet row with its figure or reason.
 
 ## Set-up and use
 
@@ -57,7 +57,7 @@ make lane
 make test
 ```
 
-Both install the Python packages of `requirements.txt` first. `make lane` follows the bench's progress while it runs, prints its figures at the end and exits with the sign-off command's status. The lane bench runs its pulse deck beside its transient on two cores and takes about 14 minutes at tt (951 CPU s in a `make lane` on a fresh clone of 4290b60 with an empty HOME), and up to 28 CPU minutes at ff (the `lane_cpu` row of `signoff/pending`). The project also needs these tools on the path: ngspice 45, Icarus Verilog, Yosys with read_slang, Magic and Netgen, the sky130A PDK under `$PDK_ROOT`, and `signoff`. The benches that hold the output stage need its layout, which `make layout` draws into `build/layout/` in a few seconds.
+Both install the Python packages of `requirements.txt` first. `make lane` follows the bench's progress while it runs, prints its figures at the end and exits with the sign-off command's status. The lane bench runs its pulse deck, trains the mode codes on the model's eyes of those pulses, and then runs its transient. It took 1682 CPU s at tt on 1ffb6f1 (calibration 34, pulse run 247, training 221 and transient 1164 s), and takes longer at ff (the `lane_cpu` row of `signoff/pending`). The project also needs these tools on the path: ngspice 45, Icarus Verilog, Yosys with read_slang, Magic and Netgen, the sky130A PDK under `$PDK_ROOT`, and `signoff`. The benches that hold the output stage need its layout, which `make layout` draws into `build/layout/` in a few seconds.
 
 `signoff` is the project's sign-off command, and the project needs it: `make signoff` runs `signoff run signoff/nuthatch.toml` on the whole configuration, and `signoff run signoff/nh_outstage.toml` judges the drawn output stage alone. Only a last line of SIGNOFF PASS is signed off. Every figure that is not met yet, and every part of the specification that is not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
 
@@ -69,6 +69,8 @@ Both install the Python packages of `requirements.txt` first. `make lane` follow
 | `benches/` | the sign-off decks (`zcal_settle.sp`, `zout.sp`, `deemph.sp`), the lane's calibration deck (`zcal.sp`) and the design review decks (`dr/`) |
 | `nuthatch/` | the lane and model bench (`lane.py`, `pulses.py`, `model.py`, with the shared simulation steps in `sim.py`), the logic bench (`logic.py`), channel model, measurements, RTL replay, deck runner, run records and the README table script (`results.py`) |
 | `layout/` | the Magic scripts that draw the output stage (`nh_outstage.tcl` and one script a leg cell) |
+| `train/` | the link training code in C |
+| `flow/` | the script and constraints that take the logic through the stock OpenROAD flow |
 | `rtl/` | the lane logic in SystemVerilog (`nh_tx_logic`: register block, bring-up sequencer, PRBS7 generator and 20:10 stage), with Icarus testbenches |
 | `signoff/` | the sign-off configurations (`nuthatch.toml` for the lane, `nh_outstage.toml` for the drawn output stage), the locked limits and the pending list |
 | `doc/` | design review table, design notes, recorded runs and plots |
@@ -76,9 +78,7 @@ Both install the Python packages of `requirements.txt` first. `make lane` follow
 
 ## The lane bench
 
-`python3 -m nuthatch.lane` is a command bench of the sign-off configuration. At each corner it measures the pad capacitance by an ac run of `nh_pad` at mid-rail, builds the 14 dB channel and measures its loss by an ac run of the SPICE view, and settles the calibration with `benches/zcal.sp`, stepping the range codes by one from mid-scale on the window bits within one ngspice run, as the sequencer does. It then runs the RTL in Icarus, and runs the slice pulse deck of the model (below) beside the whole transistor lane, two single-threaded ngspice runs at once. The lane replays the RTL's D[9:0] through kit buffer cells on a separate supply and carries PRBS7 through pads, channel and far end. The far-end bits are aligned with those sent and compared, and the eye and the bit period are measured. The energy from the IP's own supply and the near-end common mode (peak to peak and rms) are taken over the UIs in which the pads send the compared bits. It prints the model's agreement with its eye, and its own CPU seconds, with the calibration, the pulse run and the transient apart. The bench fails, and prints no figure, when ngspice fails, a waveform is missing or short, or no edge is found.
-
-Until the training code exists, the mode codes of the lane are chosen by a linear calculation on the channel model (`nuthatch/ffe.py`): the split of twelve slices into main, post and pre cursors with the tallest worst-case linear eye. At 14 dB this gives four main, seven post and one pre slice. `signoff/pending` lists this too.
+`python3 -m nuthatch.lane` is a command bench of the sign-off configuration. At each corner it measures the pad capacitance by an ac run of `nh_pad` at mid-rail, builds the 14 dB channel and measures its loss by an ac run of the SPICE view, and settles the calibration with `benches/zcal.sp`, stepping the range codes by one from mid-scale on the window bits within one ngspice run, as the sequencer does. It then runs the RTL in Icarus and the slice pulse deck of the model (below), trains the mode codes on the model's eyes of those pulses over the 14 dB line with the C training code, and runs the whole transistor lane with the trained split. The lane replays the RTL's D[9:0] through kit buffer cells on a separate supply and carries PRBS7 through pads, channel and far end. The far-end bits are aligned with those sent and compared, and the eye and the bit period are measured. The energy from the IP's own supply and the near-end common mode (peak to peak and rms) are taken over the UIs in which the pads send the compared bits. It prints the model's agreement with its eye, and its own CPU seconds, with the calibration, the pulse run and the transient apart. The bench fails, and prints no figure, when ngspice fails, a waveform is missing or short, or no edge is found.
 
 The 127-bit noise-free eye of a short transistor run proves no low error rate, and ngspice's devices are silent in a transient. The lane reports the count of bits it compared, and no error rate is claimed from it.
 
@@ -95,6 +95,16 @@ The output stage is the one drawn block. `make layout` runs `layout/nh_outstage.
 ## Model
 
 `python3 -m nuthatch.lane --model` is the model bench. At each corner it settles the calibration as the lane does and runs one transistor deck in which one slice in each cursor (main, post and pre) drives its own random bits through the clock buffers, the FFE latches, its slice, the output stage and the pads, while the other slices hold still. A least-squares fit gives one near-end pulse a cursor and the duty-cycle error. Each cursor gets an even and an odd slot pulse, with its edges moved by half the signed duty-cycle error, because the half-rate clock makes one slot's UIs short and the other's long. The pulses are cascaded with the scikit-rf channel and the far-end load, the statistical eye of each slot is built from the ISI distribution with 2 mV rms noise and 2 ps rms random jitter, and the two eyes' error rates are averaged. It prints the eye height and width at 1e-12 on the 6, 14 and 17 dB lines, and a bound on the log10 error rate at the eye centre, which lumps the small cursors into the noise (`doc/notes/model-*.rst`). For the agreement row the lane bench superposes the same pulses over its own PRBS7 bits, noise-free at its sampling phase, and compares that eye with the transistor eye.
+
+## Training
+
+The link training is C (`train/nh_train.c`, built by `make train`). It reaches the IP only through register reads and writes and asks the far end for an eye report through a separate callback. From reset it writes START and polls STATUS for CAL_DONE, CAL_FAIL or TIMEOUT, then sweeps post 0 to 10 and pre 0 to 3 slices with every other slice main (41 settings), writes each through MODE0, MODE1 and APPLY, and keeps the tallest eye, taking less de-emphasis on a tie. A failed calibration, a time-out or an absurd report ends in an error code with every slice off (`doc/notes/training-code.rst`). The model bench runs the same library through a ctypes shim (`nuthatch/training.py`) on a register model, with eye reports from the statistical eye, and prints the trained splits, model.log10_ber of the 14 dB split (an estimate at 2 mV rms noise and 2 ps rms random jitter plus the simulated duty-cycle error, taken as the eye-centre bound) and model.deemph_drop_db, the de-emphasis chosen at 14 dB less that at 6 dB. At tt it chose 7/5/0 (main, post, pre) on 6 dB, 3/8/1 on 14 dB and 2/8/2 on 17 dB, with eyes of 806, 283 and 182 mV (model, extracted stage pulses, `make training-table` on e77823f). The logic bench also runs the library against the register RTL in a cocotb bench under Icarus, through a blocking register bridge, with eye reports from `tests/cases/training_eyes.txt`, which `make training-table` writes from the model (`doc/notes/training-cocotb.rst`).
+
+![training trace](doc/plots/training_trace.png)
+
+## Logic flow
+
+`make flow` takes the lane logic through the stock OpenROAD flow scripts on sky130hd at the slow and fast corners with a 5 % derate, on two cores in about ten minutes, and `python3 -m nuthatch.flow` is its bench. Each D output is constrained, setup and hold, against the 5:1 mux capture phase that takes it. The routed logic met setup by 0.395 ns at the slow corner and hold by 0.146 ns at the fast one, with no routing violation (`doc/notes/flow-logic.rst`, 6d59876). The routed clock-to-output delays of D[9:0] go to `build/flow/d_delays.txt`, which the lane does not read yet.
 
 ## Logic
 
