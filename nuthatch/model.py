@@ -235,7 +235,8 @@ def rail_cursors(own, other, times):
     return main, isi
 
 
-def statistical_eye(pulse, odd=None, noise=NOISE_RMS, jitter=JITTER_RMS, target=TARGET_BER):
+def statistical_eye(pulse, odd=None, noise=NOISE_RMS, jitter=JITTER_RMS, target=TARGET_BER,
+                    height_only=False):
     """Eye height (V) and width (UI) at the target rate, and log10 error rate at the centre.
 
     pulse is the far-end response to one symbol a = +1 sent in an even slot,
@@ -246,7 +247,8 @@ def statistical_eye(pulse, odd=None, noise=NOISE_RMS, jitter=JITTER_RMS, target=
     with its neighbours of the other parity, and their error rates are averaged.
     Jitter moves the sampling instant, the same for every cursor. The lower rail
     is the mirror of the upper one, so the eye height is twice the upper rail's
-    target quantile.
+    target quantile. With height_only, only the height is found, over the instants
+    within a quarter UI of the pulse peak.
 
     Cursors below a quarter of the noise join the noise as a variance. Their sum
     is bounded where a Gaussian is not, so the centre error rate is an upper bound.
@@ -261,7 +263,7 @@ def statistical_eye(pulse, odd=None, noise=NOISE_RMS, jitter=JITTER_RMS, target=
     if not np.array_equal(odd, pulse):
         eyes.append((odd[start:stop], pulse[start:stop]))
     weights, reach = jitter_weights(jitter)
-    half = int(round(0.75 * UI / TIME_STEP))
+    half = int(round((0.25 if height_only else 0.75) * UI / TIME_STEP))
     times = peak * STEP + np.arange(-half - reach, half + reach + 1) * TIME_STEP
 
     # Sample the cursors at every instant and size one voltage grid for both eyes
@@ -308,6 +310,8 @@ def statistical_eye(pulse, odd=None, noise=NOISE_RMS, jitter=JITTER_RMS, target=
     heights = 2 * quantile
     best = int(np.argmax(heights))
     height = float(heights[best])
+    if height_only:
+        return {"height": height}
 
     # Measure the opening's width at the target and find its centre
     centre, width = best, 0.0

@@ -197,21 +197,24 @@ class ModelEye:
         self.far = [{cursor: model.far_pulse(model.slot_pulse(pulse, dcd_ps * 1e-12, parity), loss)
                      for cursor, pulse in near.items()} for parity in (0, 1)]
 
-    def eye(self, main, post, pre):
-        key = (main, post, pre)
+    def eye(self, main, post, pre, height_only=False):
+        key = (main, post, pre, height_only)
         if key not in self.eyes:
             modes = {"main": main, "post": post, "pre": pre}
             even, odd = self.far
             found = model.statistical_eye(model.combined_pulse(even, modes, odd),
-                                          model.combined_pulse(odd, modes, even))
-            self.eyes[key] = {name: found[name] for name in ("height", "width", "log10_ber")}
+                                          model.combined_pulse(odd, modes, even),
+                                          height_only=height_only)
+            names = ("height",) if height_only else ("height", "width", "log10_ber")
+            self.eyes[key] = {name: found[name] for name in names}
         return self.eyes[key]
 
     def report(self):
         split = split_of(self.registers.word)
         if split["main"] < 1:
             return EYE_MISSING, 0.0
-        found = self.eye(split["main"], split["post"], split["pre"])
+        # Report the height alone, found near the pulse peak, which costs a third of a whole eye
+        found = self.eye(split["main"], split["post"], split["pre"], height_only=True)
         height_mv = 1e3 * found["height"]
         self.trace.append((self.loss, split["main"], split["post"], split["pre"], height_mv))
         return (EYE_OPEN if height_mv > 0 else EYE_CLOSED), height_mv

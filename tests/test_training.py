@@ -248,7 +248,7 @@ def hold(registers, main, post, pre):
 
 
 def test_model_eye_reports_follow_the_registers():
-    print("the model's report is the statistical eye of the split in MODE_WORD")
+    print("the model's report is the statistical eye's height of the split in MODE_WORD")
     near = edge_pulses()
     registers = training.Registers()
     far_end = training.ModelEye(registers, near, 3.0, 14.0)
@@ -258,7 +258,7 @@ def test_model_eye_reports_follow_the_registers():
     code, height = far_end.report()
     expected = model.line_figures(near, 3.0, 14.0, {"main": 5, "post": 6, "pre": 1})
     assert code == training.EYE_OPEN
-    assert height == pytest.approx(1e3 * expected["height"], rel=1e-9)
+    assert height == pytest.approx(1e3 * expected["height"], abs=0.01)
     assert far_end.trace == [(14.0, 5, 6, 1, height)]
 
     print("with no de-emphasis the 14 dB eye is closed")
