@@ -469,6 +469,11 @@ The extraction puts 349 fF of wiring on TXP and 387 fF on TXN (``layout-top.rst`
 15 fF of estimated wire on each pad line in the schematic. The extracted lane at ss, run with
 ``signoff sim`` on 202dae4's configuration, had no bit error in 136 bits, a 290 mV eye of
 0.894 UI against 353 mV and 0.907 UI on the schematic, and its transient took 1008 CPU s
-against 678, because Magic extracts each finger as its own device. The planted layout fault
+against 678, because Magic extracts each finger as its own device. On the extraction the
+transition bit at ss falls from 0.92 to about 0.80 of the full swing, and the de-emphasis
+ratio row is missed (1.98 dB against 1 dB). Runs of the stage deck with classes of the
+extracted capacitors taken out place the loss in the shunt legs' nets, the legs' inner nets and
+the pads together (``doc/notes/outstage-extracted-transition-bit.rst``), and the row stays
+pending until a drawn fix is tried. The planted layout fault
 (``tests/faults/layout_pu_unit_missing.patch``) leaves one of the four units of the pull-up
 legs' bit 4 branch out of the drawing, and LVS fails.
