@@ -3,10 +3,10 @@ Output stage: transition bit on the extraction
 
 On the extracted output stage the transition bit reaches only about 0.80 of the full swing at
 ss, against 0.92 on the schematic, and the de-emphasis ratio error grows from 0.60 to 1.98 dB,
-past the 1 dB of the specification. ``signoff sim signoff/nuthatch.toml deemph --corner ss`` on 34612ab, whose deck starts its mode
-changes one word later, gave
-a transition bit of 0.785 to 0.809 and a ratio error of 1.98 dB on the extraction, and 0.923 to
-0.929 and 0.60 dB on the schematic (``--schematic``, same deck).
+past the 1 dB of the specification. ``signoff sim signoff/nuthatch.toml deemph --corner ss`` on
+34612ab, whose deck starts its mode changes one word later, gave a transition bit of 0.785 to
+0.809 and a ratio error of 1.98 dB on the extraction, and 0.923 to 0.929 and 0.60 dB on the
+schematic (``--schematic``, same deck).
 
 Where the loss comes from
 -------------------------
