@@ -275,6 +275,9 @@ def statistical_eye(pulse, odd=None, noise=NOISE_RMS, jitter=JITTER_RMS, target=
         sigma = math.sqrt(noise ** 2 + float(np.max(np.sum(small ** 2, axis=1))))
         low = min(low, float(np.min(main - spread)) - (NOISE_SPAN + 2) * sigma)
         high = max(high, float(np.max(main + spread)) + (NOISE_SPAN + 2) * sigma)
+    # Near the peak alone every rail can lie above the threshold, so reach below it
+    if height_only:
+        low = min(low, -2 * VOLTAGE_STEP)
     grid = low + np.arange(int((high - low) / VOLTAGE_STEP) + 2) * VOLTAGE_STEP
     if not (grid[0] < 0 < grid[-1]):
         raise ModelError("the voltage grid does not hold the threshold")

@@ -49,6 +49,15 @@ def test_two_tap_eye_known_answer(levels):
     assert 0.3 < eye["width"] < 1.0
 
 
+def test_height_near_the_peak_matches_the_whole_eye():
+    print("the height found near the pulse peak alone equals the whole eye's, with every rail above zero there")
+    pulse = flat_pulse({0: 0.10, 1: 0.02})
+    whole = model.statistical_eye(pulse)
+    near = model.statistical_eye(pulse, height_only=True)
+    assert set(near) == {"height"}
+    assert near["height"] == pytest.approx(whole["height"], abs=1e-5)
+
+
 def test_two_tap_eye_sees_noise():
     print("doubled noise closes the two-tap eye as its closed form does")
     pulse = flat_pulse({0: 0.10, 1: 0.03})
