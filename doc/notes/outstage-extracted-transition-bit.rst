@@ -8,6 +8,44 @@ past the 1 dB of the specification. ``signoff sim signoff/nuthatch.toml deemph -
 0.809 and a ratio error of 1.98 dB on the extraction, and 0.923 to 0.929 and 0.60 dB on the
 schematic (``--schematic``, same deck).
 
+The deemph bench's ac runs show the same load. Each pin's load is the capacitance of its
+admittance at 1.25 GHz, and the return loss is the near-end differential return loss, both at
+ss. The schematic figures are from ``make deemph-attempt-combined`` on cbc3e7f
+(``doc/runs/deemph_attempt_combined.txt``), the extracted ones from the run on 34612ab above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Load a pin, fF, schematic
+     - Load a pin, fF, extracted
+     - Return loss, dB, schematic
+     - Return loss, dB, extracted
+   * - drive up
+     - 1556 (TXP), 1509 (TXN)
+     - 2731, 2742
+     - 10.70
+     - 6.70
+   * - drive down
+     - 1525, 1552
+     - 2735, 2792
+     - 10.66
+     - 6.63
+   * - shunt
+     - 2526, 2216
+     - 3574, 3301
+     - 9.57
+     - 6.60
+   * - idle
+     - 2213, 2195
+     - 3609, 3627
+     - 1.79
+     - 2.37
+
+The extraction adds 1.0 to 1.4 pF a pin at 1.25 GHz, several times the 349 and 387 fF of wiring
+on the pad nets themselves, because the wiring of the legs' and shunt legs' inner nets reaches
+the pads through their switches and poly.
+
 Where the loss comes from
 -------------------------
 
