@@ -64,9 +64,9 @@ results: deps
 plots: deps
 	$(PYTHON) -m nuthatch.channel plot doc/plots/channel_loss.png
 	$(PYTHON) -m nuthatch.plots eye build/signoff/nuthatch/spec/lane/tt doc/plots/eye_tt.png \
-	  --title "far-end eye at tt, schematic lane, signoff run"
+	  --title "far-end eye at tt, extracted output stage, signoff run"
 	$(PYTHON) -m nuthatch.model plot build/signoff/nuthatch/spec/model/tt doc/plots/model_eye_tt.png \
-	  --vdd 1.8 --title "model eye at tt, 14 dB, schematic pulses, signoff run"
+	  --vdd 1.8 --title "model eye at tt, 14 dB, linear split, pulses with the extracted output stage, signoff run"
 
 clean:
 	rm -rf build

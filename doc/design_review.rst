@@ -474,6 +474,9 @@ transition bit at ss falls from 0.92 to about 0.80 of the full swing, and the de
 ratio row is missed (1.98 dB against 1 dB). Runs of the stage deck with classes of the
 extracted capacitors taken out place the loss in the shunt legs' nets, the legs' inner nets and
 the pads together (``doc/notes/outstage-extracted-transition-bit.rst``), and the row stays
-pending until a drawn fix is tried. The planted layout fault
+pending until a drawn fix is tried. In the clean-clone CI run of b7f1c5a, with
+trained codes on the extraction, the lane had no bit error in 136 bits at tt, ss and ff, and a
+292 mV eye of 0.864 UI at ss. ``signoff run signoff/nh_outstage.toml`` passed in that run. The
+planted layout fault
 (``tests/faults/layout_pu_unit_missing.patch``) leaves one of the four units of the pull-up
 legs' bit 4 branch out of the drawing, and LVS fails.

@@ -13,7 +13,7 @@ nh_zcal (RCAL 1.8 kohm, IREF 20 uA) -> VCP, VCN, VCS -> nh_outstage legs and the
 
 ## Results
 
-The transistor figures below come from the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice, with the output stage taken from its drawn layout's capacitance-only extraction in every bench that holds it. The Source column names the netlists of each row: schematic for the other blocks, layout for the extracted stage. The model rows come from the statistical model, fed with pulse responses of the schematic at the same corner, and an error rate from the model is an estimate at 2 mV rms noise and 2 ps rms random jitter plus the simulated duty-cycle error. The logic rows come from Icarus. The table is copied from the values table of one `signoff run signoff/nuthatch.toml` by `make results`, which you run after the sign-off to remake it. Each lane run compares 136 bits of PRBS7 after the channel.
+The transistor figures below come from the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice, with the output stage taken from its drawn layout's capacitance-only extraction in every bench that holds it. The Source column gives signoff's label for each row, which reads schematic whenever any block of a bench is simulated from its SPICE netlist. In the lane, model, zout and deemph rows the output stage is its extraction, and every other block is schematic. The model rows come from the statistical model, fed with pulse responses of the schematic at the same corner, and an error rate from the model is an estimate at 2 mV rms noise and 2 ps rms random jitter plus the simulated duty-cycle error. The logic rows come from Icarus. The table is copied from the values table of one `signoff run signoff/nuthatch.toml` by `make results`, which you run after the sign-off to remake it. Each lane run compares 136 bits of PRBS7 after the channel.
 
 <!-- results table: written by python3 -m nuthatch.results, do not edit -->
 | Row | Figure | tt | ss | ff | Source | Specification |
@@ -24,22 +24,29 @@ The transistor figures below come from the hand-written transistor netlists with
 | lane_rate | bit rate of the transistor lane run, Gb/s | 2.5 | 2.5 | 2.5 | schematic | at least 2.5 Gb/s |
 | lane_channel_loss | differential loss at 1.25 GHz of the channel in the lane run, pads excluded, dB | 14 | 14 | 14 | schematic | at least 14 dB |
 | pad_capacitance | pad and ESD capacitance per pin at the driver, fF | 246 | 286 | 204 | schematic | at least 200 fF |
-| eye_height_slow | far-end differential eye height with trained codes (transistors, extracted), mV |  | 353 |  | schematic | at least 60 mV at ss |
-| eye_width_slow | far-end eye width in the same run, UI |  | 0.907 |  | schematic | at least 0.45 UI at ss |
-| energy_typical | energy per bit from the 1.8 V rail, clock buffers included, synthesised logic excluded, pJ | 21.6 |  |  | schematic | at most 30 pJ at tt |
-| model_agreement | model against transistors on far-end eye height, % | 0.81 | 1 |  | schematic | at most 20 % at tt, ss |
+| eye_height_slow | far-end differential eye height with trained codes (transistors, extracted), mV |  | 292 |  | schematic | at least 60 mV at ss |
+| eye_width_slow | far-end eye width in the same run, UI |  | 0.864 |  | schematic | at least 0.45 UI at ss |
+| energy_typical | energy per bit from the 1.8 V rail, clock buffers included, synthesised logic excluded, pJ | 22.3 |  |  | schematic | at most 30 pJ at tt |
+| model_agreement | model against transistors on far-end eye height, % | 2.49 | 2.28 |  | schematic | at most 20 % at tt, ss |
 | cal_settle | time for all three loops to settle within 1 % from enable (transistors), us | 2.02 | 3.96 | 2.09 | schematic | at most 5 us |
-| leg_impedance | each output leg after calibration, both drive states, every mode code (transistors), ohm | 49.4 to 51.3 | 49.9 to 51.8 | 47.6 to 51 | schematic | at least 46 ohm and at most 54 ohm |
-| leg_impedance_mismatch | the same with device mismatch, fixed seeds, typical corner, ohm | 48.8 to 52.1 |  |  | schematic | at least 46 ohm and at most 54 ohm |
-| deemphasis_slow | largest post-cursor de-emphasis into 100 ohm (transistors), dB |  | 20.9 |  | schematic | at least 9 dB at ss |
-| deemphasis_ratio_slow | de-emphasis against the slice ratio, absolute difference, dB |  | 0.65 |  | schematic | at most 1 dB at ss |
+| leg_impedance | each output leg after calibration, both drive states, every mode code (transistors), ohm | 49.4 to 51.3 | 49.9 to 51.9 | 47.6 to 51 | schematic | at least 46 ohm and at most 54 ohm |
+| leg_impedance_mismatch | the same with device mismatch, fixed seeds, typical corner, ohm | 48.7 to 51.9 |  |  | schematic | at least 46 ohm and at most 54 ohm |
+| deemphasis_slow | largest post-cursor de-emphasis into 100 ohm (transistors), dB |  | 19.7 |  | schematic | at least 9 dB at ss |
+| deemphasis_ratio_slow | de-emphasis against the slice ratio, absolute difference, dB |  | 1.98 |  | schematic | at most 1 dB at ss |
 | model_channel_loss | differential loss at 1.25 GHz of the model's main channel, pads excluded, dB | 14 | 14 | 14 | model, schematic pulses | at least 14 dB |
-| model_eye_17db | model eye height over a 17 dB channel, mV | 220 | 187 | 250 | model, schematic pulses | at least 30 mV |
+| training_ber | estimated error rate, log10, of the trained codes on the 14 dB channel (model) | -951 | -824 | -1100 | model, schematic pulses | at most -12 |
+| training_6db | trained de-emphasis on 14 dB less that on 6 dB (model), dB | 7.36 | 7.36 | 7.36 | model, schematic pulses | at least 1 dB |
+| model_eye_17db | model eye height over a 17 dB channel, mV | 178 | 157 | 204 | model, schematic pulses | at least 30 mV |
 | logic_failures | failed checks of the self-checking logic bench | 0 |  |  | RTL | at most 0 at tt |
 | logic_unreachable | cases with a reference resistor that calibration cannot meet, ended in a flagged failure | 9 |  |  | RTL | at least 1 at tt |
 | logic_reset | outputs unknown after reset | 0 |  |  | RTL | at most 0 at tt |
+| logic_training | failed checks of the training code against the register RTL | 0 |  |  | RTL | at most 0 at tt |
+| flow_setup | worst setup slack of the routed logic at the slow and fast corners, ns | 0.395 |  |  | configured | at least 0 ns at tt |
+| flow_hold | worst hold slack of the routed logic at the slow and fast corners, ns | 0.145 |  |  | configured | at least 0 ns at tt |
+| flow_derate | on-chip variation derate applied in the flow's timing, % | 5 |  |  | configured | at least 5 % at tt |
+| flow_violations | routing and DRC violations of the routed logic | 0 |  |  | configured | at most 0 at tt |
 
-The signoff run behind this table was made on commit 7bde1bc and ended OPEN. Its checks took 28 minutes in all, as its report gives them.
+The signoff run behind this table was made on commit b7f1c5a and ended OPEN. Its checks took 45 minutes in all, as its report gives them.
 <!-- end of results table -->
 
 The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). The lane runs with four main, seven post and one pre slice.
@@ -57,7 +64,7 @@ make lane
 make test
 ```
 
-Both install the Python packages of `requirements.txt` first. `make lane` follows the bench's progress while it runs, prints its figures at the end and exits with the sign-off command's status. The lane bench runs its pulse deck, trains the mode codes on the model's eyes of those pulses, and then runs its transient. It took 1682 CPU s at tt on 1ffb6f1 (calibration 34, pulse run 247, training 221 and transient 1164 s), and takes longer at ff (the `lane_cpu` row of `signoff/pending`). The project also needs these tools on the path: ngspice 45, Icarus Verilog, Yosys with read_slang, Magic and Netgen, the sky130A PDK under `$PDK_ROOT`, and `signoff`. The benches that hold the output stage need its layout, which `make layout` draws into `build/layout/` in a few seconds.
+Both install the Python packages of `requirements.txt` first. `make lane` follows the bench's progress while it runs, prints its figures at the end and exits with the sign-off command's status. The lane bench runs its pulse deck, trains the mode codes on the model's eyes of those pulses, and then runs its transient. It took 1440, 1244 and 2384 CPU s at tt, ss and ff in the CI run on b7f1c5a (the `lane_cpu` row of `signoff/pending`). The project also needs these tools on the path: ngspice 45, Icarus Verilog, Yosys with read_slang, Magic and Netgen, the sky130A PDK under `$PDK_ROOT`, and `signoff`. The benches that hold the output stage need its layout, which `make layout` draws into `build/layout/` in a few seconds.
 
 `signoff` is the project's sign-off command, and the project needs it: `make signoff` runs `signoff run signoff/nuthatch.toml` on the whole configuration, and `signoff run signoff/nh_outstage.toml` judges the drawn output stage alone. Only a last line of SIGNOFF PASS is signed off. Every figure that is not met yet, and every part of the specification that is not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
 
@@ -98,13 +105,13 @@ The output stage is the one drawn block. `make layout` runs `layout/nh_outstage.
 
 ## Training
 
-The link training is C (`train/nh_train.c`, built by `make train`). It reaches the IP only through register reads and writes and asks the far end for an eye report through a separate callback. From reset it writes START and polls STATUS for CAL_DONE, CAL_FAIL or TIMEOUT, then sweeps post 0 to 10 and pre 0 to 3 slices with every other slice main (41 settings), writes each through MODE0, MODE1 and APPLY, and keeps the tallest eye, taking less de-emphasis on a tie. A failed calibration, a time-out or an absurd report ends in an error code with every slice off (`doc/notes/training-code.rst`). The model bench runs the same library through a ctypes shim (`nuthatch/training.py`) on a register model, with eye reports from the statistical eye, and prints the trained splits, model.log10_ber of the 14 dB split (an estimate at 2 mV rms noise and 2 ps rms random jitter plus the simulated duty-cycle error, taken as the eye-centre bound) and model.deemph_drop_db, the de-emphasis chosen at 14 dB less that at 6 dB. At tt it chose 7/5/0 (main, post, pre) on 6 dB, 3/8/1 on 14 dB and 2/8/2 on 17 dB, with eyes of 806, 283 and 182 mV (model, extracted stage pulses, `make training-table` on e77823f). The logic bench also runs the library against the register RTL in a cocotb bench under Icarus, through a blocking register bridge, with eye reports from `tests/cases/training_eyes.txt`, which `make training-table` writes from the model (`doc/notes/training-cocotb.rst`).
+The link training is C (`train/nh_train.c`, built by `make train`). It reaches the IP only through register reads and writes and asks the far end for an eye report through a separate callback. From reset it writes START and polls STATUS for CAL_DONE, CAL_FAIL or TIMEOUT, then sweeps post 0 to 10 and pre 0 to 3 slices with every other slice main (41 settings), writes each through MODE0, MODE1 and APPLY, and keeps the tallest eye, taking less de-emphasis on a tie. A failed calibration, a time-out or an absurd report ends in an error code with every slice off (`doc/notes/training-code.rst`). The model bench runs the same library through a ctypes shim (`nuthatch/training.py`) on a register model, with eye reports from the statistical eye, and prints the trained splits, model.log10_ber of the 14 dB split (an estimate at 2 mV rms noise and 2 ps rms random jitter plus the simulated duty-cycle error, taken as the eye-centre bound) and model.deemph_drop_db, the de-emphasis chosen at 14 dB less that at 6 dB. At tt it chose 7/5/0 (main, post, pre) on 6 dB, 3/8/1 on 14 dB and 2/8/2 on 17 dB, with eyes of 806, 283 and 182 mV (model, pulses with the extracted stage, `make training-table` on 4fcb815), and the same splits at ss and ff in the CI run on b7f1c5a. The logic bench also runs the library against the register RTL in a cocotb bench under Icarus, through a blocking register bridge, with eye reports from `tests/cases/training_eyes.txt`, which `make training-table` writes from the model (`doc/notes/training-cocotb.rst`).
 
 ![training trace](doc/plots/training_trace.png)
 
 ## Logic flow
 
-`make flow` takes the lane logic through the stock OpenROAD flow scripts on sky130hd at the slow and fast corners with a 5 % derate, on two cores in about ten minutes, and `python3 -m nuthatch.flow` is its bench. Each D output is constrained, setup and hold, against the 5:1 mux capture phase that takes it. The routed logic met setup by 0.395 ns at the slow corner and hold by 0.146 ns at the fast one, with no routing violation (`doc/notes/flow-logic.rst`, 6d59876). The routed clock-to-output delays of D[9:0] go to `build/flow/d_delays.txt`, which the lane does not read yet.
+`make flow` takes the lane logic through the stock OpenROAD flow scripts on sky130hd at the slow and fast corners with a 5 % derate, on two cores in about ten minutes, and `python3 -m nuthatch.flow` is its bench. Each D output is constrained, setup and hold, against the 5:1 mux capture phase that takes it. The routed logic met setup by 0.395 ns at the slow corner and hold by 0.145 ns at the fast one, with no routing violation, in the CI run on b7f1c5a (`doc/notes/flow-logic.rst`). signoff labels these rows configured, because the figures come from the flow's own timing of the routed logic. The routed clock-to-output delays of D[9:0] go to `build/flow/d_delays.txt`, which the lane does not read yet.
 
 ## Logic
 
