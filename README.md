@@ -11,6 +11,8 @@ D odd  -> nh_mux5 -> O -> 3 x nh_ffe_latch -+-> cursor taps to the twelve slices
 nh_zcal (RCAL 1.8 kohm, IREF 20 uA) -> VCP, VCN, VCS -> nh_outstage legs and the replicas
 ```
 
+The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, register map, bring-up and training sequences.
+
 ## Results
 
 The transistor figures below come from the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice, with the output stage taken from its drawn layout's capacitance-only extraction in every bench that holds it. The Source column gives signoff's label for each row, which reads schematic whenever any block of a bench is simulated from its SPICE netlist. In the lane, model, zout and deemph rows the output stage is its extraction, and every other block is schematic. The model rows come from the statistical model, fed with pulse responses of the schematic at the same corner, and an error rate from the model is an estimate at 2 mV rms noise and 2 ps rms random jitter plus the simulated duty-cycle error. The logic rows come from Icarus. The table is copied from the values table of one `signoff run signoff/nuthatch.toml` by `make results`, which you run after the sign-off to remake it. Each lane run compares 136 bits of PRBS7 after the channel.
