@@ -51,11 +51,11 @@ The transistor figures below come from the hand-written transistor netlists with
 The signoff run behind this table was made on commit b7f1c5a and ended OPEN. Its checks took 45 minutes in all, as its report gives them.
 <!-- end of results table -->
 
-The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). The lane runs with four main, seven post and one pre slice.
+The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). The lane runs with the split that the training chose on the model at its corner, three main, eight post and one pre slice at tt, ss and ff in that run.
 
 ![far-end eye at tt](doc/plots/eye_tt.png)
 
-The rows of the specification that need the extracted output stage (PRBS7 at every corner, the slow-corner eye) are met on it. The de-emphasis rows were met at the slow corner on the schematic since the output stage's data switches were halved and its range units drawn 0.35 um wide, which brought the transition bit from about 0.87 to at least 0.93 of the full swing on the schematic (`doc/notes/outstage-output-load.rst`). On the extracted stage the transition bit falls to about 0.80 of the full swing, so the de-emphasis ratio row is missed there (`doc/notes/outstage-extracted-transition-bit.rst`). `signoff/pending` lists each unmet row with its figure or reason.
+The rows of the specification that need the extracted output stage (PRBS7 at every corner, the slow-corner eye) are met on it. The de-emphasis rows were met at the slow corner on the schematic since the output stage's data switches were halved and its range units drawn 0.35 um wide, which brought the transition bit from about 0.87 to at least 0.93 of the full swing on the schematic (`make deemph-attempt-combined`, `doc/runs/deemph_attempt_combined.txt`). On the extracted stage the transition bit falls to 0.785 of the full swing at ss in the run behind the table above, so the de-emphasis ratio row is missed there (`doc/notes/outstage-extracted-transition-bit.rst`). `signoff/pending` lists each unmet row with its figure or reason.
 
 ## Set-up and use
 
@@ -97,7 +97,7 @@ The 127-bit noise-free eye of a short transistor run proves no low error rate, a
 
 ## Output stage layout
 
-The output stage is the one drawn block. `make layout` runs `layout/nh_outstage.tcl` in Magic, which draws one pull-up, one pull-down and one shunt leg from the kit's device generators and places each twelve times a row, 40 um a slice, with the pad keepers and the straps that join the rows in a zone on the left. The block is 528 by 145 um. `signoff/nh_outstage.toml` judges it alone: DRC with no error in the kit's KLayout deck and Magic's full rules, LVS against `spice/nh_outstage.spice`, a capacitance-only extraction, and the leg_impedance row from `benches/outstage.sp`, which calibrates through the replica loops and measures the twelve pull-up legs of TXP in the drive state (49.85 to 49.97 ohm at tt, ss and ff on the extraction, in `signoff run signoff/nh_outstage.toml` on 202dae4). The extraction puts 349 fF of wiring on TXP and 387 fF on TXN (`doc/notes/layout-top.rst`). A planted fault leaves one poly unit out of the pull-up legs' largest range branch, and LVS fails.
+The output stage is the one drawn block. `make layout` runs `layout/nh_outstage.tcl` in Magic, which draws one pull-up, one pull-down and one shunt leg from the kit's device generators and places each twelve times a row, 40 um a slice, with the pad keepers and the straps that join the rows in a zone on the left. The block is 528 by 145 um (`make layout` on 202dae4). `signoff/nh_outstage.toml` judges it alone: DRC with no error in the kit's KLayout deck and Magic's full rules, LVS against `spice/nh_outstage.spice`, a capacitance-only extraction, and the leg_impedance row from `benches/outstage.sp`, which calibrates through the replica loops and measures the twelve pull-up legs of TXP in the drive state (49.85 to 49.97 ohm at tt, ss and ff on the extraction, in `signoff run signoff/nh_outstage.toml` on 202dae4). The extraction of 202dae4 puts 349 fF of wiring on TXP and 387 fF on TXN (`doc/notes/layout-top.rst`). A planted fault leaves one poly unit out of the pull-up legs' largest range branch, and LVS fails.
 
 ![output stage layout](doc/plots/layout.png)
 
