@@ -35,13 +35,24 @@ $(LAYOUT)/nh_outstage.gds $(LAYOUT)/nh_outstage.mag &: $(wildcard layout/*.tcl) 
 layout-clean:
 	rm -rf $(LAYOUT)
 
+# Extraction that the lane's benches simulate
+# Magic's netlist of the stage, with each set of parallel fingers folded into one device
+EXTRACTED := build/extracted/nh_outstage_folded.spice
+.PHONY: extract
+
+extract: $(EXTRACTED)
+
+$(EXTRACTED): $(LAYOUT)/nh_outstage.gds nuthatch/fold.py
+	signoff extract signoff/nh_outstage.toml nh_outstage
+	$(PYTHON) -m nuthatch.fold build/extracted/nh_outstage.spice $@
+
 # Run the unit tests
 test: deps
 	$(PYTHON) -m pytest -v -s -p no:cacheprovider tests
 
 # Run the transistor lane at the typical corner, following the bench's log
 LANE_RUN := build/signoff/nuthatch.sim.lane/spec/lane/tt
-lane: deps layout
+lane: deps extract
 	@rm -f $(LANE_RUN)/command.log build/lane.out
 	@echo "lane: signoff sim $(CONFIG) lane --corner tt, progress from $(LANE_RUN)/command.log"
 	@signoff sim $(CONFIG) lane --corner tt > build/lane.out 2>&1 & sim=$$!; \
@@ -53,7 +64,7 @@ lane: deps layout
 	exit $$status
 
 # Run the whole sign-off
-signoff: deps layout
+signoff: deps extract
 	signoff run $(CONFIG)
 
 # Copy the last sign-off run's values into the README
@@ -273,7 +284,7 @@ test lane signoff: train
 # The model bench's training at tt writes every setting's eye, which the table copies with its origin
 MODEL_TT := build/signoff/nuthatch.sim.model/spec/model/tt
 
-training-table: deps train
+training-table: deps train extract
 	signoff sim $(CONFIG) model --corner tt
 	$(PYTHON) -m nuthatch.training table $(MODEL_TT) tests/cases/training_eyes.txt
 
