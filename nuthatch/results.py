@@ -3,6 +3,7 @@ import argparse
 import csv
 import json
 import pathlib
+import re
 import subprocess
 import sys
 import tomllib
@@ -14,6 +15,8 @@ LIMITS = "signoff/nuthatch.limits.toml"
 BEGIN = "<!-- results table: written by python3 -m nuthatch.results, do not edit -->"
 END = "<!-- end of results table -->"
 COLUMNS = ("tt", "ss", "ff")
+NO_NETLIST = {"logic": "RTL", "flow": "routed logic"}
+EXTRACTED = re.compile(r"^\*\s*(\S+), extracted by ", re.MULTILINE)
 
 
 class ResultsError(RuntimeError):
@@ -93,17 +96,41 @@ def span(figures):
     return number(low) if low == high else f"{number(low)} to {number(high)}"
 
 
-def source(spec, netlists):
+def extracted_cells(path):
+    """Cells that a bench's netlist takes from an extracted layout."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ResultsError(f"no netlist at {path}")
+    return frozenset(EXTRACTED.findall(path.read_text()))
+
+
+def bench_source(run, bench):
+    """What a bench simulated in a run: RTL, routed logic, the schematic or an extracted cell.
+
+    The netlist column of the values table reads schematic even where a bench's
+    own netlist holds an extracted cell, so each run folder's cells are read.
+    """
+    folders = sorted(path for path in (pathlib.Path(run) / "spec" / bench).glob("*")
+                     if path.is_dir())
+    if not folders:
+        raise ResultsError(f"no run of bench {bench} in {run}")
+    if bench in NO_NETLIST:
+        return NO_NETLIST[bench]
+    found = {extracted_cells(folder / "cells.spice") for folder in folders}
+    if len(found) > 1:
+        raise ResultsError(f"the runs of bench {bench} in {run} simulate different netlists")
+    cells = found.pop()
+    return "extracted " + ", ".join(sorted(cells)) if cells else "schematic"
+
+
+def source(spec, run):
     """Where the row's figures come from."""
     bench = spec["figure"].split(".")[0]
-    if bench == "model":
-        return "model, " + ", ".join(sorted(netlists)) + " pulses"
-    if bench == "logic":
-        return "RTL"
-    return ", ".join(sorted(netlists))
+    simulated = bench_source(run, bench)
+    return f"model, {simulated} pulses" if bench == "model" else simulated
 
 
-def table(values, limits):
+def table(values, limits, sources):
     """Markdown table of every row with a figure, one column a corner."""
     lines = ["| Row | Figure | " + " | ".join(COLUMNS) + " | Source | Specification |",
              "|---|---|" + "---|" * len(COLUMNS) + "---|---|"]
@@ -120,10 +147,11 @@ def table(values, limits):
         for where, found in cells.items():
             by_column.setdefault(column(where), []).extend(value for value, _, _ in found)
         shown = [span(by_column[corner]) if corner in by_column else "" for corner in COLUMNS]
-        netlists = {netlist for _, _, netlist in entries}
+        if name not in sources:
+            raise ResultsError(f"row {name} has no source")
         figure = f"{spec['about']}" + (f", {unit}" if unit else "")
         lines.append(f"| {name} | {figure} | " + " | ".join(shown) +
-                     f" | {source(spec, netlists)} | {bound(spec)} |")
+                     f" | {sources[name]} | {bound(spec)} |")
     return "\n".join(lines)
 
 
@@ -168,7 +196,8 @@ def main():
         limits = read_limits(rundeck.ROOT / LIMITS)
         took, verdict = minutes(run / "report.json")
         commit = commit_of(run)
-        block = table(values, limits)
+        sources = {name: source(limits[name], run) for name in values if name in limits}
+        block = table(values, limits, sources)
         block += (f"\n\nThe signoff run behind this table was made on commit {commit} and ended "
                   f"{verdict}. Its checks took {took:.0f} minutes in all, as its report gives them.")
         readme = pathlib.Path(args.readme)

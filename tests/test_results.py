@@ -8,6 +8,7 @@ from nuthatch import results
 
 CASES = pathlib.Path(__file__).parent / "cases" / "results"
 LIMITS = results.read_limits(results.rundeck.ROOT / results.LIMITS)
+SOURCES = {name: "schematic" for name in LIMITS}
 
 
 def row(text, name):
@@ -21,7 +22,7 @@ def row(text, name):
 
 def test_table_known_values():
     print("table from a small values file")
-    text = results.table(results.read_values(CASES / "values.csv"), LIMITS)
+    text = results.table(results.read_values(CASES / "values.csv"), LIMITS, SOURCES)
     assert row(text, "pad_capacitance")[2:5] == ["246", "286", "204"]
     assert row(text, "eye_height_slow")[2:5] == ["", "261", ""]
     assert row(text, "energy_typical")[2:5] == ["23.1", "", ""]
@@ -31,7 +32,7 @@ def test_table_known_values():
 
 def test_table_bounds_in_words():
     print("limits of both kinds, with their corners")
-    text = results.table(results.read_values(CASES / "values.csv"), LIMITS)
+    text = results.table(results.read_values(CASES / "values.csv"), LIMITS, SOURCES)
     assert row(text, "energy_typical")[-1] == "at most 30 pJ at tt"
     assert row(text, "pad_capacitance")[-1] == "at least 200 fF"
     assert row(text, "eye_height_slow")[-1] == "at least 60 mV at ss"
@@ -53,13 +54,13 @@ def test_corner_outside_table_fails():
     print("a figure at a corner the table has no column for")
     values = results.read_values(CASES / "values_extra_corner.csv")
     with pytest.raises(results.ResultsError, match="outside the table"):
-        results.table(values, LIMITS)
+        results.table(values, LIMITS, SOURCES)
 
 
 def test_unknown_row_fails():
     print("a row that the limits file does not hold")
     with pytest.raises(results.ResultsError, match="not in the limits"):
-        results.table({"nokit_row": {"tt": [(1.0, "", "schematic")]}}, LIMITS)
+        results.table({"nokit_row": {"tt": [(1.0, "", "schematic")]}}, LIMITS, SOURCES)
 
 
 def test_rewrite_between_markers():
@@ -103,7 +104,53 @@ def test_several_figures_at_a_corner_give_their_span(tmp_path):
                     "leg_impedance,ss temp=125,50.3,ohm,schematic\n"
                     "leg_impedance,tt temp=125,50.1,ohm,schematic\n"
                     "model_channel_loss,ff,14.0,dB,schematic\n")
-    text = results.table(results.read_values(path), LIMITS)
+    sources = {"leg_impedance": "schematic", "model_channel_loss": "model, schematic pulses"}
+    text = results.table(results.read_values(path), LIMITS, sources)
     assert row(text, "leg_impedance")[2:5] == ["50.1", "49.5 to 51.2", ""]
     assert row(text, "model_channel_loss")[5] == "model, schematic pulses"
     assert row(text, "leg_impedance")[5] == "schematic"
+
+
+def bench_run(tmp_path, bench, netlists):
+    """A run folder whose bench left one netlist in each of its corners' folders."""
+    for corner, text in netlists.items():
+        folder = tmp_path / "spec" / bench / corner
+        folder.mkdir(parents=True)
+        if text is not None:
+            (folder / "cells.spice").write_text(text)
+    return tmp_path
+
+
+EXTRACTED_STAGE = ("* The cells of bench lane\n* nh_outstage, extracted by Magic\n"
+                   ".subckt nh_outstage TXP TXN VDD VSS\n.ends\n"
+                   ".subckt nh_pad PAD CORE VDD VSS\n.ends\n")
+SCHEMATIC_ONLY = "* The cells of bench zcal\n.subckt nh_pad PAD CORE VDD VSS\n.ends\n"
+
+
+def test_source_from_the_benches_netlists(tmp_path):
+    print("extracted, schematic, model and logic rows from what each bench simulated")
+    run = bench_run(tmp_path, "lane", {"tt": EXTRACTED_STAGE, "ss": EXTRACTED_STAGE})
+    bench_run(tmp_path, "zcal", {"tt": SCHEMATIC_ONLY})
+    bench_run(tmp_path, "model", {"ss": EXTRACTED_STAGE})
+    bench_run(tmp_path, "logic", {"tt": ""})
+    assert results.source(LIMITS["prbs_all"], run) == "extracted nh_outstage"
+    assert results.source(LIMITS["cal_settle"], run) == "schematic"
+    assert results.source(LIMITS["training_ber"], run) == "model, extracted nh_outstage pulses"
+    assert results.source(LIMITS["logic_failures"], run) == "RTL"
+
+
+def test_source_of_a_bench_that_left_no_netlist_fails(tmp_path):
+    print("a bench with no run folder, and a run folder with no netlist")
+    with pytest.raises(results.ResultsError, match="no run of bench lane"):
+        results.source(LIMITS["prbs_all"], tmp_path)
+    run = bench_run(tmp_path, "zcal", {"tt": None})
+    with pytest.raises(results.ResultsError, match="no netlist"):
+        results.source(LIMITS["cal_settle"], run)
+
+
+def test_source_of_corners_that_differ_fails(tmp_path):
+    print("one corner extracted and another schematic, in both orders")
+    for first, second in ((EXTRACTED_STAGE, SCHEMATIC_ONLY), (SCHEMATIC_ONLY, EXTRACTED_STAGE)):
+        run = bench_run(tmp_path / str(len(first)), "lane", {"tt": first, "ss": second})
+        with pytest.raises(results.ResultsError, match="different netlists"):
+            results.source(LIMITS["prbs_all"], run)
