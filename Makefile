@@ -79,6 +79,14 @@ plots: deps
 	$(PYTHON) -m nuthatch.model plot build/signoff/nuthatch/spec/model/tt doc/plots/model_eye_tt.png \
 	  --vdd 1.8 --title "model eye at tt, 14 dB, linear split, pulses with the extracted output stage, signoff run"
 
+# Datasheet table and bathtub from one sign-off run, both configurations' folders under RUN
+RUN ?= build/signoff
+.PHONY: datasheet
+
+datasheet: deps
+	$(PYTHON) -m nuthatch.datasheet table --run $(RUN)
+	$(PYTHON) -m nuthatch.datasheet bathtub --run $(RUN)
+
 clean:
 	rm -rf build
 
