@@ -8,9 +8,8 @@ shunt path, and analog replica loops hold every driver leg at 600 ohm against on
 resistor, so that the pads present 50 ohm a side. A C training routine picks the FFE setting from
 far-end eye reports through the register interface.
 
-The figures of every row of the specification, with their source (model, schematic or extracted
-layout) and the run that made them, are in the results table of the README, which
-``make results`` copies from one sign-off run. This datasheet does not repeat them yet.
+Performance below gives the figure of every row of the specification, with its source (model,
+schematic or extracted layout) and the sign-off run that made it.
 
 Pins
 ----
@@ -78,6 +77,371 @@ Operating conditions
 
 The sign-off corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and
 ff (1.89 V, -40 C, low).
+
+Performance
+-----------
+
+The table holds every row of the specification with its figure at each sign-off corner, as the
+reports of one sign-off run give them. ``make datasheet RUN=build/signoff`` rewrites it and the
+bathtub below from that run's folder, and it stops on a missing report, a missing row or a figure
+that is not a number. A cell with a range spans the temperature ends or the mismatch samples that
+the row's bench runs at that corner. The logic and flow rows have no transistor corner of their
+own and stand in the tt column. The limits are the specification's.
+
+The source column says what the bench simulated. Extracted nh_outstage means the output stage
+from its extracted layout (capacitance only, parallel fingers folded) with every other block as
+its schematic. A model row is the statistical eye on the slice pulses of such a transistor run at
+the same corner, so its figures are estimates. RTL rows come from the logic bench in Icarus and
+routed-logic rows from the logic flow. Status is the report's own, and a pending row is one that
+the sign-off's pending list holds as unmet.
+
+.. figures table: written by python3 -m nuthatch.datasheet table, do not edit
+
+.. list-table:: Figures of the specification
+   :header-rows: 1
+   :widths: 12 26 10 7 7 7 5 10 7 9
+
+   * - Row
+     - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Unit
+     - Source
+     - Status
+     - Run
+   * - prbs_typical
+     - PRBS7 bit errors at the typical corner (transistors)
+     - at most 0 at tt
+     - 0
+     -
+     -
+     -
+     - extracted nh_outstage
+     - met
+     - nuthatch
+   * - prbs_all
+     - PRBS7 bit errors at every corner (transistors, output stage extracted)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     -
+     - extracted nh_outstage
+     - met
+     - nuthatch
+   * - prbs_bits
+     - bits compared in the transistor lane run
+     - at least 127
+     - 136
+     - 136
+     - 136
+     -
+     - extracted nh_outstage
+     - met
+     - nuthatch
+   * - lane_rate
+     - bit rate of the transistor lane run
+     - at least 2.5
+     - 2.5
+     - 2.5
+     - 2.5
+     - Gb/s
+     - extracted nh_outstage
+     - met
+     - nuthatch
+   * - lane_channel_loss
+     - differential loss at 1.25 GHz of the channel in the lane run, pads excluded
+     - at least 14
+     - 14
+     - 14
+     - 14
+     - dB
+     - extracted nh_outstage
+     - met
+     - nuthatch
+   * - pad_capacitance
+     - pad and ESD capacitance per pin at the driver
+     - at least 200
+     - 246
+     - 286
+     - 204
+     - fF
+     - extracted nh_outstage
+     - met
+     - nuthatch
+   * - eye_height_slow
+     - far-end differential eye height with trained codes (transistors, extracted)
+     - at least 60 at ss
+     -
+     - 292
+     -
+     - mV
+     - extracted nh_outstage
+     - met
+     - nuthatch
+   * - eye_width_slow
+     - far-end eye width in the same run
+     - at least 0.45 at ss
+     -
+     - 0.864
+     -
+     - UI
+     - extracted nh_outstage
+     - met
+     - nuthatch
+   * - energy_typical
+     - energy per bit from the 1.8 V rail, clock buffers included, synthesised logic excluded
+     - at most 30 at tt
+     - 22.3
+     -
+     -
+     - pJ
+     - extracted nh_outstage
+     - met
+     - nuthatch
+   * - model_agreement
+     - model against transistors on far-end eye height
+     - at most 20 at tt, ss
+     - 2.49
+     - 2.28
+     -
+     - %
+     - extracted nh_outstage
+     - met
+     - nuthatch
+   * - cal_settle
+     - time for all three loops to settle within 1 % from enable (transistors)
+     - at most 5
+     - 2.02
+     - 3.96
+     - 2.09
+     - us
+     - schematic
+     - met
+     - nuthatch
+   * - leg_impedance
+     - each output leg after calibration, both drive states, every mode code (transistors)
+     - at least 46 and at most 54
+     - 49.4 to 51.3
+     - 49.9 to 51.9
+     - 47.6 to 51
+     - ohm
+     - extracted nh_outstage
+     - met
+     - nuthatch
+   * - leg_impedance_mismatch
+     - the same with device mismatch, fixed seeds, typical corner
+     - at least 46 and at most 54
+     - 48.7 to 51.9
+     -
+     -
+     - ohm
+     - extracted nh_outstage
+     - met
+     - nuthatch
+   * - deemphasis_slow
+     - largest post-cursor de-emphasis into 100 ohm (transistors)
+     - at least 9 at ss
+     -
+     - 19.7
+     -
+     - dB
+     - extracted nh_outstage
+     - met
+     - nuthatch
+   * - deemphasis_ratio_slow
+     - de-emphasis against the slice ratio, absolute difference
+     - at most 1 at ss
+     -
+     - 1.98
+     -
+     - dB
+     - extracted nh_outstage
+     - pending
+     - nuthatch
+   * - model_channel_loss
+     - differential loss at 1.25 GHz of the model's main channel, pads excluded
+     - at least 14
+     - 14
+     - 14
+     - 14
+     - dB
+     - model, extracted nh_outstage pulses
+     - met
+     - nuthatch
+   * - training_ber
+     - estimated error rate, log10, of the trained codes on the 14 dB channel (model)
+     - at most -12
+     - -951
+     - -824
+     - -1100
+     -
+     - model, extracted nh_outstage pulses
+     - met
+     - nuthatch
+   * - training_6db
+     - trained de-emphasis on 14 dB less that on 6 dB (model)
+     - at least 1
+     - 7.36
+     - 7.36
+     - 7.36
+     - dB
+     - model, extracted nh_outstage pulses
+     - met
+     - nuthatch
+   * - model_eye_17db
+     - model eye height over a 17 dB channel
+     - at least 30
+     - 178
+     - 157
+     - 204
+     - mV
+     - model, extracted nh_outstage pulses
+     - stretch, met
+     - nuthatch
+   * - logic_failures
+     - failed checks of the self-checking logic bench
+     - at most 0 at tt
+     - 0
+     -
+     -
+     -
+     - RTL
+     - met
+     - nuthatch
+   * - logic_unreachable
+     - cases with a reference resistor that calibration cannot meet, ended in a flagged failure
+     - at least 1 at tt
+     - 9
+     -
+     -
+     -
+     - RTL
+     - met
+     - nuthatch
+   * - logic_reset
+     - outputs unknown after reset
+     - at most 0 at tt
+     - 0
+     -
+     -
+     -
+     - RTL
+     - met
+     - nuthatch
+   * - logic_training
+     - failed checks of the training code against the register RTL
+     - at most 0 at tt
+     - 0
+     -
+     -
+     -
+     - RTL
+     - met
+     - nuthatch
+   * - flow_setup
+     - worst setup slack of the routed logic at the slow and fast corners
+     - at least 0 at tt
+     - 0.395
+     -
+     -
+     - ns
+     - routed logic
+     - met
+     - nuthatch
+   * - flow_hold
+     - worst hold slack of the routed logic at the slow and fast corners
+     - at least 0 at tt
+     - 0.145
+     -
+     -
+     - ns
+     - routed logic
+     - met
+     - nuthatch
+   * - flow_derate
+     - on-chip variation derate applied in the flow's timing
+     - at least 5 at tt
+     - 5
+     -
+     -
+     - %
+     - routed logic
+     - met
+     - nuthatch
+   * - flow_violations
+     - routing and DRC violations of the routed logic
+     - at most 0 at tt
+     - 0
+     -
+     -
+     -
+     - routed logic
+     - met
+     - nuthatch
+   * - leg_impedance
+     - one side's twelve pull-up legs after calibration, drive state, DC at 0.75 mA a leg
+     - at least 46 and at most 54
+     - 49.9
+     - 50
+     - 49.9
+     - ohm
+     - extracted nh_outstage
+     - met
+     - nh_outstage
+
+.. list-table:: Sign-off runs
+   :header-rows: 1
+
+   * - Run
+     - Verdict
+     - Commit
+     - Report written
+     - Check time
+   * - nuthatch
+     - OPEN
+     - 9c1f4a0
+     - 2026-12-21 17:38 UTC
+     - 44 min
+   * - nh_outstage
+     - PASS
+     - 9c1f4a0
+     - 2026-12-21 17:03 UTC
+     - 10 min
+
+.. list-table:: Pending rows, with the reasons that the reports give
+   :header-rows: 1
+   :widths: 12 8 10 70
+
+   * - Row
+     - Figure
+     - Limit
+     - Reason
+   * - deemphasis_ratio_slow
+     - 1.98 dB
+     - at most 1 at ss
+     - on the extracted output stage the transition bit reaches 0.785 to 0.809 of the full swing at ss and the ratio error is 1.98 dB (0.60 dB on the schematic) in the clean-clone CI run of b7f1c5a and in signoff sim deemph --corner ss on 34612ab; the extraction adds 1.0 to 1.4 pF a pin at 1.25 GHz, and the shunt legs' nets, the legs' inner nets and the pads each hang part of it on the pads (doc/notes/outstage-extracted-transition-bit.rst); no recorded attempt yet
+
+.. end of figures table
+
+Bathtub at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. bathtub: written by python3 -m nuthatch.datasheet bathtub, do not edit
+
+The bathtub below is the model's eye at ss on the 14 dB line with the split that the training chose
+there (3 main, 8 post, 1 pre). It takes the extracted nh_outstage pulses of the model bench in the
+sign-off run of nuthatch on 9c1f4a0 (``nuthatch/spec/model/ss`` in the run's folder), with 2 mV rms
+noise, 2 ps rms random jitter and the run's duty-cycle error of 3.03 ps. The eye is open over 0.74
+UI at an estimated error rate of 1e-12, and the estimated error rate at its centre is 1e-824. Both
+are estimates of the model, which no transistor run of this length can confirm.
+
+.. image:: plots/bathtub_ss.png
+   :alt: bathtub of the model eye at ss
+
+.. end of bathtub
 
 Registers
 ---------
