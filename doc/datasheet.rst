@@ -88,12 +88,12 @@ that is not a number. A cell with a range spans the temperature ends or the mism
 the row's bench runs at that corner. The logic and flow rows have no transistor corner of their
 own and stand in the tt column. The limits are the specification's.
 
-The source column says what the bench simulated. Extracted nh_outstage means the output stage
-from its extracted layout (capacitance only, parallel fingers folded) with every other block as
-its schematic. A model row is the statistical eye on the slice pulses of such a transistor run at
-the same corner, so its figures are estimates. RTL rows come from the logic bench in Icarus and
-routed-logic rows from the logic flow. Status is the report's own, and a pending row is one that
-the sign-off's pending list holds as unmet.
+The source column says what the bench simulated. Extracted nh_outstage means the output stage from
+its capacitance-only extraction with every other block as its schematic. A model row is the
+statistical eye on the slice pulses of such a transistor run at the same corner, so its figures are
+estimates. RTL rows come from the logic bench in Icarus and routed-logic rows from the logic flow.
+Status is the report's own, and a pending row is one that the sign-off's pending list holds as
+unmet.
 
 .. figures table: written by python3 -m nuthatch.datasheet table, do not edit
 
