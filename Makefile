@@ -43,7 +43,7 @@ EXTRACTED := build/extracted/nh_outstage_folded.spice
 extract: $(EXTRACTED)
 
 $(EXTRACTED): $(LAYOUT)/nh_outstage.gds nuthatch/fold.py
-	signoff extract signoff/nh_outstage.toml nh_outstage
+	signoff extract signoff/nh_outstage.toml nh_outstage -D folded=""
 	$(PYTHON) -m nuthatch.fold build/extracted/nh_outstage.spice $@
 
 # Run the unit tests

@@ -7,15 +7,16 @@ every transient that simulated the extraction ran about 1.5 times slower than on
 (doc/notes/lane-run-time.rst). The stage deck with every extracted capacitor removed still took
 337 CPU s against 156 on the schematic, so the instance count, not the wiring, was the cost.
 
-``make extract`` therefore writes the netlist that the lane's benches simulate in two steps:
-``signoff extract signoff/nh_outstage.toml nh_outstage`` writes Magic's netlist, and
+``make extract`` therefore writes the netlist that the benches simulate in two steps:
+``signoff extract signoff/nh_outstage.toml nh_outstage -D folded=""`` writes Magic's netlist, and
 ``nuthatch/fold.py`` merges the instances that share model, terminals, width and length into
 one device with ``m`` fingers. A finger drawn the other way round has its drain and source
 areas exchanged first, and the areas and perimeters are averaged over the fingers, so the
 junction charge of the folded device equals the sum over its fingers. Every wiring capacitor is
-kept as Magic gave it. signoff/nuthatch.toml names the result as the stage's ``extracted``
-netlist, and sign-off checks that it matches the schematic and holds Magic's capacitance.
-signoff/nh_outstage.toml still simulates Magic's own netlist.
+kept as Magic gave it. signoff/nuthatch.toml and signoff/nh_outstage.toml name the result as the
+stage's ``extracted`` netlist, and sign-off checks that it matches the schematic and holds Magic's
+capacitance. The empty ``folded`` takes that name away, so that ``signoff extract`` writes Magic's
+own netlist again.
 
 The fold gives 1540 instances (648 transistors and 892 resistors, against 1788 and 1180).
 ``signoff sim`` of the outstage bench on the folded netlist, on an otherwise idle machine,
