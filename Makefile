@@ -67,6 +67,19 @@ lane: deps extract
 signoff: deps extract
 	signoff run $(CONFIG)
 
+# Release bars on each configuration, printed into doc/runs
+RELEASE_CONFIGS ?= signoff/nh_outstage.toml signoff/nuthatch.toml
+.PHONY: release
+
+release: deps extract train
+	@for config in $(RELEASE_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "release: signoff run $$config --release into doc/runs/release_$$name.txt"; \
+	  { echo "$$name: signoff run $$config --release on $$(git rev-parse --short HEAD), made by \`make release\`"; \
+	    echo; signoff run $$config --release; } > doc/runs/release_$$name.txt 2>&1; \
+	  tail -n 1 doc/runs/release_$$name.txt; \
+	done
+
 # Copy the last sign-off run's values into the README
 results: deps
 	$(PYTHON) -m nuthatch.results
