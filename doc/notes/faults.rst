@@ -13,7 +13,12 @@ Entered faults
 
 You can repeat each run below on a copy of the worktree without ``build/`` (copy
 ``build/layout``, ``build/extracted`` and ``build/train`` into it for the transistor benches),
-with the patch applied.
+with the patch applied. Avoid ``signoff run ... --only faults`` for this, because it first runs
+the whole specification on the clean tree, the lane and zout included.
+
+The item of a ``spec:ROW`` fault is the row, and the fault's run covers every corner of that
+row. An item narrowed to a corner does not work: ``fails = "spec:cal_settle:ss"`` ran the spec
+check with nothing to judge, which is an error and no catch.
 
 .. list-table::
    :header-rows: 1
