@@ -265,6 +265,19 @@ flow: deps
 flow-reports: deps
 	$(PYTHON) -m nuthatch.flow --finished
 
+# Copy the last run's D delays to the file that the lane bench reads
+.PHONY: d-delays flow-liberties
+
+d-delays: deps
+	$(PYTHON) -m nuthatch.flow --copy build/flow/d_delays.txt tests/cases/d_delays.txt
+
+# Time the last run's routed block at the kit's other Liberty corners, recorded in doc/runs
+FLOW_LIBERTIES := ss_100C_1v40 ss_100C_1v60 ss_n40C_1v60 ss_n40C_1v76 tt_025C_1v80 tt_100C_1v80 \
+	ff_n40C_1v76 ff_n40C_1v95 ff_100C_1v95
+
+flow-liberties: deps
+	$(PYTHON) -m nuthatch.flow --liberties $(FLOW_LIBERTIES) --record doc/runs/flow_liberties.txt
+
 # Training
 TRAIN_LIB := build/train/libnh_train.so
 TRAIN_CFLAGS := -std=c99 -O2 -fPIC -shared -Wall -Wextra -Wpedantic

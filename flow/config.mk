@@ -19,6 +19,9 @@ export SLOW_LIB_FILES = $(NH_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(NH_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.05
 
+# Typical Liberty for the lane's tt delays, read only by the reports after the flow
+export TYPICAL_LIB_FILES = $(NH_LIB)/sky130_fd_sc_hd__tt_025C_1v80.lib
+
 # Repair after the tree with port delays taken from it
 export SKIP_CTS_REPAIR_TIMING = 1
 export PRE_CTS_TCL = $(NH_ROOT)/flow/pre_cts.tcl

@@ -3,6 +3,7 @@
 # Load the routed block with only this corner's Liberty, because a session with both
 # corners mixes them in the latency of the divided word clock.
 set results $::env(FLOW_RESULTS)
+puts "liberty: $::env(FLOW_LIB)"
 read_liberty $::env(FLOW_LIB)
 read_db $results/6_final.odb
 read_spef $results/6_final.spef

@@ -15,7 +15,7 @@ mkdir -p "$work"
 "${orfs[@]}" finish
 
 # Time the routed block at each corner on its own
-for corner in slow fast; do
+for corner in slow fast typical; do
     liberty=$("${orfs[@]}" -s "print-${corner^^}_LIB_FILES" | sed -n 's/^[A-Z_]*: //p')
     echo "flow: routed timing at the $corner corner ($liberty)"
     FLOW_CORNER=$corner FLOW_LIB=$liberty FLOW_SDC=$root/flow/nh_tx_logic.sdc FLOW_WORK=$work \
@@ -23,4 +23,4 @@ for corner in slow fast; do
         openroad -no_init -threads 2 -exit "$root/flow/report.tcl" > "$work/timing_$corner.txt" 2>&1 ||
         { echo "flow: the $corner report failed, see $work/timing_$corner.txt"; exit 1; }
 done
-echo "flow: reports in $work/timing_slow.txt and $work/timing_fast.txt"
+echo "flow: reports in $work/timing_{slow,fast,typical}.txt"

@@ -1,5 +1,6 @@
 """Routed logic bench"""
 import argparse
+import datetime
 import os
 import pathlib
 import re
@@ -10,14 +11,22 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "run.sh"
+REPORT = ROOT / "flow" / "report.tcl"
+KIT_LIBERTY = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 DESIGN = pathlib.Path("sky130hd") / "nh_tx_logic" / "base"
-CORNERS = {"slow": "ss", "fast": "ff"}
+CORNERS = {"slow": "ss", "fast": "ff", "typical": "tt"}
 BITS = range(10)
+TRANSITIONS = ("rise", "fall")
+
+# The flow repairs against slow and fast, and only those two give the slack figures.
+SIGNED = ("slow", "fast")
 
 STEP = re.compile(r"scripts/flow\.sh (\S+) (\S+)")
 SLACK = re.compile(r"^(setup|hold)_slack_ns: (-?[0-9.]+)\s*$", re.M)
 DERATE = re.compile(r"^derate: set_timing_derate\s+(.*?)\s+(-?[0-9.]+)\s*$", re.M)
 DELAY = re.compile(r"^d_delay_ns: (\d) (rise|fall) (-?[0-9.]+)\s*$", re.M)
+LIBERTY = re.compile(r"^liberty: (\S+)\s*$", re.M)
+DELAY_LINE = re.compile(r"^(\w+) (\d+) (rise|fall) ([0-9]+\.[0-9]+)$")
 UNCONSTRAINED = re.compile(r"There (?:is|are) (\d+) unconstrained endpoints?")
 ANTENNA = re.compile(r"Found (\d+) (net|pin) violations")
 DRC_COUNT = re.compile(r"Number of violations = (\d+)")
@@ -25,6 +34,10 @@ DRC_COUNT = re.compile(r"Number of violations = (\d+)")
 
 class BenchError(Exception):
     """A flow step that did not run, or a report that is missing or cannot be read."""
+
+
+class DelayError(RuntimeError):
+    """A D delay file that is missing, short or unreadable."""
 
 
 def say(text):
@@ -78,7 +91,11 @@ def parse_corner(text, corner):
             if (bit, transition) not in delays:
                 raise BenchError(f"{corner}: no {transition} delay of D[{bit}]")
     unconstrained = UNCONSTRAINED.search(text)
+    liberty = LIBERTY.search(text)
+    if not liberty:
+        raise BenchError(f"{corner}: the timing report names no Liberty")
     return {
+        "liberty": pathlib.Path(liberty.group(1)).stem,
         "setup": slacks["setup"],
         "hold": slacks["hold"],
         "derate_pct": min([100 * (1 - value) for value in derates["early"]]
@@ -114,13 +131,126 @@ def design_size(work):
     return int(count.group(1)), int(taps.group(1)), float(area.group(1))
 
 
-def write_delays(path, corners):
-    lines = ["# corner bit rise_ns fall_ns"]
+def revision():
+    """Commit of the tree, marked when the flow's inputs differ from it."""
+    def git(*args):
+        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
+
+    head = git("rev-parse", "--short", "HEAD")
+    if head.returncode:
+        return "an unknown commit"
+    changed = git("status", "--porcelain", "--", "flow", "rtl", "nuthatch/flow.py").stdout.strip()
+    return head.stdout.strip() + (" with uncommitted changes to the flow or the RTL" if changed else "")
+
+
+def write_delays(path, corners, run):
+    lines = [
+        "# Routed clock-to-output delays of nh_tx_logic, from CLK250 at its pin to each D port,",
+        "# without the derate, from flow/report.tcl",
+        f"# run: {run}",
+    ]
+    for corner, result in corners.items():
+        lines.append(f"# {CORNERS[corner]}: {result['liberty']}")
+    lines.append("# corner bit transition delay_ns")
     for corner, result in corners.items():
         for bit in BITS:
-            lines.append(f"{CORNERS[corner]} {bit} {result['delays'][(bit, 'rise')]:.4f} "
-                         f"{result['delays'][(bit, 'fall')]:.4f}")
+            for transition in TRANSITIONS:
+                lines.append(f"{CORNERS[corner]} {bit} {transition} "
+                             f"{result['delays'][(bit, transition)]:.4f}")
     path.write_text("\n".join(lines) + "\n")
+
+
+def parse_delays(path):
+    """Every delay of a D delay file in seconds, keyed (corner, bit, transition)."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise DelayError(f"the D delay file {path} is missing")
+    delays = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        found = DELAY_LINE.match(text)
+        if not found or int(found.group(2)) not in BITS:
+            raise DelayError(f"{path} line {number} does not parse: {line!r}")
+        key = (found.group(1), int(found.group(2)), found.group(3))
+        if key in delays:
+            raise DelayError(f"{path} line {number} repeats the {key[2]} delay of D[{key[1]}] "
+                             f"at {key[0]}")
+        delays[key] = float(found.group(4)) * 1e-9
+    return delays
+
+
+def read_delays(path, corner):
+    """Rise and fall delays of every D bit at one corner, in seconds, keyed (bit, transition)."""
+    delays = parse_delays(path)
+    if not any(key[0] == corner for key in delays):
+        raise DelayError(f"{path} holds no D delays at {corner}")
+    found = {}
+    for bit in BITS:
+        for transition in TRANSITIONS:
+            if (corner, bit, transition) not in delays:
+                raise DelayError(f"{path} has no {transition} delay of D[{bit}] at {corner}")
+            found[(bit, transition)] = delays[(corner, bit, transition)]
+    return found
+
+
+def copy_delays(source, target):
+    """Copy a flow run's D delays under a generated-file header, once every corner reads whole."""
+    source, target = pathlib.Path(source), pathlib.Path(target)
+    delays = parse_delays(source)
+    corners = sorted({key[0] for key in delays})
+    for corner in CORNERS.values():
+        read_delays(source, corner)
+    say(f"{source} holds {len(delays)} delays at {', '.join(corners)}")
+    header = [
+        f"# Generated by `make d-delays` (python3 -m nuthatch.flow --copy) from {source.name}",
+        "# of a flow run; the lane bench reads it, and it is not edited by hand.",
+    ]
+    target.write_text("\n".join(header) + "\n" + source.read_text())
+    say(f"wrote {target}")
+
+
+def time_liberty(work, name):
+    """D delays of the routed block timed with one kit Liberty, as report.tcl prints them."""
+    liberty = KIT_LIBERTY / f"sky130_fd_sc_hd__{name}.lib"
+    if not liberty.is_file():
+        raise BenchError(f"{liberty} is missing")
+    report = work / f"timing_{name}.txt"
+    say(f"timing the routed block with {liberty.name}")
+    environment = {**os.environ, "FLOW_CORNER": name, "FLOW_LIB": str(liberty),
+                   "FLOW_SDC": str(ROOT / "flow" / "nh_tx_logic.sdc"), "FLOW_WORK": str(work),
+                   "FLOW_RESULTS": str(work / "results" / DESIGN)}
+    with open(report, "w") as out:
+        status = subprocess.run(["openroad", "-no_init", "-threads", "2", "-exit", str(REPORT)],
+                                cwd=ROOT, stdout=out, stderr=subprocess.STDOUT, env=environment).returncode
+    if status:
+        raise BenchError(f"the report with {liberty.name} exited with {status}, see {report}")
+    return parse_corner(read(report), name)
+
+
+def record_liberties(work, names, record):
+    """Range of the D delays at each named Liberty, written to record."""
+    run = read(work / "run.txt").strip()
+    lines = [
+        "flow_liberties: routed D delays of nh_tx_logic at kit Liberty corners, made by "
+        "`make flow-liberties`",
+        "",
+        f"run: flow/report.tcl on the routed block of {run}",
+        "timed by OpenSTA with OpenRCX parasitics and the kit's Liberty tables, without the derate;",
+        "no transistor simulation",
+        "",
+        f"{'liberty':<26}{'rise min':>10}{'rise max':>10}{'fall min':>10}{'fall max':>10}  ns",
+    ]
+    for name in names:
+        delays = time_liberty(work, name)["delays"]
+        rises = [delays[(bit, "rise")] for bit in BITS]
+        falls = [delays[(bit, "fall")] for bit in BITS]
+        lines.append(f"{name:<26}{min(rises):>10.4f}{max(rises):>10.4f}{min(falls):>10.4f}"
+                     f"{max(falls):>10.4f}")
+        say(lines[-1])
+    pathlib.Path(record).write_text("\n".join(lines) + "\n")
+    say(f"wrote {record}")
 
 
 def main():
@@ -128,13 +258,40 @@ def main():
     parser.add_argument("--work", default=str(ROOT / "build" / "flow"))
     parser.add_argument("--finished", action="store_true",
                         help="read the reports of a finished run instead of running the flow")
+    parser.add_argument("--copy", nargs=2, metavar=("SOURCE", "TARGET"),
+                        help="copy a run's D delay file to TARGET under a generated-file header")
+    parser.add_argument("--liberties", nargs="+", metavar="CORNER",
+                        help="time the finished run with these kit Liberties, such as ss_100C_1v60")
+    parser.add_argument("--record", help="file for the --liberties table")
     args = parser.parse_args()
     work = pathlib.Path(args.work).resolve()
     wall = time.monotonic()
 
+    if args.liberties:
+        if not args.record:
+            parser.error("--liberties needs --record")
+        try:
+            record_liberties(work, args.liberties, args.record)
+        except (BenchError, OSError) as error:
+            say(f"error: {error}")
+            sys.exit(1)
+        return
+
+    if args.copy:
+        try:
+            copy_delays(*args.copy)
+        except (DelayError, OSError) as error:
+            say(f"error: {error}")
+            sys.exit(1)
+        return
+
     try:
+        # Note the commit before the flow starts, because the delay file names its run
+        run_record = work / "run.txt"
         if not args.finished:
             work.mkdir(parents=True, exist_ok=True)
+            started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+            run_record.write_text(f"make flow at {revision()}, started {started}\n")
             run_flow(work, work / "flow.log")
 
         corners = {}
@@ -152,7 +309,7 @@ def main():
         say(f"{cells} cells ({taps} of them taps), {area:.0f} um2 of cell area")
 
         delays = work / "d_delays.txt"
-        write_delays(delays, corners)
+        write_delays(delays, corners, read(run_record).strip())
         say(f"wrote {delays}")
     except (BenchError, OSError) as error:
         say(f"error: {error}")
@@ -161,9 +318,10 @@ def main():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-    print(f"setup_slack_ns = {min(result['setup'] for result in corners.values()):.4f}")
-    print(f"hold_slack_ns = {min(result['hold'] for result in corners.values()):.4f}")
-    print(f"derate_pct = {min(result['derate_pct'] for result in corners.values()):.2f}")
+    signed = [corners[corner] for corner in SIGNED]
+    print(f"setup_slack_ns = {min(result['setup'] for result in signed):.4f}")
+    print(f"hold_slack_ns = {min(result['hold'] for result in signed):.4f}")
+    print(f"derate_pct = {min(result['derate_pct'] for result in signed):.2f}")
     print(f"route_violations = {drc + antenna}")
     for corner, result in corners.items():
         for bit in BITS:
