@@ -7,10 +7,14 @@ import sys
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
-from nuthatch import channel, ffe, measure, model, pulses, replay, sim, training, waveform
-from nuthatch.sim import (CHANNEL_LOSS_DB, CK_PERIOD, CLOCK_EDGE, CLOCK_START, COMPARE, D_DELAY,
+import numpy as np
+
+from nuthatch import channel, ffe, flow, measure, model, pulses, replay, sim, training, waveform
+from nuthatch.sim import (CHANNEL_LOSS_DB, CK_PERIOD, CLOCK_EDGE, CLOCK_START, COMPARE, D_DELAYS,
                           IREF_AMP, MAX_LAG, PHASE_OFFSET, PHASE_PERIOD, RCAL_OHM, RTL_SKIP,
                           SKIP_BITS, UI, WORD_PERIOD)
+
+D_LINES = ["v(clk250)"] + [f"v(d{bit})" for bit in range(10)]
 
 
 class LaneError(RuntimeError):
@@ -53,7 +57,7 @@ def clock_sources(vdd, stop):
     return lines
 
 
-def lane_deck(env, words, modes, codes, settled, stop):
+def lane_deck(env, words, modes, codes, settled, stop, delays):
     """Whole lane: sources, lane, channel, far end."""
     vdd = env["vdd"]
     folder = env["dir"] / "lane"
@@ -90,9 +94,9 @@ def lane_deck(env, words, modes, codes, settled, stop):
         "* clocks",
         *clock_sources(vdd, stop),
         "",
-        "* data from the RTL through kit buffers",
-        replay.pwl_sources(words, first_edge, WORD_PERIOD, D_DELAY, vddd="{vdd}", ground="0",
-                           breakpoints=False),
+        "* data from the RTL through kit buffers, each edge at its routed delay after S0",
+        replay.pwl_sources(words, first_edge + CLOCK_EDGE / 2, WORD_PERIOD, delays, vddd="{vdd}",
+                           ground="0", breakpoints=False),
         replay.kit_buffers([f"D{k}_SRC" for k in range(10)], [f"D{k}" for k in range(10)],
                            folder, ground="0"),
         "",
@@ -113,7 +117,7 @@ def lane_deck(env, words, modes, codes, settled, stop):
         f".nodeset v(xlane.vcp)={settled['vcp']:.5f} v(xlane.vcn)={settled['vcn']:.5f} "
         f"v(xlane.vcs)={settled['vcs']:.5f}",
         "",
-        ".save v(farp) v(farn) i(vdd) v(txp) v(txn)",
+        ".save v(farp) v(farn) i(vdd) v(txp) v(txn) " + " ".join(D_LINES),
         ".options klu",
         "",
         ".control",
@@ -122,23 +126,61 @@ def lane_deck(env, words, modes, codes, settled, stop):
         "set numdgt=9",
         f"tran 2p {stop:.4e} 0 20p",
         "wrdata lane.txt v(farp) v(farn) i(vdd) v(txp) v(txn)",
+        "wrdata d_lines.txt " + " ".join(D_LINES),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def run_lane(env, words, modes, codes, settled):
-    """Simulate the lane and read its far end and supply current."""
+def crossings(time, values, level):
+    """Rising and falling instants at which values pass level, interpolated."""
+    above = values > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    step = (time[index + 1] - time[index]) / (values[index + 1] - values[index])
+    instants = time[index] + (level - values[index]) * step
+    rising = above[index + 1]
+    return instants[rising], instants[~rising]
+
+
+def d_arrivals(data, vdd, delays):
+    """Each D edge at the mux inputs after the last CLK250 rise, less its routed delay.
+
+    Returns {(bit, transition): [seconds, ...]}. Edges ahead of the first CLK250 rise
+    are left out, and a line with no edge at all is an error.
+    """
+    clock, _ = crossings(data["time"], data["v(clk250)"], vdd / 2)
+    if len(clock) < 2:
+        raise LaneError(f"CLK250 rises {len(clock)} times in the lane run")
+    offsets = {}
+    for bit in range(10):
+        rises, falls = crossings(data["time"], data[f"v(d{bit})"], vdd / 2)
+        if not len(rises) and not len(falls):
+            raise LaneError(f"D{bit} never crosses {vdd / 2:.3f} V in the lane run")
+        for transition, instants in (("rise", rises), ("fall", falls)):
+            for instant in instants:
+                edge = np.searchsorted(clock, instant) - 1
+                if edge >= 0:
+                    offsets.setdefault((bit, transition), []).append(
+                        instant - clock[edge] - delays[(bit, transition)])
+    return offsets
+
+
+def run_lane(env, words, modes, codes, settled, delays):
+    """Simulate the lane and read its far end, supply current and D lines."""
     stop = CLOCK_START + PHASE_OFFSET + PHASE_PERIOD + (SKIP_BITS + COMPARE + MAX_LAG + 2) * UI
     say(f"lane transient to {stop * 1e9:.1f} ns")
-    sim.simulate(env, "lane", lane_deck(env, words, modes, codes, settled, stop), timeout=6 * 3600)
-    data = waveform.read_wrdata(env["dir"] / "lane" / "run" / "lane.txt",
+    sim.simulate(env, "lane", lane_deck(env, words, modes, codes, settled, stop, delays),
+                 timeout=6 * 3600)
+    folder = env["dir"] / "lane" / "run"
+    data = waveform.read_wrdata(folder / "lane.txt",
                                 ["v(farp)", "v(farn)", "i(vdd)", "v(txp)", "v(txn)"],
                                 min_rows=1000, single_scale=True)
     if data["time"][-1] < 0.99 * stop:
         raise LaneError(f"lane waveform ends at {data['time'][-1] * 1e9:.2f} ns")
-    return data, stop
+    lines = waveform.read_wrdata(folder / "d_lines.txt", D_LINES, min_rows=1000,
+                                 single_scale=True)
+    return data, lines, stop
 
 
 def main():
@@ -148,6 +190,14 @@ def main():
         if "--model" in sys.argv[1:]:
             model.bench(env)
             return
+
+        # Routed D delays of this corner
+        delays = flow.read_delays(D_DELAYS, env["corner"])
+        say(f"D delays at {env['corner']} from {D_DELAYS}: rising "
+            f"{min(delays[(bit, 'rise')] for bit in range(10)) * 1e9:.3f} to "
+            f"{max(delays[(bit, 'rise')] for bit in range(10)) * 1e9:.3f} ns, falling "
+            f"{min(delays[(bit, 'fall')] for bit in range(10)) * 1e9:.3f} to "
+            f"{max(delays[(bit, 'fall')] for bit in range(10)) * 1e9:.3f} ns")
 
         # Pad and channel
         pad = sim.pad_capacitance(env)
@@ -176,7 +226,7 @@ def main():
         found = pulses.run(env, codes, settled, held)
         trained = training.train_line(found, CHANNEL_LOSS_DB)
         modes = {cursor: trained[cursor] for cursor in ("main", "post", "pre")}
-        data, _ = run_lane(env, words, modes, codes, settled)
+        data, lines, _ = run_lane(env, words, modes, codes, settled, delays)
         pulse_cpu, transient_cpu = env["cpu"]["pulses"], env["cpu"]["lane"]
         say(f"pulse run in {pulse_cpu:.0f} CPU s, training in {trained['cpu_seconds']:.0f} CPU s, "
             f"lane transient in {transient_cpu:.0f} CPU s")
@@ -203,8 +253,18 @@ def main():
         cm_pp, cm_rms = measure.common_mode(data["time"], data["v(txp)"], data["v(txn)"],
                                             send_start, send_stop)
         agreement = model.lane_agreement(found, modes, sent, figures)
-    except (LaneError, measure.MeasureError, waveform.WaveformError, replay.ReplayError,
-            RuntimeError, OSError, ValueError, subprocess.SubprocessError) as error:
+
+        # D edges at the mux inputs against the routed delays
+        arrivals = d_arrivals(lines, env["vdd"], delays)
+        for transition in ("rise", "fall"):
+            offsets = [offset for (bit, kind), values in arrivals.items() if kind == transition
+                       for offset in values]
+            if offsets:
+                say(f"D {transition} edges at the mux inputs lie {min(offsets) * 1e12:.0f} to "
+                    f"{max(offsets) * 1e12:.0f} ps from CLK250 plus the routed delay "
+                    f"({len(offsets)} edges)")
+    except (LaneError, flow.DelayError, measure.MeasureError, waveform.WaveformError,
+            replay.ReplayError, RuntimeError, OSError, ValueError, subprocess.SubprocessError) as error:
         print(f"lane: failed: {error}", file=sys.stderr)
         sys.exit(1)
 

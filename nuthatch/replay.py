@@ -126,16 +126,20 @@ def pwl_sources(d_words, t_first_edge, period=4e-9, t_d=None, edge=50e-12, vddd=
 
     Cycle n starts at the CLK250 rising edge t_first_edge + n * period, and its value
     crosses 50 % at t_d after that edge with a linear edge of the given length (0 to
-    100 %). Before the first edge every line sits at the bits of initial. vddd is a
-    number in volts or a parameter expression such as "{vddd}". Without breakpoints
-    the same corners come from B sources.
+    100 %). t_d is one delay for every line, or a mapping from (bit, "rise" or "fall")
+    to the delay of that line and direction. Before the first edge every line sits at
+    the bits of initial. vddd is a number in volts or a parameter expression such as
+    "{vddd}". Without breakpoints the same corners come from B sources.
     """
     if t_d is None or vddd is None:
         raise TypeError("pwl_sources needs t_d and vddd")
-    if t_first_edge + t_d - edge / 2 <= 0:
+    delays = edge_delays(t_d)
+    if t_first_edge + min(delays.values()) - edge / 2 <= 0:
         raise ValueError("the first edge must start after time zero")
     if not 0 < edge < period:
         raise ValueError("edge must be shorter than the period")
+    if max(delays.values()) - min(delays.values()) >= period - edge:
+        raise ValueError("the rise and fall delays differ by more than a period less an edge")
     high = vddd if isinstance(vddd, str) else f"{vddd:g}"
 
     lines = []
@@ -146,7 +150,7 @@ def pwl_sources(d_words, t_first_edge, period=4e-9, t_d=None, edge=50e-12, vddd=
             value = (word >> bit) & 1
             if value == level:
                 continue
-            middle = t_first_edge + cycle * period + t_d
+            middle = t_first_edge + cycle * period + delays[(bit, "rise" if value else "fall")]
             points.append((middle - edge / 2, level))
             points.append((middle + edge / 2, value))
             level = value
@@ -162,6 +166,18 @@ def pwl_sources(d_words, t_first_edge, period=4e-9, t_d=None, edge=50e-12, vddd=
         body = "\n".join("+ " + " ".join(text[i:i + 6]) for i in range(0, len(text), 6))
         lines.append(f"VD{bit}_SRC D{bit}_SRC {ground} PWL(\n{body} )")
     return "\n".join(lines) + "\n"
+
+
+def edge_delays(t_d):
+    """Delay of every line and direction, from one number or a mapping of them."""
+    keys = [(bit, transition) for bit in range(WIDTH) for transition in ("rise", "fall")]
+    if isinstance(t_d, (int, float)):
+        return {key: float(t_d) for key in keys}
+    missing = [key for key in keys if key not in t_d]
+    if missing:
+        bit, transition = missing[0]
+        raise ValueError(f"no {transition} delay for D{bit}")
+    return {key: float(t_d[key]) for key in keys}
 
 
 def static_sources(levels, *, vddd, ground="VSS"):

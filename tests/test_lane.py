@@ -213,15 +213,60 @@ def test_search_deck_in_ngspice(tmp_path, monkeypatch):
     assert settled["vcn"] == pytest.approx(1.3, rel=1e-3)
 
 
+DELAY_RISE = 1.0e-9
+DELAY_FALL = 1.1e-9
+
+
+def uniform_delays(rise, fall=None):
+    """The same rise and fall delay on every D line."""
+    fall = rise if fall is None else fall
+    return {(bit, transition): rise if transition == "rise" else fall
+            for bit in range(10) for transition in ("rise", "fall")}
+
+
+def write_delay_file(path, corners=("tt",), skip=(), extra=()):
+    """A D delay file with each bit rising at DELAY_RISE plus 10 ps a bit and falling at DELAY_FALL."""
+    lines = ["# made up for the test", "# corner bit transition delay_ns"]
+    for corner in corners:
+        for bit in range(10):
+            for transition, delay in (("rise", DELAY_RISE), ("fall", DELAY_FALL)):
+                if (corner, bit, transition) not in skip:
+                    lines.append(f"{corner} {bit} {transition} {(delay + bit * 10e-12) * 1e9:.4f}")
+    path.write_text("\n".join(lines + list(extra)) + "\n")
+    return path
+
+
+def d_line_data(time, words, rise, fall, buffer):
+    """CLK250 and D lines as wrdata gives them, each D edge a buffer delay after its routed one."""
+    first = lane.CLOCK_START + lane.PHASE_OFFSET + lane.PHASE_PERIOD + lane.CLOCK_EDGE / 2
+    clock = lane.pulse_points(0, 1.8, first - lane.CLOCK_EDGE / 2, lane.WORD_PERIOD, time[-1])
+    data = {"time": time, "v(clk250)": np.interp(time, *zip(*clock))}
+    for bit in range(10):
+        level, points = 0, [(0.0, 0.0)]
+        for cycle, word in enumerate(words):
+            value = (word >> bit) & 1
+            if value != level:
+                middle = first + cycle * lane.WORD_PERIOD + buffer
+                middle += (rise if value else fall) + bit * 10e-12
+                points += [(middle - 10e-12, 1.8 * level), (middle + 10e-12, 1.8 * value)]
+                level = value
+        points.append((time[-1] + 1e-9, 1.8 * level))
+        data[f"v(d{bit})"] = np.interp(time, *zip(*points))
+    return data
+
+
 def write_lane_file(env, stop, rows):
-    """A lane waveform of the given rows, ending at stop."""
+    """A lane waveform and its D lines of the given rows, ending at stop."""
     folder = env["dir"] / "lane" / "run"
     folder.mkdir(parents=True, exist_ok=True)
     lines = [" time v(farp) v(farn) i(vdd) v(txp) v(txn)"]
+    d_lines = [" time " + " ".join(lane.D_LINES)]
     for index in range(rows):
         time = stop * index / (rows - 1)
         lines.append(f" {time:.9e} 0.1 -0.1 -0.01 0.9 0.8")
+        d_lines.append(f" {time:.9e}" + " 0.0" * len(lane.D_LINES))
     (folder / "lane.txt").write_text("\n".join(lines) + "\n")
+    (folder / "d_lines.txt").write_text("\n".join(d_lines) + "\n")
 
 
 def test_run_lane_refuses_short_waveform(tmp_path, monkeypatch):
@@ -233,20 +278,22 @@ def test_run_lane_refuses_short_waveform(tmp_path, monkeypatch):
     monkeypatch.setattr(lane.sim, "simulate", lambda env, name, body, timeout: write_lane_file(
         env, full / 2, 2000))
     with pytest.raises(lane.LaneError, match="ends at"):
-        lane.run_lane(env, [], {}, {}, {})
+        lane.run_lane(env, [], {}, {}, {}, {})
 
     print("the same waveform to its stop time is read")
     monkeypatch.setattr(lane.sim, "simulate", lambda env, name, body, timeout: write_lane_file(
         env, full, 2000))
-    data, stop = lane.run_lane(env, [], {}, {}, {})
+    data, lines, stop = lane.run_lane(env, [], {}, {}, {}, {})
     assert stop == pytest.approx(full)
     assert data["time"][-1] == pytest.approx(full)
+    assert lines["time"][-1] == pytest.approx(full)
 
 
 def test_main_prints_no_figure_on_failure(tmp_path, monkeypatch, capsys):
     print("a failed lane run exits 1 with nothing on stdout")
     env = {"dir": tmp_path, "vdd": 1.8, "corner": "tt", "header": "", "cells": []}
     monkeypatch.setattr(lane.sim, "environment", lambda: env)
+    monkeypatch.setattr(lane, "D_DELAYS", write_delay_file(tmp_path / "d_delays.txt"))
     monkeypatch.setattr(lane.sim, "pad_capacitance", lambda env: 250.0)
     monkeypatch.setattr(lane.channel, "write_spice", lambda path, loss: path)
     monkeypatch.setattr(lane.channel, "channel_loss_db", lambda path: 14.0)
@@ -262,6 +309,7 @@ def fake_bench(tmp_path, monkeypatch, sent_ui, delay_ui, swing_cm):
     """A bench whose lane sends PRBS7 with 10 mA drawn only while the pads send the compared bits."""
     env = {"dir": tmp_path, "vdd": 1.8, "corner": "tt", "header": "", "cells": []}
     monkeypatch.setattr(lane.sim, "environment", lambda: env)
+    monkeypatch.setattr(lane, "D_DELAYS", write_delay_file(tmp_path / "d_delays.txt"))
     monkeypatch.setattr(lane.sim, "pad_capacitance", lambda env: 250.0)
     monkeypatch.setattr(lane.channel, "write_spice", lambda path, loss: path)
     monkeypatch.setattr(lane.channel, "channel_loss_db", lambda path: 14.0)
@@ -305,7 +353,7 @@ def fake_bench(tmp_path, monkeypatch, sent_ui, delay_ui, swing_cm):
 
     def lane_run(env, *args):
         env.setdefault("cpu", {})["lane"] = 800.0
-        return data, stop
+        return data, d_line_data(time, words[lane.RTL_SKIP:], DELAY_RISE, DELAY_FALL, 0.1e-9), stop
 
     monkeypatch.setattr(lane, "run_lane", lane_run)
 
@@ -424,10 +472,123 @@ def test_lane_deck_holds_static_controls(tmp_path, monkeypatch):
     modes = {"main": 4, "post": 7, "pre": 1}
     codes = {"p": 16, "n": 15, "s": 14}
     deck = lane.lane_deck(env, [0x155, 0x2AA] * 3, modes, codes,
-                          {"vcp": 0.9, "vcn": 1.2, "vcs": 0.4}, 10e-9)
+                          {"vcp": 0.9, "vcn": 1.2, "vcs": 0.4}, 10e-9, uniform_delays(0.6e-9))
     assert sorted(re.findall(r"^Xbuf_(\S+) ", deck, re.M)) == sorted(f"D{k}" for k in range(10))
     held = dict(re.findall(r"^Xhold_(\S+) .* sky130_fd_sc_hd__buf_2_held_(high|low)$", deck, re.M))
     assert len(held) == 20 + 24 + 3
     for net, level in sim.range_levels(codes).items():
         assert held[net] == ("high" if level else "low")
     assert held["CAL_EN"] == "high" and held["WSEL0"] == held["WSEL1"] == "low"
+
+
+def routed_delays():
+    """Delays as write_delay_file gives them, keyed (bit, transition)."""
+    return {(bit, transition): (DELAY_RISE if transition == "rise" else DELAY_FALL) + bit * 10e-12
+            for bit in range(10) for transition in ("rise", "fall")}
+
+
+def test_d_arrivals_against_known_edges():
+    print("D edges 120 ps after the routed delay are found 120 ps late on every line")
+    time = np.arange(0, 60e-9, 2e-12)
+    words = [0x155, 0x2AA, 0x3FF, 0x000, 0x0F0, 0x30F] * 2
+    lines = d_line_data(time, words, DELAY_RISE, DELAY_FALL, 120e-12)
+    arrivals = lane.d_arrivals(lines, 1.8, routed_delays())
+    assert sorted(arrivals) == sorted(routed_delays())
+    for offsets in arrivals.values():
+        assert offsets == pytest.approx([120e-12] * len(offsets), abs=0.5e-12)
+
+    print("a line that never moves is an error")
+    lines["v(d4)"] = np.zeros_like(time)
+    with pytest.raises(lane.LaneError, match="D4 never crosses"):
+        lane.d_arrivals(lines, 1.8, routed_delays())
+
+
+def test_main_reports_d_edges_against_the_routed_delays(tmp_path, monkeypatch, capsys):
+    print("the bench says how far the D edges at the mux inputs lie from the routed delays")
+    fake_bench(tmp_path, monkeypatch, 2, 3.3, 0.05)
+    lane.main()
+    err = capsys.readouterr().err
+    assert "D delays at tt from" in err
+    assert "rising 1.000 to 1.090 ns, falling 1.100 to 1.190 ns" in err
+    assert "D rise edges at the mux inputs lie 100 to 100 ps" in err
+    assert "D fall edges at the mux inputs lie 100 to 100 ps" in err
+
+
+def test_routed_delays_land_on_the_data_edges(tmp_path, monkeypatch):
+    print("each D source crosses mid-rail at the S0 crossing plus its bit's routed delay")
+    env = {"dir": tmp_path, "vdd": 1.8}
+    monkeypatch.setattr(lane.channel, "write_spice", lambda path, loss: path)
+    words = [0x155, 0x2AA, 0x3FF, 0x000]
+    delays = routed_delays()
+    deck = lane.lane_deck(env, words, {"main": 4, "post": 7, "pre": 1}, {"p": 16, "n": 15, "s": 14},
+                          {"vcp": 0.9, "vcn": 1.2, "vcs": 0.4}, 10e-9, delays)
+    sources = b_source_points(deck)
+
+    # S0 crosses mid-rail half an edge after its ramp starts
+    clock = sources["s0"]
+    s0_rises = [start + lane.CLOCK_EDGE / 2 for (start, low), (_, high) in zip(clock, clock[1:])
+                if low == "0" and high != "0"]
+    edge = s0_rises[1]
+    for bit in (0, 3, 9):
+        points = sources[f"D{bit}_SRC"]
+        middles = [(first + second) / 2 for (first, low), (second, high) in zip(points, points[1:])
+                   if low != high]
+        expected = []
+        level = 0
+        for cycle, word in enumerate(words):
+            value = (word >> bit) & 1
+            if value != level:
+                expected.append(edge + cycle * lane.WORD_PERIOD
+                                + delays[(bit, "rise" if value else "fall")])
+                level = value
+        print(f"D{bit} crosses at {[round(m * 1e12, 1) for m in middles]} ps")
+        assert middles == pytest.approx(expected, abs=1e-15)
+    assert sources["D3_SRC"][2][0] - sources["D3_SRC"][1][0] == pytest.approx(50e-12)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing file", "the D delay file"),
+    ("missing corner", "holds no D delays at tt"),
+    ("missing bit", "no rise delay of D[7] at tt"),
+    ("missing transition", "no fall delay of D[2] at tt"),
+    ("garbled line", "line 23 does not parse"),
+    ("short line", "line 23 does not parse"),
+    ("bit out of range", "line 23 does not parse"),
+    ("repeated line", "repeats the rise delay of D[0]"),
+])
+def test_lane_fails_on_a_bad_delay_file(tmp_path, monkeypatch, capsys, case, message):
+    print(f"lane bench with a delay file that has a {case}")
+    path = tmp_path / "d_delays.txt"
+    if case == "missing corner":
+        write_delay_file(path, corners=("ss", "ff"))
+    elif case == "missing bit":
+        write_delay_file(path, skip={("tt", 7, "rise"), ("tt", 7, "fall")})
+    elif case == "missing transition":
+        write_delay_file(path, skip={("tt", 2, "fall")})
+    elif case == "garbled line":
+        write_delay_file(path, extra=["tt 3 rise 1.0x30"])
+    elif case == "short line":
+        write_delay_file(path, extra=["tt 3 rise"])
+    elif case == "bit out of range":
+        write_delay_file(path, extra=["tt 10 rise 1.0000"])
+    elif case == "repeated line":
+        write_delay_file(path, extra=["tt 0 rise 1.0000"])
+    env = {"dir": tmp_path, "vdd": 1.8, "corner": "tt", "header": "", "cells": []}
+    monkeypatch.setattr(lane.sim, "environment", lambda: env)
+    monkeypatch.setattr(lane, "D_DELAYS", path)
+
+    def unreached(env):
+        raise AssertionError("the bench went on past a bad delay file")
+
+    monkeypatch.setattr(lane.sim, "pad_capacitance", unreached)
+    assert_bench_fails(capsys, message)
+
+
+def test_committed_delays_read_whole():
+    print(f"{sim.D_DELAYS} holds every bit and transition at tt, ss and ff")
+    text = sim.D_DELAYS.read_text().splitlines()
+    assert text[0].startswith("# Generated by `make d-delays`")
+    for corner in ("tt", "ss", "ff"):
+        delays = lane.flow.read_delays(sim.D_DELAYS, corner)
+        assert len(delays) == 20
+        assert all(0 < delay < 4e-9 for delay in delays.values())

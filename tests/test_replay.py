@@ -142,6 +142,24 @@ def test_pwl_check_catches_errors():
     assert pwl_errors(half, PATTERN, T_FIRST, 4e-9, T_D, EDGE, VDDD)
 
 
+def test_pwl_edges_per_bit_and_direction():
+    delays = {(bit, transition): T_D + bit * 7e-12 + (30e-12 if transition == "fall" else 0)
+              for bit in range(replay.WIDTH) for transition in ("rise", "fall")}
+    text = replay.pwl_sources(PATTERN, T_FIRST, t_d=delays, edge=EDGE, vddd=VDDD)
+    print("\nchecking that each line and direction takes its own delay")
+
+    # D9 rises in cycle 1 and falls in cycle 3
+    d9 = parse_pwl(text)["D9_SRC"]
+    crossings = [t0 + (t1 - t0) / 2 for (t0, v0), (t1, v1) in zip(d9, d9[1:]) if v0 != v1]
+    rise, fall = delays[(9, "rise")], delays[(9, "fall")]
+    assert crossings == pytest.approx([T_FIRST + 4e-9 + rise, T_FIRST + 12e-9 + fall], abs=1e-15)
+
+    print("a missing direction is refused")
+    del delays[(4, "fall")]
+    with pytest.raises(ValueError, match="no fall delay for D4"):
+        replay.pwl_sources(PATTERN, T_FIRST, t_d=delays, edge=EDGE, vddd=VDDD)
+
+
 def test_pwl_rejects_bad_arguments():
     with pytest.raises(ValueError):
         replay.pwl_sources(PATTERN, 0, t_d=0, vddd=VDDD)
