@@ -30,16 +30,19 @@ finished run again without running the flow.
    * - flow/post_cts.tcl
      - clocks the divider ahead of the CLK250 tree, reads the SDC again and repairs timing
    * - flow/report.tcl
-     - times the routed block at one corner and prints slacks, derates and D delays
+     - times the routed block at one corner and prints its Liberty, slacks, derates and D delays
    * - flow/run.sh
-     - runs the flow and then report.tcl at each corner
+     - runs the flow and then report.tcl at the slow, fast and typical corners
 
 Corners
 -------
 
 The flow takes CORNERS = slow fast and repairs against both with a hold margin of 50 ps
 (HOLD_SLACK_MARGIN). Its own timing mixes the two corners in the latency of the divided word
-clock, so the figures come from report.tcl, which loads one corner's Liberty at a time.
+clock, so the figures come from report.tcl, which loads one corner's Liberty at a time. The
+routed block is also timed at the typical Liberty (TYPICAL_LIB_FILES), which the flow itself
+never reads, for the D delays of the lane's tt corner. The slack figures come from the slow and
+fast corners alone.
 
 .. list-table::
    :header-rows: 1
@@ -53,10 +56,13 @@ clock, so the figures come from report.tcl, which loads one corner's Liberty at 
    * - fast
      - sky130_fd_sc_hd__ff_n40C_1v95
      - ff
+   * - typical
+     - sky130_fd_sc_hd__tt_025C_1v80
+     - tt
 
-Both are from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib. The slow Liberty is at 1.60 V and
-100 C, against 1.71 V and 125 C at the lane's ss corner, because the kit has no slow Liberty at
-1.71 V or at 125 C.
+All three are from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib. The slow Liberty is at 1.60 V
+and 100 C, against 1.71 V and 125 C at the lane's ss corner, because the kit has no slow Liberty
+at 1.71 V or at 125 C. See flow-d-delays for what that means for the D delays.
 
 Clocks
 ------
@@ -177,7 +183,7 @@ Bench figures
      - the smaller of the early and late derates as the timer holds them, read back with write_sdc
    * - route_violations
      - DRC violations after the last detailed route iteration plus nets that fail the antenna check
-   * - d_delay_ss_ns_<k>, d_delay_ff_ns_<k>
+   * - d_delay_ss_ns_<k>, d_delay_ff_ns_<k>, d_delay_tt_ns_<k>
      - the later of the rising and falling delay from CLK250 at its pin to D[k], without the derate
    * - cpu_seconds
      - CPU time of the bench and of the flow that it ran
@@ -189,22 +195,24 @@ and area on its progress lines.
 D delays for the lane
 ---------------------
 
-The bench writes build/flow/d_delays.txt, one line for each corner and bit after a comment line::
+The bench writes build/flow/d_delays.txt. Its comment lines name the run (the commit and start
+time that the bench notes in build/flow/run.txt before the flow starts) and the Liberty of each
+corner, and each other line holds one bit and direction::
 
-   # corner bit rise_ns fall_ns
-   ss 0 2.0328 2.1175
+   # corner bit transition delay_ns
+   ss 0 rise 2.0328
 
-The corner is ss or ff, the bit is k of D[k], and the two delays in ns run from the rising edge
-of CLK250 at the logic's pin to the rising and the falling crossing of D[k] at its port, routed
-and extracted, without the derate. A lane bench can take t_d of each D line from this file at its
-own corner. There is no typical corner in the file.
+The corner is ss, ff or tt, the bit is k of D[k], and the delay in ns runs from the rising edge
+of CLK250 at the logic's pin to the rising or falling crossing of D[k] at its port, routed and
+extracted, without the derate. ``make d-delays`` copies the file to tests/cases/d_delays.txt,
+which the lane bench reads (see flow-d-delays).
 
 Results
 -------
 
-The figures below come from one run of ``python3 -m nuthatch.flow`` at commit 9eac5b5. They are
-timed on the routed layout with OpenRCX parasitics and the kit's Liberty models. No typical
-corner was run.
+The figures below come from one run of ``make flow`` at commit 8d141c9, the run behind
+tests/cases/d_delays.txt. They are timed on the routed layout with OpenRCX parasitics and the
+kit's Liberty models.
 
 .. list-table::
    :header-rows: 1
@@ -221,9 +229,14 @@ corner was run.
      - 2.08 to 2.14
    * - fast
      - 1.914
-     - 0.146
+     - 0.145
      - 0.74 to 0.77
      - 0.74 to 0.76
+   * - typical
+     - 1.528
+     - 0.216
+     - 1.10 to 1.13
+     - 1.11 to 1.13
 
 The worst setup path at the slow corner runs from the word side into the 20:10 stage (ser.D[1]).
 The worst hold check at the fast corner is the removal of the word-side reset in the register
@@ -244,4 +257,4 @@ at the slow corner and the odd bits with 0.86 ns.
    * - cell area
      - 16090 um2 in a core of 30910 um2 (die 32510 um2)
    * - run time
-     - 754 CPU seconds and 485 s wall on two cores
+     - 874 CPU seconds and 548 s wall on two cores, with the three corner reports
