@@ -141,6 +141,7 @@ def pwl_sources(d_words, t_first_edge, period=4e-9, t_d=None, edge=50e-12, vddd=
     if max(delays.values()) - min(delays.values()) >= period - edge:
         raise ValueError("the rise and fall delays differ by more than a period less an edge")
     high = vddd if isinstance(vddd, str) else f"{vddd:g}"
+    end = t_first_edge + len(d_words) * period + max(delays.values()) + edge
 
     lines = []
     for bit in range(WIDTH):
@@ -155,8 +156,9 @@ def pwl_sources(d_words, t_first_edge, period=4e-9, t_d=None, edge=50e-12, vddd=
             points.append((middle + edge / 2, value))
             level = value
         if not breakpoints:
-            if len(points) == 1:
-                points.append((t_first_edge, level))
+            # Hold the last level past the last word, because a B source's pwl runs on along
+            # its last segment, which after an edge ramps the line to hundreds of volts.
+            points.append((end, level))
             lines.append(behavioural_pwl(f"D{bit}_SRC", f"D{bit}_SRC", ground,
                                          [(time, high if value else 0) for time, value in points]))
             continue

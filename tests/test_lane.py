@@ -448,6 +448,18 @@ def test_data_b_sources_match_v_sources(initial):
         replay.behavioural_pwl("x", "a", "0", [(0.0, 0)])
 
 
+def test_data_b_sources_hold_their_last_level():
+    print("every B data source ends on a flat segment past the last word")
+    words = [0x155, 0x2AA, 0x3FF, 0x000, 0x0F0, 0x0F1]
+    sources = b_source_points(replay.pwl_sources(words, 2e-9, t_d=0.6e-9, vddd="{vdd}",
+                                                 breakpoints=False))
+    for name, points in sources.items():
+        (before, level), (after, last) = points[-2], points[-1]
+        assert level == last, name
+        assert after >= 2e-9 + len(words) * 4e-9, name
+    assert sources["D0_SRC"][-1][1] == "{vdd}" and sources["D1_SRC"][-1][1] == "0"
+
+
 def test_b_source_clock_in_ngspice(tmp_path):
     print("a B-source clock through 50 ohm crosses mid-rail at its edge centres in ngspice")
     deck = "\n".join(["b-source clock", *lane.clock_sources(1.8, 4e-9)[:4],
