@@ -16,7 +16,8 @@ reached about 370 V at the kit buffer's input by the end (last edge at 66.8 ns),
 value, so the decks that replay D with breakpoints were never affected.
 
 The compared bits leave the pads by 65 ns in that run, so their D words were captured before any
-line ramped, and the figures of that run are those of the run after the fix (see flow-d-delays).
+line ramped. The run after the fix (375d564) printed the same figures, and its D edges all lie
+within 111 ps of CLK250 plus the routed delay (see flow-d-delays).
 
 Fix
 ---
