@@ -2,19 +2,19 @@ Routed D delays in the lane
 ===========================
 
 The lane bench drives D[9:0] from PWL sources through kit buffers (sky130_fd_sc_hd__buf_2) into
-the two nh_mux5. Every edge of every line is placed at the routed clock-to-output delay of its
+the two nh_mux5. Each edge of each line is placed at the routed clock-to-output delay of its
 bit and direction at the bench's corner, counted from the mid-rail crossing of S0, the phase from
 which CLK250 is buffered. The delays are read from tests/cases/d_delays.txt, which replaces the
 fixed 0.6 ns that the bench used before.
 
 The bench reads the file before it simulates anything. It stops with an error, and prints no
 figure, when the file is missing, a line does not parse or repeats, or the file lacks the
-bench's corner, a bit or a direction. No delay is ever assumed.
+bench's corner, a bit or a direction. No delay is assumed.
 
 Making the delay file
 ---------------------
 
-The lane bench never runs the flow, because benches share no results. You remake the file
+The lane bench does not run the flow, because benches share no results. You remake the file
 whenever the RTL, the constraints or the flow change, and commit it::
 
    make flow
@@ -107,18 +107,20 @@ lane's D edges are sharper than the routed ones.
 Output drivers of D
 -------------------
 
-Every D port of the routed block is driven by sky130_fd_sc_hd__clkdlybuf4s15_1, a delay cell. On
-D[0] at ss it takes 0.641 ns of the 2.117 ns, after 0.714 ns of clock tree and 0.762 ns of flop,
-and leaves the 0.46 ns slew. The D ports' hold slack at ff is at least 1.27 ns without the
-derate, so no hold check on D needs the delay. The routed block holds 145 of these cells. Why
-the flow chose them is not analysed yet.
+Every D port of the routed block is driven by sky130_fd_sc_hd__clkdlybuf4s15_1, a delay cell, and
+the block holds 145 of them (6_final.v of the run at 8d141c9). OpenSTA's report_checks on that
+routed block, without the derate, gives the split of D[0] at the slow Liberty: 0.714 ns of clock
+tree, 0.762 ns of flop and 0.641 ns of delay cell, 2.117 ns in all, with a slew of 0.46 ns at the
+port. At the fast Liberty every D port keeps at least 1.27 ns of hold slack, so no hold check on
+D needs the delay. Why the flow chose these cells is not analysed yet.
 
 Lane run at ss
 --------------
 
 ``signoff sim signoff/nuthatch.toml lane --corner ss`` ran on 375d564 with the routed delays,
 after ``make extract``, so the output stage is its extraction and every other block is
-schematic. The fixed 0.6 ns column is the README's, from the CI run on b7f1c5a.
+schematic. The fixed 0.6 ns column is from the CI run on b7f1c5a, as the README's table and the
+lane_cpu row of signoff/pending give it.
 
 .. list-table::
    :header-rows: 1
