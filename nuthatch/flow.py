@@ -12,7 +12,8 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "run.sh"
 REPORT = ROOT / "flow" / "report.tcl"
-KIT_LIBERTY = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+KIT_LIBERTY = (pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+               / "sky130A/libs.ref/sky130_fd_sc_hd/lib")
 DESIGN = pathlib.Path("sky130hd") / "nh_tx_logic" / "base"
 CORNERS = {"slow": "ss", "fast": "ff", "typical": "tt"}
 BITS = range(10)
@@ -140,7 +141,8 @@ def revision():
     if head.returncode:
         return "an unknown commit"
     changed = git("status", "--porcelain", "--", "flow", "rtl", "nuthatch/flow.py").stdout.strip()
-    return head.stdout.strip() + (" with uncommitted changes to the flow or the RTL" if changed else "")
+    note = " with uncommitted changes to the flow or the RTL" if changed else ""
+    return head.stdout.strip() + note
 
 
 def write_delays(path, corners, run):
@@ -223,7 +225,8 @@ def time_liberty(work, name):
                    "FLOW_RESULTS": str(work / "results" / DESIGN)}
     with open(report, "w") as out:
         status = subprocess.run(["openroad", "-no_init", "-threads", "2", "-exit", str(REPORT)],
-                                cwd=ROOT, stdout=out, stderr=subprocess.STDOUT, env=environment).returncode
+                                cwd=ROOT, stdout=out, stderr=subprocess.STDOUT,
+                                env=environment).returncode
     if status:
         raise BenchError(f"the report with {liberty.name} exited with {status}, see {report}")
     return parse_corner(read(report), name)
@@ -237,8 +240,8 @@ def record_liberties(work, names, record):
         "`make flow-liberties`",
         "",
         f"run: flow/report.tcl on the routed block of {run}",
-        "timed by OpenSTA with OpenRCX parasitics and the kit's Liberty tables, without the derate;",
-        "no transistor simulation",
+        "timed by OpenSTA with OpenRCX parasitics and the kit's Liberty tables, without the",
+        "derate; no transistor simulation",
         "",
         f"{'liberty':<26}{'rise min':>10}{'rise max':>10}{'fall min':>10}{'fall max':>10}  ns",
     ]
@@ -291,7 +294,8 @@ def main():
         if not args.finished:
             work.mkdir(parents=True, exist_ok=True)
             started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-            run_record.write_text(f"make flow at {revision()}, started {started}\n")
+            run_record.write_text(f"python3 -m nuthatch.flow at {revision()}, "
+                                  f"started {started}\n")
             run_flow(work, work / "flow.log")
 
         corners = {}

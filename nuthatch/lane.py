@@ -264,7 +264,8 @@ def main():
                     f"{max(offsets) * 1e12:.0f} ps from CLK250 plus the routed delay "
                     f"({len(offsets)} edges)")
     except (LaneError, flow.DelayError, measure.MeasureError, waveform.WaveformError,
-            replay.ReplayError, RuntimeError, OSError, ValueError, subprocess.SubprocessError) as error:
+            replay.ReplayError, RuntimeError, OSError, ValueError,
+            subprocess.SubprocessError) as error:
         print(f"lane: failed: {error}", file=sys.stderr)
         sys.exit(1)
 

@@ -56,7 +56,8 @@ def test_missing_line_fails(line):
 def test_delay_file(tmp_path):
     result = flow.parse_corner(corner_report(), "slow")
     path = tmp_path / "d_delays.txt"
-    flow.write_delays(path, {"slow": result, "fast": result, "typical": result}, "make flow at abc1234")
+    flow.write_delays(path, {"slow": result, "fast": result, "typical": result},
+                      "make flow at abc1234")
     lines = path.read_text().splitlines()
     data = [line for line in lines if not line.startswith("#")]
     print("\n" + "\n".join(lines[:8]))
@@ -78,7 +79,8 @@ def test_delay_file(tmp_path):
 def test_copy_adds_a_generated_header(tmp_path):
     result = flow.parse_corner(corner_report(), "slow")
     source, target = tmp_path / "d_delays.txt", tmp_path / "copy.txt"
-    flow.write_delays(source, {"slow": result, "fast": result, "typical": result}, "make flow at abc1234")
+    flow.write_delays(source, {"slow": result, "fast": result, "typical": result},
+                      "make flow at abc1234")
     flow.copy_delays(source, target)
     lines = target.read_text().splitlines()
     print("\n" + "\n".join(lines[:4]))
@@ -93,8 +95,9 @@ def test_copy_adds_a_generated_header(tmp_path):
     assert not target.exists()
 
 
-@pytest.mark.parametrize("line", ["ss 0 rise", "ss 0 rise 1.0 2.0", "ss 0 up 1.0000", "ss x rise 1.0",
-                                  "ss 0 rise -1.0000", "ss 0 rise 1e-9", "ss 12 rise 1.0000"])
+@pytest.mark.parametrize("line", ["ss 0 rise", "ss 0 rise 1.0 2.0", "ss 0 up 1.0000",
+                                  "ss x rise 1.0", "ss 0 rise -1.0000", "ss 0 rise 1e-9",
+                                  "ss 12 rise 1.0000"])
 def test_delay_line_that_does_not_parse(tmp_path, line):
     path = tmp_path / "d_delays.txt"
     path.write_text(f"# corner bit transition delay_ns\n{line}\n")

@@ -225,7 +225,7 @@ def uniform_delays(rise, fall=None):
 
 
 def write_delay_file(path, corners=("tt",), skip=(), extra=()):
-    """A D delay file with each bit rising at DELAY_RISE plus 10 ps a bit and falling at DELAY_FALL."""
+    """A D delay file, bit k rising at DELAY_RISE and falling at DELAY_FALL, each plus k * 10 ps."""
     lines = ["# made up for the test", "# corner bit transition delay_ns"]
     for corner in corners:
         for bit in range(10):
