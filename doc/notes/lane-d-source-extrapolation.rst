@@ -1,8 +1,8 @@
 D sources ramping past their last edge
 ======================================
 
-In the lane run at ss on 7586eb4, D4 at the mux input sagged from 1.71 V to about 0.6 V from
-72 ns on, with no edge in its words. The bench's report of the D edges against CLK250 showed it
+In the lane run at ss on 7586eb4, D4 at the mux input sagged from 1.71 V to 0.62 V by 73.2 ns,
+with no edge in its words. The bench's report of the D edges against CLK250 showed it
 as a falling edge 2.0 ns ahead of its routed delay, and a rising one 1.8 ns late.
 
 Cause
