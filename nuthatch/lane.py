@@ -35,6 +35,9 @@ def pulse_points(low, high, delay, period, stop):
         points += [(start, low), (start + CLOCK_EDGE, high), (start + CLOCK_EDGE + width, high),
                    (start + 2 * CLOCK_EDGE + width, low)]
         start += period
+
+    # hold the last level, because a B source's pwl runs on along its last segment
+    points.append((points[-1][0] + period, low))
     return points
 
 

@@ -414,9 +414,9 @@ def b_source_points(text):
 def test_clock_points():
     print("corners of a 800 ps clock with 50 ps edges from 1 ns to 3 ns")
     points = lane.pulse_points(0, "1.8", 1e-9, 800e-12, 3e-9)
-    times = [1.0, 1.05, 1.4, 1.45, 1.8, 1.85, 2.2, 2.25, 2.6, 2.65, 3.0, 3.05]
+    times = [1.0, 1.05, 1.4, 1.45, 1.8, 1.85, 2.2, 2.25, 2.6, 2.65, 3.0, 3.05, 3.85]
     assert [time for time, _ in points[1:]] == pytest.approx([t * 1e-9 for t in times])
-    assert [volts for _, volts in points] == [0] + [0, "1.8", "1.8", 0] * 3
+    assert [volts for _, volts in points] == [0] + [0, "1.8", "1.8", 0] * 3 + [0]
 
 
 def test_clock_sources_without_breakpoints():
