@@ -15,10 +15,6 @@ PARENTS = ("nh_slice", "nh_zcal", "nh_lane")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
-class Stopped(RuntimeError):
-    pass
-
-
 def leaf_cells():
     """Every leaf block file in spice/, parents left to the decks."""
     return sorted(p for p in (ROOT / "spice").glob("nh_*.spice") if p.stem not in PARENTS)
@@ -34,10 +30,9 @@ def assemble(deck_text, header_text, cells=None):
     return "\n".join(parts)
 
 
-def run(deck, out, header_text, cells=None, timeout=3600, stop=None, usage=None):
+def run(deck, out, header_text, cells=None, timeout=3600, usage=None):
     """Run one deck in its own folder and return the figures it printed.
 
-    Setting stop, a threading.Event, ends the run, which then raises Stopped.
     usage, a dict, receives the run's own CPU seconds as cpu_seconds.
     """
     out = pathlib.Path(out)
@@ -49,15 +44,13 @@ def run(deck, out, header_text, cells=None, timeout=3600, stop=None, usage=None)
     with open(streams[0], "w") as stdout, open(streams[1], "w") as stderr:
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=out, stdout=stdout,
                                    stderr=stderr)
-    returncode, seconds = wait(process, timeout, stop)
+    returncode, seconds = wait(process, timeout)
     log = "".join(stream.read_text() for stream in streams)
     for stream in streams:
         stream.unlink()
     (out / "run.log").write_text(log)
     if usage is not None:
         usage["cpu_seconds"] = seconds
-    if returncode is None:
-        raise Stopped(f"ngspice stopped on {deck}, as another run failed")
     failed = returncode != 0 or re.search(r"^\s*(Error|error):", log, re.M)
     if failed:
         raise RuntimeError(f"ngspice failed on {deck}, see {out / 'run.log'}")
@@ -75,8 +68,8 @@ def run(deck, out, header_text, cells=None, timeout=3600, stop=None, usage=None)
     return figures
 
 
-def wait(process, timeout, stop=None):
-    """Exit code and CPU seconds of a process, None for the code when stop was set.
+def wait(process, timeout):
+    """Exit code and CPU seconds of a process.
 
     The process is reaped with wait4, which gives its own resource use, so that
     runs side by side in threads can each count their time.
@@ -87,18 +80,12 @@ def wait(process, timeout, stop=None):
         if pid:
             process.returncode = os.waitstatus_to_exitcode(status)
             return process.returncode, usage.ru_utime + usage.ru_stime
-        late = time.monotonic() > deadline
-        if late or (stop is not None and stop.is_set()):
+        if time.monotonic() > deadline:
             process.kill()
-            _, status, usage = os.wait4(process.pid, 0)
+            _, status, _ = os.wait4(process.pid, 0)
             process.returncode = os.waitstatus_to_exitcode(status)
-            if late:
-                raise subprocess.TimeoutExpired(process.args, timeout)
-            return None, usage.ru_utime + usage.ru_stime
-        if stop is None:
-            time.sleep(0.2)
-        else:
-            stop.wait(0.2)
+            raise subprocess.TimeoutExpired(process.args, timeout)
+        time.sleep(0.2)
 
 
 def main():

@@ -75,8 +75,7 @@ def environment():
 def simulate(env, name, body, timeout=3600):
     """Run one deck in its own folder and return its figures.
 
-    The run's own CPU seconds go to env["cpu"][name]. Setting the event in
-    env["stop"], where there is one, ends the run.
+    The run's own CPU seconds go to env["cpu"][name].
     """
     folder = env["dir"] / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -84,22 +83,12 @@ def simulate(env, name, body, timeout=3600):
     deck.write_text(body)
     usage = {}
     try:
-        return rundeck.run(deck, folder / "run", env["header"], env["cells"], timeout,
-                           env.get("stop"), usage)
+        return rundeck.run(deck, folder / "run", env["header"], env["cells"], timeout, usage)
     except Exception as error:
         raise SimulationError(f"{name}: {error}") from error
     finally:
         if "cpu_seconds" in usage:
             env.setdefault("cpu", {})[name] = usage["cpu_seconds"]
-
-
-def stopped(error):
-    """Whether an error, or one behind it, is a run ended because another failed."""
-    while error is not None:
-        if isinstance(error, rundeck.Stopped):
-            return True
-        error = error.__cause__
-    return False
 
 
 def pad_capacitance(env):
