@@ -7,7 +7,7 @@ import sys
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
-from nuthatch import channel, ffe, measure, model, pulses, replay, sim, training, waveform
+from nuthatch import channel, ffe, measure, model, pulses, replay, sim, waveform
 from nuthatch.sim import (CHANNEL_LOSS_DB, CK_PERIOD, CLOCK_EDGE, CLOCK_START, COMPARE, D_DELAY,
                           IREF_AMP, MAX_LAG, PHASE_OFFSET, PHASE_PERIOD, RCAL_OHM, RTL_SKIP,
                           SKIP_BITS, UI, WORD_PERIOD)
@@ -174,7 +174,7 @@ def main():
 
         # Train on the model's 14 dB eyes, then run the lane with the trained codes
         found = pulses.run(env, codes, settled, held)
-        trained = training.train_line(found, CHANNEL_LOSS_DB)
+        trained = model.train_line(found, CHANNEL_LOSS_DB)
         modes = {cursor: trained[cursor] for cursor in ("main", "post", "pre")}
         data, _ = run_lane(env, words, modes, codes, settled)
         pulse_cpu, transient_cpu = env["cpu"]["pulses"], env["cpu"]["lane"]

@@ -4,12 +4,13 @@ import functools
 import math
 import pathlib
 import sys
+import time
 
 import numpy as np
 from scipy.signal import fftconvolve
 from scipy.special import log_ndtr, logsumexp, ndtr
 
-from nuthatch import channel, ffe, measure, pulses, replay, sim, waveform
+from nuthatch import channel, ffe, measure, pulses, replay, sim, training, waveform
 from nuthatch.sim import UI
 
 PHASES = 64
@@ -463,8 +464,7 @@ def compare(folder, vdd):
                                    sim.COMPARE)
 
     # Train again on the run's own pulses to get the split that the lane drove
-    from nuthatch import training
-    trained = training.train_line(result, sim.CHANNEL_LOSS_DB)
+    trained = train_line(result, sim.CHANNEL_LOSS_DB)
     modes = {cursor: trained[cursor] for cursor in ("main", "post", "pre")}
     agreement = lane_agreement(result, modes, sent, figures)
 
@@ -594,18 +594,110 @@ def lane_agreement(result, modes, sent, figures):
     return agreement_pct(eye["eye_height_mv"], figures["eye_height_mv"])
 
 
+# training on the model
+class ModelEye:
+    """Far-end eye reports of the model for the split that the registers hold.
+
+    Each report is kept in order in trace, and each split's eye is worked out once.
+    """
+
+    def __init__(self, registers, near, dcd_ps, loss):
+        self.registers = registers
+        self.loss = loss
+        self.eyes = {}
+        self.trace = []
+
+        # Take each cursor through the line once for both slot parities
+        self.far = [{cursor: far_pulse(slot_pulse(pulse, dcd_ps * 1e-12, parity), loss)
+                     for cursor, pulse in near.items()} for parity in (0, 1)]
+
+    def eye(self, main, post, pre, height_only=False):
+        key = (main, post, pre, height_only)
+        if key not in self.eyes:
+            modes = {"main": main, "post": post, "pre": pre}
+            even, odd = self.far
+            found = statistical_eye(combined_pulse(even, modes, odd),
+                                    combined_pulse(odd, modes, even), height_only=height_only)
+            names = ("height",) if height_only else ("height", "width", "log10_ber")
+            self.eyes[key] = {name: found[name] for name in names}
+        return self.eyes[key]
+
+    def report(self):
+        split = training.split_of(self.registers.word)
+        if split["main"] < 1:
+            return training.EYE_MISSING, 0.0
+        # Report the height alone, found near the pulse peak, which costs a third of a whole eye
+        found = self.eye(split["main"], split["post"], split["pre"], height_only=True)
+        height_mv = 1e3 * found["height"]
+        self.trace.append((self.loss, split["main"], split["post"], split["pre"], height_mv))
+        return (training.EYE_OPEN if height_mv > 0 else training.EYE_CLOSED), height_mv
+
+
+def train_line(found, loss, library=None):
+    """Training from reset on the model's eyes over one line, from a pulse run's result."""
+    if not isinstance(found, dict) or "pulses" not in found or "dcd_ps" not in found:
+        raise training.TrainingError("the training needs the pulse run's pulses and "
+                                     "duty-cycle error")
+    library = library or training.load()
+    registers = training.Registers()
+    far_end = ModelEye(registers, found["pulses"], found["dcd_ps"], loss)
+    begin = time.process_time()
+    status, result = training.run(registers, far_end.report, library)
+    seconds = time.process_time() - begin
+    if status != training.OK:
+        raise training.TrainingError(f"training on {loss:g} dB ended in "
+                                     f"{training.status_name(status, library)}")
+
+    # Check the applied codes against the chosen split
+    chosen = (result["main"], result["post"], result["pre"])
+    written = (result["mode1"] << 16) | result["mode0"]
+    if not registers.word == written == training.mode_word(*chosen):
+        raise training.TrainingError(f"training on {loss:g} dB left MODE_WORD "
+                                     f"{registers.word:06x} for {chosen[0]} main, {chosen[1]} "
+                                     f"post, {chosen[2]} pre")
+    eye = far_end.eye(*chosen)
+    training.say(f"{loss:g} dB: {chosen[0]} main, {chosen[1]} post, {chosen[2]} pre, eye "
+                 f"{result['eye_mv']:.2f} mV after {result['settings_tried']} settings, "
+                 f"{seconds:.0f} CPU s")
+    return {"main": chosen[0], "post": chosen[1], "pre": chosen[2], "eye_mv": result["eye_mv"],
+            "log10_ber": eye["log10_ber"], "width_ui": eye["width"],
+            "deemph_db": training.deemphasis_db(*chosen), "trace": far_end.trace,
+            "cpu_seconds": seconds}
+
+
+def training_figures(found, losses=LOSSES_DB, trace=None):
+    """Training rows of the model bench, the 14 dB line's error rate and the drop to 6 dB."""
+    if 14.0 not in losses or 6.0 not in losses:
+        raise training.TrainingError("the training rows need the 6 and 14 dB lines")
+    library = training.load()
+    trained = {loss: train_line(found, loss, library) for loss in losses}
+    rows = []
+    for loss, chosen in trained.items():
+        tag = f"{loss:g}db"
+        rows += [(f"trained_{cursor}_{tag}", str(chosen[cursor]))
+                 for cursor in ("main", "post", "pre")]
+        rows += [(f"trained_eye_height_{tag}_mv", f"{chosen['eye_mv']:.2f}"),
+                 (f"trained_deemph_{tag}_db", f"{chosen['deemph_db']:.2f}")]
+    rows += [("log10_ber", f"{trained[14.0]['log10_ber']:.2f}"),
+             ("deemph_drop_db", f"{trained[14.0]['deemph_db'] - trained[6.0]['deemph_db']:.2f}"),
+             ("training_cpu_seconds",
+              f"{sum(chosen['cpu_seconds'] for chosen in trained.values()):.0f}")]
+    if trace is not None:
+        training.write_trace(trace, [line for chosen in trained.values()
+                                     for line in chosen["trace"]])
+    return rows
+
+
 def bench(env):
     """Model bench: calibrate, run the slice pulses of this corner, print the eyes and training."""
-    # Import here, because the training's eye reports come from this module
-    from nuthatch import training
-
     codes, settled = sim.calibrate(env)
     modes = sim.choose_modes()
     result = pulses.run(env, codes, settled, modes)
     say(f"latency {result['latency_bits']} bits, fit residual {result['residual_pct']:.2f} % "
         f"of the peak, duty-cycle error {abs(result['dcd_ps']):.2f} ps, even slots "
         f"{'short' if result['dcd_ps'] > 0 else 'long'}")
-    rows = figures(result) + training.figures(result, trace=env["dir"] / "training" / "eyes.txt")
+    rows = figures(result) + training_figures(result,
+                                              trace=env["dir"] / "training" / "eyes.txt")
     for name, value in rows:
         print(f"{name} = {value}")
     print(f"cpu_seconds = {sim.cpu_seconds():.0f}")

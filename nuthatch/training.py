@@ -1,15 +1,14 @@
-"""Link training on the model"""
+"""Training library shim"""
 import argparse
 import ctypes
 import math
 import pathlib
 import subprocess
 import sys
-import time
 
 import numpy as np
 
-from nuthatch import ffe, model
+from nuthatch import ffe
 from nuthatch.rundeck import ROOT
 
 LIBRARY = ROOT / "build" / "train" / "libnh_train.so"
@@ -26,13 +25,13 @@ MODE_CODES = {0: "off", 1: "pre", 2: "main", 3: "post"}
 OK, FAILED_CALIBRATION, TIMED_OUT, BAD_EYE, NO_REPORT, BAD_ARGUMENT, NO_EYE = range(0, -7, -1)
 EYE_OPEN, EYE_CLOSED, EYE_MISSING = 0, 1, 2
 
-SWING_MV = 1e3 * model.SWING
+SWING_MV = 1800.0
 POLL_LIMIT = 1000
 MAX_POST = 10
 MAX_PRE = 3
 
 
-class TrainingError(model.ModelError):
+class TrainingError(RuntimeError):
     pass
 
 
@@ -181,45 +180,6 @@ class Registers:
             self.timing = value
 
 
-class ModelEye:
-    """Far-end eye reports of the model for the split that the registers hold.
-
-    Each report is kept in order in trace, and each split's eye is worked out once.
-    """
-
-    def __init__(self, registers, near, dcd_ps, loss):
-        self.registers = registers
-        self.loss = loss
-        self.eyes = {}
-        self.trace = []
-
-        # Take each cursor through the line once for both slot parities
-        self.far = [{cursor: model.far_pulse(model.slot_pulse(pulse, dcd_ps * 1e-12, parity), loss)
-                     for cursor, pulse in near.items()} for parity in (0, 1)]
-
-    def eye(self, main, post, pre, height_only=False):
-        key = (main, post, pre, height_only)
-        if key not in self.eyes:
-            modes = {"main": main, "post": post, "pre": pre}
-            even, odd = self.far
-            found = model.statistical_eye(model.combined_pulse(even, modes, odd),
-                                          model.combined_pulse(odd, modes, even),
-                                          height_only=height_only)
-            names = ("height",) if height_only else ("height", "width", "log10_ber")
-            self.eyes[key] = {name: found[name] for name in names}
-        return self.eyes[key]
-
-    def report(self):
-        split = split_of(self.registers.word)
-        if split["main"] < 1:
-            return EYE_MISSING, 0.0
-        # Report the height alone, found near the pulse peak, which costs a third of a whole eye
-        found = self.eye(split["main"], split["post"], split["pre"], height_only=True)
-        height_mv = 1e3 * found["height"]
-        self.trace.append((self.loss, split["main"], split["post"], split["pre"], height_mv))
-        return (EYE_OPEN if height_mv > 0 else EYE_CLOSED), height_mv
-
-
 def run(registers, report, library=None, swing_mv=SWING_MV, poll_limit=POLL_LIMIT):
     """nh_train on a register model, report() giving (code, height_mv) for the applied setting.
 
@@ -264,57 +224,6 @@ def run(registers, report, library=None, swing_mv=SWING_MV, poll_limit=POLL_LIMI
 
 def status_name(status, library=None):
     return (library or load()).nh_train_status_name(status).decode()
-
-
-def train_line(found, loss, library=None):
-    """Training from reset on the model's eyes over one line, from a pulse run's result."""
-    if not isinstance(found, dict) or "pulses" not in found or "dcd_ps" not in found:
-        raise TrainingError("the training needs the pulse run's pulses and duty-cycle error")
-    library = library or load()
-    registers = Registers()
-    far_end = ModelEye(registers, found["pulses"], found["dcd_ps"], loss)
-    begin = time.process_time()
-    status, result = run(registers, far_end.report, library)
-    seconds = time.process_time() - begin
-    if status != OK:
-        raise TrainingError(f"training on {loss:g} dB ended in {status_name(status, library)}")
-
-    # Check the applied codes against the chosen split
-    chosen = (result["main"], result["post"], result["pre"])
-    written = (result["mode1"] << 16) | result["mode0"]
-    if not registers.word == written == mode_word(*chosen):
-        raise TrainingError(f"training on {loss:g} dB left MODE_WORD {registers.word:06x} "
-                            f"for {chosen[0]} main, {chosen[1]} post, {chosen[2]} pre")
-    eye = far_end.eye(*chosen)
-    say(f"{loss:g} dB: {chosen[0]} main, {chosen[1]} post, {chosen[2]} pre, eye "
-        f"{result['eye_mv']:.2f} mV after {result['settings_tried']} settings, "
-        f"{seconds:.0f} CPU s")
-    return {"main": chosen[0], "post": chosen[1], "pre": chosen[2], "eye_mv": result["eye_mv"],
-            "log10_ber": eye["log10_ber"], "width_ui": eye["width"],
-            "deemph_db": deemphasis_db(*chosen), "trace": far_end.trace, "cpu_seconds": seconds}
-
-
-# figures of the model bench
-def figures(found, losses=model.LOSSES_DB, trace=None):
-    """Training rows of the model bench, the 14 dB line's error rate and the drop to 6 dB."""
-    if 14.0 not in losses or 6.0 not in losses:
-        raise TrainingError("the training rows need the 6 and 14 dB lines")
-    library = load()
-    trained = {loss: train_line(found, loss, library) for loss in losses}
-    rows = []
-    for loss, chosen in trained.items():
-        tag = f"{loss:g}db"
-        rows += [(f"trained_{cursor}_{tag}", str(chosen[cursor]))
-                 for cursor in ("main", "post", "pre")]
-        rows += [(f"trained_eye_height_{tag}_mv", f"{chosen['eye_mv']:.2f}"),
-                 (f"trained_deemph_{tag}_db", f"{chosen['deemph_db']:.2f}")]
-    rows += [("log10_ber", f"{trained[14.0]['log10_ber']:.2f}"),
-             ("deemph_drop_db", f"{trained[14.0]['deemph_db'] - trained[6.0]['deemph_db']:.2f}"),
-             ("training_cpu_seconds",
-              f"{sum(chosen['cpu_seconds'] for chosen in trained.values()):.0f}")]
-    if trace is not None:
-        write_trace(trace, [line for chosen in trained.values() for line in chosen["trace"]])
-    return rows
 
 
 # eye table

@@ -273,7 +273,7 @@ def fake_bench(tmp_path, monkeypatch, sent_ui, delay_ui, swing_cm):
         env.setdefault("cpu", {})["pulses"] = 100.0
 
     monkeypatch.setattr(lane.pulses, "run", pulse_run)
-    monkeypatch.setattr(lane.training, "train_line", lambda found, loss: {
+    monkeypatch.setattr(lane.model, "train_line", lambda found, loss: {
         "main": 4, "post": 7, "pre": 1, "cpu_seconds": 30.0})
     monkeypatch.setattr(lane.model, "lane_agreement", lambda found, modes, sent, figures: 5.0)
 

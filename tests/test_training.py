@@ -57,6 +57,11 @@ def test_mode_words_match_mode_codes(library, split):
                                                                           split))
 
 
+def test_swing_is_the_model_swing():
+    print("eye reports are bounded by the model's full swing")
+    assert training.SWING_MV == 1e3 * model.SWING
+
+
 def test_bring_up_then_sweep(library):
     print("bring-up from stale flags with PRBS on, then every setting once, tallest applied")
     registers = training.Registers(prbs_en=True, calibrated=True, busy_reads=4)
@@ -251,7 +256,7 @@ def test_model_eye_reports_follow_the_registers():
     print("the model's report is the statistical eye's height of the split in MODE_WORD")
     near = edge_pulses()
     registers = training.Registers()
-    far_end = training.ModelEye(registers, near, 3.0, 14.0)
+    far_end = model.ModelEye(registers, near, 3.0, 14.0)
     assert far_end.report()[0] == training.EYE_MISSING
     registers.flags = training.CAL_DONE
     hold(registers, 5, 6, 1)
@@ -308,8 +313,8 @@ def test_bench_rows_from_trained_lines(tmp_path, monkeypatch):
                 "log10_ber": -20.0 - loss, "deemph_db": training.deemphasis_db(main, post, pre),
                 "trace": [(loss, main, post, pre, 100.0 + loss)], "cpu_seconds": 2.0}
 
-    monkeypatch.setattr(training, "train_line", trained)
-    rows = dict(training.figures({}, trace=tmp_path / "eyes.txt"))
+    monkeypatch.setattr(model, "train_line", trained)
+    rows = dict(model.training_figures({}, trace=tmp_path / "eyes.txt"))
     assert float(rows["log10_ber"]) == pytest.approx(-34.0)
     assert float(rows["deemph_drop_db"]) == pytest.approx(9.54 - 2.50, abs=0.01)
     assert rows["trained_main_17db"] == "1" and rows["trained_post_14db"] == "8"
@@ -317,13 +322,13 @@ def test_bench_rows_from_trained_lines(tmp_path, monkeypatch):
     assert float(rows["training_cpu_seconds"]) == 6
     assert [line[0] for line in training.read_trace(tmp_path / "eyes.txt")] == [6.0, 14.0, 17.0]
     with pytest.raises(training.TrainingError, match="6 and 14"):
-        training.figures({}, losses=(14.0, 17.0))
+        model.training_figures({}, losses=(14.0, 17.0))
 
 
 def test_train_line_fails_on_an_error_status(monkeypatch, library):
     print("a training that ends in an error, or has no pulses, fails with no split")
     with pytest.raises(training.TrainingError, match="pulse run"):
-        training.train_line(None, 14.0, library)
+        model.train_line(None, 14.0, library)
 
     class Silent:
         def __init__(self, registers, near, dcd_ps, loss):
@@ -332,6 +337,6 @@ def test_train_line_fails_on_an_error_status(monkeypatch, library):
         def report(self):
             return training.EYE_MISSING, 0.0
 
-    monkeypatch.setattr(training, "ModelEye", Silent)
+    monkeypatch.setattr(model, "ModelEye", Silent)
     with pytest.raises(training.TrainingError, match="no eye report"):
-        training.train_line({"pulses": {}, "dcd_ps": 0.0}, 14.0, library)
+        model.train_line({"pulses": {}, "dcd_ps": 0.0}, 14.0, library)

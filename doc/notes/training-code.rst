@@ -91,6 +91,11 @@ the scikit-rf channel, 2 mV rms noise, 2 ps rms random jitter and the measured d
 and it gives the eye height at 1e-12. The shim passes a swing of 1800 mV, the differential
 peak-to-peak swing of the driver, as the tallest believable eye.
 
+The shim itself holds the library's types, the register model and the MODE_WORD packing, and it
+imports nothing of the model. The eye reports (``ModelEye``) and the training of one line
+(``train_line``) are placed in ``nuthatch/model.py``, which imports the shim, so imports run one
+way and the cocotb bench can take the shim without the model.
+
 The model bench trains on each line from reset and prints the rows below, besides its own eye
 figures for the linear split. The error rate is the model's bound at the eye centre
 (``model-eye-grid.rst``), which makes it an estimate under the noise and jitter above.
