@@ -64,6 +64,11 @@ def load(path=LIBRARY):
     stale = [source.name for source in SOURCES if source.stat().st_mtime > built]
     if stale:
         raise TrainingError(f"{path} is older than {', '.join(stale)}, rebuild it with make train")
+    return open_library(path)
+
+
+def open_library(path):
+    """The training library at path with its functions' prototypes set."""
     library = ctypes.CDLL(str(path))
     library.nh_train.argtypes = [ctypes.c_void_p, READ, WRITE, EYE, ctypes.POINTER(Limits),
                                  ctypes.POINTER(Result)]
@@ -87,6 +92,24 @@ def split_of(word):
     """Counts of main, post and pre slices in a MODE_WORD."""
     names = [MODE_CODES[(word >> (2 * index)) & 3] for index in range(ffe.SLICES)]
     return {cursor: names.count(cursor) for cursor in ("main", "post", "pre")}
+
+
+def setting_of(word):
+    """(main, post, pre) of a MODE_WORD laid out as mode_word lays it, else None."""
+    main = post = pre = 0
+    for index in range(ffe.SLICES):
+        name = MODE_CODES[(word >> (2 * index)) & 3]
+        if name == "main" and post == pre == 0 and index == main:
+            main += 1
+        elif name == "post" and pre == 0 and index == main + post:
+            post += 1
+        elif name == "pre" and index == main + post + pre:
+            pre += 1
+        elif name != "off":
+            return None
+    if word >> (2 * ffe.SLICES) or main + post + pre != ffe.SLICES:
+        return None
+    return main, post, pre
 
 
 def settings():

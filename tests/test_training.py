@@ -57,6 +57,24 @@ def test_mode_words_match_mode_codes(library, split):
                                                                           split))
 
 
+@pytest.mark.parametrize("split", [(12, 0, 0), (9, 3, 0), (1, 10, 1), (1, 8, 3), (5, 4, 3)])
+def test_mode_word_round_trip(split):
+    word = training.mode_word(*split)
+    print(f"main {split[0]} post {split[1]} pre {split[2]}: {word:06x}")
+    assert training.setting_of(word) == split
+    assert training.split_of(word) == dict(zip(("main", "post", "pre"), split))
+
+
+def test_setting_of_refuses_other_words():
+    print("a word out of the training's slice order, short of twelve or too wide has no setting")
+    good = training.mode_word(8, 3, 1)
+    assert training.setting_of(0) is None
+    assert training.setting_of(good & ~0x3) is None
+    assert training.setting_of(good ^ 0x3 << 20) is None
+    assert training.setting_of(training.mode_word(9, 0, 3) ^ 0x2 << 20) is None
+    assert training.setting_of(good | 1 << 24) is None
+
+
 def test_swing_is_the_model_swing():
     print("eye reports are bounded by the model's full swing")
     assert training.SWING_MV == 1e3 * model.SWING

@@ -1,12 +1,13 @@
 """Training bench table, mode words and parsers"""
 import importlib.util
+import os
 import pathlib
 import subprocess
 import sys
 
 import pytest
 
-from nuthatch import ffe, logic
+from nuthatch import logic, training
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("training_bench",
@@ -26,7 +27,7 @@ def table_lines(height=lambda main, post, pre: 300.0 - 10 * abs(post - 3) - 20 *
     lines = ["# made by table_lines() in tests/test_training_bench.py",
              "# loss_db main post pre eye_mv"]
     for loss in (6, 14):
-        for main, post, pre in training_bench.sweep():
+        for main, post, pre in training.settings():
             eye = height(main, post, pre) if loss == 14 else 400.0 - post
             lines.append(f"{loss} {main} {post} {pre} {eye:.3f}")
     return lines
@@ -38,12 +39,21 @@ def write_table(tmp_path, lines):
     return path
 
 
-def test_sweep_has_every_setting():
-    settings = training_bench.sweep()
-    print(f"\n{len(settings)} settings")
-    assert len(settings) == 41
-    assert (12, 0, 0) in settings and (1, 10, 1) in settings and (1, 8, 3) in settings
-    assert all(main >= 1 and main + post + pre == 12 for main, post, pre in settings)
+def test_bench_takes_the_shim_from_any_folder(tmp_path):
+    print("\nthe bench loads from another folder with no PYTHONPATH and uses the shim's own types")
+    script = ("import importlib.util, sys\n"
+              f"spec = importlib.util.spec_from_file_location('bench', {str(spec.origin)!r})\n"
+              "bench = importlib.util.module_from_spec(spec)\n"
+              "spec.loader.exec_module(bench)\n"
+              "print(bench.Limits.__module__, bench.mode_word.__module__, "
+              "sys.modules['nuthatch.training'].__file__)\n")
+    environment = {name: value for name, value in os.environ.items() if name != "PYTHONPATH"}
+    result = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert result.stdout.split() == ["nuthatch.training", "nuthatch.training",
+                                     str(ROOT / "nuthatch" / "training.py")]
 
 
 def test_table_reads_one_loss(tmp_path):
@@ -88,25 +98,6 @@ def test_closed_eyes_never_win(tmp_path):
     closed = table_lines(lambda *_: -1.0)
     with pytest.raises(training_bench.TableError):
         training_bench.read_table(write_table(tmp_path, closed))
-
-
-def test_mode_word_follows_ffe_codes():
-    for main, post, pre in [(12, 0, 0), (9, 3, 0), (1, 10, 1), (1, 8, 3), (5, 4, 3)]:
-        word = training_bench.mode_word(main, post, pre)
-        packed = sum((high << 1 | low) << (2 * slice)
-                     for slice, (high, low) in enumerate(ffe.mode_codes(main, post, pre)))
-        print(f"main {main} post {post} pre {pre}: {word:06x}")
-        assert word == packed
-        assert training_bench.decode_mode(word) == (main, post, pre)
-
-
-def test_decode_refuses_other_words():
-    good = training_bench.mode_word(8, 3, 1)
-    assert training_bench.decode_mode(0) is None
-    assert training_bench.decode_mode(good & ~0x3) is None
-    assert training_bench.decode_mode(good ^ 0x3 << 20) is None
-    assert training_bench.decode_mode(training_bench.mode_word(9, 0, 3) ^ 0x2 << 20) is None
-    assert training_bench.decode_mode(good | 1 << 24) is None
 
 
 def test_training_run_parsed():

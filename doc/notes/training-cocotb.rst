@@ -6,7 +6,10 @@ through cocotb. Its top, rtl/tb/cocotb/nh_train_top.sv, holds nh_tx_logic, a CLK
 the logic testbench's calibration model (rtl/tb/nh_zcal_model.sv), so bring-up ends exactly as in
 the logic testbench, from the window table tests/cases/zcal_windows.txt. The Python side,
 tests/cocotb/training_bench.py, loads libnh_train.so with ctypes and calls ``nh_train`` in a
-bridge thread (``cocotb.task.bridge``). Each read or write callback from C becomes one access on
+bridge thread (``cocotb.task.bridge``). It takes the ctypes types, the register and status codes,
+the MODE_WORD packing and its decode from the shim, nuthatch/training.py, which imports nothing of
+the model. vvp starts the bench in its run folder, so the bench puts its own tree first on the
+Python path before it imports the shim. Each read or write callback from C becomes one access on
 the register bus, started at a falling edge of CLK125 and two word clocks long, in the same way as
 ``read_reg`` and ``write_reg`` of the logic testbench. The simulator is held while C runs between
 accesses, so simulated time moves only through bus accesses and eye reports.
@@ -37,8 +40,8 @@ follows the header's codes:
    * - anything else, for example every slice off or a main slice after a post slice
      - no report (2)
 
-The bench passes a swing limit of 1800 mV (``SWING`` of nuthatch/model.py) and a limit of 100000
-STATUS reads.
+The bench passes a swing limit of 1800 mV (``SWING_MV`` of nuthatch/training.py) and a limit of
+100000 STATUS reads.
 
 Cases
 -----

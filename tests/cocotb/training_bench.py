@@ -3,26 +3,24 @@ import ctypes
 import math
 import os
 import pathlib
+import sys
 
 import cocotb
 from cocotb.task import bridge, resume
 from cocotb.triggers import ClockCycles, FallingEdge
 
-LOSS_DB = 14.0
-SLICES = 12
-SWING_MV = 1800.0
-POLL_LIMIT = 100_000
-MODE_BITS = {"off": 0, "pre": 1, "main": 2, "post": 3}
+# Put this tree's package first, because vvp starts the bench in its run folder
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
-# Registers and bits
-CTRL = 0x1
-STATUS = 0x2
-TIMING = 0x6
-PRBS_EN = 0x2
-BUSY = 0x1
-CAL_DONE = 0x2
-CAL_FAIL = 0x4
-TIMEOUT = 0x8
+from nuthatch.ffe import SLICES
+from nuthatch.training import (BAD_ARGUMENT, BAD_EYE, BUSY, CAL_DONE, CAL_FAIL, CTRL, EYE,
+                               EYE_CLOSED, EYE_MISSING, EYE_OPEN, FAILED_CALIBRATION, NO_EYE,
+                               NO_REPORT, OK, PRBS_EN, READ, STATUS, SWING_MV, TIMED_OUT, TIMEOUT,
+                               TIMING, WRITE, Limits, Result, mode_word, open_library, setting_of,
+                               settings)
+
+LOSS_DB = 14.0
+POLL_LIMIT = 100_000
 SETTLE_WORDS = 1250
 SHORT_TIMEOUT_WORDS = 2000
 
@@ -31,21 +29,14 @@ SHORT_TIMEOUT_WORDS = 2000
 TIED = [(9, 0, 3), (10, 1, 1), (9, 3, 0)]
 TIED_WINNER = (10, 1, 1)
 
-# Training status and eye report codes
-STATUS_NAMES = {0: "ok", -1: "cal_fail", -2: "timeout", -3: "bad_eye", -4: "no_report",
-                -5: "bad_argument", -6: "no_eye"}
-OK, FAILED_CAL, TIMED_OUT, BAD_EYE, NO_REPORT, NO_EYE = 0, -1, -2, -3, -4, -6
-EYE_OPEN, EYE_CLOSED, EYE_MISSING = 0, 1, 2
+# Status names in the log
+STATUS_NAMES = {OK: "ok", FAILED_CALIBRATION: "cal_fail", TIMED_OUT: "timeout",
+                BAD_EYE: "bad_eye", NO_REPORT: "no_report", BAD_ARGUMENT: "bad_argument",
+                NO_EYE: "no_eye"}
 
 
 class TableError(Exception):
     """An eye table that is missing, unparsed or short."""
-
-
-def sweep():
-    """Every (main, post, pre) that training tries."""
-    return [(SLICES - post - pre, post, pre) for post in range(11) for pre in range(4)
-            if SLICES - post - pre >= 1]
 
 
 def read_table(path, loss_db=LOSS_DB):
@@ -74,7 +65,7 @@ def read_table(path, loss_db=LOSS_DB):
         if setting in eyes:
             raise TableError(f"{path}:{number}: {setting} is listed twice at {loss_db:g} dB")
         eyes[setting] = eye
-    missing = [setting for setting in sweep() if setting not in eyes]
+    missing = [setting for setting in settings() if setting not in eyes]
     if missing:
         raise TableError(f"{path} lacks {len(missing)} settings at {loss_db:g} dB, "
                          f"first {missing[0]}")
@@ -85,60 +76,12 @@ def read_table(path, loss_db=LOSS_DB):
 
 def best_settings(eyes):
     """Tallest open eye, and among equal eyes the least post plus pre."""
-    heights = [eyes[setting] for setting in sweep() if eyes[setting] > 0]
+    heights = [eyes[setting] for setting in settings() if eyes[setting] > 0]
     if not heights:
         return []
-    tied = [setting for setting in sweep() if eyes[setting] == max(heights)]
+    tied = [setting for setting in settings() if eyes[setting] == max(heights)]
     least = min(post + pre for _, post, pre in tied)
     return [setting for setting in tied if setting[1] + setting[2] == least]
-
-
-def mode_word(main, post, pre):
-    """MODE_WORD of a split: main slices from slice 0, then post, pre and off."""
-    order = ["main"] * main + ["post"] * post + ["pre"] * pre
-    order += ["off"] * (SLICES - len(order))
-    return sum(MODE_BITS[name] << (2 * slice) for slice, name in enumerate(order))
-
-
-def decode_mode(word):
-    """Split held by a MODE_WORD, or None when it is no split that training makes."""
-    main = post = pre = 0
-    for slice in range(SLICES):
-        code = word >> (2 * slice) & 3
-        if code == MODE_BITS["main"] and post == pre == 0 and slice == main:
-            main += 1
-        elif code == MODE_BITS["post"] and pre == 0 and slice == main + post:
-            post += 1
-        elif code == MODE_BITS["pre"] and slice == main + post + pre:
-            pre += 1
-        elif code != MODE_BITS["off"]:
-            return None
-    if word >> (2 * SLICES) or main + post + pre != SLICES:
-        return None
-    return main, post, pre
-
-
-class Limits(ctypes.Structure):
-    _fields_ = [("swing_mv", ctypes.c_double), ("poll_limit", ctypes.c_uint32)]
-
-
-class Result(ctypes.Structure):
-    _fields_ = [("main", ctypes.c_int), ("post", ctypes.c_int), ("pre", ctypes.c_int),
-                ("eye_mv", ctypes.c_double), ("mode0", ctypes.c_uint32),
-                ("mode1", ctypes.c_uint32), ("settings_tried", ctypes.c_int)]
-
-
-READ_FN = ctypes.CFUNCTYPE(ctypes.c_uint32, ctypes.c_void_p, ctypes.c_uint32)
-WRITE_FN = ctypes.CFUNCTYPE(None, ctypes.c_void_p, ctypes.c_uint32, ctypes.c_uint32)
-EYE_FN = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.POINTER(ctypes.c_double))
-
-
-def load_library(path):
-    library = ctypes.CDLL(str(path))
-    library.nh_train.argtypes = [ctypes.c_void_p, READ_FN, WRITE_FN, EYE_FN,
-                                 ctypes.POINTER(Limits), ctypes.POINTER(Result)]
-    library.nh_train.restype = ctypes.c_int
-    return library
 
 
 class Bus:
@@ -187,7 +130,7 @@ class FarEnd:
         # Wait for MODE to take MODE_WORD at the next word boundary
         await ClockCycles(self.top.CLK125, 2)
         value = self.top.MODE.value
-        setting = decode_mode(value.to_unsigned()) if value.is_resolvable else None
+        setting = setting_of(value.to_unsigned()) if value.is_resolvable else None
         self.reported.append(setting)
         if self.silent or setting not in self.eyes:
             return EYE_MISSING, 0.0
@@ -255,7 +198,7 @@ class Bench:
                 return EYE_MISSING
             return code
 
-        callbacks = READ_FN(read), WRITE_FN(write), EYE_FN(eye)
+        callbacks = READ(read), WRITE(write), EYE(eye)
         limits = Limits(swing_mv, POLL_LIMIT)
         result = Result(-1, -1, -1, math.nan, 0, 0, -1)
 
@@ -313,11 +256,11 @@ class Bench:
         self.check(sent == word, f"MODE {sent} after training, chosen split gives {word}")
 
         reported = far_end.reported
-        self.check(sorted(setting for setting in reported if setting) == sorted(sweep())
-                   and len(reported) == len(sweep()),
-                   f"{len(reported)} eye reports, {len(set(reported) & set(sweep()))} "
-                   f"settings of the {len(sweep())} in the sweep")
-        self.check(result.settings_tried == len(sweep()),
+        self.check(sorted(setting for setting in reported if setting) == sorted(settings())
+                   and len(reported) == len(settings()),
+                   f"{len(reported)} eye reports, {len(set(reported) & set(settings()))} "
+                   f"settings of the {len(settings())} in the sweep")
+        self.check(result.settings_tried == len(settings()),
                    f"{result.settings_tried} settings tried")
 
     async def tie(self):
@@ -342,7 +285,7 @@ class Bench:
         await self.reset("open")
         far_end = FarEnd(self.top, self.eyes)
         status, result = await self.train(far_end)
-        await self.expect_error(status, result, FAILED_CAL)
+        await self.expect_error(status, result, FAILED_CALIBRATION)
         register = await self.bus.read(STATUS)
         self.check(register & (BUSY | CAL_DONE | CAL_FAIL | TIMEOUT) == CAL_FAIL,
                    f"STATUS {register:#06x} after bring-up")
@@ -365,7 +308,7 @@ class Bench:
         self.check(status == expected, f"status {STATUS_NAMES.get(status, status)}, "
                                        f"not {STATUS_NAMES[expected]}")
         chosen = (result.main, result.post, result.pre)
-        self.check(chosen not in sweep() and result.mode0 == result.mode1 == 0,
+        self.check(chosen not in settings() and result.mode0 == result.mode1 == 0,
                    f"result holds {chosen}, MODE1 {result.mode1:#x} MODE0 {result.mode0:#x}")
         held, sent = await self.mode_outputs()
         self.check(held == 0 and sent == 0, f"slices not off, MODE_WORD {held} MODE {sent}")
@@ -395,7 +338,7 @@ class Bench:
         far_end = FarEnd(self.top, {setting: -1.0 for setting in self.eyes})
         status, result = await self.train(far_end)
         await self.expect_error(status, result, NO_EYE)
-        self.check(len(far_end.reported) == len(sweep()),
+        self.check(len(far_end.reported) == len(settings()),
                    f"{len(far_end.reported)} eye reports in a closed sweep")
 
 
@@ -405,7 +348,7 @@ async def training(top):
     table_path = pathlib.Path(os.environ["NH_TRAIN_TABLE"])
     cases = {"good": int(cocotb.plusargs["good_case"]), "open": int(cocotb.plusargs["open_case"])}
     eyes = read_table(table_path)
-    library = load_library(library_path)
+    library = open_library(library_path)
     print(f"training: {library_path.name} against the register RTL, {len(eyes)} settings "
           f"at {LOSS_DB:g} dB from {table_path}", flush=True)
 
