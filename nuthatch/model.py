@@ -3,6 +3,7 @@ import argparse
 import functools
 import math
 import pathlib
+import re
 import sys
 import time
 
@@ -441,9 +442,29 @@ def cursors_at_peak(pulse, count):
     return samples[peak // PHASES - count:]
 
 
-def compare(folder, vdd):
-    """Model against a recorded lane run: eye heights and the cursors of each."""
+def recorded_split(folder):
+    """Split that the lane bench printed in its run folder's command.log."""
+    path = pathlib.Path(folder) / "command.log"
+    text = path.read_text()
+    modes = {}
+    for cursor in ("main", "post", "pre"):
+        found = re.findall(rf"^slices_{cursor} = (\d+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise ModelError(f"{path} holds {len(found)} slices_{cursor} lines, give the split "
+                             "with --split")
+        modes[cursor] = int(found[0])
+    return modes
+
+
+def compare(folder, vdd, split=None):
+    """Model against a recorded lane run: eye heights and the cursors of each.
+
+    split is the (main, post, pre) that the lane drove, by default the one its log holds.
+    """
     folder = pathlib.Path(folder)
+    modes = recorded_split(folder) if split is None else dict(zip(("main", "post", "pre"), split))
+    if modes["main"] < 1 or min(modes.values()) < 0 or sum(modes.values()) != ffe.SLICES:
+        raise ModelError(f"no split of the slices: {modes}")
     names = ["v(txp)", "v(txn)"] + [f"v({line}0)" for line in pulses.GATE_LINES]
     run = waveform.read_wrdata(folder / "pulses" / "run" / "pulses.txt", names,
                                min_rows=200, single_scale=True)
@@ -463,9 +484,6 @@ def compare(folder, vdd):
     figures = measure.lane_figures(data["time"], far, sent, UI, t_first, sim.MAX_LAG,
                                    sim.COMPARE)
 
-    # Train again on the run's own pulses to get the split that the lane drove
-    trained = train_line(result, sim.CHANNEL_LOSS_DB)
-    modes = {cursor: trained[cursor] for cursor in ("main", "post", "pre")}
     agreement = lane_agreement(result, modes, sent, figures)
 
     # Fit the lane's own far end and set its cursors beside the model's
@@ -545,6 +563,8 @@ def main():
     command = commands.add_parser("compare", help="model against a recorded lane run folder")
     command.add_argument("folder")
     command.add_argument("--vdd", type=float, default=1.8)
+    command.add_argument("--split", type=int, nargs=3, metavar=("MAIN", "POST", "PRE"),
+                         help="slices of each cursor that the lane drove (default: its log's)")
     command = commands.add_parser("plot", help="statistical eye of a model bench run folder")
     command.add_argument("folder")
     command.add_argument("out")
@@ -553,7 +573,7 @@ def main():
     args = parser.parse_args()
     try:
         if args.command == "compare":
-            compare(args.folder, args.vdd)
+            compare(args.folder, args.vdd, args.split)
         else:
             plot(args.folder, args.out, args.vdd, args.title)
     except (ModelError, pulses.PulseError, measure.MeasureError, waveform.WaveformError,

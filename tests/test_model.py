@@ -597,3 +597,18 @@ def test_fitted_pulse_recovers_a_known_fir():
     voltage[300] = np.nan
     with pytest.raises((model.ModelError, measure.MeasureError)):
         model.fitted_pulse(time, voltage, bits, 0.0, before=4, after=12)
+
+
+def test_compare_takes_the_recorded_split(tmp_path):
+    print("compare reads the split from the lane's log, and refuses a log without one")
+    (tmp_path / "command.log").write_text("lane: corner tt\nslices_main = 3\nslices_post = 8\n"
+                                          "slices_pre = 1\nslices_main_14db = 4\n")
+    assert model.recorded_split(tmp_path) == {"main": 3, "post": 8, "pre": 1}
+    (tmp_path / "command.log").write_text("slices_main = 3\nslices_post = 8\n")
+    with pytest.raises(model.ModelError, match="slices_pre"):
+        model.recorded_split(tmp_path)
+
+    print("a given split that is no split of the twelve slices fails before any file is read")
+    for split in ((0, 11, 1), (4, 7, 2), (5, -1, 8)):
+        with pytest.raises(model.ModelError, match="no split"):
+            model.compare(tmp_path / "none", 1.8, split)

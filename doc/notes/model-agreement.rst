@@ -18,9 +18,11 @@ compared, because it sits about 20 % below a 136-bit eye for the same pulse.
 You can repeat the comparison on a finished lane run, without running
 ngspice, with ``python3 -m nuthatch.model compare FOLDER --vdd VDD``, where FOLDER is the
 lane bench's run folder (``build/signoff/nuthatch.sim.lane/spec/lane/tt``
-after ``make lane``). It also fits the lane's own far and near ends with one
-linear pulse each by least squares, prints the far-end cursors beside the
-model's and the residual of each fit.
+after ``make lane``). It takes the split that the lane drove from the
+``slices_main``, ``slices_post`` and ``slices_pre`` lines of the folder's
+``command.log``, or from ``--split MAIN POST PRE``. It also fits the lane's own
+far and near ends with one linear pulse each by least squares, prints the
+far-end cursors beside the model's and the residual of each fit.
 
 Results at tt
 -------------
