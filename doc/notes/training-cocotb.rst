@@ -118,7 +118,7 @@ failures.
 Results
 -------
 
-These runs are RTL simulations in Icarus of commit bde0321, with the eye table that ``make
+These runs are RTL simulations in Icarus of commit d9609e8, with the eye table that ``make
 training-table`` wrote from the model bench at tt on commit e77823f (model eyes, as the table's
 header says).
 
@@ -132,19 +132,19 @@ header says).
    * - ``signoff sim signoff/nuthatch.toml logic``
      - 42
      - 0
-     - 56.9 for the whole logic bench
+     - 54.1 for the whole logic bench
    * - ``make training-bench``
      - 42
      - 0
-     - 21.9
+     - 21.0
 
 On the committed table the training chose 3 main, 8 post and 1 pre slices at 283.26 mV, which is
 the tallest of the 27 open eyes on the 14 dB line. Bring-up took 5010 STATUS reads on the good
 RCAL and 10644 on the open one.
 
-To see that the checks fail, the bench was also run on two changed copies that are not in the
-tree. With the tie rule of nh_train.c reversed it printed ``training_failures = 2`` (the tie
-case), and with APPLY removed from the MODE_WORD load in nh_regs.sv it printed
+To see that the checks fail, the bench of d9609e8 was also run on two changed copies that are
+not in the tree. With the tie rule of nh_train.c reversed it printed ``training_failures = 2``
+(the tie case), and with APPLY removed from the MODE_WORD load in nh_regs.sv it printed
 ``training_failures = 19``. No planted fault aims at the logic_training row in the sign-off
 configuration.
 
