@@ -6,7 +6,10 @@ through cocotb. Its top, rtl/tb/cocotb/nh_train_top.sv, holds nh_tx_logic, a CLK
 the logic testbench's calibration model (rtl/tb/nh_zcal_model.sv), so bring-up ends exactly as in
 the logic testbench, from the window table tests/cases/zcal_windows.txt. The Python side,
 tests/cocotb/training_bench.py, loads libnh_train.so with ctypes and calls ``nh_train`` in a
-bridge thread (``cocotb.task.bridge``). Each read or write callback from C becomes one access on
+bridge thread (``cocotb.task.bridge``). It takes the ctypes types, the register and status codes,
+the MODE_WORD packing and its decode from the shim, nuthatch/training.py, which imports nothing of
+the model. vvp starts the bench in its run folder, so the bench puts its own tree first on the
+Python path before it imports the shim. Each read or write callback from C becomes one access on
 the register bus, started at a falling edge of CLK125 and two word clocks long, in the same way as
 ``read_reg`` and ``write_reg`` of the logic testbench. The simulator is held while C runs between
 accesses, so simulated time moves only through bus accesses and eye reports.
@@ -37,8 +40,8 @@ follows the header's codes:
    * - anything else, for example every slice off or a main slice after a post slice
      - no report (2)
 
-The bench passes a swing limit of 1800 mV (``SWING`` of nuthatch/model.py) and a limit of 100000
-STATUS reads.
+The bench passes a swing limit of 1800 mV (``SWING_MV`` of nuthatch/training.py) and a limit of
+100000 STATUS reads.
 
 Cases
 -----
@@ -115,7 +118,7 @@ failures.
 Results
 -------
 
-These runs are RTL simulations in Icarus of commit bde0321, with the eye table that ``make
+These runs are RTL simulations in Icarus of commit d9609e8, with the eye table that ``make
 training-table`` wrote from the model bench at tt on commit e77823f (model eyes, as the table's
 header says).
 
@@ -129,19 +132,19 @@ header says).
    * - ``signoff sim signoff/nuthatch.toml logic``
      - 42
      - 0
-     - 56.9 for the whole logic bench
+     - 54.1 for the whole logic bench
    * - ``make training-bench``
      - 42
      - 0
-     - 21.9
+     - 21.0
 
 On the committed table the training chose 3 main, 8 post and 1 pre slices at 283.26 mV, which is
 the tallest of the 27 open eyes on the 14 dB line. Bring-up took 5010 STATUS reads on the good
 RCAL and 10644 on the open one.
 
-To see that the checks fail, the bench was also run on two changed copies that are not in the
-tree. With the tie rule of nh_train.c reversed it printed ``training_failures = 2`` (the tie
-case), and with APPLY removed from the MODE_WORD load in nh_regs.sv it printed
+To see that the checks fail, the bench of d9609e8 was also run on two changed copies that are
+not in the tree. With the tie rule of nh_train.c reversed it printed ``training_failures = 2``
+(the tie case), and with APPLY removed from the MODE_WORD load in nh_regs.sv it printed
 ``training_failures = 19``. No planted fault aims at the logic_training row in the sign-off
 configuration.
 
