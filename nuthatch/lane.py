@@ -228,6 +228,9 @@ def main():
         # Train on the model's 14 dB eyes, then run the lane with the trained codes
         found = pulses.run(env, codes, settled, held)
         trained = model.train_line(found, CHANNEL_LOSS_DB)
+        if "failed" in trained:
+            raise LaneError(f"the training on the lane's pulses ended in {trained['failed']}, "
+                            "with every slice off, so the lane has no codes to run")
         modes = {cursor: trained[cursor] for cursor in ("main", "post", "pre")}
         data, lines, _ = run_lane(env, words, modes, codes, settled, delays)
         pulse_cpu, transient_cpu = env["cpu"]["pulses"], env["cpu"]["lane"]

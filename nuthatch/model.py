@@ -653,6 +653,27 @@ class ModelEye:
         return (training.EYE_OPEN if height_mv > 0 else training.EYE_CLOSED), height_mv
 
 
+# Ends of the training that leave the link down with every slice off
+LINK_DOWN = (training.FAILED_CALIBRATION, training.TIMED_OUT, training.BAD_EYE, training.NO_EYE)
+
+
+def link_down(loss, status, registers, result, far_end, seconds, library):
+    """Figures of a line whose training ended in an error code.
+
+    The training turns every slice off, so the far end sees noise alone and each decision
+    is a coin toss: the error rate is one half, and no de-emphasis is chosen.
+    """
+    name = training.status_name(status, library)
+    if registers.word != 0:
+        raise training.TrainingError(f"training on {loss:g} dB ended in {name} but left "
+                                     f"MODE_WORD {registers.word:06x}, not every slice off")
+    training.say(f"{loss:g} dB: {name} after {result['settings_tried']} settings, every slice "
+                 f"off, {seconds:.0f} CPU s")
+    return {"main": 0, "post": 0, "pre": 0, "eye_mv": 0.0, "log10_ber": math.log10(0.5),
+            "width_ui": 0.0, "deemph_db": None, "trace": far_end.trace, "cpu_seconds": seconds,
+            "failed": name}
+
+
 def train_line(found, loss, library=None):
     """Training from reset on the model's eyes over one line, from a pulse run's result."""
     if not isinstance(found, dict) or "pulses" not in found or "dcd_ps" not in found:
@@ -664,6 +685,8 @@ def train_line(found, loss, library=None):
     begin = time.process_time()
     status, result = training.run(registers, far_end.report, library)
     seconds = time.process_time() - begin
+    if status in LINK_DOWN:
+        return link_down(loss, status, registers, result, far_end, seconds, library)
     if status != training.OK:
         raise training.TrainingError(f"training on {loss:g} dB ended in "
                                      f"{training.status_name(status, library)}")
@@ -696,11 +719,20 @@ def training_figures(found, losses=LOSSES_DB, trace=None):
         tag = f"{loss:g}db"
         rows += [(f"trained_{cursor}_{tag}", str(chosen[cursor]))
                  for cursor in ("main", "post", "pre")]
-        rows += [(f"trained_eye_height_{tag}_mv", f"{chosen['eye_mv']:.2f}"),
-                 (f"trained_deemph_{tag}_db", f"{chosen['deemph_db']:.2f}")]
-    rows += [("log10_ber", f"{trained[14.0]['log10_ber']:.2f}"),
-             ("deemph_drop_db", f"{trained[14.0]['deemph_db'] - trained[6.0]['deemph_db']:.2f}"),
-             ("training_cpu_seconds",
+        rows.append((f"trained_eye_height_{tag}_mv", f"{chosen['eye_mv']:.2f}"))
+        if chosen["deemph_db"] is not None:
+            rows.append((f"trained_deemph_{tag}_db", f"{chosen['deemph_db']:.2f}"))
+    rows.append(("log10_ber", f"{trained[14.0]['log10_ber']:.2f}"))
+
+    # Give no drop where a line chose no de-emphasis
+    failed = [f"{loss:g} dB" for loss in (6.0, 14.0) if trained[loss]["deemph_db"] is None]
+    if failed:
+        say(f"no de-emphasis was chosen on the {' and '.join(failed)} line, so deemph_drop_db "
+            "is not printed")
+    else:
+        rows.append(("deemph_drop_db",
+                     f"{trained[14.0]['deemph_db'] - trained[6.0]['deemph_db']:.2f}"))
+    rows += [("training_cpu_seconds",
               f"{sum(chosen['cpu_seconds'] for chosen in trained.values()):.0f}")]
     if trace is not None:
         training.write_trace(trace, [line for chosen in trained.values()

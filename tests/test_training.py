@@ -358,3 +358,43 @@ def test_train_line_fails_on_an_error_status(monkeypatch, library):
     monkeypatch.setattr(model, "ModelEye", Silent)
     with pytest.raises(training.TrainingError, match="no eye report"):
         model.train_line({"pulses": {}, "dcd_ps": 0.0}, 14.0, library)
+
+
+def test_train_line_with_every_eye_closed(monkeypatch, library):
+    print("every eye closed, or an absurd report: every slice off and an error rate of one half")
+
+    def reporting(answer):
+        class Reporter:
+            def __init__(self, registers, near, dcd_ps, loss):
+                self.trace = []
+
+            def report(self):
+                return answer
+        return Reporter
+
+    for answer, status in (((training.EYE_CLOSED, 0.0), "every eye closed"),
+                           ((training.EYE_OPEN, -5.0), "out of range")):
+        monkeypatch.setattr(model, "ModelEye", reporting(answer))
+        found = model.train_line({"pulses": {}, "dcd_ps": 0.0}, 14.0, library)
+        assert status in found["failed"]
+        assert (found["main"], found["post"], found["pre"]) == (0, 0, 0)
+        assert found["log10_ber"] == pytest.approx(-0.30103, abs=1e-5)
+        assert found["deemph_db"] is None
+
+
+def test_bench_rows_with_a_failed_line(tmp_path, monkeypatch):
+    print("a 14 dB line that trained to nothing fails training_ber and gives no drop")
+
+    def trained(found, loss, library):
+        if loss == 14.0:
+            return {"main": 0, "post": 0, "pre": 0, "eye_mv": 0.0, "log10_ber": math.log10(0.5),
+                    "width_ui": 0.0, "deemph_db": None, "trace": [], "cpu_seconds": 1.0,
+                    "failed": "every eye closed"}
+        return {"main": 9, "post": 3, "pre": 0, "eye_mv": 500.0, "log10_ber": -40.0,
+                "deemph_db": training.deemphasis_db(9, 3, 0), "trace": [], "cpu_seconds": 1.0}
+
+    monkeypatch.setattr(model, "train_line", trained)
+    rows = dict(model.training_figures({}))
+    assert float(rows["log10_ber"]) == pytest.approx(-0.30, abs=0.005)
+    assert "deemph_drop_db" not in rows and "trained_deemph_14db_db" not in rows
+    assert rows["trained_main_14db"] == "0" and rows["trained_main_6db"] == "9"
