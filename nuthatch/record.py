@@ -12,6 +12,10 @@ from nuthatch import corners, rundeck
 
 HEADER = ("{name}: figures from the schematic (transistors with junction areas and "
           "estimated wire loads), made by `make {target}`")
+EXTRACTED_HEADER = ("{name}: figures from the extracted layout of nh_outstage ({netlist}, "
+                    "devices and wiring capacitance) and the schematic of every other cell, made by "
+                    "`make {target}`")
+STAGE = "nh_outstage"
 
 
 def parse_run(text):
@@ -157,6 +161,30 @@ def record_samples(args, cells, lines):
     return failed
 
 
+def cell_files(names, extracted=None):
+    """Netlist of each cell, the stage's extraction in place of its schematic when given."""
+    names = names.split(",")
+    if extracted is None:
+        return [rundeck.ROOT / "spice" / f"{name}.spice" for name in names]
+    if STAGE not in names:
+        raise SystemExit(f"record: --extracted needs {STAGE} among the cells")
+    if not extracted.is_file():
+        raise SystemExit(f"record: no extracted netlist at {extracted}, run make extract")
+    return [extracted if name == STAGE else rundeck.ROOT / "spice" / f"{name}.spice"
+            for name in names]
+
+
+def title(args):
+    """Title line of a record, naming the netlist of the stage."""
+    if args.extracted is None:
+        return HEADER.format(name=args.name, target=args.target)
+    try:
+        netlist = args.extracted.resolve().relative_to(rundeck.ROOT)
+    except ValueError:
+        netlist = args.extracted
+    return EXTRACTED_HEADER.format(name=args.name, target=args.target, netlist=netlist)
+
+
 def main():
     parser = argparse.ArgumentParser(description="run a design review deck and record its figures")
     parser.add_argument("name", help="record name, written to doc/runs/NAME.txt")
@@ -180,12 +208,14 @@ def main():
                         help="mismatch samples run at once, each one ngspice process")
     parser.add_argument("--group", type=parse_group, action="append", default=[],
                         help="NAME=REGEX, print the largest sigma of the matching figures")
+    parser.add_argument("--extracted", type=pathlib.Path,
+                        help="simulate this extraction of nh_outstage in place of its schematic")
     args = parser.parse_args()
 
     # Record mismatch statistics on their own
     if args.samples:
-        cells = [rundeck.ROOT / "spice" / f"{name}.spice" for name in args.cells.split(",")]
-        lines = [HEADER.format(name=args.name, target=args.target), ""]
+        cells = cell_files(args.cells, args.extracted)
+        lines = [title(args), ""]
         failed = record_samples(args, cells, lines)
         path = args.record or rundeck.ROOT / "doc" / "runs" / f"{args.name}.txt"
         path.write_text("\n".join(lines))
@@ -193,9 +223,9 @@ def main():
         sys.exit(1 if failed else 0)
 
     path = args.record or rundeck.ROOT / "doc" / "runs" / f"{args.name}.txt"
-    cells = [rundeck.ROOT / "spice" / f"{name}.spice" for name in args.cells.split(",")]
+    cells = cell_files(args.cells, args.extracted)
     adding = args.append and path.exists()
-    head = [""] if adding else [HEADER.format(name=args.name, target=args.target), ""]
+    head = [""] if adding else [title(args), ""]
     if args.block:
         head += [f"block: {args.block}", ""]
     failed = False

@@ -1,4 +1,5 @@
 """Mismatch statistics of the run records"""
+import argparse
 import math
 
 import pytest
@@ -56,3 +57,33 @@ def test_repeated_needs_a_log(tmp_path):
     print("a run folder without its log fails")
     with pytest.raises(FileNotFoundError):
         record.repeated(tmp_path)
+
+
+def test_extracted_netlist_replaces_the_stage(tmp_path):
+    print("the stage's extraction stands in for its schematic, the other cells stay")
+    netlist = tmp_path / "nh_outstage.spice"
+    netlist.write_text("* extracted\n")
+    files = record.cell_files("nh_pad,nh_outstage,nh_predrv", netlist)
+    assert files[1] == netlist
+    assert [path.name for path in files] == ["nh_pad.spice", "nh_outstage.spice", "nh_predrv.spice"]
+    assert files[0].parent.name == "spice"
+
+
+def test_extracted_netlist_must_exist_and_have_a_stage(tmp_path):
+    print("a missing extraction, or one with no stage among the cells, stops the record")
+    with pytest.raises(SystemExit):
+        record.cell_files("nh_outstage", tmp_path / "missing.spice")
+    netlist = tmp_path / "nh_outstage.spice"
+    netlist.write_text("* extracted\n")
+    with pytest.raises(SystemExit):
+        record.cell_files("nh_pad,nh_predrv", netlist)
+
+
+def test_title_names_the_netlist(tmp_path):
+    print("a record's title says whether the stage was the schematic or an extraction")
+    args = argparse.Namespace(name="stage", target="stage-deemph", extracted=None)
+    assert "from the schematic" in record.title(args)
+    args.extracted = record.rundeck.ROOT / "build" / "extracted" / "nh_outstage.spice"
+    title = record.title(args)
+    assert "extracted layout of nh_outstage (build/extracted/nh_outstage.spice" in title
+    assert "`make stage-deemph`" in title
