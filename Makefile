@@ -305,3 +305,47 @@ deps: build/cocotb.stamp
 
 training-bench: deps
 	$(PYTHON) -m nuthatch.logic --training-only --out build/training-bench
+
+# Transition bit on the extracted output stage, recorded in doc/runs
+# The records simulate Magic's own netlist, because ngspice ignores m on the kit's poly
+# resistors in the folded copy, which leaves every folded range branch one unit strong.
+# An attempt copies the stage's generators and schematic into build/attempts/NAME, applies
+# benches/dr/outstage_NAME.patch there, and draws and extracts the copy with the stage's own
+# configuration, so that the committed layout in build/layout is never overwritten.
+MAGIC_NETLIST := build/extracted/nh_outstage.spice
+ATTEMPTS := build/attempts
+STAGE_DECK_CELLS := nh_outstage,nh_pad,nh_predrv
+STAGE_ATTEMPTS := shunt-wells inner-runs combined
+.PHONY: stage-deemph-extracted $(addprefix stage-attempt-,$(STAGE_ATTEMPTS)) \
+  $(addprefix stage-attempt-check-,$(STAGE_ATTEMPTS))
+
+stage-deemph-extracted: deps extract
+	$(RECORD) stage_deemph_extracted benches/dr/h1_stage_deemph.sp ss --cells $(STAGE_DECK_CELLS) \
+	  --extracted $(MAGIC_NETLIST) --target stage-deemph-extracted
+
+# Draw and extract one attempt's copy of the stage
+$(ATTEMPTS)/%/extracted/nh_outstage.spice: benches/dr/outstage_%.patch $(wildcard layout/*.tcl) \
+  spice/nh_outstage.spice signoff/nh_outstage.toml
+	rm -rf $(ATTEMPTS)/$*
+	mkdir -p $(ATTEMPTS)/$*/build/layout
+	cp -r layout spice $(ATTEMPTS)/$*/
+	patch -d $(ATTEMPTS)/$* -p1 < $<
+	cd $(ATTEMPTS)/$*/build/layout && $(MAGIC) ../../layout/nh_outstage.tcl < /dev/null
+	cd $(ATTEMPTS)/$* && signoff extract $(CURDIR)/signoff/nh_outstage.toml nh_outstage --to extracted
+
+STAGE_ATTEMPT = $(RECORD) stage_attempt_$(subst -,_,$(1)) benches/dr/h1_stage_deemph.sp ss \
+  --cells $(STAGE_DECK_CELLS) --extracted $(ATTEMPTS)/$(1)/extracted/nh_outstage.spice \
+  --target stage-attempt-$(1)
+
+stage-attempt-shunt-wells: deps $(ATTEMPTS)/shunt-wells/extracted/nh_outstage.spice
+	$(call STAGE_ATTEMPT,shunt-wells)
+
+stage-attempt-inner-runs: deps $(ATTEMPTS)/inner-runs/extracted/nh_outstage.spice
+	$(call STAGE_ATTEMPT,inner-runs)
+
+stage-attempt-combined: deps $(ATTEMPTS)/combined/extracted/nh_outstage.spice
+	$(call STAGE_ATTEMPT,combined)
+
+# DRC and LVS of an attempt's copy, into its own build/signoff
+stage-attempt-check-%: $(ATTEMPTS)/%/extracted/nh_outstage.spice
+	cd $(ATTEMPTS)/$* && signoff run $(CURDIR)/signoff/nh_outstage.toml --only drc,lvs
