@@ -316,8 +316,7 @@ MAGIC_NETLIST := build/extracted/nh_outstage.spice
 ATTEMPTS := build/attempts
 STAGE_DECK_CELLS := nh_outstage,nh_pad,nh_predrv
 STAGE_ATTEMPTS := shunt-wells inner-runs combined
-.PHONY: stage-deemph-extracted $(addprefix stage-attempt-,$(STAGE_ATTEMPTS)) \
-  $(addprefix stage-attempt-check-,$(STAGE_ATTEMPTS))
+.PHONY: stage-deemph-extracted $(addprefix stage-attempt-,$(STAGE_ATTEMPTS))
 
 stage-deemph-extracted: deps extract
 	$(RECORD) stage_deemph_extracted benches/dr/h1_stage_deemph.sp ss --cells $(STAGE_DECK_CELLS) \
@@ -346,6 +345,6 @@ stage-attempt-inner-runs: deps $(ATTEMPTS)/inner-runs/extracted/nh_outstage.spic
 stage-attempt-combined: deps $(ATTEMPTS)/combined/extracted/nh_outstage.spice
 	$(call STAGE_ATTEMPT,combined)
 
-# DRC and LVS of an attempt's copy, into its own build/signoff
+# DRC and LVS of an attempt's copy, into its own build/signoff (a pattern rule, so never phony)
 stage-attempt-check-%: $(ATTEMPTS)/%/extracted/nh_outstage.spice
 	cd $(ATTEMPTS)/$* && signoff run $(CURDIR)/signoff/nh_outstage.toml --only drc,lvs
