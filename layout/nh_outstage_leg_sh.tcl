@@ -257,9 +257,15 @@ proc leg_sh::draw_half {side} {
         stack $stub $y
     }
 
+    # Step the range well down to the pfets it holds
+    # The well rides on an inner node, so every um2 of it loads a pad through the poly.
+    wire nwell 3.96 19.86 14.85 23.36
+    wire nwell 6.635 23.36 11.865 29.52
+    wire nwell 11.865 23.36 14.85 25.41
+    wire nwell 13.56 25.41 14.85 29.52
+
     # Share one source bar between the nfets and pfets, with the n-well tap under it
     wire metal1 1.3 20.1 14.2 20.44
-    wire nwell 3.9 19.86 15.0 29.7
     tap nsubdiff 4.2 20.1 14.2 20.44
     # Take the B well tap past the source bar to mid, since the B pfets' body is not their source
     if {$mirror} {
@@ -334,7 +340,8 @@ proc leg_sh::draw_switch {} {
     # Place the switch pfet in the switched well
     set switch [device sky130_fd_pr__pfet_01v8_lvt xtgp \
         {w 8 l 0.35 nf 12 guard 0 topc 1 botc 0} 6.185 33.7]
-    wire nwell 1.8 33.3 10.5 45.1
+    wire nwell 2.02 33.39 10.35 42.2
+    wire nwell 2.12 42.2 10.08 45.02
     wire metal1 1.3 33.0 12.9 33.34
     set columns [dict get $switch columns]
     for {set i 0} {$i < [llength $columns]} {incr i} {
@@ -425,7 +432,7 @@ proc leg_sh::draw_control {} {
     # Place the control pfet in its own mid well
     set control [device sky130_fd_pr__pfet_01v8_lvt xctl \
         {w 8 l 0.35 nf 4 guard 0 topc 1 botc 0} 3.625 33.7]
-    wire nwell 1.85 32.75 5.45 42.0
+    wire nwell 2.02 32.82 5.23 42.2
     wire metal1 2.0 33.0 12.5 33.34
     tap nsubdiff 2.2 33.0 5.0 33.34
     foreach x {2.6 3.6 4.6} { mcon $x 33.17 }

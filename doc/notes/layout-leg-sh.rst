@@ -29,6 +29,28 @@ Wiring capacitance on A            9.9 fF (5.3 fF of it to VSS, 1.6 fF to B)
 Wiring capacitance on B            11.9 fF (5.2 fF of it to VSS)
 =================================  ============================================
 
+N-well size
+-----------
+
+Every n-well of the leg sits on a net that follows a pad: the A range well on
+ina, the B range well and the control device's well on mid, and the switch
+well on its own switched net. Their capacitance to the substrate (0.12 fF per
+um2 in Magic's rules) loads the pads through the poly halves, so each well is
+drawn only as large as the wells of the kit's devices and the tap inside it.
+The range wells step down over the short bit 0 and bit 1 pfets and leave a
+1.7 um notch between bits 3 and 2, wider than the 1.27 um well spacing. The
+switch well ends at the switch's own well and 0.18 um past its tap, and the
+control well likewise.
+
+This took the range wells from 109 to 82 um2, the switch well from 103 to
+96 um2 and the control well from 34 to 30 um2. On the whole stage's extraction
+(``make extract``, sums of the capacitors on each net of
+build/extracted/nh_outstage.spice) each leg's mid went from 56.4 to 51.5 fF,
+ina from 53.3 to 49.8 fF and the switched well from 17.7 to 16.6 fF. DRC and
+LVS of the stage stay clean (``signoff run signoff/nh_outstage.toml --only
+drc,lvs``, 48 s and 41 s). The transition bit moved only from 0.795 to 0.796,
+as doc/notes/outstage-extracted-transition-bit.rst explains.
+
 Problems met while drawing
 --------------------------
 
