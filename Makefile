@@ -348,3 +348,55 @@ stage-attempt-combined: deps $(ATTEMPTS)/combined/extracted/nh_outstage.spice
 # DRC and LVS of an attempt's copy, into its own build/signoff (a pattern rule, so never phony)
 stage-attempt-check-%: $(ATTEMPTS)/%/extracted/nh_outstage.spice
 	cd $(ATTEMPTS)/$* && signoff run $(CURDIR)/signoff/nh_outstage.toml --only drc,lvs
+
+# The lane's de-emphasis bench on Magic's extraction of the stage
+.PHONY: deemph-extracted
+
+deemph-extracted: deps extract
+	$(RECORD) deemph_extracted benches/deemph.sp ss --cells $(LANE_CELLS) --extracted $(MAGIC_NETLIST) \
+	  --target deemph-extracted
+
+# DC drive of the stage on Magic's netlist, on the folded copy that the lane's benches simulate
+# and on the schematic, at the stage deck's controls
+STAGE_DC := $(RECORD) stage_dc_drive benches/dr/stage_dc_drive.sp ss --cells nh_outstage --target stage-dc-drive
+.PHONY: stage-dc-drive
+
+stage-dc-drive: deps extract
+	$(STAGE_DC) --extracted $(MAGIC_NETLIST) --block "Magic's netlist, $(MAGIC_NETLIST)"
+	$(STAGE_DC) --extracted $(EXTRACTED) --append --block "folded copy, $(EXTRACTED)"
+	$(STAGE_DC) --append --block "schematic, spice/nh_outstage.spice"
+
+# Stage deck on the extraction with one class of its capacitors left out at a time, three
+# ngspice runs at once, each into its own part in build/screens, joined in the order below
+SCREEN := $(RECORD) stage_deemph_screens benches/dr/h1_stage_deemph.sp ss --cells $(STAGE_DECK_CELLS) \
+  --extracted $(MAGIC_NETLIST) --target stage-deemph-screens
+LEG_TOP := 'x(pu|pd)[pn]\d+_top'
+LEG_BRANCH := 'x(pu|pd)[pn]\d+_br\d'
+SHUNT_INNER := 'xsh\d+_(ina|inb|mid|well)'
+.PHONY: stage-deemph-screens
+
+stage-deemph-screens: deps extract
+	rm -rf build/screens doc/runs/stage_deemph_screens.txt
+	mkdir -p build/screens
+	status=0; pids=; \
+	$(SCREEN) --record build/screens/1.txt --block "every capacitor" --drop-capacitors '.*' & pids="$$pids $$!"; \
+	$(SCREEN) --record build/screens/2.txt --block "legs' top nodes" --drop-capacitors $(LEG_TOP) & pids="$$pids $$!"; \
+	$(SCREEN) --record build/screens/3.txt --block "legs' range branches" --drop-capacitors $(LEG_BRANCH) & pids="$$pids $$!"; \
+	for pid in $$pids; do wait $$pid || status=1; done; pids=; \
+	$(SCREEN) --record build/screens/4.txt --block "top node to ctl inside each leg" \
+	  --drop-capacitors '(x(pu|pd)[pn]\d+)_top \1_ctl' & pids="$$pids $$!"; \
+	$(SCREEN) --record build/screens/5.txt --block "shunt switch, ina to mid" \
+	  --drop-capacitors 'xsh(\d+)_ina xsh\1_mid' & pids="$$pids $$!"; \
+	$(SCREEN) --record build/screens/6.txt --block "shunt legs' ina, inb, mid and well" \
+	  --drop-capacitors $(SHUNT_INNER) & pids="$$pids $$!"; \
+	for pid in $$pids; do wait $$pid || status=1; done; pids=; \
+	$(SCREEN) --record build/screens/7.txt --block "shunt legs' switched well" \
+	  --drop-capacitors 'xsh\d+_well' & pids="$$pids $$!"; \
+	$(SCREEN) --record build/screens/8.txt --block "legs' top nodes and range branches, shunt legs' inner nets" \
+	  --drop-capacitors $(LEG_TOP) --drop-capacitors $(LEG_BRANCH) --drop-capacitors $(SHUNT_INNER) \
+	  & pids="$$pids $$!"; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	cat build/screens/1.txt > doc/runs/stage_deemph_screens.txt; \
+	for part in 2 3 4 5 6 7 8; do echo >> doc/runs/stage_deemph_screens.txt; \
+	  tail -n +3 build/screens/$$part.txt >> doc/runs/stage_deemph_screens.txt; done; \
+	exit $$status

@@ -174,6 +174,34 @@ def cell_files(names, extracted=None):
             for name in names]
 
 
+def drop_capacitors(source, patterns, target):
+    """Copy a netlist without every capacitor that a pattern names, and count them.
+
+    A pattern names a capacitor when it matches one of its terminals, or both of them
+    written "A B" in either order."""
+    compiled = [re.compile(pattern) for pattern in patterns]
+    kept, dropped = [], {pattern: 0 for pattern in patterns}
+    for line in pathlib.Path(source).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "Cc":
+            first, second = words[1], words[2]
+            names = (first, second, f"{first} {second}", f"{second} {first}")
+            hits = [pattern.pattern for pattern in compiled
+                    if any(pattern.fullmatch(name) for name in names)]
+            if hits:
+                for hit in hits:
+                    dropped[hit] += 1
+                continue
+        kept.append(line)
+    idle = [pattern for pattern, count in dropped.items() if not count]
+    if idle:
+        raise ValueError(f"no capacitor matches {', '.join(idle)}")
+    target = pathlib.Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text("\n".join(kept) + "\n")
+    return len(pathlib.Path(source).read_text().splitlines()) - len(kept)
+
+
 def title(args):
     """Title line of a record, naming the netlist of the stage."""
     if args.extracted is None:
@@ -210,7 +238,12 @@ def main():
                         help="NAME=REGEX, print the largest sigma of the matching figures")
     parser.add_argument("--extracted", type=pathlib.Path,
                         help="simulate this extraction of nh_outstage in place of its schematic")
+    parser.add_argument("--drop-capacitors", action="append", default=[], metavar="REGEX",
+                        help="leave out the extraction's capacitors on a net, or between two nets "
+                             "written 'A B', that REGEX matches")
     args = parser.parse_args()
+    if args.drop_capacitors and args.extracted is None:
+        parser.error("--drop-capacitors needs --extracted")
 
     # Record mismatch statistics on their own
     if args.samples:
@@ -228,6 +261,15 @@ def main():
     head = [""] if adding else [title(args), ""]
     if args.block:
         head += [f"block: {args.block}", ""]
+    folder = rundeck.ROOT / "build" / "runs" / args.name / pathlib.Path(args.deck).stem
+
+    # Strip the named capacitors from a copy of the extraction, in a folder of its own
+    if args.drop_capacitors:
+        folder = folder / re.sub(r"\W+", "_", args.block or "dropped").strip("_")
+        stripped = folder / "nh_outstage.spice"
+        count = drop_capacitors(args.extracted, args.drop_capacitors, stripped)
+        cells = [stripped if path == args.extracted else path for path in cells]
+        head += [f"dropped: {count} capacitors matching {' or '.join(args.drop_capacitors)}", ""]
     failed = False
 
     # Write each run as it ends, so that a stopped record keeps the runs before it
@@ -235,8 +277,7 @@ def main():
         record.write("\n".join(head) + "\n")
         for index, run in enumerate(args.runs):
             label = corners.label(run)
-            out = (rundeck.ROOT / "build" / "runs" / args.name / pathlib.Path(args.deck).stem
-                   / slug(run))
+            out = folder / slug(run)
             print(f"record: {args.name} at {label}", file=sys.stderr, flush=True)
             before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
             started = time.time()

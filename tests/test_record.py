@@ -87,3 +87,23 @@ def test_title_names_the_netlist(tmp_path):
     title = record.title(args)
     assert "extracted layout of nh_outstage (build/extracted/nh_outstage.spice" in title
     assert "`make stage-deemph`" in title
+
+
+def test_dropped_capacitors(tmp_path):
+    print("capacitors on a net, or between two nets in either order, are left out")
+    source = tmp_path / "in.spice"
+    source.write_text(".subckt s a b\nC0 x1_ina VSS 1f\nC1 x1_mid x1_ina 2f\nC2 TXP VSS 3f\n"
+                      "X0 a b VSS res\n.ends\n")
+    target = tmp_path / "out" / "nh_outstage.spice"
+    assert record.drop_capacitors(source, [r"x\d+_ina x\d+_mid"], target) == 1
+    assert "C1" not in target.read_text() and "C0" in target.read_text()
+    assert record.drop_capacitors(source, [r"x\d+_ina", "TXP"], target) == 3
+    assert target.read_text().split() == [".subckt", "s", "a", "b", "X0", "a", "b", "VSS", "res", ".ends"]
+
+
+def test_a_pattern_that_drops_nothing_fails(tmp_path):
+    print("a pattern that names no capacitor is a mistake, not an empty run")
+    source = tmp_path / "in.spice"
+    source.write_text("C0 a VSS 1f\n")
+    with pytest.raises(ValueError):
+        record.drop_capacitors(source, ["a", "nothing"], tmp_path / "out.spice")
