@@ -366,6 +366,16 @@ stage-dc-drive: deps extract
 	$(STAGE_DC) --extracted $(EXTRACTED) --append --block "folded copy, $(EXTRACTED)"
 	$(STAGE_DC) --append --block "schematic, spice/nh_outstage.spice"
 
+# The kit's 0.35 um poly unit written once with m=4, as the folded copy writes parallel units,
+# in a deck of its own and beside a generic poly resistor that carries m
+.PHONY: poly-unit-m
+
+poly-unit-m: deps
+	$(RECORD) poly_unit_m benches/dr/poly_unit_m.sp ss --cells "" --target poly-unit-m \
+	  --block "alone, benches/dr/poly_unit_m.sp"
+	$(RECORD) poly_unit_m benches/dr/poly_unit_m_generic.sp ss --cells "" --target poly-unit-m --append \
+	  --block "beside a generic poly resistor with m=2, benches/dr/poly_unit_m_generic.sp"
+
 # Stage deck on the extraction with one class of its capacitors left out at a time, three
 # ngspice runs at once, each into its own part in build/screens, joined in the order below
 SCREEN := $(RECORD) stage_deemph_screens benches/dr/h1_stage_deemph.sp ss --cells $(STAGE_DECK_CELLS) \

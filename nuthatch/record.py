@@ -163,7 +163,7 @@ def record_samples(args, cells, lines):
 
 def cell_files(names, extracted=None):
     """Netlist of each cell, the stage's extraction in place of its schematic when given."""
-    names = names.split(",")
+    names = [name for name in names.split(",") if name]
     if extracted is None:
         return [rundeck.ROOT / "spice" / f"{name}.spice" for name in names]
     if STAGE not in names:
