@@ -309,9 +309,11 @@ training-bench: deps
 # Transition bit on the extracted output stage, recorded in doc/runs
 # The records simulate Magic's own netlist, because ngspice ignores m on the kit's poly
 # resistors in the folded copy, which leaves every folded range branch one unit strong.
-# An attempt copies the stage's generators and schematic into build/attempts/NAME, applies
-# benches/dr/outstage_NAME.patch there, and draws and extracts the copy with the stage's own
-# configuration, so that the committed layout in build/layout is never overwritten.
+# An attempt takes the stage's generators and schematic as they were before the attempts, at
+# ATTEMPT_BASE, into build/attempts/NAME, applies benches/dr/outstage_NAME.patch there, and draws
+# and extracts the copy with the stage's own configuration, so that build/layout is never
+# overwritten. The base is fixed because the kept shunt wells are in the generators since.
+ATTEMPT_BASE := 1ff33b9
 MAGIC_NETLIST := build/extracted/nh_outstage.spice
 ATTEMPTS := build/attempts
 STAGE_DECK_CELLS := nh_outstage,nh_pad,nh_predrv
@@ -327,7 +329,7 @@ $(ATTEMPTS)/%/extracted/nh_outstage.spice: benches/dr/outstage_%.patch $(wildcar
   spice/nh_outstage.spice signoff/nh_outstage.toml
 	rm -rf $(ATTEMPTS)/$*
 	mkdir -p $(ATTEMPTS)/$*/build/layout
-	cp -r layout spice $(ATTEMPTS)/$*/
+	git archive $(ATTEMPT_BASE) layout spice | tar -x -C $(ATTEMPTS)/$*
 	patch -d $(ATTEMPTS)/$* -p1 < $<
 	cd $(ATTEMPTS)/$*/build/layout && $(MAGIC) ../../layout/nh_outstage.tcl < /dev/null
 	cd $(ATTEMPTS)/$* && signoff extract $(CURDIR)/signoff/nh_outstage.toml nh_outstage --to extracted
