@@ -50,6 +50,14 @@ check with nothing to judge, which is an error and no catch.
      - passes
      - fails on every pull-up leg's ``xu4``, W=1.05 in the layout against 1.4 in the schematic
      - ``make layout``, then ``signoff run signoff/nh_outstage.toml --only lvs`` (layout, 45 s)
+   * - ``slice_post_taps_main`` (release runs only)
+     - the post taps of both slots in ``nh_slice`` are wired to the main taps, so a post slice
+       compares each bit with itself and adds no de-emphasis
+     - ``spec:training_ber``
+     - -951.39 at tt
+     - -0.30 at tt: every 14 dB eye closed, the training turned every slice off
+     - ``signoff sim signoff/nuthatch.toml model --corner tt`` (model on the transistors' pulses,
+       423 and 339 CPU s)
 
 Note that with ``ibias_shunt_source`` the loops settle only 15 ns later than the 5 us limit at
 ss, and within it at tt (1.965 us) and ff (2.216 us), so a small change in the zcal blocks can
@@ -62,34 +70,31 @@ Faults kept out of the configuration
 is aimed at leg_impedance. It is not entered because a fault run reruns the zout bench at six
 points, which costs about 38 CPU minutes. It was not run for this note.
 
-``slice_post_taps_main.patch`` wires the post taps of both slots in ``nh_slice`` to the main
-taps, so a post slice compares each bit with itself and adds no de-emphasis. It is aimed at the
-model rows and is not entered, because the model bench stops before it prints any figure (see
-below).
-
 Circuit faults and the model rows
 ---------------------------------
 
-No circuit fault in the configuration fails a row of the model bench yet. The four rows react
-to a fault in the transistor blocks as follows.
+The four model rows react to a fault in the transistor blocks as follows.
 
 * ``model_channel_loss`` is a figure of the channel model alone.
 * ``model_eye_17db`` is a stretch row and gates nothing.
 * ``training_ber`` is the error rate at the centre of the trained split's 14 dB eye. The
-  training keeps only a split whose eye is open at 1e-12, and the centre of such an eye errs
-  less often than 1e-12, so the row can only miss when the training finds no split. When every
-  eye of a line is closed, the training ends in ``NH_TRAIN_NO_EYE`` and the model bench exits
-  with an error. This also happens when only the
-  17 dB eyes close, because the bench trains the 6, 14 and 17 dB lines before it prints a figure.
+  training keeps only a split whose eye is open at 1e-12, so the row can only miss when the
+  training finds no split. Then the training ends in an error code with every slice off, the
+  far end sees noise alone, and the bench prints an error rate of one half (log10_ber -0.30).
 * ``training_6db`` depends only on the number n of de-emphasis slices (post plus pre) chosen on
-  each line, since the de-emphasis is -20 log10(1 - n/12) dB. The drop falls below 1 dB only if
-  the 14 dB line is trained to about as many de-emphasis slices as the 6 dB line. A slip that
-  slows or weakens every slice alike moves both choices the same way.
+  each line, since the de-emphasis is -20 log10(1 - n/12) dB. A slip that slows or weakens every
+  slice alike moves both choices the same way. Where the 6 or 14 dB line chose no split, the bench
+  prints no drop, and the row is not measured.
 
-The table gives the model bench at tt on the extracted output stage, clean and with two
-slips in ``nh_slice`` (``signoff sim signoff/nuthatch.toml model --corner tt`` on patched
-copies). Splits are given as main, post and pre slices, and the CPU time is that of the whole
-command.
+``slice_post_taps_main`` is therefore aimed at ``training_ber``. Its run reruns the model bench at
+tt, ss and ff, which took 416, 408 and 581 CPU s in the clean-clone CI run of b7f1c5a, so the
+entry has ``release = true`` and runs in release runs only.
+
+The table gives the model bench at tt on the extracted output stage, clean and with two slips in
+``nh_slice`` (``signoff sim signoff/nuthatch.toml model --corner tt`` on patched copies). The clean
+run and the swapped taps were run on 1ff33b9, before the bench printed a failed training's
+figures, and the post taps again on 05c58cc. Splits are given as main, post and pre slices, and
+the CPU time is that of the whole command.
 
 .. list-table::
    :header-rows: 1
@@ -107,23 +112,17 @@ command.
    * - ``slice_post_taps_main.patch``
      - 12/0/0, 585.51 mV
      - every eye closed
-     - not run
-     - the bench exits with an error and prints no figure, 388 CPU s
+     - every eye closed
+     - training_ber -0.30 (missed), training_6db not measured, model_eye_17db -108.54 mV,
+       339 CPU s
    * - pre and post taps of both slots swapped
      - 9/0/3, 692.99 mV
      - 6/3/3, 36.76 mV
      - every eye closed
-     - the bench exits with an error and prints no figure, 480 CPU s
+     - the bench then stopped with an error, 480 CPU s
 
 With the post taps on the main taps, the identified post pulse falls from 73.4 to 4.6 mV at its
-peak while the main and pre pulses stay at 71 to 72 mV. The same patch stops the bench in the
-14 dB training at ss and ff as well, after 6 dB splits of 11/0/1 (509.16 mV) and 12/0/0
-(680.75 mV), in 379 and 517 CPU s. With the taps swapped, the training still opens the 14 dB
-eye with three post-acting slices, and the drop from 6 to 14 dB would have been 3.52 dB.
-
-A fault such as ``slice_post_taps_main.patch`` can be entered with ``fails =
-"spec:training_ber"`` once the model bench gives a training that finds no open eye a failing
-figure instead of an error. Its run will then rerun the model bench at tt, ss and ff, which took
-416, 408 and 581 CPU s in the clean-clone CI run of b7f1c5a, and 388, 379 and 517 CPU s with
-the patch above. At about 21 CPU minutes such an entry suits a release run (``release =
-true``) better than every CI run.
+peak while the main and pre pulses stay at 71 to 72 mV. On 1ff33b9 the same patch closed every
+14 dB eye at ss and ff as well, after 6 dB splits of 11/0/1 (509.16 mV) and 12/0/0 (680.75 mV),
+in 379 and 517 CPU s. With the taps swapped, the training still opens the 14 dB eye with three
+post-acting slices, and the drop from 6 to 14 dB would have been 3.52 dB.
