@@ -33,7 +33,6 @@ class PulseError(RuntimeError):
 
 
 def say(text):
-    # write each line whole, because the pulse run and the lane transient report from two threads
     sys.stderr.write(f"pulses: {text}\n")
     sys.stderr.flush()
 

@@ -51,7 +51,6 @@ class SimulationError(RuntimeError):
 
 
 def say(text):
-    # write each line whole, because the pulse run and the lane transient report from two threads
     sys.stderr.write(f"lane: {text}\n")
     sys.stderr.flush()
 
