@@ -11,11 +11,11 @@ D odd  -> nh_mux5 -> O -> 3 x nh_ffe_latch -+-> cursor taps to the twelve slices
 nh_zcal (RCAL 1.8 kohm, IREF 20 uA) -> VCP, VCN, VCS -> nh_outstage legs and the replicas
 ```
 
-The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, register map, bring-up and training sequences.
+The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, register map, bring-up and training sequences, every figure of the specification with its source and sign-off run, and the bathtub of the model's eye at ss. `make datasheet RUN=build/signoff` remakes its tables and the bathtub from one sign-off run.
 
 ## Results
 
-The transistor figures below come from the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice, with the output stage taken from its drawn layout's capacitance-only extraction in every bench that holds it. The Source column gives signoff's label for each row, which reads schematic whenever any block of a bench is simulated from its SPICE netlist. In the lane, model, zout and deemph rows the output stage is its extraction, and every other block is schematic. The model rows come from the statistical model, fed with pulse responses of the schematic at the same corner, and an error rate from the model is an estimate at 2 mV rms noise and 2 ps rms random jitter plus the simulated duty-cycle error. The logic rows come from Icarus. The table is copied from the values table of one `signoff run signoff/nuthatch.toml` by `make results`, which you run after the sign-off to remake it. Each lane run compares 136 bits of PRBS7 after the channel.
+The transistor figures below come from the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice, with the output stage taken from its drawn layout's capacitance-only extraction in every bench that holds it. The Source column gives signoff's label for each row, which reads schematic whenever any block of a bench is simulated from its SPICE netlist. In the lane, model, zout and deemph rows the output stage is its extraction, and every other block is schematic. The model rows come from the statistical model, fed with pulse responses of the transistor lane with the extracted output stage at the same corner, and an error rate from the model is an estimate at 2 mV rms noise and 2 ps rms random jitter plus the simulated duty-cycle error. The logic rows come from Icarus. The table is copied from the values table of one `signoff run signoff/nuthatch.toml` by `make results`, which you run after the sign-off to remake it. Each lane run compares 136 bits of PRBS7 after the channel.
 
 <!-- results table: written by python3 -m nuthatch.results, do not edit -->
 | Row | Figure | tt | ss | ff | Source | Specification |
@@ -66,7 +66,7 @@ make lane
 make test
 ```
 
-Both install the Python packages of `requirements.txt` first. `make lane` follows the bench's progress while it runs, prints its figures at the end and exits with the sign-off command's status. The lane bench runs its pulse deck, trains the mode codes on the model's eyes of those pulses, and then runs its transient. It took 1440, 1244 and 2384 CPU s at tt, ss and ff in the CI run on b7f1c5a (the `lane_cpu` row of `signoff/pending`). The project also needs these tools on the path: ngspice 45, Icarus Verilog, Yosys with read_slang, Magic and Netgen, the sky130A PDK under `$PDK_ROOT`, and `signoff`. The benches that hold the output stage need its layout, which `make layout` draws into `build/layout/` in a few seconds.
+Both install the Python packages of `requirements.txt` first. `make lane` follows the bench's progress while it runs, prints its figures at the end and exits with the sign-off command's status. The lane bench runs its pulse deck, trains the mode codes on the model's eyes of those pulses, and then runs its transient. It took 1440, 1244 and 2384 CPU s at tt, ss and ff in the CI run on b7f1c5a (the `lane_cpu` row of `signoff/pending`). The project also needs these tools on the path: ngspice 45, Icarus Verilog, Yosys with read_slang, Magic and Netgen, the sky130A PDK under `$PDK_ROOT`, and `signoff`. The benches that hold the output stage need its extraction, which `make extract` draws, extracts and folds into `build/` in under a minute (`doc/notes/extraction-fold.rst`).
 
 `signoff` is the project's sign-off command, and the project needs it: `make signoff` runs `signoff run signoff/nuthatch.toml` on the whole configuration, and `signoff run signoff/nh_outstage.toml` judges the drawn output stage alone. Only a last line of SIGNOFF PASS is signed off. Every figure that is not met yet, and every part of the specification that is not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
 
@@ -87,7 +87,7 @@ Both install the Python packages of `requirements.txt` first. `make lane` follow
 
 ## The lane bench
 
-`python3 -m nuthatch.lane` is a command bench of the sign-off configuration. At each corner it measures the pad capacitance by an ac run of `nh_pad` at mid-rail, builds the 14 dB channel and measures its loss by an ac run of the SPICE view, and settles the calibration with `benches/zcal.sp`, stepping the range codes by one from mid-scale on the window bits within one ngspice run, as the sequencer does. It then runs the RTL in Icarus and the slice pulse deck of the model (below), trains the mode codes on the model's eyes of those pulses over the 14 dB line with the C training code, and runs the whole transistor lane with the trained split. The lane replays the RTL's D[9:0] through kit buffer cells on a separate supply and carries PRBS7 through pads, channel and far end. The far-end bits are aligned with those sent and compared, and the eye and the bit period are measured. The energy from the IP's own supply and the near-end common mode (peak to peak and rms) are taken over the UIs in which the pads send the compared bits. It prints the model's agreement with its eye, and its own CPU seconds, with the calibration, the pulse run and the transient apart. The bench fails, and prints no figure, when ngspice fails, a waveform is missing or short, or no edge is found.
+`python3 -m nuthatch.lane` is a command bench of the sign-off configuration. At each corner it measures the pad capacitance by an ac run of `nh_pad` at mid-rail, builds the 14 dB channel and measures its loss by an ac run of the SPICE view, and settles the calibration with `benches/zcal.sp`, stepping the range codes by one from mid-scale on the window bits within one ngspice run, as the sequencer does. It then runs the RTL in Icarus and the slice pulse deck of the model (below), trains the mode codes on the model's eyes of those pulses over the 14 dB line with the C training code, and runs the whole transistor lane with the trained split. The lane replays the RTL's D[9:0] through kit buffer cells on a separate supply, each D edge at the routed clock-to-output delay of its bit, direction and corner from `tests/cases/d_delays.txt` (`make flow`, then `make d-delays`), and carries PRBS7 through pads, channel and far end. The far-end bits are aligned with those sent and compared, and the eye and the bit period are measured. The energy from the IP's own supply and the near-end common mode (peak to peak and rms) are taken over the UIs in which the pads send the compared bits. It prints the model's agreement with its eye, and its own CPU seconds, with the calibration, the pulse run and the transient apart. The bench fails, and prints no figure, when ngspice fails, a waveform is missing or short, or no edge is found.
 
 The 127-bit noise-free eye of a short transistor run proves no low error rate, and ngspice's devices are silent in a transient. The lane reports the count of bits it compared, and no error rate is claimed from it.
 
@@ -97,7 +97,7 @@ The 127-bit noise-free eye of a short transistor run proves no low error rate, a
 
 ## Output stage layout
 
-The output stage is the one drawn block. `make layout` runs `layout/nh_outstage.tcl` in Magic, which draws one pull-up, one pull-down and one shunt leg from the kit's device generators and places each twelve times a row, 40 um a slice, with the pad keepers and the straps that join the rows in a zone on the left. The block is 528 by 145 um (`make layout` on 202dae4). `signoff/nh_outstage.toml` judges it alone: DRC with no error in the kit's KLayout deck and Magic's full rules, LVS against `spice/nh_outstage.spice`, a capacitance-only extraction, and the leg_impedance row from `benches/outstage.sp`, which calibrates through the replica loops and measures the twelve pull-up legs of TXP in the drive state (49.85 to 49.97 ohm at tt, ss and ff on the extraction, in `signoff run signoff/nh_outstage.toml` on 202dae4). The extraction of 202dae4 puts 349 fF of wiring on TXP and 387 fF on TXN (`doc/notes/layout-top.rst`). A planted fault leaves one poly unit out of the pull-up legs' largest range branch, and LVS fails.
+The output stage is the one drawn block. `make layout` runs `layout/nh_outstage.tcl` in Magic, which draws one pull-up, one pull-down and one shunt leg from the kit's device generators and places each twelve times a row, 40 um a slice, with the pad keepers and the straps that join the rows in a zone on the left. The block is 528 by 145 um (`make layout` on 202dae4). `signoff/nh_outstage.toml` judges it alone: DRC with no error in the kit's KLayout deck and Magic's full rules, LVS against `spice/nh_outstage.spice`, a capacitance-only extraction, and the leg_impedance row from `benches/outstage.sp`, which calibrates through the replica loops and measures the twelve pull-up legs of TXP in the drive state (49.85 to 49.97 ohm at tt, ss and ff on the extraction, in `signoff run signoff/nh_outstage.toml` on 202dae4). The extraction of 202dae4 puts 349 fF of wiring on TXP and 387 fF on TXN (`doc/notes/layout-top.rst`). A planted fault leaves one poly unit out of the pull-up legs' largest range branch, and LVS fails. `make extract` writes Magic's netlist with `signoff extract` and folds the parallel fingers of each transistor into one device with `m` (`nuthatch/fold.py`). Both configurations simulate that folded copy, which holds Magic's devices and wiring and gives the same figures in fewer device evaluations (`doc/notes/extraction-fold.rst`).
 
 ![output stage layout](doc/plots/layout.png)
 
@@ -107,13 +107,13 @@ The output stage is the one drawn block. `make layout` runs `layout/nh_outstage.
 
 ## Training
 
-The link training is C (`train/nh_train.c`, built by `make train`). It reaches the IP only through register reads and writes and asks the far end for an eye report through a separate callback. From reset it writes START and polls STATUS for CAL_DONE, CAL_FAIL or TIMEOUT, then sweeps post 0 to 10 and pre 0 to 3 slices with every other slice main (41 settings), writes each through MODE0, MODE1 and APPLY, and keeps the tallest eye, taking less de-emphasis on a tie. A failed calibration, a time-out or an absurd report ends in an error code with every slice off (`doc/notes/training-code.rst`). The model bench runs the same library through a ctypes shim (`nuthatch/training.py`) on a register model, with eye reports from the statistical eye, and prints the trained splits, model.log10_ber of the 14 dB split (an estimate at 2 mV rms noise and 2 ps rms random jitter plus the simulated duty-cycle error, taken as the eye-centre bound) and model.deemph_drop_db, the de-emphasis chosen at 14 dB less that at 6 dB. At tt it chose 7/5/0 (main, post, pre) on 6 dB, 3/8/1 on 14 dB and 2/8/2 on 17 dB, with eyes of 806, 283 and 182 mV (model, pulses with the extracted stage, `make training-table` on 4fcb815), and the same splits at ss and ff in the CI run on b7f1c5a. The logic bench also runs the library against the register RTL in a cocotb bench under Icarus, through a blocking register bridge, with eye reports from `tests/cases/training_eyes.txt`, which `make training-table` writes from the model (`doc/notes/training-cocotb.rst`).
+The link training is C (`train/nh_train.c`, built by `make train`). It reaches the IP only through register reads and writes and asks the far end for an eye report through a separate callback. From reset it writes START and polls STATUS for CAL_DONE, CAL_FAIL or TIMEOUT, then sweeps post 0 to 10 and pre 0 to 3 slices with every other slice main (41 settings), writes each through MODE0, MODE1 and APPLY, and keeps the tallest eye, taking less de-emphasis on a tie. A failed calibration, a time-out, an absurd report or a sweep with every eye closed ends in an error code with every slice off (`doc/notes/training-code.rst`). The model bench then prints the figures of that state: an error rate of one half, and no de-emphasis. The model bench runs the same library through a ctypes shim (`nuthatch/training.py`) on a register model, with eye reports from the statistical eye, and prints the trained splits, model.log10_ber of the 14 dB split (an estimate at 2 mV rms noise and 2 ps rms random jitter plus the simulated duty-cycle error, taken as the eye-centre bound) and model.deemph_drop_db, the de-emphasis chosen at 14 dB less that at 6 dB. At tt it chose 7/5/0 (main, post, pre) on 6 dB, 3/8/1 on 14 dB and 2/8/2 on 17 dB, with eyes of 806, 283 and 182 mV (model, pulses with the extracted stage, `make training-table` on 4fcb815), and the same splits at ss and ff in the CI run on b7f1c5a. The logic bench also runs the library against the register RTL in a cocotb bench under Icarus, through a blocking register bridge, with eye reports from `tests/cases/training_eyes.txt`, which `make training-table` writes from the model (`doc/notes/training-cocotb.rst`).
 
 ![training trace](doc/plots/training_trace.png)
 
 ## Logic flow
 
-`make flow` takes the lane logic through the stock OpenROAD flow scripts on sky130hd at the slow and fast corners with a 5 % derate, on two cores in about ten minutes, and `python3 -m nuthatch.flow` is its bench. Each D output is constrained, setup and hold, against the 5:1 mux capture phase that takes it. The routed logic met setup by 0.395 ns at the slow corner and hold by 0.145 ns at the fast one, with no routing violation, in the CI run on b7f1c5a (`doc/notes/flow-logic.rst`). signoff labels these rows configured, because the figures come from the flow's own timing of the routed logic. The routed clock-to-output delays of D[9:0] go to `build/flow/d_delays.txt`, which the lane does not read yet.
+`make flow` takes the lane logic through the stock OpenROAD flow scripts on sky130hd at the slow and fast corners with a 5 % derate, on two cores in about ten minutes, and `python3 -m nuthatch.flow` is its bench. Each D output is constrained, setup and hold, against the 5:1 mux capture phase that takes it. The routed logic met setup by 0.395 ns at the slow corner and hold by 0.145 ns at the fast one, with no routing violation, in the CI run on b7f1c5a (`doc/notes/flow-logic.rst`). signoff labels these rows configured, because the figures come from the flow's own timing of the routed logic. The flow also times the routed block at the typical Liberty, and writes the routed clock-to-output delays of D[9:0] at tt, ss and ff to `build/flow/d_delays.txt`. `make d-delays` copies them to `tests/cases/d_delays.txt`, which the lane reads (`doc/notes/flow-d-delays.rst`). The kit's slow Liberty is at 1.60 V and 100 C, not at the lane's 1.71 V and 125 C (the `flow_d_delays` row of `signoff/pending`).
 
 ## Logic
 
@@ -128,3 +128,5 @@ The channel is the project's own coupled-stripline model with skin and dielectri
 ## Design review
 
 `doc/design_review.rst` holds the faults found in the plan, their fixes, and the runs that cover them. The runs are make targets (`make dr` runs them all) whose records are in `doc/runs/`, failures included.
+
+Four planted faults, each a patch in `tests/faults/` applied to a copy, check that sign-off catches a designer's slip: a wrapping range code in the sequencer (logic_failures), a shunt loop bias source drawn at a quarter width (cal_settle), a poly unit left out of the layout (LVS of `signoff/nh_outstage.toml`), and a slice's post taps wired to its main taps (training_ber). The last reruns the model bench at three corners and runs only with `signoff run --release` (`doc/notes/faults.rst`). `make release` prints each configuration's release run into `doc/runs/`.
