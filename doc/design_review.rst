@@ -480,3 +480,52 @@ trained codes on the extraction, the lane had no bit error in 136 bits at tt, ss
 planted layout fault
 (``tests/faults/layout_pu_unit_missing.patch``) leaves one of the four units of the pull-up
 legs' bit 4 branch out of the drawing, and LVS fails.
+
+Training, routed timing and faults
+----------------------------------
+
+The last parts of the specification were built on the drawn stage: the training on the model
+and on the register RTL, the routed delays of D[9:0] in the lane, and the planted faults. The
+failures met on the way are listed below, each with its fix or the reason there is none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Fix
+     - Run or note
+   * - Magic writes each transistor finger as its own device, 1788 in place of 648, and every
+       transient of the extraction ran about 1.5 times slower than the schematic
+     - ``make extract`` folds parallel fingers into one device with ``m``, and both
+       configurations simulate the folded copy
+     - ``doc/notes/extraction-fold.rst``, ``make stage-dc-drive``
+   * - Folded 0.35 um poly units lost their ``m`` in ngspice-45 in a deck without a generic
+       poly resistor, and the legs came out a tenth weak in the stage's DC deck
+     - Only transistors are folded; the poly units stay as Magic wrote them
+     - ``make poly-unit-m``, ``make stage-dc-drive``
+   * - Transition bit at 0.79 to 0.82 of the full swing at ss on the extraction, ratio error
+       1.96 dB against 1 dB
+     - None found in the drawing: three recorded attempts reached 1.90 dB at best, and with the
+       legs' and shunt legs' inner capacitance taken out the bit still reaches only 0.881. The
+       row stays pending and needs a different leg
+     - ``make stage-attempt-shunt-wells``, ``stage-attempt-inner-runs``,
+       ``stage-attempt-combined``, ``stage-deemph-screens``,
+       ``doc/notes/outstage-extracted-transition-bit.rst``
+   * - The lane's B sources ran on along their last segment after their last point, so D
+       lines ramped to hundreds of volts and the phase clocks below ground after the compared
+       bits
+     - Each source holds its last level
+     - ``doc/notes/lane-d-source-extrapolation.rst``
+   * - The model bench stopped with an error when a training found no open eye, so no
+       circuit fault could fail a model row
+     - A line whose training ends in an error code is reported as the link it leaves, every
+       slice off: an error rate of one half and no de-emphasis
+     - ``doc/notes/faults.rst``
+   * - The flow drives every D port through a delay cell with a 0.46 ns slew at ss, and the
+       kit's slow Liberty is at 1.60 V and 100 C
+     - Open; the lane takes the routed delays of its corner and carries its bits without error
+     - ``doc/notes/flow-d-delays.rst``, ``flow_d_delays`` in ``signoff/pending``
+   * - The planted bias fault misses the cal_settle limit by only 15 ns at ss
+     - Open; a small change in the zcal blocks could hide it
+     - ``doc/notes/faults.rst``
