@@ -175,7 +175,7 @@ unmet.
      - far-end differential eye height with trained codes (transistors, extracted)
      - at least 60 at ss
      -
-     - 292
+     - 293
      -
      - mV
      - extracted nh_outstage
@@ -185,7 +185,7 @@ unmet.
      - far-end eye width in the same run
      - at least 0.45 at ss
      -
-     - 0.864
+     - 0.865
      -
      - UI
      - extracted nh_outstage
@@ -204,8 +204,8 @@ unmet.
    * - model_agreement
      - model against transistors on far-end eye height
      - at most 20 at tt, ss
-     - 2.49
-     - 2.28
+     - 2.1
+     - 2.07
      -
      - %
      - extracted nh_outstage
@@ -234,7 +234,7 @@ unmet.
    * - leg_impedance_mismatch
      - the same with device mismatch, fixed seeds, typical corner
      - at least 46 and at most 54
-     - 48.7 to 51.9
+     - 48.8 to 52
      -
      -
      - ohm
@@ -245,7 +245,7 @@ unmet.
      - largest post-cursor de-emphasis into 100 ohm (transistors)
      - at least 9 at ss
      -
-     - 19.7
+     - 19.8
      -
      - dB
      - extracted nh_outstage
@@ -255,7 +255,7 @@ unmet.
      - de-emphasis against the slice ratio, absolute difference
      - at most 1 at ss
      -
-     - 1.98
+     - 1.96
      -
      - dB
      - extracted nh_outstage
@@ -274,9 +274,9 @@ unmet.
    * - training_ber
      - estimated error rate, log10, of the trained codes on the 14 dB channel (model)
      - at most -12
-     - -951
-     - -824
-     - -1100
+     - -952
+     - -826
+     - -1109
      -
      - model, extracted nh_outstage pulses
      - met
@@ -286,7 +286,7 @@ unmet.
      - at least 1
      - 7.36
      - 7.36
-     - 7.36
+     - 8.52
      - dB
      - model, extracted nh_outstage pulses
      - met
@@ -402,14 +402,14 @@ unmet.
      - Check time
    * - nuthatch
      - OPEN
-     - 9c1f4a0
-     - 2026-12-21 17:38 UTC
-     - 44 min
+     - d4d7d70
+     - 2026-12-21 20:46 UTC
+     - 32 min
    * - nh_outstage
      - PASS
-     - 9c1f4a0
-     - 2026-12-21 17:03 UTC
-     - 10 min
+     - d4d7d70
+     - 2026-12-21 20:20 UTC
+     - 9 min
 
 .. list-table:: Pending rows, with the reasons that the reports give
    :header-rows: 1
@@ -420,7 +420,7 @@ unmet.
      - Limit
      - Reason
    * - deemphasis_ratio_slow
-     - 1.98 dB
+     - 1.96 dB
      - at most 1 at ss
      - on the extracted output stage the transition bit reaches 0.785 to 0.809 of the full swing at ss and the ratio error is 1.98 dB (0.60 dB on the schematic) in the clean-clone CI run of b7f1c5a and in signoff sim deemph --corner ss on 34612ab; the extraction adds 1.0 to 1.4 pF a pin at 1.25 GHz, and the shunt legs' nets, the legs' inner nets and the pads each hang part of it on the pads (doc/notes/outstage-extracted-transition-bit.rst); no recorded attempt yet
 
@@ -433,9 +433,9 @@ Bathtub at the slow corner
 
 The bathtub below is the model's eye at ss on the 14 dB line with the split that the training chose
 there (3 main, 8 post, 1 pre). It takes the extracted nh_outstage pulses of the model bench in the
-sign-off run of nuthatch on 9c1f4a0 (``nuthatch/spec/model/ss`` in the run's folder), with 2 mV rms
+sign-off run of nuthatch on d4d7d70 (``nuthatch/spec/model/ss`` in the run's folder), with 2 mV rms
 noise, 2 ps rms random jitter and the run's duty-cycle error of 3.03 ps. The eye is open over 0.74
-UI at an estimated error rate of 1e-12, and the estimated error rate at its centre is 1e-824. Both
+UI at an estimated error rate of 1e-12, and the estimated error rate at its centre is 1e-826. Both
 are estimates of the model, which no transistor run of this length can confirm.
 
 .. image:: plots/bathtub_ss.png

@@ -69,8 +69,8 @@ that cancel.
 Status
 ------
 
-The row is met at tt with 9 points to spare. The slow corner has not been
-compared with the model, and the lane bench's run at ss in CI is the first
-check there. A pulse run with every slice switching needs more fitted UIs
-(about 35 bits a slice for 23 unknowns) and a slot timing that follows the
-corner.
+The row is met at tt and ss. With the trained split on the folded extraction of the output
+stage, the error was 2.10 % at tt and 2.07 % at ss in the clean-clone CI run of d4d7d70, against
+the 10.78 % above, which was taken on the schematic stage with the linear split. A pulse run with
+every slice switching needs more fitted UIs (about 35 bits a slice for 23 unknowns) and a slot
+timing that follows the corner.

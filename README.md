@@ -15,47 +15,47 @@ The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, regist
 
 ## Results
 
-The transistor figures below come from the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice, with the output stage taken from its drawn layout's capacitance-only extraction in every bench that holds it. The Source column gives signoff's label for each row, which reads schematic whenever any block of a bench is simulated from its SPICE netlist. In the lane, model, zout and deemph rows the output stage is its extraction, and every other block is schematic. The model rows come from the statistical model, fed with pulse responses of the transistor lane with the extracted output stage at the same corner, and an error rate from the model is an estimate at 2 mV rms noise and 2 ps rms random jitter plus the simulated duty-cycle error. The logic rows come from Icarus. The table is copied from the values table of one `signoff run signoff/nuthatch.toml` by `make results`, which you run after the sign-off to remake it. Each lane run compares 136 bits of PRBS7 after the channel.
+The transistor figures below come from the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice, with the output stage taken from its drawn layout's capacitance-only extraction in every bench that holds it. The Source column names what each bench simulated, read from the netlists in its run folder: in the rows marked extracted nh_outstage the output stage is its extraction and every other block is schematic. The model rows come from the statistical model, fed with pulse responses of the transistor lane with the extracted output stage at the same corner, and an error rate from the model is an estimate at 2 mV rms noise and 2 ps rms random jitter plus the simulated duty-cycle error. The logic rows come from Icarus. The table is copied from the values table of one `signoff run signoff/nuthatch.toml` by `make results`, which you run after the sign-off to remake it. Each lane run compares 136 bits of PRBS7 after the channel.
 
 <!-- results table: written by python3 -m nuthatch.results, do not edit -->
 | Row | Figure | tt | ss | ff | Source | Specification |
 |---|---|---|---|---|---|---|
-| prbs_typical | PRBS7 bit errors at the typical corner (transistors) | 0 |  |  | schematic | at most 0 at tt |
-| prbs_all | PRBS7 bit errors at every corner (transistors, output stage extracted) | 0 | 0 | 0 | schematic | at most 0 |
-| prbs_bits | bits compared in the transistor lane run | 136 | 136 | 136 | schematic | at least 127 |
-| lane_rate | bit rate of the transistor lane run, Gb/s | 2.5 | 2.5 | 2.5 | schematic | at least 2.5 Gb/s |
-| lane_channel_loss | differential loss at 1.25 GHz of the channel in the lane run, pads excluded, dB | 14 | 14 | 14 | schematic | at least 14 dB |
-| pad_capacitance | pad and ESD capacitance per pin at the driver, fF | 246 | 286 | 204 | schematic | at least 200 fF |
-| eye_height_slow | far-end differential eye height with trained codes (transistors, extracted), mV |  | 292 |  | schematic | at least 60 mV at ss |
-| eye_width_slow | far-end eye width in the same run, UI |  | 0.864 |  | schematic | at least 0.45 UI at ss |
-| energy_typical | energy per bit from the 1.8 V rail, clock buffers included, synthesised logic excluded, pJ | 22.3 |  |  | schematic | at most 30 pJ at tt |
-| model_agreement | model against transistors on far-end eye height, % | 2.49 | 2.28 |  | schematic | at most 20 % at tt, ss |
+| prbs_typical | PRBS7 bit errors at the typical corner (transistors) | 0 |  |  | extracted nh_outstage | at most 0 at tt |
+| prbs_all | PRBS7 bit errors at every corner (transistors, output stage extracted) | 0 | 0 | 0 | extracted nh_outstage | at most 0 |
+| prbs_bits | bits compared in the transistor lane run | 136 | 136 | 136 | extracted nh_outstage | at least 127 |
+| lane_rate | bit rate of the transistor lane run, Gb/s | 2.5 | 2.5 | 2.5 | extracted nh_outstage | at least 2.5 Gb/s |
+| lane_channel_loss | differential loss at 1.25 GHz of the channel in the lane run, pads excluded, dB | 14 | 14 | 14 | extracted nh_outstage | at least 14 dB |
+| pad_capacitance | pad and ESD capacitance per pin at the driver, fF | 246 | 286 | 204 | extracted nh_outstage | at least 200 fF |
+| eye_height_slow | far-end differential eye height with trained codes (transistors, extracted), mV |  | 293 |  | extracted nh_outstage | at least 60 mV at ss |
+| eye_width_slow | far-end eye width in the same run, UI |  | 0.865 |  | extracted nh_outstage | at least 0.45 UI at ss |
+| energy_typical | energy per bit from the 1.8 V rail, clock buffers included, synthesised logic excluded, pJ | 22.3 |  |  | extracted nh_outstage | at most 30 pJ at tt |
+| model_agreement | model against transistors on far-end eye height, % | 2.1 | 2.07 |  | extracted nh_outstage | at most 20 % at tt, ss |
 | cal_settle | time for all three loops to settle within 1 % from enable (transistors), us | 2.02 | 3.96 | 2.09 | schematic | at most 5 us |
-| leg_impedance | each output leg after calibration, both drive states, every mode code (transistors), ohm | 49.4 to 51.3 | 49.9 to 51.9 | 47.6 to 51 | schematic | at least 46 ohm and at most 54 ohm |
-| leg_impedance_mismatch | the same with device mismatch, fixed seeds, typical corner, ohm | 48.7 to 51.9 |  |  | schematic | at least 46 ohm and at most 54 ohm |
-| deemphasis_slow | largest post-cursor de-emphasis into 100 ohm (transistors), dB |  | 19.7 |  | schematic | at least 9 dB at ss |
-| deemphasis_ratio_slow | de-emphasis against the slice ratio, absolute difference, dB |  | 1.98 |  | schematic | at most 1 dB at ss |
-| model_channel_loss | differential loss at 1.25 GHz of the model's main channel, pads excluded, dB | 14 | 14 | 14 | model, schematic pulses | at least 14 dB |
-| training_ber | estimated error rate, log10, of the trained codes on the 14 dB channel (model) | -951 | -824 | -1100 | model, schematic pulses | at most -12 |
-| training_6db | trained de-emphasis on 14 dB less that on 6 dB (model), dB | 7.36 | 7.36 | 7.36 | model, schematic pulses | at least 1 dB |
-| model_eye_17db | model eye height over a 17 dB channel, mV | 178 | 157 | 204 | model, schematic pulses | at least 30 mV |
+| leg_impedance | each output leg after calibration, both drive states, every mode code (transistors), ohm | 49.4 to 51.3 | 49.9 to 51.9 | 47.6 to 51 | extracted nh_outstage | at least 46 ohm and at most 54 ohm |
+| leg_impedance_mismatch | the same with device mismatch, fixed seeds, typical corner, ohm | 48.8 to 52 |  |  | extracted nh_outstage | at least 46 ohm and at most 54 ohm |
+| deemphasis_slow | largest post-cursor de-emphasis into 100 ohm (transistors), dB |  | 19.8 |  | extracted nh_outstage | at least 9 dB at ss |
+| deemphasis_ratio_slow | de-emphasis against the slice ratio, absolute difference, dB |  | 1.96 |  | extracted nh_outstage | at most 1 dB at ss |
+| model_channel_loss | differential loss at 1.25 GHz of the model's main channel, pads excluded, dB | 14 | 14 | 14 | model, extracted nh_outstage pulses | at least 14 dB |
+| training_ber | estimated error rate, log10, of the trained codes on the 14 dB channel (model) | -952 | -826 | -1109 | model, extracted nh_outstage pulses | at most -12 |
+| training_6db | trained de-emphasis on 14 dB less that on 6 dB (model), dB | 7.36 | 7.36 | 8.52 | model, extracted nh_outstage pulses | at least 1 dB |
+| model_eye_17db | model eye height over a 17 dB channel, mV | 178 | 157 | 204 | model, extracted nh_outstage pulses | at least 30 mV |
 | logic_failures | failed checks of the self-checking logic bench | 0 |  |  | RTL | at most 0 at tt |
 | logic_unreachable | cases with a reference resistor that calibration cannot meet, ended in a flagged failure | 9 |  |  | RTL | at least 1 at tt |
 | logic_reset | outputs unknown after reset | 0 |  |  | RTL | at most 0 at tt |
 | logic_training | failed checks of the training code against the register RTL | 0 |  |  | RTL | at most 0 at tt |
-| flow_setup | worst setup slack of the routed logic at the slow and fast corners, ns | 0.395 |  |  | configured | at least 0 ns at tt |
-| flow_hold | worst hold slack of the routed logic at the slow and fast corners, ns | 0.145 |  |  | configured | at least 0 ns at tt |
-| flow_derate | on-chip variation derate applied in the flow's timing, % | 5 |  |  | configured | at least 5 % at tt |
-| flow_violations | routing and DRC violations of the routed logic | 0 |  |  | configured | at most 0 at tt |
+| flow_setup | worst setup slack of the routed logic at the slow and fast corners, ns | 0.395 |  |  | routed logic | at least 0 ns at tt |
+| flow_hold | worst hold slack of the routed logic at the slow and fast corners, ns | 0.145 |  |  | routed logic | at least 0 ns at tt |
+| flow_derate | on-chip variation derate applied in the flow's timing, % | 5 |  |  | routed logic | at least 5 % at tt |
+| flow_violations | routing and DRC violations of the routed logic | 0 |  |  | routed logic | at most 0 at tt |
 
-The signoff run behind this table was made on commit b7f1c5a and ended OPEN. Its checks took 45 minutes in all, as its report gives them.
+The signoff run behind this table was made on commit d4d7d70 and ended OPEN. Its checks took 32 minutes in all, as its report gives them.
 <!-- end of results table -->
 
 The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). The lane runs with the split that the training chose on the model at its corner, three main, eight post and one pre slice at tt, ss and ff in that run.
 
 ![far-end eye at tt](doc/plots/eye_tt.png)
 
-The rows of the specification that need the extracted output stage (PRBS7 at every corner, the slow-corner eye) are met on it. The de-emphasis rows were met at the slow corner on the schematic since the output stage's data switches were halved and its range units drawn 0.35 um wide, which brought the transition bit from about 0.87 to at least 0.93 of the full swing on the schematic (`make deemph-attempt-combined`, `doc/runs/deemph_attempt_combined.txt`). On the extracted stage the transition bit falls to 0.785 of the full swing at ss in the run behind the table above, so the de-emphasis ratio row is missed there (`doc/notes/outstage-extracted-transition-bit.rst`). `signoff/pending` lists each unmet row with its figure or reason.
+The rows of the specification that need the extracted output stage (PRBS7 at every corner, the slow-corner eye) are met on it. The de-emphasis rows were met at the slow corner on the schematic since the output stage's data switches were halved and its range units drawn 0.35 um wide, which brought the transition bit from about 0.87 to at least 0.93 of the full swing on the schematic (`make deemph-attempt-combined`, `doc/runs/deemph_attempt_combined.txt`). On the extracted stage the transition bit falls to 0.787 of the full swing at ss in the run behind the table above, so the de-emphasis ratio row is missed there. Three drawn attempts reached 1.90 dB at best on the stage deck, and the row stays pending (`doc/notes/outstage-extracted-transition-bit.rst`). `signoff/pending` lists each unmet row with its figure or reason.
 
 ## Set-up and use
 
@@ -66,7 +66,7 @@ make lane
 make test
 ```
 
-Both install the Python packages of `requirements.txt` first. `make lane` follows the bench's progress while it runs, prints its figures at the end and exits with the sign-off command's status. The lane bench runs its pulse deck, trains the mode codes on the model's eyes of those pulses, and then runs its transient. It took 1440, 1244 and 2384 CPU s at tt, ss and ff in the CI run on b7f1c5a (the `lane_cpu` row of `signoff/pending`). The project also needs these tools on the path: ngspice 45, Icarus Verilog, Yosys with read_slang, Magic and Netgen, the sky130A PDK under `$PDK_ROOT`, and `signoff`. The benches that hold the output stage need its extraction, which `make extract` draws, extracts and folds into `build/` in under a minute (`doc/notes/extraction-fold.rst`).
+Both install the Python packages of `requirements.txt` first. `make lane` follows the bench's progress while it runs, prints its figures at the end and exits with the sign-off command's status. The lane bench runs its pulse deck, trains the mode codes on the model's eyes of those pulses, and then runs its transient. It took 1077, 933 and 1648 CPU s at tt, ss and ff in the CI run on d4d7d70 (the `lane_cpu` row of `signoff/pending`). The project also needs these tools on the path: ngspice 45, Icarus Verilog, Yosys with read_slang, Magic and Netgen, the sky130A PDK under `$PDK_ROOT`, and `signoff`. The benches that hold the output stage need its extraction, which `make extract` draws, extracts and folds into `build/` in under a minute (`doc/notes/extraction-fold.rst`).
 
 `signoff` is the project's sign-off command, and the project needs it: `make signoff` runs `signoff run signoff/nuthatch.toml` on the whole configuration, and `signoff run signoff/nh_outstage.toml` judges the drawn output stage alone. Only a last line of SIGNOFF PASS is signed off. Every figure that is not met yet, and every part of the specification that is not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
 
