@@ -411,7 +411,7 @@ unmet.
      - 2026-12-21 20:20 UTC
      - 9 min
 
-.. list-table:: Pending rows, with the reasons that the reports give
+.. list-table:: Pending rows, with their reasons in signoff/pending
    :header-rows: 1
    :widths: 12 8 10 70
 
@@ -422,7 +422,7 @@ unmet.
    * - deemphasis_ratio_slow
      - 1.96 dB
      - at most 1 at ss
-     - on the extracted output stage the transition bit reaches 0.785 to 0.809 of the full swing at ss and the ratio error is 1.98 dB (0.60 dB on the schematic) in the clean-clone CI run of b7f1c5a and in signoff sim deemph --corner ss on 34612ab; the extraction adds 1.0 to 1.4 pF a pin at 1.25 GHz, and the shunt legs' nets, the legs' inner nets and the pads each hang part of it on the pads (doc/notes/outstage-extracted-transition-bit.rst); no recorded attempt yet
+     - 1.96 dB at ss with the transition bit at 0.787 of the full swing on the extracted output stage in the clean-clone CI run of d4d7d70 (0.60 dB on the schematic); three recorded attempts on the stage deck at ss reached 1.90 dB and 0.797 at best: doc/runs/stage_attempt_shunt_wells.txt, doc/runs/stage_attempt_inner_runs.txt and doc/runs/stage_attempt_combined.txt; with every capacitor of the legs' top nodes, range branches and shunt inner nets left out the bit still reaches only 0.881 and 1.03 dB (doc/runs/stage_deemph_screens.txt), so the row needs a different leg, not a different drawing (doc/notes/outstage-extracted-transition-bit.rst)
 
 .. end of figures table
 

@@ -202,8 +202,25 @@ def list_table(title, headings, lines, widths=None):
     return "\n".join(text)
 
 
-def table(rows, runs):
-    """The datasheet's block: every row's figures, the runs and the pending rows."""
+def pending_reasons(path):
+    """Reason of each row of a pending list, by its key."""
+    reasons = {}
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
+        if line.strip():
+            words = line.split(None, 1)
+            if len(words) < 2:
+                raise ResultsError(f"{path}:{number}: a pending row needs a key and a reason")
+            reasons[words[0]] = words[1].strip()
+    return reasons
+
+
+def table(rows, runs, reasons=None):
+    """The datasheet's block: every row's figures, the runs and the pending rows.
+
+    A pending row takes its reason from reasons (the project's pending list) where the list
+    holds it, because the run's report gives the reason as it stood when the run began.
+    """
+    reasons = reasons or {}
     lines = [[row["name"], row["about"], row["limit"], *row["cells"], row["unit"], row["source"],
               row["status"], row["configuration"]] for row in rows]
     text = [list_table("Figures of the specification", HEADINGS, lines,
@@ -213,9 +230,11 @@ def table(rows, runs):
                             [[entry["configuration"], entry["verdict"], entry["commit"],
                               entry["date"], f"{entry['minutes']:.0f} min"] for entry in runs])]
     pending = [[row["name"], f"{results.number(row['worst'])} {row['unit']}".strip(),
-                row["limit"], row["reason"]] for row in rows if row["status"] == "pending"]
+                row["limit"],
+                reasons.get(f"{row['configuration']}:spec:{row['name']}", row["reason"])]
+               for row in rows if row["status"] == "pending"]
     if pending:
-        text += ["", list_table("Pending rows, with the reasons that the reports give",
+        text += ["", list_table("Pending rows, with their reasons in signoff/pending",
                                 ("Row", "Figure", "Limit", "Reason"), pending, (12, 8, 10, 70))]
     return "\n".join(text)
 
@@ -277,11 +296,13 @@ def main():
                         help="the sign-off run's folder, holding one folder a configuration")
     parser.add_argument("--datasheet", default=str(rundeck.ROOT / DATASHEET))
     parser.add_argument("--plot", default=str(rundeck.ROOT / BATHTUB_PLOT))
+    parser.add_argument("--pending", default=str(rundeck.ROOT / "signoff" / "pending"))
     args = parser.parse_args()
     try:
         if args.part == "table":
             rows, runs = gather(args.run)
-            write_block(args.datasheet, TABLE_MARKS, table(rows, runs))
+            reasons = pending_reasons(args.pending)
+            write_block(args.datasheet, TABLE_MARKS, table(rows, runs, reasons))
             say(f"{len(rows)} rows from {args.run} written to {args.datasheet}")
         else:
             write_block(args.datasheet, BATHTUB_MARKS, bathtub_block(args.run, args.plot,

@@ -119,6 +119,22 @@ def test_pending_and_stretch_rows_say_so(run):
     assert PENDING in pending
 
 
+def test_pending_reason_from_the_list(run, tmp_path):
+    print("a pending row takes its reason from the pending list where the list holds it")
+    rows, runs = datasheet.gather(run)
+    listed = tmp_path / "pending"
+    listed.write_text("nuthatch:spec:deemphasis_ratio_slow  three attempts, best 1.90 dB\n"
+                      "ci_cpu                               149.7 CPU minutes\n")
+    reasons = datasheet.pending_reasons(listed)
+    assert reasons["ci_cpu"] == "149.7 CPU minutes"
+    text = datasheet.table(rows, runs, reasons)
+    pending = text[text.index("Pending rows"):]
+    assert "three attempts, best 1.90 dB" in pending and PENDING not in pending
+    listed.write_text("lonely\n")
+    with pytest.raises(datasheet.ResultsError, match="key and a reason"):
+        datasheet.pending_reasons(listed)
+
+
 def test_table_is_a_list_table_with_every_cell(run):
     print("one list-table line per heading and per cell")
     rows, runs = datasheet.gather(run)
