@@ -515,6 +515,13 @@ of a few nanoseconds in the bench, since each of them now costs several failed p
 transient lasts nanoseconds. Hysteresis in nh_zcal_window would make a comparator with little
 overdrive switch at once, but that is a design change to the block.
 
+On the folded extraction the 14 runs took 1508 CPU s in the clean-clone CI run of d4d7d70, 354 of
+them at ff and -40 C, where the walk takes 42 reads to codes 4, 3 and 4. A scratch copy of the
+bench that skips the DR9 case in the mismatch samples (``signoff sim`` of a scratch configuration
+at tt on a3f0f71, deck in ``build/scratch``, not committed) ran the eight samples in 475 CPU s
+against 643 in that CI run. It was not kept: it saves 11 % of the bench, and the DR9 levels of
+the samples, up to 51.95 ohm, are the highest figures of leg_impedance_mismatch.
+
 Missed stops
 ------------
 
