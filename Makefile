@@ -341,8 +341,8 @@ training-bench: deps
 	$(PYTHON) -m nuthatch.logic --training-only --out build/training-bench
 
 # Transition bit on the extracted output stage, recorded in doc/runs
-# The records simulate Magic's own netlist, because ngspice ignores m on the kit's poly
-# resistors in the folded copy, which leaves every folded range branch one unit strong.
+# The records simulate Magic's own netlist, because an earlier fold wrote the kit's poly units
+# with m, which ngspice drops in a deck without a generic poly resistor (make poly-unit-m).
 # An attempt takes the stage's generators and schematic as they were before the attempts, at
 # ATTEMPT_BASE, into build/attempts/NAME, applies benches/dr/outstage_NAME.patch there, and draws
 # and extracts the copy with the stage's own configuration, so that build/layout is never
