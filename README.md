@@ -107,7 +107,7 @@ The output stage is the one drawn block. `make layout` runs `layout/nh_outstage.
 
 ## Training
 
-The link training is C (`train/nh_train.c`, built by `make train`). It reaches the IP only through register reads and writes and asks the far end for an eye report through a separate callback. From reset it writes START and polls STATUS for CAL_DONE, CAL_FAIL or TIMEOUT, then sweeps post 0 to 10 and pre 0 to 3 slices with every other slice main (41 settings), writes each through MODE0, MODE1 and APPLY, and keeps the tallest eye, taking less de-emphasis on a tie. A failed calibration, a time-out, an absurd report or a sweep with every eye closed ends in an error code with every slice off (`doc/notes/training-code.rst`). The model bench then prints the figures of that state: an error rate of one half, and no de-emphasis. The model bench runs the same library through a ctypes shim (`nuthatch/training.py`) on a register model, with eye reports from the statistical eye, and prints the trained splits, model.log10_ber of the 14 dB split (an estimate at 2 mV rms noise and 2 ps rms random jitter plus the simulated duty-cycle error, taken as the eye-centre bound) and model.deemph_drop_db, the de-emphasis chosen at 14 dB less that at 6 dB. At tt it chose 7/5/0 (main, post, pre) on 6 dB, 3/8/1 on 14 dB and 2/8/2 on 17 dB, with eyes of 806, 283 and 182 mV (model, pulses with the extracted stage, `make training-table` on 4fcb815), and the same splits at ss and ff in the CI run on b7f1c5a. The logic bench also runs the library against the register RTL in a cocotb bench under Icarus, through a blocking register bridge, with eye reports from `tests/cases/training_eyes.txt`, which `make training-table` writes from the model (`doc/notes/training-cocotb.rst`).
+The link training is C (`train/nh_train.c`, built by `make train`). It reaches the IP only through register reads and writes and asks the far end for an eye report through a separate callback. From reset it writes START and polls STATUS for CAL_DONE, CAL_FAIL or TIMEOUT, then sweeps post 0 to 10 and pre 0 to 3 slices with every other slice main (41 settings), writes each through MODE0, MODE1 and APPLY, and keeps the tallest eye, taking less de-emphasis on a tie. A failed calibration, a time-out, an absurd report or a sweep with every eye closed ends in an error code with every slice off (`doc/notes/training-code.rst`). The model bench then prints the figures of that state: an error rate of one half, and no de-emphasis. The model bench runs the same library through a ctypes shim (`nuthatch/training.py`) on a register model, with eye reports from the statistical eye, and prints the trained splits, model.log10_ber of the 14 dB split (an estimate at 2 mV rms noise and 2 ps rms random jitter plus the simulated duty-cycle error, taken as the eye-centre bound) and model.deemph_drop_db, the de-emphasis chosen at 14 dB less that at 6 dB. In the clean-clone CI run of d4d7d70 it chose 7/5/0 (main, post, pre) on 6 dB, 3/8/1 on 14 dB and 2/8/2 on 17 dB at tt, with eyes of 806, 284 and 182 mV (model, pulses of the extracted stage), the same splits at ss, and 8/4/0 on 6 dB with the same 14 and 17 dB splits at ff. The logic bench also runs the library against the register RTL in a cocotb bench under Icarus, through a blocking register bridge, with eye reports from `tests/cases/training_eyes.txt`, which `make training-table` writes from the model (`doc/notes/training-cocotb.rst`).
 
 ![training trace](doc/plots/training_trace.png)
 
