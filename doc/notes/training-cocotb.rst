@@ -120,7 +120,8 @@ Results
 
 These runs are RTL simulations in Icarus of commit d9609e8, with the eye table that ``make
 training-table`` wrote from the model bench at tt on commit e77823f (model eyes, as the table's
-header says).
+header says). The table was remade on 05f8989, after the shunt legs' n-wells were cut, and
+``make training-bench`` gave 0 failures of 42 checks on it.
 
 .. list-table::
    :header-rows: 1
