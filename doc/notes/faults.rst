@@ -88,7 +88,9 @@ The four model rows react to a fault in the transistor blocks as follows.
 
 ``slice_post_taps_main`` is therefore aimed at ``training_ber``. Its run reruns the model bench at
 tt, ss and ff, which took 416, 408 and 581 CPU s in the clean-clone CI run of b7f1c5a, so the
-entry has ``release = true`` and runs in release runs only.
+entry has ``release = true`` and runs in release runs only. The release run of 0f37c81 (``make
+release``, ``doc/runs/release_nuthatch.txt``) caught it with training_ber at -0.30 at tt, ss and
+ff, and caught the two other faults of the configuration.
 
 The table gives the model bench at tt on the extracted output stage, clean and with two slips in
 ``nh_slice`` (``signoff sim signoff/nuthatch.toml model --corner tt`` on patched copies). The clean
