@@ -129,4 +129,4 @@ The channel is the project's own coupled-stripline model with skin and dielectri
 
 `doc/design_review.rst` holds the faults found in the plan, their fixes, and the runs that cover them. The runs are make targets (`make dr` runs them all) whose records are in `doc/runs/`, failures included.
 
-Four planted faults, each a patch in `tests/faults/` applied to a copy, check that sign-off catches a designer's slip: a wrapping range code in the sequencer (logic_failures), a shunt loop bias source drawn at a quarter width (cal_settle), a poly unit left out of the layout (LVS of `signoff/nh_outstage.toml`), and a slice's post taps wired to its main taps (training_ber). The last reruns the model bench at three corners and runs only with `signoff run --release` (`doc/notes/faults.rst`). `make release` prints each configuration's release run into `doc/runs/`. The output stage's configuration passed its release run on afb9bbe (`doc/runs/release_nh_outstage.txt`). The lane's release run on 0f37c81 failed on the de-emphasis ratio row alone and caught all three of its planted faults (`doc/runs/release_nuthatch.txt`). A pending row stands at a release only once the locked limits mark it out of reach.
+Four planted faults, each a patch in `tests/faults/` applied to a copy, check that sign-off catches a designer's slip: a wrapping range code in the sequencer (logic_failures), a shunt loop bias source drawn at a quarter width (cal_settle), a poly unit left out of the layout (LVS of `signoff/nh_outstage.toml`), and a slice's post taps wired to its main taps (training_ber). The last reruns the model bench at three corners and runs only with `signoff run --release` (`doc/notes/faults.rst`). `make release` prints each configuration's release run into `doc/runs/`. The output stage's configuration passed its release run on fe9d17c (`doc/runs/release_nh_outstage.txt`). The lane's release run on 0f37c81 failed on the de-emphasis ratio row alone and caught all three of its planted faults (`doc/runs/release_nuthatch.txt`). A pending row stands at a release only once the locked limits mark it out of reach.
