@@ -104,15 +104,9 @@ def row_status(report, name):
 
 def limit_text(spec):
     """The row's bound in words, without its unit."""
-    parts = [f"at least {results.number(spec['min'])}"] if "min" in spec else []
-    if "max" in spec:
-        parts.append(f"at most {results.number(spec['max'])}")
-    if not parts:
+    if "min" not in spec and "max" not in spec:
         raise ResultsError(f"row {spec['name']} has no bound")
-    text = " and ".join(parts)
-    if spec.get("corners"):
-        text += f" at {', '.join(spec['corners'])}"
-    return text
+    return results.bound({**spec, "unit": ""})
 
 
 def corner_cells(name, cells):
