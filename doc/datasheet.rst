@@ -402,14 +402,14 @@ unmet.
      - Check time
    * - nuthatch
      - OPEN
-     - d4d7d70
-     - 2026-12-21 20:46 UTC
-     - 32 min
+     - aea4768
+     - 2026-12-21 23:11 UTC
+     - 35 min
    * - nh_outstage
      - PASS
-     - d4d7d70
-     - 2026-12-21 20:20 UTC
-     - 9 min
+     - aea4768
+     - 2026-12-21 22:42 UTC
+     - 8 min
 
 .. list-table:: Pending rows, with their reasons in signoff/pending
    :header-rows: 1
@@ -433,7 +433,7 @@ Bathtub at the slow corner
 
 The bathtub below is the model's eye at ss on the 14 dB line with the split that the training chose
 there (3 main, 8 post, 1 pre). It takes the extracted nh_outstage pulses of the model bench in the
-sign-off run of nuthatch on d4d7d70 (``nuthatch/spec/model/ss`` in the run's folder), with 2 mV rms
+sign-off run of nuthatch on aea4768 (``nuthatch/spec/model/ss`` in the run's folder), with 2 mV rms
 noise, 2 ps rms random jitter and the run's duty-cycle error of 3.03 ps. The eye is open over 0.74
 UI at an estimated error rate of 1e-12, and the estimated error rate at its centre is 1e-826. Both
 are estimates of the model, which no transistor run of this length can confirm.

@@ -48,7 +48,7 @@ The transistor figures below come from the hand-written transistor netlists with
 | flow_derate | on-chip variation derate applied in the flow's timing, % | 5 |  |  | routed logic | at least 5 % at tt |
 | flow_violations | routing and DRC violations of the routed logic | 0 |  |  | routed logic | at most 0 at tt |
 
-The signoff run behind this table was made on commit d4d7d70 and ended OPEN. Its checks took 32 minutes in all, as its report gives them.
+The signoff run behind this table was made on commit aea4768 and ended OPEN. Its checks took 35 minutes in all, as its report gives them.
 <!-- end of results table -->
 
 The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). The lane runs with the split that the training chose on the model at its corner, three main, eight post and one pre slice at tt, ss and ff in that run.
