@@ -15,7 +15,9 @@ Pins
 ----
 
 The lane is a mixed-signal macro (``spice/nh_lane.spice``) beside its logic
-(``rtl/nh_tx_logic.sv``). These are the pins that the user of the IP connects.
+(``rtl/nh_tx_logic.sv``). These are the pins that the user of the IP connects. The lane's other
+pins come from nh_tx_logic as the port table of ``doc/notes/logic-sequencer.rst`` gives them,
+with RNGP_B and RNGS_B driven by the complements of RNGP and RNGS.
 
 .. list-table::
    :header-rows: 1

@@ -529,3 +529,7 @@ failures met on the way are listed below, each with its fix or the reason there 
    * - The planted bias fault misses the cal_settle limit by only 15 ns at ss
      - Open; a small change in the zcal blocks could hide it
      - ``doc/notes/faults.rst``
+   * - The logic note said the lane makes RNGP_B and RNGS_B; nh_lane takes them as pins and
+       inverts nothing
+     - The note and the datasheet's Pins say to drive them with the complements of RNGP and RNGS
+     - ``doc/notes/logic-sequencer.rst``

@@ -39,7 +39,8 @@ Ports
      - 00 VCP, 01 VCN, 10 VCS, 11 none (while CAL_EN is low)
    * - RNGP[4:0], RNGN[4:0], RNGS[4:0]
      - out
-     - range codes, 16 while CAL_EN is low. The lane makes RNGP_B and RNGS_B from them.
+     - range codes, 16 while CAL_EN is low. nh_lane takes RNGP_B and RNGS_B as pins and inverts
+       nothing, so drive them with the complements of RNGP and RNGS.
    * - MODE[23:0]
      - out
      - MODE[2i+1:2i] is the mode code of slice i (00 off, 01 pre, 10 main, 11 post). It changes
